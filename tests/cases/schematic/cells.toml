@@ -1,0 +1,34 @@
+# devices are type, drain, gate, source, bulk
+[INV_X1]
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+[INV_X1.devices]
+MN = ["nfet", "Y", "A", "VGND", "VNB"]
+MP = ["pfet", "Y", "A", "VPWR", "VPB"]
+
+[MAJ3_X1]
+ports = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"]
+[MAJ3_X1.devices]
+MPA = ["pfet", "cmp", "A", "VPWR", "VPB"]
+MPB = ["pfet", "cmp", "B", "VPWR", "VPB"]
+MNC = ["nfet", "cmp", "C", "VGND", "VNB"]
+MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
+MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
+MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
+
+[GEN2_X1]
+ports = ["G1", "P1", "G0", "VGND", "VNB", "VPB", "VPWR", "X"]
+[GEN2_X1.devices]
+MPP1 = ["pfet", "cmp", "P1", "VPWR", "VPB"]
+MPG0 = ["pfet", "cmp", "G0", "VPWR", "VPB"]
+MNG1 = ["nfet", "cmp", "G1", "VGND", "VNB"]
+MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
+MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
+MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
+
+[TAP]
+ports = ["VGND", "VNB", "VPB", "VPWR"]
+devices = {}
+
+[FILL]
+ports = ["VGND", "VNB", "VPB", "VPWR"]
+devices = {}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 320 -270 320 -220 {lab=Y}
+N 320 -220 320 -170 {lab=Y}
+N 320 -220 400 -220 {lab=Y}
+N 280 -300 280 -220 {lab=A}
+N 280 -220 280 -140 {lab=A}
+N 200 -220 280 -220 {lab=A}
+N 320 -360 320 -330 {lab=VPWR}
+N 320 -110 320 -80 {lab=VGND}
+N 320 -300 360 -300 {lab=VPB}
+N 320 -140 360 -140 {lab=VNB}
+C {devices/ipin.sym} 200 -220 0 0 {name=p1 lab=A}
+C {devices/iopin.sym} 60 -460 0 0 {name=p2 lab=VGND}
+C {devices/iopin.sym} 60 -430 0 0 {name=p3 lab=VNB}
+C {devices/iopin.sym} 60 -400 0 0 {name=p4 lab=VPB}
+C {devices/iopin.sym} 60 -370 0 0 {name=p5 lab=VPWR}
+C {devices/opin.sym} 400 -220 0 0 {name=p6 lab=Y}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP
+W=1.0
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -360 0 0 {name=l1 lab=VPWR}
+C {devices/lab_pin.sym} 360 -300 0 1 {name=l2 lab=VPB}
+C {devices/lab_pin.sym} 360 -140 0 1 {name=l3 lab=VNB}
+C {devices/lab_pin.sym} 320 -80 0 0 {name=l4 lab=VGND}
