@@ -1,0 +1,138 @@
+Design review findings
+======================
+
+The plan of the library was reviewed once before design work began. The table
+below restates each finding in the project's terms, with the change that was
+made and the test or run that now covers it. A finding whose part is not built
+yet says so, and the part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - MAJ3_X1 at tt, 0.1 ns ramp, four INV_X1 loads: arc A rises in 46 ps and
+       falls in 166 ps, arc C the other way round. Inputs on pFETs are slow to
+       make X fall and inputs on nFETs slow to make it rise, so no single knob
+       balances every arc, and a per-arc 15 % bound cannot be met.
+     - high
+     - tpLH and tpHL are the cell's largest rise and fall delays over all arcs,
+       and the imbalance bound applies to them. The worst single arc is a
+       stretch row and the second objective of the sizing sweep.
+       balanced_share_pct counts cells within 15 %.
+     - The sizing sweep computes cell and worst-arc imbalance by this
+       definition (``merta.sizing``, tests/test_sizing.py), and
+       reports/sizing.md gives both. The balance bench and its rows are not
+       built yet.
+   * - 2
+     - A δ device drawn at the width its weight implies (0.105 or 0.21 µm)
+       or at the 0.36 µm drawing rule has no nfet_01v8 model bin in
+       libs.tech/combined, and Magic extracts a narrower sc nFET as
+       special_nfet_01v8. Every ratio cell would fail in simulation.
+     - high
+     - Every device is drawn at W ≥ 0.42 µm. The rule table keeps 0.36 µm as
+       the drawing rule and 0.42 µm as the simulation floor. δ is set by
+       length at W = 0.42 µm.
+     - tests/test_rules.py refuses a device just under each limit.
+       tests/test_device_models.py runs every sized device of the schematics
+       once through ngspice and shows the missing bin at W = 0.36 µm.
+       tests/test_layout.py reads every drawn device's W and L back from the
+       layouts. signoff lvs compares them with the schematics.
+   * - 3
+     - The rail stacks of an hd cell overlap the edges of the diffusion
+       bands, so a stretch line below the n band crosses either diffusion or
+       the rail, and the retargeter stops. No 12t view would be written.
+     - high
+     - The rail stacks, wells and boundary belong to the template. They are
+       removed before mapping and drawn from the target's rule table. Each
+       stretch line is picked inside the rule table's channel where no rigid
+       shape crosses.
+     - tests/test_rules.py maps every hd landmark through the stretch plan onto
+       the 12t entry and refuses a line just outside each channel.
+       tests/test_layout.py checks that every merta_hd layout leaves each
+       channel crossable. The retargeter is not built yet.
+   * - 4
+     - The width and rail faults planted where the retargeter's guard sees
+       them stop the build, which signoff counts as a crash. Under a layout
+       fault signoff only reaches labelled inner nets.
+     - medium
+     - The width fault sits in the writer after the guard and the rail fault
+       changes the rule table consistently. Every comparator node is labelled
+       ``cmp`` in the top cell.
+     - The ``cmp`` label is drawn in MAJ3_X1 and GEN2_X1. The faults and the
+       guard are not built yet.
+   * - 5
+     - Rounding a finger of a two-finger pFET moves its width by 1 %, inside
+       LVS's tolerance, and rounding the output inverter's pFET leaves the
+       comparator node where it was.
+     - medium
+     - The fault names a single-finger comparator pFET of the T0 vector with
+       the least ΔV at ss, at least 0.05 µm off the 0.34 µm grid, rounded up,
+       with two entries (lvs and the dv_change row).
+     - Not built yet.
+   * - 6
+     - With the 12t VPWR rail at 4.00 µm the rails of flipped neighbours
+       overlap and merge, so no rail spacing error appears. The merged mcons
+       do break rule ct.1.
+     - medium
+     - The fault stays at 4.00 µm and must fail abutment. If abutment misses
+       it, the miss is listed and a case at 3.80 µm is added.
+     - Not built yet.
+   * - 7
+     - Characterising 38 arcs and side states on a full grid at two corners
+       for two libraries takes 13 to 52 minutes on 2 cores.
+     - medium
+     - Every side state is simulated at one point and the full grid only for
+       the slowest one, with a fixed 10 ps step.
+     - Not built yet.
+   * - 8
+     - One Verilog model per cell for both libraries would carry one
+       library's delays into the other.
+     - low
+     - verilog/hd/ and verilog/12t/ come from their own typical Liberty.
+     - Not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two cases. Each was
+checked with the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Outcome
+     - Rule, and where it is held
+   * - 1
+     - GEN3_X1 with S = {P2, P1, G0} and δ = 0.25 has a window of 0.75 < k < 1.05
+       (ratio 1.40), while k moves by a factor of 1.58 between the sf and fs
+       corners at 25 °C. Sizing that is centred on tt at 25 °C and ss at
+       100 °C passes both of them and still decides some vectors wrongly at a
+       skewed corner.
+     - The case holds. ``python3 -m scripts.probe_gen3_skew tt:25 ss:100 sf:25
+       fs:25 sf:-40 fs:100 sf:100 fs:-40`` (schematic-level comparator, p unit
+       centred between tt 25 °C and ss 100 °C) gives a least ΔV of 158 mV at tt
+       and 219 mV at ss, but −87 mV at sf 25 °C, −314 mV at sf −40 °C and 37 mV
+       at fs 100 °C.
+     - A ratio cell must keep its least ΔV at 100 mV or more at sf and fs at
+       −40 °C and 100 °C as well as at the signed-off corners. The sizing sweep
+       reports these corners for MAJ3_X1 and GEN2_X1. GEN3_X1 is not built
+       yet, and the case stands on ``signoff/pending``.
+   * - 2
+     - One full grid a pin cannot carry both the slowest rise and the slowest
+       fall, because the side state that slows one output edge speeds the
+       other (GEN2_X1's G1 arc with S = {P1, G0}: P1 = G0 = 0 slows the rise
+       and speeds the fall).
+     - Not built yet. The characteriser does not exist.
+     - The characteriser must choose the slowest side state separately for
+       each output edge, comparing side states at the grid's corners as well
+       as its middle, and run a full grid for each chosen edge and state. The
+       case stands on ``signoff/pending``.
