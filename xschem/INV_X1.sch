@@ -21,7 +21,7 @@ C {devices/iopin.sym} 60 -400 0 0 {name=p4 lab=VPB}
 C {devices/iopin.sym} 60 -370 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} 400 -220 0 0 {name=p6 lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN
-W=0.42
+W=0.55
 L=0.15
 nf=1
 mult=1
@@ -29,9 +29,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP
-W=1.0
+W=1.60
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -1,0 +1,1125 @@
+import argparse
+import itertools
+import json
+import os
+import re
+import statistics
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from merta import rules, schematic, threshold
+from merta.spice import Corner, SpiceError, control, parse, read_netlist, run_all
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build" / "xschem"
+RUNS = ROOT / "build" / "sizing"
+SCHEMATICS = ROOT / "xschem"
+CHOICE = ROOT / "merta" / "sizing_choice.toml"
+REPORT = ROOT / "reports" / "sizing.md"
+
+CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
+SKEWED = (Corner("sf_m40", "sf", -40), Corner("sf_100", "sf", 100),
+          Corner("fs_m40", "fs", -40), Corner("fs_100", "fs", 100))
+VDD = 1.8
+DV_FLOOR_MV = 100.0
+LOADS = 4
+RAMP_NS = 0.1 / 0.6
+RISE_AT_NS = 0.1
+FALL_AT_NS = 1.4
+STOP_NS = 2.8
+STEP_PS = 10
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+NFET, PFET = rules.LIMITS.models
+TEMPLATE = rules.template("hd")
+BAND = {NFET: TEMPLATE.n_band.height, PFET: TEMPLATE.p_band.height}
+UNIT_L = rules.LIMITS.min_l
+DELTA_W = rules.LIMITS.sim_min_w
+
+# whole-percent comparison lets the second objective decide between near-equal cells
+RANK_STEP_PCT = 1.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# cells and arcs
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    inputs: tuple
+    output: str
+    table: tuple
+    true: tuple
+    false: tuple
+
+    @property
+    def comparator(self):
+        return self.name != "INV_X1"
+
+    def vectors(self):
+        return range(1 << len(self.inputs))
+
+    def pins(self, vector):
+        return {pin: (vector >> position) & 1 for position, pin in enumerate(self.inputs)}
+
+    def label(self, vector):
+        return "".join(str(self.pins(vector)[pin]) for pin in self.inputs)
+
+
+def cell_spec(name):
+    if name == "INV_X1":
+        return CellSpec(name, ("A",), "Y", (1, 0), (), ())
+    try:
+        function = threshold.CELLS[name].function
+    except KeyError:
+        raise SizingError(f"{name} is not a sized cell") from None
+    sets = function.bearing_sets()
+    return CellSpec(name, function.inputs, "X", function.truth_table(), sets.true, sets.false)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    side: tuple
+    positive: bool
+
+    @property
+    def label(self):
+        side = " ".join(f"{pin}={value}" for pin, value in self.side)
+        return f"{self.pin} ({side})" if side else self.pin
+
+
+def arcs(spec):
+    """Every input pin with every side state under which it toggles the output."""
+    found = []
+    for position, pin in enumerate(spec.inputs):
+        others = [p for p in spec.inputs if p != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            low = 0
+            for index, other in enumerate(spec.inputs):
+                if other != pin:
+                    low |= side[other] << index
+            high = low | (1 << position)
+            if spec.table[low] != spec.table[high]:
+                found.append(Arc(pin, tuple(side.items()), spec.table[high] > spec.table[low]))
+    return tuple(found)
+
+
+# figures
+
+def imbalance(rise, fall):
+    if rise <= 0 or fall <= 0:
+        raise SizingError(f"delays {rise} and {fall} are not both positive")
+    return 100.0 * abs(rise - fall) / ((rise + fall) / 2.0)
+
+
+@dataclass(frozen=True)
+class Balance:
+    tplh: float
+    tphl: float
+    cell_pct: float
+    arc_pct: float
+    worst_arc: int
+
+
+def balance(delays):
+    """delays is one (output rise, output fall) pair per arc, in ps."""
+    if not delays:
+        raise SizingError("no arcs")
+    tplh = max(rise for rise, _ in delays)
+    tphl = max(fall for _, fall in delays)
+    per_arc = [imbalance(rise, fall) for rise, fall in delays]
+    worst = max(range(len(per_arc)), key=lambda index: (per_arc[index], -index))
+    return Balance(tplh, tphl, imbalance(tplh, tphl), per_arc[worst], worst)
+
+
+def delta_v(spec, switching_point, levels):
+    """Delta V in mV per bearing vector, from V_M and the comparator node voltages."""
+    if not spec.true and not spec.false:
+        raise SizingError(f"{spec.name} has no bearing sets")
+    figures = {}
+    for vector in spec.true:
+        figures[vector] = 1000.0 * (switching_point - levels[vector])
+    for vector in spec.false:
+        figures[vector] = 1000.0 * (levels[vector] - switching_point)
+    return figures
+
+
+def least(figures):
+    """The least value and its key, the first key winning a tie."""
+    if not figures:
+        raise SizingError("nothing to pick the least of")
+    key = min(figures, key=lambda k: (figures[k], list(figures).index(k)))
+    return figures[key], key
+
+
+def static_figures(currents):
+    """Largest and mean supply current over the input vectors, in uA."""
+    if not currents:
+        raise SizingError("no static currents")
+    values = list(currents.values())
+    return {"static_max": max(values), "static_mean": statistics.fmean(values)}
+
+
+def meets_floor(least_mv):
+    return least_mv >= DV_FLOOR_MV
+
+
+def rank_key(entry):
+    step = RANK_STEP_PCT
+    return (round(entry["cell_pct"] / step), round(entry["arc_pct"] / step),
+            entry["cell_pct"], entry["arc_pct"], entry["index"])
+
+
+# sizes
+
+def fingers(model, width):
+    band = BAND[model]
+    count = -(-width // band)
+    while width % (count * rules.GRID_NM):
+        count += 1
+    return count
+
+
+def device_size(model, width, length, name):
+    count = fingers(model, width)
+    rules.check_device(model, width // count, length, name=name)
+    if width // count > BAND[model]:
+        raise SizingError(f"{name}: finger of {width // count} nm does not fit the band")
+    return (width, length, count)
+
+
+@dataclass(frozen=True)
+class Point:
+    wn: int
+    wp: int
+    ln: int
+    ld: int
+    won: int
+    wop: int
+
+
+LAYOUT = {
+    "MAJ3_X1": {"p": ("MPA", "MPB"), "n": {"MNC": 1}},
+    "GEN2_X1": {"p": ("MPP1", "MPG0"), "n": {"MNG1": 2}},
+}
+
+
+def sizes(cell, point):
+    """Device instance to (W nm, L nm, nf)."""
+    if cell == "INV_X1":
+        return {"MN": device_size(NFET, point.won, UNIT_L, "MN"),
+                "MP": device_size(PFET, point.wop, UNIT_L, "MP")}
+    layout = LAYOUT[cell]
+    found = {}
+    for name in layout["p"]:
+        found[name] = device_size(PFET, point.wp, UNIT_L, name)
+    for name, weight in layout["n"].items():
+        found[name] = device_size(NFET, weight * point.wn, point.ln, name)
+    found["MND"] = device_size(NFET, DELTA_W, point.ld, "MND")
+    found["MNO"] = device_size(NFET, point.won, UNIT_L, "MNO")
+    found["MPO"] = device_size(PFET, point.wop, UNIT_L, "MPO")
+    return found
+
+
+# decks
+
+def parameter(cell, device, key):
+    return f"{cell}_{device}_{key}".lower()
+
+
+def parameterised(netlist):
+    values = {}
+    for device in netlist.devices:
+        values[device.name.upper()] = {key: "{" + parameter(netlist.name, device.name, key) + "}"
+                                       for key in ("W", "L", "nf")}
+    return values
+
+
+def assignments(cell, sized):
+    lines = []
+    for device, (width, length, count) in sized.items():
+        lines.append(f"{parameter(cell, device, 'w')}={rules.um(width):g}")
+        lines.append(f"{parameter(cell, device, 'l')}={rules.um(length):g}")
+        lines.append(f"{parameter(cell, device, 'nf')}={count}")
+    return lines
+
+
+def header(title, corner, netlists, fixed):
+    lines = [title] + corner.lines()
+    named = {}
+    for netlist, sized in netlists:
+        if sized is not None:
+            named[netlist.name] = sized
+    for name, sized in named.items():
+        lines += [f".param {item}" for item in assignments(name, sized)]
+    unique = {}
+    for netlist, extra in fixed:
+        unique.setdefault((netlist.name, extra), (netlist, extra))
+    for netlist, extra in unique.values():
+        lines.append(netlist.subckt(values=parameterised(netlist)) if extra is None
+                     else netlist.subckt(name=f"{netlist.name}_probe", values=parameterised(netlist),
+                                         extra_ports=extra))
+    return lines
+
+
+def instance(name, netlist, connections, subckt=None, extra=()):
+    nodes = [connections[port] for port in netlist.ports] + list(extra)
+    return f"x{name} {' '.join(nodes)} {subckt or netlist.name}"
+
+
+def supply_map(power="vdd"):
+    return {"VGND": "0", "VNB": "0", "VPB": "vpb", "VPWR": power}
+
+
+def point_lines(cell, sized):
+    return [f"alterparam {item}" for item in assignments(cell, sized)] + ["reset"]
+
+
+def load_lines(inverter, node, tag):
+    lines = []
+    for index in range(LOADS):
+        connections = dict(supply_map(), A=node, Y=f"{tag}_l{index}")
+        lines.append(instance(f"{tag}_l{index}", inverter, connections))
+    return lines
+
+
+def check_ports(spec, netlist):
+    expected = tuple(sorted(spec.inputs)) + tuple(sorted(SUPPLIES)) + (spec.output,)
+    if tuple(sorted(netlist.ports[:-1])) + (netlist.ports[-1],) != expected:
+        raise SizingError(f"{netlist.name} has ports {' '.join(netlist.ports)}")
+
+
+def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
+    cell = netlist.name
+    lines = header(f"{cell} comparator levels at {corner.name}", corner,
+                   [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
+                   [(inverter, None), (netlist, None)])
+    lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
+    for vector in spec.vectors():
+        connections = dict(supply_map(f"p{vector}"), **{spec.output: f"o{vector}"})
+        for pin, value in spec.pins(vector).items():
+            connections[pin] = "vhi" if value else "0"
+        lines.append(instance(f"v{vector}", netlist, connections))
+        lines.append(f"vp{vector} p{vector} 0 {VDD}")
+    names = []
+    body = []
+    for index, point in enumerate(points):
+        body += point_lines(cell, sizes(cell, point)) + ["op"]
+        for vector in spec.vectors():
+            if spec.comparator:
+                body += [f"let q = v(xv{vector}.cmp)", f"echo \"p{index}_c{vector} = $&q\""]
+                names.append(f"p{index}_c{vector}")
+            body += [f"let q = -i(vp{vector})", f"echo \"p{index}_s{vector} = $&q\""]
+            names.append(f"p{index}_s{vector}")
+    return "\n".join(lines + control(body) + [".end", ""]), names
+
+
+def read_levels(spec, values, count):
+    found = []
+    for index in range(count):
+        entry = {"static": {v: 1e6 * values[f"p{index}_s{v}"] for v in spec.vectors()}}
+        if spec.comparator:
+            entry["cmp"] = {v: values[f"p{index}_c{v}"] for v in spec.vectors()}
+        found.append(entry)
+    return found
+
+
+def switching_deck(spec, netlist, inverter, inverter_size, points, corner):
+    cell = netlist.name
+    lines = header(f"{cell} switching point at {corner.name}", corner,
+                   [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
+                   [(inverter, None), (netlist, ("cmp",))])
+    lines += [f"vpb vpb 0 {VDD}", f"vdd vdd 0 {VDD}", "vc c 0 0"]
+    connections = dict(supply_map(), **{pin: "0" for pin in spec.inputs}, **{spec.output: "x"})
+    lines.append(instance("probe", netlist, connections, f"{cell}_probe", ("c",)))
+    lines += load_lines(inverter, "x", "probe")
+    names = []
+    body = []
+    for index, point in enumerate(points):
+        body += point_lines(cell, sizes(cell, point))
+        body += [f"dc vc 0 {VDD} 0.001", "let d = v(x) - v(c)", f"meas dc m{index} when d=0",
+                 f"echo \"p{index}_vm = $&m{index}\""]
+        names.append(f"p{index}_vm")
+    return "\n".join(lines + control(body) + [".end", ""]), names
+
+
+def stimulus(name, node):
+    start = RISE_AT_NS
+    stop = FALL_AT_NS
+    return (f"{name} {node} 0 pwl(0 0 {start}n 0 {start + RAMP_NS:.6f}n {VDD} "
+            f"{stop}n {VDD} {stop + RAMP_NS:.6f}n 0)")
+
+
+def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
+    cell = netlist.name
+    own = [(inverter, inverter_size)] if cell != "INV_X1" else []
+    lines = header(f"{cell} arc delays at {corner.name}", corner,
+                   own + [(netlist, sizes(cell, points[0]))],
+                   ([(inverter, None)] if cell != "INV_X1" else []) + [(netlist, None)])
+    lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
+    cell_arcs = arcs(spec)
+    for number, arc in enumerate(cell_arcs):
+        connections = dict(supply_map(), **{spec.output: f"o{number}", arc.pin: f"i{number}"})
+        for pin, value in arc.side:
+            connections[pin] = "vhi" if value else "0"
+        lines.append(instance(f"a{number}", netlist, connections))
+        lines.append(stimulus(f"vi{number}", f"i{number}"))
+        lines += load_lines(inverter, f"o{number}", f"a{number}")
+    half = VDD / 2
+    names = []
+    body = []
+    for index, point in enumerate(points):
+        body += point_lines(cell, sizes(cell, point))
+        body.append(f"tran 1p {STOP_NS}n 0 {STEP_PS}p")
+        for number, arc in enumerate(cell_arcs):
+            if arc.positive:
+                edges = (("r", "rise", "rise"), ("f", "fall", "fall"))
+            else:
+                edges = (("r", "fall", "rise"), ("f", "rise", "fall"))
+            for tag, given, taken in edges:
+                name = f"p{index}_a{number}_{tag}"
+                body.append(f"meas tran m{index}_{number}_{tag} trig v(i{number}) val={half} {given}=1 "
+                            f"targ v(o{number}) val={half} {taken}=1")
+                body.append(f"echo \"{name} = $&m{index}_{number}_{tag}\"")
+                names.append(name)
+    return "\n".join(lines + control(body) + [".end", ""]), names
+
+
+def read_delays(spec, values, count):
+    found = []
+    for index in range(count):
+        pairs = []
+        for number in range(len(arcs(spec))):
+            pairs.append((1e12 * values[f"p{index}_a{number}_r"], 1e12 * values[f"p{index}_a{number}_f"]))
+        found.append(pairs)
+    return found
+
+
+def weight_deck(cases, corner):
+    """On-current of the delta device over a unit n device, gate and drain at VDD."""
+    lines = [f"delta weight at {corner.name}"] + corner.lines()
+    lines += [f"vd d 0 {VDD}"]
+    body = []
+    names = []
+    for index, (unit_w, unit_l, delta_l) in enumerate(cases):
+        lines.append(f"vu{index} d u{index} 0")
+        lines.append(f"xu{index} u{index} d 0 0 {NFET} W={rules.um(unit_w):g} L={rules.um(unit_l):g} nf=1")
+        lines.append(f"vt{index} d t{index} 0")
+        lines.append(f"xt{index} t{index} d 0 0 {NFET} W={rules.um(DELTA_W):g} L={rules.um(delta_l):g} nf=1")
+    body.append("op")
+    for index in range(len(cases)):
+        body += [f"let q = i(vt{index}) / i(vu{index})", f"echo \"w{index} = $&q\""]
+        names.append(f"w{index}")
+    return "\n".join(lines + control(body) + [".end", ""]), names
+
+
+# running
+
+def chunks(items, count):
+    items = list(items)
+    size = -(-len(items) // count) if items else 0
+    return [items[start:start + size] for start in range(0, len(items), size)] if size else []
+
+
+@dataclass
+class Batch:
+    builder: object
+    reader: object
+    spec: CellSpec
+    netlist: object
+    inverter: object
+    inverter_size: dict
+    points: list
+    corner: Corner
+    tag: str
+    parts: int = 1
+
+
+def run_batches(batches):
+    """Run every batch's decks together, at most four ngspice at a time, results per batch."""
+    jobs = []
+    plan = []
+    for batch in batches:
+        for number, group in enumerate(chunks(batch.points, batch.parts)):
+            deck, wanted = batch.builder(batch.spec, batch.netlist, batch.inverter, batch.inverter_size,
+                                         group, batch.corner)
+            jobs.append((deck, RUNS / batch.netlist.name, f"{batch.tag}_{batch.corner.name}_{number}"))
+            plan.append((batch, group, wanted))
+    outputs = run_all(jobs)
+    results = {id(batch): [] for batch in batches}
+    for (batch, group, wanted), output in zip(plan, outputs):
+        results[id(batch)] += batch.reader(batch.spec, parse(output, wanted), len(group))
+    return [results[id(batch)] for batch in batches]
+
+
+def read_switching(spec, values, count):
+    return [values[f"p{index}_vm"] for index in range(count)]
+
+
+def measure_delta_weights(cases, corner=CORNERS[0]):
+    deck, names = weight_deck(cases, corner)
+    values = parse(run_all([(deck, RUNS / "weights", f"weights_{corner.name}")])[0], names)
+    return [values[f"w{index}"] for index in range(len(cases))]
+
+
+def load_netlist(cell, folder=None):
+    """The cell's netlist for deck writing, checked against merta.schematic's reading of it."""
+    path = Path(folder or NETLISTS) / f"{cell}.spice"
+    try:
+        reference = schematic.read_netlist(path, cell)
+        schematic.check_ports(reference)
+    except schematic.SchematicError as error:
+        raise SizingError(str(error)) from None
+    netlist = read_netlist(path.read_text(), str(path))
+    read = [(d.name.upper(), d.nodes, d.model) for d in netlist.devices]
+    expected = [(d.instance.upper(), d.terminals, d.model) for d in reference.devices]
+    if read != expected:
+        raise SizingError(f"{path}: devices read as {read}, merta.schematic reads {expected}")
+    check_ports(cell_spec(cell), netlist)
+    return netlist
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+# grids
+
+INVERTER_GRID = {
+    "won": (420, 460, 500, 550, 600, 650),
+    "wop": (420, 500, 600, 700, 800, 900, 1000, 1200, 1400, 1600, 1800, 2000),
+}
+COMPARATOR_GRID = {
+    "wn": (420, 500),
+    "wp": (550, 700, 850, 1000),
+    "ln": (150, 180, 220, 300),
+    "ld": (300, 400, 500, 600, 800, 1000),
+}
+OUTPUT_GRID = {
+    "won": (420, 650, 840),
+    "wop": (600, 800, 1000, 1400),
+}
+
+
+def inverter_points():
+    return [Point(0, 0, 0, 0, won, wop) for won, wop in itertools.product(*INVERTER_GRID.values())]
+
+
+def comparator_points():
+    return list(itertools.product(*COMPARATOR_GRID.values()))
+
+
+def output_points():
+    return list(itertools.product(*OUTPUT_GRID.values()))
+
+
+def total_width(sized):
+    return sum(width for width, _, _ in sized.values())
+
+
+def size_inverter(netlist):
+    spec = cell_spec("INV_X1")
+    points = inverter_points()
+    delays, = run_batches([Batch(delay_deck, read_delays, spec, netlist, netlist, None, points, CORNERS[0],
+                                 "delay", 4)])
+    entries = []
+    for index, (point, pairs) in enumerate(zip(points, delays)):
+        figures = balance(pairs)
+        entries.append({"index": index, "point": point, "cell_pct": figures.cell_pct,
+                        "arc_pct": figures.arc_pct, "tplh": figures.tplh, "tphl": figures.tphl,
+                        "width": total_width(sizes("INV_X1", point))})
+    entries.sort(key=lambda e: (round(e["cell_pct"] / RANK_STEP_PCT), e["width"], e["cell_pct"], e["index"]))
+    return entries, len(points)
+
+
+def size_cell(cell, netlist, inverter, inverter_size):
+    spec = cell_spec(cell)
+    comparators = comparator_points()
+    outputs = output_points()
+    base = Point(*comparators[0], *outputs[0])
+
+    batches = []
+    for corner in CORNERS:
+        batches.append(Batch(levels_deck, read_levels, spec, netlist, inverter, inverter_size,
+                             [Point(*c, base.won, base.wop) for c in comparators], corner, "levels", 3))
+        batches.append(Batch(switching_deck, read_switching, spec, netlist, inverter, inverter_size,
+                             [Point(*comparators[0], *o) for o in outputs], corner, "switching"))
+    results = run_batches(batches)
+    levels = {corner.name: results[2 * n] for n, corner in enumerate(CORNERS)}
+    switching = {corner.name: results[2 * n + 1] for n, corner in enumerate(CORNERS)}
+
+    survivors = []
+    screened = 0
+    for c_index, comparator in enumerate(comparators):
+        for o_index, output in enumerate(outputs):
+            screened += 1
+            leasts = {}
+            for corner in CORNERS:
+                figures = delta_v(spec, switching[corner.name][o_index], levels[corner.name][c_index]["cmp"])
+                leasts[corner.name] = least(figures)
+            if all(meets_floor(value) for value, _ in leasts.values()):
+                survivors.append((Point(*comparator, *output), leasts))
+
+    entries = []
+    if survivors:
+        delays, = run_batches([Batch(delay_deck, read_delays, spec, netlist, inverter, inverter_size,
+                                     [point for point, _ in survivors], CORNERS[0], "delay", 8)])
+        for index, ((point, leasts), pairs) in enumerate(zip(survivors, delays)):
+            figures = balance(pairs)
+            entries.append({"index": index, "point": point, "cell_pct": figures.cell_pct,
+                            "arc_pct": figures.arc_pct, "tplh": figures.tplh, "tphl": figures.tphl,
+                            "worst_arc": arcs(spec)[figures.worst_arc].label,
+                            "delays": pairs,
+                            "least_dv": {name: value for name, (value, _) in leasts.items()}})
+    entries.sort(key=rank_key)
+    return entries, screened, len(survivors)
+
+
+# final figures
+
+def full_figures(cell, netlist, inverter, inverter_size, points, corners):
+    """Least Delta V per corner, static current per corner and balance at tt, on whole cells."""
+    spec = cell_spec(cell)
+    batches = []
+    for corner in corners:
+        batches.append(Batch(levels_deck, read_levels, spec, netlist, inverter, inverter_size, points, corner,
+                             "final_levels"))
+        if spec.comparator:
+            batches.append(Batch(switching_deck, read_switching, spec, netlist, inverter, inverter_size, points,
+                                 corner, "final_switching"))
+    if any(corner.name == CORNERS[0].name for corner in corners):
+        batches.append(Batch(delay_deck, read_delays, spec, netlist, inverter if cell != "INV_X1" else netlist,
+                             inverter_size, points, CORNERS[0], "final_delay"))
+    results = iter(run_batches(batches))
+    found = [{"corners": {}} for _ in points]
+    for corner in corners:
+        levels = next(results)
+        switching = next(results) if spec.comparator else [None] * len(points)
+        for entry, level, point_vm in zip(found, levels, switching):
+            figures = static_figures(level["static"])
+            if spec.comparator:
+                value, vector = least(delta_v(spec, point_vm, level["cmp"]))
+                figures.update(vm=point_vm, least_dv=value, least_vector=spec.label(vector))
+            entry["corners"][corner.name] = figures
+    if any(corner.name == CORNERS[0].name for corner in corners):
+        for entry, pairs in zip(found, next(results)):
+            figures = balance(pairs)
+            entry.update(tplh=figures.tplh, tphl=figures.tphl, cell_pct=figures.cell_pct,
+                         arc_pct=figures.arc_pct, worst_arc=arcs(spec)[figures.worst_arc].label,
+                         delays=[list(pair) for pair in pairs])
+    return found
+
+
+def skewed_figures(cell, netlist, inverter, inverter_size, point):
+    spec = cell_spec(cell)
+    batches = []
+    for corner in SKEWED:
+        batches.append(Batch(levels_deck, read_levels, spec, netlist, inverter, inverter_size, [point], corner,
+                             "skewed_levels"))
+        batches.append(Batch(switching_deck, read_switching, spec, netlist, inverter, inverter_size, [point],
+                             corner, "skewed_switching"))
+    results = run_batches(batches)
+    found = {}
+    for number, corner in enumerate(SKEWED):
+        level = results[2 * number][0]
+        point_vm = results[2 * number + 1][0]
+        value, vector = least(delta_v(spec, point_vm, level["cmp"]))
+        found[corner.name] = {"least_dv": value, "least_vector": spec.label(vector)}
+    return found
+
+
+def windows(cell, delta_lengths, weights):
+    """Window of every S at every realisable delta, and the widest choice."""
+    function = threshold.CELLS[cell].function
+    deltas = [threshold.exact(round(weight, 3)) for weight in weights]
+    rows = []
+    for subset in function.ratio_subsets():
+        for length, delta in zip(delta_lengths, deltas):
+            window = function.ratio_form(subset, delta).window()
+            rows.append({"subset": list(subset), "ld": length, "delta": float(delta),
+                         "low": float(window.low), "high": float(window.high),
+                         "width": float(window.width)})
+    choice = threshold.widest_window(function, deltas)
+    return rows, list(choice.form.subset), float(choice.form.delta)
+
+
+# choice file
+
+def point_of(entry):
+    return Point(**entry) if isinstance(entry, dict) else entry
+
+
+def write_choice(chosen, path=None):
+    path = path or CHOICE
+    lines = ["# generated by python3 -m merta.sizing sweep", "# W and L in um, nf fingers", ""]
+    for cell, point in chosen.items():
+        lines.append(f"[{cell}]")
+        for device, (width, length, count) in sizes(cell, point).items():
+            lines.append(f"{device} = {{ W = {rules.um(width):g}, L = {rules.um(length):g}, nf = {count} }}")
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def read_choice(path=None):
+    path = Path(path or CHOICE)
+    if not path.is_file():
+        raise SizingError(f"{path} is missing (run python3 -m merta.sizing sweep)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    chosen = {}
+    for cell, devices in data.items():
+        chosen[cell] = {}
+        for device, values in devices.items():
+            try:
+                width, length, count = rules.nm(values["W"]), rules.nm(values["L"]), values["nf"]
+            except (KeyError, TypeError) as error:
+                raise SizingError(f"{path}: {cell} {device} lacks W, L or nf ({error})") from None
+            if not isinstance(count, int) or count < 1:
+                raise SizingError(f"{path}: {cell} {device} has nf = {count!r}")
+            chosen[cell][device] = (width, length, count)
+    return chosen
+
+
+def netlist_sizes(netlist):
+    found = {}
+    for device in netlist.devices:
+        try:
+            width = rules.nm(float(device.parameter("W")))
+            length = rules.nm(float(device.parameter("L")))
+            count = int(device.parameter("nf"))
+        except (ValueError, rules.RuleError) as error:
+            raise SizingError(f"{netlist.name} {device.name}: W, L or nf is not a plain number ({error})") from None
+        found[device.name.upper()] = (width, length, count)
+    return found
+
+
+def point_from_sizes(cell, sized):
+    """The sweep point that gives these device sizes, refused when none does."""
+    if cell == "INV_X1":
+        point = Point(0, 0, 0, 0, sized["MN"][0], sized["MP"][0])
+    else:
+        layout = LAYOUT[cell]
+        (n_name, weight), = layout["n"].items()
+        point = Point(sized[n_name][0] // weight, sized[layout["p"][0]][0], sized[n_name][1],
+                      sized["MND"][1], sized["MNO"][0], sized["MPO"][0])
+    if sizes(cell, point) != sized:
+        raise SizingError(f"{cell}: device sizes {sized} are not a point of the sweep's form")
+    return point
+
+
+
+# apply
+
+def schematic_value(nanometres):
+    text = f"{rules.um(nanometres):.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def attribute_blocks(text):
+    """Spans of the attribute blocks of component lines, braces escaped with a backslash skipped."""
+    spans = []
+    for match in re.finditer(r"^C \{[^}]*\}[^{\n]*\{", text, re.MULTILINE):
+        start = match.end()
+        depth = 1
+        position = start
+        while depth:
+            if position >= len(text):
+                raise SizingError("unterminated attribute block in a schematic")
+            character = text[position]
+            if character == "\\":
+                position += 2
+                continue
+            depth += {"{": 1, "}": -1}.get(character, 0)
+            position += 1
+        spans.append((start, position - 1))
+    return spans
+
+
+def rewrite_schematic(text, devices, source="schematic"):
+    """Set W, L and nf of the named instances and leave every other byte alone."""
+    found = set()
+    pieces = []
+    last = 0
+    for start, end in attribute_blocks(text):
+        block = text[start:end]
+        name = re.search(r"(?:^|\s)name=(\S+)", block)
+        if not name or name.group(1).upper() not in devices:
+            continue
+        device = name.group(1).upper()
+        if device in found:
+            raise SizingError(f"{source}: instance {device} appears twice")
+        found.add(device)
+        width, length, count = devices[device]
+        for key, value in (("W", schematic_value(width)), ("L", schematic_value(length)), ("nf", str(count))):
+            block, replaced = re.subn(rf"(^|\s){key}=(\"[^\"]*\"|\S+)", lambda m: f"{m.group(1)}{key}={value}",
+                                      block)
+            if replaced != 1:
+                raise SizingError(f"{source}: instance {device} has {replaced} {key}= attributes")
+        pieces += [text[last:start], block]
+        last = end
+    missing = set(devices) - found
+    if missing:
+        raise SizingError(f"{source}: no instance {', '.join(sorted(missing))}")
+    return "".join(pieces) + text[last:]
+
+
+def apply_choice(folder=None):
+    folder = Path(folder or SCHEMATICS)
+    chosen = read_choice()
+    updates = {}
+    for cell, devices in chosen.items():
+        path = folder / f"{cell}.sch"
+        if not path.is_file():
+            raise SizingError(f"{path} is missing")
+        updates[path] = rewrite_schematic(path.read_text(), devices, str(path))
+    changed = []
+    for path, text in updates.items():
+        if path.read_text() != text:
+            path.write_text(text)
+            changed.append(path)
+    return changed
+
+
+# sweep
+
+def entry_record(entry):
+    record = {key: value for key, value in entry.items() if key not in ("point", "index", "delays")}
+    record["point"] = vars(entry["point"]).copy()
+    return record
+
+
+def first_choice_table(chosen):
+    lines = ["cell\tinstance\tW um\tL um\tnf"]
+    for cell, point in chosen.items():
+        for device, (width, length, count) in sizes(cell, point).items():
+            lines.append(f"{cell}\t{device}\t{rules.um(width):g}\t{rules.um(length):g}\t{count}")
+    return "\n".join(lines) + "\n"
+
+
+def sweep(netlists=NETLISTS, first_choice=None, top=5):
+    started = time.monotonic()
+    spent = cpu_seconds()
+    summary = {"cells": {}}
+
+    inverter = load_netlist("INV_X1", netlists)
+    inverter_entries, inverter_count = size_inverter(inverter)
+    inverter_point = inverter_entries[0]["point"]
+    inverter_size = sizes("INV_X1", inverter_point)
+    chosen = {"INV_X1": inverter_point}
+    finals = full_figures("INV_X1", inverter, inverter, inverter_size, [inverter_point], CORNERS)
+    summary["cells"]["INV_X1"] = {
+        "points": inverter_count, "screened": inverter_count, "transients": inverter_count,
+        "grid": {key: list(values) for key, values in INVERTER_GRID.items()},
+        "candidates": [entry_record(e) for e in inverter_entries[:top]],
+        "chosen": vars(inverter_point).copy(), "final": finals[0],
+    }
+
+    for cell in LAYOUT:
+        netlist = load_netlist(cell, netlists)
+        entries, screened, survived = size_cell(cell, netlist, inverter, inverter_size)
+        if not entries:
+            raise SizingError(f"{cell}: no point of the grid keeps least Delta V at {DV_FLOOR_MV:g} mV at both corners")
+        leading = entries[:top]
+        finals = full_figures(cell, netlist, inverter, inverter_size, [e["point"] for e in leading], CORNERS)
+        passing = [n for n, f in enumerate(finals)
+                   if all(meets_floor(f["corners"][c.name]["least_dv"]) for c in CORNERS)]
+        if not passing:
+            raise SizingError(f"{cell}: no leading candidate keeps the floor on the whole cell")
+        pick = leading[passing[0]]["point"]
+        chosen[cell] = pick
+        summary["cells"][cell] = {
+            "points": len(comparator_points()) * len(output_points()), "screened": screened,
+            "transients": survived,
+            "grid": {key: list(values) for key, values in {**COMPARATOR_GRID, **OUTPUT_GRID}.items()},
+            "candidates": [dict(entry_record(e), final=f) for e, f in zip(leading, finals)],
+            "chosen": vars(pick).copy(), "final": finals[passing[0]],
+            "least_arc": entry_record(min(entries, key=lambda e: (e["arc_pct"], e["index"]))),
+            "skewed": skewed_figures(cell, netlist, inverter, inverter_size, pick),
+        }
+        if first_choice:
+            Path(first_choice).write_text(first_choice_table(chosen))
+
+    lengths = list(COMPARATOR_GRID["ld"])
+    cases = [(DELTA_W, UNIT_L, length) for length in lengths]
+    cases += [(chosen[cell].wn, chosen[cell].ln, chosen[cell].ld) for cell in LAYOUT]
+    weights = measure_delta_weights(cases)
+    for offset, cell in enumerate(LAYOUT):
+        summary["cells"][cell]["delta_weight"] = weights[len(lengths) + offset]
+        rows, subset, delta = windows(cell, lengths, weights[:len(lengths)])
+        if tuple(subset) != threshold.CELLS[cell].subset:
+            raise SizingError(f"{cell}: the widest window is at S = {subset}, not the schematic's "
+                              f"{list(threshold.CELLS[cell].subset)}")
+        summary["cells"][cell]["windows"] = rows
+        summary["cells"][cell]["widest"] = {"subset": subset, "delta": delta}
+    summary["delta_lengths"] = lengths
+    summary["delta_weights"] = weights[:len(lengths)]
+    summary["cpu_seconds"] = cpu_seconds() - spent
+    summary["wall_seconds"] = time.monotonic() - started
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    (RUNS / "sweep.json").write_text(json.dumps(summary, indent=1))
+    write_choice(chosen)
+    return summary, chosen
+
+
+
+# report
+
+def millivolts(value):
+    return f"{value:.0f}"
+
+
+def chosen_figures(netlists):
+    """Figures of the chosen sizes, run on the netlists as they stand."""
+    chosen = read_choice()
+    inverter = load_netlist("INV_X1", netlists)
+    found = {}
+    for cell in ("INV_X1",) + tuple(LAYOUT):
+        netlist = load_netlist(cell, netlists)
+        drawn = netlist_sizes(netlist)
+        if cell not in chosen:
+            raise SizingError(f"{CHOICE} has no {cell}")
+        if drawn != chosen[cell]:
+            raise SizingError(f"{netlist.name}: netlist sizes differ from {CHOICE.name} "
+                              "(run python3 -m merta.sizing apply and make netlists)")
+        found[cell] = point_from_sizes(cell, drawn)
+    inverter_size = sizes("INV_X1", found["INV_X1"])
+    figures = {}
+    for cell, point in found.items():
+        netlist = load_netlist(cell, netlists)
+        entry = full_figures(cell, netlist, inverter, inverter_size, [point], CORNERS)[0]
+        if cell in LAYOUT:
+            entry["skewed"] = skewed_figures(cell, netlist, inverter, inverter_size, point)
+        figures[cell] = entry
+    weights = measure_delta_weights([(found[cell].wn, found[cell].ln, found[cell].ld) for cell in LAYOUT])
+    for cell, weight in zip(LAYOUT, weights):
+        figures[cell]["delta_weight"] = weight
+    return found, figures
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "|".join(" --- " for _ in head) + "|"]
+    lines += ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
+    return lines
+
+
+def device_rows(cell, point):
+    return [(device, f"{rules.um(w):g}", f"{rules.um(l):g}", count)
+            for device, (w, l, count) in sizes(cell, point).items()]
+
+
+def knob_text(cell, point):
+    if cell == "INV_X1":
+        return f"n {rules.um(point.won):g}, p {rules.um(point.wop):g}"
+    return (f"W_n {rules.um(point.wn):g}, W_p {rules.um(point.wp):g}, L_n {rules.um(point.ln):g}, "
+            f"L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, out p {rules.um(point.wop):g}")
+
+
+def write_report(netlists=None, path=None):
+    netlists = netlists or NETLISTS
+    summary_path = RUNS / "sweep.json"
+    if not summary_path.is_file():
+        raise SizingError(f"{summary_path} is missing (run python3 -m merta.sizing sweep)")
+    summary = json.loads(summary_path.read_text())
+    found, figures = chosen_figures(netlists)
+    text = render_report(summary, found, figures)
+    Path(path or REPORT).write_text(text)
+    return text
+
+
+def render_report(summary, found, figures):
+    cells = summary["cells"]
+    out = [
+        "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing apply, "
+        "make netlists, python3 -m merta.sizing report) -->",
+        "",
+        "# Sizing of INV_X1, MAJ3_X1 and GEN2_X1",
+        "",
+        "The device sizes of the three cells come from a fixed-grid ngspice sweep on the schematic netlists "
+        "(build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and the "
+        "kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa compatibility "
+        "mode, which bins a fingered device on the width of one finger. Every figure in the tables of chosen sizes was rerun by "
+        "`python3 -m merta.sizing report` on the netlists written from the schematics after "
+        "`python3 -m merta.sizing apply`. The chosen sizes are kept in merta/sizing_choice.toml.",
+        "",
+        "A point of the grid must keep the least Delta V at 100 mV or more at both corners. Among those, "
+        "the smallest cell imbalance at tt is chosen first and the smallest worst-arc imbalance second, "
+        f"both compared in steps of {RANK_STEP_PCT:g} %. The DC screen runs first. Because the "
+        "comparator node draws no DC current into the output inverter, its levels and the switching point "
+        "V_M are simulated on separate grids and combined, and only the points that pass the screen get "
+        "transients. The leading candidates are then simulated again as whole cells.",
+        "",
+        "Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four "
+        f"INV_X1 inputs and a maximum time step of {STEP_PS} ps. Delta V is V_M minus the comparator node "
+        "on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight "
+        "is the on-current of the delta device over that of one unit n device, both with gate and drain at "
+        "VDD, at tt.",
+        "",
+    ]
+    out += ["## Chosen sizes", ""]
+    for cell, point in found.items():
+        entry = figures[cell]
+        out += [f"### {cell}", ""]
+        out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
+        rows = []
+        if cell in LAYOUT:
+            widest = cells[cell]["widest"]
+            rows.append(("S", "{" + ", ".join(threshold.CELLS[cell].subset) + "}"))
+            rows.append(("delta", f"L_d = {rules.um(point.ld):g} um, weight {entry['delta_weight']:.3f} at tt"))
+            for corner in CORNERS:
+                data = entry["corners"][corner.name]
+                rows.append((f"least Delta V, {corner.name} (mV)",
+                             f"{millivolts(data['least_dv'])} (vector {'/'.join(cell_spec(cell).inputs)} = "
+                             f"{data['least_vector']}, V_M {data['vm']:.3f} V)"))
+        rows.append(("tpLH, tt (ps)", f"{entry['tplh']:.1f}"))
+        rows.append(("tpHL, tt (ps)", f"{entry['tphl']:.1f}"))
+        rows.append(("cell imbalance, tt (%)", f"{entry['cell_pct']:.1f}"))
+        rows.append(("worst-arc imbalance, tt (%)", f"{entry['arc_pct']:.1f} (arc {entry['worst_arc']})"))
+        for corner in CORNERS:
+            data = entry["corners"][corner.name]
+            rows.append((f"static current, {corner.name}, max / mean (uA)",
+                         f"{data['static_max']:.3g} / {data['static_mean']:.3g}"))
+        out += table(("figure", "value"), rows) + [""]
+        if cell in LAYOUT:
+            skewed = entry["skewed"]
+            out += ["Least Delta V at the skewed corners (information only):", ""]
+            out += table(("corner", "temp (C)", "least Delta V (mV)", "vector"),
+                         [(c.process, f"{c.temp:g}", millivolts(skewed[c.name]["least_dv"]),
+                           skewed[c.name]["least_vector"]) for c in SKEWED]) + [""]
+            wrong = [f"{c.process} at {c.temp:g} C" for c in SKEWED if skewed[c.name]["least_dv"] < 0]
+            if wrong:
+                out += [f"A negative least Delta V means that the cell computes a wrong output, which the chosen "
+                        f"sizes of {cell} do at {' and '.join(wrong)}.", ""]
+        arc_rows = [(arc.label, f"{rise:.1f}", f"{fall:.1f}", f"{imbalance(rise, fall):.1f}")
+                    for arc, (rise, fall) in zip(arcs(cell_spec(cell)), entry["delays"])]
+        out += ["Arcs at tt:", ""]
+        out += table(("arc", "output rise (ps)", "output fall (ps)", "imbalance (%)"), arc_rows) + [""]
+
+    out += ["## Candidates", ""]
+    for cell, data in cells.items():
+        out += [f"### {cell}", ""]
+        grid = ", ".join(f"{key} {'/'.join(f'{rules.um(v):g}' for v in values)}"
+                         for key, values in data["grid"].items())
+        if cell in LAYOUT:
+            out.append(f"The grid ({grid}, in um) holds {data['points']} points. "
+                       f"{data['transients']} of them passed the DC screen and were run as transients.")
+        else:
+            out.append(f"The grid ({grid}, in um) holds {data['points']} points, each run as a transient "
+                       "with four loads of its own sizes. Ties in whole percent go to the smaller total width.")
+        out.append("")
+        rows = []
+        for rank, candidate in enumerate(data["candidates"], 1):
+            point = Point(**candidate["point"])
+            row = [rank, knob_text(cell, point), f"{candidate['cell_pct']:.1f}", f"{candidate['arc_pct']:.1f}"]
+            if cell in LAYOUT:
+                row += [millivolts(candidate["least_dv"]["tt"]), millivolts(candidate["least_dv"]["ss"])]
+            rows.append(row)
+        head = ["rank", "sizes (um)", "cell imbalance (%)", "worst arc (%)"]
+        if cell in LAYOUT:
+            head += ["least Delta V tt (mV)", "least Delta V ss (mV)"]
+        out += table(head, rows) + [""]
+        if "least_arc" in data:
+            best = data["least_arc"]
+            out.append(f"The least worst-arc imbalance of all transients of the grid was {best['arc_pct']:.1f} % "
+                       f"(arc {best['worst_arc']}), at {knob_text(cell, Point(**best['point']))} um, where the "
+                       f"cell imbalance was {best['cell_pct']:.1f} %.")
+            out.append("")
+
+    out += ["## Windows", ""]
+    out.append("The delta weights of the grid's delta lengths, against a 0.42/0.15 um unit n device at tt, "
+               "give these windows of k = (p unit conductance)/(n unit conductance) for every S. The width is "
+               "k_hi/k_lo.")
+    out.append("")
+    for cell in LAYOUT:
+        subsets = []
+        for row in cells[cell]["windows"]:
+            if row["subset"] not in subsets:
+                subsets.append(row["subset"])
+        shapes = {}
+        for row in cells[cell]["windows"]:
+            shapes.setdefault(tuple(row["subset"]), []).append((row["low"], row["high"]))
+        shown = [subsets[0]] + [s for s in subsets[1:] if shapes[tuple(s)] != shapes[tuple(subsets[0])]]
+        rows = [("{" + ", ".join(row["subset"]) + "}", f"{rules.um(row['ld']):g}", f"{row['delta']:.3f}",
+                 f"{row['low']:.3f}", f"{row['high']:.3f}", f"{row['width']:.3f}")
+                for row in cells[cell]["windows"] if row["subset"] in shown]
+        out += [f"### {cell}", ""]
+        out += table(("S", "L_d (um)", "delta", "k_lo", "k_hi", "width"), rows) + [""]
+        hidden = [s for s in subsets if s not in shown]
+        if hidden:
+            out.append(f"S = {' and '.join('{' + ', '.join(s) + '}' for s in hidden)} give the same windows as "
+                       f"{{{', '.join(shown[0])}}}.")
+        widest = cells[cell]["widest"]
+        length = next(row["ld"] for row in cells[cell]["windows"] if row["delta"] == widest["delta"])
+        out.append(f"The widest window is at S = {{{', '.join(widest['subset'])}}} with delta "
+                   f"{widest['delta']:.3f} (L_d = {rules.um(length):g} um). Equal widths go to the smaller "
+                   f"delta. The schematic's S is {{{', '.join(threshold.CELLS[cell].subset)}}}.")
+        out.append("")
+
+    out += ["## Objectives not met", ""]
+    misses = []
+    for cell, entry in figures.items():
+        if entry["cell_pct"] > 15:
+            misses.append(f"{cell} has a cell imbalance of {entry['cell_pct']:.1f} % at tt, over 15 %.")
+        if entry["arc_pct"] > 15:
+            line = (f"{cell} has a worst-arc imbalance of {entry['arc_pct']:.1f} % at tt (arc "
+                    f"{entry['worst_arc']}), over the 15 % stretch goal.")
+            best = cells.get(cell, {}).get("least_arc")
+            if best and best["arc_pct"] > 15:
+                line += (f" No point of the grid reaches it (the least is {best['arc_pct']:.1f} %), because "
+                         "inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to "
+                         "make it rise.")
+            misses.append(line)
+        over = [f"{entry['corners'][c.name]['static_max']:.0f} uA at {c.name}" for c in CORNERS
+                if entry["corners"][c.name]["static_max"] > 100]
+        if over:
+            misses.append(f"{cell} draws up to {' and '.join(over)}, over the 100 uA stretch limit. Static "
+                          "current was not an objective of the sweep.")
+    out += ([f"- {line}" for line in misses] or ["Every objective was met."]) + [""]
+
+    out += ["## Run", ""]
+    out.append(f"The sweep took {summary['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice "
+               f"({summary['wall_seconds'] / 60:.1f} minutes of wall time, at most four single-threaded "
+               "ngspice processes at a time).")
+    out.append("")
+    return "\n".join(out)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m merta.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("sweep")
+    run.add_argument("--netlists", default=str(NETLISTS))
+    run.add_argument("--first-choice")
+    commands.add_parser("apply")
+    report = commands.add_parser("report")
+    report.add_argument("--netlists", default=str(NETLISTS))
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "sweep":
+            summary, chosen = sweep(options.netlists, options.first_choice)
+            print(first_choice_table(chosen), end="")
+            print(f"ngspice CPU {summary['cpu_seconds']:.0f} s, wall {summary['wall_seconds']:.0f} s")
+        elif options.command == "apply":
+            for path in apply_choice():
+                print(f"rewrote {path}")
+        else:
+            write_report(options.netlists)
+            print(f"wrote {REPORT}")
+    except (SizingError, SpiceError, rules.RuleError, threshold.ThresholdError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
