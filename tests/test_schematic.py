@@ -83,6 +83,15 @@ def test_empty_cells_keep_their_ports(netlists):
 
 def test_fingered_device(netlists):
     device = netlists["GEN2_X1"].device("MNG1")
+    assert device.nf == 2
+    assert device.finger_w * device.nf == device.w
+
+
+def test_finger_width_of_written_netlist():
+    text = (".subckt GEN2_X1 G1 P1 G0 VGND VNB VPB VPWR X\n"
+            "XMNG1 cmp G1 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1\n"
+            ".ends\n")
+    device = schematic.parse(text).device("MNG1")
     assert (device.w, device.nf, device.finger_w) == (840, 2, 420)
 
 

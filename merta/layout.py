@@ -1,0 +1,808 @@
+"""Magic layouts of the merta_hd cells, drawn from the rule table and the schematic netlists.
+
+    python3 -m merta.layout [--root DIR] [--out DIR] [CELL ...]
+
+Every W, L and nf comes from build/xschem/CELL.spice through merta.schematic, so a change of sizing
+is followed by running this again (make mag).
+"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from merta import magfile, placer, rules, schematic
+from merta.magfile import Label, Rect
+from merta.placer import SKY130, Column, Shape
+
+ROOT = Path(__file__).resolve().parent.parent
+MAG_FOLDER = Path("mag") / "hd"
+CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TAP", "FILL")
+NFET, PFET = rules.LIMITS.models
+COMPARATOR = "cmp"
+
+RAILS = {"VGND": "ground", "VPWR": "power"}
+WELLS = {"VNB": "ground", "VPB": "power"}
+CLASSES = {"TAP": "CORE WELLTAP", "FILL": "CORE SPACER"}
+GENERATOR = "make mag (python3 -m merta.layout)"
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Rows of the template that every cell shares, in nm."""
+
+    template: rules.Template
+    process: placer.Process = SKY130
+
+    @property
+    def pad_licon(self):
+        bottom = self.template.n_band.top + self.process.polycont_diff_spacing
+        top = bottom + self.process.licon
+        if top + self.process.polycont_psdm_spacing > self.template.psdm_bottom:
+            raise LayoutError(f"no room for gate contacts between the bands of template {self.template.name}")
+        return bottom, top
+
+    @property
+    def pad(self):
+        bottom, top = self.pad_licon
+        return bottom - self.process.poly_licon_long, top + self.process.poly_licon_long
+
+    @property
+    def npc(self):
+        bottom, top = self.pad_licon
+        return bottom - self.process.npc_licon_enclosure, top + self.process.npc_licon_enclosure
+
+    @property
+    def n_lane(self):
+        """li1 over the top of the n band, clear of rail contacts kept to the first row."""
+        process = self.process
+        bottom = self.template.n_band.bottom + process.diff_licon_side + process.licon + process.li_spacing
+        top = bottom + process.li_width
+        if top + process.li_spacing > self.pad[0]:
+            raise LayoutError("no room for li1 over the n band")
+        return bottom, top
+
+    @property
+    def hvtp(self):
+        """The rows of HVTP: those of the nwell, which passes the top edge as the kit's HVTP band does not."""
+        return self.template.nwell.bottom, self.template.nwell.top
+
+    @property
+    def p_top(self):
+        """Highest top of a pFET gate. The cell keeps a strip of HVTP one HVTP width tall across its whole
+        width at the top, so that it meets the kit's cells and a mirrored row; a gate keeps clear of it."""
+        process = self.process
+        return self.hvtp[1] - process.hvtp_width - process.hvtp_gate_spacing
+
+    def finger_limit(self, band):
+        if band == "n":
+            return self.template.n_band.height
+        limit = self.p_top - self.template.p_band.bottom
+        if limit < rules.LIMITS.pfet_min_w:
+            raise LayoutError(f"no room for a pFET under the HVTP strip of template {self.template.name}")
+        return limit
+
+    @property
+    def finger_limits(self):
+        return {NFET: self.finger_limit("n"), PFET: self.finger_limit("p")}
+
+    def span(self, band, width):
+        limit = self.finger_limit(band)
+        if width > limit:
+            raise LayoutError(f"a finger of {width} nm does not fit the {band} band, {limit} nm here")
+        bottom = self.template.n_band.bottom if band == "n" else self.template.p_band.bottom
+        return bottom, bottom + width
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    model: str
+    w: int
+    l: int
+
+
+def fingers(device, limit):
+    """Equal fingers on the grid, the fewest that are at least nf and no wider than limit."""
+    count = max(device.nf, math.ceil(device.w / limit))
+    while device.w % (count * rules.GRID_NM):
+        count += 1
+        if device.w // count < rules.LIMITS.sim_min_w:
+            raise LayoutError(f"{device.instance}: W = {device.w} nm does not split into equal fingers of "
+                              f"{rules.LIMITS.sim_min_w} to {limit} nm on the {rules.GRID_NM} nm grid")
+    width = device.w // count
+    rules.check_device(device.model, width, device.l, name=device.instance)
+    return [Finger(device.instance, device.model, width, device.l)] * count
+
+
+@dataclass
+class Strip:
+    name: str
+    band: str
+    items: list = field(default_factory=list)
+
+
+@dataclass
+class Part:
+    """A diffusion contact or a gate in a strip."""
+
+    kind: str
+    strip: Strip
+    net: str
+    finger: Finger = None
+    rail: bool = False
+    confined: bool = False
+    reach: tuple = None
+    span: tuple = None
+    step: tuple = None
+    column: Column = None
+
+
+@dataclass
+class Drawn:
+    name: str
+    shapes: list
+    width: int
+    labels: list
+    properties: dict
+
+
+class Plan:
+    """Columns in x order, and the strips, lanes, links and bars that join them once they are placed."""
+
+    def __init__(self, frame, name):
+        self.frame, self.process, self.name = frame, frame.process, name
+        self.columns, self.builders, self.strips = [], [], []
+        self.joins, self.requests = [], []
+
+    def strip(self, band):
+        strip = Strip(f"{band}{len(self.strips)}", band)
+        self.strips.append(strip)
+        return strip
+
+    def contact(self, strip, net, rail=False, confined=False, reach=None):
+        part = Part("contact", strip, net, rail=rail, confined=confined, reach=reach)
+        strip.items.append(part)
+        return part
+
+    def gate(self, strip, finger, net):
+        part = Part("gate", strip, net, finger=finger, span=self.frame.span(strip.band, finger.w))
+        strip.items.append(part)
+        return part
+
+    def add(self, name, parts, builder):
+        column = Column(name)
+        for part in parts:
+            part.column = column
+        self.columns.append(column)
+        self.builders.append((column, builder))
+        return column
+
+    def contacts(self, name, parts, through=False, reach=None):
+        def build():
+            shapes = [shape for part in parts for shape in contact_shapes(self, part)]
+            if through:
+                wires = [shape for shape in shapes if shape.layer == "locali"]
+                bottom, top = min(wire.y0 for wire in wires), max(wire.y1 for wire in wires)
+                if reach:
+                    bottom, top = min(bottom, reach[0]), max(top, reach[1])
+                half = self.process.licon // 2
+                shapes = [shape for shape in shapes if shape.layer != "locali"]
+                shapes.append(Shape("locali", -half, bottom, half, top, parts[0].net))
+            return shapes
+
+        return self.add(name, parts, build)
+
+    def gates(self, name, parts, net, pad=None, stub=False, reach=None, barred=False):
+        return self.add(name, parts, lambda: gate_shapes(self, parts, net, pad, stub, reach, barred))
+
+    def wire(self, net, first, second, rows):
+        """li1 from one x to another over the given rows, once the columns are placed."""
+        self.joins.append(("locali", net, first, second, rows))
+
+    def bar(self, net, first, second):
+        """Poly over the gate contact row joining the gates of two columns."""
+        self.joins.append(("poly", net, first, second, self.frame.pad))
+
+    def label(self, net, where, rows):
+        self.requests.append((net, where, rows))
+
+    def resolve_spans(self):
+        for strip in self.strips:
+            kinds = [item.kind for item in strip.items]
+            if (not kinds or kinds[0] != "contact" or kinds[-1] != "contact"
+                    or any(first == second for first, second in zip(kinds, kinds[1:]))):
+                raise LayoutError(f"{self.name}: strip {strip.name} is not contact, gate, contact ... contact")
+            for index, item in enumerate(strip.items):
+                if item.kind == "contact":
+                    near = [strip.items[j].span for j in (index - 1, index + 1) if 0 <= j < len(strip.items)]
+                    item.span = (max(span[0] for span in near), min(span[1] for span in near))
+                    if len(near) == 2 and near[0] != near[1]:
+                        wider = 0 if near[0][1] - near[0][0] > near[1][1] - near[1][0] else 1
+                        item.step = ("left", "right")[wider], near[wider]
+
+    def place(self):
+        self.resolve_spans()
+        for column, builder in self.builders:
+            column.shapes = builder()
+        return placer.place(self.columns, self.process)
+
+    def fill(self):
+        """Diffusion between the columns of each strip, as tall as the gate beside it."""
+        filled = []
+        for strip in self.strips:
+            layer = "ndiff" if strip.band == "n" else "pdiff"
+            for first, second in zip(strip.items, strip.items[1:]):
+                gate = first if first.kind == "gate" else second
+                x0, x1 = side(first, "right"), side(second, "left")
+                if x1 > x0:
+                    filled.append(Shape(layer, x0, gate.span[0], x1, gate.span[1], "", frozenset({strip.name})))
+        return filled
+
+    def finish(self, netlist):
+        """Place, join, check, and size the cell in whole sites, centred."""
+        process, template = self.process, self.frame.template
+        shapes = self.place()
+        half = process.li_width // 2
+        for layer, net, first, second, rows in self.joins:
+            x0, x1 = sorted((first(), second()))
+            if layer == "locali":
+                x0, x1 = x0 - half, x1 + half
+            shapes.append(Shape(layer, x0, rows[0], x1, rows[1], net))
+        shapes += self.fill()
+        labels = [signal_label(self.frame, net, where(), rows) for net, where, rows in self.requests]
+        kinds = ("diff", "poly", "licon", "li")
+        right = max(shape.x1 + process.margin(kind) for shape in shapes for kind in shape.kinds if kind in kinds)
+        width = -(-right // template.site_width) * template.site_width
+        shift = (width - right) // 2 // rules.GRID_NM * rules.GRID_NM
+        shapes = [shape.moved(shift) for shape in shapes]
+        labels = [moved(label, shift) for label in labels]
+        return assemble(netlist, self.frame, shapes, width, labels)
+
+
+def side(part, which):
+    if part.kind == "contact":
+        return part.column.x
+    left = part.column.x - part.finger.l // 2
+    return left + part.finger.l if which == "right" else left
+
+
+def check_spacing(name, shapes, process):
+    broken = placer.violations(shapes, process)
+    if broken:
+        first, second, need = broken[0]
+        raise LayoutError(f"{name}: {first.layer} {first.net or '-'} at {corners(first)} and {second.layer} "
+                          f"{second.net or '-'} at {corners(second)} are closer than {need} nm")
+
+
+def corners(shape):
+    return f"({shape.x0}, {shape.y0}; {shape.x1}, {shape.y1})"
+
+
+def moved(label, shift):
+    return Label(label.layer, label.x0 + shift, label.y0, label.x1 + shift, label.y1, label.text,
+                 label.port, label.use, label.direction, label.abutment)
+
+
+def licon_rows(process, span, band, window=None):
+    low, high = span[0] + process.diff_licon_side, span[1] - process.diff_licon_side
+    if window:
+        low, high = max(low, window[0]), min(high, window[1])
+    pitch = process.licon + process.licon_spacing
+    count = (high - low + process.licon_spacing) // pitch
+    if count < 1:
+        raise LayoutError(f"no room for a contact in {band} diffusion from {span[0]} to {span[1]} nm")
+    if band == "n":
+        return [(low + pitch * index, low + pitch * index + process.licon) for index in range(count)]
+    return [(high - pitch * index - process.licon, high - pitch * index) for index in range(count)]
+
+
+def contact_shapes(plan, part):
+    """Licons on diffusion with their li1, relative to the licon centre."""
+    frame, process, template = plan.frame, plan.process, plan.frame.template
+    band, half = part.strip.band, process.licon // 2
+    if part.confined:
+        window = (template.n_band.bottom, frame.n_lane[0] - process.li_spacing)
+    elif part.rail:
+        window = None
+    else:
+        # li1 of a signal contact ends a spacing short of the rail's li1
+        clear = template.rail_li1_width // 2 + process.li_spacing + process.li_licon_long
+        window = (template.vgnd_centre + clear, template.vpwr_centre - clear)
+    rows = licon_rows(process, part.span, band, window)
+    strips = frozenset({part.strip.name})
+    shapes = [Shape("ndiffc" if band == "n" else "pdiffc", -half, bottom, half, top, part.net, strips)
+              for bottom, top in rows]
+    end = half + process.diff_licon_end
+    diffusion = "ndiff" if band == "n" else "pdiff"
+    shapes.append(Shape(diffusion, -end, part.span[0], end, part.span[1], "", strips))
+    if part.step:
+        # the wider gate keeps its full width of diffusion for the whole extension beside it
+        side, span = part.step
+        edge = half + process.licon_gate_spacing
+        x0, x1 = (-edge, process.diff_extension - edge) if side == "left" else (edge - process.diff_extension, edge)
+        shapes.append(Shape(diffusion, x0, span[0], x1, span[1], "", strips))
+    low, high = min(row[0] for row in rows), max(row[1] for row in rows)
+    # a confined rail contact ends flush under the lane, so its li1 is widened instead
+    widen = process.li_licon_long if part.confined else 0
+    extend = 0 if part.confined else process.li_licon_long
+    bottom, top = low - extend, high + extend
+    if part.rail and band == "n":
+        bottom = template.vgnd_centre
+    elif part.rail:
+        top = template.vpwr_centre
+    if part.reach:
+        bottom, top = min(bottom, part.reach[0]), max(top, part.reach[1])
+    shapes.append(Shape("locali", -half - widen, bottom, half + widen, top, part.net))
+    return shapes
+
+
+def gate_shapes(plan, parts, net, pad=None, stub=False, reach=None, barred=False):
+    """A gate, or an n and a p gate on one poly, relative to the gate's centre. pad is the offset of
+    the gate contact from that centre; a stub carries the poly up to the contact row for a bar, and a
+    barred gate is one that a bar joins."""
+    frame, process = plan.frame, plan.process
+    length = parts[0].finger.l
+    if any(part.finger.l != length for part in parts):
+        raise LayoutError(f"{plan.name}: the gates on one poly differ in L")
+    left, right = -(length // 2), -(length // 2) + length
+    strips = frozenset(part.strip.name for part in parts)
+    channels = frozenset((part.strip.name, *part.span) for part in parts)
+    shapes = []
+    for part in parts:
+        layer = "scnmos" if part.strip.band == "n" else "scpmos"
+        shapes.append(Shape(layer, left, part.span[0], right, part.span[1], net, strips))
+    bottom = min(part.span[0] for part in parts) - process.poly_endcap
+    top = max(part.span[1] for part in parts) + process.poly_endcap
+    shapes.append(Shape("poly", left, bottom, right, top, net, strips, channels))
+    if pad is None and not stub:
+        return shapes
+    pad_bottom, pad_top = frame.pad
+    if pad is None:
+        pad_left, pad_right = left, right
+    else:
+        reach_x = process.licon // 2 + process.poly_licon_enclosure
+        pad_left, pad_right = pad - reach_x, pad + reach_x
+    # a neck narrower than the gate or the pad would leave a poly width error in its corners, or a notch
+    # under a bar, so a short or barred gate's neck covers both, outside the band, and the gate's own
+    # poly reaches it
+    template = frame.template
+    bands = {part.strip.band for part in parts}
+    neck_left, neck_right = max(pad_left, left), min(pad_right, right)
+    narrow = barred or neck_right - neck_left < process.poly_width
+    if narrow:
+        neck_left, neck_right = min(pad_left, left), max(pad_right, right)
+    if bands == {"n"}:
+        low = max(top, template.n_band.top + process.poly_diff_spacing) if narrow else top
+        if low > top:
+            shapes.append(Shape("poly", left, top, right, low, net, strips, channels))
+        if narrow or low < pad_bottom:
+            shapes.append(Shape("poly", neck_left, low, neck_right, pad_top if narrow else pad_bottom, net))
+    if bands == {"p"}:
+        high = min(bottom, template.p_band.bottom - process.poly_diff_spacing) if narrow else bottom
+        if high < bottom:
+            shapes.append(Shape("poly", left, high, right, bottom, net, strips, channels))
+        if narrow or high > pad_top:
+            shapes.append(Shape("poly", neck_left, pad_bottom if narrow else pad_top, neck_right, high, net))
+    shapes.append(Shape("poly", pad_left, pad_bottom, pad_right, pad_top, net))
+    if pad is not None:
+        half = process.licon // 2
+        licon_bottom, licon_top = frame.pad_licon
+        shapes.append(Shape("polycont", pad - half, licon_bottom, pad + half, licon_top, net))
+        wire_bottom, wire_top = pad_bottom, pad_top
+        if reach:
+            wire_bottom, wire_top = min(wire_bottom, reach[0]), max(wire_top, reach[1])
+        shapes.append(Shape("locali", pad - half, wire_bottom, pad + half, wire_top, net))
+    return shapes
+
+
+def clear_right(process, length):
+    """Offset of a gate contact whose li1 must clear a contact column on the gate's right."""
+    return length // 2 + process.licon_gate_spacing - process.li_spacing - process.licon // 2
+
+
+def clear_left(process, length):
+    return -clear_right(process, length)
+
+
+def signal_label(frame, net, x, rows):
+    """A label on li1 at x, on a met1 track where one crosses the rows, else at their middle."""
+    half = frame.process.li_width // 2
+    centre = next((y for y in frame.template.pin_tracks() if rows[0] + half <= y <= rows[1] - half),
+                  (rows[0] + rows[1]) // 2)
+    return Label("locali", x - half, centre - half, x + half, centre + half, net)
+
+
+# whole cells
+
+def split(netlist, frame):
+    """Each device's fingers, by instance name."""
+    result = {}
+    for device in netlist.devices:
+        if device.model not in rules.LIMITS.models:
+            raise LayoutError(f"{netlist.cell}: {device.instance} is a {device.model}, which is not drawn")
+        result[device.instance] = fingers(device, frame.finger_limit("n" if device.model == NFET else "p"))
+    return result
+
+
+def other_end(device, net):
+    ends = {device.drain, device.source}
+    if net not in ends:
+        raise LayoutError(f"{device.instance} does not reach {net}")
+    rest = ends - {net}
+    return rest.pop() if rest else net
+
+
+def inverter(plan, n_strip, p_strip, n_fingers, p_fingers, input_net, output_net, reach=None):
+    """Rail, gate, output, gate, rail ... with the gates joined by poly and the outputs by li1 over the
+    n band. reach carries the input contact's li1 down to the n band's lane. Returns the x of the input
+    contact and of the first output column, as functions."""
+    frame, process = plan.frame, plan.process
+    count = max(len(n_fingers), len(p_fingers))
+    many = count > 1
+    lane = frame.n_lane if many else None
+    offset = clear_right(process, (n_fingers or p_fingers)[0].l)
+    gates, outputs = [], []
+    for index in range(count + 1):
+        has_n, has_p = index <= len(n_fingers), index <= len(p_fingers)
+        parts = []
+        if index % 2 == 0:
+            under = (reach is not None and index == 0) or (many and 0 < index < count)
+            if has_n:
+                parts.append(plan.contact(n_strip, "VGND", rail=True, confined=under))
+            if has_p:
+                parts.append(plan.contact(p_strip, "VPWR", rail=True))
+            plan.contacts(f"rail{index}", parts)
+        else:
+            if has_n:
+                parts.append(plan.contact(n_strip, output_net, reach=lane))
+            if has_p:
+                parts.append(plan.contact(p_strip, output_net, reach=lane))
+            outputs.append(plan.contacts(f"output{index}", parts, through=len(parts) == 2, reach=lane))
+        if index == count:
+            break
+        parts = []
+        if index < len(n_fingers):
+            parts.append(plan.gate(n_strip, n_fingers[index], input_net))
+        if index < len(p_fingers):
+            parts.append(plan.gate(p_strip, p_fingers[index], input_net))
+        first = index == 0
+        gates.append(plan.gates(f"gate{index}", parts, input_net, pad=offset if first else None,
+                                stub=many and not first, reach=reach if first else None, barred=many))
+    if many:
+        plan.bar(input_net, lambda: gates[0].x, lambda: gates[-1].x)
+        plan.wire(output_net, lambda: outputs[0].x, lambda: outputs[-1].x, lane)
+    return (lambda: gates[0].x + offset), (lambda: outputs[0].x)
+
+
+def draw_inverter(netlist, frame):
+    devices = split(netlist, frame)
+    n_device, p_device = single(netlist, NFET), single(netlist, PFET)
+    if n_device.gate != p_device.gate:
+        raise LayoutError(f"{netlist.cell}: the n and p devices have different gates")
+    output = other_end(n_device, "VGND")
+    if other_end(p_device, "VPWR") != output:
+        raise LayoutError(f"{netlist.cell}: the n and p devices drive different nets")
+    plan = Plan(frame, netlist.cell)
+    pad, out = inverter(plan, plan.strip("n"), plan.strip("p"), devices[n_device.instance],
+                        devices[p_device.instance], n_device.gate, output)
+    plan.label(n_device.gate, pad, frame.pad)
+    plan.label(output, out, frame.pad)
+    return plan.finish(netlist)
+
+
+def single(netlist, model, devices=None):
+    found = [device for device in (devices or netlist.devices) if device.model == model]
+    if len(found) != 1:
+        raise LayoutError(f"{netlist.cell}: the plan needs one {model} here, the netlist has {len(found)}")
+    return found[0]
+
+
+def draw_ratio(netlist, frame):
+    """Comparator (n inputs and delta from cmp to VGND, p inputs from VPWR to cmp) and output inverter."""
+    process = frame.process
+    devices = split(netlist, frame)
+    cell = netlist.cell
+    inverting = [device for device in netlist.devices if device.gate == COMPARATOR]
+    delta = [device for device in netlist.devices if device.gate == "VPWR" and device.model == NFET]
+    n_inputs = [device for device in netlist.devices if device.model == NFET
+                and device not in inverting + delta]
+    p_inputs = [device for device in netlist.devices if device.model == PFET and device not in inverting]
+    if len(delta) != 1 or len(n_inputs) != 1 or len(p_inputs) != 2 or len(inverting) != 2:
+        raise LayoutError(f"{cell}: the plan draws one n input, two p inputs, one delta device and an "
+                          f"output inverter; the netlist has {len(n_inputs)}, {len(p_inputs)}, {len(delta)} "
+                          f"and {len(inverting)} devices on cmp")
+    for device in n_inputs + delta:
+        if other_end(device, "VGND") != COMPARATOR:
+            raise LayoutError(f"{cell}: {device.instance} does not join cmp to VGND")
+    for device in p_inputs:
+        if other_end(device, "VPWR") != COMPARATOR:
+            raise LayoutError(f"{cell}: {device.instance} does not join VPWR to cmp")
+    if len(devices[delta[0].instance]) != 1:
+        raise LayoutError(f"{cell}: {delta[0].instance} needs {len(devices[delta[0].instance])} fingers; "
+                          f"the plan draws the delta device as one")
+    n_out, p_out = single(netlist, NFET, inverting), single(netlist, PFET, inverting)
+    output = other_end(n_out, "VGND")
+
+    plan = Plan(frame, cell)
+    n_strip, p_strip = plan.strip("n"), plan.strip("p")
+    lane = frame.n_lane
+
+    # n inputs, their fingers joined by a bar
+    pieces = devices[n_inputs[0].instance]
+    count = len(pieces)
+    comparator_columns, input_columns = [], []
+    for index in range(count + 1):
+        net = COMPARATOR if (count - index) % 2 == 0 else "VGND"
+        if net == COMPARATOR:
+            part = plan.contact(n_strip, net, reach=lane)
+            comparator_columns.append(plan.contacts(f"n{index}", [part]))
+        else:
+            part = plan.contact(n_strip, net, rail=True, confined=True)
+            plan.contacts(f"n{index}", [part])
+        if index == count:
+            break
+        gate = plan.gate(n_strip, pieces[index], n_inputs[0].gate)
+        first = index == 0
+        input_columns.append(plan.gates(f"input{index}", [gate], n_inputs[0].gate,
+                                        pad=clear_right(process, gate.finger.l) if first else None,
+                                        stub=count > 1 and not first, barred=count > 1))
+    if count > 1:
+        plan.bar(n_inputs[0].gate, lambda: input_columns[0].x, lambda: input_columns[-1].x)
+    n_pad = clear_right(process, pieces[0].l)
+    plan.label(n_inputs[0].gate, lambda: input_columns[0].x + n_pad, frame.pad)
+
+    # delta, its gate contact tied up to the next VPWR contact
+    finger = devices[delta[0].instance][0]
+    gate = plan.gate(n_strip, finger, "VPWR")
+    delta_pad = -(finger.l // 2) + process.poly_width - process.licon // 2 - process.poly_licon_enclosure
+    delta_column = plan.gates("delta", [gate], "VPWR", pad=delta_pad)
+    delta_column.anchor = delta_pad
+    tie = plan.contact(p_strip, "VPWR", rail=True, reach=frame.pad)
+    tie_column = plan.contacts("tie", [tie])
+    plan.wire("VPWR", lambda: delta_column.x + delta_pad, lambda: tie_column.x, frame.pad)
+
+    # p inputs on one strip of VPWR, gate, cmp, gate, VPWR ... contacts from the tie on; each cmp contact
+    # reaches down to the lane, so a gate's contact leans over a VPWR contact, and fingers share a bar
+    total = sum(len(devices[device.instance]) for device in p_inputs)
+    position = 0
+    for device in p_inputs:
+        pieces = devices[device.instance]
+        places = range(position + 1, position + len(pieces) + 1)
+        chosen = next((place for place in places if vpwr_side(place) != 0), places[0])
+        columns = []
+        for place, finger in zip(places, pieces):
+            gate = plan.gate(p_strip, finger, device.gate)
+            offset = None
+            if place == chosen:
+                offset = clear_right(process, finger.l) if vpwr_side(place) < place else clear_left(process, finger.l)
+                contact = (len(columns), offset)
+            columns.append(plan.gates(f"{device.instance}{place}", [gate], device.gate, pad=offset,
+                                      stub=len(pieces) > 1 and offset is None, barred=len(pieces) > 1))
+            if place % 2:
+                part = plan.contact(p_strip, COMPARATOR, reach=lane)
+                comparator_columns.append(plan.contacts(f"p{place}", [part]))
+            elif place < total:
+                plan.contacts(f"p{place}", [plan.contact(p_strip, "VPWR", rail=True)])
+        position += len(pieces)
+        if len(columns) > 1:
+            plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x)
+        index, offset = contact
+        plan.label(device.gate, lambda column=columns[index], offset=offset: column.x + offset, frame.pad)
+    # an even count of p fingers ends on VPWR, which the inverter's first rail contact gives
+    if total % 2:
+        p_strip = plan.strip("p")
+
+    pad, out = inverter(plan, n_strip, p_strip, devices[n_out.instance], devices[p_out.instance],
+                        COMPARATOR, output, reach=lane)
+    plan.wire(COMPARATOR, lambda: comparator_columns[0].x, pad, lane)
+    plan.label(COMPARATOR, lambda: comparator_columns[0].x, lane)
+    plan.label(output, out, frame.pad)
+    return plan.finish(netlist)
+
+
+def vpwr_side(position):
+    """Index of the VPWR contact beside the p gate at a position: contacts alternate VPWR, cmp, VPWR ...
+    from the tie (index 0), and gate n lies between contacts n - 1 and n."""
+    return position - 1 if (position - 1) % 2 == 0 else position
+
+
+def draw_tap(netlist, frame):
+    """One site: a p tap on VGND in the n band and an n tap on VPWR in the p band."""
+    template, process = frame.template, frame.process
+    width = template.site_width
+    shapes = []
+    for band, layer, contact, net in (("n", "psubdiff", "psubdiffcont", "VGND"),
+                                      ("p", "nsubdiff", "nsubdiffcont", "VPWR")):
+        x0, y0, x1, y1 = tap_box(frame, band)
+        shapes.append(Shape(layer, x0, y0, x1, y1, net))
+        centre = (x0 + x1) // 2
+        half = process.licon // 2
+        pitch = process.licon + process.licon_spacing
+        bottom = y0 + process.tap_licon_long
+        rows = []
+        while bottom + process.licon + process.tap_licon_long <= y1:
+            rows.append((bottom, bottom + process.licon))
+            bottom += pitch
+        shapes += [Shape(contact, centre - half, low, centre + half, high, net) for low, high in rows]
+        if net == "VGND":
+            wire = (template.vgnd_centre, rows[-1][1] + process.li_licon_long)
+        else:
+            wire = (rows[0][0] - process.li_licon_long, template.vpwr_centre)
+        shapes.append(Shape("locali", centre - half, wire[0], centre + half, wire[1], net))
+    return assemble(netlist, frame, shapes, width, [])
+
+
+def tap_box(frame, band):
+    """A tap as wide as the site leaves to it, with rows of licons, kept clear of the implant bands of
+    the kit's cells beside it and of a mirrored row."""
+    template, process = frame.template, frame.process
+    x0 = process.margin("diff")
+    x1 = template.site_width - x0
+    implant, mirrored = process.implant_enclosure, process.implant_spacing // 2
+    if band == "n":
+        y0 = template.vgnd_centre + mirrored + implant
+        y1 = y0 + 2 * process.tap_licon_long + process.licon
+        return x0, y0, x1, y1
+    y1 = template.vpwr_centre - mirrored - implant
+    y0 = y1 - 2 * process.tap_licon_long - 2 * process.licon - process.licon_spacing
+    return x0, y0, x1, y1
+
+
+def draw_fill(netlist, frame):
+    return assemble(netlist, frame, [], frame.template.site_width, [])
+
+
+def assemble(netlist, frame, shapes, width, labels):
+    """Add rails, wells and port labels; number the ports in the schematic's order."""
+    template, process = frame.template, frame.process
+    if width <= 0 or width % template.site_width:
+        raise LayoutError(f"{netlist.cell}: a cell {width} nm wide is not a whole number of {template.site} "
+                          f"sites of {template.site_width} nm")
+    shapes = shapes + rail_shapes(frame, width) + well_shapes(frame, width)
+    check_spacing(netlist.cell, shapes, process)
+    numbers = {port: number for number, port in enumerate(netlist.ports, start=1)}
+    driven = {net for device in netlist.devices for net in (device.drain, device.source)}
+    found = []
+    for label in labels:
+        if label.text in numbers:
+            direction = "output" if label.text in driven else "input"
+            label = Label(label.layer, label.x0, label.y0, label.x1, label.y1, label.text,
+                          numbers[label.text], "signal", direction)
+        found.append(label)
+    missing = [port for port in netlist.ports
+               if port not in RAILS and port not in WELLS and port not in {label.text for label in found}]
+    if missing:
+        raise LayoutError(f"{netlist.cell}: no label for port {', '.join(missing)}")
+    unknown = [port for port in netlist.ports if port in RAILS or port in WELLS]
+    half, x = process.mcon // 2, template.li1_x_offset
+    for port in unknown:
+        centre = template.vgnd_centre if port in ("VGND", "VNB") else template.vpwr_centre
+        layer = {"VGND": "metal1", "VPWR": "metal1", "VPB": "nwell", "VNB": "pwell"}[port]
+        use = RAILS.get(port) or WELLS[port]
+        found.append(Label(layer, x - half, centre - half, x + half, centre + half, port, numbers[port], use,
+                           "bidirectional", abutment=port in RAILS))
+    found.sort(key=lambda label: (label.port or len(numbers) + 1, label.text, label.x0, label.y0))
+    properties = {"FIXED_BBOX": f"0 0 {magfile.units(width)} {magfile.units(template.height)}"}
+    properties.update(implant_hints(frame, netlist.cell, width))
+    properties["MASKHINTS_HVTP"] = " ".join(str(magfile.units(value)) for box in hvtp_frame(frame, shapes, width)
+                                            for value in box)
+    properties["LEFclass"] = CLASSES.get(netlist.cell, "CORE")
+    properties["LEFsite"] = template.site
+    properties["LEFsymmetry"] = "X Y"
+    properties["generator"] = GENERATOR
+    return Drawn(netlist.cell, shapes, width, found, properties)
+
+
+def rail_shapes(frame, width):
+    process, template = frame.process, frame.template
+    shapes = []
+    half_metal, half_li, half_cut = template.rail_met1_width // 2, template.rail_li1_width // 2, process.mcon // 2
+    for net, centre in (("VGND", template.vgnd_centre), ("VPWR", template.vpwr_centre)):
+        shapes.append(Shape("metal1", 0, centre - half_metal, width, centre + half_metal, net))
+        shapes.append(Shape("locali", 0, centre - half_li, width, centre + half_li, net))
+        x = template.li1_x_offset
+        while x + half_cut <= width:
+            shapes.append(Shape("viali", x - half_cut, centre - half_cut, x + half_cut, centre + half_cut, net))
+            x += template.li1_x_pitch
+    return shapes
+
+
+def well_shapes(frame, width):
+    template, half = frame.template, frame.process.mcon // 2
+    overhang, x = template.nwell_overhang_x, template.li1_x_offset
+    return [Shape("nwell", -overhang, template.nwell.bottom, width + overhang, template.nwell.top, "VPB"),
+            Shape("pwell", x - half, template.vgnd_centre - half, x + half, template.vgnd_centre + half, "VNB")]
+
+
+def hvtp_frame(frame, shapes, width):
+    """HVTP over the cell's nwell rows like the kit's band, open around every pFET gate, which stays a
+    standard-Vt device. The strip left along the top edge meets a mirrored row's and every kit cell's band,
+    so no corner of HVTP lies on the row's edge, and it passes the edge only where the next row has HVTP
+    already. A side piece narrower than the HVTP width is dropped."""
+    process = frame.process
+    bottom, top = frame.hvtp
+    gates = [shape for shape in shapes if shape.layer == "scpmos"]
+    if not gates:
+        return [(0, bottom, width, top)]
+    clear = process.hvtp_gate_spacing
+    left, right = min(gate.x0 for gate in gates) - clear, max(gate.x1 for gate in gates) + clear
+    ceiling = max(gate.y1 for gate in gates) + clear
+    if top - ceiling < process.hvtp_width:
+        raise LayoutError(f"a pFET gate reaches {ceiling - clear} nm, which leaves less than {process.hvtp_width} "
+                          f"nm of HVTP above it")
+    left = 0 if left < process.hvtp_width else left
+    right = width if width - right < process.hvtp_width else right
+    boxes = [(0, bottom, left, top)] if left > 0 else []
+    boxes += [(right, bottom, width, top)] if right < width else []
+    return boxes + [(left, ceiling, right, top)]
+
+
+def implant_hints(frame, cell, width):
+    """Implant and nitride bands across the whole width, as the kit's cells have them, so that they abut."""
+    template, units = frame.template, magfile.units
+    if cell == "FILL":
+        return {}
+    if cell == "TAP":
+        implant = frame.process.implant_enclosure
+        ptap, ntap = tap_box(frame, "n"), tap_box(frame, "p")
+        return {"MASKHINTS_PSDM": f"0 {units(ptap[1] - implant)} {units(width)} {units(ptap[3] + implant)}",
+                "MASKHINTS_NSDM": f"0 {units(ntap[1] - implant)} {units(width)} {units(ntap[3] + implant)}"}
+    low = template.vgnd_centre - (template.nwell.top - template.vpwr_centre)
+    npc = frame.npc
+    return {"MASKHINTS_NSDM": f"0 {units(low)} {units(width)} {units(template.nsdm_top)}",
+            "MASKHINTS_PSDM": f"0 {units(template.psdm_bottom)} {units(width)} {units(template.nwell.top)}",
+            "MASKHINTS_NPC": f"0 {units(npc[0])} {units(width)} {units(npc[1])}"}
+
+
+DRAWERS = {"INV_X1": draw_inverter, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio, "TAP": draw_tap,
+           "FILL": draw_fill}
+
+
+def draw(cell, root=ROOT, template="hd"):
+    """The cell drawn from build/xschem/CELL.spice under root."""
+    if cell not in DRAWERS:
+        raise LayoutError(f"no layout plan for cell {cell}")
+    return draw_netlist(schematic.read(cell, root), template)
+
+
+def draw_netlist(netlist, template="hd"):
+    if netlist.cell not in DRAWERS:
+        raise LayoutError(f"no layout plan for cell {netlist.cell}")
+    return DRAWERS[netlist.cell](netlist, Frame(rules.template(template)))
+
+
+def mag_text(drawn):
+    rects = [Rect(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1) for shape in drawn.shapes]
+    return magfile.write(magfile.Cell(drawn.name, rects, drawn.labels, drawn.properties))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m merta.layout", description=__doc__.splitlines()[0])
+    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(CELLS)}")
+    parser.add_argument("--root", default=str(ROOT), help="project root holding build/xschem")
+    parser.add_argument("--out", default=None, help="folder for CELL.mag (default ROOT/mag/hd)")
+    args = parser.parse_args(argv)
+    out = Path(args.out) if args.out else Path(args.root) / MAG_FOLDER
+    texts = {}
+    try:
+        for cell in args.cells or CELLS:
+            texts[cell] = mag_text(draw(cell, args.root))
+    except (LayoutError, schematic.SchematicError, rules.RuleError, placer.PlacementError,
+            magfile.MagError) as error:
+        print(f"merta.layout: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    for cell, text in texts.items():
+        (out / f"{cell}.mag").write_text(text)
+        print(f"wrote {out / cell}.mag")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+* INV_X1 at the least widths
+.subckt INV_X1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends

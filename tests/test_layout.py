@@ -1,0 +1,444 @@
+from pathlib import Path
+
+import pytest
+
+from merta import geometry, layout, lef, magfile, placer, rules, schematic
+from merta.magfile import Rect
+
+ROOT = Path(__file__).resolve().parent.parent
+MAG = ROOT / "mag" / "hd"
+CASES = ROOT / "tests" / "cases" / "layout"
+SIZINGS = ("wide", "narrow", "corner")
+RATIO_AND_INVERTER = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+FRAME = layout.Frame(rules.HD)
+LIMITS = FRAME.finger_limits
+
+
+def committed(cell):
+    return magfile.read(MAG / f"{cell}.mag")
+
+
+def case_netlist(sizing, cell):
+    netlist = schematic.read_netlist(CASES / sizing / f"{cell}.spice", cell)
+    schematic.check_ports(netlist)
+    return netlist
+
+
+def reread(drawn):
+    return magfile.parse(layout.mag_text(drawn), drawn.name)
+
+
+def cell_of(*rects):
+    return magfile.Cell("case", list(rects))
+
+
+# committed layouts
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_committed_layout_is_what_the_generator_writes(cell):
+    text = (MAG / f"{cell}.mag").read_text()
+    assert text == layout.mag_text(layout.draw(cell, ROOT)), f"mag/hd/{cell}.mag is stale: run make mag"
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_drawn_devices_are_the_schematic_fingers(cell):
+    netlist = schematic.read(cell, ROOT)
+    drawn = geometry.check_devices(committed(cell), netlist, LIMITS)
+    assert all(width >= rules.LIMITS.sim_min_w for _, width, _, _ in drawn)
+    assert {net for *_, net in drawn} == {device.gate for device in netlist.devices}
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_hvtp_frame_spans_the_top_edge_and_clears_the_pfets(cell):
+    drawn = committed(cell)
+    width = int(drawn.properties["FIXED_BBOX"].split()[2]) * rules.MAGIC_UNIT_NM
+    geometry.check_hvtp(drawn, width, rules.HD.nwell.top, FRAME.process.hvtp_width,
+                        FRAME.process.hvtp_gate_spacing)
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_every_channel_has_a_free_line(cell):
+    lines = geometry.check_channels(committed(cell), rules.HD)
+    assert set(lines) == {channel.name for channel in rules.HD.channels}
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_outline_is_whole_sites(cell):
+    x0, y0, x1, y1 = (int(value) for value in committed(cell).properties["FIXED_BBOX"].split())
+    assert (x0, y0) == (0, 0)
+    assert (x1 * rules.MAGIC_UNIT_NM) % rules.HD.site_width == 0
+    assert y1 * rules.MAGIC_UNIT_NM == rules.HD.height
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_ports_numbered_in_schematic_order(cell):
+    netlist = schematic.read(cell, ROOT)
+    numbered = {label.text: label.port for label in committed(cell).labels if label.port}
+    assert numbered == {port: number for number, port in enumerate(netlist.ports, start=1)}
+
+
+@pytest.mark.parametrize("cell", ("MAJ3_X1", "GEN2_X1"))
+def test_comparator_node_is_labelled_on_li1(cell):
+    labels = [label for label in committed(cell).labels if label.text == layout.COMPARATOR]
+    assert [(label.layer, label.port) for label in labels] == [("locali", 0)]
+
+
+# other sizings
+
+@pytest.mark.parametrize("sizing", SIZINGS)
+@pytest.mark.parametrize("cell", RATIO_AND_INVERTER)
+def test_generator_follows_other_sizings(sizing, cell):
+    netlist = case_netlist(sizing, cell)
+    made = layout.draw_netlist(netlist)
+    drawn = reread(made)
+    geometry.check_devices(drawn, netlist, LIMITS)
+    geometry.check_channels(drawn, rules.HD)
+    geometry.check_hvtp(drawn, made.width, rules.HD.nwell.top, FRAME.process.hvtp_width,
+                        FRAME.process.hvtp_gate_spacing)
+
+
+def test_wide_devices_become_equal_fingers_on_the_grid():
+    drawn = geometry.devices(reread(layout.draw_netlist(case_netlist("wide", "INV_X1"))))
+    assert sorted(drawn) == [(layout.NFET, 420, 150, "A")] * 2 + [(layout.PFET, 500, 150, "A")] * 4
+
+
+@pytest.mark.parametrize("width, count", [(865, 1), (870, 2), (1800, 3), (2000, 4)])
+def test_finger_count(width, count):
+    device = schematic.parse_device(f"XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W={width / 1000} nf=1 m=1")
+    pieces = layout.fingers(device, 865)
+    assert len(pieces) == count and {piece.w for piece in pieces} == {width // count}
+
+
+def test_device_that_splits_into_no_fingers_is_refused():
+    device = schematic.parse_device("XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.31 nf=1 m=1")
+    with pytest.raises(layout.LayoutError, match="equal fingers"):
+        layout.fingers(device, rules.HD.n_band.height)
+
+
+# refusals
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="no such netlist"):
+        layout.draw("INV_X1", tmp_path)
+    assert layout.main(["--root", str(tmp_path), "--out", str(tmp_path / "out"), "INV_X1"]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(layout.LayoutError, match="no layout plan"):
+        layout.draw("nokit_cell", ROOT)
+
+
+@pytest.mark.parametrize("width", [rules.HD.site_width - 5, rules.HD.site_width + 5, 0])
+def test_width_off_the_site_grid_is_refused(width):
+    netlist = schematic.parse(".subckt FILL VGND VNB VPB VPWR\n.ends\n", "FILL")
+    with pytest.raises(layout.LayoutError, match="whole number"):
+        layout.assemble(netlist, FRAME, [], width, [])
+
+
+def test_width_of_whole_sites_is_taken():
+    netlist = schematic.parse(".subckt FILL VGND VNB VPB VPWR\n.ends\n", "FILL")
+    drawn = layout.assemble(netlist, FRAME, [], 2 * rules.HD.site_width, [])
+    assert drawn.width == 2 * rules.HD.site_width
+
+
+def test_unknown_template_is_refused():
+    with pytest.raises(rules.RuleError):
+        layout.draw_netlist(case_netlist("narrow", "INV_X1"), template="nokit")
+
+
+def test_ratio_plan_refuses_a_netlist_it_cannot_draw():
+    text = (CASES / "narrow" / "MAJ3_X1.spice").read_text().replace("XMPB cmp B VPWR", "XMPB cmp B VGND")
+    with pytest.raises(layout.LayoutError, match="MPB does not reach VPWR"):
+        layout.draw_netlist(schematic.parse(text, "MAJ3_X1"))
+
+
+# devices read back
+
+def transistor(x, width, length, net, layer="scnmos"):
+    """A gate at x with source, drain, an endcap carrying a gate contact, and a label on its li1."""
+    diffusion = "ndiff" if layer == "scnmos" else "pdiff"
+    rects = [Rect(diffusion, x - 100, 0, x, width), Rect(layer, x, 0, x + length, width),
+             Rect(diffusion, x + length, 0, x + length + 100, width),
+             Rect("poly", x, width, x + length, width + 400), Rect("polycont", x, width + 200, x + 170, width + 370),
+             Rect("locali", x, width + 200, x + 170, width + 370)]
+    labels = [magfile.Label("locali", x, width + 200, x + 170, width + 370, net)] if net else []
+    return rects, labels
+
+
+def cell_with(*gates):
+    cell = magfile.Cell("case")
+    for rects, labels in gates:
+        cell.rects += rects
+        cell.labels += labels
+    return cell
+
+
+def netlist_of(*lines):
+    return schematic.parse(".subckt X A B C\n" + "\n".join(lines) + "\n.ends\n")
+
+
+def test_device_width_and_length_follow_the_current():
+    assert geometry.devices(cell_with(transistor(0, 420, 150, "B"))) == [(layout.NFET, 420, 150, "B")]
+    turned = cell_of(Rect("ndiff", 0, 0, 420, 100), Rect("scnmos", 0, 100, 420, 250),
+                     Rect("ndiff", 0, 250, 420, 350))
+    assert geometry.devices(turned) == [(layout.NFET, 420, 150, "")]
+
+
+def test_gate_without_source_and_drain_is_refused():
+    with pytest.raises(geometry.GeometryError, match="opposite sides"):
+        geometry.devices(cell_of(Rect("ndiff", 0, 0, 100, 420), Rect("scnmos", 100, 0, 250, 420)))
+
+
+def test_two_labels_on_one_net_are_refused():
+    rects, labels = transistor(0, 420, 150, "B")
+    cell = cell_with((rects, labels + [magfile.Label("locali", 0, 620, 170, 790, "C")]))
+    with pytest.raises(geometry.GeometryError, match="one net"):
+        geometry.nets(cell)
+
+
+@pytest.mark.parametrize("width", [415, 420])
+def test_width_floor(width):
+    cell = cell_with(transistor(0, width, 150, "B"))
+    netlist = netlist_of(f"XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W={width / 1000}")
+    if width < rules.LIMITS.sim_min_w:
+        with pytest.raises(geometry.GeometryError, match="under"):
+            geometry.check_devices(cell, netlist, LIMITS)
+    else:
+        assert geometry.check_devices(cell, netlist, LIMITS) == [(layout.NFET, width, 150, "B")]
+
+
+@pytest.mark.parametrize("limit", [649, 650])
+def test_finger_limit(limit):
+    cell = cell_with(transistor(0, 650, 150, "B"))
+    netlist = netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.65")
+    limits = dict(LIMITS, **{layout.NFET: limit})
+    if limit < 650:
+        with pytest.raises(geometry.GeometryError, match="over"):
+            geometry.check_devices(cell, netlist, limits)
+    else:
+        geometry.check_devices(cell, netlist, limits)
+
+
+@pytest.mark.parametrize("drawn_l, wanted_l", [(150, 0.155), (155, 0.15)])
+def test_length_differing_by_one_grid_step_is_refused(drawn_l, wanted_l):
+    cell = cell_with(transistor(0, 420, drawn_l, "B"))
+    with pytest.raises(geometry.GeometryError, match="in all"):
+        geometry.check_devices(cell, netlist_of(f"XM A B A A sky130_fd_pr__nfet_01v8 L={wanted_l} W=0.42"), LIMITS)
+
+
+def test_gate_on_the_wrong_net_is_refused():
+    cell = cell_with(transistor(0, 420, 150, "C"))
+    with pytest.raises(geometry.GeometryError, match="in all"):
+        geometry.check_devices(cell, netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.42"), LIMITS)
+
+
+@pytest.mark.parametrize("first, second", [(420, 500), (500, 420)])
+def test_unequal_fingers_of_one_device_are_refused_in_either_order(first, second):
+    cell = cell_with(transistor(0, first, 150, "B"), transistor(1000, second, 150, "B"))
+    with pytest.raises(geometry.GeometryError, match="differ in width"):
+        geometry.check_devices(cell, netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.92 nf=2"), LIMITS)
+
+
+@pytest.mark.parametrize("first, second", [(420, 500), (500, 420)])
+def test_unequal_devices_on_one_gate_match_in_either_order(first, second):
+    cell = cell_with(transistor(0, first, 150, "B"), transistor(1000, second, 150, "B"))
+    netlist = netlist_of("XM1 A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.5",
+                         "XM2 C B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.42")
+    assert sorted(geometry.check_devices(cell, netlist, LIMITS)) == [
+        (layout.NFET, 420, 150, "B"), (layout.NFET, 500, 150, "B")]
+
+
+def test_fewer_fingers_than_nf_are_refused():
+    cell = cell_with(transistor(0, 500, 150, "B"))
+    with pytest.raises(geometry.GeometryError, match="asks for 2"):
+        geometry.check_devices(cell, netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=2"), LIMITS)
+
+
+def test_hvtp_over_a_pfet_gate_is_refused():
+    rects, labels = transistor(0, 500, 150, "B", layer="scpmos")
+    cell = cell_with((rects, labels))
+    cell.properties["MASKHINTS_HVTP"] = "-20 0 60 200"
+    with pytest.raises(geometry.GeometryError, match="within 180"):
+        geometry.check_hvtp(cell, 300, 1000, 190, 180)
+
+
+@pytest.mark.parametrize("gap", [175, 180])
+def test_hvtp_clearance_limit(gap):
+    rects, labels = transistor(0, 500, 150, "B", layer="scpmos")
+    cell = cell_with((rects, labels))
+    cell.properties["MASKHINTS_HVTP"] = " ".join(str(value // rules.MAGIC_UNIT_NM)
+                                                 for value in (-1000, 500 + gap, 1000, 1000))
+    if gap < 180:
+        with pytest.raises(geometry.GeometryError, match="within 180"):
+            geometry.check_hvtp(cell, 1000, 1000, 190, 180)
+    else:
+        geometry.check_hvtp(cell, 1000, 1000, 190, 180)
+
+
+@pytest.mark.parametrize("values", ["0 0 92", "0 0 92 x"])
+def test_garbled_hvtp_hints_are_refused(values):
+    cell = magfile.Cell("case", properties={"MASKHINTS_HVTP": values})
+    with pytest.raises(geometry.GeometryError, match="MASKHINTS_HVTP"):
+        geometry.check_hvtp(cell, 460, 2720, 190, 180)
+
+
+def test_hvtp_that_stops_short_of_the_side_is_refused():
+    cell = magfile.Cell("case", properties={"MASKHINTS_HVTP": "0 261 91 544"})
+    with pytest.raises(geometry.GeometryError, match="stops at 455"):
+        geometry.check_hvtp(cell, 460, 2720, 190, 180)
+
+
+# spacing self-check and compaction
+
+def li(x0, x1, net, y0=0, y1=500):
+    return placer.Shape("locali", x0, y0, x1, y1, net)
+
+
+@pytest.mark.parametrize("gap", [165, 170])
+def test_li_spacing_limit(gap):
+    found = placer.violations([li(0, 170, "A"), li(170 + gap, 340 + gap, "B")])
+    assert bool(found) == (gap < 170)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlapping_nets_are_a_violation_in_either_order(order):
+    assert placer.violations([li(0, 170, "A"), li(100, 270, "B")][::order])
+
+
+def test_one_net_may_touch():
+    assert placer.violations([li(0, 170, "A"), li(170, 340, "A")]) == []
+
+
+def test_poly_beside_its_own_channel_is_free_and_beside_taller_diffusion_is_not():
+    gate = placer.Shape("poly", 0, -130, 150, 550, "G", frozenset({"n0"}), frozenset({("n0", 0, 420)}))
+    own = placer.Shape("ndiff", 150, 0, 300, 420, "", frozenset({"n0"}))
+    taller = placer.Shape("ndiff", 200, 0, 300, 500, "", frozenset({"n0"}))
+    assert placer.violations([gate, own]) == []
+    assert placer.violations([gate, taller])
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_columns_are_placed_a_spacing_apart_in_either_order(first, second):
+    columns = [placer.Column("one", [li(-85, 85, first)]), placer.Column("two", [li(-85, 85, second)])]
+    shapes = placer.place(columns)
+    assert columns[0].x == FRAME.process.margin("li") + 85
+    assert columns[1].x - columns[0].x == 170 + FRAME.process.li_spacing
+    assert placer.violations(shapes) == []
+
+
+def test_anchor_holds_the_next_column_back():
+    columns = [placer.Column("one", [li(-85, 85, "A")], anchor=500), placer.Column("two", [li(-85, 85, "A")])]
+    placer.place(columns)
+    assert columns[1].x == columns[0].x + 500
+
+
+# stretch lines
+
+def test_channel_filled_by_a_rigid_shape_has_no_line():
+    channel = rules.HD.channels[0]
+    cell = cell_of(Rect("ndiff", 0, channel.bottom, 100, channel.top))
+    assert geometry.free_lines(cell, channel.bottom, channel.top) == []
+    with pytest.raises(geometry.GeometryError, match="lower channel"):
+        geometry.check_channels(cell, rules.HD)
+
+
+def test_one_grid_step_left_free_is_a_line():
+    channel = rules.HD.channels[0]
+    cell = cell_of(Rect("ndiff", 0, channel.bottom + rules.GRID_NM, 100, channel.top))
+    assert geometry.free_lines(cell, channel.bottom, channel.top) == [
+        (channel.bottom, channel.bottom + rules.GRID_NM)]
+
+
+def test_non_rigid_shapes_do_not_block():
+    channel = rules.HD.channels[1]
+    cell = cell_of(Rect("poly", 0, 0, 150, 2000), Rect("locali", 200, 0, 370, 2000))
+    assert geometry.free_lines(cell, channel.bottom, channel.top) == [(channel.bottom, channel.top)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_free_line_in_either_order(order):
+    channel = rules.HD.channels[1]
+    shapes = [Rect("polycont", 0, 1000, 170, 1170), Rect("ndiffc", 300, 900, 470, 960)][::order]
+    lines = geometry.check_channels(cell_of(*shapes), rules.HD)
+    assert lines["middle"] == (channel.bottom, 900)
+
+
+# the .mag format
+
+def test_mag_round_trip_keeps_rectangles_and_labels():
+    drawn = layout.draw_netlist(case_netlist("narrow", "INV_X1"))
+    cell = reread(drawn)
+    assert cell.properties["LEFsite"] == rules.HD.site
+    assert {label.text for label in cell.labels} == set(case_netlist("narrow", "INV_X1").ports)
+
+
+@pytest.mark.parametrize("damage", ["cut", "rect", "scale"])
+def test_garbled_mag_is_refused(tmp_path, damage):
+    text = layout.mag_text(layout.draw_netlist(case_netlist("narrow", "INV_X1")))
+    if damage == "cut":
+        text = text[:len(text) // 2]
+    elif damage == "rect":
+        text = text.replace("rect ", "rect x ", 1)
+    else:
+        text = text.replace("magscale 1 2", "magscale 1 1")
+    path = tmp_path / "INV_X1.mag"
+    path.write_text(text)
+    with pytest.raises(magfile.MagError):
+        magfile.read(path)
+
+
+def test_missing_mag_is_refused(tmp_path):
+    with pytest.raises(magfile.MagError, match="no such file"):
+        magfile.read(tmp_path / "INV_X1.mag")
+
+
+def test_stray_poly_over_diffusion_is_refused():
+    with pytest.raises(magfile.MagError, match="outside a drawn gate"):
+        magfile.resolve([Rect("ndiff", 0, 0, 400, 420), Rect("poly", 100, -130, 250, 550)])
+
+
+def test_unknown_layer_is_refused():
+    with pytest.raises(magfile.MagError, match="unknown layer"):
+        magfile.resolve([Rect("nokit", 0, 0, 100, 100)])
+
+
+# LEF
+
+def lef_file(folder, name, body="  SIZE 0.460 BY 2.720 ;\n", tail="END LIBRARY\n"):
+    path = folder / f"{name}.lef"
+    path.write_text(f"VERSION 5.7 ;\nMACRO {name}\n  CLASS CORE ;\n{body}END {name}\n{tail}")
+    return path
+
+
+def test_lef_merge_keeps_the_given_order(tmp_path):
+    paths = [lef_file(tmp_path, "TAP"), lef_file(tmp_path, "FILL")]
+    text = lef.merge(paths, "merta_hd")
+    assert text.splitlines()[0].startswith("# merta_hd: generated by `make lef`")
+    assert [line for line in text.splitlines() if line.startswith("MACRO")] == ["MACRO TAP", "MACRO FILL"]
+    assert text.count("END LIBRARY") == 1
+    reversed_text = lef.merge(paths[::-1], "merta_hd")
+    assert [line for line in reversed_text.splitlines() if line.startswith("MACRO")] == ["MACRO FILL", "MACRO TAP"]
+
+
+@pytest.mark.parametrize("problem", ["missing", "cut", "renamed", "twice", "no size"])
+def test_lef_merge_refuses_bad_input(tmp_path, problem):
+    if problem == "missing":
+        paths = [tmp_path / "TAP.lef"]
+    elif problem == "cut":
+        paths = [lef_file(tmp_path, "TAP", tail="")]
+    elif problem == "renamed":
+        path = lef_file(tmp_path, "TAP")
+        paths = [path.rename(tmp_path / "FILL.lef")]
+    elif problem == "twice":
+        paths = [lef_file(tmp_path, "TAP")] * 2
+    else:
+        paths = [lef_file(tmp_path, "TAP", body="")]
+    with pytest.raises(lef.LefError):
+        lef.merge(paths, "merta_hd")
+
+
+def test_committed_lef_names_its_command_and_holds_the_cells_in_order():
+    lines = (ROOT / "lef" / "merta_hd.lef").read_text().splitlines()
+    assert "generated by `make lef`" in lines[0]
+    assert [line.split()[1] for line in lines if line.startswith("MACRO")] == list(layout.CELLS)
