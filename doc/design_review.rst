@@ -54,8 +54,8 @@ yet says so, and the part stands on ``signoff/pending``.
        shape crosses.
      - tests/test_rules.py maps every hd landmark through the stretch plan onto
        the 12t entry and refuses a line just outside each channel.
-       tests/test_layout.py checks that every merta_hd layout leaves each
-       channel crossable. The retargeter is not built yet.
+       tests/test_layout.py checks that every merta_hd layout leaves a free line
+       in each channel. The retargeter is not built yet.
    * - 4
      - The width and rail faults planted where the retargeter's guard sees
        them stop the build, which signoff counts as a crash. Under a layout
@@ -64,8 +64,8 @@ yet says so, and the part stands on ``signoff/pending``.
      - The width fault sits in the writer after the guard and the rail fault
        changes the rule table consistently. Every comparator node is labelled
        ``cmp`` in the top cell.
-     - The ``cmp`` label is drawn in MAJ3_X1 and GEN2_X1. The faults and the
-       guard are not built yet.
+     - tests/test_layout.py checks the ``cmp`` label on li1 in MAJ3_X1 and
+       GEN2_X1. The faults and the guard are not built yet.
    * - 5
      - Rounding a finger of a two-finger pFET moves its width by 1 %, inside
        LVS's tolerance, and rounding the output inverter's pFET leaves the

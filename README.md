@@ -14,6 +14,15 @@ Two libraries are made from one set of sources:
     make          # builds the libraries' views into build/
     make test     # pytest, then signoff on every configuration
 
+Other targets are run by hand after a change of design:
+
+| target | does |
+| --- | --- |
+| `make sizing` | reruns the sizing sweep, writes the chosen sizes into xschem/ and rewrites reports/sizing.md |
+| `make netlists mag` | rewrites mag/hd/ from the schematics |
+| `make lef lef-commit` | rebuilds the merged LEF and copies it into lef/ |
+| `make fixtures REFERENCES=DIR` | extracts the bearing-set fixture from the papers' text in DIR |
+
 `.ci/run` installs what these need (a Python 3.11 venv in build/venv with the pinned test packages, and `make` and `patch` from Debian where missing) and runs `make test`.
 
 ## Tools
