@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import rules, schematic, threshold
-from merta.spice import Corner, SpiceError, control, parse, read_netlist, run_all
+from merta.spice import Corner, SpiceError, control, parse, run_all, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "xschem"
@@ -237,8 +237,8 @@ def parameter(cell, device, key):
 def parameterised(netlist):
     values = {}
     for device in netlist.devices:
-        values[device.name.upper()] = {key: "{" + parameter(netlist.name, device.name, key) + "}"
-                                       for key in ("W", "L", "nf")}
+        values[device.instance.upper()] = {key: "{" + parameter(netlist.cell, device.instance, key) + "}"
+                                           for key in ("W", "L", "nf")}
     return values
 
 
@@ -256,22 +256,21 @@ def header(title, corner, netlists, fixed):
     named = {}
     for netlist, sized in netlists:
         if sized is not None:
-            named[netlist.name] = sized
+            named[netlist.cell] = sized
     for name, sized in named.items():
         lines += [f".param {item}" for item in assignments(name, sized)]
     unique = {}
     for netlist, extra in fixed:
-        unique.setdefault((netlist.name, extra), (netlist, extra))
+        unique.setdefault((netlist.cell, extra), (netlist, extra))
     for netlist, extra in unique.values():
-        lines.append(netlist.subckt(values=parameterised(netlist)) if extra is None
-                     else netlist.subckt(name=f"{netlist.name}_probe", values=parameterised(netlist),
-                                         extra_ports=extra))
+        lines.append(subcircuit(netlist, overrides=parameterised(netlist)) if extra is None
+                     else subcircuit(netlist, f"{netlist.cell}_probe", parameterised(netlist), extra))
     return lines
 
 
 def instance(name, netlist, connections, subckt=None, extra=()):
     nodes = [connections[port] for port in netlist.ports] + list(extra)
-    return f"x{name} {' '.join(nodes)} {subckt or netlist.name}"
+    return f"x{name} {' '.join(nodes)} {subckt or netlist.cell}"
 
 
 def supply_map(power="vdd"):
@@ -293,11 +292,11 @@ def load_lines(inverter, node, tag):
 def check_ports(spec, netlist):
     expected = tuple(sorted(spec.inputs)) + tuple(sorted(SUPPLIES)) + (spec.output,)
     if tuple(sorted(netlist.ports[:-1])) + (netlist.ports[-1],) != expected:
-        raise SizingError(f"{netlist.name} has ports {' '.join(netlist.ports)}")
+        raise SizingError(f"{netlist.cell} has ports {' '.join(netlist.ports)}")
 
 
 def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
-    cell = netlist.name
+    cell = netlist.cell
     lines = header(f"{cell} comparator levels at {corner.name}", corner,
                    [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
                    [(inverter, None), (netlist, None)])
@@ -332,7 +331,7 @@ def read_levels(spec, values, count):
 
 
 def switching_deck(spec, netlist, inverter, inverter_size, points, corner):
-    cell = netlist.name
+    cell = netlist.cell
     lines = header(f"{cell} switching point at {corner.name}", corner,
                    [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
                    [(inverter, None), (netlist, ("cmp",))])
@@ -358,7 +357,7 @@ def stimulus(name, node):
 
 
 def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
-    cell = netlist.name
+    cell = netlist.cell
     own = [(inverter, inverter_size)] if cell != "INV_X1" else []
     lines = header(f"{cell} arc delays at {corner.name}", corner,
                    own + [(netlist, sizes(cell, points[0]))],
@@ -450,7 +449,7 @@ def run_batches(batches):
         for number, group in enumerate(chunks(batch.points, batch.parts)):
             deck, wanted = batch.builder(batch.spec, batch.netlist, batch.inverter, batch.inverter_size,
                                          group, batch.corner)
-            jobs.append((deck, RUNS / batch.netlist.name, f"{batch.tag}_{batch.corner.name}_{number}"))
+            jobs.append((deck, RUNS / batch.netlist.cell, f"{batch.tag}_{batch.corner.name}_{number}"))
             plan.append((batch, group, wanted))
     outputs = run_all(jobs)
     results = {id(batch): [] for batch in batches}
@@ -470,18 +469,12 @@ def measure_delta_weights(cases, corner=CORNERS[0]):
 
 
 def load_netlist(cell, folder=None):
-    """The cell's netlist for deck writing, checked against merta.schematic's reading of it."""
     path = Path(folder or NETLISTS) / f"{cell}.spice"
     try:
-        reference = schematic.read_netlist(path, cell)
-        schematic.check_ports(reference)
+        netlist = schematic.read_netlist(path, cell)
+        schematic.check_ports(netlist)
     except schematic.SchematicError as error:
         raise SizingError(str(error)) from None
-    netlist = read_netlist(path.read_text(), str(path))
-    read = [(d.name.upper(), d.nodes, d.model) for d in netlist.devices]
-    expected = [(d.instance.upper(), d.terminals, d.model) for d in reference.devices]
-    if read != expected:
-        raise SizingError(f"{path}: devices read as {read}, merta.schematic reads {expected}")
     check_ports(cell_spec(cell), netlist)
     return netlist
 
@@ -691,16 +684,7 @@ def read_choice(path=None):
 
 
 def netlist_sizes(netlist):
-    found = {}
-    for device in netlist.devices:
-        try:
-            width = rules.nm(float(device.parameter("W")))
-            length = rules.nm(float(device.parameter("L")))
-            count = int(device.parameter("nf"))
-        except (ValueError, rules.RuleError) as error:
-            raise SizingError(f"{netlist.name} {device.name}: W, L or nf is not a plain number ({error})") from None
-        found[device.name.upper()] = (width, length, count)
-    return found
+    return {device.instance.upper(): (device.w, device.l, device.nf) for device in netlist.devices}
 
 
 def point_from_sizes(cell, sized):
@@ -890,7 +874,7 @@ def chosen_figures(netlists):
         if cell not in chosen:
             raise SizingError(f"{CHOICE} has no {cell}")
         if drawn != chosen[cell]:
-            raise SizingError(f"{netlist.name}: netlist sizes differ from {CHOICE.name} "
+            raise SizingError(f"{netlist.cell}: netlist sizes differ from {CHOICE.name} "
                               "(run python3 -m merta.sizing apply and make netlists)")
         found[cell] = point_from_sizes(cell, drawn)
     inverter_size = sizes("INV_X1", found["INV_X1"])

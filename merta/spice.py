@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from merta import rules
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODEL_LIBRARY = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -114,97 +116,25 @@ def run_all(jobs, processes=PROCESS_LIMIT):
         return [future.result() for future in futures]
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    nodes: tuple
-    model: str
-    parameters: tuple
+def subcircuit(netlist, name=None, overrides=None, extra_ports=()):
+    """The .subckt of a merta.schematic netlist, with W, L or nf of some instances overridden.
 
-    def parameter(self, key):
-        for name, value in self.parameters:
-            if name.lower() == key.lower():
-                return value
-        raise SpiceError(f"{self.name} has no {key} parameter")
-
-    def replaced(self, values):
-        """Copy with parameters (W, L, nf ...) replaced, keys matched without case."""
-        lowered = {k.lower(): v for k, v in values.items()}
-        missing = set(lowered) - {name.lower() for name, _ in self.parameters}
-        if missing:
-            raise SpiceError(f"{self.name} has no {', '.join(sorted(missing))} parameter")
-        parameters = tuple((name, lowered.get(name.lower(), value)) for name, value in self.parameters)
-        return Device(self.name, self.nodes, self.model, parameters)
-
-    def line(self, prefix="X"):
-        parts = [prefix + self.name, *self.nodes, self.model]
-        parts += [f"{name}={value}" for name, value in self.parameters]
-        return " ".join(parts)
-
-
-@dataclass(frozen=True)
-class Netlist:
-    name: str
-    ports: tuple
-    devices: tuple
-
-    def subckt(self, name=None, values=None, extra_ports=()):
-        values = values or {}
-        unknown = set(values) - {d.name.upper() for d in self.devices}
-        if unknown:
-            raise SpiceError(f"{self.name} has no device {', '.join(sorted(unknown))}")
-        lines = [f".subckt {name or self.name} {' '.join(self.ports + tuple(extra_ports))}"]
-        for device in self.devices:
-            changed = values.get(device.name.upper())
-            lines.append((device.replaced(changed) if changed else device).line())
-        lines.append(".ends")
-        return "\n".join(lines)
-
-
-DEVICE_PATTERN = re.compile(r"^[xX](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*(.*)$")
-PARAMETER_PATTERN = re.compile(r"([A-Za-z_]\w*)=('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise SpiceError("netlist starts with a continuation line")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
-def read_netlist(text, source="netlist"):
-    """Ports and transistors of one cell netlist as xschem writes it."""
-    name = None
-    ports = None
-    devices = []
-    for line in logical_lines(text):
-        header = re.match(r"^\**\.subckt\s+(\S+)\s*(.*)$", line, re.IGNORECASE)
-        if header:
-            if name is not None:
-                raise SpiceError(f"{source}: more than one subckt")
-            name = header.group(1)
-            ports = tuple(header.group(2).split())
-            continue
-        if not line or line.startswith("*") or line.startswith("."):
-            continue
-        match = DEVICE_PATTERN.match(line)
-        if match:
-            instance, drain, gate, source_node, bulk, model, rest = match.groups()
-            parameters = tuple(PARAMETER_PATTERN.findall(rest))
-            leftover = PARAMETER_PATTERN.sub("", rest).strip()
-            if leftover or "=" in model:
-                raise SpiceError(f"{source}: cannot read device line {line!r}")
-            devices.append(Device(instance, (drain, gate, source_node, bulk), model, parameters))
-            continue
-        raise SpiceError(f"{source}: cannot read line {line!r}")
-    if name is None:
-        raise SpiceError(f"{source}: no subckt line")
-    if not devices:
-        raise SpiceError(f"{source}: no devices")
-    return Netlist(name, ports, tuple(devices))
-
+    overrides maps an instance (MNC) to {key: value}, where a value is a number in the
+    netlist's units (um) or a parameter expression such as {wn}.
+    """
+    overrides = {device.upper(): values for device, values in (overrides or {}).items()}
+    unknown = set(overrides) - {device.instance.upper() for device in netlist.devices}
+    if unknown:
+        raise SpiceError(f"{netlist.cell} has no device {', '.join(sorted(unknown))}")
+    lines = [f".subckt {name or netlist.cell} {' '.join(netlist.ports + tuple(extra_ports))}"]
+    for device in netlist.devices:
+        values = {"l": f"{rules.um(device.l):g}", "w": f"{rules.um(device.w):g}", "nf": str(device.nf)}
+        for key, value in overrides.get(device.instance.upper(), {}).items():
+            if key.lower() not in values:
+                raise SpiceError(f"{device.name} has no {key} parameter")
+            values[key.lower()] = value if isinstance(value, str) else f"{value:g}"
+        # m=1 as xschem writes it; merta.schematic refuses any other multiplier
+        lines.append(f"X{device.instance} {' '.join(device.terminals)} {device.model} "
+                     f"L={values['l']} W={values['w']} nf={values['nf']} m=1")
+    lines.append(".ends")
+    return "\n".join(lines)

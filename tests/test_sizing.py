@@ -175,20 +175,41 @@ def test_clean_output_passes():
 
 
 def test_netlist_reads_devices():
-    netlist = spice.read_netlist((CASES / "MAJ3_X1.spice").read_text())
+    netlist = sizing.load_netlist("MAJ3_X1", CASES)
     assert netlist.ports == ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X")
-    assert [d.name for d in netlist.devices] == ["MPA", "MPB", "MNC", "MND", "MNO", "MPO"]
+    assert [d.instance for d in netlist.devices] == ["MPA", "MPB", "MNC", "MND", "MNO", "MPO"]
     assert sizing.netlist_sizes(netlist)["MND"] == (420, 600, 1)
 
 
-@pytest.mark.parametrize("text", [
-    "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n.ends\n",
-    ".subckt INV_X1 A VGND VNB VPB VPWR Y\nXMN Y A VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n.ends\n",
-    ".subckt INV_X1 A VGND VNB VPB VPWR Y\nRX Y A 10\n.ends\n",
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such netlist"):
+        sizing.load_netlist("INV_X1", tmp_path)
+    (tmp_path / "INV_X1.spice").write_text(
+        ".subckt INV_X1 A VGND VNB VPB VPWR Y\nRX Y A 10\n.ends\n")
+    with pytest.raises(SizingError, match="cannot read line"):
+        sizing.load_netlist("INV_X1", tmp_path)
+
+
+# subcircuit writer
+
+def test_subcircuit_keeps_or_overrides_sizes():
+    netlist = sizing.load_netlist("INV_X1", CASES)
+    text = spice.subcircuit(netlist, "INV_X1_probe", {"mp": {"W": "{wp}", "nf": 2, "l": 0.18}}, ("cmp",))
+    assert text.splitlines() == [
+        ".subckt INV_X1_probe A VGND VNB VPB VPWR Y cmp",
+        "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1",
+        "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.18 W={wp} nf=2 m=1",
+        ".ends",
+    ]
+
+
+@pytest.mark.parametrize("overrides, message", [
+    ({"MNX": {"W": 0.5}}, "no device MNX"),
+    ({"MN": {"AD": 0.1}}, "no AD parameter"),
 ])
-def test_garbled_netlist_fails(text):
-    with pytest.raises(SpiceError):
-        spice.read_netlist(text)
+def test_subcircuit_refuses_unknown_names(overrides, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.subcircuit(sizing.load_netlist("INV_X1", CASES), overrides=overrides)
 
 
 # choice file and schematics
@@ -225,14 +246,14 @@ def test_missing_or_garbled_choice_fails(tmp_path):
 
 def cmp_balance_deck(netlist, point, vector):
     """The comparator node where the pull-up and pull-down currents cancel, from a DC sweep of cmp."""
-    spec = sizing.cell_spec(netlist.name)
-    lines = sizing.header(f"{netlist.name} comparator balance", sizing.CORNERS[0],
-                          [(netlist, sizing.sizes(netlist.name, point))], [(netlist, ("cmp",))])
+    spec = sizing.cell_spec(netlist.cell)
+    lines = sizing.header(f"{netlist.cell} comparator balance", sizing.CORNERS[0],
+                          [(netlist, sizing.sizes(netlist.cell, point))], [(netlist, ("cmp",))])
     connections = dict(sizing.supply_map(), X="x")
     for pin, value in spec.pins(vector).items():
         connections[pin] = "vdd" if value else "0"
     lines += [f"vpb vpb 0 {sizing.VDD}", f"vdd vdd 0 {sizing.VDD}", "vc c 0 0",
-              sizing.instance("probe", netlist, connections, f"{netlist.name}_probe", ("c",))]
+              sizing.instance("probe", netlist, connections, f"{netlist.cell}_probe", ("c",))]
     body = ["dc vc 0 1.8 0.001", "let current = i(vc)", "meas dc balance when current=0",
             "echo \"cmp_balance = $&balance\""]
     return "\n".join(lines + spice.control(body) + [".end", ""])
