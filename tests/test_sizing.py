@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -289,3 +290,97 @@ def test_device_without_model_bin_fails(tmp_path):
     ] + spice.control(["op", "let q = i(vd)", "echo \"q = $&q\""]) + [".end", ""])
     with pytest.raises(SpiceError):
         spice.run(deck, tmp_path, "narrow")
+
+
+# cross-checks of the chosen sizes
+
+CROSS_PORTS = ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X")
+CROSS_ARC = ("C", {"A": 1, "B": 0})
+FIGHT = {"A": 0, "B": 0, "C": 1}
+PULL_DOWN = ("xmnc", "xmnd", "xmno")
+
+
+def second_deck():
+    """Arc C (A=1 B=0) into four INV_X1 loads, and a copy of the cell held at A=0 B=0 C=1."""
+    ramp = 1e3 * 0.1 / 0.6
+    lines = [
+        "MAJ3_X1 arc C and static current, second deck",
+        f".lib {spice.MODEL_LIBRARY} tt",
+        ".temp 25",
+        f".include {sizing.NETLISTS / 'MAJ3_X1.spice'}",
+        f".include {sizing.NETLISTS / 'INV_X1.spice'}",
+        "vdd vdd 0 1.8",
+        f"vc c 0 pulse(0 1.8 0.2n {ramp:.3f}p {ramp:.3f}p 1.3n 4n)",
+        "xarc vdd 0 c 0 0 vdd vdd x MAJ3_X1",
+    ]
+    lines += [f"xload{index} x 0 0 vdd vdd load{index} INV_X1" for index in range(4)]
+    lines.append("xfight 0 0 vdd 0 0 vdd vdd xf MAJ3_X1")
+    body = ["set num_threads=1", "op"]
+    for device in PULL_DOWN:
+        body += [f"let current = @m.xfight.{device}.msky130_fd_pr__nfet_01v8[id]",
+                 f"echo \"{device}_id = $&current\""]
+    body += ["tran 1p 3n 0 10p",
+             "meas tran low find v(x) at=0.15n",
+             "meas tran rise_delay trig v(c) val=0.9 rise=1 targ v(x) val=0.9 rise=1",
+             "meas tran fall_delay trig v(c) val=0.9 fall=1 targ v(x) val=0.9 fall=1",
+             "echo \"x_before = $&low\"",
+             "echo \"output_rise = $&rise_delay\"",
+             "echo \"output_fall = $&fall_delay\"",
+             f"echo \"{spice.END_MARK} = 1\""]
+    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def maj3_runs(tmp_path_factory):
+    """The report's delay and level decks for MAJ3_X1 at tt, and the second deck, run side by side."""
+    folder = tmp_path_factory.mktemp("cross")
+    netlist = sizing.load_netlist("MAJ3_X1")
+    inverter = sizing.load_netlist("INV_X1")
+    assert netlist.ports == CROSS_PORTS
+    point = sizing.point_from_sizes("MAJ3_X1", sizing.netlist_sizes(netlist))
+    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
+    spec = sizing.cell_spec("MAJ3_X1")
+    corner = sizing.CORNERS[0]
+    batches = [
+        sizing.Batch(sizing.delay_deck, sizing.read_delays, spec, netlist, inverter, inverter_size, [point],
+                     corner, "cross_delay"),
+        sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter, inverter_size, [point],
+                     corner, "cross_levels"),
+    ]
+    names = ["x_before", "output_rise", "output_fall"] + [f"{device}_id" for device in PULL_DOWN]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing, "RUNS", folder)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ours = pool.submit(sizing.run_batches, batches)
+            second = pool.submit(spice.run, second_deck(), folder / "second", "second")
+            (delays,), (levels,) = ours.result()
+            values = spice.parse(second.result(), names)
+    return spec, delays, levels, values
+
+
+def test_arc_delays_against_second_deck(maj3_runs):
+    spec, delays, _, values = maj3_runs
+    pin, side = CROSS_ARC
+    number, = [n for n, arc in enumerate(sizing.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
+    rise, fall = delays[number]
+    second_rise = 1e12 * values["output_rise"]
+    second_fall = 1e12 * values["output_fall"]
+
+    # a swap must be visible, so the two edges differ by far more than the tolerance
+    assert values["x_before"] < 0.1
+    assert abs(second_rise - second_fall) > 0.2 * second_fall
+    assert rise == pytest.approx(second_rise, rel=0.03)
+    assert fall == pytest.approx(second_fall, rel=0.03)
+    assert rise != pytest.approx(second_fall, rel=0.03)
+
+
+def test_static_current_against_device_currents(maj3_runs):
+    spec, _, levels, values = maj3_runs
+    vector, = [v for v in spec.vectors() if spec.pins(v) == FIGHT]
+    currents = [values[f"{device}_id"] for device in PULL_DOWN]
+    second = 1e6 * sum(currents)
+
+    # a fight, not leakage
+    assert all(current > 0 for current in currents)
+    assert 20.0 < second < 2000.0
+    assert levels["static"][vector] == pytest.approx(second, rel=0.03)
