@@ -37,7 +37,7 @@ Cells
    * - GEN2_X1
      - X = G1 + P1·G0
      - Rt((2 G1 + δ)/(P̄1 + Ḡ0))
-     - 10
+     - 9
      - a21o_1 (6)
    * - TAP
      - well ties

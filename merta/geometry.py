@@ -99,7 +99,7 @@ def touches(gate, other, side):
 
 def check_devices(cell, netlist, limits):
     """Refuse a drawing whose gates, grouped by model, gate net and L, differ from the schematic's devices
-    in total width, or whose fingers are unequal, fewer than nf, narrower than the width floor or wider
+    in total width, or whose fingers are unequal, other in count than nf, narrower than the width floor or wider
     than the limit of their model. Returns the drawn (model, W, L, gate net)."""
     drawn = devices(cell)
     floor = rules.LIMITS.sim_min_w
@@ -124,7 +124,7 @@ def check_devices(cell, netlist, limits):
                                 f"are {sum(have)} nm wide in all, the schematic has {total} nm")
         if len(want) == 1 and len(set(have)) > 1:
             raise GeometryError(f"{cell.name}: the fingers of {want[0].instance} differ in width: {sorted(have)}")
-        if len(have) < sum(device.nf for device in want):
+        if len(have) != sum(device.nf for device in want):
             raise GeometryError(f"{cell.name}: {len(have)} fingers on {net}, the schematic asks for "
                                 f"{sum(device.nf for device in want)}")
     return drawn

@@ -107,17 +107,33 @@ class Finger:
     l: int
 
 
-def fingers(device, limit):
-    """Equal fingers on the grid, the fewest that are at least nf and no wider than limit."""
-    count = max(device.nf, math.ceil(device.w / limit))
-    while device.w % (count * rules.GRID_NM):
+def finger_count(width, limit, name="device"):
+    """The fewest equal fingers on the grid, none wider than limit, that make up width."""
+    count = math.ceil(width / limit)
+    while width % (count * rules.GRID_NM):
         count += 1
-        if device.w // count < rules.LIMITS.sim_min_w:
-            raise LayoutError(f"{device.instance}: W = {device.w} nm does not split into equal fingers of "
+        if width // count < rules.LIMITS.sim_min_w:
+            raise LayoutError(f"{name}: W = {width} nm does not split into equal fingers of "
                               f"{rules.LIMITS.sim_min_w} to {limit} nm on the {rules.GRID_NM} nm grid")
-    width = device.w // count
+    return count
+
+
+def fingers(device, limit):
+    """The schematic's nf fingers of a device, each no wider than limit.
+
+    A schematic that gives fewer fingers than the row needs is refused, so that the
+    netlist that was sized and simulated has the fingers that are drawn.
+    """
+    needed = finger_count(device.w, limit, device.instance)
+    if device.nf < needed:
+        raise LayoutError(f"{device.instance}: W = {device.w} nm needs nf = {needed} under the {limit} nm "
+                          f"finger limit, but the schematic gives nf = {device.nf}")
+    if device.w % (device.nf * rules.GRID_NM):
+        raise LayoutError(f"{device.instance}: W = {device.w} nm does not split into {device.nf} equal "
+                          f"fingers on the {rules.GRID_NM} nm grid")
+    width = device.w // device.nf
     rules.check_device(device.model, width, device.l, name=device.instance)
-    return [Finger(device.instance, device.model, width, device.l)] * count
+    return [Finger(device.instance, device.model, width, device.l)] * device.nf
 
 
 @dataclass

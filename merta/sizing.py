@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import rules, schematic, threshold
+from merta.layout import Frame, finger_count
 from merta.spice import Corner, SpiceError, control, parse, run_all, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +35,8 @@ STEP_PS = 10
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 NFET, PFET = rules.LIMITS.models
 TEMPLATE = rules.template("hd")
-BAND = {NFET: TEMPLATE.n_band.height, PFET: TEMPLATE.p_band.height}
+# the drawn row limits a finger, the p row more than its band because of the HVTP strip
+FINGER_LIMITS = Frame(TEMPLATE).finger_limits
 UNIT_L = rules.LIMITS.min_l
 DELTA_W = rules.LIMITS.sim_min_w
 
@@ -179,19 +181,9 @@ def rank_key(entry):
 
 # sizes
 
-def fingers(model, width):
-    band = BAND[model]
-    count = -(-width // band)
-    while width % (count * rules.GRID_NM):
-        count += 1
-    return count
-
-
 def device_size(model, width, length, name):
-    count = fingers(model, width)
+    count = finger_count(width, FINGER_LIMITS[model], name)
     rules.check_device(model, width // count, length, name=name)
-    if width // count > BAND[model]:
-        raise SizingError(f"{name}: finger of {width // count} nm does not fit the band")
     return (width, length, count)
 
 

@@ -104,15 +104,36 @@ def test_wide_devices_become_equal_fingers_on_the_grid():
 
 @pytest.mark.parametrize("width, count", [(865, 1), (870, 2), (1800, 3), (2000, 4)])
 def test_finger_count(width, count):
-    device = schematic.parse_device(f"XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W={width / 1000} nf=1 m=1")
-    pieces = layout.fingers(device, 865)
-    assert len(pieces) == count and {piece.w for piece in pieces} == {width // count}
+    assert layout.finger_count(width, 865) == count
 
 
 def test_device_that_splits_into_no_fingers_is_refused():
-    device = schematic.parse_device("XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.31 nf=1 m=1")
     with pytest.raises(layout.LayoutError, match="equal fingers"):
-        layout.fingers(device, rules.HD.n_band.height)
+        layout.finger_count(1310, rules.HD.n_band.height)
+
+
+def pfet(width, nf):
+    return schematic.parse_device(f"XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W={width / 1000} nf={nf} m=1")
+
+
+def test_schematic_fingers_are_drawn():
+    pieces = layout.fingers(pfet(1800, 3), 865)
+    assert len(pieces) == 3 and {piece.w for piece in pieces} == {600}
+
+
+def test_more_fingers_than_needed_are_kept():
+    assert len(layout.fingers(pfet(840, 2), 865)) == 2
+
+
+def test_fewer_schematic_fingers_than_the_row_needs_are_refused():
+    with pytest.raises(layout.LayoutError, match="needs nf = 2"):
+        layout.fingers(pfet(870, 1), 865)
+    layout.fingers(pfet(865, 1), 865)
+
+
+def test_schematic_fingers_off_the_grid_are_refused():
+    with pytest.raises(layout.LayoutError, match="3 equal"):
+        layout.fingers(pfet(1000, 3), 865)
 
 
 # refusals
@@ -253,6 +274,12 @@ def test_fewer_fingers_than_nf_are_refused():
     cell = cell_with(transistor(0, 500, 150, "B"))
     with pytest.raises(geometry.GeometryError, match="asks for 2"):
         geometry.check_devices(cell, netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=2"), LIMITS)
+
+
+def test_more_fingers_than_nf_are_refused():
+    cell = cell_with(transistor(0, 500, 150, "B"), transistor(1000, 500, 150, "B"))
+    with pytest.raises(geometry.GeometryError, match="asks for 1"):
+        geometry.check_devices(cell, netlist_of("XM A B A A sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1"), LIMITS)
 
 
 def test_hvtp_over_a_pfet_gate_is_refused():

@@ -114,6 +114,12 @@ def test_weight_two_device_splits_into_fingers():
     assert sized["MND"] == (420, 600, 1)
 
 
+def test_pfet_splits_at_the_drawn_finger_limit():
+    limit = sizing.FINGER_LIMITS[sizing.PFET]
+    assert sizing.device_size(sizing.PFET, limit, 150, "MP") == (limit, 150, 1)
+    assert sizing.device_size(sizing.PFET, limit + rules.GRID_NM, 150, "MP")[2] == 2
+
+
 def test_off_grid_length_fails():
     with pytest.raises(rules.RuleError):
         sizing.sizes("MAJ3_X1", Point(420, 1000, 152, 600, 420, 1000))

@@ -41,7 +41,7 @@ C {devices/iopin.sym} 220 -460 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} 220 -430 0 0 {name=p7 lab=VPWR}
 C {devices/opin.sym} 940 -220 0 0 {name=p8 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPP1
-W=0.70
+W=0.85
 L=0.15
 nf=1
 mult=1
@@ -49,7 +49,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPG0
-W=0.70
+W=0.85
 L=0.15
 nf=1
 mult=1
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MNG1
 W=1.00
-L=0.30
+L=0.18
 nf=2
 mult=1
 model=nfet_01v8
@@ -66,7 +66,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -140 0 0 {name=MND
 W=0.42
-L=1.00
+L=0.80
 nf=1
 mult=1
 model=nfet_01v8
@@ -83,7 +83,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 840 -300 0 0 {name=MPO
 W=1.00
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -3,128 +3,128 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 958 582
+rect -38 261 866 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 110 47 170 147
-rect 226 47 286 147
-rect 352 47 552 131
-rect 693 47 723 131
+rect 88 47 124 147
+rect 180 47 216 147
+rect 282 47 442 131
+rect 623 47 653 131
 << scpmos >>
-rect 461 297 491 437
-rect 547 297 577 437
-rect 693 297 723 397
-rect 779 297 809 397
+rect 391 297 421 467
+rect 477 297 507 467
+rect 623 297 653 397
+rect 709 297 739 397
 << ndiff >>
-rect 57 47 110 67
-rect 170 47 226 59
-rect 286 47 352 67
-rect 552 47 693 59
-rect 723 47 776 67
-rect 170 59 181 93
-rect 215 59 226 93
-rect 552 59 588 93
-rect 622 59 693 93
-rect 57 67 65 101
-rect 99 67 110 101
-rect 286 67 297 101
-rect 331 67 352 101
-rect 723 67 734 101
-rect 768 67 776 101
-rect 170 93 226 147
-rect 552 93 693 131
-rect 57 101 110 147
-rect 286 101 352 131
-rect 723 101 776 131
-rect 286 131 336 147
+rect 35 47 88 67
+rect 124 47 180 59
+rect 216 47 282 67
+rect 442 47 623 59
+rect 653 47 706 67
+rect 124 59 135 93
+rect 169 59 180 93
+rect 442 59 518 93
+rect 552 59 623 93
+rect 35 67 43 101
+rect 77 67 88 101
+rect 216 67 227 101
+rect 261 67 282 101
+rect 653 67 664 101
+rect 698 67 706 101
+rect 124 93 180 147
+rect 442 93 623 131
+rect 35 101 88 147
+rect 216 101 282 131
+rect 653 101 706 131
+rect 216 131 266 147
 << pdiff >>
-rect 330 297 461 323
-rect 491 297 547 323
-rect 577 297 693 351
-rect 723 297 779 351
-rect 809 297 862 351
-rect 330 323 338 357
-rect 372 323 461 357
-rect 491 323 502 357
-rect 536 323 547 357
-rect 577 351 588 385
-rect 622 351 693 385
-rect 723 351 734 385
-rect 768 351 779 385
-rect 809 351 820 385
-rect 854 351 862 385
-rect 330 357 461 391
-rect 491 357 547 391
-rect 577 385 693 397
-rect 723 385 779 397
-rect 809 385 862 397
-rect 330 391 338 425
-rect 372 391 461 425
-rect 491 391 502 425
-rect 536 391 547 425
-rect 577 397 627 437
-rect 330 425 461 437
-rect 491 425 547 437
+rect 260 297 391 353
+rect 421 297 477 353
+rect 507 297 623 351
+rect 653 297 709 351
+rect 739 297 792 351
+rect 507 351 518 385
+rect 552 351 623 385
+rect 653 351 664 385
+rect 698 351 709 385
+rect 739 351 750 385
+rect 784 351 792 385
+rect 260 353 268 387
+rect 302 353 391 387
+rect 421 353 432 387
+rect 466 353 477 387
+rect 507 385 623 397
+rect 653 385 709 397
+rect 739 385 792 397
+rect 260 387 391 421
+rect 421 387 477 421
+rect 507 397 557 467
+rect 260 421 268 455
+rect 302 421 391 455
+rect 421 421 432 455
+rect 466 421 477 455
+rect 260 455 391 467
+rect 421 455 477 467
 << ndiffc >>
-rect 181 59 215 93
-rect 588 59 622 93
-rect 65 67 99 101
-rect 297 67 331 101
-rect 734 67 768 101
+rect 135 59 169 93
+rect 518 59 552 93
+rect 43 67 77 101
+rect 227 67 261 101
+rect 664 67 698 101
 << pdiffc >>
-rect 338 323 372 357
-rect 502 323 536 357
-rect 588 351 622 385
-rect 734 351 768 385
-rect 820 351 854 385
-rect 338 391 372 425
-rect 502 391 536 425
+rect 518 351 552 385
+rect 664 351 698 385
+rect 750 351 784 385
+rect 268 353 302 387
+rect 432 353 466 387
+rect 268 421 302 455
+rect 432 421 466 455
 << poly >>
-rect 110 21 170 47
-rect 226 21 286 47
-rect 352 21 552 47
-rect 693 21 723 47
-rect 352 131 552 157
-rect 693 131 723 199
-rect 110 147 170 192
-rect 226 147 286 199
-rect 352 157 382 199
-rect 103 192 170 199
-rect 103 199 286 215
-rect 328 199 382 215
-rect 424 199 491 215
-rect 547 199 614 215
-rect 656 199 809 215
-rect 103 215 113 249
-rect 147 215 286 249
-rect 328 215 338 249
-rect 372 215 382 249
-rect 424 215 434 249
-rect 468 215 491 249
-rect 547 215 570 249
-rect 604 215 614 249
-rect 656 215 666 249
-rect 700 215 809 249
-rect 103 249 286 265
-rect 328 249 382 265
-rect 424 249 491 271
-rect 547 249 614 271
-rect 656 249 809 265
-rect 693 265 723 297
-rect 779 265 809 297
-rect 461 271 491 297
-rect 547 271 577 297
-rect 693 397 723 423
-rect 779 397 809 423
-rect 461 437 491 463
-rect 547 437 577 463
+rect 88 21 124 47
+rect 180 21 216 47
+rect 282 21 442 47
+rect 623 21 653 47
+rect 282 131 442 157
+rect 623 131 653 199
+rect 88 147 124 192
+rect 180 147 216 199
+rect 282 157 312 199
+rect 57 192 124 199
+rect 57 199 216 215
+rect 258 199 312 215
+rect 354 199 421 215
+rect 477 199 544 215
+rect 586 199 739 215
+rect 57 215 67 249
+rect 101 215 216 249
+rect 258 215 268 249
+rect 302 215 312 249
+rect 354 215 364 249
+rect 398 215 421 249
+rect 477 215 500 249
+rect 534 215 544 249
+rect 586 215 596 249
+rect 630 215 739 249
+rect 57 249 216 265
+rect 258 249 312 265
+rect 354 249 421 271
+rect 477 249 544 271
+rect 586 249 739 265
+rect 623 265 653 297
+rect 709 265 739 297
+rect 391 271 421 297
+rect 477 271 507 297
+rect 623 397 653 423
+rect 709 397 739 423
+rect 391 467 421 493
+rect 477 467 507 493
 << polycont >>
-rect 113 215 147 249
-rect 338 215 372 249
-rect 434 215 468 249
-rect 570 215 604 249
-rect 666 215 700 249
+rect 67 215 101 249
+rect 268 215 302 249
+rect 364 215 398 249
+rect 500 215 534 249
+rect 596 215 630 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -135,41 +135,40 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 857 17
-rect 891 -17 920 17
-rect 165 17 231 59
-rect 572 17 638 59
-rect 65 51 99 67
-rect 297 51 331 67
-rect 734 51 768 67
-rect 165 59 181 93
-rect 215 59 231 93
-rect 572 59 588 93
-rect 622 59 638 93
-rect 65 101 99 127
-rect 297 101 331 127
-rect 734 101 768 351
-rect 65 127 700 161
-rect 502 161 536 323
-rect 666 161 700 215
-rect 113 199 147 215
-rect 338 199 372 215
-rect 434 199 468 215
-rect 570 199 604 215
-rect 113 249 147 265
-rect 338 249 372 323
-rect 434 249 468 265
-rect 570 249 604 265
-rect 666 249 700 265
-rect 588 335 622 351
-rect 820 335 854 351
-rect 338 357 372 391
-rect 502 357 536 391
-rect 588 385 622 527
-rect 734 385 768 401
-rect 820 385 854 527
-rect 338 425 372 527
-rect 502 425 536 441
+rect 799 -17 828 17
+rect 119 17 185 59
+rect 502 17 568 59
+rect 43 51 77 67
+rect 227 51 261 67
+rect 664 51 698 67
+rect 119 59 135 93
+rect 169 59 185 93
+rect 502 59 518 93
+rect 552 59 568 93
+rect 43 101 77 127
+rect 227 101 261 127
+rect 664 101 698 351
+rect 43 127 630 161
+rect 432 161 466 353
+rect 596 161 630 215
+rect 67 199 101 215
+rect 268 199 302 215
+rect 364 199 398 215
+rect 500 199 534 215
+rect 67 249 101 265
+rect 268 249 302 353
+rect 364 249 398 265
+rect 500 249 534 265
+rect 596 249 630 265
+rect 518 335 552 351
+rect 750 335 784 351
+rect 518 385 552 527
+rect 664 385 698 401
+rect 750 385 784 527
+rect 268 387 302 421
+rect 432 387 466 421
+rect 268 455 302 527
+rect 432 455 466 471
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -179,8 +178,7 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 857 561
-rect 891 527 920 561
+rect 799 527 828 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -191,7 +189,6 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
-rect 857 -17 891 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -201,9 +198,8 @@ rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
-rect 857 527 891 561
 << metal1 >>
-rect 0 -48 920 -17
+rect 0 -48 828 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -213,10 +209,9 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 857 17
-rect 891 -17 920 17
-rect 0 17 920 48
-rect 0 496 920 527
+rect 799 -17 828 17
+rect 0 17 828 48
+rect 0 496 828 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -226,15 +221,14 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 857 561
-rect 891 527 920 561
-rect 0 561 920 592
+rect 799 527 828 561
+rect 0 561 828 592
 << labels >>
-flabel locali s 113 221 147 255 0 FreeSans 200 0 0 0 G1
+flabel locali s 67 221 101 255 0 FreeSans 200 0 0 0 G1
 port 1 nsew signal input
-flabel locali s 434 221 468 255 0 FreeSans 200 0 0 0 P1
+flabel locali s 364 221 398 255 0 FreeSans 200 0 0 0 P1
 port 2 nsew signal input
-flabel locali s 570 221 604 255 0 FreeSans 200 0 0 0 G0
+flabel locali s 500 221 534 255 0 FreeSans 200 0 0 0 G0
 port 3 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -244,15 +238,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali s 734 221 768 255 0 FreeSans 200 0 0 0 X
+flabel locali s 664 221 698 255 0 FreeSans 200 0 0 0 X
 port 8 nsew signal output
-flabel locali s 65 127 99 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 43 127 77 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 920 544
-string MASKHINTS_NSDM 0 -38 920 203
-string MASKHINTS_PSDM 0 271 920 582
-string MASKHINTS_NPC 0 195 920 269
-string MASKHINTS_HVTP 0 261 425 582 425 473 920 582
+string FIXED_BBOX 0 0 828 544
+string MASKHINTS_NSDM 0 -38 828 203
+string MASKHINTS_PSDM 0 271 828 582
+string MASKHINTS_NPC 0 195 828 269
+string MASKHINTS_HVTP 0 261 355 582 355 503 828 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

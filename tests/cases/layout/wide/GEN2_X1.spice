@@ -4,6 +4,6 @@ XMPP1 cmp P1 VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 m=1
 XMPG0 cmp G0 VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.8 nf=1 m=1
 XMNG1 cmp G1 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=3 m=1
 XMND cmp VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 m=1
-XMNO X cmp VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 m=1
-XMPO X cmp VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 m=1
+XMNO X cmp VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=2 m=1
+XMPO X cmp VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=2 m=1
 .ends

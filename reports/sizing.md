@@ -82,44 +82,44 @@ Arcs at tt:
 
 | instance | W (um) | L (um) | nf |
 | --- | --- | --- | --- |
-| MPP1 | 0.7 | 0.15 | 1 |
-| MPG0 | 0.7 | 0.15 | 1 |
-| MNG1 | 1 | 0.3 | 2 |
-| MND | 0.42 | 1 | 1 |
+| MPP1 | 0.85 | 0.15 | 1 |
+| MPG0 | 0.85 | 0.15 | 1 |
+| MNG1 | 1 | 0.18 | 2 |
+| MND | 0.42 | 0.8 | 1 |
 | MNO | 0.42 | 0.15 | 1 |
-| MPO | 1 | 0.15 | 1 |
+| MPO | 1 | 0.15 | 2 |
 
 | figure | value |
 | --- | --- |
 | S | {P1, G0} |
-| delta | L_d = 1 um, weight 0.342 at tt |
-| least Delta V, tt (mV) | 490 (vector G1/P1/G0 = 100, V_M 0.892 V) |
-| least Delta V, ss (mV) | 385 (vector G1/P1/G0 = 100, V_M 0.945 V) |
-| tpLH, tt (ps) | 198.5 |
-| tpHL, tt (ps) | 197.6 |
-| cell imbalance, tt (%) | 0.4 |
-| worst-arc imbalance, tt (%) | 103.4 (arc G1 (P1=0 G0=0)) |
-| static current, tt, max / mean (uA) | 241 / 82.6 |
-| static current, ss, max / mean (uA) | 208 / 68 |
+| delta | L_d = 0.8 um, weight 0.327 at tt |
+| least Delta V, tt (mV) | 532 (vector G1/P1/G0 = 100, V_M 0.885 V) |
+| least Delta V, ss (mV) | 420 (vector G1/P1/G0 = 100, V_M 0.938 V) |
+| tpLH, tt (ps) | 184.7 |
+| tpHL, tt (ps) | 185.6 |
+| cell imbalance, tt (%) | 0.5 |
+| worst-arc imbalance, tt (%) | 104.0 (arc G1 (P1=0 G0=0)) |
+| static current, tt, max / mean (uA) | 293 / 99.6 |
+| static current, ss, max / mean (uA) | 258 / 83.7 |
 
 Least Delta V at the skewed corners (information only):
 
 | corner | temp (C) | least Delta V (mV) | vector |
 | --- | --- | --- | --- |
-| sf | -40 | 217 | 010 |
-| sf | 100 | 380 | 100 |
-| fs | -40 | 466 | 010 |
-| fs | 100 | 262 | 100 |
+| sf | -40 | 291 | 010 |
+| sf | 100 | 437 | 100 |
+| fs | -40 | 486 | 010 |
+| fs | 100 | 348 | 100 |
 
 Arcs at tt:
 
 | arc | output rise (ps) | output fall (ps) | imbalance (%) |
 | --- | --- | --- | --- |
-| G1 (P1=0 G0=0) | 198.5 | 63.2 | 103.4 |
-| G1 (P1=0 G0=1) | 135.6 | 139.5 | 2.8 |
-| G1 (P1=1 G0=0) | 135.6 | 139.5 | 2.8 |
-| P1 (G1=0 G0=1) | 110.9 | 197.6 | 56.2 |
-| G0 (G1=0 P1=1) | 110.9 | 197.6 | 56.2 |
+| G1 (P1=0 G0=0) | 184.7 | 58.4 | 104.0 |
+| G1 (P1=0 G0=1) | 127.8 | 124.1 | 2.9 |
+| G1 (P1=1 G0=0) | 127.8 | 124.1 | 2.9 |
+| P1 (G1=0 G0=1) | 101.2 | 185.6 | 58.8 |
+| G0 (G1=0 P1=1) | 101.2 | 185.6 | 58.8 |
 
 ## Candidates
 
@@ -130,36 +130,36 @@ The grid (won 0.42/0.46/0.5/0.55/0.6/0.65, wop 0.42/0.5/0.6/0.7/0.8/0.9/1/1.2/1.
 | rank | sizes (um) | cell imbalance (%) | worst arc (%) |
 | --- | --- | --- | --- |
 | 1 | n 0.55, p 1.6 | 0.4 | 0.4 |
-| 2 | n 0.46, p 1.4 | 1.0 | 1.0 |
-| 3 | n 0.6, p 1.8 | 0.6 | 0.6 |
-| 4 | n 0.65, p 2 | 0.7 | 0.7 |
+| 2 | n 0.6, p 2 | 0.3 | 0.3 |
+| 3 | n 0.46, p 1.4 | 1.0 | 1.0 |
+| 4 | n 0.6, p 1.8 | 2.0 | 2.0 |
 | 5 | n 0.5, p 1.4 | 2.7 | 2.7 |
 
 ### MAJ3_X1
 
-The grid (wn 0.42/0.5, wp 0.55/0.7/0.85/1, ln 0.15/0.18/0.22/0.3, ld 0.3/0.4/0.5/0.6/0.8/1, won 0.42/0.65/0.84, wop 0.6/0.8/1/1.4, in um) holds 2304 points. 626 of them passed the DC screen and were run as transients.
+The grid (wn 0.42/0.5, wp 0.55/0.7/0.85/1, ln 0.15/0.18/0.22/0.3, ld 0.3/0.4/0.5/0.6/0.8/1, won 0.42/0.65/0.84, wop 0.6/0.8/1/1.4, in um) holds 2304 points. 675 of them passed the DC screen and were run as transients.
 
 | rank | sizes (um) | cell imbalance (%) | worst arc (%) | least Delta V tt (mV) | least Delta V ss (mV) |
 | --- | --- | --- | --- | --- | --- |
 | 1 | W_n 0.42, W_p 0.85, L_n 0.3, L_d 0.5, out n 0.65, out p 0.8 | 0.1 | 75.2 | 248 | 262 |
-| 2 | W_n 0.42, W_p 1, L_n 0.15, L_d 0.6, out n 0.42, out p 0.6 | 0.5 | 99.1 | 272 | 294 |
-| 3 | W_n 0.42, W_p 1, L_n 0.15, L_d 0.8, out n 0.42, out p 0.8 | 0.1 | 100.0 | 309 | 245 |
-| 4 | W_n 0.42, W_p 1, L_n 0.15, L_d 1, out n 0.42, out p 1 | 0.3 | 101.1 | 333 | 202 |
-| 5 | W_n 0.5, W_p 1, L_n 0.22, L_d 1, out n 0.42, out p 0.8 | 0.4 | 106.3 | 293 | 292 |
+| 2 | W_n 0.42, W_p 1, L_n 0.22, L_d 0.6, out n 0.65, out p 1.4 | 0.2 | 86.2 | 316 | 261 |
+| 3 | W_n 0.42, W_p 1, L_n 0.15, L_d 0.4, out n 0.84, out p 0.6 | 0.3 | 95.6 | 199 | 353 |
+| 4 | W_n 0.5, W_p 1, L_n 0.15, L_d 0.8, out n 0.84, out p 0.8 | 0.2 | 124.9 | 226 | 379 |
+| 5 | W_n 0.42, W_p 0.85, L_n 0.3, L_d 0.5, out n 0.84, out p 1 | 0.5 | 80.8 | 253 | 261 |
 
 The least worst-arc imbalance of all transients of the grid was 69.8 % (arc A (B=1 C=0)), at W_n 0.42, W_p 0.85, L_n 0.3, L_d 0.5, out n 0.42, out p 0.6 um, where the cell imbalance was 7.1 %.
 
 ### GEN2_X1
 
-The grid (wn 0.42/0.5, wp 0.55/0.7/0.85/1, ln 0.15/0.18/0.22/0.3, ld 0.3/0.4/0.5/0.6/0.8/1, won 0.42/0.65/0.84, wop 0.6/0.8/1/1.4, in um) holds 2304 points. 1389 of them passed the DC screen and were run as transients.
+The grid (wn 0.42/0.5, wp 0.55/0.7/0.85/1, ln 0.15/0.18/0.22/0.3, ld 0.3/0.4/0.5/0.6/0.8/1, won 0.42/0.65/0.84, wop 0.6/0.8/1/1.4, in um) holds 2304 points. 1419 of them passed the DC screen and were run as transients.
 
 | rank | sizes (um) | cell imbalance (%) | worst arc (%) | least Delta V tt (mV) | least Delta V ss (mV) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | W_n 0.5, W_p 0.7, L_n 0.3, L_d 1, out n 0.42, out p 1 | 0.4 | 103.4 | 490 | 385 |
+| 1 | W_n 0.5, W_p 0.85, L_n 0.18, L_d 0.8, out n 0.42, out p 1 | 0.5 | 104.0 | 532 | 420 |
 | 2 | W_n 0.5, W_p 0.55, L_n 0.18, L_d 1, out n 0.65, out p 0.6 | 0.1 | 109.7 | 487 | 558 |
 | 3 | W_n 0.42, W_p 0.7, L_n 0.18, L_d 0.6, out n 0.42, out p 0.6 | 0.5 | 114.5 | 385 | 396 |
-| 4 | W_n 0.42, W_p 0.85, L_n 0.18, L_d 0.6, out n 0.42, out p 1 | 0.5 | 115.2 | 470 | 227 |
-| 5 | W_n 0.5, W_p 1, L_n 0.3, L_d 0.5, out n 0.42, out p 1.4 | 0.3 | 117.9 | 373 | 120 |
+| 4 | W_n 0.42, W_p 1, L_n 0.22, L_d 0.5, out n 0.42, out p 1.4 | 0.5 | 120.0 | 373 | 160 |
+| 5 | W_n 0.5, W_p 0.7, L_n 0.22, L_d 0.8, out n 0.84, out p 1 | 0.4 | 122.0 | 527 | 453 |
 
 The least worst-arc imbalance of all transients of the grid was 73.2 % (arc P1 (G1=0 G0=1)), at W_n 0.5, W_p 0.7, L_n 0.15, L_d 1, out n 0.42, out p 1.4 um, where the cell imbalance was 45.4 %.
 
@@ -204,9 +204,9 @@ The widest window is at S = {P1, G0} with delta 0.306 (L_d = 1 um). Equal widths
 
 - MAJ3_X1 has a worst-arc imbalance of 75.2 % at tt (arc A (B=1 C=0)), over the 15 % stretch goal. No point of the grid reaches it (the least is 69.8 %), because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to make it rise.
 - MAJ3_X1 draws up to 224 uA at tt and 158 uA at ss, over the 100 uA stretch limit. Static current was not an objective of the sweep.
-- GEN2_X1 has a worst-arc imbalance of 103.4 % at tt (arc G1 (P1=0 G0=0)), over the 15 % stretch goal. No point of the grid reaches it (the least is 73.2 %), because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to make it rise.
-- GEN2_X1 draws up to 241 uA at tt and 208 uA at ss, over the 100 uA stretch limit. Static current was not an objective of the sweep.
+- GEN2_X1 has a worst-arc imbalance of 104.0 % at tt (arc G1 (P1=0 G0=0)), over the 15 % stretch goal. No point of the grid reaches it (the least is 73.2 %), because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to make it rise.
+- GEN2_X1 draws up to 293 uA at tt and 258 uA at ss, over the 100 uA stretch limit. Static current was not an objective of the sweep.
 
 ## Run
 
-The sweep took 61.1 CPU-minutes of ngspice (16.6 minutes of wall time, at most four single-threaded ngspice processes at a time).
+The sweep took 53.6 CPU-minutes of ngspice (14.3 minutes of wall time, at most four single-threaded ngspice processes at a time).
