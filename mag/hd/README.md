@@ -21,7 +21,8 @@ that the kit's rules allow, then centres them in whole sites. The rows below are
 | p diffusion | 1.485 up, at most 0.865 tall | pFET fingers, bottom-aligned |
 | HVTP | 1.305 to 2.91 | the whole width, open around the pFET gates |
 
-A device wider than its row is drawn as the fewest equal fingers on the 5 nm grid. VGND contacts under
+A device is drawn as the schematic's nf equal fingers. The sizing sweep gives a device wider than its
+row the fewest equal fingers on the 5 nm grid, and the generator refuses an nf too small for the row. VGND contacts under
 the n lane keep to their first row. The implant and nitride bands are given as `MASKHINTS_*` properties,
 which Magic adds to the GDS; NSDM and HVTP pass the bottom and top edges as the nwell does.
 
