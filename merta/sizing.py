@@ -3,7 +3,6 @@ import itertools
 import json
 import os
 import re
-import statistics
 import sys
 import time
 import tomllib
@@ -11,8 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import rules, schematic, threshold
+from merta.cells import (SUPPLIES, CellError, arcs, balance, cell_spec, delta_v, imbalance, least,
+                         static_figures)
 from merta.layout import Frame, finger_count
-from merta.spice import Corner, SpiceError, control, parse, run_all, subcircuit
+from merta.spice import (Corner, SpiceError, control, delay_measure, echo, parse, pulse,
+                         run_all, subcircuit, switching_point)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "xschem"
@@ -27,12 +29,11 @@ SKEWED = (Corner("sf_m40", "sf", -40), Corner("sf_100", "sf", 100),
 VDD = 1.8
 DV_FLOOR_MV = 100.0
 LOADS = 4
-RAMP_NS = 0.1 / 0.6
+SLEW_NS = 0.1
 RISE_AT_NS = 0.1
 FALL_AT_NS = 1.4
 STOP_NS = 2.8
 STEP_PS = 10
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 NFET, PFET = rules.LIMITS.models
 TEMPLATE = rules.template("hd")
 # the drawn row limits a finger, the p row more than its band because of the HVTP strip
@@ -46,127 +47,6 @@ RANK_STEP_PCT = 1.0
 
 class SizingError(RuntimeError):
     pass
-
-
-# cells and arcs
-
-@dataclass(frozen=True)
-class CellSpec:
-    name: str
-    inputs: tuple
-    output: str
-    table: tuple
-    true: tuple
-    false: tuple
-
-    @property
-    def comparator(self):
-        return self.name != "INV_X1"
-
-    def vectors(self):
-        return range(1 << len(self.inputs))
-
-    def pins(self, vector):
-        return {pin: (vector >> position) & 1 for position, pin in enumerate(self.inputs)}
-
-    def label(self, vector):
-        return "".join(str(self.pins(vector)[pin]) for pin in self.inputs)
-
-
-def cell_spec(name):
-    if name == "INV_X1":
-        return CellSpec(name, ("A",), "Y", (1, 0), (), ())
-    try:
-        function = threshold.CELLS[name].function
-    except KeyError:
-        raise SizingError(f"{name} is not a sized cell") from None
-    sets = function.bearing_sets()
-    return CellSpec(name, function.inputs, "X", function.truth_table(), sets.true, sets.false)
-
-
-@dataclass(frozen=True)
-class Arc:
-    pin: str
-    side: tuple
-    positive: bool
-
-    @property
-    def label(self):
-        side = " ".join(f"{pin}={value}" for pin, value in self.side)
-        return f"{self.pin} ({side})" if side else self.pin
-
-
-def arcs(spec):
-    """Every input pin with every side state under which it toggles the output."""
-    found = []
-    for position, pin in enumerate(spec.inputs):
-        others = [p for p in spec.inputs if p != pin]
-        for values in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, values))
-            low = 0
-            for index, other in enumerate(spec.inputs):
-                if other != pin:
-                    low |= side[other] << index
-            high = low | (1 << position)
-            if spec.table[low] != spec.table[high]:
-                found.append(Arc(pin, tuple(side.items()), spec.table[high] > spec.table[low]))
-    return tuple(found)
-
-
-# figures
-
-def imbalance(rise, fall):
-    if rise <= 0 or fall <= 0:
-        raise SizingError(f"delays {rise} and {fall} are not both positive")
-    return 100.0 * abs(rise - fall) / ((rise + fall) / 2.0)
-
-
-@dataclass(frozen=True)
-class Balance:
-    tplh: float
-    tphl: float
-    cell_pct: float
-    arc_pct: float
-    worst_arc: int
-
-
-def balance(delays):
-    """delays is one (output rise, output fall) pair per arc, in ps."""
-    if not delays:
-        raise SizingError("no arcs")
-    tplh = max(rise for rise, _ in delays)
-    tphl = max(fall for _, fall in delays)
-    per_arc = [imbalance(rise, fall) for rise, fall in delays]
-    worst = max(range(len(per_arc)), key=lambda index: (per_arc[index], -index))
-    return Balance(tplh, tphl, imbalance(tplh, tphl), per_arc[worst], worst)
-
-
-def delta_v(spec, switching_point, levels):
-    """Delta V in mV per bearing vector, from V_M and the comparator node voltages."""
-    if not spec.true and not spec.false:
-        raise SizingError(f"{spec.name} has no bearing sets")
-    figures = {}
-    for vector in spec.true:
-        figures[vector] = 1000.0 * (switching_point - levels[vector])
-    for vector in spec.false:
-        figures[vector] = 1000.0 * (levels[vector] - switching_point)
-    return figures
-
-
-def least(figures):
-    """The least value and its key, the first key winning a tie."""
-    if not figures:
-        raise SizingError("nothing to pick the least of")
-    key = min(figures, key=lambda k: (figures[k], list(figures).index(k)))
-    return figures[key], key
-
-
-def static_figures(currents):
-    """Largest and mean supply current over the input vectors, in uA."""
-    if not currents:
-        raise SizingError("no static currents")
-    values = list(currents.values())
-    return {"static_max": max(values), "static_mean": statistics.fmean(values)}
 
 
 def meets_floor(least_mv):
@@ -335,17 +215,14 @@ def switching_deck(spec, netlist, inverter, inverter_size, points, corner):
     body = []
     for index, point in enumerate(points):
         body += point_lines(cell, sizes(cell, point))
-        body += [f"dc vc 0 {VDD} 0.001", "let d = v(x) - v(c)", f"meas dc m{index} when d=0",
-                 f"echo \"p{index}_vm = $&m{index}\""]
+        body += switching_point(f"m{index}", "vc", "x", "c", VDD)
+        body.append(echo(f"p{index}_vm", f"m{index}"))
         names.append(f"p{index}_vm")
     return "\n".join(lines + control(body) + [".end", ""]), names
 
 
 def stimulus(name, node):
-    start = RISE_AT_NS
-    stop = FALL_AT_NS
-    return (f"{name} {node} 0 pwl(0 0 {start}n 0 {start + RAMP_NS:.6f}n {VDD} "
-            f"{stop}n {VDD} {stop + RAMP_NS:.6f}n 0)")
+    return pulse(name, node, VDD, SLEW_NS, RISE_AT_NS, FALL_AT_NS)
 
 
 def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
@@ -363,7 +240,6 @@ def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
         lines.append(instance(f"a{number}", netlist, connections))
         lines.append(stimulus(f"vi{number}", f"i{number}"))
         lines += load_lines(inverter, f"o{number}", f"a{number}")
-    half = VDD / 2
     names = []
     body = []
     for index, point in enumerate(points):
@@ -376,9 +252,9 @@ def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
                 edges = (("r", "fall", "rise"), ("f", "rise", "fall"))
             for tag, given, taken in edges:
                 name = f"p{index}_a{number}_{tag}"
-                body.append(f"meas tran m{index}_{number}_{tag} trig v(i{number}) val={half} {given}=1 "
-                            f"targ v(o{number}) val={half} {taken}=1")
-                body.append(f"echo \"{name} = $&m{index}_{number}_{tag}\"")
+                body.append(delay_measure(f"m{index}_{number}_{tag}", f"i{number}", f"o{number}", VDD,
+                                          given, taken))
+                body.append(echo(name, f"m{index}_{number}_{tag}"))
                 names.append(name)
     return "\n".join(lines + control(body) + [".end", ""]), names
 
@@ -423,7 +299,7 @@ def chunks(items, count):
 class Batch:
     builder: object
     reader: object
-    spec: CellSpec
+    spec: object
     netlist: object
     inverter: object
     inverter_size: dict
@@ -1091,7 +967,7 @@ def main(arguments=None):
         else:
             write_report(options.netlists)
             print(f"wrote {REPORT}")
-    except (SizingError, SpiceError, rules.RuleError, threshold.ThresholdError) as error:
+    except (SizingError, CellError, SpiceError, rules.RuleError, threshold.ThresholdError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

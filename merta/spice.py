@@ -21,6 +21,12 @@ COMPATIBILITY = "Compatibility modes selected: hs a"
 FAULT_PATTERN = re.compile(r"error|could not find|timestep too small|singular matrix|"
                            r"failed|no such vector|not available|aborted|fatal", re.IGNORECASE)
 RESULT_PATTERN = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+SUBCKT_PATTERN = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+
+# thresholds of the kit's Liberty: delays at 50 %, slews from 20 % to 80 % of the swing
+DELAY_SHARE = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
 
 
 class SpiceError(RuntimeError):
@@ -138,3 +144,108 @@ def subcircuit(netlist, name=None, overrides=None, extra_ports=()):
                      f"L={values['l']} W={values['w']} nf={values['nf']} m=1")
     lines.append(".ends")
     return "\n".join(lines)
+
+
+# stimuli and measurements
+
+def full_ramp(slew):
+    """Time from 0 to 100 % of a straight ramp whose 20 to 80 % slew is slew."""
+    if slew <= 0:
+        raise SpiceError(f"slew {slew} is not above 0")
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def pulse(name, node, vdd, slew_ns, rise_ns, fall_ns, falling_first=False):
+    """A straight-ramp pulse source: one edge starts at rise_ns, the other at fall_ns."""
+    ramp = full_ramp(slew_ns)
+    if fall_ns < rise_ns + ramp:
+        raise SpiceError(f"{name}: the second edge at {fall_ns} ns starts before the first one ends")
+    low, high = (vdd, 0) if falling_first else (0, vdd)
+    return (f"{name} {node} 0 pwl(0 {low} {rise_ns:.6f}n {low} {rise_ns + ramp:.6f}n {high} "
+            f"{fall_ns:.6f}n {high} {fall_ns + ramp:.6f}n {low})")
+
+
+def delay_measure(name, trigger, target, vdd, trigger_edge, target_edge, occurrence=1):
+    """meas line for the delay from trigger to target, both at 50 % of the swing."""
+    level = vdd * DELAY_SHARE
+    for edge in (trigger_edge, target_edge):
+        if edge not in ("rise", "fall"):
+            raise SpiceError(f"{name}: edge {edge!r} is neither rise nor fall")
+    return (f"meas tran {name} trig v({trigger}) val={level:g} {trigger_edge}={occurrence} "
+            f"targ v({target}) val={level:g} {target_edge}={occurrence}")
+
+
+def slew_measure(name, node, vdd, edge, occurrence=1):
+    """meas line for the 20 to 80 % transition time of one edge of node."""
+    low, high = vdd * SLEW_LOW, vdd * SLEW_HIGH
+    if edge == "rise":
+        first, second = low, high
+    elif edge == "fall":
+        first, second = high, low
+    else:
+        raise SpiceError(f"{name}: edge {edge!r} is neither rise nor fall")
+    return (f"meas tran {name} trig v({node}) val={first:g} {edge}={occurrence} "
+            f"targ v({node}) val={second:g} {edge}={occurrence}")
+
+
+def switching_point(name, source, output, node, vdd, step=0.001):
+    """Control lines that force node from 0 to vdd with source and find where output equals it."""
+    return [f"dc {source} 0 {vdd:g} {step:g}", f"let {name}_difference = v({output}) - v({node})",
+            f"meas dc {name} when {name}_difference=0"]
+
+
+def echo(name, vector):
+    """Print a control-block vector as a `name = value` line that parse() reads."""
+    return f"echo \"{name} = $&{vector}\""
+
+
+# netlists written by signoff extract
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    body: tuple
+
+    def text(self, name=None, extra_ports=()):
+        ports = " ".join(self.ports + tuple(extra_ports))
+        return "\n".join([f".subckt {name or self.name} {ports}", *self.body, f".ends {name or self.name}"])
+
+    def probe(self, node, name=None):
+        """The same subcircuit with an inner node brought out as a last port."""
+        if node in self.ports:
+            raise SpiceError(f"{self.name}: {node} is a port already")
+        if not any(node in line.split() for line in self.body):
+            raise SpiceError(f"{self.name} has no node {node}")
+        return self.text(name or f"{self.name}_{node}", (node,))
+
+
+def subcircuits(text, source="netlist"):
+    """Every .subckt of a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    found = {}
+    current = None
+    for number, line in enumerate(joined, 1):
+        match = SUBCKT_PATTERN.match(line.strip())
+        if match:
+            if current:
+                raise SpiceError(f"{source}: .subckt {match.group(1)} inside .subckt {current[0]}")
+            current = (match.group(1), tuple(match.group(2).split()), [])
+        elif line.strip().lower().startswith(".ends"):
+            if not current:
+                raise SpiceError(f"{source}: .ends without .subckt on line {number}")
+            name, ports, body = current
+            if name in found:
+                raise SpiceError(f"{source}: .subckt {name} is defined twice")
+            found[name] = Subcircuit(name, ports, tuple(body))
+            current = None
+        elif current:
+            current[2].append(line)
+    if current:
+        raise SpiceError(f"{source}: .subckt {current[0]} has no .ends")
+    return found

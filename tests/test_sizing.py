@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from merta import rules, sizing, spice
+from merta import cells, rules, sizing, spice
 from merta.sizing import Point, SizingError
 from merta.spice import SpiceError
 
@@ -18,7 +18,7 @@ def test_least_picks_the_smaller_in_either_order():
 
 
 def test_least_of_nothing_fails():
-    with pytest.raises(SizingError):
+    with pytest.raises(cells.CellError):
         sizing.least({})
 
 
@@ -48,14 +48,14 @@ def test_imbalance_on_known_numbers():
 
 
 def test_imbalance_refuses_a_missing_delay():
-    with pytest.raises(SizingError):
+    with pytest.raises(cells.CellError):
         sizing.imbalance(0.0, 80.0)
 
 
 def test_static_largest_and_mean_in_either_order():
     assert sizing.static_figures({0: 5.0, 1: 245.0}) == {"static_max": 245.0, "static_mean": 125.0}
     assert sizing.static_figures({1: 245.0, 0: 5.0}) == {"static_max": 245.0, "static_mean": 125.0}
-    with pytest.raises(SizingError):
+    with pytest.raises(cells.CellError):
         sizing.static_figures({})
 
 
@@ -92,7 +92,7 @@ def test_floor_just_either_side(distance, passes):
 
 
 def test_delta_v_needs_bearing_sets():
-    with pytest.raises(SizingError):
+    with pytest.raises(cells.CellError):
         sizing.delta_v(sizing.cell_spec("INV_X1"), 0.9, {0: 1.8, 1: 0.0})
 
 
