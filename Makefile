@@ -10,7 +10,9 @@ CONFIGS := signoff/merta_hd.toml
 
 all: netlists lef
 
-include $(sort $(wildcard mk/*.mk))
+# the views are read in build order, because each rule's prerequisites name the variables of the ones before
+include mk/xschem.mk mk/layout.mk mk/extract.mk
+include $(filter-out mk/xschem.mk mk/layout.mk mk/extract.mk,$(sort $(wildcard mk/*.mk)))
 
 test: all pytest pending signoff
 

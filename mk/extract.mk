@@ -1,0 +1,16 @@
+EXTRACT_CELLS := INV_X1 MAJ3_X1 GEN2_X1
+KIT_TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__a21o_1
+EXTRACTED := build/extracted/hd
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)/.stamp
+
+# signoff's own extraction, so that the characteriser sees the netlist that the arcs check simulates
+$(EXTRACTED)/.stamp: $(LAYOUT_MAGS) $(NETLISTS) signoff/merta_hd.toml
+	@mkdir -p $(EXTRACTED)/kit
+	$(SIGNOFF) extract signoff/merta_hd.toml $(EXTRACT_CELLS) --to $(EXTRACTED) --out build/extract/hd
+	$(SIGNOFF) extract signoff/merta_hd.toml $(KIT_TWINS) --to $(EXTRACTED)/kit --out build/extract/kit
+	@for cell in $(EXTRACT_CELLS); do test -s $(EXTRACTED)/$$cell.spice \
+		|| { echo "signoff extract wrote no $(EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
+	@touch $@
