@@ -1,0 +1,125 @@
+"""Least Delta V of the ratio cells.
+
+For every vector of the bearing sets the comparator node is read at DC with the
+inputs at the rails. The output inverter's switching point V_M comes from a DC
+sweep that forces the comparator node. Delta V is V_M - V(cmp) on T0 and
+V(cmp) - V_M on F0, so a negative figure is a vector that the cell decides wrongly.
+"""
+
+import sys
+from dataclasses import dataclass
+
+from merta import cells, spice
+from merta.benches import common
+from merta.cells import CellError
+from merta.spice import SpiceError
+
+FORCED = "forced_cmp"
+
+
+@dataclass(frozen=True)
+class Levels:
+    switching_point: float
+    nodes: dict
+    delta: dict
+    least: float
+    vector: int
+
+
+def bearing_vectors(spec):
+    return tuple(spec.true) + tuple(spec.false)
+
+
+def probe_name(cell):
+    return f"{cell.name}_{common.COMPARATOR}"
+
+
+def build(setup, chosen):
+    """The deck and the names it prints, for the cells chosen."""
+    circuits, body, control, names = [], [], ["op"], []
+    for cell in chosen:
+        spec, tag = cell.spec, cell.tag
+        circuits.append(cell.circuit.probe(common.COMPARATOR, probe_name(cell)))
+
+        # comparator levels
+        for vector in bearing_vectors(spec):
+            node = f"{tag}_v{vector}"
+            connections = dict(common.supplies("vdd"), **common.rails(spec, vector), **{spec.output: f"{node}_x"})
+            body.append(common.instance(f"{tag}_v{vector}", cell.circuit, connections, probe_name(cell),
+                                        (f"{node}_c",)))
+            control += [f"let {node} = v({node}_c)", spice.echo(node, node)]
+            names.append(node)
+
+        # switching point, inputs low as in the sizing sweep
+        connections = dict(common.supplies("vdd"), **common.rails(spec, 0), **{spec.output: f"{tag}_s_x"})
+        body.append(common.instance(f"{tag}_s", cell.circuit, connections, probe_name(cell), (FORCED,)))
+    body.append(f"vforce {FORCED} 0 0")
+
+    # one sweep of the forced node serves every cell, so later cells keep only the measure lines
+    for number, cell in enumerate(chosen):
+        tag = cell.tag
+        lines = spice.switching_point(f"{tag}_switch", "vforce", f"{tag}_s_x", FORCED, setup.vdd)
+        control += lines if number == 0 else [line for line in lines if not line.startswith("dc ")]
+        control.append(spice.echo(f"{tag}_vm", f"{tag}_switch"))
+        names.append(f"{tag}_vm")
+    deck = common.deck(f"dv bench at {setup.corner}", setup, circuits, body, control)
+    return deck, names
+
+
+def read(cell, values, vdd):
+    spec, tag = cell.spec, cell.tag
+    switching_point = values[f"{tag}_vm"]
+    if not 0 < switching_point < vdd:
+        raise CellError(f"{cell.name}: switching point {switching_point} V lies outside the rails")
+    nodes = {vector: values[f"{tag}_v{vector}"] for vector in bearing_vectors(spec)}
+    delta = cells.delta_v(spec, switching_point, nodes)
+    least, vector = cells.least(delta)
+    return Levels(switching_point, nodes, delta, least, vector)
+
+
+def measure(setup, library):
+    """Levels of every ratio cell in the library, by cell name."""
+    chosen = []
+    for cell in library.cells.values():
+        if not cell.spec.comparator:
+            continue
+        try:
+            cell.circuit.probe(common.COMPARATOR)
+        except SpiceError as error:
+            library.faults[cell.name] = str(error)
+            continue
+        chosen.append(cell)
+    if not chosen:
+        return {}
+    deck, names = build(setup, chosen)
+    values = spice.parse(spice.run(deck, setup.folder, "dv"), names)
+    found = {}
+    for cell in chosen:
+        try:
+            found[cell.name] = read(cell, values, setup.vdd)
+        except CellError as error:
+            library.faults[cell.name] = str(error)
+    return found
+
+
+def write(setup, library, results, report):
+    for name, cell in library.cells.items():
+        if not cell.spec.comparator:
+            report.note(f"{name} has no comparator node, so it has no Delta V")
+            continue
+        if name not in results:
+            continue
+        levels = results[name]
+        spec = cell.spec
+        figures = [(f"{name}_least_dv_mv", levels.least), (f"{name}_vm_mv", 1000.0 * levels.switching_point)]
+        figures += [(f"{name}_dv_{spec.label(vector)}_mv", value) for vector, value in levels.delta.items()]
+        pins = " ".join(spec.inputs)
+        report.cell(name, figures, [f"{name} least Delta V at {pins} = {spec.label(levels.vector)}"])
+
+
+def main():
+    return common.main(measure, write, "dv")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
