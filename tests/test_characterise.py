@@ -1,0 +1,263 @@
+import pytest
+
+from merta import cells, characterise, liberty, spice
+from merta.characterise import CharacteriseError, Result, Run
+from merta.spice import SpiceError
+
+TT = characterise.CORNERS[0]
+CORNERS = ((0, 0), (6, 6), (3, 3))
+
+
+def screen(**states):
+    """{state: {point: {"rise": r, "fall": f}}} from state=[(r, f) at each point of CORNERS]."""
+    return {state: {point: {"rise": rise, "fall": fall} for point, (rise, fall) in zip(CORNERS, values)}
+            for state, values in states.items()}
+
+
+# the slowest side state
+
+def test_pick_takes_the_slower_state_in_either_order():
+    first = screen(quick=[(0.05, 0.05), (1.0, 1.0), (0.2, 0.2)], slow=[(0.08, 0.07), (1.5, 1.2), (0.3, 0.25)])
+    second = dict(reversed(list(first.items())))
+    for case in (first, second):
+        picks = characterise.pick_slowest(case)
+        assert picks["rise"] == ("slow", 0.0)
+        assert picks["fall"] == ("slow", 0.0)
+
+
+def test_pick_chooses_each_edge_apart():
+    # the state that slows the rise speeds the fall
+    case = screen(high=[(0.09, 0.04), (1.6, 0.9), (0.3, 0.1)], low=[(0.05, 0.07), (1.1, 1.3), (0.2, 0.3)])
+    for order in (case, dict(reversed(list(case.items())))):
+        picks = characterise.pick_slowest(order)
+        assert picks["rise"][0] == "high"
+        assert picks["fall"][0] == "low"
+
+
+def test_pick_weighs_every_screened_point():
+    # faster at the light corner by 10 %, slower at the heavy one by 40 %
+    case = screen(light=[(0.10, 0.1), (1.0, 1.0), (0.2, 0.2)], heavy=[(0.09, 0.1), (1.4, 1.0), (0.2, 0.2)])
+    picks = characterise.pick_slowest(case)
+    assert picks["rise"] == ("heavy", pytest.approx(0.1))
+    assert characterise.rivals(case, "rise", "heavy") == ["light"]
+    assert characterise.rivals(case, "fall", "light") == []
+
+
+def test_a_rival_must_be_slower_by_more_than_one_percent():
+    # of its own delay: 1.0100 is 0.99 % over 1.0, and 1.0103 is 1.02 %
+    assert characterise.RIVAL_SHARE == 0.01
+    near = screen(pick=[(1.0, 1.0)] * 3, other=[(1.0100, 1.0)] * 3)
+    past = screen(pick=[(1.0, 1.0)] * 3, other=[(1.0103, 1.0)] * 3)
+    assert characterise.rivals(near, "rise", "pick") == []
+    assert characterise.rivals(past, "rise", "pick") == ["other"]
+
+
+def test_pick_handles_delays_below_zero():
+    case = screen(early=[(-0.30, 0.1), (0.5, 0.5), (0.1, 0.1)], late=[(-0.10, 0.1), (0.5, 0.5), (0.1, 0.1)])
+    assert characterise.pick_slowest(case)["rise"] == ("late", 0.0)
+
+
+def test_pick_keeps_the_first_of_equal_states():
+    case = screen(one=[(0.1, 0.1)] * 3, two=[(0.1, 0.1)] * 3)
+    assert characterise.pick_slowest(case)["rise"] == ("one", 0.0)
+    assert characterise.pick_slowest(dict(reversed(list(case.items()))))["fall"] == ("two", 0.0)
+    assert characterise.rivals(case, "rise", "one") == []
+
+
+def test_pick_refuses_nothing_and_uneven_screens():
+    with pytest.raises(CharacteriseError):
+        characterise.pick_slowest({})
+    uneven = screen(one=[(0.1, 0.1)] * 3, two=[(0.1, 0.1)] * 3)
+    del uneven["two"][(3, 3)]
+    with pytest.raises(CharacteriseError):
+        characterise.pick_slowest(uneven)
+
+
+def grid_result(spec, side, point, delay):
+    run = Run("A", cells.arcs(spec)[0].side_vector(spec) | side, True, 0.1, 0.01, True, 1.0, point)
+    return Result(run, energy=delay / 10, charge=1e-15, edge="rise", delay=delay, slew=delay / 2)
+
+
+def test_tables_take_the_slower_state_at_each_point_in_either_order():
+    spec = cells.cell_spec("INV_X1")
+    points = [(s, l) for s in range(7) for l in range(7)]
+    first = [grid_result(spec, 0, point, 0.2 if point == (2, 3) else 0.1) for point in points]
+    second = [grid_result(spec, 0, point, 0.1 if point == (2, 3) else 0.2) for point in points]
+    falls = [Result(result.run, result.energy, result.charge, "fall", 0.05, 0.05) for result in first]
+    for results in (first + second + falls, second + first + falls):
+        tables = characterise.grid_tables(spec, results)
+        assert tables["A", "rise"]["delay"][2][3] == 0.2
+        assert tables["A", "rise"]["slew"][2][3] == 0.1
+        assert tables["A", "rise"]["delay"][0][0] == 0.2
+
+
+def test_tables_refuse_a_missing_point():
+    spec = cells.cell_spec("INV_X1")
+    results = [grid_result(spec, 0, (s, l), 0.1) for s in range(7) for l in range(7) if (s, l) != (6, 6)]
+    with pytest.raises(CharacteriseError, match="incomplete"):
+        characterise.grid_tables(spec, results)
+
+
+# cell facts
+
+def test_functions_of_the_cells():
+    assert characterise.function_text(cells.cell_spec("INV_X1")) == "(!A)"
+    assert characterise.function_text(cells.cell_spec("MAJ3_X1")) == "(A&B) | (A&C) | (B&C)"
+    assert characterise.function_text(cells.cell_spec("GEN2_X1")) == "G1 | (P1&G0)"
+    assert characterise.when_text(cells.cell_spec("MAJ3_X1"), 0b101) == "A&!B&C"
+
+
+def test_areas_come_from_the_lef():
+    areas = characterise.lef_areas()
+    assert areas["INV_X1"] == pytest.approx(3 * 0.46 * 2.72)
+    assert areas["TAP"] == pytest.approx(0.46 * 2.72)
+    assert areas["FILL"] == pytest.approx(0.46 * 2.72)
+
+
+# failures leave no Liberty
+
+def fake_inverter(folder):
+    folder.mkdir()
+    (folder / "INV_X1.spice").write_text("* a stand-in\n.subckt INV_X1 A VGND VNB VPB VPWR Y\n"
+                                         "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                                         "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends\n")
+    return folder
+
+
+def stale_liberty(folder):
+    folder.mkdir()
+    path = folder / "merta_hd__tt.lib"
+    path.write_text("an old library\n")
+    return path
+
+
+def test_a_missing_netlist_fails_with_no_liberty(tmp_path):
+    stale = stale_liberty(tmp_path / "lib")
+    (tmp_path / "extracted").mkdir()
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise.characterise(("INV_X1",), (TT,), tmp_path / "extracted", tmp_path / "lib", tmp_path / "runs")
+    assert not stale.exists()
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("output", ["", "static0 = 1e-9\nlevel0 = 1.8\n", "static0 = nan\nlevel0 = 1.8\n",
+                                    "static0 = 1e-9\nstatic0 = 1e-9\n"])
+def test_garbled_ngspice_output_fails_with_no_liberty(tmp_path, monkeypatch, output):
+    stale = stale_liberty(tmp_path / "lib")
+    monkeypatch.setattr(characterise, "run_all", lambda jobs: [output for _ in jobs])
+    with pytest.raises(SpiceError):
+        characterise.characterise(("INV_X1",), (TT,), fake_inverter(tmp_path / "extracted"), tmp_path / "lib",
+                                  tmp_path / "runs")
+    assert not stale.exists()
+    assert not list((tmp_path / "lib").iterdir())
+
+
+def inverter_values(end):
+    return {"static0": 1e-12, "static1": 1e-9, "level0": 1.8, "level1": 0.001, "r0_qpwr": -2e-15, "r0_qpb": 0.0,
+            "r0_qin": -3.6e-15, "r0_end": end, "r0_delay": 5e-11, "r0_slew": 4e-11}
+
+
+def test_an_output_more_than_two_percent_from_its_level_has_not_settled():
+    # the output must end within 36 mV of the level that the operating point gives
+    run = Run("A", 0, True, 0.1, 0.01, True, 0.5)
+    with pytest.raises(CharacteriseError, match="window is too short"):
+        characterise.read_results("INV_X1", [run], inverter_values(0.0375))
+    _, (result,) = characterise.read_results("INV_X1", [run], inverter_values(0.0355))
+    assert result.edge == "fall"
+    assert result.delay == pytest.approx(0.05)
+    assert result.charge == pytest.approx(3.6e-15)
+
+
+def test_energy_is_from_the_supplies_less_the_static_power_and_the_load():
+    # a rising output: 1.8 V x 20 fC drawn, less 1 nW over the run, less 10 fF x 1.8 V squared
+    run = Run("A", 1, False, 0.1, 0.01, True, 0.5)
+    values = inverter_values(1.8)
+    values["r0_qpwr"] = -20e-15
+    _, (result,) = characterise.read_results("INV_X1", [run], values)
+    span = (run.stop - characterise.START_NS) * 1e-9
+    assert result.edge == "rise"
+    assert result.energy == pytest.approx((1.8 * 20e-15 - 1e-12 * span - 0.01e-12 * 1.8 ** 2) * 1e12)
+
+
+# ngspice: one grid point at two steps, and one leakage state against a second simulation
+
+STEP_POINT = (0.1, 0.0125)
+LEAKAGE_VECTOR = 0b100
+STEP_TOLERANCE_PS = 1.0
+STEP_TOLERANCE_SHARE = 0.01
+
+
+def independent_leakage_deck(netlist, spec, vector):
+    """Inputs on DC sources and the current read where it returns to ground."""
+    lines = ["* static current of one vector", *TT.lines(), netlist.text(),
+             f"xdut {' '.join(port.lower() for port in netlist.ports)} {spec.name}",
+             "vvgnd vgnd 0 0", "vvnb vnb 0 0", f"vvpb vpb 0 {characterise.VDD}", f"vvpwr vpwr 0 {characterise.VDD}"]
+    lines += [f"vin_{pin.lower()} {pin.lower()} 0 {characterise.VDD * value}" for pin, value in spec.pins(vector).items()]
+    body = ["op", "let returned = i(vvgnd) + i(vvnb)", spice.echo("returned", "returned")]
+    return "\n".join(lines + spice.control(body) + [".end", ""])
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterise")
+    spec = cells.cell_spec("MAJ3_X1")
+    netlist = characterise.load_netlist("MAJ3_X1")
+    arc = next(arc for arc in cells.arcs(spec) if arc.pin == "A" and dict(arc.side) == {"B": 0, "C": 1})
+    slew, load = STEP_POINT
+    runs = [Run("A", arc.side_vector(spec), True, slew, load, True, characterise.screening_window(load))]
+    jobs = [characterise.session("MAJ3_X1", netlist, TT, runs, f"step{step}", folder, step) for step in (10, 2)]
+    jobs.append(characterise.session("MAJ3_X1", netlist, TT, [], "leakage", folder))
+    independent = (independent_leakage_deck(netlist, spec, LEAKAGE_VECTOR), folder / "independent", "op")
+    *outputs, returned = spice.run_all([job for job, _ in jobs] + [independent])
+    values = [spice.parse(output, names) for output, (_, names) in zip(outputs, jobs)]
+    return {"steps": [characterise.read_results("MAJ3_X1", runs, found)[1][0] for found in values[:2]],
+            "static": characterise.read_results("MAJ3_X1", [], values[2])[0],
+            "returned": spice.parse(returned, ["returned"])["returned"]}
+
+
+def test_one_grid_point_at_a_10_ps_and_a_2_ps_step(simulated):
+    coarse, fine = simulated["steps"]
+    assert coarse.edge == fine.edge == "rise"
+    for kind in ("delay", "slew"):
+        value, reference = getattr(coarse, kind), getattr(fine, kind)
+        allowed = max(STEP_TOLERANCE_SHARE * abs(reference), STEP_TOLERANCE_PS / 1000)
+        assert abs(value - reference) <= allowed, f"{kind}: {value} ns at 10 ps, {reference} ns at 2 ps"
+
+
+def test_leakage_agrees_with_an_operating_point(simulated):
+    static = simulated["static"]
+    current = static[LEAKAGE_VECTOR] / characterise.VDD
+    assert current == pytest.approx(simulated["returned"], rel=0.01)
+    # a swapped vector or a factor of 2 would show: the state's neighbours differ by more than 10 %
+    others = [value for vector, value in static.items() if vector != LEAKAGE_VECTOR]
+    assert all(abs(value / static[LEAKAGE_VECTOR] - 1) > 0.1 for value in others)
+    assert current > 100e-6
+
+
+# between grid points
+
+@pytest.mark.xfail(strict=True, reason="interpolated between slews of 0.9 and 1.5 ns, MAJ3_X1 A rise at tt gives "
+                                       "-39 ps where ngspice gives -30 ps, outside 5 % and 2 ps "
+                                       "(release:case:liberty_between_points)")
+def test_table_between_points_against_ngspice(tmp_path):
+    """The committed tt table at the centre of a grid cell against the slower of the two rise states.
+
+    The table takes the slower state at each grid point and interpolates in between, as STA does,
+    so the reference is the slower of the two side states simulated at the centre itself.
+    """
+    spec = cells.cell_spec("MAJ3_X1")
+    netlist = characterise.load_netlist("MAJ3_X1")
+    slew = (characterise.SLEWS[5] * characterise.SLEWS[6]) ** 0.5
+    load = (characterise.LOADS[4] * characterise.LOADS[5]) ** 0.5
+    states = [arc for arc in cells.arcs(spec) if arc.pin == "A"]
+    runs = [Run("A", arc.side_vector(spec), True, slew, load, True, characterise.screening_window(load))
+            for arc in states]
+    job, names = characterise.session("MAJ3_X1", netlist, TT, runs, "between", tmp_path)
+    results = characterise.read_results("MAJ3_X1", runs, spice.parse(spice.run(*job), names))[1]
+    simulated = max(result.delay for result in results)
+
+    library = liberty.read(characterise.ROOT / "lib" / "merta_hd__tt.lib")
+    timing, = [timing for timing in library.cells["MAJ3_X1"].pins["X"].timings
+               if timing.related_pin == "A" and not timing.when]
+    table = timing.tables["cell_rise"].lookup(slew, load)
+    assert abs(table - simulated) <= max(0.05 * abs(simulated), 0.002), f"table {table} ns, ngspice {simulated} ns"
