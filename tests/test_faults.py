@@ -1,0 +1,138 @@
+import dataclasses
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from merta import geometry, layout, magfile, rules, schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+LIMITS = layout.Frame(rules.HD).finger_limits
+PATCHES = {"gen2_swap": "GEN2_X1", "maj3_no_delta": "MAJ3_X1"}
+
+
+def patch_path(name):
+    return FAULTS / f"{name}.patch"
+
+
+def patch(folder, name, *options):
+    return subprocess.run(["patch", "-p1", "--batch", "--forward", *options, "-i", str(patch_path(name))],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def sources(folder):
+    shutil.copytree(ROOT / "xschem", folder / "xschem")
+    shutil.copytree(ROOT / "mag", folder / "mag")
+    (folder / "mk").mkdir()
+    shutil.copy(ROOT / "mk" / "xschem.mk", folder / "mk")
+    return folder
+
+
+def netlist(folder, cell):
+    result = subprocess.run(["make", "-f", "mk/xschem.mk", f"build/xschem/{cell}.spice"], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return schematic.read(cell, root=folder)
+
+
+@dataclasses.dataclass
+class Planted:
+    clean: schematic.Netlist
+    patched: schematic.Netlist
+    clean_drawing: magfile.Cell
+    patched_drawing: magfile.Cell
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    found = {}
+    for name, cell in PATCHES.items():
+        clean = sources(tmp_path_factory.mktemp(f"{name}_clean"))
+        faulty = sources(tmp_path_factory.mktemp(name))
+        result = patch(faulty, name)
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[name] = Planted(netlist(clean, cell), netlist(faulty, cell),
+                              magfile.read(clean / "mag" / "hd" / f"{cell}.mag"),
+                              magfile.read(faulty / "mag" / "hd" / f"{cell}.mag"))
+    return found
+
+
+def place(label):
+    return label.layer, label.x0, label.y0, label.x1, label.y1
+
+
+def by_name(netlist):
+    return {device.instance: device for device in netlist.devices}
+
+
+# the patch files
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patch_says_it_is_a_deliberate_test_bug(name):
+    assert patch_path(name).read_text().startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patch_applies_cleanly_to_the_committed_files(name):
+    result = patch(ROOT, name, "--dry-run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    # an offset or fuzz would mean the committed files moved under the patch
+    assert "Hunk" not in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patch_changes_the_cell_schematic_and_layout_only(name):
+    cell = PATCHES[name]
+    targets = re.findall(r"^\+\+\+ b/(\S+)", patch_path(name).read_text(), re.M)
+    assert sorted(targets) == [f"mag/hd/{cell}.mag", f"xschem/{cell}.sch"]
+
+
+# what the patches do
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patched_netlist_keeps_the_ports(planted, name):
+    found = planted[name]
+    assert found.patched.ports == found.clean.ports
+    schematic.check_ports(found.patched)
+
+
+def test_gen2_swap_exchanges_the_gates_of_g1_and_p1(planted):
+    found = planted["gen2_swap"]
+    clean, patched = by_name(found.clean), by_name(found.patched)
+    assert set(patched) == set(clean)
+    assert (clean["MPP1"].gate, clean["MNG1"].gate) == ("P1", "G1")
+    assert patched["MPP1"] == dataclasses.replace(clean["MPP1"], gate="G1")
+    assert patched["MNG1"] == dataclasses.replace(clean["MNG1"], gate="P1")
+    assert {key: device for key, device in patched.items() if key not in ("MPP1", "MNG1")} == \
+        {key: device for key, device in clean.items() if key not in ("MPP1", "MNG1")}
+
+
+def test_gen2_swap_exchanges_the_pin_labels(planted):
+    found = planted["gen2_swap"]
+    clean = {label.text: label for label in found.clean_drawing.labels}
+    patched = {label.text: label for label in found.patched_drawing.labels}
+    assert place(patched["G1"]) == place(clean["P1"]) and place(patched["P1"]) == place(clean["G1"])
+    assert (patched["G1"].port, patched["P1"].port) == (clean["G1"].port, clean["P1"].port) == (1, 2)
+    assert {text: label for text, label in patched.items() if text not in ("G1", "P1")} == \
+        {text: label for text, label in clean.items() if text not in ("G1", "P1")}
+    assert found.patched_drawing.rects == found.clean_drawing.rects
+
+
+def test_maj3_no_delta_deletes_mnd_only(planted):
+    found = planted["maj3_no_delta"]
+    clean, patched = by_name(found.clean), by_name(found.patched)
+    delta = clean["MND"]
+    assert (delta.model, delta.drain, delta.gate, delta.source) == ("sky130_fd_pr__nfet_01v8", "cmp", "VPWR", "VGND")
+    assert patched == {key: device for key, device in clean.items() if key != "MND"}
+    assert found.patched_drawing.labels == found.clean_drawing.labels
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patched_layout_draws_the_patched_schematic(planted, name):
+    found = planted[name]
+    geometry.check_devices(found.patched_drawing, found.patched, LIMITS)
+    with pytest.raises(geometry.GeometryError):
+        geometry.check_devices(found.patched_drawing, found.clean, LIMITS)

@@ -1,0 +1,286 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from merta import liberty, schematic, threshold, verilog
+from merta.cells import SUPPLIES
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "verilog"
+COMMITTED = ROOT / "verilog" / "hd"
+LIBERTY = ROOT / "lib" / "merta_hd__tt.lib"
+CASE_LIBERTY = CASES / "small_tt.lib"
+SETTLE_NS = 10
+
+# small_tt.lib puts 0.1 ns a quarter of the way along index_1 (0 to 0.4 ns) and four INV_X1 inputs
+# (0.01 pF) half way along index_2 (0 to 0.02 pF), so each delay is
+# 0.75 (v11 + v12) / 2 + 0.25 (v21 + v22) / 2; MAJ3_X1's A also has a group with when, at 0.9 ns
+HAND = {
+    ("INV_X1", "A"): (0.06, 0.03),
+    ("MAJ3_X1", "A"): (0.14, 0.30),
+    ("MAJ3_X1", "B"): (0.15, 0.31),
+    ("MAJ3_X1", "C"): (0.09, 0.12),
+    ("GEN2_X1", "G1"): (0.07, 0.25),
+    ("GEN2_X1", "P1"): (0.16, 0.10),
+    ("GEN2_X1", "G0"): (0.17, 0.11),
+}
+
+SPECIFY_LINE = re.compile(r"^\s*\((\w+) ([+-]?=>) (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
+
+
+class IcarusError(RuntimeError):
+    pass
+
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise IcarusError(f"{name} is not on PATH")
+    return found
+
+
+def run(command, folder):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode:
+        raise IcarusError(f"{' '.join(map(str, command))} failed:\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def expected_table(cell):
+    if cell == "INV_X1":
+        return (1, 0)
+    function = threshold.CELLS[cell].function
+    return tuple(function.value(vector) for vector in range(threshold.vector_count(function.size)))
+
+
+def levels(model, cell, folder, power_pins=False, powered=True):
+    """Output letter of each input vector in Icarus, bit j of a vector driving input j."""
+    inputs, output, _ = verilog.function_of(cell)
+    connections = [f".{pin}(vector[{position}])" for position, pin in enumerate(inputs)] + [f".{output}(out)"]
+    if power_pins:
+        rails = dict(verilog.SUPPLY_LEVELS, VPWR=int(powered))
+        connections += [f".{port}(1'b{level})" for port, level in rails.items()]
+    count = threshold.vector_count(len(inputs))
+    bench = [
+        "`timescale 1ns / 1ps",
+        "module bench;",
+        f"    reg [{len(inputs) - 1}:0] vector;",
+        "    wire out;",
+        f"    {cell} dut ({', '.join(connections)});",
+        "    integer next;",
+        "    initial begin",
+        f"        for (next = 0; next < {count}; next = next + 1) begin",
+        f"            vector = next; #{SETTLE_NS} $display(\"LEVEL %0d %b\", next, out);",
+        "        end",
+        "        $finish;",
+        "    end",
+        "endmodule",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.v").write_text("\n".join(bench) + "\n")
+    defines = ["-DUSE_POWER_PINS"] if power_pins else []
+    run([tool("iverilog"), "-g2012", "-gspecify", *defines, "-s", "bench", "-o", "bench.vvp", "bench.v", str(model)],
+        folder)
+    found = re.findall(r"^LEVEL (\d+) ([01xz])$", run([tool("vvp"), "-n", "bench.vvp"], folder), re.M)
+    vectors = [int(vector) for vector, _ in found]
+    if vectors != list(range(count)):
+        raise IcarusError(f"the bench printed vectors {vectors}, not 0 to {count - 1}")
+    return {int(vector): letter for vector, letter in found}
+
+
+def mismatches(model, cell, folder, power_pins=False):
+    seen = levels(model, cell, folder, power_pins)
+    return [vector for vector, value in enumerate(expected_table(cell)) if seen[vector] != str(value)]
+
+
+def port_order(model, cell, folder, power_pins):
+    folder.mkdir(parents=True, exist_ok=True)
+    defines = ["-DUSE_POWER_PINS"] if power_pins else []
+    run([tool("iverilog"), "-g2012", *defines, "-s", cell, "-o", "ports.vvp", str(model)], folder)
+    text = (folder / "ports.vvp").read_text()
+    return [(name, direction.lower()) for _, direction, name in
+            re.findall(r'\.port_info (\d+) /(\w+) 1 "(\w+)"', text)]
+
+
+def specify_delays(text):
+    return {(source, target): (sense, float(rise), float(fall))
+            for source, sense, target, rise, fall in SPECIFY_LINE.findall(text)}
+
+
+def generated(cells, liberty_path=CASE_LIBERTY):
+    return verilog.generate(cells, liberty_path)
+
+
+def committed(cell):
+    return COMMITTED / f"{cell}.v"
+
+
+# Icarus
+
+def test_icarus_is_installed():
+    for name in ("iverilog", "vvp"):
+        assert shutil.which(name), f"{name} is not on PATH; the function tests cannot run"
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(IcarusError, match="iverilog is not on PATH"):
+        levels(CASES / "MAJ3_X1_weight.v", "MAJ3_X1", tmp_path)
+
+
+# function
+
+@pytest.mark.parametrize("power_pins", (False, True), ids=("supplies", "power_pins"))
+@pytest.mark.parametrize("cell", verilog.LOGIC_CELLS)
+def test_committed_model_equals_sign_form(tmp_path, cell, power_pins):
+    assert mismatches(committed(cell), cell, tmp_path, power_pins) == []
+
+
+@pytest.mark.parametrize("cell", verilog.LOGIC_CELLS)
+def test_generated_model_equals_sign_form(tmp_path, cell):
+    verilog.write(generated([cell]), tmp_path)
+    assert mismatches(tmp_path / f"{cell}.v", cell, tmp_path / "run") == []
+
+
+def test_expected_tables():
+    assert expected_table("INV_X1") == (1, 0)
+    # vector bits are A, B, C from bit 0; GEN2 is G1 + P1 G0 over G1, P1, G0
+    assert expected_table("MAJ3_X1") == (0, 0, 0, 1, 0, 1, 1, 1)
+    assert expected_table("GEN2_X1") == (0, 1, 0, 1, 0, 1, 1, 1)
+
+
+def test_changed_weight_fails_the_comparison(tmp_path):
+    # A alone reaches the threshold once its weight is 2
+    assert mismatches(CASES / "MAJ3_X1_weight.v", "MAJ3_X1", tmp_path) == [0b001]
+
+
+def test_unpowered_output_is_unknown(tmp_path):
+    seen = levels(committed("MAJ3_X1"), "MAJ3_X1", tmp_path, power_pins=True, powered=False)
+    assert set(seen.values()) == {"x"}
+
+
+# ports
+
+@pytest.mark.parametrize("cell", verilog.CELLS)
+def test_ports_follow_the_schematic(tmp_path, cell):
+    order = schematic.PORTS[cell]
+    with_power = port_order(committed(cell), cell, tmp_path / "power", power_pins=True)
+    without = port_order(committed(cell), cell, tmp_path / "plain", power_pins=False)
+    assert [name for name, _ in with_power] == list(order)
+    assert [name for name, _ in without] == [port for port in order if port not in SUPPLIES]
+    outputs = [name for name, direction in with_power if direction == "output"]
+    assert outputs == ([] if cell in ("TAP", "FILL") else [order[-1]])
+
+
+# delays
+
+def test_case_delays_match_the_hand_lookup():
+    texts = generated(verilog.LOGIC_CELLS)
+    for (cell, pin), (rise, fall) in HAND.items():
+        sense, written_rise, written_fall = specify_delays(texts[cell])[pin, "Y" if cell == "INV_X1" else "X"]
+        assert sense == ("-=>" if cell == "INV_X1" else "+=>")
+        assert written_rise == pytest.approx(rise, abs=1e-4)
+        assert written_fall == pytest.approx(fall, abs=1e-4)
+
+
+@pytest.mark.parametrize("cell", verilog.LOGIC_CELLS)
+def test_committed_delays_are_the_liberty_lookups(cell):
+    library = liberty.read(LIBERTY)
+    load = verilog.LOAD_INVERTERS * library.cells["INV_X1"].pins["A"].capacitance
+    inputs, output, _ = verilog.function_of(cell)
+    text = committed(cell).read_text()
+    written = specify_delays(text)
+    assert set(written) == {(pin, output) for pin in inputs}
+    assert f"input slew 0.1 ns, load {load:.6g} pF (4 x INV_X1 A)" in text
+    for pin in inputs:
+        timing, = [timing for timing in library.cells[cell].pins[output].timings
+                   if timing.related_pin == pin and not timing.when]
+        _, rise, fall = written[pin, output]
+        assert max(rise, fall) < SETTLE_NS
+        assert rise == pytest.approx(timing.tables["cell_rise"].lookup(0.1, load), abs=5e-5)
+        assert fall == pytest.approx(timing.tables["cell_fall"].lookup(0.1, load), abs=5e-5)
+
+
+def test_committed_models_are_what_the_generator_writes():
+    texts = verilog.generate(verilog.CELLS, LIBERTY, "lib/merta_hd__tt.lib")
+    for cell, text in texts.items():
+        assert committed(cell).read_text() == text, f"verilog/hd/{cell}.v is stale: run make verilog verilog-commit"
+
+
+def test_make_writes_the_build_models():
+    result = subprocess.run(["make", "-s", "verilog"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for cell in verilog.CELLS:
+        built = ROOT / "build" / "verilog" / "hd" / f"{cell}.v"
+        assert built.read_text().startswith("// generated by make verilog")
+        assert built.read_text() == committed(cell).read_text()
+
+
+# bad Liberty
+
+def case_text():
+    return CASE_LIBERTY.read_text()
+
+
+def refused(tmp_path, text, complaint):
+    source = tmp_path / "case.lib"
+    if text is not None:
+        source.write_text(text)
+    out = tmp_path / "out"
+    assert verilog.main(["--liberty", str(source), "--out", str(out)]) == 1
+    assert not out.exists() or not any(out.iterdir())
+    with pytest.raises(verilog.VerilogError, match=complaint):
+        verilog.generate(verilog.CELLS, source)
+
+
+def test_missing_liberty_writes_nothing(tmp_path):
+    refused(tmp_path, None, "cannot read the Liberty")
+
+
+def test_truncated_liberty_writes_nothing(tmp_path):
+    text = case_text()
+    refused(tmp_path, text[:text.index('    cell ("GEN2_X1")')], "ends inside library")
+
+
+def test_garbled_table_writes_nothing(tmp_path):
+    refused(tmp_path, case_text().replace('"0.05, 0.09"', '"0.05, 0.0x9"', 1), "not a list of numbers")
+
+
+def test_load_just_past_the_grid_writes_nothing(tmp_path):
+    refused(tmp_path, case_text().replace('index_2("0.0, 0.02")', 'index_2("0.0, 0.0099")'), "outside the grid")
+
+
+def test_load_just_inside_the_grid_is_read(tmp_path):
+    source = tmp_path / "case.lib"
+    source.write_text(case_text().replace('index_2("0.0, 0.02")', 'index_2("0.0, 0.0101")'))
+    assert set(verilog.generate(verilog.CELLS, source)) == set(verilog.CELLS)
+
+
+def test_missing_arc_writes_nothing(tmp_path):
+    text = case_text()
+    start = text.index('            timing () {\n                related_pin : "G0";')
+    end = text.index("            }\n", text.index("cell_fall", start)) + len("            }\n")
+    refused(tmp_path, text[:start] + text[end:], "0 timing groups of X from G0")
+
+
+def test_sense_against_the_function_writes_nothing(tmp_path):
+    text = case_text()
+    at = text.index('related_pin : "C";')
+    text = text[:at] + text[at:].replace("positive_unate", "negative_unate", 1)
+    refused(tmp_path, text, "gives C to X as negative_unate")
+
+
+def test_zero_delay_writes_nothing(tmp_path):
+    refused(tmp_path, case_text().replace('values("0.01, 0.03", "0.05, 0.07")', 'values("0.0, 0.0", "0.0, 0.0")'),
+            "cell_fall of Y from A is 0 ns")
+
+
+def test_missing_load_capacitance_writes_nothing(tmp_path):
+    refused(tmp_path, case_text().replace("capacitance : 0.0025;", ""), "INV_X1 pin A has no capacitance")
+
+
+def test_missing_cell_writes_nothing(tmp_path):
+    refused(tmp_path, case_text().replace('cell ("GEN2_X1")', 'cell ("nokit_GEN2")'), "no cell GEN2_X1")
