@@ -8,7 +8,7 @@ CONFIGS := signoff/merta_hd.toml
 
 .PHONY: all test pytest signoff pending clean
 
-all: netlists lef
+all: netlists lef extracted lib verilog
 
 # the views are read in build order, because each rule's prerequisites name the variables of the ones before
 include mk/xschem.mk mk/layout.mk mk/extract.mk

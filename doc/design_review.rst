@@ -25,10 +25,16 @@ yet says so, and the part stands on ``signoff/pending``.
        and the imbalance bound applies to them. The worst single arc is a
        stretch row and the second objective of the sizing sweep.
        balanced_share_pct counts cells within 15 %.
-     - The sizing sweep computes cell and worst-arc imbalance by this
-       definition (``merta.sizing``, tests/test_sizing.py), and
-       reports/sizing.md gives both. The balance bench and its rows are not
-       built yet.
+     - The balance bench (``merta.benches.balance``) prints tpLH, tpHL, the
+       cell and worst-arc imbalance of every drawn logic cell and of its kit
+       equivalent on the extracted netlists, and signoff binds the cell rows
+       at tt and prints the worst-arc rows as stretch rows. balanced_share_pct
+       is printed once all six logic cells are drawn. tests/test_benches.py
+       picks the largest delays and the worst arc with unequal values in both
+       orders, counts 15.0 % and refuses 15.01 % in the share, and compares
+       the delays of a switched test cell with a hand calculation. The sizing
+       sweep uses the same definitions (``merta.cells``) and reports/sizing.md
+       gives both figures.
    * - 2
      - A δ device drawn at the width its weight implies (0.105 or 0.21 µm)
        or at the 0.36 µm drawing rule has no nfet_01v8 model bin in
