@@ -95,13 +95,23 @@ yet says so, and the part stands on ``signoff/pending``.
      - medium
      - Every side state is simulated at one point and the full grid only for
        the slowest one, with a fixed 10 ps step.
-     - Not built yet.
+     - ``merta.characterise`` screens every side state at the four corners
+       and the middle of the 7 × 7 grid and runs the full grid only for the
+       slowest state of each output edge, plus any state that is more than
+       1 % slower than it at a screened point. The step is fixed at 10 ps,
+       and tests/test_characterise.py compares one grid point with a 2 ps
+       run. The CPU time of ``make lib`` is printed by the characteriser and
+       stands in the closing note of the run that measured it.
    * - 8
      - One Verilog model per cell for both libraries would carry one
        library's delays into the other.
      - low
      - verilog/hd/ and verilog/12t/ come from their own typical Liberty.
-     - Not built yet.
+     - ``make verilog`` writes verilog/hd/ from lib/merta_hd__tt.lib, and
+       signoff's rebuilt check compares the committed models with it.
+       signoff's liberty check finds every specify delay within its table's
+       range, and tests/test_verilog.py checks each delay against the table
+       entry that it names. verilog/12t/ is not built yet.
 
 Second review
 -------------
@@ -137,8 +147,10 @@ checked with the shortest simulation that could show it.
        fall, because the side state that slows one output edge speeds the
        other (GEN2_X1's G1 arc with S = {P1, G0}: P1 = G0 = 0 slows the rise
        and speeds the fall).
-     - Not built yet. The characteriser does not exist.
-     - The characteriser must choose the slowest side state separately for
-       each output edge, comparing side states at the grid's corners as well
-       as its middle, and run a full grid for each chosen edge and state. The
-       case stands on ``signoff/pending``.
+     - The case holds. The characteriser picks P1 = G0 = 0 for the rise of
+       GEN2_X1's G1 arc and P1 = 0, G0 = 1 for its fall, at tt and ss.
+     - The characteriser chooses the slowest side state separately for each
+       output edge, comparing side states at the grid's corners as well as
+       its middle, and runs a full grid for each chosen edge and state.
+       tests/test_characterise.py holds the pick, and signoff's arcs check
+       passes on every table of GEN2_X1 at tt and ss.

@@ -81,12 +81,111 @@ mag/hd/README.md describes the rows of the template, the HVTP frame that keeps
 the cells clean beside the kit's high-Vt cells and limits a pFET finger to
 0.865 µm, and the ports. The template's landmarks are held in merta/rules.py.
 
+Measurements
+------------
+
+Every figure of the specification is measured on the netlists that
+``signoff extract`` writes, with the kit's models from libs.tech/combined, by
+three benches that signoff runs as commands at tt and ss. Each bench runs one
+ngspice session a corner on one thread and also measures the kit equivalents
+(inv_1, maj3_1, a21o_1), so reports/cells.md can set the cells side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures per cell
+     - Definition
+   * - dv
+     - CELL_least_dv_mv
+     - DC level of ``cmp`` at every vector of the bearing sets, against the
+       switching point V_M of the output inverter found by forcing ``cmp``.
+       INV_X1 and the kit's cells have no comparator node and print none.
+   * - balance
+     - CELL_tplh_ps, CELL_tphl_ps, CELL_imbalance_pct,
+       CELL_arc_imbalance_pct, CELL_energy_fj, balanced_share_pct
+     - 0.1 ns ramp from 20 % to 80 %, four inverter loads of the same
+       library, delays at 50 % over every arc and side state. tpLH and tpHL
+       are the largest rise and fall delays. The energy is taken from VPWR per
+       output transition with the static current of the settled states
+       taken out. balanced_share_pct is printed once all six logic cells are
+       drawn.
+   * - static
+     - CELL_static_max_ua, CELL_static_mean_ua
+     - DC current from VPWR over every input vector.
+
+A ratio cell draws a static current in every state where its pFETs and nFETs
+fight, so MAJ3_X1 and GEN2_X1 draw hundreds of µA where the kit's cells leak
+pA. The cells and their kit equivalents are compared in reports/cells.md,
+which names the sign-off run that made its figures.
+
+Liberty
+-------
+
+``make lib`` characterises the extracted cells into build/lib/merta_hd__tt.lib
+and build/lib/merta_hd__ss.lib, and ``make lib-commit`` copies them into lib/.
+The units, thresholds and templates follow sky130_fd_sc_hd: delays at 50 %,
+slews from 20 % to 80 %, a straight input ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Points
+   * - input slew (ns)
+     - 0.01, 0.03, 0.1, 0.3, 0.55, 0.9, 1.5
+   * - load (pF)
+     - 0.0005, 0.002, 0.006, 0.0125, 0.02, 0.04, 0.18
+
+Every side state of every arc is simulated at the four corners and the middle
+of the grid. The full grid is run for the slowest state of each output edge
+apart, because the side state that slows a rise can speed the fall (GEN2_X1's
+G1 arc). Any other state that is more than 1 % slower than the chosen one at a
+screened point is gridded too, and each entry takes the slower of the two. The
+maximum time step is fixed at 10 ps. Leakage is given per input state, and
+internal power as the energy from VPWR and VPB less the static power of the
+state after the edge and less C·V² where the output charges the load. Between
+grid points the tables are less exact at slow ramps than at the points
+themselves (``release:case:liberty_between_points``).
+
+Verilog
+-------
+
+``make verilog`` writes verilog/hd/CELL.v from lib/merta_hd__tt.lib. The
+function of each ratio cell is written from its Sign form, for example
+``(A + B + C) >= 2`` for MAJ3_X1. The supplies are ports under
+``USE_POWER_PINS`` and supply nets otherwise, as in the kit. Each specify
+delay is the cell_rise or cell_fall entry of its input at an input slew of
+0.1 ns and a load of four INV_X1 input capacitances.
+
+Faults
+------
+
+Two faults are planted by signoff's faults check in a copy of the project.
+Each patch in tests/faults/ changes schematic and layout together, so LVS still
+matches and the fault reaches the simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - gen2_swap
+     - G1 and P1 exchanged in GEN2_X1
+     - logic
+   * - maj3_no_delta
+     - δ device of MAJ3_X1 deleted
+     - logic, and the spec row MAJ3_X1_least_dv
+
 Sign-off
 --------
 
 ``signoff run signoff/merta_hd.toml`` judges the library. In the run that
 ``bash .ci/run`` makes, drc, lvs, pex, lef and abutment pass for INV_X1,
 MAJ3_X1, GEN2_X1, TAP and FILL, and original passes for the three logic cells.
+logic, liberty and arcs pass for the same cells at tt and ss, the spec rows of
+the three logic cells pass, and the faults check catches both faults.
 original has no item for TAP and FILL, which hold no devices. Every other
-failing item, and every part of the specification that is not built yet,
-stands on ``signoff/pending`` with its reason.
+failing item, every unmet stretch figure and every part of the specification
+that is not built yet stands on ``signoff/pending`` with its reason.

@@ -178,15 +178,7 @@ def measure(setup, library):
         chosen.append(cell)
     if not chosen:
         return {}
-    deck, names = build(setup, chosen, loads)
-    values = spice.parse(spice.run(deck, setup.folder, "balance"), names)
-    found = {}
-    for cell in chosen:
-        try:
-            found[cell.name] = read(cell, values, setup.vdd)
-        except CellError as error:
-            library.faults[cell.name] = str(error)
-    return found
+    return common.simulate(setup, library, chosen, build(setup, chosen, loads), read, "balance")
 
 
 def write(setup, library, results, report):

@@ -137,6 +137,19 @@ def deck(title, setup, circuits, body, control):
     return "\n".join(lines + spice.control(control) + [".end", ""])
 
 
+def simulate(setup, library, chosen, built, read, name):
+    """Run one deck for the chosen cells and read each cell's figures; a cell that can't be read is a fault."""
+    deck, names = built
+    values = spice.parse(spice.run(deck, setup.folder, name), names)
+    found = {}
+    for cell in chosen:
+        try:
+            found[cell.name] = read(cell, values, setup.vdd)
+        except CellError as error:
+            library.faults[cell.name] = str(error)
+    return found
+
+
 def figure_text(value):
     """Ten significant digits, which keeps a value just past a limit apart from the limit.
 

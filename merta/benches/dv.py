@@ -91,15 +91,7 @@ def measure(setup, library):
         chosen.append(cell)
     if not chosen:
         return {}
-    deck, names = build(setup, chosen)
-    values = spice.parse(spice.run(deck, setup.folder, "dv"), names)
-    found = {}
-    for cell in chosen:
-        try:
-            found[cell.name] = read(cell, values, setup.vdd)
-        except CellError as error:
-            library.faults[cell.name] = str(error)
-    return found
+    return common.simulate(setup, library, chosen, build(setup, chosen), read, "dv")
 
 
 def write(setup, library, results, report):
