@@ -100,8 +100,9 @@ yet says so, and the part stands on ``signoff/pending``.
        slowest state of each output edge, plus any state that is more than
        1 % slower than it at a screened point. The step is fixed at 10 ps,
        and tests/test_characterise.py compares one grid point with a 2 ps
-       run. The CPU time of ``make lib`` is printed by the characteriser and
-       stands in the closing note of the run that measured it.
+       run. In ``bash .ci/run`` on a clean clone of commit 54e797f,
+       ``make lib`` printed 183 s of ngspice CPU time (59 s of wall time) for
+       both corners, on a machine shared with other runs.
    * - 8
      - One Verilog model per cell for both libraries would carry one
        library's delays into the other.
