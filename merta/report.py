@@ -205,7 +205,7 @@ def render(report, benches, tree):
         "inverter's switching point over the bearing sets, so the kit's cells, which have no comparator "
         "node, have none. The static current is the largest DC current from VPWR over every input vector. "
         "The energy is the mean energy from VPWR per output transition at the delay bench's load, with the "
-        "static current of the settled states taken out.",
+        "load's charge included and the static current of the settled states taken out.",
         "",
     ]
     return "\n".join(out)
