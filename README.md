@@ -23,7 +23,7 @@ Other targets are run by hand after a change of design:
 | `make lef lef-commit` | rebuilds the merged LEF and copies it into lef/ |
 | `make lib lib-commit` | characterises the extracted cells at tt and ss and copies the Liberty into lib/ |
 | `make verilog verilog-commit` | rewrites the Verilog models from lib/merta_hd__tt.lib and copies them into verilog/hd/ |
-| `make cells-report` | rewrites reports/cells.md from the last whole `signoff run signoff/merta_hd.toml` |
+| `make cells-report` | runs `signoff run signoff/merta_hd.toml` and rewrites reports/cells.md from that run |
 | `make fixtures REFERENCES=DIR` | extracts the bearing-set fixture from the papers' text in DIR |
 
 `.ci/run` installs what these need (a Python 3.11 venv in build/venv with the pinned test packages, and `make`, `patch`, `git` and Icarus Verilog from Debian where missing) and runs `make test`.
