@@ -4,7 +4,7 @@
 
 Each drawn logic cell of merta_hd stands beside its equivalent in sky130_fd_sc_hd. Every electrical figure comes from the dv, balance and static benches, run by signoff on the netlists that `signoff extract` writes (Magic extraction with wiring capacitance, the kit's cells extracted from their own layouts) with the kit's models from libs.tech/combined, at tt (1.8 V, 25 C) and ss (1.8 V, 100 C).
 
-The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict OPEN) on commit b90edef with uncommitted changes. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
+The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict OPEN) on commit 5475a4d. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
 
 | figure | INV_X1 | inv_1 | MAJ3_X1 | maj3_1 | GEN2_X1 | a21o_1 |
 | --- | --- | --- | --- | --- | --- | --- |
