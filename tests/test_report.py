@@ -12,8 +12,11 @@ RUN = Path(__file__).parent / "cases" / "report" / "run"
 
 @pytest.fixture
 def run(tmp_path):
+    # the bench outputs are kept as .out, because logs stay out of the repository
     folder = tmp_path / "run"
     shutil.copytree(RUN, folder)
+    for output in folder.glob("spec/*/*/command.out"):
+        output.rename(output.with_suffix(".log"))
     return folder
 
 
