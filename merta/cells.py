@@ -118,6 +118,15 @@ def arcs(spec):
     return tuple(found)
 
 
+def unate(spec, pin):
+    """Liberty timing sense of an input, refused for a pin that is binate or has no arc."""
+    senses = {arc.positive for arc in arcs(spec) if arc.pin == pin}
+    if len(senses) != 1:
+        raise CellError(f"{spec.name}: {pin} is {'binate' if senses else 'without an arc'}, "
+                        "so it has no single timing sense")
+    return "positive_unate" if senses.pop() else "negative_unate"
+
+
 # figures
 
 def imbalance(rise, fall):

@@ -9,8 +9,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from merta import liberty, threshold
-from merta.cells import SUPPLIES, CellError, arcs, cell_spec
+from merta import lef, liberty, threshold
+from merta.cells import SUPPLIES, CellError, arcs, cell_spec, unate
 from merta.spice import (Corner, SpiceError, control, delay_measure, echo, full_ramp, parse, pulse, run_all,
                          slew_measure, subcircuits)
 
@@ -118,20 +118,6 @@ def function_text(spec):
 
 def when_text(spec, vector):
     return "&".join(pin if value else f"!{pin}" for pin, value in spec.pins(vector).items())
-
-
-def lef_areas(path=LEF):
-    try:
-        text = Path(path).read_text()
-    except OSError:
-        raise CharacteriseError(f"{path}: cannot read the LEF") from None
-    areas = {}
-    for name, body in re.findall(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S):
-        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
-        if not size:
-            raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
-        areas[name] = round(float(size.group(1)) * float(size.group(2)), 6)
-    return areas
 
 
 def load_netlist(cell, folder=NETLISTS):
@@ -401,13 +387,6 @@ def sessions(jobs):
     return [parse(output, names) for output, (_, names) in zip(outputs, jobs)]
 
 
-def unate(spec, pin):
-    senses = {arc.positive for arc in arcs(spec) if arc.pin == pin}
-    if len(senses) != 1:
-        raise CharacteriseError(f"{spec.name}: {pin} is not unate, and a binate pin needs two timing groups")
-    return "positive_unate" if senses.pop() else "negative_unate"
-
-
 def grid_tables(spec, results):
     """{(pin, edge): {"delay", "slew", "energy": rows by slew, "side": rows}}, each entry from the slowest state."""
     tables = {}
@@ -473,15 +452,15 @@ def output_path(out, corner):
     return Path(out) / f"{library_name(corner)}.lib"
 
 
-def characterise(cells=LOGIC_CELLS, corners=CORNERS, netlists=NETLISTS, out=OUT, folder=RUNS, lef=LEF):
+def characterise(cells=LOGIC_CELLS, corners=CORNERS, netlists=NETLISTS, out=OUT, folder=RUNS, lef_path=LEF):
     """Write one Liberty per corner and return a summary of the picks and figures."""
     started, spent = time.monotonic(), cpu_seconds()
     for corner in corners:
         output_path(out, corner).unlink(missing_ok=True)
-    areas = lef_areas(lef)
+    areas = lef.areas(lef_path)
     for cell in (*cells, *PHYSICAL_CELLS):
         if cell not in areas:
-            raise CharacteriseError(f"{lef} has no MACRO {cell}")
+            raise CharacteriseError(f"{lef_path} has no MACRO {cell}")
     loaded = {cell: load_netlist(cell, netlists) for cell in cells}
     pairs = [(cell, corner) for corner in corners for cell in cells]
 
@@ -554,7 +533,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         summary = characterise(out=options.out)
-    except (CharacteriseError, CellError, SpiceError, liberty.LibertyError) as error:
+    except (CharacteriseError, CellError, SpiceError, liberty.LibertyError, lef.LefError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     Path(options.summary).parent.mkdir(parents=True, exist_ok=True)

@@ -15,7 +15,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from merta import rules
+from merta import lef, rules
 from merta.cells import KIT_TWINS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,6 @@ BENCH_CORNERS = {"dv": CORNERS, "balance": ("tt",), "static": CORNERS}
 SITE_WIDTH_UM = 0.46
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-MACRO_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
 
 
 class ReportError(RuntimeError):
@@ -83,21 +82,15 @@ def read_run(folder):
     return report, benches
 
 
-def kit_area(cell, lef=KIT_LEF):
+def kit_area(cell, path=KIT_LEF):
     """Area in um2 of a kit cell from the SIZE of its MACRO in the kit's LEF."""
-    inside = False
     try:
-        lines = Path(lef).read_text().splitlines()
-    except FileNotFoundError:
-        raise ReportError(f"{lef} is missing") from None
-    for line in lines:
-        if line.strip() == f"MACRO {cell}":
-            inside = True
-        elif inside and line.strip().startswith("END"):
-            break
-        elif inside and (match := MACRO_SIZE.match(line)):
-            return float(match.group(1)) * float(match.group(2))
-    raise ReportError(f"{lef} has no SIZE for {cell}")
+        area = lef.areas(path).get(cell)
+    except lef.LefError as error:
+        raise ReportError(str(error)) from None
+    if area is None:
+        raise ReportError(f"{path} has no SIZE for {cell}")
+    return area
 
 
 def figure(benches, corner, bench, name):

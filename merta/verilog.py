@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import liberty, schematic, threshold
-from merta.cells import SUPPLIES
+from merta.cells import SUPPLIES, CellError, cell_spec, unate
 
 CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TAP", "FILL")
 LOGIC_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
@@ -68,13 +68,13 @@ def lookup_point(library):
 
 def function_of(cell):
     """(inputs, output, the Liberty sense of each input)."""
-    if cell == "INV_X1":
-        return ("A",), "Y", {"A": "negative_unate"}
-    if cell not in threshold.CELLS:
+    if cell != "INV_X1" and cell not in threshold.CELLS:
         raise VerilogError(f"{cell} has no Sign form in merta.threshold.CELLS")
-    function = threshold.CELLS[cell].function
-    senses = {name: "positive_unate" for name, weight in zip(function.inputs, function.weights) if weight}
-    return function.inputs, "X", senses
+    try:
+        spec = cell_spec(cell)
+        return spec.inputs, spec.output, {pin: unate(spec, pin) for pin in spec.inputs}
+    except CellError as error:
+        raise VerilogError(str(error)) from None
 
 
 def expression(cell):

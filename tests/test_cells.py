@@ -258,3 +258,14 @@ def test_probe_brings_cmp_out():
 def test_garbled_or_truncated_netlist_fails(text, message):
     with pytest.raises(SpiceError, match=message):
         spice.subcircuits(text)
+
+
+def test_timing_sense_of_each_pin():
+    assert cells.unate(cells.cell_spec("INV_X1"), "A") == "negative_unate"
+    assert {cells.unate(cells.cell_spec("GEN2_X1"), pin) for pin in ("G1", "P1", "G0")} == {"positive_unate"}
+
+
+def test_timing_sense_refuses_a_binate_pin():
+    exclusive_or = cells.CellSpec("XOR", ("A", "B"), "X", (0, 1, 1, 0))
+    with pytest.raises(cells.CellError, match="binate"):
+        cells.unate(exclusive_or, "A")

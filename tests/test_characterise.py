@@ -1,6 +1,6 @@
 import pytest
 
-from merta import cells, characterise, liberty, spice
+from merta import cells, characterise, lef, liberty, spice
 from merta.characterise import CharacteriseError, Result, Run
 from merta.spice import SpiceError
 
@@ -108,7 +108,7 @@ def test_functions_of_the_cells():
 
 
 def test_areas_come_from_the_lef():
-    areas = characterise.lef_areas()
+    areas = lef.areas(characterise.LEF)
     assert areas["INV_X1"] == pytest.approx(3 * 0.46 * 2.72)
     assert areas["TAP"] == pytest.approx(0.46 * 2.72)
     assert areas["FILL"] == pytest.approx(0.46 * 2.72)

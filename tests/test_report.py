@@ -105,3 +105,10 @@ def test_run_without_spec_fails(run):
 def test_unknown_kit_cell_fails():
     with pytest.raises(ReportError, match="nokit_inv_1"):
         report.kit_area("nokit_inv_1")
+
+
+def test_macro_without_size_fails(tmp_path):
+    path = tmp_path / "cut.lef"
+    path.write_text("MACRO sky130_fd_sc_hd__inv_1\n  CLASS CORE ;\nEND sky130_fd_sc_hd__inv_1\n")
+    with pytest.raises(ReportError, match="no SIZE"):
+        report.kit_area("sky130_fd_sc_hd__inv_1", path)
