@@ -28,6 +28,8 @@ ORDER = ("nwell", "pwell", "scnmos", "scpmos", "ndiff", "pdiff", "psubdiff", "ns
          "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly", "polycont",
          "locali", "viali", "metal1")
 
+LAYERS = frozenset(layer for types in PLANES.values() for layer in types)
+
 DIFFUSIONS = ("ndiff", "pdiff", "psubdiff", "nsubdiff")
 GATES = ("scnmos", "scpmos")
 CUTS = ("ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont", "viali")
@@ -74,6 +76,7 @@ class Cell:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
+    timestamp: int = 0
 
     def layer(self, name):
         return [rect for rect in self.rects if rect.layer == name]
@@ -181,7 +184,7 @@ def units(length_nm):
 
 def write(cell, path=None):
     """The text of the .mag file; written to path when one is given. Lengths of cell are in nm."""
-    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {cell.timestamp}"]
     boxes = resolve(cell.rects)
     for layer in ORDER:
         if layer in boxes:
@@ -191,7 +194,7 @@ def write(cell, path=None):
         lines.append("<< labels >>")
         for label in cell.labels:
             corners = " ".join(str(units(value)) for value in (label.x0, label.y0, label.x1, label.y1))
-            lines.append(f"flabel {label.layer} s {corners} 0 FreeSans 200 0 0 0 {label.text}")
+            lines.append(f"flabel {label.layer} s {corners} {' '.join(LABEL_STYLE)} {label.text}")
             if label.port:
                 words = [f"port {label.port} nsew {label.use} {label.direction}"]
                 if label.abutment:
@@ -207,6 +210,7 @@ def write(cell, path=None):
     return text
 
 
+LABEL_STYLE = ["0", "FreeSans", "200", "0", "0", "0"]
 SECTION = re.compile(r"^<< (\S+) >>$")
 
 
@@ -241,12 +245,22 @@ def parse(text, name, source="mag"):
             continue
         if section is None:
             if words[0] == "magscale":
-                scale = tuple(int(word) for word in words[1:3])
+                scale = tuple(words[1:])
+            elif words[0] == "tech" and words[1:] != ["sky130A"]:
+                raise MagError(f"{where}: technology {' '.join(words[1:])}, expected sky130A")
+            elif words[0] == "timestamp":
+                if len(words) != 2 or not words[1].isdigit():
+                    raise MagError(f"{where}: cannot read {line!r}")
+                cell.timestamp = int(words[1])
             elif words[0] not in ("tech", "timestamp"):
                 raise MagError(f"{where}: cannot read {line!r}")
             continue
         if section == "labels":
-            if words[0] in ("flabel", "rlabel"):
+            if words[0] == "flabel":
+                if len(words) != 14 or words[2] != "s" or words[7:13] != LABEL_STYLE:
+                    raise MagError(f"{where}: cannot read label {line!r}")
+                if words[1] not in LAYERS:
+                    raise MagError(f"{where}: unknown layer {words[1]} of label {words[-1]}")
                 try:
                     corners = [int(word) * rules.MAGIC_UNIT_NM for word in words[3:7]]
                 except ValueError:
@@ -254,6 +268,8 @@ def parse(text, name, source="mag"):
                 last_label = Label(words[1], *corners, text=words[-1])
                 cell.labels.append(last_label)
             elif words[0] == "port" and last_label is not None:
+                if len(words) < 5 or words[2] != "nsew" or not words[1].isdigit():
+                    raise MagError(f"{where}: cannot read port {line!r}")
                 extra = words[3:]
                 cell.labels[-1] = Label(last_label.layer, last_label.x0, last_label.y0, last_label.x1,
                                         last_label.y1, last_label.text, port=int(words[1]),
@@ -268,6 +284,8 @@ def parse(text, name, source="mag"):
                 raise MagError(f"{where}: cannot read property {line!r}")
             cell.properties[words[1]] = " ".join(words[2:])
             continue
+        if section not in LAYERS:
+            raise MagError(f"{where}: unknown layer {section}")
         if words[0] != "rect" or len(words) != 5:
             raise MagError(f"{where}: cannot read {line!r} in section {section}")
         try:
@@ -275,6 +293,6 @@ def parse(text, name, source="mag"):
         except ValueError:
             raise MagError(f"{where}: cannot read {line!r}") from None
         cell.rects.append(Rect(section, x0, y0, x1, y1))
-    if scale != (1, 2):
+    if scale != ("1", "2"):
         raise MagError(f"{source}: magscale is {scale}, expected 1 2")
     return cell
