@@ -2,6 +2,7 @@ import dataclasses
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -136,3 +137,65 @@ def test_patched_layout_draws_the_patched_schematic(planted, name):
     geometry.check_devices(found.patched_drawing, found.patched, LIMITS)
     with pytest.raises(geometry.GeometryError):
         geometry.check_devices(found.patched_drawing, found.clean, LIMITS)
+
+
+# faults of the retargeter and the 12t table
+
+RETARGET_PATCHES = {"retarget_rounds_width": "merta/retarget.py", "rail_off_pitch": "merta/rules.py"}
+
+
+def retargeted(folder, name=None):
+    shutil.copytree(ROOT / "merta", folder / "merta", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "mag", folder / "mag")
+    if name:
+        result = patch(folder, name)
+        assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run(["python3", "-m", "merta", "retarget", "--out", "out",
+                             *sorted(str(path) for path in (folder / "mag" / "hd").glob("*.mag"))],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {path.stem: magfile.read(path) for path in (folder / "out").glob("*.mag")}
+
+
+@pytest.fixture(scope="module")
+def retargets(tmp_path_factory):
+    return {name: retargeted(tmp_path_factory.mktemp(name or "clean"), name)
+            for name in (None, *RETARGET_PATCHES)}
+
+
+@pytest.mark.parametrize("name", sorted(RETARGET_PATCHES))
+def test_retarget_patch_says_it_is_a_deliberate_test_bug(name):
+    assert patch_path(name).read_text().startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("name", sorted(RETARGET_PATCHES))
+def test_retarget_patch_applies_cleanly_and_touches_one_file(name):
+    result = patch(ROOT, name, "--dry-run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Hunk" not in result.stdout, result.stdout
+    assert re.findall(r"^\+\+\+ b/(\S+)", patch_path(name).read_text(), re.M) == [RETARGET_PATCHES[name]]
+
+
+def test_rounds_width_widens_one_pfet_of_maj3_only(retargets):
+    clean, faulty = retargets[None], retargets["retarget_rounds_width"]
+    before, after = Counter(geometry.devices(clean["MAJ3_X1"])), Counter(geometry.devices(faulty["MAJ3_X1"]))
+    assert before - after == Counter({(rules.LIMITS.models[1], 850, 150, "B"): 1})
+    assert after - before == Counter({(rules.LIMITS.models[1], 1020, 150, "B"): 1})
+    assert {cell: faulty[cell] for cell in faulty if cell != "MAJ3_X1"} == \
+        {cell: clean[cell] for cell in clean if cell != "MAJ3_X1"}
+
+
+def test_rounds_width_sits_after_the_guard():
+    text = patch_path("retarget_rounds_width").read_text()
+    added = [line for line in text.splitlines() if line.startswith("+") and "rounded(" in line]
+    assert any("cell = rounded(" in line for line in added)
+    assert "def write(cell, path):" in text and "guard(" not in text
+
+
+def test_rail_off_pitch_moves_the_vpwr_rail_and_keeps_the_outline(retargets):
+    clean, faulty = retargets[None], retargets["rail_off_pitch"]
+    for cell in clean:
+        vpwr = [label for label in faulty[cell].labels if label.text == "VPWR"]
+        assert [(label.y0 + label.y1) // 2 for label in vpwr] == [4000]
+        assert faulty[cell].properties["FIXED_BBOX"] == clean[cell].properties["FIXED_BBOX"]
+        assert Counter(geometry.devices(faulty[cell])) == Counter(geometry.devices(clean[cell]))
