@@ -31,10 +31,11 @@ def bearing_vectors(spec):
 
 
 def probe_name(cell):
-    return f"{cell.name}_{common.COMPARATOR}"
+    """Taken from the tag, so that two netlists' copies of a cell can share a deck under their own tags."""
+    return f"{cell.tag}_{common.COMPARATOR}"
 
 
-def build(setup, chosen):
+def build(setup, chosen, title="dv bench"):
     """The deck and the names it prints, for the cells chosen."""
     circuits, body, control, names = [], [], ["op"], []
     for cell in chosen:
@@ -62,7 +63,7 @@ def build(setup, chosen):
         control += lines if number == 0 else [line for line in lines if not line.startswith("dc ")]
         control.append(spice.echo(f"{tag}_vm", f"{tag}_switch"))
         names.append(f"{tag}_vm")
-    deck = common.deck(f"dv bench at {setup.corner}", setup, circuits, body, control)
+    deck = common.deck(f"{title} at {setup.corner}", setup, circuits, body, control)
     return deck, names
 
 
@@ -77,8 +78,8 @@ def read(cell, values, vdd):
     return Levels(switching_point, nodes, delta, least, vector)
 
 
-def measure(setup, library):
-    """Levels of every ratio cell in the library, by cell name."""
+def comparator_cells(library):
+    """The library's ratio cells whose comparator node can be probed; any other ratio cell is a fault."""
     chosen = []
     for cell in library.cells.values():
         if not cell.spec.comparator:
@@ -89,6 +90,12 @@ def measure(setup, library):
             library.faults[cell.name] = str(error)
             continue
         chosen.append(cell)
+    return chosen
+
+
+def measure(setup, library):
+    """Levels of every ratio cell in the library, by cell name."""
+    chosen = comparator_cells(library)
     if not chosen:
         return {}
     return common.simulate(setup, library, chosen, build(setup, chosen), read, "dv")
