@@ -12,7 +12,7 @@ from pathlib import Path
 from merta import geometry, layout, magfile, placer, rules
 from merta.magfile import Label, MagError, Rect
 
-GENERATOR = "make mag12t (merta retarget)"
+GENERATOR = "make mag-12t (merta retarget)"
 HINTS = ("MASKHINTS_NSDM", "MASKHINTS_PSDM", "MASKHINTS_NPC", "MASKHINTS_HVTP")
 LANDMARKS = ("vgnd_centre", "vpwr_centre", "nwell_bottom", "nwell_top", "n_band_bottom", "n_band_top",
              "p_band_bottom", "p_band_top")

@@ -199,3 +199,30 @@ def test_rail_off_pitch_moves_the_vpwr_rail_and_keeps_the_outline(retargets):
         assert [(label.y0 + label.y1) // 2 for label in vpwr] == [4000]
         assert faulty[cell].properties["FIXED_BBOX"] == clean[cell].properties["FIXED_BBOX"]
         assert Counter(geometry.devices(faulty[cell])) == Counter(geometry.devices(clean[cell]))
+
+
+def junction_cuts(cell, height):
+    """Lengths of the mcons where the cell meets its copy flipped about its top edge."""
+    cuts = [(rect.x0, rect.x1, rect.y0, rect.y1) for rect in cell.layer("viali") if rect.y1 > height - 240]
+    cuts += [(x0, x1, 2 * height - y1, 2 * height - y0) for x0, x1, y0, y1 in cuts]
+    lengths = []
+    for x0, x1 in sorted({(x0, x1) for x0, x1, _, _ in cuts}):
+        spans = sorted((y0, y1) for a, b, y0, y1 in cuts if (a, b) == (x0, x1))
+        merged = [list(spans[0])]
+        for y0, y1 in spans[1:]:
+            if y0 <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], y1)
+            else:
+                merged.append([y0, y1])
+        lengths += [y1 - y0 for y0, y1 in merged]
+    return lengths
+
+
+# signoff's abutment check finds rail_off_pitch, but its faults check does not count it (signoff/pending);
+# this stands in for the catch: the flipped rows merge the VPWR mcons into cuts 0.33 um long
+def test_rail_off_pitch_merges_the_mcons_of_flipped_rows(retargets):
+    clean, faulty = retargets[None], retargets["rail_off_pitch"]
+    for cell in clean:
+        height = rules.TWELVE.height
+        assert set(junction_cuts(clean[cell], height)) == {170}, cell
+        assert set(junction_cuts(faulty[cell], height)) == {330}, cell
