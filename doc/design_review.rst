@@ -61,7 +61,14 @@ yet says so, and the part stands on ``signoff/pending``.
      - tests/test_rules.py maps every hd landmark through the stretch plan onto
        the 12t entry and refuses a line just outside each channel.
        tests/test_layout.py checks that every merta_hd layout leaves a free line
-       in each channel. The retargeter is not built yet.
+       in each channel. tests/test_retarget.py retargets every merta_hd layout,
+       finds each line at its channel's bottom, keeps every W and L, and
+       measures on every layer that no width or spacing shrinks. Its cases of
+       the line search are a rigid shape ending at a channel's bottom, one
+       passing it by one grid step, one leaving one grid step free at the
+       top, one reaching the top, and two meeting in either order.
+       ``signoff run signoff/merta_12t.toml`` passes drc, lvs, pex, lef and
+       abutment for INV_X1, MAJ3_X1, GEN2_X1, TAP and FILL.
    * - 4
      - The width and rail faults planted where the retargeter's guard sees
        them stop the build, which signoff counts as a crash. Under a layout
@@ -71,7 +78,12 @@ yet says so, and the part stands on ``signoff/pending``.
        changes the rule table consistently. Every comparator node is labelled
        ``cmp`` in the top cell.
      - tests/test_layout.py checks the ``cmp`` label on li1 in MAJ3_X1 and
-       GEN2_X1. The faults and the guard are not built yet.
+       GEN2_X1, and tests/test_retarget.py that the retargeter keeps every
+       label. The guard's own cases (a gate widened by one grid step, the VPWR
+       rail 0.08 µm off its mapped centre, a band edge off the table) stop
+       the run and write no file. tests/test_faults.py retargets every cell
+       with each fault patch applied and shows that the guard lets both
+       through.
    * - 5
      - Rounding a finger of a two-finger pFET moves its width by 1 %, inside
        LVS's tolerance, and rounding the output inverter's pFET leaves the
@@ -80,7 +92,13 @@ yet says so, and the part stands on ``signoff/pending``.
      - The fault names a single-finger comparator pFET of the T0 vector with
        the least ΔV at ss, at least 0.05 µm off the 0.34 µm grid, rounded up,
        with two entries (lvs and the dv_change row).
-     - Not built yet.
+     - The fault rounds MAJ3_X1's pFET on B from 0.85 to 1.02 µm. B conducts
+       in vector 101, the T0 vector that the dv bench reports with the least
+       ΔV at ss (011 ties with it). In signoff's faults check lvs fails on
+       XMPB (W = 0.85 in the schematic, 1.02 in the layout) and the spec row
+       MAJ3_X1_dv_change reads 36.3 % at tt and 73.4 % at ss. A second
+       simulation, the retarget bench on the extracted merta_hd netlist with
+       that width edited, gave the same 36.3 % and 73.4 %.
    * - 6
      - With the 12t VPWR rail at 4.00 µm the rails of flipped neighbours
        overlap and merge, so no rail spacing error appears. The merged mcons
@@ -88,7 +106,14 @@ yet says so, and the part stands on ``signoff/pending``.
      - medium
      - The fault stays at 4.00 µm and must fail abutment. If abutment misses
        it, the miss is listed and a case at 3.80 µm is added.
-     - Not built yet.
+     - In the fault's run abutment fails on rows_4.08um/ct.1_b (516 merged
+       VPWR mcons) and rows_4.08um/psdm.2, so the case holds. signoff's
+       faults check still counts no catch, because it matches items by name
+       and the clean run's passing item is rows_4.08um. The fault stays in
+       the configuration with a ``tool:`` row on ``signoff/pending``, and
+       tests/test_faults.py stacks each patched cell under its flipped copy
+       and finds the merged 0.33 µm mcons in its stead. The 3.80 µm case was
+       not added, because abutment does not miss the 4.00 µm one.
    * - 7
      - Characterising 38 arcs and side states on a full grid at two corners
        for two libraries takes 13 to 52 minutes on 2 cores.
@@ -112,7 +137,11 @@ yet says so, and the part stands on ``signoff/pending``.
        signoff's rebuilt check compares the committed models with it.
        signoff's liberty check finds every specify delay within its table's
        range, and tests/test_verilog.py checks each delay against the table
-       entry that it names. verilog/12t/ is not built yet.
+       entry that it names. ``make verilog-12t`` writes verilog/12t/ from
+       lib/merta_12t__tt.lib, tests/test_verilog.py checks each of its delays
+       against that Liberty and each function against the Sign form, and the
+       rebuilt and liberty checks pass in ``signoff run
+       signoff/merta_12t.toml``.
 
 Second review
 -------------

@@ -1,0 +1,164 @@
+merta_12t library and the retargeter
+====================================
+
+merta_12t holds the cells of merta_hd on a 12-track template, 4.08 µm tall
+(12 × 0.34 µm), on the site merta12t of lef/merta_12t_site.lef. Its layouts
+are not drawn. The retargeter makes each of them from the merta_hd layout of
+the same cell and keeps every transistor's W and L, because the widths are the
+weights of the threshold function, and every x, because both sites are
+0.46 µm wide.
+
+::
+
+    merta retarget --to 12t --out build/mag/12t mag/hd/INV_X1.mag ...
+
+``make`` runs it as ``python3 -m merta retarget`` into build/mag/12t/, which
+is never committed. The LEF, the extracted netlists, the Liberty and the
+Verilog models of merta_12t are made from these layouts as those of merta_hd
+are made from mag/hd/.
+
+Template
+--------
+
+The two templates are data in merta/rules.py. The 12t values come from the hd
+values through the stretch plan, and tests/test_rules.py maps each hd landmark
+onto its 12t entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Landmark
+     - merta_hd (µm)
+     - merta_12t (µm)
+   * - height, VPWR rail centre
+     - 2.72
+     - 4.08
+   * - n diffusion band
+     - 0.235 to 0.885
+     - 0.575 to 1.225
+   * - p diffusion band
+     - 1.485 to 2.485
+     - 2.505 to 3.505
+   * - nwell
+     - 1.305 to 2.91
+     - 2.325 to 4.27
+   * - lower channel, insert
+     - 0.085 to 0.235, 0.34
+     - 0.085 to 0.575
+   * - middle channel, insert
+     - 0.885 to 1.305, 0.68
+     - 1.225 to 2.325
+   * - upper channel, insert
+     - 2.485 to 2.635, 0.34
+     - 3.505 to 3.995
+
+Each insert is a whole number of 0.34 µm tracks, so a pin that crosses a met1
+track in merta_hd crosses one in merta_12t, and the inserts add up to the
+1.36 µm between the two heights.
+
+Method
+------
+
+The rail stacks (met1 and li1 rails with their mcons), the nwell, the pwell
+and the outline belong to the template. They are taken out of the source
+layout and drawn again from the target's entries, because each rail stack
+overlaps the edge of a diffusion band and would otherwise have to stretch.
+
+Height is then inserted at one stretch line in each channel of the source
+template. Diffusion, gates, taps and every cut are rigid, and the line of a
+channel is the lowest y in it that no rigid shape crosses or starts at. A
+point above a line moves up by the line's insert, so a shape above it moves
+and a shape across it grows. Labels and the implant and HVTP boxes of the
+``MASKHINTS_*`` properties are mapped in the same way, and ``LEFsite``
+becomes merta12t. Widths and spacings can only grow under such a map, so a
+DRC-clean source gives a DRC-clean cell, and rules between neighbours are left
+to signoff's abutment check. Every present cell has its lines at the bottoms
+of the three channels.
+
+Before anything is written, a guard compares the result with the target's
+rule table and with the source:
+
+- the rail centres, nwell edges and diffusion band edges of the source,
+  mapped through the chosen lines, must equal the target's entries;
+- every n diffusion, p diffusion and gate must lie in the target's bands;
+- the VGND and VPWR labels must sit on the target's rails;
+- the transistors read back from the result (model, W, L and gate net) must
+  equal those of the source.
+
+Any difference stops the run. A missing or truncated .mag, an unknown layer,
+a damaged rectangle, a channel with no free line, a site or a target that the
+rule table does not hold, a pair of templates without a stretch plan, and a
+cell without its met1 rails stop it too. The retargeter then prints the
+reason and exits with status 1, and writes no file even for the inputs that
+were good. tests/test_retarget.py holds a case for each.
+
+Faults
+------
+
+Two faults of merta_12t are planted by signoff's faults check in a copy of
+the project, each with the build ``make mag-12t``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Must fail
+   * - retarget_rounds_width
+     - The writer, after the guard, rounds the width of MAJ3_X1's pFET on B
+       up to the 0.34 µm grid (0.85 to 1.02 µm). B conducts in vector
+       A B C = 101, the T0 vector with the least ΔV at ss.
+     - lvs, and the spec row MAJ3_X1_dv_change
+   * - rail_off_pitch
+     - The rule table centres the 12t VPWR rail stack at 4.00 µm with the
+       outline kept at 4.08 µm, and changes the upper insert to 0.26 µm so
+       that the guard lets it through.
+     - abutment
+
+The design review's faults of a retargeted library are discussed in the
+design-review table (findings 4 to 6).
+
+Sign-off
+--------
+
+``signoff run signoff/merta_12t.toml`` judges the library with the same checks
+and benches as merta_hd, and with the retarget bench, which prints
+CELL_dv_change_pct, the change of a ratio cell's least ΔV from its extracted
+merta_hd netlist to its extracted merta_12t netlist at the same corner. In the
+run on the tree of commit 5534449, drc, lvs, pex, lef, abutment and original
+pass for INV_X1, MAJ3_X1, GEN2_X1, TAP and FILL (original has no item for TAP
+and FILL), and logic, liberty and arcs pass for the three logic cells at tt
+and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted netlists, libs.tech/combined)
+     - tt
+     - ss
+   * - MAJ3_X1 least ΔV, merta_12t (mV)
+     - 247.8
+     - 264.3
+   * - GEN2_X1 least ΔV, merta_12t (mV)
+     - 532.2
+     - 422.3
+   * - MAJ3_X1_dv_change, GEN2_X1_dv_change (%)
+     - 0
+     - 0
+   * - INV_X1, MAJ3_X1, GEN2_X1 imbalance (%)
+     - 2.5, 0.9, 7.5
+     -
+
+The least ΔV does not move because the extracted devices of the two
+libraries are equal in W, L and diffusion, and a DC level does not depend on
+the wiring capacitance, which is all that the retargeting changes. The taller
+cells are 0.2 to 2.4 % slower than merta_hd's at a 0.1 ns slew and 12.5 fF
+(``make lib-12t`` against ``make lib``). The faults check catches
+retarget_rounds_width in lvs and in MAJ3_X1_dv_change (36.3 % at tt, 73.4 %
+at ss). Abutment fails in the run of rail_off_pitch, but the faults check
+does not count the catch, so the fault stands on ``signoff/pending``. The
+cells that are not drawn yet stand there too.
+
+The retargeter handles GEN2_X1, the largest cell, in 0.16 s including the
+start of Python (``time merta retarget --out /tmp/rt1 mag/hd/GEN2_X1.mag``),
+and all five cells in 0.27 s.
