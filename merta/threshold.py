@@ -14,9 +14,11 @@ shortest decimal form, so a delta of 0.455 is 91/200.
 """
 
 import itertools
+import json
 import math
 from dataclasses import dataclass
 from fractions import Fraction
+from pathlib import Path
 
 
 class ThresholdError(ValueError):
@@ -195,7 +197,12 @@ class ThresholdFunction:
 
 @dataclass(frozen=True)
 class Window:
-    """The open range of k = (p unit conductance)/(n unit conductance) that decides every vector."""
+    """The range of k = (p unit conductance)/(n unit conductance) that decides every vector.
+
+    It is closed at k_lo and open at k_hi. Rt needs the numerator strictly above
+    k times the denominator, so the false vector whose ratio is k_lo still gives
+    0 at k = k_lo, while the true vector whose ratio is k_hi gives 0 at k = k_hi.
+    """
 
     low: Fraction
     high: object
@@ -207,7 +214,8 @@ class Window:
         return self.high / self.low
 
     def contains(self, k):
-        return self.low < exact(k, "k") < self.high
+        k = exact(k, "k")
+        return 0 < k and self.low <= k < self.high
 
 
 def window_of(false_ratios, true_ratios):
@@ -330,6 +338,9 @@ def least_realisations(inputs, table, bound):
     above the greatest false weighted sum. The result is sorted by weights and
     is empty when no realisation exists within the bound, which is always the
     case for a function that is not isotonous.
+
+    Where input i strictly dominates input j, every realisation has w_i > w_j,
+    so weights that break such an order are never tried.
     """
     inputs = tuple(inputs)
     size = table_size(table)
@@ -340,12 +351,13 @@ def least_realisations(inputs, table, bound):
 
     true = [v for v, value in enumerate(table) if value]
     false = [v for v, value in enumerate(table) if not value]
+    order = strict_dominance(table, size)
     best = None
     found = []
     for weight_total in range(size * bound + 1):
         if best is not None and weight_total > best:
             break
-        for weights in compositions(weight_total, size, bound):
+        for weights in compositions(weight_total, size, bound, order):
             sums = subset_sums(weights)
             threshold = max((sums[v] for v in false), default=-1) + 1
             if min((sums[v] for v in true), default=threshold) < threshold:
@@ -359,14 +371,48 @@ def least_realisations(inputs, table, bound):
     return tuple(sorted(found, key=lambda f: f.weights))
 
 
-def compositions(total, parts, bound):
-    if parts == 0:
-        if total == 0:
-            yield ()
-        return
-    for first in range(min(total, bound) + 1):
-        for rest in compositions(total - first, parts - 1, bound):
-            yield (first,) + rest
+def strict_dominance(table, size):
+    """Pairs (i, j) where setting i instead of j never lowers the function and raises it somewhere.
+
+    In a realisation with w_i <= w_j the raised vector would need a sum above
+    the threshold that the lowered one already reaches, so w_i > w_j.
+    """
+    pairs = set()
+    for i in range(size):
+        for j in range(size):
+            if i == j:
+                continue
+            raised = False
+            for vector in range(len(table)):
+                if vector >> i & 1 or not vector >> j & 1:
+                    continue
+                swapped = table[vector ^ (1 << i) ^ (1 << j)]
+                if swapped < table[vector]:
+                    break
+                raised = raised or swapped > table[vector]
+            else:
+                if raised:
+                    pairs.add((i, j))
+    return frozenset(pairs)
+
+
+def compositions(total, parts, bound, order=frozenset()):
+    """Weight tuples of the given total, each weight at most bound, with w_i > w_j for each (i, j) in order."""
+    below = [[j for i, j in order if i == position and j < position] for position in range(parts)]
+    above = [[i for i, j in order if j == position and i < position] for position in range(parts)]
+
+    def extend(prefix, left):
+        position = len(prefix)
+        if position == parts:
+            if left == 0:
+                yield prefix
+            return
+        low = max([0 if position < parts - 1 else left] + [prefix[j] + 1 for j in below[position]])
+        high = min([left, bound] + [prefix[i] - 1 for i in above[position]])
+        for weight in range(low, high + 1):
+            yield from extend(prefix + (weight,), left - weight)
+
+    return extend((), total)
 
 
 def subset_sums(weights):
@@ -375,6 +421,36 @@ def subset_sums(weights):
         low = (vector & -vector).bit_length() - 1
         sums[vector] = sums[vector & (vector - 1)] + weights[low]
     return sums
+
+
+def load_bearing_table(path):
+    """Bearing sets by n from a JSON table of rows {"n", "T0", "F0"}, each a list of vectors."""
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ThresholdError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ThresholdError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("rows"), list) or not data["rows"]:
+        raise ThresholdError(f"{path}: no rows")
+    rows = {}
+    for row in data["rows"]:
+        if not isinstance(row, dict) or set(row) != {"n", "T0", "F0"}:
+            raise ThresholdError(f"{path}: malformed row {row!r}")
+        n = row["n"]
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1 or n in rows:
+            raise ThresholdError(f"{path}: bad or repeated n in {row!r}")
+        sets = []
+        for key in ("T0", "F0"):
+            vectors = row[key]
+            if not isinstance(vectors, list) or not vectors:
+                raise ThresholdError(f"{path}: {key} of n = {n} is not a list of vectors")
+            for vector in vectors:
+                if isinstance(vector, bool) or not isinstance(vector, int) or not 0 <= vector < 1 << n:
+                    raise ThresholdError(f"{path}: {key} of n = {n} holds {vector!r}")
+            sets.append(tuple(sorted(vectors)))
+        rows[n] = BearingSets(*sets)
+    return rows
 
 
 @dataclass(frozen=True)

@@ -39,9 +39,11 @@ def test_site_widths_agree():
     assert HD.site_width == TWELVE.site_width
 
 
-@pytest.mark.parametrize("name", ["hd", "12t", "merta_hd", "merta_12t"])
-def test_known_templates(name):
-    assert rules.template(name).name in ("hd", "12t")
+@pytest.mark.parametrize("name, template", [("hd", HD), ("12t", TWELVE), ("merta_hd", HD), ("merta_12t", TWELVE)])
+def test_known_templates(name, template):
+    assert rules.template(name) is template
+    assert (template.library, template.height, template.site) == {
+        "hd": ("merta_hd", 2720, "unithd"), "12t": ("merta_12t", 4080, "merta12t")}[template.name]
 
 
 def test_unknown_template_refused():

@@ -13,6 +13,7 @@ from merta.threshold import (
     ThresholdFunction,
     bearing_sets,
     least_realisations,
+    load_bearing_table,
     truth_table,
     widest_window,
     window_of,
@@ -29,31 +30,6 @@ def load_script():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def load_bearing_fixture(path):
-    with open(path, encoding="utf-8") as handle:
-        data = json.load(handle)
-    if not isinstance(data, dict) or not isinstance(data.get("rows"), list) or not data["rows"]:
-        raise ValueError(f"{path}: no rows")
-    rows = {}
-    for row in data["rows"]:
-        if not isinstance(row, dict) or set(row) != {"n", "T0", "F0"}:
-            raise ValueError(f"{path}: malformed row {row!r}")
-        n = row["n"]
-        if isinstance(n, bool) or not isinstance(n, int) or n < 1 or n in rows:
-            raise ValueError(f"{path}: bad or repeated n in {row!r}")
-        sets = []
-        for key in ("T0", "F0"):
-            vectors = row[key]
-            if not isinstance(vectors, list) or not vectors:
-                raise ValueError(f"{path}: {key} of n = {n} is not a list of vectors")
-            for vector in vectors:
-                if isinstance(vector, bool) or not isinstance(vector, int) or not 0 <= vector < 1 << n:
-                    raise ValueError(f"{path}: {key} of n = {n} holds {vector!r}")
-            sets.append(tuple(sorted(vectors)))
-        rows[n] = tuple(sets)
-    return rows
 
 
 def fibonacci(count):
@@ -119,6 +95,12 @@ def test_function_refuses_bad_definitions():
         ThresholdFunction.of({"a": 1.0}, 1)
     with pytest.raises(ThresholdError):
         ThresholdFunction.of({}, 0)
+    for threshold in (1.5, 2.0, Fraction(3, 2), True, False, "2"):
+        with pytest.raises(ThresholdError, match="threshold"):
+            ThresholdFunction(("a", "b"), (1, 1), threshold)
+    for name in ("", 3, None, ("a",)):
+        with pytest.raises(ThresholdError, match="input name"):
+            ThresholdFunction((name, "b"), (1, 1), 1)
     assert ThresholdFunction.of({"a": 0, "b": 1}, 1).truth_table() == (0, 0, 1, 1)
 
 
@@ -248,11 +230,18 @@ def test_window_edges():
         assert form.truth_table(window.low - TINY) != sign, name
         assert form.truth_table(window.low) == sign, name
         assert form.truth_table(window.low + TINY) == sign, name
-        assert window.contains(window.low + TINY) and not window.contains(window.low)
+        assert window.contains(window.low) and not window.contains(window.low - TINY), name
         if window.high != math.inf:
             assert form.truth_table(window.high - TINY) == sign, name
             assert form.truth_table(window.high) != sign, name
-            assert window.contains(window.high - TINY) and not window.contains(window.high)
+            assert window.contains(window.high - TINY) and not window.contains(window.high), name
+
+
+def test_window_contains_only_positive_k():
+    window = CELLS["AND4_X1"].function.ratio_form(("A", "B", "C", "D"), 0.25).window()
+    assert window_of([], []).low == 0
+    assert window_of([], []).contains(TINY) and not window_of([], []).contains(0)
+    assert window.contains(window.low) and window.contains(10**9)
 
 
 def test_window_picks_in_both_orders():
@@ -317,30 +306,31 @@ def test_maj3_bearing_sets():
 
 
 def test_bearing_sets_refuse_bad_tables():
-    for table in ((0, 1, 1, 0), (1, 0), (0, 1, 1), (0, 1, 1, 2), (0, True), "0111", ()):
+    for table in ((0, 1, 1, 0), (1, 0), (0, 1, 1), (0, 1, 1, 2), (0, True), "0111", (), (0,), (1,)):
         with pytest.raises(ThresholdError):
             bearing_sets(table)
+    assert bearing_sets((0, 1)).true == (1,)
 
 
 def test_fixture_loads():
-    rows = load_bearing_fixture(FIXTURE)
+    rows = load_bearing_table(FIXTURE)
     assert sorted(rows) == list(range(8, 14))
     assert FIXTURE.read_text(encoding="utf-8").splitlines()[1].startswith('  "generated_by": "make fixtures')
 
 
 @pytest.mark.parametrize("n", range(8, 14))
 def test_table_3_bearing_sets(n):
-    true, false = load_bearing_fixture(FIXTURE)[n]
+    printed = load_bearing_table(FIXTURE)[n]
     sets = horner_threshold_function(n).bearing_sets()
-    assert (sets.true, sets.false) == (true, false)
-    assert len(true) + len(false) == n + 1
+    assert sets == printed
+    assert len(printed.true) + len(printed.false) == n + 1
     names, table = horner_first(n)
     assert bearing_sets(table) == sets
 
 
 def test_fixture_loader_fails_on_bad_files(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        load_bearing_fixture(tmp_path / "missing.json")
+    with pytest.raises(ThresholdError, match="no such file"):
+        load_bearing_table(tmp_path / "missing.json")
 
     good = json.loads(FIXTURE.read_text(encoding="utf-8"))
     broken = {
@@ -353,12 +343,18 @@ def test_fixture_loader_fails_on_bad_files(tmp_path):
         "text.json": json.dumps({**good, "rows": [{"n": 8, "T0": ["85"], "F0": [63]}]}),
         "missing_set.json": json.dumps({**good, "rows": [{"n": 8, "T0": [85]}]}),
         "repeated.json": json.dumps({**good, "rows": [good["rows"][0], good["rows"][0]]}),
+        "boolean.json": json.dumps({**good, "rows": [{"n": 8, "T0": [True], "F0": [63]}]}),
+        "zero_n.json": json.dumps({**good, "rows": [{"n": 0, "T0": [0], "F0": [0]}]}),
+        "list.json": json.dumps(good["rows"]),
     }
     for name, text in broken.items():
         path = tmp_path / name
         path.write_text(text, encoding="utf-8")
-        with pytest.raises((ValueError, json.JSONDecodeError)):
-            load_bearing_fixture(path)
+        with pytest.raises(ThresholdError, match=name):
+            load_bearing_table(path)
+    edge = tmp_path / "edge.json"
+    edge.write_text(json.dumps({"rows": [{"n": 8, "T0": [255], "F0": [0]}]}), encoding="utf-8")
+    assert load_bearing_table(edge)[8].true == (255,)
 
 
 # extraction script
@@ -425,11 +421,15 @@ def test_fibonacci_weights_realise_horner(n):
     assert horner_threshold_function(n).truth_table() == table
 
 
-def test_paper_weights_are_fibonacci():
-    y13 = [1, 1, 2, 3, 5, 8, 13, 21, 34, 55, 89, 144, 233]
-    function = horner_threshold_function(13)
-    assert list(function.weights) == y13 and function.threshold == 233
-    assert sum(horner_threshold_function(8).weights) == 54
+def test_least_realisation_of_y7_is_the_papers():
+    # formulas (8) and (9) of section 2.4 of "CMOS Implementation of an Artificial Neuron Training on Logical
+    # Threshold Functions": the least sum of w + T is 54, with T = 21
+    names = tuple(f"x{j}" for j in range(1, 8))
+    table = truth_table(names, lambda x: x["x7"] and (x["x6"] or x["x5"] and (x["x4"] or x["x3"] and (
+        x["x2"] or x["x1"]))))
+    found = least_realisations(names, table, bound=13)
+    assert found == (ThresholdFunction(names, (1, 1, 2, 3, 5, 8, 13), 21),)
+    assert sum(found[0].weights) + found[0].threshold == 54
 
 
 @pytest.mark.parametrize("n", range(1, 6))
@@ -486,8 +486,11 @@ def test_least_realisation_refuses_bad_input():
     table = CELLS["MAJ3_X1"].function.truth_table()
     with pytest.raises(ThresholdError):
         least_realisations(("A", "B"), table, bound=3)
-    with pytest.raises(ThresholdError):
-        least_realisations(("A", "B", "C"), table, bound=-1)
+    for bound in (-1, True, False, 1.0, "3"):
+        with pytest.raises(ThresholdError, match="bound"):
+            least_realisations(("A", "B", "C"), table, bound=bound)
+    assert least_realisations(("A", "B", "C"), table, bound=0) == ()
+    assert least_realisations(("a",), (0, 0), bound=0) == (ThresholdFunction.of({"a": 0}, 1),)
     with pytest.raises(ThresholdError):
         least_realisations(("A", "B", "C"), table[:-1], bound=3)
     with pytest.raises(ThresholdError):
