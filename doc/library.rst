@@ -59,8 +59,10 @@ below that width in libs.tech/combined.
 The window of a ratio form is the range of k, the ratio of p to n unit
 conductance, over which every vector is decided correctly. merta/threshold.py
 computes it from the bearing sets T0 and F0 (section 4.1 of the neuron
-training paper). For GEN2_X1, S = {P1, G0} gives δ < k < 1 + δ/2, which is
-wider than S = {G1} at every realisable δ. Every MAJ3_X1 form has a 2:1 window.
+training paper). The range is closed at its low end k_lo and open at its high
+end k_hi, because Rt needs the numerator strictly above k times the
+denominator. For GEN2_X1, S = {P1, G0} gives δ ≤ k < 1 + δ/2, which is wider
+than S = {G1} at every realisable δ. Every MAJ3_X1 form has a 2:1 window.
 
 Sizes
 -----
