@@ -75,12 +75,13 @@ class Target:
 
 def target(library=LIBRARY):
     """Folders, LEF and command of a library of the rule table; merta_hd keeps the bare names."""
-    if library not in rules.LIBRARIES:
-        raise CharacteriseError(f"library {library!r} is not in the rule table "
-                                f"(known: {', '.join(sorted(rules.LIBRARIES))})")
+    try:
+        template = rules.library(library)
+    except rules.RuleError as error:
+        raise CharacteriseError(str(error)) from None
     if library == LIBRARY:
         return Target(library, NETLISTS, LEF, RUNS, COMMAND, "python3 -m merta.characterise")
-    name = rules.LIBRARIES[library].name
+    name = template.name
     return Target(library, ROOT / "build" / "extracted" / name, ROOT / "lef" / f"{library}.lef", RUNS / name,
                   f"{COMMAND}-{name}", f"python3 -m merta.characterise --library {library}")
 

@@ -189,6 +189,14 @@ def template(name):
     return found
 
 
+def library(name):
+    """The template of a library name, merta_hd or merta_12t."""
+    found = LIBRARIES.get(name)
+    if found is None:
+        raise RuleError(f"library {name!r} is not in the rule table (known: {', '.join(sorted(LIBRARIES))})")
+    return found
+
+
 def stretch(y, lines=None, source=HD):
     """Map a y of the source template through the stretch plan.
 

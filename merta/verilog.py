@@ -46,10 +46,10 @@ class Target:
 
 def target(library=LIBRARY):
     """Typical Liberty, build folder and command of a library of the rule table."""
-    if library not in rules.LIBRARIES:
-        raise VerilogError(f"library {library!r} is not in the rule table "
-                           f"(known: {', '.join(sorted(rules.LIBRARIES))})")
-    name = rules.LIBRARIES[library].name
+    try:
+        name = rules.library(library).name
+    except rules.RuleError as error:
+        raise VerilogError(str(error)) from None
     command = COMMAND if library == LIBRARY else f"make verilog-{name} (python3 -m merta.verilog --library {library})"
     return Target(library, f"lib/{library}__tt.lib", f"build/verilog/{name}", command)
 

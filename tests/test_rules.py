@@ -111,3 +111,10 @@ def test_units():
         rules.magic_units(2722)
     with pytest.raises(RuleError):
         rules.nm(0.4201)
+
+
+def test_library_names():
+    assert rules.library("merta_hd") is HD and rules.library("merta_12t") is TWELVE
+    for name in ("nokit", "hd", "12t", ""):
+        with pytest.raises(RuleError, match="is not in the rule table"):
+            rules.library(name)
