@@ -4,6 +4,8 @@ LAYOUT_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TAP FILL
 LAYOUT_MAGS := $(LAYOUT_CELLS:%=mag/hd/%.mag)
 LEF_BUILD := build/lef
 GDS_BUILD := build/gds
+# merta.views and the modules it imports
+VIEW_CHECKS := $(addprefix merta/,views.py lef.py magfile.py geometry.py layout.py placer.py schematic.py rules.py)
 
 .PHONY: mag lef lef-commit gds
 
@@ -12,24 +14,31 @@ GDS_BUILD := build/gds
 mag: $(LAYOUT_CELLS:%=build/xschem/%.spice)
 	$(PYTHON) -m merta.layout $(LAYOUT_CELLS)
 
+# $(call magic-views,KIND,LIBRARY,MAG_DIR,CELLS,OUT) runs magic/KIND.tcl in a folder of its own and has
+# merta.views check Magic's log, the layouts against the schematics and the views against the layouts.
+# Only then is OUT moved into place, so a failed run leaves the earlier OUT as it was.
+define magic-views
+@mkdir -p build
+@run=$$(mktemp -d build/$(1)-$(2).XXXXXX) || exit 1; \
+trap 'rm -rf "$$run"' EXIT; trap 'exit 1' HUP INT TERM; \
+echo "magic $(1) write $(4) from $(3)"; \
+status=0; \
+(cd "$$run" && MAG_DIR=$(abspath $(3)) CELLS="$(4)" \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath magic/$(1).tcl) < /dev/null > magic.log 2>&1) \
+	|| status=$$?; \
+$(PYTHON) -m merta.views $(1) --library $(2) --mag-dir $(3) --netlists $(XSCHEM_BUILD) \
+	--run "$$run" --magic-status $$status --out $(5) $(4)
+endef
+
 lef: $(LEF_BUILD)/merta_hd.lef
 
-$(LEF_BUILD)/merta_hd.lef: $(LAYOUT_MAGS) magic/lef.tcl merta/lef.py
-	@rm -rf $(LEF_BUILD)/cells
-	@mkdir -p $(LEF_BUILD)/cells
-	cd $(LEF_BUILD)/cells && MAG_DIR=$(abspath mag/hd) LEF_DIR=. CELLS="$(LAYOUT_CELLS)" \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath magic/lef.tcl) > magic.log 2>&1 \
-		|| { tail -20 magic.log >&2; exit 1; }
-	$(PYTHON) -m merta.lef --out $@ $(LAYOUT_CELLS:%=$(LEF_BUILD)/cells/%.lef)
+$(LEF_BUILD)/merta_hd.lef: $(LAYOUT_MAGS) $(NETLISTS) magic/lef.tcl $(VIEW_CHECKS)
+	$(call magic-views,lef,merta_hd,mag/hd,$(LAYOUT_CELLS),$@)
 
 lef-commit: $(LEF_BUILD)/merta_hd.lef
 	cp $< lef/merta_hd.lef
 
 gds: $(LAYOUT_CELLS:%=$(GDS_BUILD)/%.gds)
 
-$(GDS_BUILD)/%.gds: mag/hd/%.mag magic/gds.tcl
-	@mkdir -p $(GDS_BUILD)
-	cd $(GDS_BUILD) && MAG_DIR=$(abspath mag/hd) GDS_DIR=. CELLS="$*" \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath magic/gds.tcl) > $*.log 2>&1 \
-		|| { tail -20 $*.log >&2; exit 1; }
-	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+$(GDS_BUILD)/%.gds: mag/hd/%.mag $(XSCHEM_BUILD)/%.spice magic/gds.tcl $(VIEW_CHECKS)
+	$(call magic-views,gds,merta_hd,mag/hd,$*,$@)

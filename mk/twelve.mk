@@ -7,7 +7,6 @@ RETARGETER := $(addprefix merta/,__main__.py retarget.py magfile.py rules.py geo
 
 TWELVE_LEF := $(LEF_BUILD)/merta_12t.lef
 TWELVE_SITE_LEF := $(LEF_BUILD)/merta_12t_site.lef
-TWELVE_LEF_CELLS := $(LEF_BUILD)/12t/cells
 
 TWELVE_EXTRACTED := build/extracted/12t
 TWELVE_LIBS := $(LIB_CORNERS:%=$(LIB_BUILD)/merta_12t__%.lib)
@@ -30,13 +29,8 @@ $(TWELVE_MAGS) &: $(LAYOUT_MAGS) $(RETARGETER)
 # LEF
 lef-12t: $(TWELVE_LEF) $(TWELVE_SITE_LEF)
 
-$(TWELVE_LEF): $(TWELVE_MAGS) magic/lef.tcl merta/lef.py
-	@rm -rf $(TWELVE_LEF_CELLS)
-	@mkdir -p $(TWELVE_LEF_CELLS)
-	cd $(TWELVE_LEF_CELLS) && MAG_DIR=$(abspath $(TWELVE_MAG)) LEF_DIR=. CELLS="$(TWELVE_CELLS)" \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath magic/lef.tcl) > magic.log 2>&1 \
-		|| { tail -20 magic.log >&2; exit 1; }
-	$(PYTHON) -m merta.lef --library merta_12t --out $@ $(TWELVE_CELLS:%=$(TWELVE_LEF_CELLS)/%.lef)
+$(TWELVE_LEF): $(TWELVE_MAGS) $(NETLISTS) magic/lef.tcl $(VIEW_CHECKS)
+	$(call magic-views,lef,merta_12t,$(TWELVE_MAG),$(TWELVE_CELLS),$@)
 
 $(TWELVE_SITE_LEF): merta/lef.py merta/rules.py
 	$(PYTHON) -m merta.lef site --template 12t --out $@
