@@ -282,6 +282,10 @@ def parse(text, name, source="mag"):
         if section == "properties":
             if words[0] != "string" or len(words) < 2:
                 raise MagError(f"{where}: cannot read property {line!r}")
+            if words[1].startswith("MASKHINTS_"):
+                values = words[2:]
+                if not values or len(values) % 4 or not all(re.fullmatch(r"-?\d+", value) for value in values):
+                    raise MagError(f"{where}: {words[1]} is not whole rectangles of integers")
             cell.properties[words[1]] = " ".join(words[2:])
             continue
         if section not in LAYERS:

@@ -319,3 +319,11 @@ def test_cell_without_a_rail_fails(tmp_path, capsys):
     path = write_case(tmp_path, text, "FILL")
     assert run(tmp_path, str(path)) == (1, [])
     assert "no met1 rail across the cell at y = 0 nm" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("hints", ["0 -38 276", "0 -38 276 203 5", "0 x 276 203", ""])
+def test_garbled_mask_hints_fail(tmp_path, capsys, hints):
+    text = (MAG / "INV_X1.mag").read_text().replace("MASKHINTS_NSDM 0 -38 276 203", f"MASKHINTS_NSDM {hints}")
+    path = write_case(tmp_path, text)
+    assert run(tmp_path, str(path)) == (1, [])
+    assert "MASKHINTS_NSDM is not whole rectangles of integers" in capsys.readouterr().err
