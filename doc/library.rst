@@ -70,10 +70,13 @@ Sizes
 The sizes come from the sizing sweep in reports/sizing.md (``make sizing``),
 which keeps the least ΔV at 100 mV or more at tt 25 °C and ss 100 °C and then
 minimises the cell's rise/fall imbalance. The sweep runs on the schematic
-netlists without parasitics. The same report lists the skewed corners sf and
-fs at −40 °C and 100 °C, where MAJ3_X1 fails at sf −40 °C. No MAJ3 form can
-cover that corner and fs 100 °C together, because the k spread between them is
-wider than 2:1. That miss stands on ``signoff/pending``.
+netlists without parasitics. The same report screens every ratio cell at the
+process corners tt, ff, ss, sf and fs, each at −40, 25 and 100 °C, for
+information. GEN2_X1 decides correctly at all fifteen, with 291 mV at worst
+(sf −40 °C). MAJ3_X1 decides vector 001 wrongly at sf, ff, ss and tt at
+−40 °C and at sf 25 °C, by −292 mV at worst. No MAJ3 form can cover sf −40 °C
+and fs 100 °C together, because the k spread between them is wider than 2:1.
+Each of these corners stands on ``signoff/pending``.
 
 Layout
 ------

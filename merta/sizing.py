@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import sys
@@ -9,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from merta import rules, schematic, threshold
+from merta import rules, schematic, spice, threshold
 from merta.cells import (SUPPLIES, CellError, arcs, balance, cell_spec, delta_v, imbalance, least,
                          static_figures)
 from merta.layout import Frame, finger_count
@@ -24,8 +25,11 @@ CHOICE = ROOT / "merta" / "sizing_choice.toml"
 REPORT = ROOT / "reports" / "sizing.md"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
-SKEWED = (Corner("sf_m40", "sf", -40), Corner("sf_100", "sf", 100),
-          Corner("fs_m40", "fs", -40), Corner("fs_100", "fs", 100))
+PROCESSES = ("tt", "ff", "ss", "sf", "fs")
+TEMPERATURES = (-40, 25, 100)
+# ratio cells are screened here for information only; the sweep and sign-off keep to CORNERS
+SCREEN = tuple(Corner(f"{process}_{temp:g}".replace("-", "m"), process, temp)
+               for process in PROCESSES for temp in TEMPERATURES)
 VDD = 1.8
 DV_FLOOR_MV = 100.0
 LOADS = 4
@@ -81,6 +85,7 @@ LAYOUT = {
     "MAJ3_X1": {"p": ("MPA", "MPB"), "n": {"MNC": 1}},
     "GEN2_X1": {"p": ("MPP1", "MPG0"), "n": {"MNG1": 2}},
 }
+SIZED_CELLS = ("INV_X1",) + tuple(LAYOUT)
 
 
 def sizes(cell, point):
@@ -336,10 +341,27 @@ def measure_delta_weights(cases, corner=CORNERS[0]):
     return [values[f"w{index}"] for index in range(len(cases))]
 
 
+def read_input(path, kind, remedy):
+    """Text of an input file, refused when it is missing, unreadable, not UTF-8 or empty."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such {kind} ({remedy})") from None
+    except UnicodeDecodeError as error:
+        raise SizingError(f"{path}: byte {error.start} is not UTF-8 text ({remedy})") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the {kind} ({error.strerror})") from None
+    if not text.strip():
+        raise SizingError(f"{path}: the {kind} is empty ({remedy})")
+    return text
+
+
 def load_netlist(cell, folder=None):
     path = Path(folder or NETLISTS) / f"{cell}.spice"
+    text = read_input(path, "netlist", "run `make netlists`")
     try:
-        netlist = schematic.read_netlist(path, cell)
+        netlist = schematic.parse(text, cell, source=str(path))
         schematic.check_ports(netlist)
     except schematic.SchematicError as error:
         raise SizingError(str(error)) from None
@@ -479,22 +501,32 @@ def full_figures(cell, netlist, inverter, inverter_size, points, corners):
     return found
 
 
-def skewed_figures(cell, netlist, inverter, inverter_size, point):
-    spec = cell_spec(cell)
-    batches = []
-    for corner in SKEWED:
-        batches.append(Batch(levels_deck, read_levels, spec, netlist, inverter, inverter_size, [point], corner,
-                             "skewed_levels"))
-        batches.append(Batch(switching_deck, read_switching, spec, netlist, inverter, inverter_size, [point],
-                             corner, "skewed_switching"))
-    results = run_batches(batches)
-    found = {}
-    for number, corner in enumerate(SKEWED):
-        level = results[2 * number][0]
-        point_vm = results[2 * number + 1][0]
-        value, vector = least(delta_v(spec, point_vm, level["cmp"]))
-        found[corner.name] = {"least_dv": value, "least_vector": spec.label(vector)}
-    return found
+def screen_figures(cell, netlist, inverter, inverter_size, point, corners=SCREEN):
+    """Least Delta V and its vector of one point at every screen corner."""
+    found = full_figures(cell, netlist, inverter, inverter_size, [point], corners)[0]["corners"]
+    return {name: {"least_dv": data["least_dv"], "least_vector": data["least_vector"]}
+            for name, data in found.items()}
+
+
+def corners_below(screen, limit_mv):
+    """Names of the screen corners whose least Delta V is under the limit, the least first."""
+    order = [corner.name for corner in SCREEN]
+    unknown = sorted(set(screen) - set(order))
+    if unknown:
+        raise SizingError(f"{', '.join(unknown)} is not a screen corner")
+    below = [(data["least_dv"], order.index(name), name) for name, data in screen.items()
+             if data["least_dv"] < limit_mv]
+    return [name for _, _, name in sorted(below)]
+
+
+def wrong_corners(screen):
+    return corners_below(screen, 0.0)
+
+
+def thin_corners(screen):
+    """Corners decided rightly but with a least Delta V under the floor."""
+    wrong = wrong_corners(screen)
+    return [name for name in corners_below(screen, DV_FLOOR_MV) if name not in wrong]
 
 
 def windows(cell, delta_lengths, weights):
@@ -529,25 +561,50 @@ def write_choice(chosen, path=None):
     Path(path).write_text("\n".join(lines))
 
 
-def read_choice(path=None):
-    path = Path(path or CHOICE)
-    if not path.is_file():
-        raise SizingError(f"{path} is missing (run python3 -m merta.sizing sweep)")
+CHOICE_REMEDY = "restore it or run python3 -m merta.sizing sweep"
+
+
+def choice_length(value, path, place):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{path}: {place} = {value!r} is not a positive length in um")
     try:
-        data = tomllib.loads(path.read_text())
+        return rules.nm(value)
+    except rules.RuleError as error:
+        raise SizingError(f"{path}: {place}: {error}") from None
+
+
+def read_choice(path=None):
+    """Chosen device sizes of every sized cell, each a point of the sweep's form."""
+    path = Path(path or CHOICE)
+    text = read_input(path, "choice file", CHOICE_REMEDY)
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+        raise SizingError(f"{path}: {error} ({CHOICE_REMEDY})") from None
+    unknown = sorted(set(data) - set(SIZED_CELLS))
+    if unknown:
+        raise SizingError(f"{path}: {', '.join(unknown)} is not a cell that the sweep sizes")
+    missing = [cell for cell in SIZED_CELLS if cell not in data]
+    if missing:
+        raise SizingError(f"{path}: no table for {', '.join(missing)} ({CHOICE_REMEDY})")
     chosen = {}
-    for cell, devices in data.items():
+    for cell in SIZED_CELLS:
+        devices = data[cell]
+        if not isinstance(devices, dict):
+            raise SizingError(f"{path}: {cell} is not a table of devices")
         chosen[cell] = {}
         for device, values in devices.items():
-            try:
-                width, length, count = rules.nm(values["W"]), rules.nm(values["L"]), values["nf"]
-            except (KeyError, TypeError) as error:
-                raise SizingError(f"{path}: {cell} {device} lacks W, L or nf ({error})") from None
-            if not isinstance(count, int) or count < 1:
+            if not isinstance(values, dict) or set(values) != {"W", "L", "nf"}:
+                raise SizingError(f"{path}: {cell} {device} must give exactly W, L and nf")
+            count = values["nf"]
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise SizingError(f"{path}: {cell} {device} has nf = {count!r}")
-            chosen[cell][device] = (width, length, count)
+            chosen[cell][device] = (choice_length(values["W"], path, f"{cell} {device} W"),
+                                    choice_length(values["L"], path, f"{cell} {device} L"), count)
+        try:
+            point_from_sizes(cell, chosen[cell])
+        except (SizingError, rules.RuleError) as error:
+            raise SizingError(f"{path}: {error}") from None
     return chosen
 
 
@@ -557,6 +614,9 @@ def netlist_sizes(netlist):
 
 def point_from_sizes(cell, sized):
     """The sweep point that gives these device sizes, refused when none does."""
+    expected = set(sizes(cell, Point(DELTA_W, DELTA_W, UNIT_L, UNIT_L, DELTA_W, DELTA_W)))
+    if set(sized) != expected:
+        raise SizingError(f"{cell}: devices {' '.join(sorted(sized))} are not {' '.join(sorted(expected))}")
     if cell == "INV_X1":
         point = Point(0, 0, 0, 0, sized["MN"][0], sized["MP"][0])
     else:
@@ -577,7 +637,7 @@ def schematic_value(nanometres):
     return text[:-1] if text.endswith("0") else text
 
 
-def attribute_blocks(text):
+def attribute_blocks(text, source="schematic"):
     """Spans of the attribute blocks of component lines, braces escaped with a backslash skipped."""
     spans = []
     for match in re.finditer(r"^C \{[^}]*\}[^{\n]*\{", text, re.MULTILINE):
@@ -586,7 +646,7 @@ def attribute_blocks(text):
         position = start
         while depth:
             if position >= len(text):
-                raise SizingError("unterminated attribute block in a schematic")
+                raise SizingError(f"{source}: unterminated attribute block")
             character = text[position]
             if character == "\\":
                 position += 2
@@ -602,7 +662,7 @@ def rewrite_schematic(text, devices, source="schematic"):
     found = set()
     pieces = []
     last = 0
-    for start, end in attribute_blocks(text):
+    for start, end in attribute_blocks(text, source):
         block = text[start:end]
         name = re.search(r"(?:^|\s)name=(\S+)", block)
         if not name or name.group(1).upper() not in devices:
@@ -625,19 +685,18 @@ def rewrite_schematic(text, devices, source="schematic"):
     return "".join(pieces) + text[last:]
 
 
-def apply_choice(folder=None):
+def apply_choice(folder=None, choice=None):
     folder = Path(folder or SCHEMATICS)
-    chosen = read_choice()
+    chosen = read_choice(choice)
     updates = {}
     for cell, devices in chosen.items():
         path = folder / f"{cell}.sch"
-        if not path.is_file():
-            raise SizingError(f"{path} is missing")
-        updates[path] = rewrite_schematic(path.read_text(), devices, str(path))
+        text = read_input(path, "schematic", "restore it from the repository")
+        updates[path] = (text, rewrite_schematic(text, devices, str(path)))
     changed = []
-    for path, text in updates.items():
-        if path.read_text() != text:
-            path.write_text(text)
+    for path, (old, new) in updates.items():
+        if new != old:
+            path.write_text(new)
             changed.append(path)
     return changed
 
@@ -696,7 +755,7 @@ def sweep(netlists=NETLISTS, first_choice=None, top=5):
             "candidates": [dict(entry_record(e), final=f) for e, f in zip(leading, finals)],
             "chosen": vars(pick).copy(), "final": finals[passing[0]],
             "least_arc": entry_record(min(entries, key=lambda e: (e["arc_pct"], e["index"]))),
-            "skewed": skewed_figures(cell, netlist, inverter, inverter_size, pick),
+            "screen": screen_figures(cell, netlist, inverter, inverter_size, pick),
         }
         if first_choice:
             Path(first_choice).write_text(first_choice_table(chosen))
@@ -717,6 +776,7 @@ def sweep(netlists=NETLISTS, first_choice=None, top=5):
     summary["delta_weights"] = weights[:len(lengths)]
     summary["cpu_seconds"] = cpu_seconds() - spent
     summary["wall_seconds"] = time.monotonic() - started
+    summary["processes"] = spice.PROCESS_LIMIT
 
     RUNS.mkdir(parents=True, exist_ok=True)
     (RUNS / "sweep.json").write_text(json.dumps(summary, indent=1))
@@ -731,27 +791,26 @@ def millivolts(value):
     return f"{value:.0f}"
 
 
-def chosen_figures(netlists):
+def chosen_figures(netlists, choice=None):
     """Figures of the chosen sizes, run on the netlists as they stand."""
-    chosen = read_choice()
-    inverter = load_netlist("INV_X1", netlists)
+    choice = Path(choice or CHOICE)
+    chosen = read_choice(choice)
+    netlist_of = {cell: load_netlist(cell, netlists) for cell in SIZED_CELLS}
     found = {}
-    for cell in ("INV_X1",) + tuple(LAYOUT):
-        netlist = load_netlist(cell, netlists)
+    for cell, netlist in netlist_of.items():
         drawn = netlist_sizes(netlist)
-        if cell not in chosen:
-            raise SizingError(f"{CHOICE} has no {cell}")
         if drawn != chosen[cell]:
-            raise SizingError(f"{netlist.cell}: netlist sizes differ from {CHOICE.name} "
+            raise SizingError(f"{netlist.source}: sizes differ from {choice} "
                               "(run python3 -m merta.sizing apply and make netlists)")
         found[cell] = point_from_sizes(cell, drawn)
+    inverter = netlist_of["INV_X1"]
     inverter_size = sizes("INV_X1", found["INV_X1"])
     figures = {}
     for cell, point in found.items():
-        netlist = load_netlist(cell, netlists)
+        netlist = netlist_of[cell]
         entry = full_figures(cell, netlist, inverter, inverter_size, [point], CORNERS)[0]
         if cell in LAYOUT:
-            entry["skewed"] = skewed_figures(cell, netlist, inverter, inverter_size, point)
+            entry["screen"] = screen_figures(cell, netlist, inverter, inverter_size, point)
         figures[cell] = entry
     weights = measure_delta_weights([(found[cell].wn, found[cell].ln, found[cell].ld) for cell in LAYOUT])
     for cell, weight in zip(LAYOUT, weights):
@@ -777,16 +836,143 @@ def knob_text(cell, point):
             f"L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, out p {rules.um(point.wop):g}")
 
 
-def write_report(netlists=None, path=None):
+# sweep summary as the report reads it: a dict needs its keys, a list at least one item
+NUMBER = "number"
+COUNT = "count"
+TEXT = "text"
+
+
+@dataclass(frozen=True)
+class Entries:
+    """An object with any keys, every value of one shape."""
+    shape: object
+
+
+POINT = {key: COUNT for key in Point.__dataclass_fields__}
+CANDIDATE = {"point": POINT, "cell_pct": NUMBER, "arc_pct": NUMBER}
+RATIO_RECORD = {
+    "points": COUNT, "transients": COUNT, "grid": Entries([COUNT]),
+    "candidates": [dict(CANDIDATE, least_dv={corner.name: NUMBER for corner in CORNERS})],
+    "least_arc": dict(CANDIDATE, worst_arc=TEXT),
+    "windows": [{"subset": [TEXT], "ld": COUNT, "delta": NUMBER, "low": NUMBER, "high": NUMBER,
+                 "width": NUMBER}],
+    "widest": {"subset": [TEXT], "delta": NUMBER},
+}
+INVERTER_RECORD = {"points": COUNT, "grid": Entries([COUNT]), "candidates": [CANDIDATE]}
+SUMMARY_REMEDY = "run python3 -m merta.sizing sweep"
+
+
+def check_shape(value, shape, path, place):
+    def fail(what):
+        raise SizingError(f"{path}: {place or 'the top level'} {what} ({SUMMARY_REMEDY})")
+
+    if shape == NUMBER:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail("is not a number")
+    elif shape == COUNT:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            fail("is not a whole number")
+    elif shape == TEXT:
+        if not isinstance(value, str):
+            fail("is not text")
+    elif isinstance(shape, list):
+        if not isinstance(value, list) or not value:
+            fail("is not a list with items")
+        for index, item in enumerate(value):
+            check_shape(item, shape[0], path, f"{place}[{index}]")
+    elif isinstance(shape, Entries):
+        if not isinstance(value, dict) or not value:
+            fail("is not an object with entries")
+        for key, item in value.items():
+            check_shape(item, shape.shape, path, f"{place}.{key}")
+    else:
+        if not isinstance(value, dict):
+            fail("is not an object")
+        for key, item in shape.items():
+            if key not in value:
+                fail(f"has no {key}")
+            check_shape(value[key], item, path, f"{place}.{key}" if place else key)
+
+
+def read_summary(path=None):
+    """The sweep's summary, refused unless it holds every figure that the report prints."""
+    path = Path(path or RUNS / "sweep.json")
+    text = read_input(path, "sweep summary", SUMMARY_REMEDY)
+    try:
+        summary = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} column {error.colno} "
+                          f"({SUMMARY_REMEDY})") from None
+    records = {cell: (INVERTER_RECORD if cell == "INV_X1" else RATIO_RECORD) for cell in SIZED_CELLS}
+    check_shape(summary, {"cells": records, "cpu_seconds": NUMBER, "wall_seconds": NUMBER}, path, "")
+    if "processes" in summary:
+        check_shape(summary["processes"], COUNT, path, "processes")
+        if summary["processes"] < 1:
+            raise SizingError(f"{path}: processes is under 1 ({SUMMARY_REMEDY})")
+    extra = sorted(set(summary["cells"]) - set(SIZED_CELLS))
+    if extra:
+        raise SizingError(f"{path}: cells.{extra[0]} is not a cell that the sweep sizes ({SUMMARY_REMEDY})")
+    for cell in LAYOUT:
+        record = summary["cells"][cell]
+        if not any(row["delta"] == record["widest"]["delta"] for row in record["windows"]):
+            raise SizingError(f"{path}: cells.{cell}.widest.delta is in no row of its windows "
+                              f"({SUMMARY_REMEDY})")
+    return summary
+
+
+def write_report(netlists=None, path=None, summary=None, choice=None):
+    """Rerun the chosen sizes and write the report, only once every figure is in hand."""
     netlists = netlists or NETLISTS
-    summary_path = RUNS / "sweep.json"
-    if not summary_path.is_file():
-        raise SizingError(f"{summary_path} is missing (run python3 -m merta.sizing sweep)")
-    summary = json.loads(summary_path.read_text())
-    found, figures = chosen_figures(netlists)
-    text = render_report(summary, found, figures)
-    Path(path or REPORT).write_text(text)
+    path = Path(path or REPORT)
+    checked = read_summary(summary)
+    found, figures = chosen_figures(netlists, choice)
+    text = render_report(checked, found, figures)
+    # the old report stays whole until the new one is complete on disk
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise SizingError(f"{path}: cannot write the report ({error.strerror})") from None
     return text
+
+
+def listing(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
+def corner_text(screen, names):
+    named = {corner.name: corner for corner in SCREEN}
+    return listing(f"{named[name].process} {named[name].temp:g} C ({millivolts(screen[name]['least_dv'])} mV)"
+                   for name in names)
+
+
+def screen_lines(cell, screen):
+    spec = cell_spec(cell)
+    rows = []
+    for process in PROCESSES:
+        row = [process]
+        for corner in SCREEN:
+            if corner.process == process:
+                data = screen[corner.name]
+                row.append(f"{millivolts(data['least_dv'])} ({data['least_vector']})")
+        rows.append(row)
+    out = [f"Least Delta V in mV, with its vector {'/'.join(spec.inputs)}, at every process corner and "
+           "temperature (information only):", ""]
+    out += table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows) + [""]
+    wrong = wrong_corners(screen)
+    thin = thin_corners(screen)
+    if wrong:
+        out.append(f"A negative least Delta V means that the cell computes a wrong output, which the chosen sizes "
+                   f"of {cell} do at {corner_text(screen, wrong)}.")
+    if thin:
+        out.append(f"The output is right but the least Delta V is under {DV_FLOOR_MV:g} mV at "
+                   f"{corner_text(screen, thin)}.")
+    if wrong or thin:
+        out.append("")
+    return out
 
 
 def render_report(summary, found, figures):
@@ -817,6 +1003,11 @@ def render_report(summary, found, figures):
         "is the on-current of the delta device over that of one unit n device, both with gate and drain at "
         "VDD, at tt.",
         "",
+        f"The chosen sizes of every ratio cell are also screened at the process corners {listing(PROCESSES)}, "
+        f"each at {listing(f'{temp:g}' for temp in TEMPERATURES)} C, with the same decks for the comparator "
+        "levels and V_M. These corners are information only. They are not constraints of the sweep and "
+        "not corners of the specification.",
+        "",
     ]
     out += ["## Chosen sizes", ""]
     for cell, point in found.items():
@@ -843,15 +1034,7 @@ def render_report(summary, found, figures):
                          f"{data['static_max']:.3g} / {data['static_mean']:.3g}"))
         out += table(("figure", "value"), rows) + [""]
         if cell in LAYOUT:
-            skewed = entry["skewed"]
-            out += ["Least Delta V at the skewed corners (information only):", ""]
-            out += table(("corner", "temp (C)", "least Delta V (mV)", "vector"),
-                         [(c.process, f"{c.temp:g}", millivolts(skewed[c.name]["least_dv"]),
-                           skewed[c.name]["least_vector"]) for c in SKEWED]) + [""]
-            wrong = [f"{c.process} at {c.temp:g} C" for c in SKEWED if skewed[c.name]["least_dv"] < 0]
-            if wrong:
-                out += [f"A negative least Delta V means that the cell computes a wrong output, which the chosen "
-                        f"sizes of {cell} do at {' and '.join(wrong)}.", ""]
+            out += screen_lines(cell, entry["screen"])
         arc_rows = [(arc.label, f"{rise:.1f}", f"{fall:.1f}", f"{imbalance(rise, fall):.1f}")
                     for arc, (rise, fall) in zip(arcs(cell_spec(cell)), entry["delays"])]
         out += ["Arcs at tt:", ""]
@@ -939,9 +1122,11 @@ def render_report(summary, found, figures):
     out += ([f"- {line}" for line in misses] or ["Every objective was met."]) + [""]
 
     out += ["## Run", ""]
-    out.append(f"The sweep took {summary['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice "
-               f"({summary['wall_seconds'] / 60:.1f} minutes of wall time, at most four single-threaded "
-               "ngspice processes at a time).")
+    # a summary without a process count leaves the wall time without it rather than guess
+    wall = f"{summary['wall_seconds'] / 60:.1f} minutes of wall time"
+    if "processes" in summary:
+        wall += f", at most {summary['processes']} single-threaded ngspice processes at a time"
+    out.append(f"The sweep took {summary['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice ({wall}).")
     out.append("")
     return "\n".join(out)
 

@@ -1,3 +1,5 @@
+import json
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -236,8 +238,12 @@ def test_rewrite_missing_instance_fails():
 
 def test_choice_round_trip(tmp_path):
     path = tmp_path / "choice.toml"
-    sizing.write_choice({"MAJ3_X1": Point(420, 850, 180, 600, 420, 1000)}, path)
-    assert sizing.read_choice(path)["MAJ3_X1"]["MNC"] == (420, 180, 1)
+    chosen = {"INV_X1": Point(0, 0, 0, 0, 550, 1600), "MAJ3_X1": Point(420, 850, 180, 600, 420, 1000),
+              "GEN2_X1": Point(500, 850, 180, 800, 420, 1000)}
+    sizing.write_choice(chosen, path)
+    read = sizing.read_choice(path)
+    assert read["MAJ3_X1"]["MNC"] == (420, 180, 1)
+    assert {cell: sizing.point_from_sizes(cell, devices) for cell, devices in read.items()} == chosen
 
 
 def test_missing_or_garbled_choice_fails(tmp_path):
@@ -390,3 +396,402 @@ def test_static_current_against_device_currents(maj3_runs):
     assert all(current > 0 for current in currents)
     assert 20.0 < second < 2000.0
     assert levels["static"][vector] == pytest.approx(second, rel=0.03)
+
+
+# screen corners
+
+def test_screen_holds_the_fifteen_corners():
+    expected = {(process, temp) for process in ("tt", "ff", "ss", "sf", "fs") for temp in (-40, 25, 100)}
+    assert len(sizing.SCREEN) == 15
+    assert {(corner.process, corner.temp) for corner in sizing.SCREEN} == expected
+    assert len({corner.name for corner in sizing.SCREEN}) == 15
+    assert all(corner.vdd == 1.8 for corner in sizing.SCREEN)
+    assert [(c.process, c.temp) for c in sizing.CORNERS] == [("tt", 25), ("ss", 100)]
+
+
+def screen_of(values):
+    return {name: {"least_dv": value, "least_vector": "001"} for name, value in values}
+
+
+@pytest.mark.parametrize("values, wrong", [
+    ([("tt_25", 248.0), ("sf_m40", -292.0), ("ff_m40", -165.0)], ["sf_m40", "ff_m40"]),
+    ([("ff_m40", -165.0), ("tt_25", 248.0), ("sf_m40", -292.0)], ["sf_m40", "ff_m40"]),
+    ([("tt_25", 248.0), ("sf_m40", -100.0), ("ff_m40", -300.0)], ["ff_m40", "sf_m40"]),
+    ([("ff_m40", -300.0), ("sf_m40", -100.0), ("tt_25", 248.0)], ["ff_m40", "sf_m40"]),
+])
+def test_wrong_corners_least_first_in_either_order(values, wrong):
+    assert sizing.wrong_corners(screen_of(values)) == wrong
+
+
+def test_thin_corners_least_first_in_either_order():
+    first = screen_of([("fs_100", 60.0), ("sf_m40", -5.0), ("tt_m40", 20.0), ("ss_25", 300.0)])
+    second = screen_of([("tt_m40", 20.0), ("ss_25", 300.0), ("sf_m40", -5.0), ("fs_100", 60.0)])
+    for screen in (first, second):
+        assert sizing.thin_corners(screen) == ["tt_m40", "fs_100"]
+
+
+def test_equal_values_keep_the_screen_order():
+    assert sizing.wrong_corners(screen_of([("sf_100", -10.0), ("ff_m40", -10.0)])) == ["ff_m40", "sf_100"]
+
+
+@pytest.mark.parametrize("value, wrong, thin", [
+    (-0.001, True, False),
+    (0.0, False, True),
+    (99.999, False, True),
+    (100.0, False, False),
+])
+def test_corner_limits_just_either_side(value, wrong, thin):
+    screen = screen_of([("ff_m40", value), ("tt_25", 500.0)])
+    assert sizing.wrong_corners(screen) == (["ff_m40"] if wrong else [])
+    assert sizing.thin_corners(screen) == (["ff_m40"] if thin else [])
+
+
+def test_unknown_screen_corner_fails():
+    with pytest.raises(SizingError, match="ff_m55"):
+        sizing.wrong_corners(screen_of([("ff_m55", -10.0)]))
+
+
+# broken inputs of report and apply
+
+SUMMARY = CASES / "sweep.json"
+ORIGINAL_REPORT = "# Sizing\n\nthe report as it stood\n"
+
+
+@pytest.fixture
+def inputs(tmp_path, monkeypatch):
+    """Copies of every input of report and apply, and a report that must survive a failure."""
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "sweep.json").write_text(SUMMARY.read_text())
+    choice = tmp_path / "sizing_choice.toml"
+    choice.write_text(sizing.CHOICE.read_text())
+    schematics = tmp_path / "xschem"
+    schematics.mkdir()
+    for cell in sizing.SIZED_CELLS:
+        (schematics / f"{cell}.sch").write_text((sizing.SCHEMATICS / f"{cell}.sch").read_text())
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in sizing.SIZED_CELLS:
+        (netlists / f"{cell}.spice").write_text((sizing.NETLISTS / f"{cell}.spice").read_text())
+    report = tmp_path / "sizing.md"
+    report.write_text(ORIGINAL_REPORT)
+    monkeypatch.setattr(sizing, "RUNS", runs)
+    monkeypatch.setattr(sizing, "CHOICE", choice)
+    monkeypatch.setattr(sizing, "SCHEMATICS", schematics)
+    monkeypatch.setattr(sizing, "REPORT", report)
+
+    # a run that got past the input checks would start ngspice, which these tests must never reach
+    def no_simulation(*arguments, **options):
+        raise AssertionError("a broken input reached the simulation")
+    monkeypatch.setattr(sizing, "run_batches", no_simulation)
+    monkeypatch.setattr(sizing, "measure_delta_weights", no_simulation)
+    return {"summary": runs / "sweep.json", "choice": choice, "schematics": schematics, "netlists": netlists,
+            "report": report}
+
+
+def report_fails(inputs, capsys, *messages):
+    status = sizing.main(["report", "--netlists", str(inputs["netlists"])])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error.startswith("sizing: ")
+    assert "Traceback" not in error
+    for message in messages:
+        assert message in error
+    assert inputs["report"].read_text() == ORIGINAL_REPORT
+    return error
+
+
+def test_empty_sweep_summary_fails(inputs, capsys):
+    inputs["summary"].write_text("")
+    report_fails(inputs, capsys, str(inputs["summary"]), "empty")
+
+
+@pytest.mark.parametrize("share", [0.5, 0.97])
+def test_cut_sweep_summary_fails(inputs, capsys, share):
+    text = SUMMARY.read_text()
+    inputs["summary"].write_text(text[:int(share * len(text))])
+    report_fails(inputs, capsys, str(inputs["summary"]), "not valid JSON")
+
+
+def test_sweep_summary_that_is_not_text_fails(inputs, capsys):
+    inputs["summary"].write_bytes(b"{\"cells\": \xff\xfe}")
+    report_fails(inputs, capsys, str(inputs["summary"]), "not UTF-8")
+
+
+def test_missing_sweep_summary_fails(inputs, capsys):
+    inputs["summary"].unlink()
+    report_fails(inputs, capsys, str(inputs["summary"]), "no such sweep summary")
+
+
+def drop(data, place):
+    *path, last = place
+    for key in path:
+        data = data[key]
+    del data[last]
+
+
+@pytest.mark.parametrize("place, message", [
+    (("cpu_seconds",), "the top level has no cpu_seconds"),
+    (("cells", "GEN2_X1"), "cells has no GEN2_X1"),
+    (("cells", "MAJ3_X1", "widest"), "cells.MAJ3_X1 has no widest"),
+    (("cells", "MAJ3_X1", "least_arc", "worst_arc"), "cells.MAJ3_X1.least_arc has no worst_arc"),
+    (("cells", "INV_X1", "candidates", 1, "point", "wop"), "cells.INV_X1.candidates[1].point has no wop"),
+    (("cells", "GEN2_X1", "candidates", 0, "least_dv", "ss"),
+     "cells.GEN2_X1.candidates[0].least_dv has no ss"),
+])
+def test_sweep_summary_with_a_missing_key_fails(inputs, capsys, place, message):
+    data = json.loads(SUMMARY.read_text())
+    drop(data, place)
+    inputs["summary"].write_text(json.dumps(data))
+    report_fails(inputs, capsys, str(inputs["summary"]), message)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["cells"]["MAJ3_X1"].update(points="many"), "cells.MAJ3_X1.points is not a whole number"),
+    (lambda data: data.update(wall_seconds=float("nan")), "wall_seconds is not a number"),
+    (lambda data: data["cells"]["GEN2_X1"].update(windows=[]), "cells.GEN2_X1.windows is not a list with items"),
+    (lambda data: data["cells"]["GEN2_X1"]["widest"].update(delta=0.5), "widest.delta is in no row"),
+    (lambda data: data["cells"].update(FOO_X1={}), "cells.FOO_X1 is not a cell that the sweep sizes"),
+    (lambda data: data.clear() or data.update(cells=[]), "cells is not an object"),
+])
+def test_garbled_sweep_summary_fails(inputs, capsys, change, message):
+    data = json.loads(SUMMARY.read_text())
+    change(data)
+    inputs["summary"].write_text(json.dumps(data))
+    report_fails(inputs, capsys, str(inputs["summary"]), message)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "choice file is empty"),
+    ("[MAJ3_X1]\nMNC = { W = 0.42, L = \n", "Invalid"),
+    ("[INV_X1]\nMN = { W = 0.55, L = 0.15, nf = 1 }\n", "no table for MAJ3_X1, GEN2_X1"),
+])
+def test_garbled_choice_fails_the_report(inputs, capsys, text, message):
+    inputs["choice"].write_text(text)
+    report_fails(inputs, capsys, str(inputs["choice"]), message)
+
+
+def test_cut_choice_fails_the_report(inputs, capsys):
+    text = inputs["choice"].read_text()
+    inputs["choice"].write_text(text[:text.index("MNO = { W = 0.42")])
+    report_fails(inputs, capsys, str(inputs["choice"]), "GEN2_X1: devices")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("W = 0.55,", "W = inf,", "MN W = inf is not a positive length"),
+    ("W = 0.55,", "W = \"wide\",", "MN W = 'wide' is not a positive length"),
+    ("W = 0.55,", "W = 0.5505,", "not a whole number of nanometres"),
+    ("nf = 1 }", "nf = 0 }", "has nf = 0"),
+    ("MN = { W = 0.55, L = 0.15, nf = 1 }", "MN = 0.55", "MN must give exactly W, L and nf"),
+    ("[GEN2_X1]", "[GEN2_X1]\nMPX = { W = 0.85, L = 0.15, nf = 1 }", "GEN2_X1: devices"),
+    ("[GEN2_X1]", "[GEN3_X1]\n\n[GEN2_X1]", "GEN3_X1 is not a cell that the sweep sizes"),
+])
+def test_choice_with_a_bad_value_fails(inputs, old, new, message):
+    text = inputs["choice"].read_text()
+    assert old in text
+    inputs["choice"].write_text(text.replace(old, new, 1))
+    with pytest.raises(SizingError, match=re.escape(message)):
+        sizing.read_choice(inputs["choice"])
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"", "netlist is empty"),
+    (None, "has no .ends"),
+    (b".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X\n\xff\xfe\n", "not UTF-8"),
+])
+def test_broken_netlist_fails_the_report(inputs, capsys, content, message):
+    path = inputs["netlists"] / "MAJ3_X1.spice"
+    if content is None:
+        content = ("\n".join(path.read_text().splitlines()[:5]) + "\n").encode()
+    path.write_bytes(content)
+    report_fails(inputs, capsys, str(path), message)
+
+
+def test_netlist_of_other_sizes_fails_the_report(inputs, capsys):
+    (inputs["netlists"] / "MAJ3_X1.spice").write_text((CASES / "MAJ3_X1.spice").read_text())
+    report_fails(inputs, capsys, "MAJ3_X1.spice: sizes differ")
+
+
+def changed_choice(inputs):
+    """The choice with MAJ3_X1's pFETs narrowed, so that apply has a schematic to rewrite."""
+    text = inputs["choice"].read_text()
+    text = text.replace("MPA = { W = 0.85", "MPA = { W = 0.7").replace("MPB = { W = 0.85", "MPB = { W = 0.7")
+    inputs["choice"].write_text(text)
+
+
+def apply_fails(inputs, capsys, *messages):
+    before = {path.name: path.read_bytes() for path in inputs["schematics"].iterdir()}
+    status = sizing.main(["apply"])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert "Traceback" not in error
+    for message in messages:
+        assert message in error
+    assert {path.name: path.read_bytes() for path in inputs["schematics"].iterdir()} == before
+
+
+def test_apply_rewrites_the_copies(inputs, capsys):
+    changed_choice(inputs)
+    assert sizing.main(["apply"]) == 0
+    assert "rewrote" in capsys.readouterr().out
+    assert "name=MPA\nW=0.70\nL=0.15\nnf=1" in (inputs["schematics"] / "MAJ3_X1.sch").read_text()
+
+
+def test_garbled_choice_fails_apply(inputs, capsys):
+    inputs["choice"].write_text("[MAJ3_X1]\nMNC = { W = 0.42, L = \n")
+    apply_fails(inputs, capsys, str(inputs["choice"]))
+
+
+@pytest.mark.parametrize("cut", ["empty", "half", "missing"])
+def test_broken_schematic_fails_apply_and_writes_nothing(inputs, capsys, cut):
+    changed_choice(inputs)
+    path = inputs["schematics"] / "GEN2_X1.sch"
+    text = path.read_text()
+    if cut == "missing":
+        path.unlink()
+    else:
+        path.write_text("" if cut == "empty" else text[:text.index("name=MND") + 20])
+    message = {"empty": "schematic is empty", "half": "unterminated attribute block",
+               "missing": "no such schematic"}[cut]
+    apply_fails(inputs, capsys, str(path), message)
+
+
+def fake_figures(screen):
+    """Figures as chosen_figures gives them, for rendering without ngspice."""
+    found = {}
+    figures = {}
+    for cell in sizing.SIZED_CELLS:
+        netlist = sizing.load_netlist(cell)
+        found[cell] = sizing.point_from_sizes(cell, sizing.netlist_sizes(netlist))
+        spec = sizing.cell_spec(cell)
+        entry = {"tplh": 100.0, "tphl": 90.0, "cell_pct": 10.5, "arc_pct": 20.0, "worst_arc": "A",
+                 "delays": [[100.0, 90.0] for _ in sizing.arcs(spec)], "delta_weight": 0.5,
+                 "corners": {corner.name: {"static_max": 1.0, "static_mean": 0.5, "least_dv": 300.0,
+                                           "least_vector": "001", "vm": 0.9} for corner in sizing.CORNERS}}
+        if spec.comparator:
+            entry["screen"] = screen
+        figures[cell] = entry
+    return found, figures
+
+
+def test_checked_summary_renders_with_the_screen_table():
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
+    screen["sf_m40"] = {"least_dv": -292.4, "least_vector": "001"}
+    screen["ff_m40"] = {"least_dv": -164.5, "least_vector": "001"}
+    screen["fs_100"] = {"least_dv": 60.2, "least_vector": "101"}
+    text = sizing.render_report(sizing.read_summary(SUMMARY), *fake_figures(screen))
+    assert text.startswith("<!-- generated by make sizing")
+    assert text.count("| process | -40 C | 25 C | 100 C |") == 2
+    assert "| sf | -292 (001) | 250 (011) | 250 (011) |" in text
+    assert "| ff | -164 (001) | 250 (011) | 250 (011) |" in text
+    assert "do at sf -40 C (-292 mV) and ff -40 C (-164 mV)." in text
+    assert "under 100 mV at fs 100 C (60 mV)." in text
+
+
+# screen figure against a second deck
+
+SCREEN_CORNER = "ff_m40"
+# bearing vectors of MAJ3_X1 as A/B/C, with the node level that decides each one rightly
+MAJ3_TRUE = ("011", "101", "110")
+MAJ3_FALSE = ("001", "010", "100")
+
+
+def open_cell_deck(corner):
+    """Every bearing vector of MAJ3_X1 with its comparator node forced and swept, written out by hand.
+
+    The node settles where the forcing source carries no current, and V_M is where the
+    output equals the forced node. The sweep starts below 0 V because a node with every
+    pull-up off settles within millivolts of ground.
+    """
+    netlist = (sizing.NETLISTS / "MAJ3_X1.spice").read_text()
+    opened = netlist.replace(".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X",
+                             ".subckt MAJ3_X1_open A B C VGND VNB VPB VPWR X cmp")
+    assert opened != netlist
+    lines = ["MAJ3_X1 comparator node by current balance, second deck",
+             f".lib {spice.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
+             opened, "vdd vdd 0 1.8"]
+    body = ["set num_threads=1"]
+    for label in MAJ3_TRUE + MAJ3_FALSE:
+        inputs = " ".join("vdd" if bit == "1" else "0" for bit in label)
+        lines += [f"x{label} {inputs} 0 0 vdd vdd out{label} node{label} MAJ3_X1_open",
+                  f"vn{label} node{label} 0 0"]
+        body += [f"dc vn{label} -0.1 1.9 0.001",
+                 f"let current = i(vn{label})",
+                 f"let gap = v(out{label}) - v(node{label})",
+                 "meas dc level when current=0",
+                 "meas dc middle when gap=0",
+                 f"echo \"level{label} = $&level\"",
+                 f"echo \"middle{label} = $&middle\""]
+    body.append(f"echo \"{spice.END_MARK} = 1\"")
+    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
+
+
+def test_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    corner, = [c for c in sizing.SCREEN if c.name == SCREEN_CORNER]
+    netlist = sizing.load_netlist("MAJ3_X1")
+    inverter = sizing.load_netlist("INV_X1")
+    point = sizing.point_from_sizes("MAJ3_X1", sizing.netlist_sizes(netlist))
+    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
+    screen = sizing.screen_figures("MAJ3_X1", netlist, inverter, inverter_size, point, [corner])
+
+    labels = MAJ3_TRUE + MAJ3_FALSE
+    names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
+    values = spice.parse(spice.run(open_cell_deck(corner), tmp_path / "second", "second"), names)
+    middles = [values[f"middle{label}"] for label in labels]
+    assert max(middles) - min(middles) < 0.002
+    switching = sum(middles) / len(middles)
+    second = {label: 1000.0 * (switching - values[f"level{label}"]) for label in MAJ3_TRUE}
+    second.update({label: 1000.0 * (values[f"level{label}"] - switching) for label in MAJ3_FALSE})
+    vector = min(second, key=second.get)
+
+    # far enough from zero that a swapped sense or a factor of 2 lies well outside the tolerance
+    assert abs(second[vector]) > 50.0
+    assert screen[SCREEN_CORNER]["least_vector"] == vector
+    assert screen[SCREEN_CORNER]["least_dv"] == pytest.approx(second[vector], abs=3.0)
+
+
+@pytest.mark.parametrize("processes, line", [
+    (None, "The sweep took 2.0 CPU-minutes of ngspice (1.0 minutes of wall time)."),
+    (3, "The sweep took 2.0 CPU-minutes of ngspice (1.0 minutes of wall time, at most 3 single-threaded "
+        "ngspice processes at a time)."),
+])
+def test_run_line_names_the_process_count_only_when_known(tmp_path, processes, line):
+    data = json.loads(SUMMARY.read_text())
+    if processes is not None:
+        data["processes"] = processes
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(data))
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
+    text = sizing.render_report(sizing.read_summary(path), *fake_figures(screen))
+    assert text.endswith(line + "\n")
+
+
+@pytest.mark.parametrize("processes", [0, "four", 2.5])
+def test_bad_process_count_fails(tmp_path, processes):
+    data = json.loads(SUMMARY.read_text())
+    data["processes"] = processes
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(SizingError, match="processes"):
+        sizing.read_summary(path)
+
+
+def test_report_is_replaced_whole_or_not_at_all(inputs, monkeypatch):
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
+    monkeypatch.setattr(sizing, "chosen_figures", lambda netlists, choice=None: fake_figures(screen))
+    report = inputs["report"]
+
+    def refuse(source, target):
+        raise OSError(28, "No space left on device")
+    with monkeypatch.context() as patch:
+        patch.setattr(sizing.os, "replace", refuse)
+        with pytest.raises(SizingError, match="No space left"):
+            sizing.write_report(inputs["netlists"])
+    assert report.read_text() == ORIGINAL_REPORT
+    assert sorted(path.name for path in report.parent.glob("sizing.md*")) == ["sizing.md"]
+
+    text = sizing.write_report(inputs["netlists"])
+    assert report.read_text() == text
+    assert "| tt | 250 (011) | 250 (011) | 250 (011) |" in text
+    assert sorted(path.name for path in report.parent.glob("sizing.md*")) == ["sizing.md"]

@@ -8,6 +8,8 @@ A point of the grid must keep the least Delta V at 100 mV or more at both corner
 
 Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four INV_X1 inputs and a maximum time step of 10 ps. Delta V is V_M minus the comparator node on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight is the on-current of the delta device over that of one unit n device, both with gate and drain at VDD, at tt.
 
+The chosen sizes of every ratio cell are also screened at the process corners tt, ff, ss, sf and fs, each at -40, 25 and 100 C, with the same decks for the comparator levels and V_M. These corners are information only. They are not constraints of the sweep and not corners of the specification.
+
 ## Chosen sizes
 
 ### INV_X1
@@ -56,16 +58,17 @@ Arcs at tt:
 | static current, tt, max / mean (uA) | 224 / 97.9 |
 | static current, ss, max / mean (uA) | 158 / 74.4 |
 
-Least Delta V at the skewed corners (information only):
+Least Delta V in mV, with its vector A/B/C, at every process corner and temperature (information only):
 
-| corner | temp (C) | least Delta V (mV) | vector |
+| process | -40 C | 25 C | 100 C |
 | --- | --- | --- | --- |
-| sf | -40 | -292 | 001 |
-| sf | 100 | 308 | 001 |
-| fs | -40 | 215 | 001 |
-| fs | 100 | 160 | 101 |
+| tt | -106 (001) | 248 (001) | 284 (101) |
+| ff | -165 (001) | 184 (001) | 318 (101) |
+| ss | -117 (001) | 282 (001) | 262 (101) |
+| sf | -292 (001) | -28 (001) | 308 (001) |
+| fs | 215 (001) | 357 (001) | 160 (101) |
 
-A negative least Delta V means that the cell computes a wrong output, which the chosen sizes of MAJ3_X1 do at sf at -40 C.
+A negative least Delta V means that the cell computes a wrong output, which the chosen sizes of MAJ3_X1 do at sf -40 C (-292 mV), ff -40 C (-165 mV), ss -40 C (-117 mV), tt -40 C (-106 mV) and sf 25 C (-28 mV).
 
 Arcs at tt:
 
@@ -102,14 +105,15 @@ Arcs at tt:
 | static current, tt, max / mean (uA) | 293 / 99.6 |
 | static current, ss, max / mean (uA) | 258 / 83.7 |
 
-Least Delta V at the skewed corners (information only):
+Least Delta V in mV, with its vector G1/P1/G0, at every process corner and temperature (information only):
 
-| corner | temp (C) | least Delta V (mV) | vector |
+| process | -40 C | 25 C | 100 C |
 | --- | --- | --- | --- |
-| sf | -40 | 291 | 010 |
-| sf | 100 | 437 | 100 |
-| fs | -40 | 486 | 010 |
-| fs | 100 | 348 | 100 |
+| tt | 469 (010) | 532 (100) | 424 (100) |
+| ff | 463 (010) | 538 (100) | 446 (100) |
+| ss | 447 (010) | 548 (100) | 420 (100) |
+| sf | 291 (010) | 512 (100) | 437 (100) |
+| fs | 486 (010) | 519 (100) | 348 (100) |
 
 Arcs at tt:
 
@@ -209,4 +213,4 @@ The widest window is at S = {P1, G0} with delta 0.306 (L_d = 1 um). Equal widths
 
 ## Run
 
-The sweep took 53.6 CPU-minutes of ngspice (14.3 minutes of wall time, at most four single-threaded ngspice processes at a time).
+The sweep took 43.2 CPU-minutes of ngspice (22.1 minutes of wall time).
