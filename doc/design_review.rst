@@ -184,3 +184,75 @@ checked with the shortest simulation that could show it.
        its middle, and runs a full grid for each chosen edge and state.
        tests/test_characterise.py holds the pick, and signoff's arcs check
        passes on every table of GEN2_X1 at tt and ss.
+
+Broken inputs and weak tests
+----------------------------
+
+The build was tried with broken input files, and the test suite was read
+against the project's rules. Each case below now has a test that fails on the
+broken input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - An empty, cut or damaged mag/hd/INV_X1.mag gave a LEF macro of class
+       BLOCK, 0.005 µm square and without pins, which ``make lef-commit``
+       copied into lef/, and a 110-byte GDS.
+     - Magic runs in a temporary folder. ``merta.views`` reads its log for
+       any line that a clean run does not print, reads each .mag back and
+       compares its devices and ports with the schematic, and checks each
+       macro's class, site and SIZE against the rule table. Only checked
+       files are moved into build/lef or build/gds, for merta_hd and
+       merta_12t alike.
+     - tests/test_build_inputs.py
+   * - 2
+     - ``merta.lef`` took ``SIZE abc BY xyz ;`` and a three-number ``RECT``
+       followed by a junk line.
+     - The LEF reader refuses every line it does not know inside a macro,
+       naming the file and line, and writes no output.
+     - tests/test_lef_site.py
+   * - 3
+     - An empty or cut xschem/INV_X1.sch made ``make`` print only its exit
+       status and left the run folder behind.
+     - mk/xschem.mk keeps xschem's log, prints the file and the cause, and
+       removes the run folder on every way out.
+     - tests/test_build_inputs.py
+   * - 4
+     - An empty or cut sweep summary made ``python3 -m merta.sizing report``
+       raise a raw JSONDecodeError.
+     - Every input of ``report`` and ``apply`` is checked with a one-line
+       error, and the report is written only once every figure is in hand.
+     - tests/test_sizing.py
+   * - 5
+     - Seven tests could not fail or missed their limits: the Fibonacci
+       weights checked only the test's own helper, the fixture loader lived
+       in the test file, the bearing sets lacked the one-row table, the
+       threshold function lacked non-integer and bool thresholds and bad
+       names, the least realisation lacked a bool bound and bound 0, the
+       window's edge was asserted both ways, and the template mapping
+       accepted either template.
+     - The least realisation of Y7 is computed by ``merta.threshold`` and
+       compared with formula (9) of section 2.4 of "CMOS Implementation of an
+       Artificial Neuron Training on Logical Threshold Functions" (weights 1,
+       1, 2, 3, 5, 8, 13, threshold 21, sum 54). The search skips weights
+       that break a strict dominance between inputs, which every realisation
+       keeps, so it finishes in about a second. The loader is
+       ``merta.threshold.load_bearing_table``. The window is closed at k_lo,
+       because Rt needs the numerator strictly above k times the denominator.
+     - tests/test_threshold.py, tests/test_rules.py
+   * - 6
+     - MAJ3_X1 decided wrongly at ff −40 °C too, while reports/sizing.md
+       screened only sf and fs.
+     - reports/sizing.md screens every ratio cell at tt, ff, ss, sf and fs at
+       −40, 25 and 100 °C. MAJ3_X1 fails at sf, ff, ss and tt at −40 °C and at
+       sf 25 °C (−292, −165, −117, −106 and −28 mV, schematic netlists, hsa
+       mode), and each corner stands on ``signoff/pending``. GEN2_X1 holds
+       291 mV at its worst corner.
+     - tests/test_sizing.py compares ff −40 °C with a second deck
+       (−164.5 against −163.5 mV)
