@@ -129,7 +129,7 @@ SILENT = {
     "no site": (("string LEFsite unithd\n", ""), "MACRO INV_X1 has no SITE"),
     "no class": (("string LEFclass CORE\n", ""), "is CLASS BLOCK, not a CORE cell"),
     "three hint numbers": (("MASKHINTS_NSDM 0 -38 276 203", "MASKHINTS_NSDM 0 -38 276"),
-                           "property MASKHINTS_NSDM holds 3 numbers"),
+                           "MASKHINTS_NSDM is not whole rectangles of integers"),
 }
 
 
@@ -213,12 +213,12 @@ def case_log(name):
 
 
 def test_clean_log_has_no_problems():
-    problems = views.magic_log(case_log("lef_good.log"), ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
+    problems = views.magic_log(case_log("lef_good.out"), ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems == {"": [], "INV_X1": [], "FILL": []}
 
 
 def test_format_error_is_put_on_its_cell():
-    problems = views.magic_log(case_log("lef_bad.log"), ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
+    problems = views.magic_log(case_log("lef_bad.out"), ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems["INV_X1"][:2] == ["Magic: File INV_X1 contained format error", "Magic: Creating new cell"]
     assert problems["FILL"] == [] and problems[""] == []
 
@@ -228,7 +228,7 @@ def test_format_error_is_put_on_its_cell():
                                   "Scaled magic input cell FILL geometry by factor of 2",
                                   "something Magic has never printed"])
 def test_any_unknown_line_is_a_problem(line):
-    text = case_log("lef_good.log").replace("Cell FILL read from path /project/mag/hd\n",
+    text = case_log("lef_good.out").replace("Cell FILL read from path /project/mag/hd\n",
                                             f"Cell FILL read from path /project/mag/hd\n{line}\n")
     problems = views.magic_log(text, ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems["FILL"] == [f"Magic: {line}"]
@@ -236,26 +236,26 @@ def test_any_unknown_line_is_a_problem(line):
 
 
 def test_unread_cell_is_a_problem():
-    text = case_log("lef_good.log").replace("Cell FILL read from path /project/mag/hd\n",
+    text = case_log("lef_good.out").replace("Cell FILL read from path /project/mag/hd\n",
                                             "Cell FILL couldn't be read\nNo such file or directory\n")
     problems = views.magic_log(text, ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems["FILL"] == ["Magic: Cell FILL couldn't be read", "Magic: No such file or directory"]
 
 
 def test_cell_read_from_another_folder_is_a_problem():
-    text = case_log("lef_good.log").replace("Cell FILL read from path /project/mag/hd",
+    text = case_log("lef_good.out").replace("Cell FILL read from path /project/mag/hd",
                                             "Cell FILL read from path /project/nokit")
     problems = views.magic_log(text, ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems["FILL"] == ["Magic read it from /project/nokit"]
 
 
 def test_cell_missing_from_the_log_is_a_problem():
-    problems = views.magic_log(case_log("lef_good.log"), ["INV_X1", "FILL", "TAP"], "/project/mag/hd", ".lef")
+    problems = views.magic_log(case_log("lef_good.out"), ["INV_X1", "FILL", "TAP"], "/project/mag/hd", ".lef")
     assert problems["TAP"] == ["Magic did not read it", "Magic wrote no TAP.lef"]
 
 
 def test_missing_wrote_line_is_a_problem():
-    text = case_log("lef_good.log").replace("wrote FILL.lef\n", "")
+    text = case_log("lef_good.out").replace("wrote FILL.lef\n", "")
     problems = views.magic_log(text, ["INV_X1", "FILL"], "/project/mag/hd", ".lef")
     assert problems["FILL"] == ["Magic wrote no FILL.lef"]
 
