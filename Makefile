@@ -9,7 +9,7 @@ NPROC := $(shell nproc 2>/dev/null || echo 1)
 
 .PHONY: all test pytest signoff pending clean
 
-all: netlists lef extracted lib verilog mag-12t lef-12t extracted-12t lib-12t verilog-12t
+all: netlists lef extracted lib verilog mag-12t lef-12t extracted-12t lib-12t verilog-12t block
 
 # the views are read in build order, because each rule's prerequisites name the variables of the ones before,
 # and merta_12t, which reuses the merta_hd views' variables, comes last

@@ -39,6 +39,11 @@ Cells
      - Rt((2 G1 + δ)/(P̄1 + Ḡ0))
      - 9
      - a21o_1 (6)
+   * - TIE
+     - HI = 1, LO = 0
+     - cross-coupled pFET and nFET
+     - 3
+     - conb_1 (3)
    * - TAP
      - well ties
      -
@@ -50,9 +55,12 @@ Cells
      - 1
      - fill_1 (1)
 
-GEN3_X1, AND4_X1, BUF_X2 and TIE are listed in the sign-off configuration but
-are not drawn yet. Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR,
-then the output. Every device is a sky130_fd_pr__nfet_01v8 or
+GEN3_X1, AND4_X1 and BUF_X2 are listed in the sign-off configuration but are
+not drawn yet. Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, then
+the outputs. TIE's pFET ties HI to VPWR and its nFET ties LO to VGND, each with
+its gate on the other output, so no gate is wired to a rail. Its Liberty cell
+has no arcs and states no leakage, because ngspice finds none above its 1 pA
+tolerance with both devices on and no voltage across them. Every device is a sky130_fd_pr__nfet_01v8 or
 sky130_fd_pr__pfet_01v8 at W ≥ 0.42 µm, because nfet_01v8 has no model bin
 below that width in libs.tech/combined.
 

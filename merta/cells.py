@@ -24,6 +24,9 @@ KIT_TWINS = {
     "GEN2_X1": (KIT_PREFIX + "a21o_1", {"G1": "B1", "P1": "A1", "G0": "A2", "X": "X"}),
 }
 
+# tie cells, with the level that each output holds
+TIES = {"TIE": (("HI", 1), ("LO", 0))}
+
 BALANCED_PCT = 15.0
 
 
@@ -73,6 +76,18 @@ def cell_spec(name):
             spec = cell_spec(own)
             return CellSpec(kit, tuple(pins[pin] for pin in spec.inputs), pins[spec.output], spec.table)
     raise CellError(f"{name} is not a cell that the measurements know")
+
+
+def tie_levels(name):
+    """{output: level} of a tie cell."""
+    try:
+        return dict(TIES[name])
+    except KeyError:
+        raise CellError(f"{name} is not a tie cell") from None
+
+
+def tie_ports(name):
+    return SUPPLIES + tuple(tie_levels(name))
 
 
 def kit_twin(name):

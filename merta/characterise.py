@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import lef, liberty, rules, threshold
-from merta.cells import SUPPLIES, CellError, arcs, cell_spec, unate
+from merta.cells import SUPPLIES, TIES, CellError, arcs, cell_spec, tie_levels, tie_ports, unate
 from merta.spice import (Corner, SpiceError, control, delay_measure, echo, full_ramp, parse, pulse, run_all,
                          slew_measure, subcircuits)
 
@@ -24,6 +24,7 @@ COMMAND = "make lib"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
 LOGIC_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+TIE_CELLS = tuple(TIES)
 PHYSICAL_CELLS = ("TAP", "FILL")
 VDD = 1.8
 
@@ -51,6 +52,9 @@ MAX_TRANSITION = 1.5
 SHORTFALL_FLOOR_NS = 0.002
 # a state this much slower than the pick at a screened point has its own grid
 RIVAL_SHARE = 0.01
+
+# ngspice's default absolute current tolerance at VDD; a tie's static power under it is not stated
+RESOLVED_W = 1e-12 * VDD
 
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 SOURCES = {"VGND": 0.0, "VNB": 0.0, "VPB": VDD, "VPWR": VDD}
@@ -155,9 +159,9 @@ def load_netlist(cell, folder=NETLISTS):
     if cell not in found:
         raise CharacteriseError(f"{path} has no .subckt {cell}")
     netlist = found[cell]
-    spec = cell_spec(cell)
-    if netlist.ports != spec.ports:
-        raise CharacteriseError(f"{path}: ports {' '.join(netlist.ports)}, expected {' '.join(spec.ports)}")
+    ports = tie_ports(cell) if cell in TIES else cell_spec(cell).ports
+    if netlist.ports != ports:
+        raise CharacteriseError(f"{path}: ports {' '.join(netlist.ports)}, expected {' '.join(ports)}")
     return netlist
 
 
@@ -299,6 +303,32 @@ def read_results(cell, runs, values):
                 raise CharacteriseError(f"{cell}: run {index} gave a slew of {result.slew:g} ns")
         results.append(result)
     return static, results
+
+
+def tie_deck(cell, netlist, corner):
+    """One operating point: the static power and the level of every output."""
+    lines = [f"* {cell} static state at {corner.name}", *corner.lines(), netlist.text(),
+             f"xdut {' '.join(node(port) for port in netlist.ports)} {cell}"]
+    lines += [f"v{node(supply)} {node(supply)} 0 {SOURCES[supply]:g}" for supply in SUPPLIES]
+    body = ["op", f"let static = -{VDD:g} * (i(vvpwr) + i(vvpb))", echo("static", "static")]
+    names = ["static"]
+    for pin in tie_levels(cell):
+        body += [f"let level_{node(pin)} = v({node(pin)})", echo(f"level_{pin}", f"level_{node(pin)}")]
+        names.append(f"level_{pin}")
+    return "\n".join(lines + control(body) + [".end", ""]), names
+
+
+def read_tie(cell, values):
+    """The static power in W once every output is within 10 % of the supply of its level, or None where
+    ngspice does not resolve it."""
+    for pin, level in tie_levels(cell).items():
+        found = values[f"level_{pin}"]
+        if abs(found - VDD * level) > 0.1 * VDD:
+            raise CharacteriseError(f"{cell}: {pin} is at {found:.3f} V, and the cell ties it to {VDD * level:g} V")
+    static = values["static"]
+    if static <= -RESOLVED_W:
+        raise CharacteriseError(f"{cell}: the supplies take in {-static:.3g} W")
+    return static if static >= RESOLVED_W else None
 
 
 def screening_runs(spec):
@@ -463,6 +493,18 @@ def cell_model(cell, area, static, capacitance_results, tables):
     return model
 
 
+def tie_model(cell, area, static):
+    """Outputs with a constant function and no arc. The one state's leakage is the cell's, as in the kit's
+    conb_1, and is left out where it was not resolved."""
+    model = liberty.Cell(cell, area)
+    model.pg_pins = {name: liberty.PgPin(name, kind, name) for name, kind in PG_PINS.items()}
+    if static is not None:
+        model.cell_leakage_power = static * 1e9
+    for pin, level in tie_levels(cell).items():
+        model.pins[pin] = liberty.Pin(pin, "output", str(level), max_capacitance=LOADS[-1])
+    return model
+
+
 def physical_model(cell, area):
     model = liberty.Cell(cell, area)
     model.pg_pins = {name: liberty.PgPin(name, kind, name) for name, kind in PG_PINS.items()}
@@ -477,10 +519,12 @@ def output_path(out, corner, library=LIBRARY):
     return Path(out) / f"{library_name(corner, library)}.lib"
 
 
-def characterise(cells=LOGIC_CELLS, corners=CORNERS, netlists=None, out=OUT, folder=None, lef_path=None,
+def characterise(cells=LOGIC_CELLS + TIE_CELLS, corners=CORNERS, netlists=None, out=OUT, folder=None, lef_path=None,
                  library=LIBRARY):
     """Write one Liberty per corner and return a summary of the picks and figures."""
     started, spent = time.monotonic(), cpu_seconds()
+    ties = tuple(cell for cell in cells if cell in TIES)
+    cells = tuple(cell for cell in cells if cell not in TIES)
     where = target(library)
     netlists = where.netlists if netlists is None else netlists
     folder = where.runs if folder is None else folder
@@ -488,21 +532,29 @@ def characterise(cells=LOGIC_CELLS, corners=CORNERS, netlists=None, out=OUT, fol
     for corner in corners:
         output_path(out, corner, library).unlink(missing_ok=True)
     areas = lef.areas(lef_path)
-    for cell in (*cells, *PHYSICAL_CELLS):
+    for cell in (*cells, *ties, *PHYSICAL_CELLS):
         if cell not in areas:
             raise CharacteriseError(f"{lef_path} has no MACRO {cell}")
-    loaded = {cell: load_netlist(cell, netlists) for cell in cells}
+    loaded = {cell: load_netlist(cell, netlists) for cell in (*cells, *ties)}
     pairs = [(cell, corner) for corner in corners for cell in cells]
+    tie_pairs = [(cell, corner) for corner in corners for cell in ties]
 
-    # screening: every side state at the grid corners and middle, and the pin capacitances
+    # screening: every side state at the grid corners and middle, and the pin capacitances; the ties'
+    # operating points go along
     plans = {}
     jobs = []
     for cell, corner in pairs:
         spec = cell_spec(cell)
         plans[cell, corner.name] = (screening_runs(spec), capacitance_runs(spec))
         jobs.append(session(cell, loaded[cell], corner, sum(plans[cell, corner.name], []), "screen", folder))
+    for cell, corner in tie_pairs:
+        text, names = tie_deck(cell, loaded[cell], corner)
+        jobs.append(((text, Path(folder) / corner.name / cell, "static"), names))
+    outputs = sessions(jobs)
+    tie_statics = {(cell, corner.name): read_tie(cell, values)
+                   for (cell, corner), values in zip(tie_pairs, outputs[len(pairs):])}
     screens = {}
-    for (cell, corner), values in zip(pairs, sessions(jobs)):
+    for (cell, corner), values in zip(pairs, outputs[:len(pairs)]):
         screen_plan, capacitance_plan = plans[cell, corner.name]
         static, results = read_results(cell, screen_plan + capacitance_plan, values)
         screens[cell, corner.name] = (static, results[:len(screen_plan)], results[len(screen_plan):])
@@ -541,6 +593,11 @@ def characterise(cells=LOGIC_CELLS, corners=CORNERS, netlists=None, out=OUT, fol
         record["sample_ps"] = {f"{pin} {edge}": 1e3 * entry["delay"][SAMPLE[0]][SAMPLE[1]]
                                for (pin, edge), entry in tables.items()}
 
+    for cell, corner in tie_pairs:
+        static = tie_statics[cell, corner.name]
+        libraries[corner.name].cells[cell] = tie_model(cell, areas[cell], static)
+        summary["cells"].setdefault(cell, {})[corner.name] = (
+            {"static_uw": static * 1e6} if static is not None else {"static": f"under {RESOLVED_W:g} W, not resolved"})
     for corner in corners:
         for cell in PHYSICAL_CELLS:
             libraries[corner.name].cells[cell] = physical_model(cell, areas[cell])

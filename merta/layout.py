@@ -18,7 +18,7 @@ from merta.placer import SKY130, Column, Shape
 
 ROOT = Path(__file__).resolve().parent.parent
 MAG_FOLDER = Path("mag") / "hd"
-CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TAP", "FILL")
+CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL")
 NFET, PFET = rules.LIMITS.models
 COMPARATOR = "cmp"
 
@@ -628,6 +628,47 @@ def vpwr_side(position):
     return position - 1 if (position - 1) % 2 == 0 else position
 
 
+def draw_tie(netlist, frame):
+    """The tie pair: a pFET from VPWR to HI gated by LO, and an nFET from VGND to LO gated by HI.
+
+    The p strip starts one column left of the n strip, so each middle column holds one net from the
+    n band to the p band: LO as the n drain under the p gate, HI as the n gate under the p drain."""
+    process = frame.process
+    devices = split(netlist, frame)
+    n_device, p_device = single(netlist, NFET), single(netlist, PFET)
+    high, low = other_end(p_device, "VPWR"), other_end(n_device, "VGND")
+    if high == low or n_device.gate != high or p_device.gate != low:
+        raise LayoutError(f"{netlist.cell}: the plan draws a pFET from VPWR to one output gated by the other "
+                          f"and an nFET from VGND to the other gated by the first; {p_device.instance} joins "
+                          f"VPWR to {high} under {p_device.gate}, {n_device.instance} VGND to {low} under "
+                          f"{n_device.gate}")
+    for device in (n_device, p_device):
+        if len(devices[device.instance]) != 1:
+            raise LayoutError(f"{netlist.cell}: {device.instance} has {len(devices[device.instance])} fingers; "
+                              f"the plan draws each device of the tie as one")
+    n_finger, p_finger = devices[n_device.instance][0], devices[p_device.instance][0]
+
+    plan = Plan(frame, netlist.cell)
+    n_strip, p_strip = plan.strip("n"), plan.strip("p")
+    plan.contacts("rail", [plan.contact(p_strip, "VPWR", rail=True)])
+
+    # each gate contact leans away from the other net's column
+    low_pad, high_pad = clear_right(process, p_finger.l), clear_left(process, n_finger.l)
+    drain = plan.contact(n_strip, low, reach=frame.pad)
+    gate = plan.gate(p_strip, p_finger, low)
+    low_column = plan.add(low, [drain, gate], lambda drain=drain, gate=gate: contact_shapes(plan, drain)
+                          + gate_shapes(plan, [gate], low, pad=low_pad))
+    gate = plan.gate(n_strip, n_finger, high)
+    drain = plan.contact(p_strip, high, reach=frame.pad)
+    high_column = plan.add(high, [gate, drain], lambda drain=drain, gate=gate: contact_shapes(plan, drain)
+                           + gate_shapes(plan, [gate], high, pad=high_pad))
+    plan.contacts("ground", [plan.contact(n_strip, "VGND", rail=True)])
+
+    plan.label(low, lambda: low_column.x, frame.pad)
+    plan.label(high, lambda: high_column.x, frame.pad)
+    return plan.finish(netlist)
+
+
 def draw_tap(netlist, frame):
     """One site: a p tap on VGND in the n band and an n tap on VPWR in the p band."""
     template, process = frame.template, frame.process
@@ -776,8 +817,8 @@ def implant_hints(frame, cell, width):
             "MASKHINTS_NPC": f"0 {units(npc[0])} {units(width)} {units(npc[1])}"}
 
 
-DRAWERS = {"INV_X1": draw_inverter, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio, "TAP": draw_tap,
-           "FILL": draw_fill}
+DRAWERS = {"INV_X1": draw_inverter, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio, "TIE": draw_tie,
+           "TAP": draw_tap, "FILL": draw_fill}
 
 
 def draw(cell, root=ROOT, template="hd"):

@@ -256,3 +256,31 @@ def magic_units(length_nm):
     if length_nm % MAGIC_UNIT_NM:
         raise RuleError(f"{length_nm} nm is off Magic's {MAGIC_UNIT_NM} nm grid")
     return length_nm // MAGIC_UNIT_NM
+
+
+# Routing tracks
+
+@dataclass(frozen=True)
+class Tracks:
+    layer: str
+    x_offset: int
+    x_pitch: int
+    y_offset: int
+    y_pitch: int
+
+
+# met2 to met5 as sky130hd's platform lays them; li1 and met1 follow the template's own pitches
+UPPER_TRACKS = (
+    Tracks("met2", 230, 460, 230, 460),
+    Tracks("met3", 340, 680, 340, 680),
+    Tracks("met4", 460, 920, 460, 920),
+    Tracks("met5", 1700, 3400, 1700, 3400),
+)
+
+
+def tracks(template):
+    """Every routing layer's tracks for a block in rows of the template, li1 first."""
+    return (
+        Tracks("li1", template.li1_x_offset, template.li1_x_pitch, template.track_offset, template.track_pitch),
+        Tracks("met1", template.track_offset, template.track_pitch, template.track_offset, template.track_pitch),
+    ) + UPPER_TRACKS

@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEM ?= xschem
 XSCHEM_RC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-XSCHEM_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TAP FILL
+XSCHEM_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TIE TAP FILL
 XSCHEM_BUILD := build/xschem
 XSCHEM_MAKEFILE := $(lastword $(MAKEFILE_LIST))
 
@@ -18,6 +18,8 @@ netlists: $(NETLISTS)
 # HOME/.xschem when it is missing and rewrites recent_files there on every run.
 # xschem prints nothing under -q, so its log (-l) is shown when a run fails, and any line of it
 # past the start-up lines fails the run. The run folder is removed on every way out.
+# XSCHEM_TMP_DIR is the run folder too: xschem names its temporary folder from rand() seeded with the
+# second it started and gives up after five names, so a sixth run started in the same second fails.
 XSCHEM_ROUTINE := -e '^$$' -e '^Using run time directory ' -e '^Sourcing .* init file$$'
 
 $(XSCHEM_BUILD)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_MAKEFILE)
@@ -30,7 +32,7 @@ $(XSCHEM_BUILD)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_MAKEFILE)
 	mkdir -p "$$run/home/.xschem"; \
 	status=0; \
 	HOME="$$run/home" PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) \
-		$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_TCL)' -l "$$run/xschem.log" -o "$$run" $< \
+		$(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) --tcl "$(XSCHEM_TCL); set XSCHEM_TMP_DIR $$run" -l "$$run/xschem.log" -o "$$run" $< \
 		< /dev/null > "$$run/xschem.out" 2>&1 || status=$$?; \
 	test $$status -eq 0 || fail "xschem exited $$status"; \
 	test -s "$$run/$*.spice" || fail "xschem wrote no $*.spice"; \

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from merta import cells, spice
+from merta import cells, schematic, spice
 from merta.cells import CellError
 from merta.spice import SpiceError
 
@@ -43,6 +43,20 @@ def test_kit_twins_take_the_kit_pins():
 def test_unknown_cells_fail(name):
     with pytest.raises(CellError):
         cells.cell_spec(name)
+
+
+def test_tie_levels_and_ports():
+    assert cells.tie_levels("TIE") == {"HI": 1, "LO": 0}
+    assert cells.tie_ports("TIE") == schematic.PORTS["TIE"]
+    # a tie has no input, so the measurements of the logic cells do not take it
+    with pytest.raises(CellError):
+        cells.cell_spec("TIE")
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "nokit_TIE"])
+def test_a_cell_that_is_no_tie_has_no_levels(name):
+    with pytest.raises(CellError, match="not a tie cell"):
+        cells.tie_levels(name)
 
 
 def test_a_cell_without_twin_fails():

@@ -1,6 +1,8 @@
+import shutil
+
 import pytest
 
-from merta import cells, characterise, lef, liberty, spice
+from merta import cells, characterise, lef, liberty, rules, spice
 from merta.characterise import CharacteriseError, Result, Run
 from merta.spice import SpiceError
 
@@ -329,3 +331,81 @@ def test_committed_12t_liberty_names_its_library_and_areas(corner):
     assert set(library.cells) == set(areas)
     for name, cell in library.cells.items():
         assert cell.area == pytest.approx(areas[name]), name
+
+
+# tie
+
+TIE_VALUES = {"static": 1e-17, "level_HI": 1.8, "level_LO": 0.0}
+
+
+@pytest.mark.parametrize("pin, level", [("HI", 1.621), ("LO", 0.179)])
+def test_tie_output_within_ten_percent_of_its_supply_is_taken(pin, level):
+    assert characterise.read_tie("TIE", dict(TIE_VALUES, **{f"level_{pin}": level})) is None
+
+
+@pytest.mark.parametrize("pin, level", [("HI", 1.619), ("LO", 0.181), ("HI", 0.0), ("LO", 1.8)])
+def test_tie_output_past_ten_percent_of_its_supply_fails(pin, level):
+    with pytest.raises(CharacteriseError, match=f"{pin} is at"):
+        characterise.read_tie("TIE", dict(TIE_VALUES, **{f"level_{pin}": level}))
+
+
+@pytest.mark.parametrize("static, stated", [(1.8e-12, 1.8e-12), (1.79e-12, None), (-1.79e-12, None)])
+def test_tie_static_power_is_stated_only_where_ngspice_resolves_it(static, stated):
+    assert characterise.read_tie("TIE", dict(TIE_VALUES, static=static)) == stated
+
+
+def test_tie_taking_in_power_fails():
+    with pytest.raises(CharacteriseError, match="take in"):
+        characterise.read_tie("TIE", dict(TIE_VALUES, static=-1.8e-12))
+
+
+@pytest.mark.parametrize("output", ["", "static = 1e-17\nlevel_HI = 1.8\n", "static = 1e-17\nlevel_HI = 1.8\nlevel_LO = x\n"])
+def test_garbled_tie_output_fails_with_no_liberty(tmp_path, monkeypatch, output):
+    stale = stale_liberty(tmp_path / "lib")
+    extracted = fake_inverter(tmp_path / "extracted")
+    shutil.copy(characterise.NETLISTS / "TIE.spice", extracted)
+    monkeypatch.setattr(characterise, "run_all", lambda jobs: [output for _ in jobs])
+    with pytest.raises(SpiceError):
+        characterise.characterise(("TIE",), (TT,), extracted, tmp_path / "lib", tmp_path / "runs")
+    assert not stale.exists()
+
+
+def test_tie_with_other_ports_is_refused(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    text = (characterise.NETLISTS / "TIE.spice").read_text().replace("VPWR HI LO", "VPWR LO HI", 1)
+    (folder / "TIE.spice").write_text(text)
+    with pytest.raises(CharacteriseError, match="expected VGND VNB VPB VPWR HI LO"):
+        characterise.load_netlist("TIE", folder)
+
+
+@pytest.mark.parametrize("corner", characterise.CORNERS, ids=lambda corner: corner.name)
+@pytest.mark.parametrize("library", ["merta_hd", "merta_12t"])
+def test_committed_tie_cell(library, corner):
+    found = liberty.read(characterise.ROOT / "lib" / f"{library}__{corner.name}.lib").cells["TIE"]
+    assert {name: (pin.direction, pin.function) for name, pin in found.pins.items()} == {
+        "HI": ("output", "1"), "LO": ("output", "0")}
+    assert all(not pin.timings and not pin.internal_power for pin in found.pins.values())
+    assert found.area == pytest.approx(3 * 0.46 * rules.template(library).height / 1000)
+    # both devices conduct with no voltage across them, so nothing leaks that ngspice resolves
+    assert found.cell_leakage_power is None and found.leakage == []
+
+
+def power_up_deck(netlist):
+    """The supplies ramp from 0 in 1 ns with every node at 0, as at power-up."""
+    lines = ["* TIE from power-up", *TT.lines(), netlist.text(), "xdut vgnd vnb vpb vpwr hi lo TIE",
+             "vvgnd vgnd 0 0", "vvnb vnb 0 0", "vvpb vpb 0 pwl(0 0 1n 1.8)", "vvpwr vpwr 0 pwl(0 0 1n 1.8)"]
+    body = ["tran 10p 5n uic", "let high = v(hi)[length(v(hi)) - 1]", "let low = v(lo)[length(v(lo)) - 1]",
+            spice.echo("high", "high"), spice.echo("low", "low")]
+    return "\n".join(lines + spice.control(body) + [".end", ""])
+
+
+def test_tie_levels_agree_with_a_power_up_transient(tmp_path):
+    netlist = characterise.load_netlist("TIE")
+    text, names = characterise.tie_deck("TIE", netlist, TT)
+    operating = spice.parse(spice.run(text, tmp_path / "op", "static"), names)
+    assert characterise.read_tie("TIE", operating) is None
+    ramped = spice.parse(spice.run(power_up_deck(netlist), tmp_path / "tran", "tran"), ["high", "low"])
+    assert ramped["high"] == pytest.approx(operating["level_HI"], abs=0.01)
+    assert ramped["low"] == pytest.approx(operating["level_LO"], abs=0.01)
+    assert (operating["level_HI"], operating["level_LO"]) == (pytest.approx(1.8, abs=0.01), pytest.approx(0, abs=0.01))

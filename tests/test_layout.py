@@ -136,6 +136,74 @@ def test_schematic_fingers_off_the_grid_are_refused():
         layout.fingers(pfet(1000, 3), 865)
 
 
+# tie
+
+TIE_NETLIST = (".subckt TIE VGND VNB VPB VPWR HI LO\n"
+               "XMP HI LO VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1\n"
+               "XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1\n"
+               ".ends\n")
+
+
+@pytest.mark.parametrize("sizing", ["narrow", "corner"])
+def test_tie_plan_follows_other_sizings(sizing):
+    netlist = case_netlist(sizing, "TIE")
+    made = layout.draw_netlist(netlist)
+    drawn = reread(made)
+    wanted = sorted((device.model, device.w, device.l, device.gate) for device in netlist.devices)
+    assert sorted(geometry.check_devices(drawn, netlist, LIMITS)) == wanted
+    geometry.check_channels(drawn, rules.HD)
+    geometry.check_hvtp(drawn, made.width, rules.HD.nwell.top, FRAME.process.hvtp_width,
+                        FRAME.process.hvtp_gate_spacing)
+
+
+def test_tie_drains_reach_the_other_gate():
+    # the n drain and the p gate contact are LO, the p drain and the n gate contact are HI
+    cell = committed("TIE")
+    names = geometry.nets(cell)
+    found = {layer: sorted({names[rect] for rect in cell.layer(layer)}) for layer in ("ndiffc", "pdiffc", "polycont")}
+    assert found == {"ndiffc": ["LO", "VGND"], "pdiffc": ["HI", "VPWR"], "polycont": ["HI", "LO"]}
+    polycont = {names[rect]: rect for rect in cell.layer("polycont")}
+    gates = {layer: cell.layer(layer)[0] for layer in ("scnmos", "scpmos")}
+    assert polycont["HI"].x0 >= gates["scnmos"].x0 - FRAME.process.poly_licon_enclosure
+    assert polycont["LO"].x1 <= gates["scpmos"].x1 + FRAME.process.poly_licon_enclosure
+
+
+@pytest.mark.parametrize("pin", ["HI", "LO"])
+def test_tie_outputs_are_li1_pins_across_a_met1_track(pin):
+    cell = committed("TIE")
+    label, = [label for label in cell.labels if label.text == pin]
+    centre = (label.y0 + label.y1) // 2
+    assert label.layer == "locali" and rules.HD.on_track(centre)
+    # the pin's li1 plane through the label's centre holds an mcon's width of li1 on the track
+    middle = (label.x0 + label.x1) // 2
+    plane = geometry.LABELLED["locali"]
+    spans = sorted((rect.y0, rect.y1) for rect, net in geometry.nets(cell).items()
+                   if net == pin and geometry.CONDUCTORS[rect.layer] in plane and rect.x0 <= middle <= rect.x1)
+    half = FRAME.process.mcon // 2
+    reach = centre - half
+    for bottom, top in spans:
+        if bottom <= reach:
+            reach = max(reach, top)
+    assert reach >= centre + half
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (("XMP HI LO VPWR", "XMP HI HI VPWR"), "the plan draws a pFET"),
+    (("XMN LO HI VGND", "XMN HI LO VGND"), "the plan draws a pFET"),
+    (("XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
+      "XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2"), "MN has 2 fingers"),
+    (("XMN LO HI VGND VNB sky130_fd_pr__nfet_01v8", "XMN LO HI VGND VNB sky130_fd_pr__pfet_01v8"), "one sky130_fd_pr__nfet_01v8"),
+])
+def test_tie_plan_refuses_a_netlist_it_cannot_draw(change, complaint):
+    netlist = schematic.parse(TIE_NETLIST.replace(*change), "TIE")
+    with pytest.raises(layout.LayoutError, match=complaint):
+        layout.draw_netlist(netlist)
+
+
+def test_tie_plan_draws_the_unchanged_netlist():
+    assert layout.draw_netlist(schematic.parse(TIE_NETLIST, "TIE")).width == 3 * rules.HD.site_width
+
+
 # refusals
 
 def test_missing_netlist_fails(tmp_path):

@@ -92,7 +92,7 @@ def line_of(text, fragment):
 @pytest.mark.parametrize("library", sorted(LIBRARY_LEF))
 def test_committed_library_lef_is_read_whole(library):
     macros = lef.parse(LIBRARY_LEF[library].read_text(), library)
-    assert [macro.name for macro in macros] == ["INV_X1", "MAJ3_X1", "GEN2_X1", "TAP", "FILL"]
+    assert [macro.name for macro in macros] == ["INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL"]
     for macro in macros:
         lef.check(macro, library)
     inverter = macros[0]
@@ -100,11 +100,16 @@ def test_committed_library_lef_is_read_whole(library):
     assert sorted(inverter.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert (inverter.pins["A"].direction, inverter.pins["A"].use) == ("INPUT", "SIGNAL")
     assert inverter.pins["VGND"].shape == "ABUTMENT"
-    assert "VPB" not in macros[3].pins
+    tie = macros[3]
+    assert tie.size == (1380, rules.template(library).height)
+    assert {name: (pin.direction, pin.use) for name, pin in tie.pins.items() if name in ("HI", "LO")} == {
+        "HI": ("OUTPUT", "SIGNAL"), "LO": ("OUTPUT", "SIGNAL")}
+    assert "VPB" not in macros[4].pins
 
 
 def test_merge_of_magic_cell_files_keeps_every_line(tmp_path):
-    paths = [write_cell(tmp_path, cell_lef(cell), cell) for cell in ("INV_X1", "MAJ3_X1", "GEN2_X1", "TAP", "FILL")]
+    paths = [write_cell(tmp_path, cell_lef(cell), cell)
+             for cell in ("INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL")]
     assert lef.merge(paths, "merta_hd", checked=True) == LIBRARY_LEF["merta_hd"].read_text()
 
 

@@ -1,3 +1,8 @@
+import dataclasses
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from merta import rules
@@ -118,3 +123,34 @@ def test_library_names():
     for name in ("nokit", "hd", "12t", ""):
         with pytest.raises(RuleError, match="is not in the rule table"):
             rules.library(name)
+
+
+# routing tracks
+
+def kit_tracks():
+    path = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd" / "make_tracks.tcl"
+    found = re.findall(r"^make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+) -y_offset (\S+) -y_pitch (\S+)$",
+                       path.read_text(), re.M)
+    assert len(found) == 6, f"{path} holds {len(found)} make_tracks lines"
+    return [rules.Tracks(layer, *map(rules.nm, map(float, numbers))) for layer, *numbers in found]
+
+
+def test_tracks_are_the_kits():
+    assert list(rules.tracks(HD)) == kit_tracks()
+
+
+def test_li1_and_met1_tracks_follow_the_template():
+    moved = dataclasses.replace(HD, track_pitch=HD.track_pitch + 2 * rules.GRID_NM, track_offset=HD.track_offset + rules.GRID_NM,
+                                li1_x_pitch=HD.li1_x_pitch + 2 * rules.GRID_NM, li1_x_offset=HD.li1_x_offset + rules.GRID_NM)
+    li1, met1, *upper = rules.tracks(moved)
+    assert li1 == rules.Tracks("li1", moved.li1_x_offset, moved.li1_x_pitch, moved.track_offset, moved.track_pitch)
+    assert met1 == rules.Tracks("met1", moved.track_offset, moved.track_pitch, moved.track_offset, moved.track_pitch)
+    assert tuple(upper) == rules.UPPER_TRACKS
+
+
+@pytest.mark.parametrize("template", [HD, TWELVE])
+def test_rows_hold_whole_tracks(template):
+    for tracks in rules.tracks(template)[:2]:
+        assert template.height % tracks.y_pitch == 0
+    for tracks in rules.tracks(template):
+        assert all(value % rules.GRID_NM == 0 for value in (tracks.x_offset, tracks.x_pitch, tracks.y_offset, tracks.y_pitch))

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from merta import liberty, schematic, threshold, verilog
-from merta.cells import SUPPLIES
+from merta.cells import SUPPLIES, tie_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
@@ -172,7 +172,62 @@ def test_ports_follow_the_schematic(tmp_path, cell):
     assert [name for name, _ in with_power] == list(order)
     assert [name for name, _ in without] == [port for port in order if port not in SUPPLIES]
     outputs = [name for name, direction in with_power if direction == "output"]
-    assert outputs == ([] if cell in ("TAP", "FILL") else [order[-1]])
+    assert outputs == {"TAP": [], "FILL": [], "TIE": ["HI", "LO"]}.get(cell, [order[-1]])
+
+
+# tie
+
+def tie_outputs(model, folder, power_pins=False, powered=True):
+    """Letter of each TIE output in Icarus."""
+    connections = [".HI(high)", ".LO(low)"]
+    if power_pins:
+        rails = dict(verilog.SUPPLY_LEVELS, VPWR=int(powered))
+        connections += [f".{port}(1'b{level})" for port, level in rails.items()]
+    bench = ["`timescale 1ns / 1ps", "module bench;", "    wire high, low;",
+             f"    TIE dut ({', '.join(connections)});",
+             f"    initial begin #{SETTLE_NS} $display(\"LEVELS %b %b\", high, low); $finish; end", "endmodule"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.v").write_text("\n".join(bench) + "\n")
+    defines = ["-DUSE_POWER_PINS"] if power_pins else []
+    run([tool("iverilog"), "-g2012", *defines, "-s", "bench", "-o", "bench.vvp", "bench.v", str(model)], folder)
+    found = re.findall(r"^LEVELS ([01xz]) ([01xz])$", run([tool("vvp"), "-n", "bench.vvp"], folder), re.M)
+    if len(found) != 1:
+        raise IcarusError(f"the bench printed {len(found)} LEVELS lines, not one")
+    return dict(zip(("HI", "LO"), found[0]))
+
+
+def tie_mismatches(model, folder, power_pins=False):
+    seen = tie_outputs(model, folder, power_pins)
+    return sorted(pin for pin, level in tie_levels("TIE").items() if seen[pin] != str(level))
+
+
+@pytest.mark.parametrize("power_pins", (False, True), ids=("supplies", "power_pins"))
+@pytest.mark.parametrize("folder", (COMMITTED, ROOT / "verilog" / "12t"), ids=("hd", "12t"))
+def test_committed_tie_holds_its_levels(tmp_path, folder, power_pins):
+    assert tie_mismatches(folder / "TIE.v", tmp_path, power_pins) == []
+
+
+def test_unpowered_tie_is_unknown(tmp_path):
+    assert tie_outputs(committed("TIE"), tmp_path, power_pins=True, powered=False) == {"HI": "x", "LO": "x"}
+
+
+def test_swapped_tie_fails_the_comparison(tmp_path):
+    assert tie_mismatches(CASES / "TIE_swapped.v", tmp_path) == ["HI", "LO"]
+
+
+def test_tie_without_an_output_fails(tmp_path):
+    with pytest.raises(IcarusError, match="failed"):
+        tie_outputs(CASES / "TIE_no_lo.v", tmp_path)
+
+
+def test_tie_needs_no_liberty():
+    assert set(verilog.generate(["TIE"], ROOT / "nokit.lib")) == {"TIE"}
+
+
+def test_tie_with_other_signals_is_refused(monkeypatch):
+    monkeypatch.setitem(schematic.PORTS, "TIE", ("VGND", "VNB", "VPB", "VPWR", "LO", "HI"))
+    with pytest.raises(verilog.VerilogError, match="not the tie outputs HI LO"):
+        verilog.generate(["TIE"], CASE_LIBERTY)
 
 
 # delays

@@ -25,6 +25,12 @@ MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
 MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
 MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
 
+[TIE]
+ports = ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
+[TIE.devices]
+MP = ["pfet", "HI", "LO", "VPWR", "VPB"]
+MN = ["nfet", "LO", "HI", "VGND", "VNB"]
+
 [TAP]
 ports = ["VGND", "VNB", "VPB", "VPWR"]
 devices = {}

@@ -1,0 +1,6 @@
+module tiny (A, Y);
+    input A;
+    output Y;
+
+    INV_X1 inv (.A(A), .Y(Y));
+endmodule

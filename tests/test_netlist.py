@@ -1,0 +1,190 @@
+from pathlib import Path
+
+import pytest
+
+from merta import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "block" / "inc8.v"
+MODELS = ROOT / "verilog" / "hd"
+CASES = ROOT / "tests" / "cases" / "inc8"
+
+
+def models():
+    return netlist.read_models(sorted(MODELS.glob("*.v")))
+
+
+def block_with(old, new):
+    text = BLOCK.read_text()
+    assert old in text
+    return netlist.parse(text.replace(old, new, 1), "inc8_edited.v")
+
+
+# reader
+
+def test_reads_the_block():
+    module = netlist.read(BLOCK)
+    assert module.name == "inc8"
+    assert module.ports == ("A", "CI", "S", "CO")
+    assert module.inputs == tuple(f"A[{bit}]" for bit in range(7, -1, -1)) + ("CI",)
+    assert module.outputs == tuple(f"S[{bit}]" for bit in range(7, -1, -1)) + ("CO",)
+    gen_c3 = next(instance for instance in module.instances if instance.name == "gen_c3")
+    assert (gen_c3.cell, gen_c3.pins) == ("GEN2_X1", (("G1", "lo"), ("P1", "p_2_1"), ("G0", "c1"), ("X", "c3")))
+    tie = next(instance for instance in module.instances if instance.cell == "TIE")
+    assert tie.net("HI") is None and tie.net("LO") == "lo"
+
+
+def test_reads_escaped_names_and_directives():
+    module = netlist.parse("`timescale 1ns / 1ps\nmodule m (a, y);\n input a;\n output y;\n"
+                           " INV_X1 \\u1/inv  (.A(a), .Y(y));\nendmodule\n")
+    assert module.instances[0].name == "u1/inv"
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
+        netlist.read(tmp_path / "inc8.v")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no module"),
+    ("module m (a);\n input a;\n", "no endmodule"),
+    ("module m (a);\n input a;\n assign b = a;\nendmodule\n", "'assign' has no place"),
+    ("module m (a, y);\n input a;\n output y;\n INV_X1 u (a, y);\nendmodule\n", "by name"),
+    ("module m (a);\n input a;\nendmodule\nmodule n ();\nendmodule\n", "one module a netlist"),
+    ("`define X 1\nmodule m ();\nendmodule\n", "directive `define"),
+    ("module m (a);\n input a;\n wire a;\nendmodule\n", "declared twice"),
+    ("module m (a, y);\n input a;\nendmodule\n", "port y of m has no direction"),
+    ("module m (a);\n input a, b;\nendmodule\n", "b is declared as a port"),
+    ("module m (a);\n input a;\n INV_X1 u (.A(a), .A(a));\nendmodule\n", "connects A twice"),
+    ("module m (a);\n input a;\n INV_X1 u (.A(a));\n INV_X1 u (.A(a));\nendmodule\n", "u is used twice"),
+    ("module m (a);\n input a; /* open\nendmodule\n", "comment is not closed"),
+    ("module m (a);\n input a;\n INV_X1 u (.A(1'b0));\nendmodule\n", "cannot read"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.parse(text)
+
+
+# models
+
+def test_model_pins_leave_out_the_supplies():
+    cells = models()
+    assert cells["GEN2_X1"] == netlist.Pins(("G1", "P1", "G0"), ("X",))
+    assert cells["INV_X1"] == netlist.Pins(("A",), ("Y",))
+    assert cells["TIE"] == netlist.Pins((), ("HI", "LO"))
+    assert cells["TAP"] == netlist.Pins((), ())
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot read cell model"):
+        netlist.read_models([MODELS / "INV_X1.v", tmp_path / "MAJ3_X1.v"])
+
+
+def test_model_with_open_ifdef_fails():
+    text = (MODELS / "INV_X1.v").read_text()
+    with pytest.raises(netlist.NetlistError, match="not closed"):
+        netlist.model_pins(text.replace("`endif", "", 1))
+
+
+def test_model_read_twice_fails():
+    with pytest.raises(netlist.NetlistError, match="two models"):
+        netlist.read_models([MODELS / "INV_X1.v", MODELS / "INV_X1.v"])
+
+
+# structure
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MAJ3_X1 and_set0", "XOR2_X1 and_set0", "XOR2_X1 of and_set0 has no model"),
+    (".C(lo), .X(p_2_1)", ".D(lo), .X(p_2_1)", "MAJ3_X1 has no pin D"),
+    (".G0(c1), .X(c2)", ".G0(c1_typo), .X(c2)", "net c1_typo at gen_c2.G0 is not declared"),
+    (".G0(c1), .X(c2)", ".G0(), .X(c2)", "input G0 of gen_c2 is open"),
+    (".G0(c1), .X(c2)", ".X(c2)", "input G0 of gen_c2 is open"),
+    (".Y(a0_n)", ".Y(a1_n)", "net a1_n is driven by"),
+    (".Y(a0_n)", ".Y(CI)", "net CI is driven by inv_a0 and an input of the module"),
+    (".Y(a0_n)", ".Y()", "net a0_n at and_set0.A is not driven"),
+    (".X(S[7])", ".X()", "output S\\[7\\] is not driven"),
+    (".G0(c1), .X(c2)", ".G0(c2), .X(c2)", "loop through gen_c2 -> gen_c2"),
+    (".G0(ci_n), .X(S[0])", ".G0(ci_n), .X(S[9])", "net S\\[9\\] at xor_s0.X is not declared"),
+])
+def test_broken_structure_fails(old, new, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.Structure(block_with(old, new), models())
+
+
+def test_longer_loop_is_named():
+    # c1 from c3 and c3 from c1
+    module = block_with(".P1(A[0]), .G0(CI), .X(c1)", ".P1(A[0]), .G0(c3), .X(c1)")
+    with pytest.raises(netlist.NetlistError, match="loop through gen_c1 -> gen_c3 -> gen_c1"):
+        netlist.Structure(module, models())
+
+
+@pytest.mark.parametrize("case, deeper, shallower", [
+    ("paths_y_deeper.v", ("Y", 3, ("A",)), ("Z", 2, ("B",))),
+    ("paths_z_deeper.v", ("Z", 3, ("B",)), ("Y", 2, ("A",))),
+])
+def test_longest_paths_in_both_orders(case, deeper, shallower):
+    structure = netlist.analyse(CASES / case, sorted(MODELS.glob("*.v")))
+    found = {path.output: (path.output, path.cells, path.starts) for path in structure.longest()}
+    assert found[deeper[0]] == deeper
+    assert found[shallower[0]] == shallower
+    assert structure.level[f"gen_{deeper[0].lower()}"] == 3
+    assert structure.level[f"gen_{shallower[0].lower()}"] == 2
+    first = "A" if deeper[0] == "Y" else "B"
+    assert structure.critical()[0] == first
+    assert structure.critical()[-1] == deeper[0]
+    assert len(structure.critical()) == 3 + 2
+
+
+def test_levels_count_taps_out_and_ties_at_zero():
+    text = ("module m (a, y);\n input a;\n output y;\n wire lo;\n TIE tie (.HI(), .LO(lo));\n TAP tap ();\n"
+            " MAJ3_X1 u (.A(a), .B(a), .C(lo), .X(y));\nendmodule\n")
+    structure = netlist.Structure(netlist.parse(text), models())
+    assert structure.levels() == {0: {"TIE": 1}, 1: {"MAJ3_X1": 1}}
+    assert structure.count() == {"TIE": 1, "TAP": 1, "MAJ3_X1": 1}
+    assert [(path.output, path.cells, path.starts) for path in structure.longest()] == [("y", 1, ("a",))]
+
+
+def test_unused_input_fails():
+    text = "module m (a, b, y);\n input a, b;\n output y;\n INV_X1 u (.A(a), .Y(y));\nendmodule\n"
+    with pytest.raises(netlist.NetlistError, match="input b drives nothing"):
+        netlist.Structure(netlist.parse(text), models())
+
+
+def test_output_from_a_constant_has_no_path():
+    text = ("module m (a, y, z);\n input a;\n output y, z;\n TIE tie (.HI(y), .LO());\n"
+            " INV_X1 u (.A(a), .Y(z));\nendmodule\n")
+    structure = netlist.Structure(netlist.parse(text), models())
+    assert [(path.output, path.cells) for path in structure.longest()] == [("y", None), ("z", 1)]
+    assert structure.critical() == ["a", "u", "z"]
+
+
+def test_no_output_reached_from_an_input_fails():
+    text = ("module m (a, y);\n input a;\n output y;\n TIE tie (.HI(y), .LO());\n"
+            " INV_X1 u (.A(a), .Y());\nendmodule\n")
+    with pytest.raises(netlist.NetlistError, match="no output is reached"):
+        netlist.Structure(netlist.parse(text), models()).critical()
+
+
+# report
+
+@pytest.mark.parametrize("bits, text", [
+    (("A[0]", "A[1]", "A[2]", "CI"), "A[2:0], CI"),
+    (("A[6]", "A[5]", "A[4]", "CI"), "A[6:4], CI"),
+    (("A[0]", "A[2]", "A[3]"), "A[0], A[3:2]"),
+    (("CI", "A[1]"), "CI, A[1]"),
+])
+def test_bus_runs(bits, text):
+    assert netlist.bus_runs(bits) == text
+
+
+def test_command_line_prints_the_tables(capsys):
+    assert netlist.main([str(BLOCK), "--models", str(MODELS)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith(".. list-table::")
+    assert "5 cells:" in printed
+
+
+def test_command_line_fails_without_models(tmp_path, capsys):
+    assert netlist.main([str(BLOCK), "--models", str(tmp_path)]) == 1
+    assert "no cell model" in capsys.readouterr().err
+
