@@ -1,4 +1,4 @@
-# run by make block (mk/block.mk), which sets TEMPLATE, TECH_LEF, CELL_LEF, LIBERTY, NETLIST, DESIGN and OUT;
+# run by make block (mk/block.mk), which sets every name of the environment below;
 # TEMPLATE is the rule table's include that block/template.py writes
 
 proc fail {message} {
@@ -6,12 +6,13 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {TEMPLATE TECH_LEF CELL_LEF LIBERTY NETLIST DESIGN OUT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
+set inputs {TEMPLATE TECH_LEF CELL_LEF LIBERTY NETLIST RCX_RULES}
+foreach name [concat $inputs {DESIGN OUT TAP_CELL FILL_CELLS POWER_PINS GROUND_PINS}] {
+    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
         fail "$name is not set"
     }
 }
-foreach name {TEMPLATE TECH_LEF CELL_LEF LIBERTY NETLIST} {
+foreach name $inputs {
     if {![file readable $::env($name)]} {
         fail "no file $::env($name) ($name)"
     }
@@ -22,11 +23,15 @@ file mkdir $out
 source $::env(TEMPLATE)
 source [file join [file dirname [info script]] routed.tcl]
 
-# block settings
+# library settings
+set tap_cell $::env(TAP_CELL)
+set fill_cells $::env(FILL_CELLS)
+set power_pins $::env(POWER_PINS)
+set ground_pins $::env(GROUND_PINS)
+
+# block settings, the same for every library
 set utilisation 35
 set core_margin 4
-set tap_cell TAP
-set fill_cell FILL
 set power_net VPWR
 set ground_net VGND
 set strap_width 1.6
@@ -44,7 +49,7 @@ link_design $design
 
 set block [ord::get_db_block]
 set missing {}
-foreach master [list $tap_cell $fill_cell] {
+foreach master [concat [list $tap_cell] $fill_cells] {
     if {[[ord::get_db] findMaster $master] eq "NULL"} {
         lappend missing $master
     }
@@ -59,16 +64,19 @@ foreach entry $template(tracks) {
     lassign $entry layer x_offset x_pitch y_offset y_pitch
     make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
 }
+row_tracks_check $block $template(tracks)
 place_pins -hor_layers met3 -ver_layers met2
 
 # taps at both ends of every row, as signoff's drc lays each cell between taps
 tapcell -distance $template(tap_distance) -tapcell_master $tap_cell -endcap_master $tap_cell
 
 # power grid
-add_global_connection -net $power_net -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net $power_net -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net $ground_net -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net $ground_net -inst_pattern {.*} -pin_pattern {^VNB$}
+foreach pin $power_pins {
+    add_global_connection -net $power_net -inst_pattern {.*} -pin_pattern "^$pin\$" -power
+}
+foreach pin $ground_pins {
+    add_global_connection -net $ground_net -inst_pattern {.*} -pin_pattern "^$pin\$" -ground
+}
 global_connect
 set_voltage_domain -name CORE -power $power_net -ground $ground_net
 
@@ -91,7 +99,7 @@ pdngen
 global_placement -density [expr {$utilisation / 100.0 + 0.1}]
 detailed_placement
 check_placement -verbose
-filler_placement $fill_cell
+filler_placement $fill_cells
 check_placement -verbose
 
 # routing
@@ -107,5 +115,26 @@ if {$violations} {
     write_db [file join $out $design.unclean.odb]
     fail "the detailed router left $violations violations, listed in [file join $out $design.drc.rpt]"
 }
-write_db [file join $out $design.odb]
-write_def [file join $out $design.def]
+# results are written under other names first and renamed together, so a failed run leaves none of them
+set out [file normalize $out]
+set results [lmap suffix {odb def spef} {file join $out $design.$suffix}]
+lassign $results odb def spef
+# extract_parasitics orders the wires anew, so the database and DEF are written before it
+write_db $odb.partial
+write_def $def.partial
+
+# parasitics
+# extract_parasitics leaves DESIGN.totCap in the working folder, so it runs in the block's own
+set rules [file normalize $::env(RCX_RULES)]
+set here [pwd]
+cd $out
+define_process_corner -ext_model_index 0 nom
+extract_parasitics -ext_model_file $rules
+file delete $design.totCap
+cd $here
+write_spef $spef.partial
+puts "parasitics: [spef_nets_check $block $spef.partial] nets"
+
+foreach path $results {
+    file rename -force $path.partial $path
+}

@@ -1,8 +1,9 @@
 """Writes a placed and routed block's GDS from its DEF and the cells' own GDS, with KLayout.
 
 Wires, vias and pins come from the DEF through the technology LEF and the kit's KLayout layer map.
-Every cell that the DEF places is taken whole from CELLS_GDS/CELL.gds, as Magic wrote it, and a cell
-without such a file stops the run with no output. Run it with a Python that has the klayout module:
+Every cell that the DEF places is taken whole from CELLS_GDS/CELL.gds, as Magic wrote it, or from one
+GDS library that holds them all (the kit's), and a cell that it lacks stops the run with no output.
+Run it with a Python that has the klayout module:
 
     $PYTHON_EXE block/gds.py --def build/block/inc8.def --lef TECH.tlef --lef lef/merta_hd.lef \
         --map $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map --cells-gds build/gds --out build/block/inc8.gds
@@ -55,14 +56,18 @@ def read_block(db, def_path, lef_paths, map_path):
 def write_block(def_path, lef_paths, map_path, cells_gds, out):
     import klayout.db as db
 
-    for path, what in [(def_path, "DEF"), (map_path, "layer map"), (cells_gds, "folder of the cells' GDS")] + [
+    for path, what in [(def_path, "DEF"), (map_path, "layer map"), (cells_gds, "GDS of the cells")] + [
             (path, "LEF") for path in lef_paths]:
         if not path.exists():
             raise GdsError(f"no {what} {path}")
     design, masters = placed_masters(def_path.read_text(errors="replace"), def_path)
-    missing = sorted(name for name in masters if not (cells_gds / f"{name}.gds").is_file())
-    if missing:
-        raise GdsError(f"no GDS in {cells_gds} for {', '.join(missing)}")
+    if cells_gds.is_dir():
+        missing = sorted(name for name in masters if not (cells_gds / f"{name}.gds").is_file())
+        if missing:
+            raise GdsError(f"no GDS in {cells_gds} for {', '.join(missing)}")
+        sources = {name: cells_gds / f"{name}.gds" for name in masters}
+    else:
+        sources = {name: cells_gds for name in masters}
 
     layout = read_block(db, def_path, lef_paths, map_path)
     top = layout.cell(design)
@@ -75,12 +80,12 @@ def write_block(def_path, lef_paths, map_path, cells_gds, out):
         if cell is None or cell.is_empty():
             raise GdsError(f"no LEF macro {name} in {', '.join(map(str, lef_paths))}")
         cell.clear()
-    for name in sorted(masters):
-        path = cells_gds / f"{name}.gds"
+    for path in sorted(set(sources.values())):
         cell_layout = db.Layout()
         cell_layout.read(str(path))
-        if cell_layout.cell(name) is None:
-            raise GdsError(f"{path} holds no cell {name}")
+        missing = sorted(name for name, source in sources.items() if source == path and cell_layout.cell(name) is None)
+        if missing:
+            raise GdsError(f"{path} holds no cell {', '.join(missing)}")
         if cell_layout.dbu != layout.dbu:
             raise GdsError(f"{path} has a database unit of {cell_layout.dbu} um, the block {layout.dbu} um")
         layout.read(str(path))
@@ -103,7 +108,7 @@ def main(argv=None):
     parser.add_argument("--def", dest="def_path", required=True, type=Path)
     parser.add_argument("--lef", action="append", required=True, type=Path, help="technology LEF first")
     parser.add_argument("--map", dest="map_path", required=True, type=Path, help="the kit's KLayout LEF/DEF layer map")
-    parser.add_argument("--cells-gds", required=True, type=Path, help="folder of CELL.gds")
+    parser.add_argument("--cells-gds", required=True, type=Path, help="folder of CELL.gds, or one GDS library")
     parser.add_argument("--out", required=True, type=Path)
     options = parser.parse_args(argv)
     try:

@@ -218,30 +218,187 @@ vectors counted by hand: CI, A[0] and A[6:3] at 1 and A[2:1] not both 1.
 Note that no check of the function can see an exchange of A[0] and CI, or of
 P1 and G0 in a carry cell, because the function is symmetric in them.
 
+Kit twin
+--------
+
+block/inc8_kit.v holds the module inc8_kit, which is inc8 built from
+sky130_fd_sc_hd cells for comparison with the merta blocks. It has the ports
+of inc8, and every instance keeps its name and its nets. Only the cell and
+its pin names change, as given in the table. GEN2_X1 becomes a21o_1,
+X = A1·A2 + B1, with G1 on B1, P1 on A1 and G0 on A2. The instances connect
+no supply pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kit cell
+     - Pins
+     - merta_hd sites
+     - merta_12t sites
+     - Kit sites
+   * - INV_X1
+     - inv_1
+     - A → A, Y → Y
+     - 3
+     - 3
+     - 3
+   * - MAJ3_X1
+     - maj3_1
+     - A → A, B → B, C → C, X → X
+     - 8
+     - 8
+     - 8
+   * - GEN2_X1
+     - a21o_1
+     - G1 → B1, P1 → A1, G0 → A2, X → X
+     - 9
+     - 9
+     - 6
+   * - TIE
+     - conb_1
+     - HI → HI, LO → LO
+     - 3
+     - 3
+     - 3
+
+A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
+4.08 µm in merta12t rows. The 46 cells of the twin take 251 unithd sites,
+against 299 for inc8 in merta_hd, because a21o_1 is 3 sites narrower than
+GEN2_X1.
+
+The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
+on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, so
+the comparison is between two builds of one netlist and not with the best
+block that the kit could give.
+
+tests/test_inc8.py reads both netlists with merta.netlist and holds that the
+twin is inc8 with each cell and pin mapped by the table, and that both have
+the same levels and longest paths. The pins of the kit cells are read from
+the kit's functional models. The site counts are taken from the LEF files of
+the three libraries.
+
+The 512-vector check of inc8 also runs on the twin, with the kit's own
+models, primitives.v and sky130_fd_sc_hd.v, read at run time from
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog. Icarus is run with
+FUNCTIONAL defined, which selects the models without specify blocks, and
+with UNIT_DELAY defined as #1, a macro that only the kit's flops and latches
+use. Without either define Icarus warns, and the check fails. USE_POWER_PINS
+is left undefined. The case tests/cases/inc8/inc8_kit_swapped_carry.v takes
+A2 of gen_c7 from c1 instead of c3 and fails at the same 6 vectors as the
+inc8 case. A1 and A2 of a21o_1 are interchangeable in the function, so an
+exchange of P1 and G0 is found only by the comparison of the netlists.
+
 Place and route
 ---------------
 
-``make block`` places and routes inc8 in merta_hd rows with OpenROAD and
-writes build/block/inc8.odb, inc8.def and inc8.gds. The script
-block/flow.tcl reads the kit's technology LEF (sky130_fd_sc_hd__nom.tlef),
-lef/merta_hd.lef, lib/merta_hd__tt.lib and block/inc8.v. The numbers that
-belong to the library (site, row height, rail width, tap distance and the
-routing tracks) come from the rule table, which block/template.py writes
-into build/block/merta_hd.tcl. The tracks of li1 and met1 are the template's
-own and equal those of the sky130hd platform, and met2 to met5 follow the
-platform.
+``make block`` places and routes three blocks with OpenROAD: inc8 in
+merta_hd rows, inc8 in merta12t rows with the merta_12t cells, and the kit
+twin inc8_kit in unithd rows with the kit's own cells. Each block is built
+into the files below, and these names are the interface to timing and
+sign-off. The targets block-hd, block-12t and block-kit build one block
+each.
 
-The core is sized for 35 % utilisation at an aspect ratio of 1, with a
-4 µm margin to the die edge for the pins. The 18 signal pins are placed on
-met2 and met3 at the die edge. OpenROAD runs on 2 threads, and the detailed
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Netlist
+     - Rows
+     - Files
+   * - merta_hd
+     - block/inc8.v
+     - unithd
+     - build/block/inc8.odb, .def, .gds and .spef
+   * - merta_12t
+     - block/inc8.v
+     - merta12t
+     - build/block/12t/inc8.odb, .def, .gds and .spef
+   * - kit twin
+     - block/inc8_kit.v
+     - unithd
+     - build/block/kit/inc8_kit.odb, .def, .gds and .spef
+
+The same script, block/flow.tcl, runs every block. It takes everything that
+belongs to the library from the environment, which mk/block.mk sets as
+follows. The supply pins are the same in all three libraries: VPWR and VPB
+are joined to the net VPWR, and VGND and VNB to VGND.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - merta_hd
+     - merta_12t
+     - kit twin
+   * - TEMPLATE
+     - build/block/merta_hd.tcl
+     - build/block/12t/merta_12t.tcl
+     - build/block/merta_hd.tcl
+   * - TECH_LEF
+     - sky130_fd_sc_hd__nom.tlef
+     - build/block/12t/merta_12t_tech.tlef
+     - sky130_fd_sc_hd__nom.tlef
+   * - CELL_LEF
+     - lef/merta_hd.lef
+     - lef/merta_12t.lef
+     - sky130_fd_sc_hd.lef
+   * - LIBERTY
+     - lib/merta_hd__tt.lib
+     - lib/merta_12t__tt.lib
+     - sky130_fd_sc_hd__tt_025C_1v80.lib
+   * - TAP_CELL
+     - TAP
+     - TAP
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
+   * - FILL_CELLS
+     - FILL
+     - FILL
+     - sky130_fd_sc_hd__fill_1
+
+The kit's files are read where they lie under $PDK_ROOT/sky130A/libs.ref.
+A missing or unset variable, or a tap or fill cell that the cell LEF lacks,
+stops the flow before the floorplan.
+
+Rows and tracks
+~~~~~~~~~~~~~~~
+
+The numbers that belong to a template (site, row height, rail width, tap
+distance and the routing tracks) come from the rule table, which
+block/template.py writes into the TEMPLATE include. The kit twin uses the
+merta_hd include, because unithd rows and their tracks are the same for the
+kit's cells. The tracks of li1 and met1 are the template's own, and met2 to
+met5 follow the sky130hd platform. block/template.py refuses a template
+whose row height is not a whole number of li1 and met1 pitches, whose rails
+are not centred between two tracks, or whose site is not a whole number of
+li1 columns, so that the pins of a flipped row land on the tracks as well.
+After the floorplan, block/flow.tcl checks the same of every row that
+OpenROAD has made.
+
+The technology LEF of merta_12t is made at build time by
+block/techlef.py from the kit's sky130_fd_sc_hd__nom.tlef. The kit's layers,
+vias and via rules are kept as they are. Its sites unithd and unithddbl are
+replaced by the SITE merta12t of lef/merta_12t_site.lef (0.46 × 4.08 µm),
+so that no row of the kit's height can be made with it, and the PITCH and
+OFFSET of every routing layer are written from the rule table's tracks. The
+file is named merta_12t_tech.tlef because OpenROAD names a LEF library after
+its file and would otherwise take it for the cell library.
+
+Floorplan and grid
+~~~~~~~~~~~~~~~~~~
+
+Every block has the same floorplan rule, so that the areas compare. The
+core is sized for 35 % utilisation at an aspect ratio of 1, with a 4 µm
+margin to the die edge for the pins. The 18 signal pins are placed on met2
+and met3 at the die edge. OpenROAD runs on 2 threads, and the detailed
 router's seed is fixed at 42.
 
-Taps are placed by ``tapcell`` with TAP at the rule table's distance of
-14 µm, which OpenROAD lays as a checkerboard: taps are 28 µm apart within a
-row and offset by 14 µm from one row to the next. TAP is also placed at both
-ends of every row, because the library has no end cap and signoff's drc
-check lays every cell between two taps. The gaps left after placement are
-filled with FILL.
+Taps are placed by ``tapcell`` at the rule table's distance of 14 µm, which
+OpenROAD lays as a checkerboard: taps are 28 µm apart within a row and
+offset by 14 µm from one row to the next. The tap cell is also placed at
+both ends of every row, because merta_hd and merta_12t have no end cap and
+signoff's drc check lays every cell between two taps. The gaps left after
+placement are filled with the fill cell.
 
 .. list-table::
    :header-rows: 1
@@ -253,61 +410,167 @@ filled with FILL.
    * - met1
      - rails of every row (followpins)
      - 0.48
-     - 2.72
+     - row height
    * - met4
-     - vertical straps, VGND at 8.14 and 24.14 µm, VPWR at 16.14 and 32.14 µm
+     - vertical straps
      - 1.6
-     - 16
+     - half the core width, rounded down
    * - met5
-     - horizontal straps and the VPWR and VGND pins, VGND at 8.94 and 22.94 µm,
-       VPWR at 15.94 and 29.94 µm
+     - horizontal straps and the VPWR and VGND pins
      - 1.6
-     - 14
+     - half the core height, rounded down
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
-half the core so that each supply has two straps on each layer.
+half the core so that each supply has two straps on each layer. In the
+merta_hd block the met4 straps lie at 8.14 and 24.14 µm (VGND) and 16.14
+and 32.14 µm (VPWR), and the met5 straps at 8.94 and 22.94 µm (VGND) and
+15.94 and 29.94 µm (VPWR).
+
+Parasitics
+~~~~~~~~~~
+
+After detailed routing the database and DEF are written, and
+extract_parasitics then extracts the signal nets with the kit's nominal
+OpenRCX rules from its Calibre deck,
+$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre.
+The DEF is written before the extraction because extract_parasitics orders
+the wires anew. write_spef writes one SPEF a block, and the flow fails
+unless it holds one net for every routed signal net. The same nominal SPEF
+serves both corners of the specification. The database, DEF and SPEF are
+written under other names first and renamed together at the end, so a
+failed run leaves none of them. A rules file that OpenROAD cannot read
+makes it crash, which fails the run.
+
+The rules were chosen by extracting the routed merta_hd block with each
+file at hand and comparing the total capacitance of its 55 signal nets with
+a hand estimate. The estimate is the routed length on each layer (met1
+388 µm, met2 484 µm, met3 7 µm) times the capacitance per µm that the
+sky130hd platform's setRC.tcl gives from its correlation on several designs
+(0.172, 0.136 and 0.215 fF/µm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rules
+     - Total (fF)
+     - Of the estimate
+   * - sky130hd platform, rcx_patterns.rules
+     - 137.2
+     - 1.02
+   * - sky130A rules.openrcx.sky130A.nom.calibre
+     - 135.5
+     - 1.01
+   * - sky130A rules.openrcx.sky130A.nom.spef_extractor
+     - 75.4
+     - 0.56
+   * - sky130A rules.openrcx.sky130A.nom.magic
+     - 323.5
+     - 2.41
+   * - hand estimate
+     - 134.3
+     -
+
+The platform's rules and the kit's Calibre rules agree within 1.3 %. The
+spef_extractor rules give about half the capacitance, as was also seen on
+large sky130hd blocks, and the magic rules more than twice. The Calibre
+rules are used because they are the kit's own and come with a min and a
+max set for other RC corners. tests/test_block_flow.py holds every built
+block's SPEF total within 0.8 to 1.25 of the same estimate.
+
+Results
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Result
-     - Value
-   * - die
-     - 40.695 × 40.695 µm
-   * - core
-     - 32.2 × 29.92 µm at (4.14, 5.44), 11 rows of 70 unithd sites
+     - merta_hd
+     - merta_12t
+     - kit twin
+   * - die (µm)
+     - 40.695 × 40.695
+     - 48.04 × 48.04
+     - 37.955 × 37.955
+   * - core (µm)
+     - 32.2 × 29.92 at (4.14, 5.44)
+     - 39.56 × 36.72 at (4.14, 4.08)
+     - 29.44 × 27.2 at (4.14, 5.44)
+   * - rows
+     - 11 of 70 unithd sites each
+     - 9 of 86 merta12t sites each
+     - 10 of 64 unithd sites each
    * - logic cells
-     - 46 cells, 374.1 µm², 38.8 % of the core
-   * - TAP
-     - 35 (22 at row ends, 13 inside the rows)
-   * - FILL
+     - 46, 299 sites, 374.1 µm²
+     - 46, 299 sites, 561.2 µm²
+     - 46, 251 sites, 314.1 µm²
+   * - utilisation of the core
+     - 38.8 %
+     - 38.6 %
+     - 39.2 %
+   * - taps (at row ends)
+     - 35 (22)
+     - 29 (18)
+     - 32 (20)
+   * - fill cells
      - 436
-   * - wire length
-     - 880 µm (met1 388, met2 484, met3 7)
+     - 446
+     - 357
+   * - wire length (µm)
+     - 880 (met1 388, met2 484, met3 7)
+     - 1042 (met1 465, met2 577)
+     - 806 (met1 360, met2 438, met3 7)
    * - vias
      - 309
+     - 294
+     - 295
    * - router violations
-     - 0, reached in the fourth iteration of detailed_route
+     - 0, in the fourth iteration
+     - 0, in the fourth iteration
+     - 0, in the third iteration
+   * - met4, met5 strap pitch (µm)
+     - 16, 14
+     - 19, 18
+     - 14, 13
+   * - SPEF total capacitance (fF)
+     - 135.5
+     - 147.6
+     - 133.2
 
-These figures were printed by OpenROAD 26Q2 in build/block/inc8.flow.log
-during ``make block`` on block/inc8.v with its single TIE. The wire length
-and the via count are also summed from the routed DEF by
-tests/test_block_flow.py, and the area was checked by hand against the cell
-widths of lef/merta_hd.lef (299 of the 770 sites). From a clean build/gds and
-build/block, ``make block`` took 15.5 CPU seconds.
+These figures were printed by OpenROAD 26Q2 in the flow logs
+(build/block/inc8.flow.log, build/block/12t/inc8.flow.log and
+build/block/kit/inc8_kit.flow.log) during ``make block`` on block/inc8.v
+and block/inc8_kit.v, or summed from the routed DEF and the SPEF. The
+utilisation is that of the rows, which OpenROAD rounds up from the 35 %
+target. tests/test_block_flow.py sums the wire length and the via count of
+each block from its DEF and compares them with the log, and computes the
+utilisation from the DEF's rows and the cell sizes of the LEF. The three
+DEF files are the same from run to run, and the merta_hd DEF is byte for
+byte the one that the flow wrote before the other two blocks were added.
+From an empty build folder, ``make block`` took 45 CPU seconds for all three
+blocks with their parasitics and GDS, the cells' GDS included.
 
-block/gds.py writes the block's GDS with KLayout. The wires, vias and pins
+GDS
+~~~
+
+block/gds.py writes a block's GDS with KLayout. The wires, vias and pins
 are read from the DEF through the technology LEF and the kit's KLayout layer
-map, and every cell is taken whole from build/gds/CELL.gds, which Magic
-writes in ``make gds``. A cell that has no GDS there stops the run, and no
-GDS is written.
+map, and every cell is taken whole from its own GDS. For merta_hd that is
+build/gds/CELL.gds, which Magic writes in ``make gds`` from mag/hd, and for
+merta_12t build/gds/12t/CELL.gds, which Magic writes in ``make gds-12t``
+from build/mag/12t. Before a cell's GDS is moved into place, merta.views
+checks its layout against the schematic and the template, and checks that
+the GDS is whole and holds the cell's shapes. For the kit twin the cells are read
+from the kit's sky130_fd_sc_hd.gds where it lies. A cell that its source
+lacks stops the run, and no GDS is written. The kit twin's GDS is not
+checked by signoff, because its cells are not ours.
 
 Sign-off
 ~~~~~~~~
 
-signoff's routed check reads build/block/inc8.odb and build/block/inc8.gds.
-In a run of ``signoff run --only routed`` (signoff 1.6c) on this block, every
-drawn row cell was found in the block as it is now drawn, Magic and the
-kit's KLayout deck found no DRC violation, and LVS matched all 208 devices.
-GEN3_X1, AND4_X1 and BUF_X2 fail the check until they are drawn and the
-netlist uses them.
+signoff's routed check reads the ODB and GDS of the merta_hd and the
+merta_12t block. In runs of ``signoff run --only routed`` (signoff 1.6c) on
+both blocks, every drawn row cell was found in the block as it is now
+drawn, Magic and the kit's KLayout deck found no DRC violation, and LVS
+matched all 208 devices. The merta_12t block was checked through a copy of
+its configuration with a [routed] table. GEN3_X1, AND4_X1 and BUF_X2 fail
+the check until they are drawn and the netlist uses them.

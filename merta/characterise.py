@@ -10,7 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from merta import lef, liberty, rules, threshold
-from merta.cells import SUPPLIES, TIES, CellError, arcs, cell_spec, tie_levels, tie_ports, unate
+from merta import cells as cell_table
+from merta.cells import SUPPLIES, CellError, arcs, cell_spec, unate
 from merta.spice import (Corner, SpiceError, control, delay_measure, echo, full_ramp, parse, pulse, run_all,
                          slew_measure, subcircuits)
 
@@ -24,9 +25,19 @@ COMMAND = "make lib"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
 LOGIC_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
-TIE_CELLS = tuple(TIES)
+TIE_CELLS = tuple(cell_table.TIES)
 PHYSICAL_CELLS = ("TAP", "FILL")
 VDD = 1.8
+
+# The kit's cells from signoff's extraction, for the corners that the kit has no Liberty of. Their netlists keep
+# the port order of the kit's CDL, and the kit's LEF gives their areas.
+KIT = "sky130_fd_sc_hd_extracted"
+KIT_NETLISTS = ROOT / "build" / "timing" / "kit" / "extracted"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
+    "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+KIT_LOGIC_CELLS = tuple(cell_table.kit_twin(cell) for cell in LOGIC_CELLS)
+KIT_TIES = {cell_table.KIT_PREFIX + "conb_1": (("HI", 1), ("LO", 0))}
+TIES = {**cell_table.TIES, **KIT_TIES}
 
 # The grid spans the kit's slews and X1 loads and holds 0.1 ns and four INV_X1 inputs. Its points lie
 # closest where delays are small and curved (slow ramps, light loads) and widest where they are linear.
@@ -75,10 +86,16 @@ class Target:
     runs: Path
     command: str
     invocation: str
+    cells: tuple = LOGIC_CELLS + TIE_CELLS
+    physical: tuple = PHYSICAL_CELLS
 
 
 def target(library=LIBRARY):
     """Folders, LEF and command of a library of the rule table; merta_hd keeps the bare names."""
+    if library == KIT:
+        return Target(KIT, KIT_NETLISTS, KIT_LEF, RUNS / "kit", "make kit-lib",
+                      f"python3 -m merta.characterise --library {KIT} --corner ss", KIT_LOGIC_CELLS + tuple(KIT_TIES),
+                      ())
     try:
         template = rules.library(library)
     except rules.RuleError as error:
@@ -149,6 +166,18 @@ def when_text(spec, vector):
     return "&".join(pin if value else f"!{pin}" for pin, value in spec.pins(vector).items())
 
 
+def tie_levels(name):
+    """{output: level} of a tie cell."""
+    try:
+        return dict(TIES[name])
+    except KeyError:
+        raise CellError(f"{name} is not a tie cell") from None
+
+
+def tie_ports(name):
+    return SUPPLIES + tuple(tie_levels(name))
+
+
 def load_netlist(cell, folder=NETLISTS):
     path = Path(folder) / f"{cell}.spice"
     try:
@@ -160,6 +189,9 @@ def load_netlist(cell, folder=NETLISTS):
         raise CharacteriseError(f"{path} has no .subckt {cell}")
     netlist = found[cell]
     ports = tie_ports(cell) if cell in TIES else cell_spec(cell).ports
+    # a kit cell keeps the port order of the kit's CDL, which the decks take, as they connect by name
+    if cell.startswith(cell_table.KIT_PREFIX) and sorted(netlist.ports) == sorted(ports):
+        ports = netlist.ports
     if netlist.ports != ports:
         raise CharacteriseError(f"{path}: ports {' '.join(netlist.ports)}, expected {' '.join(ports)}")
     return netlist
@@ -436,9 +468,10 @@ def session(cell, netlist, corner, runs, stage, folder, max_step_ps=MAX_STEP_PS)
     return (text, Path(folder) / corner.name / cell, stage), names
 
 
-def sessions(jobs):
-    """Run the decks, at most four ngspice at a time, and read every named value."""
-    outputs = run_all([job for job, _ in jobs])
+def sessions(jobs, processes=None):
+    """Run the decks, at most four ngspice at a time or as many as given, and read every named value."""
+    decks = [job for job, _ in jobs]
+    outputs = run_all(decks) if processes is None else run_all(decks, processes)
     return [parse(output, names) for output, (_, names) in zip(outputs, jobs)]
 
 
@@ -519,20 +552,21 @@ def output_path(out, corner, library=LIBRARY):
     return Path(out) / f"{library_name(corner, library)}.lib"
 
 
-def characterise(cells=LOGIC_CELLS + TIE_CELLS, corners=CORNERS, netlists=None, out=OUT, folder=None, lef_path=None,
-                 library=LIBRARY):
+def characterise(cells=None, corners=CORNERS, netlists=None, out=OUT, folder=None, lef_path=None,
+                 library=LIBRARY, processes=None):
     """Write one Liberty per corner and return a summary of the picks and figures."""
     started, spent = time.monotonic(), cpu_seconds()
+    where = target(library)
+    cells = where.cells if cells is None else cells
     ties = tuple(cell for cell in cells if cell in TIES)
     cells = tuple(cell for cell in cells if cell not in TIES)
-    where = target(library)
     netlists = where.netlists if netlists is None else netlists
     folder = where.runs if folder is None else folder
     lef_path = where.lef if lef_path is None else lef_path
     for corner in corners:
         output_path(out, corner, library).unlink(missing_ok=True)
     areas = lef.areas(lef_path)
-    for cell in (*cells, *ties, *PHYSICAL_CELLS):
+    for cell in (*cells, *ties, *where.physical):
         if cell not in areas:
             raise CharacteriseError(f"{lef_path} has no MACRO {cell}")
     loaded = {cell: load_netlist(cell, netlists) for cell in (*cells, *ties)}
@@ -550,7 +584,7 @@ def characterise(cells=LOGIC_CELLS + TIE_CELLS, corners=CORNERS, netlists=None, 
     for cell, corner in tie_pairs:
         text, names = tie_deck(cell, loaded[cell], corner)
         jobs.append(((text, Path(folder) / corner.name / cell, "static"), names))
-    outputs = sessions(jobs)
+    outputs = sessions(jobs, processes)
     tie_statics = {(cell, corner.name): read_tie(cell, values)
                    for (cell, corner), values in zip(tie_pairs, outputs[len(pairs):])}
     screens = {}
@@ -579,7 +613,7 @@ def characterise(cells=LOGIC_CELLS + TIE_CELLS, corners=CORNERS, netlists=None, 
     libraries = {corner.name: liberty.Library(library_name(corner, library), VDD, float(corner.temp),
                                               corner.process, comments=generated_lines(corner, where))
                  for corner in corners}
-    for (cell, corner), values in zip(pairs, sessions(jobs)):
+    for (cell, corner), values in zip(pairs, sessions(jobs, processes)):
         spec = cell_spec(cell)
         static, results = read_results(cell, grids[cell, corner.name], values)
         tables = grid_tables(spec, results)
@@ -599,7 +633,7 @@ def characterise(cells=LOGIC_CELLS + TIE_CELLS, corners=CORNERS, netlists=None, 
         summary["cells"].setdefault(cell, {})[corner.name] = (
             {"static_uw": static * 1e6} if static is not None else {"static": f"under {RESOLVED_W:g} W, not resolved"})
     for corner in corners:
-        for cell in PHYSICAL_CELLS:
+        for cell in where.physical:
             libraries[corner.name].cells[cell] = physical_model(cell, areas[cell])
     written = [liberty.write(libraries[corner.name], output_path(out, corner, library)) for corner in corners]
     summary["cpu_seconds"] = cpu_seconds() - spent
@@ -617,13 +651,17 @@ def generated_lines(corner, where=None):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m merta.characterise")
-    parser.add_argument("--library", default=LIBRARY, help="library of the rule table")
+    parser.add_argument("--library", default=LIBRARY, help=f"library of the rule table, or {KIT} for the kit's cells")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--summary", help="default: summary.json in the library's run folder")
+    parser.add_argument("--corner", action="append", choices=[corner.name for corner in CORNERS],
+                        help="a corner to characterise, again for more (default: every corner)")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: four)")
     options = parser.parse_args(arguments)
+    corners = tuple(corner for corner in CORNERS if not options.corner or corner.name in options.corner)
     try:
         where = target(options.library)
-        summary = characterise(out=options.out, library=options.library)
+        summary = characterise(corners=corners, out=options.out, library=options.library, processes=options.jobs)
     except (CharacteriseError, CellError, SpiceError, liberty.LibertyError, lef.LefError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

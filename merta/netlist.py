@@ -266,14 +266,19 @@ def read(path):
 
 # cell models
 
-def model_pins(text, source="model"):
-    """Signal pins of a cell model, read with USE_POWER_PINS undefined."""
+def preprocess(text, source, defines=()):
+    """The lines of a model that its `ifdef, `ifndef and `else keep with only the given macros defined."""
     kept = []
     stack = []
     for number, line in enumerate(text.splitlines(), 1):
-        word = line.split()[0] if line.split() else ""
+        words = line.split()
+        word = words[0] if words else ""
         if word in ("`ifdef", "`ifndef"):
-            stack.append(word == "`ifndef")
+            if len(words) < 2:
+                raise NetlistError(f"{source}:{number}: {word} names no macro")
+            stack.append((words[1] in defines) == (word == "`ifdef"))
+        elif word == "`elsif":
+            raise NetlistError(f"{source}:{number}: `elsif is not supported in a cell model")
         elif word == "`else":
             if not stack:
                 raise NetlistError(f"{source}:{number}: `else without `ifdef")
@@ -286,16 +291,53 @@ def model_pins(text, source="model"):
             kept.append(line)
     if stack:
         raise NetlistError(f"{source}: `ifdef is not closed")
-    body = strip_comments("\n".join(kept))
-    modules = MODEL_MODULE.findall(body)
-    if len(modules) != 1:
-        raise NetlistError(f"{source}: expected one module, found {len(modules)}")
+    return strip_comments("\n".join(kept))
+
+
+def port_pins(body, source):
     found = {"input": [], "output": []}
     for direction, span, names in MODEL_PORT.findall(body):
         if span:
             raise NetlistError(f"{source}: bus pins are not supported in a cell model")
         found[direction].extend(name.strip() for name in names.split(","))
-    return modules[0], Pins(tuple(found["input"]), tuple(found["output"]))
+    return Pins(tuple(found["input"]), tuple(found["output"]))
+
+
+def model_pins(text, source="model", defines=()):
+    """Signal pins of a cell model, read with only the given macros defined (by default not USE_POWER_PINS)."""
+    body = preprocess(text, source, defines)
+    modules = MODEL_MODULE.findall(body)
+    if len(modules) != 1:
+        raise NetlistError(f"{source}: expected one module, found {len(modules)}")
+    return modules[0], port_pins(body, source)
+
+
+def library_pins(text, cells, source="library", defines=()):
+    """Signal pins of the named cells in a file of many models, such as the kit's sky130_fd_sc_hd.v."""
+    body = preprocess(text, source, defines)
+    starts = list(MODEL_MODULE.finditer(body))
+    found = {}
+    for position, start in enumerate(starts):
+        name = start.group(1)
+        if name not in cells:
+            continue
+        if name in found:
+            raise NetlistError(f"{source}: cell {name} has two models")
+        end = starts[position + 1].start() if position + 1 < len(starts) else len(body)
+        found[name] = port_pins(body[start.start():end], f"{source}: {name}")
+    missing = [name for name in cells if name not in found]
+    if missing:
+        raise NetlistError(f"{source}: no model of {', '.join(missing)}")
+    return found
+
+
+def read_library(path, cells, defines=()):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read cell library {path}: {error.strerror}") from None
+    return library_pins(text, cells, str(path), defines)
 
 
 def read_models(paths):

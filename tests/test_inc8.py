@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -7,13 +8,21 @@ from pathlib import Path
 
 import pytest
 
-from merta import netlist
+from merta import cells, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block" / "inc8.v"
 MODELS = ROOT / "verilog" / "hd"
 CASES = ROOT / "tests" / "cases" / "inc8"
 DOC = ROOT / "doc" / "block.rst"
+
+TWIN = ROOT / "block" / "inc8_kit.v"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+KIT_LIBRARY = "sky130_fd_sc_hd"
+# FUNCTIONAL selects the kit's models without specify blocks, whose min:typ:max delays Icarus warns about.
+# UNIT_DELAY is only used by the kit's flops and latches, but an undefined macro is a warning too.
+KIT_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
 
 WIDTH = 8
 VECTORS = 2 ** (WIDTH + 1)
@@ -32,11 +41,11 @@ module inc8_bench;
     wire       co;
     integer vector;
 
-    inc8 dut (.A(a), .CI(ci), .S(s), .CO(co));
+    {{module}} dut (.A(a), .CI(ci), .S(s), .CO(co));
 
     initial begin
         for (vector = 0; vector < {VECTORS}; vector = vector + 1) begin
-            {{ci, a}} = vector;
+            {{{{ci, a}}}} = vector;
             #{SETTLE_NS} $display("VECTOR %0d %b %b %b", a, ci, co, s);
         end
         $display("END %0d", vector);
@@ -68,6 +77,15 @@ def library_models(folder=MODELS):
     return sorted(folder.glob("*.v"))
 
 
+def kit_folder(root=PDK_ROOT, pdk=PDK):
+    return Path(root) / pdk / "libs.ref" / KIT_LIBRARY / "verilog"
+
+
+def kit_models(root=PDK_ROOT, pdk=PDK):
+    folder = kit_folder(root, pdk)
+    return [folder / "primitives.v", folder / f"{KIT_LIBRARY}.v"]
+
+
 # icarus run
 
 def tool(name):
@@ -87,7 +105,7 @@ def run(command, folder):
     return result
 
 
-def simulate(design, models, folder):
+def simulate(design, models, folder, module="inc8", defines=()):
     """Every vector through Icarus; the printed table of vvp."""
     iverilog = tool("iverilog")
     vvp = tool("vvp")
@@ -99,13 +117,14 @@ def simulate(design, models, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "inc8_bench.v"
-    bench.write_text(BENCH)
+    bench.write_text(BENCH.format(module=module))
     # the netlist is read under default_nettype none, so that a misspelt net is an error and no new wire
     strict = folder / "nettype.v"
     strict.write_text("`default_nettype none\n")
 
     compiled = folder / "inc8_bench.vvp"
     command = [iverilog, "-g2012", "-s", "inc8_bench", "-o", str(compiled)]
+    command += [f"-D{define}" for define in defines]
     command += [str(path.resolve()) for path in sources[:-1]]
     command += [str(strict), str(sources[-1].resolve()), str(bench)]
     result = run(command, folder)
@@ -162,8 +181,12 @@ def compare(table):
     return Result(len(seen), tuple(mismatches))
 
 
-def check(design, models, folder):
-    return compare(simulate(design, models, folder))
+def check(design, models, folder, module="inc8", defines=()):
+    return compare(simulate(design, models, folder, module, defines))
+
+
+def check_twin(design, folder, models=None):
+    return check(design, kit_models() if models is None else models, folder, "inc8_kit", KIT_DEFINES)
 
 
 def table_of(outputs):
@@ -413,3 +436,237 @@ def test_doc_tables_match_the_netlist():
     assert netlist.paths_table(structure) in text
     assert netlist.critical_text(structure) in text
     assert f"{len(structure.loads['lo'])} inputs" in text
+
+
+# kit twin
+
+KIT_TIE = (cells.KIT_PREFIX + "conb_1", {"HI": "HI", "LO": "LO"})
+TWINS = {**cells.KIT_TWINS, "TIE": KIT_TIE}
+
+
+def twin_differences(block, twin, twins=TWINS):
+    """Every place where a twin netlist is not the block with each cell and pin mapped to the kit."""
+    found = []
+    if twin.name != f"{block.name}_kit":
+        found.append(f"module {twin.name}, expected {block.name}_kit")
+    for part in ("ports", "inputs", "outputs", "wires"):
+        if getattr(twin, part) != getattr(block, part):
+            found.append(f"{part} differ")
+
+    ours = {instance.name: instance for instance in block.instances}
+    theirs = {instance.name: instance for instance in twin.instances}
+    found += [f"{name} is missing" for name in ours if name not in theirs]
+    found += [f"{name} is not in {block.name}" for name in theirs if name not in ours]
+    for name, instance in ours.items():
+        other = theirs.get(name)
+        if other is None:
+            continue
+        if instance.cell not in twins:
+            found.append(f"{name}: {instance.cell} has no kit twin")
+            continue
+        kit, pins = twins[instance.cell]
+        if other.cell != kit:
+            found.append(f"{name} is {other.cell}, expected {kit}")
+            continue
+        found += [f"{name}.{pin} has no kit pin" for pin, _ in instance.pins if pin not in pins]
+        want = {pins[pin]: net for pin, net in instance.pins if pin in pins}
+        got = dict(other.pins)
+        for pin in sorted(set(want) | set(got)):
+            if want.get(pin) != got.get(pin):
+                found.append(f"{name}.{pin} is on {got.get(pin)}, expected {want.get(pin)}")
+    return found
+
+
+def twin_with(old, new):
+    text = TWIN.read_text()
+    assert text.count(old) == 1
+    return netlist.parse(text.replace(old, new), "inc8_kit_edited.v")
+
+
+def kit_pins():
+    names = [define.split("=")[0] for define in KIT_DEFINES]
+    return netlist.read_library(kit_folder() / f"{KIT_LIBRARY}.v", [kit for kit, _ in TWINS.values()], names)
+
+
+def test_twin_is_the_block_with_each_cell_and_pin_mapped():
+    block = netlist.read(BLOCK)
+    twin = netlist.read(TWIN)
+    assert twin_differences(block, twin) == []
+    assert [instance.name for instance in twin.instances] == [instance.name for instance in block.instances]
+
+
+@pytest.mark.parametrize("old, new, difference", [
+    ("module inc8_kit (", "module inc8 (", "module inc8, expected inc8_kit"),
+    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A1 is on CI, expected A[0]"),
+    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A2 is on A[0], expected CI"),
+    (".A1(A[3]), .A2(c3_n), .B1(set3)", ".A1(A[3]), .A2(set3), .B1(c3_n)", "xor_s3.B1 is on c3_n, expected set3"),
+    (".A2(c3), .B1(lo), .X(c7)", ".A2(c1), .B1(lo), .X(c7)", "gen_c7.A2 is on c1, expected c3"),
+    ("sky130_fd_sc_hd__maj3_1 and_set0", "sky130_fd_sc_hd__and3_1 and_set0",
+     "and_set0 is sky130_fd_sc_hd__and3_1, expected sky130_fd_sc_hd__maj3_1"),
+    ("sky130_fd_sc_hd__inv_1 inv_c7 (", "sky130_fd_sc_hd__inv_1 inv_c7_kit (", "inv_c7 is missing"),
+    ("sky130_fd_sc_hd__inv_1 inv_c7 (", "sky130_fd_sc_hd__inv_1 inv_c7_kit (", "inv_c7_kit is not in inc8"),
+    (".A(c7), .Y(c7_n)", ".A(c7), .Y(c7_n), .VPWR(lo)", "inv_c7.VPWR is on lo, expected None"),
+    (".HI(), .LO(lo)", ".HI(lo), .LO()", "tie.LO is on None, expected lo"),
+    ("    wire lo;\n", "    wire lo, spare;\n", "wires differ"),
+    ("    input        CI;\n", "    input  [1:0] CI;\n", "inputs differ"),
+])
+def test_twin_comparison_finds_each_change(old, new, difference):
+    assert difference in twin_differences(netlist.read(BLOCK), twin_with(old, new))
+
+
+def test_twin_comparison_fails_a_cell_without_a_twin():
+    block = netlist.read(CASES / "inc8_unknown_cell.v")
+    assert "xor_s0: XOR2_X1 has no kit twin" in twin_differences(block, netlist.read(TWIN))
+
+
+def test_twin_comparison_fails_a_pin_without_a_twin():
+    text = BLOCK.read_text().replace(".G0(c1), .X(c2)", ".G0(c1), .G2(lo), .X(c2)")
+    assert "gen_c2.G2 has no kit pin" in twin_differences(netlist.parse(text), netlist.read(TWIN))
+
+
+def test_twin_has_the_levels_and_paths_of_the_block():
+    block = block_structure()
+    twin = netlist.analyse(TWIN, kit_pins())
+    ours = {kit: cell for cell, (kit, _) in TWINS.items()}
+    assert {ours[kit]: count for kit, count in twin.count().items()} == block.count()
+    assert twin.level == block.level
+    assert twin.longest() == block.longest()
+    # critical() breaks a tie by the order of the cell's inputs, which a21o_1 lists as A1 (P1), A2 (G0), B1 (G1),
+    # so at xor_s4 the twin follows G0 through inv_c4 where the block follows G1 through and_set4
+    path, twin_path = block.critical(), twin.critical()
+    assert (len(twin_path), twin_path[0], twin_path[-1]) == (len(path), path[0], path[-1])
+    assert twin_path[:4] == path[:4] and twin_path[-2:] == path[-2:]
+
+
+def test_twin_with_supply_pins_fails_the_structure():
+    # the kit's models declare VPWR and the other supplies only under USE_POWER_PINS
+    with pytest.raises(netlist.NetlistError, match="has no pin VPWR"):
+        netlist.Structure(twin_with(".A(c7), .Y(c7_n)", ".A(c7), .Y(c7_n), .VPWR(lo)"), kit_pins())
+
+
+def test_every_vector_of_the_twin_matches_a_plus_ci(tmp_path):
+    result = check_twin(TWIN, tmp_path)
+    assert (result.vectors, result.mismatches) == (512, ())
+
+
+def test_twin_exchanged_carry_fails_where_the_block_case_does(tmp_path):
+    block = check(CASES / "inc8_swapped_carry.v", library_models(), tmp_path / "block")
+    twin = check_twin(CASES / "inc8_kit_swapped_carry.v", tmp_path / "twin")
+    assert len(twin.mismatches) == 6
+    assert twin.mismatches == block.mismatches
+
+
+def test_twin_exchanged_carry_case_differs_from_the_twin_in_one_instance():
+    twin = TWIN.read_text().splitlines()
+    case = CASES.joinpath("inc8_kit_swapped_carry.v").read_text().splitlines()
+    assert case[0].startswith("// deliberate test case")
+    changed = [(old, new) for old, new in zip(twin, case[1:]) if old != new]
+    assert len(case) == len(twin) + 1
+    assert changed == [("    sky130_fd_sc_hd__a21o_1 gen_c7 (.A1(p_6_3), .A2(c3), .B1(lo), .X(c7));",
+                        "    sky130_fd_sc_hd__a21o_1 gen_c7 (.A1(p_6_3), .A2(c1), .B1(lo), .X(c7));")]
+
+
+@pytest.mark.parametrize("defines, warning", [((), "Choosing typ expression"), (("FUNCTIONAL",), "UNIT_DELAY")])
+def test_kit_models_without_the_defines_fail(tmp_path, defines, warning):
+    with pytest.raises(CheckError, match=warning):
+        check(TWIN, kit_models(), tmp_path, "inc8_kit", defines)
+
+
+def test_twin_on_a_missing_kit_fails(tmp_path):
+    with pytest.raises(CheckError, match="nokit"):
+        check_twin(TWIN, tmp_path, kit_models(pdk="nokit"))
+
+
+def test_twin_cell_outside_the_kit_fails(tmp_path):
+    text = TWIN.read_text().replace("sky130_fd_sc_hd__a21o_1 gen_c4", "sky130_fd_sc_hd__a21o_9 gen_c4")
+    twin = tmp_path / "inc8_kit_unknown.v"
+    twin.write_text(text)
+    with pytest.raises(CheckError, match="sky130_fd_sc_hd__a21o_9"):
+        check_twin(twin, tmp_path / "run")
+
+
+def test_twin_on_the_merta_models_fails(tmp_path):
+    with pytest.raises(CheckError, match="sky130_fd_sc_hd__"):
+        check(TWIN, library_models(), tmp_path, "inc8_kit")
+
+
+# kit cells in the doc
+
+MERTA_LEF = {"merta_hd": ROOT / "lef" / "merta_hd.lef", "merta_12t": ROOT / "lef" / "merta_12t.lef"}
+SITE_WIDTHS = {"unithd": 0.46, "merta12t": 0.46}
+KIT_NAMES = [kit for kit, _ in TWINS.values()]
+
+
+def kit_lef(root=PDK_ROOT, pdk=PDK):
+    return Path(root) / pdk / "libs.ref" / KIT_LIBRARY / "lef" / f"{KIT_LIBRARY}.lef"
+
+
+def macro_sites(path, names):
+    """{macro: sites} of the named macros of a LEF, from the width of the SIZE and of the SITE."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for name, body in re.findall(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        if name not in names:
+            continue
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+[\d.]+\s*;", body, re.M)
+        site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+        if not size or not site or site.group(1) not in SITE_WIDTHS:
+            raise CheckError(f"{path}: MACRO {name} has no SIZE or no known SITE")
+        sites = float(size.group(1)) / SITE_WIDTHS[site.group(1)]
+        if abs(sites - round(sites)) > 1e-6:
+            raise CheckError(f"{path}: MACRO {name} is not a whole number of sites wide")
+        found[name] = round(sites)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CheckError(f"{path} has no MACRO {', '.join(missing)}")
+    return found
+
+
+def kit_table(kit=None):
+    kit = macro_sites(kit_lef(), KIT_NAMES) if kit is None else kit
+    ours = {library: macro_sites(path, list(TWINS)) for library, path in MERTA_LEF.items()}
+    rows = []
+    for cell, (twin, pins) in TWINS.items():
+        mapped = ", ".join(f"{pin} → {kit_pin}" for pin, kit_pin in pins.items())
+        rows.append([cell, twin.removeprefix(cells.KIT_PREFIX), mapped,
+                     str(ours["merta_hd"][cell]), str(ours["merta_12t"][cell]), str(kit[twin])])
+    return netlist.list_table(["Cell", "Kit cell", "Pins", "merta_hd sites", "merta_12t sites", "Kit sites"], rows)
+
+
+def block_sites(structure, sites):
+    return sum(sites[cell] * count for cell, count in structure.count().items())
+
+
+def test_doc_kit_table_matches_the_lefs():
+    text = DOC.read_text()
+    assert kit_table() in text
+    twin = netlist.analyse(TWIN, kit_pins())
+    sites = (block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)),
+             block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))))
+    assert f"{sites[0]} unithd sites" in text and f"{sites[1]} for inc8" in text
+
+
+def test_site_count_against_hand_count():
+    # 16 inverters of 3 sites, 13 maj3_1 of 8, 16 a21o_1 of 6 and conb_1 of 3; inc8 has GEN2_X1 at 9
+    twin = netlist.analyse(TWIN, kit_pins())
+    assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 13 * 8 + 16 * 6 + 3 == 251
+    assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))) == 16 * 3 + 13 * 8 + 16 * 9 + 3 == 299
+
+
+def test_kit_table_fails_a_missing_or_garbled_lef(tmp_path):
+    with pytest.raises(CheckError, match="cannot read"):
+        macro_sites(kit_lef(pdk="nokit"), KIT_NAMES)
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text("MACRO sky130_fd_sc_hd__inv_1\n  SIZE 1.380 BY 2.720 ;\nEND sky130_fd_sc_hd__inv_1\n")
+    with pytest.raises(CheckError, match="no SIZE or no known SITE"):
+        macro_sites(garbled, ["sky130_fd_sc_hd__inv_1"])
+    garbled.write_text("MACRO sky130_fd_sc_hd__inv_1\n  SIZE 1.400 BY 2.720 ;\n  SITE unithd ;\nEND sky130_fd_sc_hd__inv_1\n")
+    with pytest.raises(CheckError, match="whole number of sites"):
+        macro_sites(garbled, ["sky130_fd_sc_hd__inv_1"])
+    with pytest.raises(CheckError, match="no MACRO sky130_fd_sc_hd__a21o_1"):
+        macro_sites(garbled, ["sky130_fd_sc_hd__a21o_1"])
+    with pytest.raises(KeyError):
+        kit_table({"sky130_fd_sc_hd__inv_1": 3})

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block" / "inc8.v"
 MODELS = ROOT / "verilog" / "hd"
 CASES = ROOT / "tests" / "cases" / "inc8"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_MODELS = PDK_ROOT / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog" / "sky130_fd_sc_hd.v"
+KIT_CELLS = [f"sky130_fd_sc_hd__{cell}" for cell in ("inv_1", "maj3_1", "a21o_1", "conb_1")]
 
 
 def models():
@@ -89,6 +93,78 @@ def test_model_with_open_ifdef_fails():
 def test_model_read_twice_fails():
     with pytest.raises(netlist.NetlistError, match="two models"):
         netlist.read_models([MODELS / "INV_X1.v", MODELS / "INV_X1.v"])
+
+
+# kit library
+
+def test_kit_library_pins_against_the_kit_models():
+    # the pins as the functional models of sky130_fd_sc_hd.v declare them, in their order
+    pins = netlist.read_library(KIT_MODELS, KIT_CELLS, ("FUNCTIONAL",))
+    assert pins == {
+        "sky130_fd_sc_hd__inv_1": netlist.Pins(("A",), ("Y",)),
+        "sky130_fd_sc_hd__maj3_1": netlist.Pins(("A", "B", "C"), ("X",)),
+        "sky130_fd_sc_hd__a21o_1": netlist.Pins(("A1", "A2", "B1"), ("X",)),
+        "sky130_fd_sc_hd__conb_1": netlist.Pins((), ("HI", "LO")),
+    }
+    assert netlist.read_library(KIT_MODELS, KIT_CELLS) == pins
+
+
+def test_kit_library_with_power_pins():
+    pins = netlist.read_library(KIT_MODELS, ["sky130_fd_sc_hd__inv_1"], ("FUNCTIONAL", "USE_POWER_PINS"))
+    assert pins["sky130_fd_sc_hd__inv_1"] == netlist.Pins(("A", "VPWR", "VGND", "VPB", "VNB"), ("Y",))
+
+
+LIBRARY = """\
+`ifdef FUNCTIONAL
+module cell_a (Y, A);
+    output Y;
+    input  A;
+endmodule
+`else
+module cell_a (Y, B);
+    output Y;
+    input  B;
+endmodule
+`endif
+`ifndef FUNCTIONAL
+module cell_b (Y, C);
+    output Y;
+    input  C;
+endmodule
+`endif
+"""
+
+
+@pytest.mark.parametrize("defines, a_input, has_b", [(("FUNCTIONAL",), "A", False), ((), "B", True)])
+def test_library_defines_pick_the_branch(defines, a_input, has_b):
+    assert netlist.library_pins(LIBRARY, ["cell_a"], defines=defines)["cell_a"] == netlist.Pins((a_input,), ("Y",))
+    if has_b:
+        assert netlist.library_pins(LIBRARY, ["cell_b"], defines=defines)["cell_b"] == netlist.Pins(("C",), ("Y",))
+    else:
+        with pytest.raises(netlist.NetlistError, match="no model of cell_b"):
+            netlist.library_pins(LIBRARY, ["cell_b"], defines=defines)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIBRARY + "module cell_a (Y, A);\n    output Y;\n    input  A;\nendmodule\n", "cell_a has two models"),
+    (LIBRARY.replace("`else", "`elsif USE_POWER_PINS"), "`elsif is not supported"),
+    (LIBRARY.replace("`ifdef FUNCTIONAL", "`ifdef"), "`ifdef names no macro"),
+    (LIBRARY.rsplit("`endif", 1)[0], "`ifdef is not closed"),
+    (LIBRARY.replace("input  A;", "input  [1:0] A;"), "bus pins"),
+])
+def test_garbled_library_fails(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.library_pins(text, ["cell_a", "cell_b"], defines=("FUNCTIONAL",))
+
+
+def test_kit_library_without_the_cell_fails():
+    with pytest.raises(netlist.NetlistError, match="no model of sky130_fd_sc_hd__a21o_9"):
+        netlist.read_library(KIT_MODELS, ["sky130_fd_sc_hd__a21o_1", "sky130_fd_sc_hd__a21o_9"], ("FUNCTIONAL",))
+
+
+def test_missing_kit_library_fails():
+    with pytest.raises(netlist.NetlistError, match="cannot read cell library .*nokit"):
+        netlist.read_library(PDK_ROOT / "nokit" / "sky130_fd_sc_hd.v", KIT_CELLS)
 
 
 # structure
