@@ -26,6 +26,7 @@ KIT_TWINS = {
 
 # tie cells, with the level that each output holds
 TIES = {"TIE": (("HI", 1), ("LO", 0))}
+KIT_TIES = {KIT_PREFIX + "conb_1": (("HI", 1), ("LO", 0))}
 
 BALANCED_PCT = 15.0
 
@@ -81,7 +82,7 @@ def cell_spec(name):
 def tie_levels(name):
     """{output: level} of a tie cell."""
     try:
-        return dict(TIES[name])
+        return dict({**TIES, **KIT_TIES}[name])
     except KeyError:
         raise CellError(f"{name} is not a tie cell") from None
 

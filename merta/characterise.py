@@ -11,7 +11,7 @@ from pathlib import Path
 
 from merta import lef, liberty, rules, threshold
 from merta import cells as cell_table
-from merta.cells import SUPPLIES, CellError, arcs, cell_spec, unate
+from merta.cells import SUPPLIES, CellError, arcs, cell_spec, tie_levels, tie_ports, unate
 from merta.spice import (Corner, SpiceError, control, delay_measure, echo, full_ramp, parse, pulse, run_all,
                          slew_measure, subcircuits)
 
@@ -36,7 +36,7 @@ KIT_NETLISTS = ROOT / "build" / "timing" / "kit" / "extracted"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
     "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 KIT_LOGIC_CELLS = tuple(cell_table.kit_twin(cell) for cell in LOGIC_CELLS)
-KIT_TIES = {cell_table.KIT_PREFIX + "conb_1": (("HI", 1), ("LO", 0))}
+KIT_TIES = cell_table.KIT_TIES
 TIES = {**cell_table.TIES, **KIT_TIES}
 
 # The grid spans the kit's slews and X1 loads and holds 0.1 ns and four INV_X1 inputs. Its points lie
@@ -165,17 +165,6 @@ def function_text(spec):
 def when_text(spec, vector):
     return "&".join(pin if value else f"!{pin}" for pin, value in spec.pins(vector).items())
 
-
-def tie_levels(name):
-    """{output: level} of a tie cell."""
-    try:
-        return dict(TIES[name])
-    except KeyError:
-        raise CellError(f"{name} is not a tie cell") from None
-
-
-def tie_ports(name):
-    return SUPPLIES + tuple(tie_levels(name))
 
 
 def load_netlist(cell, folder=NETLISTS):

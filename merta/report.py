@@ -149,12 +149,13 @@ def run_name(report, tree):
 
 
 def tree_name(root=ROOT):
-    """The commit that the run's sources came from, and whether the tree differed from it."""
+    """The commit that the run's sources came from, and whether the tree differed from it; git is asked not
+    to refresh its index, so a report written beside other jobs takes no lock."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot read the commit: {error}") from None
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from merta import cells, liberty, netlist, spice
 from merta.benches import common, static
+from merta.report import ReportError, tree_name as commit_name
 from merta.characterise import CORNERS, KIT, KIT_LEF, KIT_NETLISTS, KIT_TIES, RESOLVED_W
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1036,15 +1037,10 @@ def definitions(results):
 
 
 def tree_name(root=ROOT):
-    """The commit of the tree, and whether it differs from it; git is asked not to refresh its index."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TimingError(f"cannot read the commit: {error}") from None
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+        return commit_name(root)
+    except ReportError as error:
+        raise TimingError(str(error)) from None
 
 
 def render(results, tree):
