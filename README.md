@@ -11,7 +11,8 @@ Two libraries are made from one set of sources:
 
 ## Fresh machine
 
-    make          # builds both libraries' views into build/: netlists, 12t layouts, LEF, extraction, Liberty, Verilog
+    make          # builds both libraries' views into build/ (netlists, 12t layouts, LEF, extraction, Liberty,
+                  # Verilog), routes inc8 in both libraries and as a kit twin, and times the three blocks
     make test     # pytest, then signoff on every configuration
 
 Other targets are run by hand after a change of design:
@@ -27,6 +28,7 @@ Other targets are run by hand after a change of design:
 | `make lib-12t lib-12t-commit` | characterises the extracted merta_12t cells at tt and ss and copies the Liberty into lib/ |
 | `make verilog-12t verilog-12t-commit` | rewrites the Verilog models from lib/merta_12t__tt.lib and copies them into verilog/12t/ |
 | `make cells-report` | runs `signoff run signoff/merta_hd.toml` and rewrites reports/cells.md from that run |
+| `make inc8-report` | times the three routed incrementers (`make block timing`, part of `make`) and rewrites reports/inc8.md |
 | `make fixtures REFERENCES=DIR` | extracts the bearing-set fixture from the papers' text in DIR |
 
 `.ci/run` installs what these need (a Python 3.11 venv in build/venv with the pinned test packages, and `make`, `patch`, `git` and Icarus Verilog from Debian where missing) and runs `make test`.
