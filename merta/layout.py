@@ -520,7 +520,75 @@ def single(netlist, model, devices=None):
 
 
 def draw_ratio(netlist, frame):
-    """Comparator (n inputs and delta from cmp to VGND, p inputs from VPWR to cmp) and output inverter."""
+    """Comparator (n inputs and delta from cmp to VGND, p inputs from VPWR to cmp) and output inverter.
+
+    An even count of p fingers ends on the inverter's first VPWR contact. Where a long delta device
+    holds the inverter far to the right, that leaves a long run of p diffusion in series with the
+    last p input, so the strip then gets a VPWR contact of its own, as long as the cell grows no wider."""
+    joined, gap = ratio_plan(netlist, frame, own_end=False)
+    drawn = joined.finish(netlist)
+    if gap is None or not own_end_pays(gap(), frame.process):
+        return drawn
+    ended, _ = ratio_plan(netlist, frame, own_end=True)
+    return narrower(drawn, ended.finish(netlist))
+
+
+def own_end_pays(gap, process):
+    return gap >= 2 * process.diff_extension
+
+
+def narrower(joined, ended):
+    return ended if ended.width <= joined.width else joined
+
+
+def delta_stack(cell, devices):
+    """The delta units in series order from cmp to VGND."""
+    order, net, rest = [], COMPARATOR, list(devices)
+    while rest:
+        found = [device for device in rest if net in (device.drain, device.source)]
+        if len(found) != 1:
+            break
+        order.append(found[0])
+        rest.remove(found[0])
+        net = other_end(found[0], net)
+    if rest or net != "VGND":
+        names = ", ".join(device.instance for device in devices)
+        raise LayoutError(f"{cell}: the delta devices ({names}) do not join cmp to VGND in one series chain")
+    return order
+
+
+def stack_shapes(plan, part, units, pad):
+    """Series units of one gate net along the strip, relative to the centre of the whole stack.
+
+    Bare diffusion one poly overhang long joins each unit to the next, and a poly bridge over it joins
+    their gates, so that only the first unit needs a gate contact. The bridge lies between the band and
+    the gate contact row, where it keeps the pad row free for the p inputs above the stack."""
+    process, strip, (bottom, top) = plan.process, part.strip, part.span
+    joint = stack_joint(process)
+    bridge = top + process.poly_diff_spacing, top + process.poly_diff_spacing + process.poly_width
+    left = -(part.finger.l // 2)
+    shapes = []
+    for index, unit in enumerate(units):
+        centre = left + unit.l // 2
+        piece = Part("gate", strip, part.net, finger=unit, span=part.span)
+        shapes += [shape.moved(centre) for shape in
+                   gate_shapes(plan, [piece], part.net, pad=pad - centre if index == 0 else None)]
+        left += unit.l
+        if index < len(units) - 1:
+            shapes.append(Shape("ndiff", left, bottom, left + joint, top, "", frozenset({strip.name})))
+            shapes.append(Shape("poly", left - process.poly_width, bridge[0], left + joint + process.poly_width,
+                                bridge[1], part.net))
+            left += joint
+    return shapes
+
+
+def stack_joint(process):
+    return max(process.poly_spacing, process.diff_extension)
+
+
+def ratio_plan(netlist, frame, own_end):
+    """The ratio cell's plan, and the length of p diffusion left between the last p gate and the
+    inverter's VPWR contact once it is placed (None where the p strip does not end there)."""
     process = frame.process
     devices = split(netlist, frame)
     cell = netlist.cell
@@ -529,19 +597,28 @@ def draw_ratio(netlist, frame):
     n_inputs = [device for device in netlist.devices if device.model == NFET
                 and device not in inverting + delta]
     p_inputs = [device for device in netlist.devices if device.model == PFET and device not in inverting]
-    if len(delta) != 1 or len(n_inputs) != 1 or len(p_inputs) != 2 or len(inverting) != 2:
-        raise LayoutError(f"{cell}: the plan draws one n input, two p inputs, one delta device and an "
-                          f"output inverter; the netlist has {len(n_inputs)}, {len(p_inputs)}, {len(delta)} "
-                          f"and {len(inverting)} devices on cmp")
-    for device in n_inputs + delta:
+    if not delta or len(n_inputs) != 1 or len(p_inputs) != 2 or len(inverting) != 2:
+        raise LayoutError(f"{cell}: the plan draws one n input, two p inputs, a delta device or a series stack "
+                          f"of them and an output inverter; the netlist has {len(n_inputs)}, {len(p_inputs)}, "
+                          f"{len(delta)} and {len(inverting)} devices on cmp")
+    for device in n_inputs:
         if other_end(device, "VGND") != COMPARATOR:
             raise LayoutError(f"{cell}: {device.instance} does not join cmp to VGND")
+    delta = delta_stack(cell, delta)
+    inner = {net for device in delta for net in (device.drain, device.source)} - {COMPARATOR, "VGND"}
+    for device in netlist.devices:
+        if device not in delta and inner & {device.drain, device.gate, device.source}:
+            raise LayoutError(f"{cell}: {device.instance} reaches inside the delta stack")
     for device in p_inputs:
         if other_end(device, "VPWR") != COMPARATOR:
             raise LayoutError(f"{cell}: {device.instance} does not join VPWR to cmp")
-    if len(devices[delta[0].instance]) != 1:
-        raise LayoutError(f"{cell}: {delta[0].instance} needs {len(devices[delta[0].instance])} fingers; "
-                          f"the plan draws the delta device as one")
+    for device in delta:
+        if len(devices[device.instance]) != 1:
+            raise LayoutError(f"{cell}: {device.instance} needs {len(devices[device.instance])} fingers; "
+                              f"the plan draws each delta device as one")
+    units = [devices[device.instance][0] for device in delta]
+    if len({unit.w for unit in units}) != 1:
+        raise LayoutError(f"{cell}: the delta units differ in width; the plan draws a stack at one width")
     n_out, p_out = single(netlist, NFET, inverting), single(netlist, PFET, inverting)
     output = other_end(n_out, "VGND")
 
@@ -573,11 +650,18 @@ def draw_ratio(netlist, frame):
     n_pad = clear_right(process, pieces[0].l)
     plan.label(n_inputs[0].gate, lambda: input_columns[0].x + n_pad, frame.pad)
 
-    # delta, its gate contact tied up to the next VPWR contact
-    finger = devices[delta[0].instance][0]
+    # delta, its gate contact tied up to the next VPWR contact; a stack is one column, so that the p
+    # inputs can still start over its left end
+    finger = units[0]
+    if len(units) > 1:
+        length = sum(unit.l for unit in units) + stack_joint(process) * (len(units) - 1)
+        finger = Finger("+".join(unit.device for unit in units), NFET, finger.w, length)
     gate = plan.gate(n_strip, finger, "VPWR")
     delta_pad = -(finger.l // 2) + process.poly_width - process.licon // 2 - process.poly_licon_enclosure
-    delta_column = plan.gates("delta", [gate], "VPWR", pad=delta_pad)
+    if len(units) > 1:
+        delta_column = plan.add("delta", [gate], lambda gate=gate: stack_shapes(plan, gate, units, delta_pad))
+    else:
+        delta_column = plan.gates("delta", [gate], "VPWR", pad=delta_pad)
     delta_column.anchor = delta_pad
     tie = plan.contact(p_strip, "VPWR", rail=True, reach=frame.pad)
     tie_column = plan.contacts("tie", [tie])
@@ -603,7 +687,7 @@ def draw_ratio(netlist, frame):
             if place % 2:
                 part = plan.contact(p_strip, COMPARATOR, reach=lane)
                 comparator_columns.append(plan.contacts(f"p{place}", [part]))
-            elif place < total:
+            elif place < total or own_end:
                 plan.contacts(f"p{place}", [plan.contact(p_strip, "VPWR", rail=True)])
         position += len(pieces)
         if len(columns) > 1:
@@ -611,15 +695,19 @@ def draw_ratio(netlist, frame):
         index, offset = contact
         plan.label(device.gate, lambda column=columns[index], offset=offset: column.x + offset, frame.pad)
     # an even count of p fingers ends on VPWR, which the inverter's first rail contact gives
-    if total % 2:
+    gap = None
+    if total % 2 or own_end:
         p_strip = plan.strip("p")
+    else:
+        last = len(p_strip.items) - 1
+        gap = lambda strip=p_strip, last=last: side(strip.items[last + 1], "left") - side(strip.items[last], "right")
 
     pad, out = inverter(plan, n_strip, p_strip, devices[n_out.instance], devices[p_out.instance],
                         COMPARATOR, output, reach=lane)
     plan.wire(COMPARATOR, lambda: comparator_columns[0].x, pad, lane)
     plan.label(COMPARATOR, lambda: comparator_columns[0].x, lane)
     plan.label(output, out, frame.pad)
-    return plan.finish(netlist)
+    return plan, gap
 
 
 def vpwr_side(position):

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from merta import geometry, layout, lef, magfile, placer, rules, schematic
+from collections import Counter
+
+from merta import geometry, layout, lef, magfile, placer, retarget, rules, schematic
 from merta.magfile import Rect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,6 +136,118 @@ def test_fewer_schematic_fingers_than_the_row_needs_are_refused():
 def test_schematic_fingers_off_the_grid_are_refused():
     with pytest.raises(layout.LayoutError, match="3 equal"):
         layout.fingers(pfet(1000, 3), 865)
+
+
+# long channels
+
+LONG = [("long", "MAJ3_X1", 17), ("long", "GEN2_X1", 18), ("long/stacked", "MAJ3_X1", 17)]
+
+
+def long_case(sizing, cell):
+    netlist = case_netlist(sizing, cell)
+    return netlist, layout.draw_netlist(netlist)
+
+
+def gates_on(cell, net, layer="scnmos"):
+    names = geometry.nets(cell)
+    return sorted((rect for rect in cell.layer(layer) if names[rect] == net), key=lambda rect: rect.x0)
+
+
+@pytest.mark.parametrize("sizing, cell, sites", LONG)
+def test_long_channels_are_drawn_as_the_netlist_gives_them(sizing, cell, sites):
+    netlist, made = long_case(sizing, cell)
+    drawn = reread(made)
+    wanted = Counter((finger.model, finger.w, finger.l, device.gate) for device in netlist.devices
+                     for finger in layout.fingers(device, LIMITS[device.model]))
+    assert Counter(geometry.check_devices(drawn, netlist, LIMITS)) == wanted
+    assert set(geometry.check_channels(drawn, rules.HD)) == {channel.name for channel in rules.HD.channels}
+    geometry.check_hvtp(drawn, made.width, rules.HD.nwell.top, FRAME.process.hvtp_width,
+                        FRAME.process.hvtp_gate_spacing)
+    assert made.width == sites * rules.HD.site_width
+
+
+@pytest.mark.parametrize("sizing, cell, sites", LONG)
+def test_long_channels_survive_the_retargeter(sizing, cell, sites):
+    source = reread(long_case(sizing, cell)[1])
+    target = retarget.retarget(source, "12t")
+    assert Counter(geometry.devices(target)) == Counter(geometry.devices(source))
+    assert target.properties["FIXED_BBOX"].split()[2] == source.properties["FIXED_BBOX"].split()[2]
+
+
+def test_long_maj3_width_matches_a_hand_count_of_the_n_row():
+    # margin, VGND contact, C, cmp contact, delta, VGND contact, inverter gate, X contact, margin
+    process = FRAME.process
+    end = process.licon_gate_spacing + process.licon + process.diff_licon_end
+    between = 2 * process.licon_gate_spacing + process.licon
+    row = 2 * process.margin("diff") + 2 * end + 2 * between + 2000 + 4000 + 150
+    assert row == 7510
+    _, made = long_case("long", "MAJ3_X1")
+    assert made.width == -(-row // rules.HD.site_width) * rules.HD.site_width
+
+
+def test_stacked_delta_units_share_bare_diffusion_and_one_gate_net():
+    drawn = reread(long_case("long/stacked", "MAJ3_X1")[1])
+    first, second = [gate for gate in gates_on(drawn, "VPWR") if gate.x1 - gate.x0 == 2000]
+    joint = [rect for rect in drawn.layer("ndiff") if rect.x0 == first.x1 and rect.x1 == second.x0]
+    assert len(joint) == 1 and joint[0].x1 - joint[0].x0 == FRAME.process.diff_extension
+    contacts = [rect for rect in drawn.layer("ndiffc") if rect.x1 > first.x1 and rect.x0 < second.x0]
+    assert contacts == []
+    names = geometry.nets(drawn)
+    assert len([rect for rect in drawn.layer("polycont") if names[rect] == "VPWR"]) == 1
+
+
+def test_long_p_strip_ends_on_its_own_vpwr_contact():
+    drawn = reread(long_case("long", "MAJ3_X1")[1])
+    last = gates_on(drawn, "B", "scpmos")[-1]
+    names = geometry.nets(drawn)
+    beside = {names[rect] for rect in drawn.layer("pdiffc") if 0 < rect.x0 - last.x1 < 2 * FRAME.process.licon}
+    assert beside == {"VPWR"}
+
+
+def test_short_p_strip_still_ends_on_the_inverter_contact():
+    made = layout.draw_netlist(schematic.read("MAJ3_X1", ROOT))
+    drawn = reread(made)
+    last = gates_on(drawn, "B", "scpmos")[-1]
+    inverter = gates_on(drawn, "cmp", "scpmos")[0]
+    contacts = [rect for rect in drawn.layer("pdiffc") if last.x1 < rect.x0 < inverter.x0]
+    assert len({rect.x0 for rect in contacts}) == 1
+
+
+@pytest.mark.parametrize("gap, own", [(2 * FRAME.process.diff_extension - 5, False),
+                                      (2 * FRAME.process.diff_extension, True)])
+def test_own_end_contact_threshold(gap, own):
+    assert layout.own_end_pays(gap, FRAME.process) == own
+
+
+@pytest.mark.parametrize("joined, ended, chosen", [(4, 5, "joined"), (5, 4, "ended"), (4, 4, "ended")])
+def test_own_end_is_kept_only_where_the_cell_grows_no_wider(joined, ended, chosen):
+    drawn = {name: layout.Drawn(name, [], width * rules.HD.site_width, [], {})
+             for name, width in (("joined", joined), ("ended", ended))}
+    assert layout.narrower(drawn["joined"], drawn["ended"]).name == chosen
+
+
+STACKED = (CASES / "long" / "stacked" / "MAJ3_X1.spice").read_text()
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (("XMND2 delta VPWR VGND", "XMND2 delta VPWR VPWR"), "one series chain"),
+    (("XMND2 delta VPWR VGND", "XMND2 cmp VPWR VGND"), "one series chain"),
+    (("XMPA cmp A VPWR", "XMPA delta A VPWR"), "reaches inside the delta stack"),
+    (("XMND2 delta VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=2.0 W=0.42",
+      "XMND2 delta VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=2.0 W=0.5"), "differ in width"),
+    (("XMND2 delta VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=2.0 W=0.42 nf=1",
+      "XMND2 delta VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=2.0 W=0.84 nf=2"), "each delta device as one"),
+])
+def test_ratio_plan_refuses_a_delta_stack_it_cannot_draw(change, complaint):
+    assert change[0] in STACKED
+    with pytest.raises(layout.LayoutError, match=complaint):
+        layout.draw_netlist(schematic.parse(STACKED.replace(*change), "MAJ3_X1"))
+
+
+def test_ratio_plan_refuses_a_netlist_without_delta():
+    text = "\n".join(line for line in STACKED.splitlines() if not line.startswith("XMND"))
+    with pytest.raises(layout.LayoutError, match="a delta device or a series stack"):
+        layout.draw_netlist(schematic.parse(text, "MAJ3_X1"))
 
 
 # tie

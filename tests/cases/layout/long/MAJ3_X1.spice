@@ -1,0 +1,10 @@
+* hand-written: MAJ3_X1 at the long-channel DC probe of issue 11, output inverter as committed
+.subckt MAJ3_X1 A B C VGND VNB VPB VPWR X
+*.PININFO A:I B:I C:I VGND:B VNB:B VPB:B VPWR:B X:O
+XMPA cmp A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMPB cmp B VPWR VPB sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 m=1
+XMNC cmp C VGND VNB sky130_fd_pr__nfet_01v8 L=2.0 W=0.42 nf=1 m=1
+XMND cmp VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=4.0 W=0.42 nf=1 m=1
+XMNO X cmp VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
+XMPO X cmp VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.80 nf=1 m=1
+.ends
