@@ -86,6 +86,13 @@ information. GEN2_X1 decides correctly at all fifteen, with 291 mV at worst
 and fs 100 °C together, because the k spread between them is wider than 2:1.
 Each of these corners stands on ``signoff/pending``.
 
+The same report holds a study of long channels for the least static current
+(``python3 -m merta.sizing study``). For MAJ3_X1 it finds a point at 82 µA
+largest static current at tt, no slower than maj3_1 in the same bench. No
+GEN2_X1 point is both at 100 µA or less and no slower than a21o_1. Neither
+output inverter sizing nor matched channel lengths kept MAJ3_X1 correct at sf
+−40 °C. The study's sizes are not applied to the schematics yet.
+
 Layout
 ------
 

@@ -99,8 +99,13 @@ def run(deck, folder, name):
     """Run one deck in batch mode on one thread and return its stdout."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # the kit's ngspice setting: models are binned by the width of one finger
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # the kit's ngspice setting: models are binned by the width of one finger. Jobs that share a folder
+    # would otherwise let ngspice read the file half written, so it is renamed into place.
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        partial = folder / f".spiceinit.{os.getpid()}.{name}"
+        partial.write_text(SPICEINIT)
+        os.replace(partial, init)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")

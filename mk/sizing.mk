@@ -6,4 +6,5 @@ sizing: netlists
 	$(PYTHON) -m merta.sizing sweep
 	$(PYTHON) -m merta.sizing apply
 	$(MAKE) netlists
+	$(PYTHON) -m merta.sizing study
 	$(PYTHON) -m merta.sizing report

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from merta import cells, rules, sizing, spice
+from merta import cells, frontplot, rules, sizing, spice
 from merta.sizing import Point, SizingError
 from merta.spice import SpiceError
 
@@ -454,6 +454,7 @@ def test_unknown_screen_corner_fails():
 # broken inputs of report and apply
 
 SUMMARY = CASES / "sweep.json"
+STUDY = CASES / "study.json"
 ORIGINAL_REPORT = "# Sizing\n\nthe report as it stood\n"
 
 
@@ -463,6 +464,7 @@ def inputs(tmp_path, monkeypatch):
     runs = tmp_path / "runs"
     runs.mkdir()
     (runs / "sweep.json").write_text(SUMMARY.read_text())
+    (runs / "study.json").write_text(STUDY.read_text())
     choice = tmp_path / "sizing_choice.toml"
     choice.write_text(sizing.CHOICE.read_text())
     schematics = tmp_path / "xschem"
@@ -485,7 +487,7 @@ def inputs(tmp_path, monkeypatch):
         raise AssertionError("a broken input reached the simulation")
     monkeypatch.setattr(sizing, "run_batches", no_simulation)
     monkeypatch.setattr(sizing, "measure_delta_weights", no_simulation)
-    return {"summary": runs / "sweep.json", "choice": choice, "schematics": schematics, "netlists": netlists,
+    return {"summary": runs / "sweep.json", "study": runs / "study.json", "choice": choice, "schematics": schematics, "netlists": netlists,
             "report": report}
 
 
@@ -795,3 +797,238 @@ def test_report_is_replaced_whole_or_not_at_all(inputs, monkeypatch):
     assert report.read_text() == text
     assert "| tt | 250 (011) | 250 (011) | 250 (011) |" in text
     assert sorted(path.name for path in report.parent.glob("sizing.md*")) == ["sizing.md"]
+
+
+# long-channel study: choice and front
+
+def study_entry(static_max, delay, cell_pct=5.0, dv_tt=200.0, dv_ss=200.0, **point):
+    return {"point": dict({"wn": 420, "wp": 420, "ln": 1000, "ld": 2000, "won": 420, "wop": 600}, **point),
+            "static_max": static_max, "static_mean": 20.0, "delay": delay, "cell_pct": cell_pct,
+            "arc_pct": 50.0, "worst_arc": "A", "least_dv": {"tt": dv_tt, "ss": dv_ss}}
+
+
+def test_choice_picks_the_least_current_in_either_order():
+    low = study_entry(40.0, 300.0)
+    high = study_entry(90.0, 200.0)
+    assert sizing.choose_least_current([low, high], 320.0) is low
+    assert sizing.choose_least_current([high, low], 320.0) is low
+
+
+def test_equal_currents_go_to_the_faster_in_either_order():
+    slow = study_entry(40.0, 300.0)
+    fast = study_entry(40.0, 250.0)
+    assert sizing.choose_least_current([slow, fast], 320.0) is fast
+    assert sizing.choose_least_current([fast, slow], 320.0) is fast
+
+
+@pytest.mark.parametrize("change", [
+    {"delay": 320.1}, {"dv_tt": 99.9}, {"dv_ss": 99.9}, {"cell_pct": 15.01},
+])
+def test_a_point_just_past_a_bound_is_refused(change):
+    figures = dict({"delay": 320.0, "dv_tt": 100.0, "dv_ss": 100.0, "cell_pct": 15.0})
+    on_bound = study_entry(10.0, **figures)
+    figures.update(change)
+    past = study_entry(5.0, **figures)
+    fallback = study_entry(80.0, 100.0)
+    assert sizing.choose_least_current([past, on_bound, fallback], 320.0) is on_bound
+    assert sizing.choose_least_current([past], 320.0) is None
+
+
+def test_front_keeps_only_points_that_nothing_beats():
+    entries = [study_entry(50.0, 300.0), study_entry(80.0, 200.0), study_entry(90.0, 250.0),
+               study_entry(30.0, 400.0), study_entry(10.0, 100.0, cell_pct=20.0)]
+    front = sizing.pareto_front(entries)
+    assert [(entry["delay"], entry["static_max"]) for entry in front] == [(200.0, 80.0), (300.0, 50.0),
+                                                                           (400.0, 30.0)]
+    assert sizing.pareto_front(list(reversed(entries))) == front
+
+
+@pytest.mark.parametrize("entries, message", [
+    ([], "no points"),
+    ("front", "no points"),
+    ([{"static_max": 4.0}], "lacks a figure"),
+    ([study_entry(float("nan"), 200.0)], "where a number belongs"),
+    ([study_entry("40", 200.0)], "where a number belongs"),
+    ([study_entry(40.0, 0.0)], "not above 0"),
+    ([study_entry(40.0, 200.0, cell_pct=30.0)], "no point keeps"),
+])
+def test_empty_or_garbled_front_fails(entries, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.pareto_front(entries)
+
+
+@pytest.mark.parametrize("bound", [0.0, float("inf"), None, "320"])
+def test_bad_delay_bound_fails(bound):
+    with pytest.raises(SizingError, match="delay bound"):
+        sizing.choose_least_current([study_entry(40.0, 200.0)], bound)
+
+
+def test_study_point_lengths_reach_the_devices():
+    point = Point(420, 700, 1000, 4000, 650, 1000, 300, 500)
+    sized = sizing.sizes("MAJ3_X1", point)
+    assert sized["MPA"] == (700, 300, 1) and sized["MPB"] == (700, 300, 1)
+    assert sized["MNC"] == (420, 1000, 1)
+    assert sized["MND"] == (420, 4000, 1)
+    assert sized["MNO"] == (650, 500, 1) and sized["MPO"] == (1000, 500, 2)
+    assert sizing.point_from_sizes("MAJ3_X1", sized) == point
+    assert sizing.knob_text("MAJ3_X1", point) == ("W_n 0.42, W_p 0.7, L_p 0.3, L_n 1, L_d 4, out n 0.65, "
+                                                  "out p 1, out L 0.5")
+    assert "L_p" not in sizing.knob_text("MAJ3_X1", Point(420, 700, 1000, 4000, 650, 1000))
+
+
+# front plot
+
+def test_front_plot_marks_the_points():
+    text = frontplot.front_svg("MAJ3_X1", [(300.0, 50.0), (200.0, 80.0)], [("chosen", 300.0, 50.0, "green"),
+                               ("today", 221.0, 224.0, "red")], "delay (ps)", "current (uA)",
+                               [("maj3_1", 321.0, "grey")])
+    assert text.startswith(f"<!-- {frontplot.GENERATED} -->\n<svg ") and text.rstrip().endswith("</svg>")
+    assert text.count("<circle") == 2
+    assert ">chosen</text>" in text and ">today</text>" in text and ">maj3_1</text>" in text
+
+
+@pytest.mark.parametrize("front, message", [
+    ([], "no points"),
+    ([(300.0,)], "not an"),
+    ([(300.0, float("inf"))], "where a number belongs"),
+    ([(True, 40.0)], "where a number belongs"),
+])
+def test_empty_or_garbled_plot_fails(front, message):
+    with pytest.raises(frontplot.PlotError, match=message):
+        frontplot.front_svg("MAJ3_X1", front, [], "x", "y")
+
+
+def test_ticks_cover_the_range():
+    values = frontplot.ticks(0.0, 235.2)
+    assert values[0] <= 0.0 and values[-1] >= 235.2
+    assert len(values) <= 8
+
+
+# long-channel study: runs
+
+def test_a_failing_point_costs_only_its_own_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    spec = sizing.cell_spec("MAJ3_X1")
+    netlist = sizing.load_netlist("MAJ3_X1")
+    inverter = sizing.load_netlist("INV_X1")
+    points = [Point(420, 420, 150 + 10 * index, 500, 420, 600) for index in range(7)]
+    slow = points[4]
+    delays = [(100.0 + index, 110.0 + index) for index in range(len(spec.inputs) * 2)]
+    decks = []
+
+    def fake_run(deck, folder, name):
+        marker = f"maj3_x1_mnc_l={sizing.rules.um(slow.ln):g}"
+        count = deck.count("\nop") + deck.count("\ntran ")
+        decks.append(name)
+        if marker + "\n" in deck + "\n" or marker + " " in deck:
+            raise SpiceError("measure m0_0_r trig(TARG) : out of interval")
+        names = [line.split('"')[1].split(" = ")[0] for line in deck.splitlines() if line.startswith("echo \"p")]
+        return "\n".join(f"{name} = {1e-12 * (100 + int(name.split('_')[1][1:]))}" for name in names)
+
+    monkeypatch.setattr(sizing.spice, "run", fake_run)
+    monkeypatch.setattr(sizing, "DECK_POINTS", 4)
+    found = sizing.isolated_delays(spec, netlist, inverter, None, points, sizing.CORNERS[0], "probe")
+    assert len(found) == len(points)
+    assert isinstance(found[4], str) and "out of interval" in found[4]
+    assert all(not isinstance(item, str) for number, item in enumerate(found) if number != 4)
+    assert len(found[0]) == len(sizing.arcs(spec))
+
+
+def kit_second_deck(inverter_netlist):
+    """Arc C (A=1 B=0) of the kit's maj3_1 into four INV_X1 loads, from the kit's netlist as included."""
+    ramp = 1e3 * 0.1 / 0.6
+    lines = [
+        "maj3_1 arc C, second deck",
+        f".lib {spice.MODEL_LIBRARY} tt",
+        ".temp 25",
+        f".include {sizing.KIT_NETLIST}",
+        f".include {inverter_netlist}",
+        "vdd vdd 0 1.8",
+        f"vc c 0 pwl(0 0 0.1n 0 {0.1 + ramp / 1e3:.6f}n 1.8 1.4n 1.8 {1.4 + ramp / 1e3:.6f}n 0)",
+        "xarc vdd 0 c 0 0 vdd vdd x sky130_fd_sc_hd__maj3_1",
+    ]
+    lines += [f"xload{index} x 0 0 vdd vdd load{index} INV_X1" for index in range(4)]
+    body = ["set num_threads=1", "tran 1p 2.8n 0 10p",
+            "meas tran rise_delay trig v(c) val=0.9 rise=1 targ v(x) val=0.9 rise=1",
+            "meas tran fall_delay trig v(c) val=0.9 fall=1 targ v(x) val=0.9 fall=1",
+            "echo \"output_rise = $&rise_delay\"", "echo \"output_fall = $&fall_delay\"",
+            f"echo \"{spice.END_MARK} = 1\""]
+    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
+
+
+def test_kit_delays_against_second_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    inverter = sizing.load_netlist("INV_X1")
+    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ours = pool.submit(sizing.kit_delays, "MAJ3_X1", inverter, inverter_size)
+        second = pool.submit(spice.run, kit_second_deck(sizing.NETLISTS / "INV_X1.spice"), tmp_path / "second",
+                             "second")
+        delays = ours.result()
+        values = spice.parse(second.result(), ["output_rise", "output_fall"])
+    spec = sizing.cell_spec("MAJ3_X1")
+    pin, side = CROSS_ARC
+    number, = [n for n, arc in enumerate(sizing.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
+    rise, fall = delays[number]
+    second_rise, second_fall = 1e12 * values["output_rise"], 1e12 * values["output_fall"]
+    assert abs(second_rise - second_fall) > 0.2 * second_rise
+    assert rise == pytest.approx(second_rise, rel=0.03)
+    assert fall == pytest.approx(second_fall, rel=0.03)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such kit netlist"),
+    ("", "kit netlist is empty"),
+    (".subckt sky130_fd_sc_hd__maj3_1 A B C VGND VNB VPB VPWR X\nX0 a b c d e\n", "has no .ends"),
+    (".subckt sky130_fd_sc_hd__maj3_1 A B VGND VNB VPB VPWR X\n.ends\n", "has ports"),
+    (".subckt sky130_fd_sc_hd__nokit A\n.ends\n", "no .subckt sky130_fd_sc_hd__maj3_1"),
+])
+def test_missing_or_garbled_kit_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "nokit.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        sizing.kit_subcircuit("sky130_fd_sc_hd__maj3_1", path)
+
+
+# study summary as the report reads it
+
+def test_missing_study_fails_the_report(inputs, capsys):
+    inputs["study"].unlink()
+    report_fails(inputs, capsys, "no such study summary")
+
+
+def test_empty_study_fails_the_report(inputs, capsys):
+    inputs["study"].write_text("")
+    report_fails(inputs, capsys, "study summary is empty")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["cells"].pop("GEN2_X1"), "has no GEN2_X1"),
+    (lambda data: data["cells"]["MAJ3_X1"]["kit"].update(delay="fast"), "kit.delay is not a number"),
+    (lambda data: data["cells"]["MAJ3_X1"].update(front=[]), "front is not a list with items"),
+    (lambda data: data["cells"]["MAJ3_X1"]["front"][0].update(delay=-1.0), "not above 0"),
+    (lambda data: data["cells"]["MAJ3_X1"]["entries"][0]["least_dv"].pop("sf_m40"), "has no sf_m40"),
+])
+def test_garbled_study_fails_the_report(inputs, capsys, change, message):
+    data = json.loads(STUDY.read_text())
+    change(data)
+    inputs["study"].write_text(json.dumps(data))
+    report_fails(inputs, capsys, message)
+
+
+def test_cut_study_fails_the_report(inputs, capsys):
+    text = STUDY.read_text()
+    inputs["study"].write_text(text[:len(text) // 2])
+    report_fails(inputs, capsys, "not valid JSON")
+
+
+def test_study_renders_front_choice_and_corners(tmp_path):
+    studied = sizing.read_study(STUDY)
+    plots = {cell: sizing.write_front(cell, studied["cells"][cell], tmp_path).name for cell in sizing.LAYOUT}
+    text = "\n".join(sizing.render_study(studied, plots))
+    for cell in sizing.LAYOUT:
+        assert f"![front of {cell}](sizing_front_{cell}.svg)" in text
+        assert (tmp_path / f"sizing_front_{cell}.svg").read_text().startswith(f"<!-- {frontplot.GENERATED} -->\n<svg ")
+    assert text.count("| process | -40 C | 25 C | 100 C |") >= 4
+    assert "The study took" in text
