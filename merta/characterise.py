@@ -32,7 +32,7 @@ VDD = 1.8
 # The kit's cells from signoff's extraction, for the corners that the kit has no Liberty of. Their netlists keep
 # the port order of the kit's CDL, and the kit's LEF gives their areas.
 KIT = "sky130_fd_sc_hd_extracted"
-KIT_NETLISTS = ROOT / "build" / "timing" / "kit" / "extracted"
+KIT_NETLISTS = ROOT / "build" / "extracted" / "hd" / "kit"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
     "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 KIT_LOGIC_CELLS = tuple(cell_table.kit_twin(cell) for cell in LOGIC_CELLS)
@@ -164,7 +164,6 @@ def function_text(spec):
 
 def when_text(spec, vector):
     return "&".join(pin if value else f"!{pin}" for pin, value in spec.pins(vector).items())
-
 
 
 def load_netlist(cell, folder=NETLISTS):

@@ -1,5 +1,5 @@
 EXTRACT_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TIE
-KIT_TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__a21o_1
+KIT_TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__a21o_1 sky130_fd_sc_hd__conb_1
 EXTRACTED := build/extracted/hd
 
 .PHONY: extracted
@@ -7,7 +7,7 @@ EXTRACTED := build/extracted/hd
 extracted: $(EXTRACTED)/.stamp
 
 # signoff's own extraction, so that the characteriser sees the netlist that the arcs check simulates
-$(EXTRACTED)/.stamp: $(LAYOUT_MAGS) $(NETLISTS) signoff/merta_hd.toml
+$(EXTRACTED)/.stamp: $(LAYOUT_MAGS) $(NETLISTS) signoff/merta_hd.toml mk/extract.mk
 	@mkdir -p $(EXTRACTED)/kit
 	$(SIGNOFF) extract signoff/merta_hd.toml $(EXTRACT_CELLS) --to $(EXTRACTED) --out build/extract/hd
 	$(SIGNOFF) extract signoff/merta_hd.toml $(KIT_TWINS) --to $(EXTRACTED)/kit --out build/extract/kit

@@ -4,8 +4,6 @@ TIMING_REPORTS := $(foreach block,hd 12t kit,$(TIMING_CORNERS:%=$(TIMING_BUILD)/
 TIMING_SOURCES := merta/timing.py block/sta.tcl merta/netlist.py merta/cells.py merta/liberty.py
 
 TIMING_KIT := $(TIMING_BUILD)/kit
-TIMING_KIT_EXTRACTED := $(TIMING_KIT)/extracted
-TIMING_KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 maj3_1 a21o_1 conb_1)
 TIMING_KIT_LIB := $(TIMING_KIT)/sky130_fd_sc_hd_extracted__ss.lib
 TIMING_KIT_TT := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -18,14 +16,7 @@ timing: $(TIMING_REPORTS)
 # kit cells at ss, 1.8 V, 100 C, which the kit has no Liberty of
 kit-lib: $(TIMING_KIT_LIB)
 
-$(TIMING_KIT_EXTRACTED)/.stamp: signoff/merta_hd.toml
-	@mkdir -p $(TIMING_KIT_EXTRACTED)
-	$(SIGNOFF) extract signoff/merta_hd.toml $(TIMING_KIT_CELLS) --to $(TIMING_KIT_EXTRACTED) --out build/extract/timing-kit
-	@for cell in $(TIMING_KIT_CELLS); do test -s $(TIMING_KIT_EXTRACTED)/$$cell.spice \
-		|| { echo "signoff extract wrote no $(TIMING_KIT_EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
-	@touch $@
-
-$(TIMING_KIT_LIB): $(TIMING_KIT_EXTRACTED)/.stamp merta/characterise.py merta/liberty.py merta/spice.py merta/cells.py \
+$(TIMING_KIT_LIB): $(EXTRACTED)/.stamp merta/characterise.py merta/liberty.py merta/spice.py merta/cells.py \
 		merta/threshold.py
 	$(PYTHON) -m merta.characterise --library sky130_fd_sc_hd_extracted --corner ss --jobs 2 --out $(TIMING_KIT) \
 		--summary $(TIMING_KIT)/summary.json

@@ -358,7 +358,7 @@ def test_a_missing_spef_fails(tmp_path):
 
 def test_kit_target_names_its_folders():
     kit = characterise.target(characterise.KIT)
-    assert kit.netlists == ROOT / "build" / "timing" / "kit" / "extracted"
+    assert kit.netlists == ROOT / "build" / "extracted" / "hd" / "kit"
     assert kit.physical == ()
     assert kit.cells == ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21o_1",
                          "sky130_fd_sc_hd__conb_1")
