@@ -246,14 +246,14 @@ no supply pins.
    * - MAJ3_X1
      - maj3_1
      - A → A, B → B, C → C, X → X
-     - 8
-     - 8
+     - 11
+     - 11
      - 8
    * - GEN2_X1
      - a21o_1
      - G1 → B1, P1 → A1, G0 → A2, X → X
-     - 9
-     - 9
+     - 15
+     - 15
      - 6
    * - TIE
      - conb_1
@@ -264,8 +264,9 @@ no supply pins.
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
 4.08 µm in merta12t rows. The 46 cells of the twin take 251 unithd sites,
-against 299 for inc8 in merta_hd, because a21o_1 is 3 sites narrower than
-GEN2_X1.
+against 434 for inc8 in merta_hd, because the long channels of the ratio
+cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 3 wider than
+maj3_1.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
 on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, so
@@ -422,9 +423,9 @@ placement are filled with the fill cell.
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
 half the core so that each supply has two straps on each layer. In the
-merta_hd block the met4 straps lie at 8.14 and 24.14 µm (VGND) and 16.14
-and 32.14 µm (VPWR), and the met5 straps at 8.94 and 22.94 µm (VGND) and
-15.94 and 29.94 µm (VPWR).
+merta_hd block the met4 straps lie at 8.89 and 27.89 µm (VGND) and 18.39
+and 37.39 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
+18.19 and 35.19 µm (VPWR).
 
 Parasitics
 ~~~~~~~~~~
@@ -443,10 +444,14 @@ makes it crash, which fails the run.
 
 The rules were chosen by extracting the routed merta_hd block with each
 file at hand and comparing the total capacitance of its 55 signal nets with
-a hand estimate. The estimate is the routed length on each layer (met1
-388 µm, met2 484 µm, met3 7 µm) times the capacitance per µm that the
-sky130hd platform's setRC.tcl gives from its correlation on several designs
-(0.172, 0.136 and 0.215 fF/µm).
+a hand estimate. The estimate is the routed length on each layer, summed
+from the DEF (met1 404.1 µm, met2 390.3 µm, met3 197.9 µm), times the
+capacitance per µm that the sky130hd platform's setRC.tcl gives from its
+correlation on several designs (0.172, 0.136 and 0.215 fF/µm). The table
+gives the totals for the block with the resized ratio cells, each
+extracted from its routed database by extract_parasitics in its own
+OpenROAD run. The run with the Calibre rules gives the flow's SPEF again,
+apart from its date line.
 
 .. list-table::
    :header-rows: 1
@@ -455,27 +460,30 @@ sky130hd platform's setRC.tcl gives from its correlation on several designs
      - Total (fF)
      - Of the estimate
    * - sky130hd platform, rcx_patterns.rules
-     - 137.2
-     - 1.02
+     - 153.5
+     - 0.93
    * - sky130A rules.openrcx.sky130A.nom.calibre
-     - 135.5
-     - 1.01
+     - 152.2
+     - 0.92
    * - sky130A rules.openrcx.sky130A.nom.spef_extractor
-     - 75.4
-     - 0.56
+     - 85.8
+     - 0.52
    * - sky130A rules.openrcx.sky130A.nom.magic
-     - 323.5
-     - 2.41
+     - 321.1
+     - 1.94
    * - hand estimate
-     - 134.3
+     - 165.4
      -
 
-The platform's rules and the kit's Calibre rules agree within 1.3 %. The
+The platform's rules and the kit's Calibre rules agree within 0.8 %. The
 spef_extractor rules give about half the capacitance, as was also seen on
-large sky130hd blocks, and the magic rules more than twice. The Calibre
-rules are used because they are the kit's own and come with a min and a
-max set for other RC corners. tests/test_block_flow.py holds every built
-block's SPEF total within 0.8 to 1.25 of the same estimate.
+large sky130hd blocks, and the magic rules nearly twice. On the block as
+routed before the ratio cells were resized (commit d1def60), the four rules
+in the order of the table came to 1.02, 1.01, 0.56 and 2.41 of that block's
+estimate. The Calibre rules are used because they are the kit's own and
+come with a min and a max set for other RC corners. tests/test_block_flow.py
+holds every built block's SPEF total within 0.8 to 1.25 of the same
+estimate.
 
 Results
 ~~~~~~~
@@ -488,52 +496,52 @@ Results
      - merta_12t
      - kit twin
    * - die (µm)
-     - 40.695 × 40.695
-     - 48.04 × 48.04
+     - 47.39 × 47.39
+     - 56.24 × 56.24
      - 37.955 × 37.955
    * - core (µm)
-     - 32.2 × 29.92 at (4.14, 5.44)
-     - 39.56 × 36.72 at (4.14, 4.08)
+     - 39.1 × 35.36 at (4.14, 5.44)
+     - 47.84 × 44.88 at (4.14, 4.08)
      - 29.44 × 27.2 at (4.14, 5.44)
    * - rows
-     - 11 of 70 unithd sites each
-     - 9 of 86 merta12t sites each
+     - 13 of 85 unithd sites each
+     - 11 of 104 merta12t sites each
      - 10 of 64 unithd sites each
    * - logic cells
-     - 46, 299 sites, 374.1 µm²
-     - 46, 299 sites, 561.2 µm²
+     - 46, 434 sites, 543.0 µm²
+     - 46, 434 sites, 814.5 µm²
      - 46, 251 sites, 314.1 µm²
    * - utilisation of the core
-     - 38.8 %
-     - 38.6 %
+     - 39.3 %
+     - 37.9 %
      - 39.2 %
    * - taps (at row ends)
-     - 35 (22)
-     - 29 (18)
+     - 41 (26)
+     - 41 (22)
      - 32 (20)
    * - fill cells
-     - 436
-     - 446
+     - 630
+     - 669
      - 357
    * - wire length (µm)
-     - 880 (met1 388, met2 484, met3 7)
-     - 1042 (met1 465, met2 577)
+     - 992 (met1 404, met2 390, met3 197)
+     - 1169 (met1 539, met2 630)
      - 806 (met1 360, met2 438, met3 7)
    * - vias
-     - 309
-     - 294
+     - 314
+     - 300
      - 295
    * - router violations
-     - 0, in the fourth iteration
+     - 0, in the third iteration
      - 0, in the fourth iteration
      - 0, in the third iteration
    * - met4, met5 strap pitch (µm)
-     - 16, 14
-     - 19, 18
+     - 19, 17
+     - 23, 22
      - 14, 13
    * - SPEF total capacitance (fF)
-     - 135.5
-     - 147.6
+     - 152.2
+     - 159.6
      - 133.2
 
 These figures were printed by OpenROAD 26Q2 in the flow logs
@@ -544,10 +552,12 @@ utilisation is that of the rows, which OpenROAD rounds up from the 35 %
 target. tests/test_block_flow.py sums the wire length and the via count of
 each block from its DEF and compares them with the log, and computes the
 utilisation from the DEF's rows and the cell sizes of the LEF. The three
-DEF files are the same from run to run, and the merta_hd DEF is byte for
-byte the one that the flow wrote before the other two blocks were added.
-From an empty build folder, ``make block`` took 45 CPU seconds for all three
-blocks with their parasitics and GDS, the cells' GDS included.
+DEF files are the same from run to run. A second run of block/flow.tcl on
+each block, with the environment that mk/block.mk sets, wrote DEF files
+identical byte for byte to the first and SPEF files that differ only in
+their date line. Before the ratio cells were resized, ``make block`` took 45
+CPU seconds from an empty build folder for all three blocks with their
+parasitics and GDS, the cells' GDS included.
 
 GDS
 ~~~
@@ -568,9 +578,9 @@ Sign-off
 ~~~~~~~~
 
 signoff's routed check reads the ODB and GDS of the merta_hd and the
-merta_12t block. In runs of ``signoff run --only routed`` (signoff 1.6c) on
-both blocks, every drawn row cell was found in the block as it is now
-drawn, Magic and the kit's KLayout deck found no DRC violation, and LVS
-matched all 208 devices. The merta_12t block was checked through a copy of
-its configuration with a [routed] table. GEN3_X1, AND4_X1 and BUF_X2 fail
+merta_12t block. In full runs of ``signoff run`` (signoff 1.6c) on both
+configurations with the resized ratio cells, every drawn row cell was found
+in the block as it is drawn, Magic and the kit's KLayout deck found no DRC
+violation, and LVS matched all 228 devices of the merta_hd block. The
+merta_12t block passed the same items. GEN3_X1, AND4_X1 and BUF_X2 fail
 the check until they are drawn and the netlist uses them.

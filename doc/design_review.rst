@@ -90,15 +90,19 @@ yet says so, and the part stands on ``signoff/pending``.
        comparator node where it was.
      - medium
      - The fault names a single-finger comparator pFET of the T0 vector with
-       the least ΔV at ss, at least 0.05 µm off the 0.34 µm grid, rounded up,
-       with two entries (lvs and the dv_change row).
-     - The fault rounds MAJ3_X1's pFET on B from 0.85 to 1.02 µm. B conducts
+       the least ΔV at ss whose width grows by at least 0.05 µm when rounded
+       up to a 0.17 µm grid (half the 0.34 µm track), with two entries (lvs
+       and the dv_change row). The full track would widen MAJ3_X1's 0.7 µm
+       finger to 1.02 µm, past the HVTP opening, where Magic extracts a
+       sliver as an hvt device that no model bin covers and the dv bench
+       cannot run.
+     - The fault rounds MAJ3_X1's pFET on B from 0.7 to 0.85 µm. B conducts
        in vector 101, the T0 vector that the dv bench reports with the least
        ΔV at ss (011 ties with it). In signoff's faults check lvs fails on
-       XMPB (W = 0.85 in the schematic, 1.02 in the layout) and the spec row
-       MAJ3_X1_dv_change reads 36.3 % at tt and 73.4 % at ss. A second
-       simulation, the retarget bench on the extracted merta_hd netlist with
-       that width edited, gave the same 36.3 % and 73.4 %.
+       XMPB (W = 0.7 in the schematic, 0.85 in the layout) and the spec row
+       MAJ3_X1_dv_change reads 12.5 % at tt and 225.9 % at ss. The second
+       simulation that matched the earlier sizes (0.85 to 1.02 µm) was not
+       repeated for these.
    * - 6
      - With the 12t VPWR rail at 4.00 µm the rails of flipped neighbours
        overlap and merge, so no rail spacing error appears. The merged mcons
@@ -250,9 +254,59 @@ broken input.
      - MAJ3_X1 decided wrongly at ff −40 °C too, while reports/sizing.md
        screened only sf and fs.
      - reports/sizing.md screens every ratio cell at tt, ff, ss, sf and fs at
-       −40, 25 and 100 °C. MAJ3_X1 fails at sf, ff, ss and tt at −40 °C and at
-       sf 25 °C (−292, −165, −117, −106 and −28 mV, schematic netlists, hsa
-       mode), and each corner stands on ``signoff/pending``. GEN2_X1 holds
-       291 mV at its worst corner.
-     - tests/test_sizing.py compares ff −40 °C with a second deck
-       (−164.5 against −163.5 mV)
+       −40, 25 and 100 °C. With the sweep's sizes MAJ3_X1 failed at sf, ff,
+       ss and tt at −40 °C and at sf 25 °C (−292, −165, −117, −106 and
+       −28 mV, schematic netlists, hsa mode). With the long-channel sizes it
+       fails at sf, ss, tt and ff at −40 °C (−280, −154, −150 and −140 mV).
+       Each corner stands on ``signoff/pending``.
+     - tests/test_sizing.py compares ff −40 °C with a second deck written by
+       hand, at a tolerance of 3 mV
+
+Long channels and static current
+--------------------------------
+
+Resizing the ratio cells for a static current of 100 µA or less brought up
+these cases. Each has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - The sizing decks set W, L and nf as parameters. In the kit's hsa mode a
+       size given as an expression simulates unlike the same size written
+       out (MAJ3_X1's comparator node at 101, ss 100 °C: 0.8313 V with MNC at
+       L={1.00}, 0.8338 V with L=1.00), and a device of two fingers unlike
+       the two single fingers that Magic extracts (switching point 0.9378
+       against 0.9338 V). The study's first pick held 105.8 mV at ss in its
+       decks and 99.99 mV on the extracted cell.
+     - Every point of the sweep and the study is its own subcircuit with its
+       sizes written out and a fingered device written as parallel single
+       fingers. The sweep and the study were rerun.
+     - tests/test_sizing.py compares the levels deck with the schematic
+       netlist written out at ss, for MAJ3_X1 and GEN2_X1, within 0.1 mV
+   * - 2
+     - With one subcircuit a point, a transient deck of the sweep held about
+       180 points and 4500 instances, and ngspice was killed at 9 GB.
+     - A transient deck holds at most ten points. DC decks keep every point.
+     - tests/test_sizing.py
+   * - 3
+     - Near its switching point the long-channel MAJ3_X1 rises slowly at ss:
+       from 001 to 101 at 0.18 pF its output settles to 2 % about 20 ns after
+       the edge, at 1.72 V. The characteriser's screening window, 23.6 ns at
+       that load, was sized for the earlier cells.
+     - The screening window grows by 240 ns/pF instead of 120 ns/pF.
+     - tests/test_characterise.py runs the arc with the window and with a
+       16 ns window, which must fail
+   * - 4
+     - The retarget_rounds_width fault rounded MAJ3_X1's 0.7 µm pFET up to
+       1.02 µm, past the HVTP opening, and the dv bench could not simulate
+       the sliver that Magic extracted as an hvt device.
+     - The fault rounds to a 0.17 µm grid (0.7 to 0.85 µm). The first table
+       gives the catch.
+     - tests/test_faults.py
+

@@ -32,12 +32,12 @@ Cells
    * - MAJ3_X1
      - X = AB + AC + BC
      - Rt((C + δ)/(Ā + B̄))
-     - 8
+     - 11
      - maj3_1 (8)
    * - GEN2_X1
      - X = G1 + P1·G0
      - Rt((2 G1 + δ)/(P̄1 + Ḡ0))
-     - 9
+     - 15
      - a21o_1 (6)
    * - TIE
      - HI = 1, LO = 0
@@ -75,23 +75,50 @@ than S = {G1} at every realisable δ. Every MAJ3_X1 form has a 2:1 window.
 Sizes
 -----
 
-The sizes come from the sizing sweep in reports/sizing.md (``make sizing``),
+INV_X1 is sized by the sizing sweep in reports/sizing.md (``make sizing``),
 which keeps the least ΔV at 100 mV or more at tt 25 °C and ss 100 °C and then
-minimises the cell's rise/fall imbalance. The sweep runs on the schematic
-netlists without parasitics. The same report screens every ratio cell at the
-process corners tt, ff, ss, sf and fs, each at −40, 25 and 100 °C, for
-information. GEN2_X1 decides correctly at all fifteen, with 291 mV at worst
-(sf −40 °C). MAJ3_X1 decides vector 001 wrongly at sf, ff, ss and tt at
-−40 °C and at sf 25 °C, by −292 mV at worst. No MAJ3 form can cover sf −40 °C
-and fs 100 °C together, because the k spread between them is wider than 2:1.
-Each of these corners stands on ``signoff/pending``.
+minimises the rise/fall imbalance. MAJ3_X1 and GEN2_X1 are sized by the
+long-channel study of the same report, which starts from the sweep's sizes.
+Among the points that keep the least ΔV at 100 mV or more at tt and ss and
+the cell imbalance at 15 % or less, it takes the least static current whose
+worst delay at tt, with four INV_X1 loads, is no slower than the kit twin's.
+Where that point draws more than 100 µA, the fastest point within 100 µA is
+taken instead. Both run on the schematic netlists without parasitics, each
+point written out with its own sizes and its fingers as parallel devices,
+as Magic extracts them.
 
-The same report holds a study of long channels for the least static current
-(``python3 -m merta.sizing study``). For MAJ3_X1 it finds a point at 82 µA
-largest static current at tt, no slower than maj3_1 in the same bench. No
-GEN2_X1 point is both at 100 µA or less and no slower than a21o_1. Neither
-output inverter sizing nor matched channel lengths kept MAJ3_X1 correct at sf
-−40 °C. The study's sizes are not applied to the schematics yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Comparator (W/L, µm)
+     - δ (W/L, µm)
+     - Output inverter (W/L, µm)
+   * - MAJ3_X1
+     - A, B: p 0.7/0.3; C: n 0.42/1
+     - 0.42/2
+     - n 0.42/0.15, p 1.2/0.15 in two fingers
+   * - GEN2_X1
+     - P1, G0: p 0.42/0.3; G1: n 0.84/1 in two fingers
+     - 0.42/3
+     - n 0.65/0.15, p 0.6/0.15
+
+MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
+bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
+within 100 µA is as fast as a21o_1: it takes 370 ps against 190 ps, and the
+only point no slower than a21o_1 draws 245 µA. The long channels make
+MAJ3_X1 11 sites wide and GEN2_X1 15, against 8 and 6 for maj3_1 and
+a21o_1.
+
+The same report screens both ratio cells at the process corners tt, ff, ss,
+sf and fs, each at −40, 25 and 100 °C, for information. MAJ3_X1 decides
+vector 001 wrongly at sf, ss, tt and ff at −40 °C, by −280 mV at worst, and
+holds only 24 mV at fs 100 °C. No MAJ3 form can cover sf −40 °C and
+fs 100 °C together, because the k spread between them is wider than 2:1,
+and neither output inverter sizing nor channel lengths matched to the
+comparator's kept MAJ3_X1 correct at sf −40 °C. GEN2_X1 decides correctly at
+all fifteen, with 97 mV at its worst (sf −40 °C). Each of these corners
+stands on ``signoff/pending``.
 
 Layout
 ------
@@ -135,8 +162,8 @@ ngspice session a corner on one thread and also measures the kit equivalents
      - DC current from VPWR over every input vector.
 
 A ratio cell draws a static current in every state where its pFETs and nFETs
-fight, so MAJ3_X1 and GEN2_X1 draw hundreds of µA where the kit's cells leak
-pA. The cells and their kit equivalents are compared in reports/cells.md,
+fight, so MAJ3_X1 and GEN2_X1 draw up to 82 and 71 µA where the kit's cells
+leak pA. The cells and their kit equivalents are compared in reports/cells.md,
 which names the sign-off run that made its figures.
 
 Liberty

@@ -106,7 +106,7 @@ the project, each with the build ``make mag-12t``.
      - Must fail
    * - retarget_rounds_width
      - The writer, after the guard, rounds the width of MAJ3_X1's pFET on B
-       up to the 0.34 µm grid (0.85 to 1.02 µm). B conducts in vector
+       up to a 0.17 µm grid (0.7 to 0.85 µm). B conducts in vector
        A B C = 101, the T0 vector with the least ΔV at ss.
      - lvs, and the spec row MAJ3_X1_dv_change
    * - rail_off_pitch
@@ -152,9 +152,9 @@ and ss.
 The least ΔV does not move because the extracted devices of the two
 libraries are equal in W, L and diffusion, and a DC level does not depend on
 the wiring capacitance, which is all that the retargeting changes. The taller
-cells are 0.2 to 2.4 % slower than merta_hd's at a 0.1 ns slew and 12.5 fF
+cells are 0.2 to 2.5 % slower than merta_hd's at a 0.1 ns slew and 12.5 fF
 (``make lib-12t`` against ``make lib``). The faults check catches
-retarget_rounds_width in lvs and in MAJ3_X1_dv_change (36.3 % at tt, 73.4 %
+retarget_rounds_width in lvs and in MAJ3_X1_dv_change (12.5 % at tt, 225.9 %
 at ss). Abutment fails in the run of rail_off_pitch, but the faults check
 does not count the catch, so the fault stands on ``signoff/pending``. The
 cells that are not drawn yet stand there too.

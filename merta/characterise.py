@@ -52,9 +52,11 @@ START_NS = 0.02
 # The second edge of every stimulus lies past the end of the run, so each run makes one edge from DC.
 FAR_NS = 1000.0
 CAPACITANCE_SLEW = 0.05
-# Screening and capacitance runs come before any delay is known, so their window fits the slowest arc at ss.
+# Screening and capacitance runs come before any delay is known, so their window fits the slowest arc at ss
+# with room to spare. MAJ3_X1's output rise from 001 to 101 at ss and 0.18 pF settles to 2 % in about 20 ns
+# on its extracted netlist, because its comparator node stays near the output inverter's switching point there.
 SETTLE_NS = 2.0
-SETTLE_NS_PER_PF = 120.0
+SETTLE_NS_PER_PF = 240.0
 # grid windows from the screened delay plus three slews
 WINDOW_FACTOR = 1.3
 WINDOW_FLOOR_NS = 0.3

@@ -23,6 +23,8 @@ NETLISTS = ROOT / "build" / "xschem"
 RUNS = ROOT / "build" / "sizing"
 SCHEMATICS = ROOT / "xschem"
 CHOICE = ROOT / "merta" / "sizing_choice.toml"
+# the sizes that the schematics hold: INV_X1 from the sweep, the ratio cells from the long-channel study
+APPLIED = ROOT / "merta" / "study_choice.toml"
 REPORT = ROOT / "reports" / "sizing.md"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
@@ -110,41 +112,29 @@ def sizes(cell, point):
 
 # decks
 
-def parameter(cell, device, key):
-    return f"{cell}_{device}_{key}".lower()
+def literal_values(sized):
+    """Sizes written out, a fingered device as that many parallel single fingers, as Magic extracts it."""
+    uneven = [device for device, (width, _, count) in sized.items() if width % count]
+    if uneven:
+        raise SizingError(f"{', '.join(uneven)}: the width does not split into equal fingers on the grid")
+    return {device: {"W": f"{rules.um(width // count):g}", "L": f"{rules.um(length):g}", "nf": "1", "m": str(count)}
+            for device, (width, length, count) in sized.items()}
 
 
-def parameterised(netlist):
-    values = {}
-    for device in netlist.devices:
-        values[device.instance.upper()] = {key: "{" + parameter(netlist.cell, device.instance, key) + "}"
-                                           for key in ("W", "L", "nf")}
-    return values
+def point_name(cell, index, probe=False):
+    return f"{cell}_{'probe_' if probe else ''}p{index}"
 
 
-def assignments(cell, sized):
-    lines = []
-    for device, (width, length, count) in sized.items():
-        lines.append(f"{parameter(cell, device, 'w')}={rules.um(width):g}")
-        lines.append(f"{parameter(cell, device, 'l')}={rules.um(length):g}")
-        lines.append(f"{parameter(cell, device, 'nf')}={count}")
-    return lines
-
-
-def header(title, corner, netlists, fixed):
+# Every point gets its own subcircuit with its sizes written as numbers, because in hsa mode a size given
+# as a parameter expression simulates unlike the same size written out. MAJ3_X1's comparator node at
+# A B C = 101, ss 100 C, is 0.8313 V with MNC at L={1.00} and 0.8338 V with L=1.00, as extracted.
+# A device of two fingers (W=1 nf=2) also differs from the two devices of 0.5 um that are drawn and
+# extracted: MAJ3_X1's switching point at ss 100 C is 0.9378 V against 0.9338 V.
+def header(title, corner, definitions):
+    """Title, corner and subcircuits, each (netlist, sizes, name, extra ports)."""
     lines = [title] + corner.lines()
-    named = {}
-    for netlist, sized in netlists:
-        if sized is not None:
-            named[netlist.cell] = sized
-    for name, sized in named.items():
-        lines += [f".param {item}" for item in assignments(name, sized)]
-    unique = {}
-    for netlist, extra in fixed:
-        unique.setdefault((netlist.cell, extra), (netlist, extra))
-    for netlist, extra in unique.values():
-        lines.append(subcircuit(netlist, overrides=parameterised(netlist)) if extra is None
-                     else subcircuit(netlist, f"{netlist.cell}_probe", parameterised(netlist), extra))
+    for netlist, sized, name, extra in definitions:
+        lines.append(subcircuit(netlist, name, literal_values(sized), extra))
     return lines
 
 
@@ -157,15 +147,11 @@ def supply_map(power="vdd"):
     return {"VGND": "0", "VNB": "0", "VPB": "vpb", "VPWR": power}
 
 
-def point_lines(cell, sized):
-    return [f"alterparam {item}" for item in assignments(cell, sized)] + ["reset"]
-
-
-def load_lines(inverter, node, tag):
+def load_lines(inverter, node, tag, subckt=None):
     lines = []
     for index in range(LOADS):
         connections = dict(supply_map(), A=node, Y=f"{tag}_l{index}")
-        lines.append(instance(f"{tag}_l{index}", inverter, connections))
+        lines.append(instance(f"{tag}_l{index}", inverter, connections, subckt))
     return lines
 
 
@@ -178,24 +164,25 @@ def check_ports(spec, netlist):
 def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
     cell = netlist.cell
     lines = header(f"{cell} comparator levels at {corner.name}", corner,
-                   [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
-                   [(inverter, None), (netlist, None)])
+                   [(netlist, sizes(cell, point), point_name(cell, index), ()) for index, point in enumerate(points)])
     lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
-    for vector in spec.vectors():
-        connections = dict(supply_map(f"p{vector}"), **{spec.output: f"o{vector}"})
-        for pin, value in spec.pins(vector).items():
-            connections[pin] = "vhi" if value else "0"
-        lines.append(instance(f"v{vector}", netlist, connections))
-        lines.append(f"vp{vector} p{vector} 0 {VDD}")
-    names = []
-    body = []
-    for index, point in enumerate(points):
-        body += point_lines(cell, sizes(cell, point)) + ["op"]
+    for index in range(len(points)):
         for vector in spec.vectors():
+            tag = f"{index}_{vector}"
+            connections = dict(supply_map(f"p{tag}"), **{spec.output: f"o{tag}"})
+            for pin, value in spec.pins(vector).items():
+                connections[pin] = "vhi" if value else "0"
+            lines.append(instance(f"v{tag}", netlist, connections, point_name(cell, index)))
+            lines.append(f"vp{tag} p{tag} 0 {VDD}")
+    names = []
+    body = ["op"]
+    for index in range(len(points)):
+        for vector in spec.vectors():
+            tag = f"{index}_{vector}"
             if spec.comparator:
-                body += [f"let q = v(xv{vector}.cmp)", f"echo \"p{index}_c{vector} = $&q\""]
+                body += [f"let q = v(xv{tag}.cmp)", f"echo \"p{index}_c{vector} = $&q\""]
                 names.append(f"p{index}_c{vector}")
-            body += [f"let q = -i(vp{vector})", f"echo \"p{index}_s{vector} = $&q\""]
+            body += [f"let q = -i(vp{tag})", f"echo \"p{index}_s{vector} = $&q\""]
             names.append(f"p{index}_s{vector}")
     return "\n".join(lines + control(body) + [".end", ""]), names
 
@@ -212,18 +199,21 @@ def read_levels(spec, values, count):
 
 def switching_deck(spec, netlist, inverter, inverter_size, points, corner):
     cell = netlist.cell
-    lines = header(f"{cell} switching point at {corner.name}", corner,
-                   [(inverter, inverter_size), (netlist, sizes(cell, points[0]))],
-                   [(inverter, None), (netlist, ("cmp",))])
+    definitions = [(inverter, inverter_size, inverter.cell, ())]
+    definitions += [(netlist, sizes(cell, point), point_name(cell, index, True), ("cmp",))
+                    for index, point in enumerate(points)]
+    lines = header(f"{cell} switching point at {corner.name}", corner, definitions)
     lines += [f"vpb vpb 0 {VDD}", f"vdd vdd 0 {VDD}", "vc c 0 0"]
-    connections = dict(supply_map(), **{pin: "0" for pin in spec.inputs}, **{spec.output: "x"})
-    lines.append(instance("probe", netlist, connections, f"{cell}_probe", ("c",)))
-    lines += load_lines(inverter, "x", "probe")
+    for index in range(len(points)):
+        connections = dict(supply_map(), **{pin: "0" for pin in spec.inputs}, **{spec.output: f"x{index}"})
+        lines.append(instance(f"probe{index}", netlist, connections, point_name(cell, index, True), ("c",)))
+        lines += load_lines(inverter, f"x{index}", f"probe{index}")
     names = []
     body = []
-    for index, point in enumerate(points):
-        body += point_lines(cell, sizes(cell, point))
-        body += switching_point(f"m{index}", "vc", "x", "c", VDD)
+    for index in range(len(points)):
+        found = switching_point(f"m{index}", "vc", f"x{index}", "c", VDD)
+        # one sweep of the forcing source serves every probe
+        body += found if index == 0 else found[1:]
         body.append(echo(f"p{index}_vm", f"m{index}"))
         names.append(f"p{index}_vm")
     return "\n".join(lines + control(body) + [".end", ""]), names
@@ -235,34 +225,35 @@ def stimulus(name, node):
 
 def delay_deck(spec, netlist, inverter, inverter_size, points, corner):
     cell = netlist.cell
-    own = [(inverter, inverter_size)] if cell != "INV_X1" else []
-    lines = header(f"{cell} arc delays at {corner.name}", corner,
-                   own + [(netlist, sizes(cell, points[0]))],
-                   ([(inverter, None)] if cell != "INV_X1" else []) + [(netlist, None)])
+    own_loads = cell == inverter.cell
+    definitions = [] if own_loads else [(inverter, inverter_size, inverter.cell, ())]
+    definitions += [(netlist, sizes(cell, point), point_name(cell, index), ()) for index, point in enumerate(points)]
+    lines = header(f"{cell} arc delays at {corner.name}", corner, definitions)
     lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
     cell_arcs = arcs(spec)
-    for number, arc in enumerate(cell_arcs):
-        connections = dict(supply_map(), **{spec.output: f"o{number}", arc.pin: f"i{number}"})
-        for pin, value in arc.side:
-            connections[pin] = "vhi" if value else "0"
-        lines.append(instance(f"a{number}", netlist, connections))
-        lines.append(stimulus(f"vi{number}", f"i{number}"))
-        lines += load_lines(inverter, f"o{number}", f"a{number}")
-    names = []
-    body = []
-    for index, point in enumerate(points):
-        body += point_lines(cell, sizes(cell, point))
-        body.append(f"tran 1p {STOP_NS}n 0 {STEP_PS}p")
+    for index in range(len(points)):
+        load = point_name(cell, index) if own_loads else None
         for number, arc in enumerate(cell_arcs):
+            tag = f"{index}_{number}"
+            connections = dict(supply_map(), **{spec.output: f"o{tag}", arc.pin: f"i{tag}"})
+            for pin, value in arc.side:
+                connections[pin] = "vhi" if value else "0"
+            lines.append(instance(f"a{tag}", netlist, connections, point_name(cell, index)))
+            lines.append(stimulus(f"vi{tag}", f"i{tag}"))
+            lines += load_lines(inverter, f"o{tag}", f"a{tag}", load)
+    names = []
+    body = [f"tran 1p {STOP_NS}n 0 {STEP_PS}p"]
+    for index in range(len(points)):
+        for number, arc in enumerate(cell_arcs):
+            tag = f"{index}_{number}"
             if arc.positive:
                 edges = (("r", "rise", "rise"), ("f", "fall", "fall"))
             else:
                 edges = (("r", "fall", "rise"), ("f", "rise", "fall"))
-            for tag, given, taken in edges:
-                name = f"p{index}_a{number}_{tag}"
-                body.append(delay_measure(f"m{index}_{number}_{tag}", f"i{number}", f"o{number}", VDD,
-                                          given, taken))
-                body.append(echo(name, f"m{index}_{number}_{tag}"))
+            for edge, given, taken in edges:
+                name = f"p{index}_a{number}_{edge}"
+                body.append(delay_measure(f"m{tag}_{edge}", f"i{tag}", f"o{tag}", VDD, given, taken))
+                body.append(echo(name, f"m{tag}_{edge}"))
                 names.append(name)
     return "\n".join(lines + control(body) + [".end", ""]), names
 
@@ -322,7 +313,11 @@ def run_batches(batches):
     jobs = []
     plan = []
     for batch in batches:
-        for number, group in enumerate(chunks(batch.points, batch.parts)):
+        parts = batch.parts
+        # a transient keeps the waveform of every node, so its decks hold few points
+        if batch.builder is delay_deck:
+            parts = max(parts, -(-len(batch.points) // DECK_POINTS))
+        for number, group in enumerate(chunks(batch.points, parts)):
             deck, wanted = batch.builder(batch.spec, batch.netlist, batch.inverter, batch.inverter_size,
                                          group, batch.corner)
             jobs.append((deck, RUNS / batch.netlist.cell, f"{batch.tag}_{batch.corner.name}_{number}"))
@@ -553,9 +548,9 @@ def point_of(entry):
     return Point(**entry) if isinstance(entry, dict) else entry
 
 
-def write_choice(chosen, path=None):
+def write_choice(chosen, path=None, generator="python3 -m merta.sizing sweep"):
     path = path or CHOICE
-    lines = ["# generated by python3 -m merta.sizing sweep", "# W and L in um, nf fingers", ""]
+    lines = [f"# generated by {generator}", "# W and L in um, nf fingers", ""]
     for cell, point in chosen.items():
         lines.append(f"[{cell}]")
         for device, (width, length, count) in sizes(cell, point).items():
@@ -691,7 +686,7 @@ def rewrite_schematic(text, devices, source="schematic"):
 
 def apply_choice(folder=None, choice=None):
     folder = Path(folder or SCHEMATICS)
-    chosen = read_choice(choice)
+    chosen = read_choice(choice or APPLIED)
     updates = {}
     for cell, devices in chosen.items():
         path = folder / f"{cell}.sch"
@@ -797,7 +792,7 @@ def millivolts(value):
 
 def chosen_figures(netlists, choice=None):
     """Figures of the chosen sizes, run on the netlists as they stand."""
-    choice = Path(choice or CHOICE)
+    choice = Path(choice or APPLIED)
     chosen = read_choice(choice)
     netlist_of = {cell: load_netlist(cell, netlists) for cell in SIZED_CELLS}
     found = {}
@@ -939,7 +934,7 @@ def write_report(netlists=None, path=None, summary=None, choice=None, study=None
     studied = read_study(study)
     found, figures = chosen_figures(netlists, choice)
     plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in LAYOUT}
-    text = render_report(checked, found, figures, render_study(studied, plots))
+    text = render_report(checked, found, figures, render_study(studied, plots), studied["cells"])
     # the old report stays whole until the new one is complete on disk
     partial = path.with_name(path.name + ".partial")
     try:
@@ -988,22 +983,29 @@ def screen_lines(cell, screen):
     return out
 
 
-def render_report(summary, found, figures, studied=()):
+def render_report(summary, found, figures, studied=(), studied_cells=None):
+    studied_cells = studied_cells or {}
     cells = summary["cells"]
     out = [
-        "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing apply, "
-        "make netlists, python3 -m merta.sizing study, python3 -m merta.sizing report) -->",
+        "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing study, "
+        "python3 -m merta.sizing apply, make netlists, python3 -m merta.sizing report) -->",
         "",
         "# Sizing of INV_X1, MAJ3_X1 and GEN2_X1",
         "",
-        "The device sizes of the three cells come from a fixed-grid ngspice sweep on the schematic netlists "
-        "(build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and the "
-        "kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa compatibility "
-        "mode, which bins a fingered device on the width of one finger. Every figure in the tables of chosen sizes was rerun by "
-        "`python3 -m merta.sizing report` on the netlists written from the schematics after "
-        "`python3 -m merta.sizing apply`. The chosen sizes are kept in merta/sizing_choice.toml.",
+        "The device sizes of INV_X1 come from a fixed-grid ngspice sweep, and those of MAJ3_X1 and GEN2_X1 "
+        "from the long-channel study below, which starts from the sweep's sizes. Both run on the schematic "
+        "netlists (build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and "
+        "the kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa "
+        "compatibility mode, which bins a fingered device on the width of one finger. Each point is its own "
+        "subcircuit with its sizes written out and a fingered device written as parallel single fingers, "
+        "as Magic extracts it, because sizes given as parameters simulate differently in that mode. "
+        "Every figure in the "
+        "tables of chosen sizes was rerun by `python3 -m merta.sizing report` on the netlists written from "
+        "the schematics after `python3 -m merta.sizing apply`. The sizes in the schematics are kept in "
+        "merta/study_choice.toml, the sweep's own choice in merta/sizing_choice.toml.",
         "",
-        "A point of the grid must keep the least Delta V at 100 mV or more at both corners. Among those, "
+        "In the sweep, a point of the grid must keep the least Delta V at 100 mV or more at both corners. "
+        "Among those, "
         "the smallest cell imbalance at tt is chosen first and the smallest worst-arc imbalance second, "
         f"both compared in steps of {RANK_STEP_PCT:g} %. The DC screen runs first. Because the "
         "comparator node draws no DC current into the output inverter, its levels and the switching point "
@@ -1123,15 +1125,21 @@ def render_report(summary, found, figures, studied=()):
                     f"{entry['worst_arc']}), over the 15 % stretch goal.")
             best = cells.get(cell, {}).get("least_arc")
             if best and best["arc_pct"] > 15:
-                line += (f" No point of the grid reaches it (the least is {best['arc_pct']:.1f} %), because "
+                line += (f" No point of the sweep's grid reaches it (the least there is {best['arc_pct']:.1f} %), because "
                          "inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to "
                          "make it rise.")
             misses.append(line)
         over = [f"{entry['corners'][c.name]['static_max']:.0f} uA at {c.name}" for c in CORNERS
                 if entry["corners"][c.name]["static_max"] > 100]
         if over:
-            misses.append(f"{cell} draws up to {' and '.join(over)}, over the 100 uA stretch limit. Static "
-                          "current was not an objective of the sweep.")
+            misses.append(f"{cell} draws up to {' and '.join(over)}, over the {STATIC_LIMIT_UA:g} uA stretch "
+                          "limit.")
+    for cell, record in studied_cells.items():
+        if record.get("rule") == "limit":
+            final, kit = record["final"], record["kit"]
+            misses.append(f"{cell} has a worst delay of {max(final['tplh'], final['tphl']):.1f} ps at tt, slower "
+                          f"than {kit['name']} ({kit['delay']:.1f} ps in the same bench); no admissible point "
+                          f"within {STATIC_LIMIT_UA:g} uA is as fast.")
     out += ([f"- {line}" for line in misses] or ["Every objective was met."]) + [""]
 
     out += list(studied)
@@ -1151,20 +1159,21 @@ def render_report(summary, found, figures, studied=()):
 LONG_COMPARATOR_GRID = {
     "wn": (420,),
     "wp": (420, 700),
-    "lp": (150, 300),
-    "ln": (150, 300, 500, 1000),
-    "ld": (500, 1000, 2000, 4000),
+    "lp": (150, 300, 500),
+    "ln": (150, 300, 500, 1000, 2000),
+    "ld": (500, 1000, 2000, 3000, 4000),
 }
 LONG_OUTPUT_GRID = {
     "won": (420, 650),
-    "wop": (600, 1000),
+    "wop": (600, 1000, 1200, 1400),
 }
 # output inverter lengths tried on the chosen comparator for the corner study
 INVERTER_LENGTHS = (150, 300, 500)
 IMBALANCE_BOUND_PCT = 15.0
+# the specification's stretch limit of the largest static current of a ratio cell
+STATIC_LIMIT_UA = 100.0
 KIT_NETLIST = spice.PDK_ROOT / spice.PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 STUDY_NAME = "study.json"
-STUDY_CHOICE_NAME = "study_choice.toml"
 DECK_POINTS = 10
 # the screen's names of the specification corners
 SPEC_SCREEN = {"tt": "tt_25", "ss": "ss_100"}
@@ -1225,6 +1234,26 @@ def choose_least_current(entries, delay_bound_ps):
     return min(eligible, key=lambda item: item[:3])[3]
 
 
+def choose(entries, delay_bound_ps, limit_ua=STATIC_LIMIT_UA):
+    """The study's pick and the rule that made it.
+
+    The least-current point no slower than the kit twin ("kit") stands when it keeps the static limit.
+    Otherwise the fastest admissible point within the limit is taken, ties to the lesser current, then
+    the first ("limit"). Where no admissible point keeps the limit, the kit rule's pick stands, if any.
+    """
+    if isinstance(limit_ua, bool) or not isinstance(limit_ua, (int, float)) or not math.isfinite(limit_ua) \
+            or limit_ua <= 0:
+        raise SizingError(f"static limit {limit_ua!r} is not a positive number")
+    pick = choose_least_current(entries, delay_bound_ps)
+    if pick is not None and pick["static_max"] <= limit_ua:
+        return pick, "kit"
+    within = [(entry["delay"], entry["static_max"], number, entry) for number, entry in enumerate(entries)
+              if admissible(entry) and entry["static_max"] <= limit_ua]
+    if within:
+        return min(within, key=lambda item: item[:3])[3], "limit"
+    return (pick, "kit") if pick is not None else (None, None)
+
+
 def pareto_front(entries):
     """Points that keep the floor and balance and that no other such point beats in both current and delay."""
     check_entries(entries)
@@ -1257,8 +1286,8 @@ def kit_subcircuit(name, path=None):
 
 def kit_delay_deck(spec, circuit, inverter, inverter_size, points, corner):
     """The arc delays of a kit cell in the bench of delay_deck, with the same INV_X1 loads."""
-    lines = header(f"{circuit.name} arc delays at {corner.name}", corner, [(inverter, inverter_size)],
-                   [(inverter, None)])
+    lines = header(f"{circuit.name} arc delays at {corner.name}", corner,
+                   [(inverter, inverter_size, inverter.cell, ())])
     lines.append(circuit.text())
     lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
     cell_arcs = arcs(spec)
@@ -1367,14 +1396,15 @@ def study_cell(cell, netlist, inverter, inverter_size, today):
     statics = run_batches([Batch(levels_deck, read_levels, spec, netlist, inverter, inverter_size, points, corner,
                                  "long_static", 4) for corner in CORNERS])
 
-    # only points that draw less than today's cell at tt are worth a transient
+    # only points that draw less than the sweep's sizes at tt are worth a transient
     ceiling = full_figures(cell, netlist, inverter, inverter_size, [today], CORNERS[:1])[0]["corners"]["tt"]["static_max"]
     kept = [index for index in range(len(points)) if static_figures(statics[0][index]["static"])["static_max"] < ceiling]
     survivors = [survivors[index] for index in kept]
     statics = [[rows[index] for index in kept] for rows in statics]
     points = [points[index] for index in kept]
     if not points:
-        raise SizingError(f"{cell}: no survivor of the DC screen draws less than today's {ceiling:.0f} uA at tt")
+        raise SizingError(f"{cell}: no survivor of the DC screen draws less than the sweep's sizes "
+                          f"({ceiling:.0f} uA) at tt")
 
     # transients
     delays = isolated_delays(spec, netlist, inverter, inverter_size, points, CORNERS[0], "long_delay")
@@ -1402,7 +1432,7 @@ def study_cell(cell, netlist, inverter, inverter_size, today):
     kit = kit_delays(cell, inverter, inverter_size)
     kit_figures = balance(kit)
     kit_delay = max(kit_figures.tplh, kit_figures.tphl)
-    pick = choose_least_current(entries, kit_delay)
+    pick, rule = choose(entries, kit_delay)
     record = {
         "points": len(comparators) * len(outputs), "screened": screened, "ceiling": ceiling,
         "transients": len(points), "faults": faults,
@@ -1420,6 +1450,7 @@ def study_cell(cell, netlist, inverter, inverter_size, today):
     chosen = [today]
     if pick is not None:
         record["chosen"] = pick["point"]
+        record["rule"] = rule
         chosen.append(Point(**pick["point"]))
     finals = full_figures(cell, netlist, inverter, inverter_size, chosen, CORNERS)
     record["today"] = dict(finals[0], point=vars(today).copy(),
@@ -1460,11 +1491,15 @@ def inverter_variants(cell, netlist, inverter, inverter_size, point):
 def study(netlists=NETLISTS, cells=None):
     started = time.monotonic()
     spent = cpu_seconds()
+    # the sweep's sizes are the study's baseline; the decks set every size, so the netlists give only the
+    # devices and their nodes, which must be of the sweep's form
     chosen = read_choice()
     netlist_of = {cell: load_netlist(cell, netlists) for cell in SIZED_CELLS}
     for cell, netlist in netlist_of.items():
-        if netlist_sizes(netlist) != chosen[cell]:
-            raise SizingError(f"{netlist.source}: sizes differ from {CHOICE} (run make netlists)")
+        try:
+            point_from_sizes(cell, netlist_sizes(netlist))
+        except SizingError as error:
+            raise SizingError(f"{netlist.source}: {error}") from None
     inverter = netlist_of["INV_X1"]
     inverter_size = chosen["INV_X1"]
     summary = {"cells": {}, "cpu_seconds": 0.0, "wall_seconds": 0.0}
@@ -1483,7 +1518,7 @@ def study(netlists=NETLISTS, cells=None):
     for cell in LAYOUT:
         record = summary["cells"].get(cell, {})
         picks[cell] = Point(**record["chosen"]) if "chosen" in record else point_from_sizes(cell, chosen[cell])
-    write_choice(picks, RUNS / STUDY_CHOICE_NAME)
+    write_choice(picks, APPLIED, "python3 -m merta.sizing study")
     return summary
 
 
@@ -1533,10 +1568,10 @@ def read_study(path=None):
 
 
 def write_front(cell, record, folder):
-    """The front of one cell as an SVG beside the report, with today's and the chosen point marked."""
+    """The front of one cell as an SVG beside the report, with the sweep's and the chosen point marked."""
     front = [(entry["delay"], entry["static_max"]) for entry in record["front"]]
     today = record["today"]
-    marks = [("today", max(today["tplh"], today["tphl"]), today["corners"]["tt"]["static_max"], "#b03030")]
+    marks = [("sweep", max(today["tplh"], today["tphl"]), today["corners"]["tt"]["static_max"], "#b03030")]
     if "chosen" in record:
         final = record["final"]
         marks.append(("chosen", max(final["tplh"], final["tphl"]), final["corners"]["tt"]["static_max"], "#208040"))
@@ -1596,8 +1631,10 @@ def render_study(study, plots):
     out.append(f"A point is admissible when its least Delta V is {DV_FLOOR_MV:g} mV or more at tt 25 C and ss "
                f"100 C and its cell imbalance at tt is {IMBALANCE_BOUND_PCT:g} % or less. Among the admissible "
                "points whose worst delay at tt does not exceed the kit twin's, the least largest static current "
-               "at tt is chosen. The DC screen combines comparator levels and V_M as the sweep does, at all "
-               "fifteen screen corners. Only survivors that draw less than today's cell at tt get a "
+               f"at tt is chosen. Where that current is over the specification's {STATIC_LIMIT_UA:g} uA, the "
+               f"fastest admissible point within {STATIC_LIMIT_UA:g} uA is chosen instead, ties to the lesser "
+               "current. The DC screen combines comparator levels and V_M as the sweep does, at all "
+               "fifteen screen corners. Only survivors that draw less than the sweep's sizes at tt get a "
                "transient. A transient that fails on its own, mostly an output that does not reach 50 % inside "
                "the 1.3 ns window of the bench, is counted and leaves the point out.")
     out.append("")
@@ -1608,7 +1645,7 @@ def render_study(study, plots):
                          for key, values in record["grid"].items())
         rows.append((cell, grid, record["points"], record["screened"], record["transients"],
                      len(record.get("faults", [])), record["admissible"], record["eligible"]))
-    out += table(("cell", "grid (um)", "points", "pass DC at tt and ss", "under today's current",
+    out += table(("cell", "grid (um)", "points", "pass DC at tt and ss", "under the sweep's current",
                   "transient failed", "admissible", "no slower than kit"), rows) + [""]
     out.append("The p inputs have length L_p and the n inputs L_n. The delta device is one device 0.42 um wide "
                "and L_d long. The output inverter keeps L = 0.15 um in the grid.")
@@ -1631,21 +1668,25 @@ def render_study(study, plots):
         today = record["today"]
         if "chosen" in record:
             point = Point(**record["chosen"])
+            if record.get("rule") == "limit":
+                out.append(f"No admissible point within {STATIC_LIMIT_UA:g} uA is as fast as {kit['name']}, so "
+                           f"the fastest admissible point within {STATIC_LIMIT_UA:g} uA is chosen.")
+                out.append("")
             out.append(f"The chosen point is {knob_text(cell, point)} um. Its device sizes are:")
             out.append("")
             out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
-            out.append("Figures of the whole cell, rerun on the chosen point and today's:")
+            out.append("Figures of the whole cell, rerun on the chosen point and the sweep's sizes:")
             out.append("")
             chosen_rows = figure_rows(record["final"], kit["delay"], kit["name"])
             today_rows = figure_rows(today, kit["delay"], kit["name"])
-            out += table(("figure", "chosen", "today"),
+            out += table(("figure", "chosen", "sweep"),
                          [(a[0], a[1], b[1]) for a, b in zip(chosen_rows, today_rows)]) + [""]
         else:
-            out.append(f"No admissible point of the grid is as fast as {kit['name']}, so none is chosen and "
-                       "today's sizes stay.")
+            out.append(f"No admissible point of the grid is as fast as {kit['name']} or within "
+                       f"{STATIC_LIMIT_UA:g} uA, so none is chosen and the sweep's sizes stay.")
             out.append("")
         for label, data in ([("the chosen point", record["final"])] if "chosen" in record else []) + \
-                [("today's sizes", today)]:
+                [("the sweep's sizes", today)]:
             out.append(f"Least Delta V in mV, with its vector {'/'.join(cell_spec(cell).inputs)}, of "
                        f"{label} at every screen corner:")
             out.append("")
@@ -1734,7 +1775,7 @@ def main(arguments=None):
             summary = study(options.netlists, options.cell)
             for cell, record in summary["cells"].items():
                 print(f"{cell}: {record['transients']} transients, {record['eligible']} within the bounds")
-            print(f"wrote {RUNS / STUDY_NAME} and {RUNS / STUDY_CHOICE_NAME}")
+            print(f"wrote {RUNS / STUDY_NAME} and {APPLIED}")
             print(f"ngspice CPU {summary['cpu_seconds']:.0f} s, wall {summary['wall_seconds']:.0f} s")
         elif options.command == "apply":
             for path in apply_choice(choice=options.choice):

@@ -130,8 +130,8 @@ def run_all(jobs, processes=PROCESS_LIMIT):
 def subcircuit(netlist, name=None, overrides=None, extra_ports=()):
     """The .subckt of a merta.schematic netlist, with W, L or nf of some instances overridden.
 
-    overrides maps an instance (MNC) to {key: value}, where a value is a number in the
-    netlist's units (um) or a parameter expression such as {wn}.
+    overrides maps an instance (MNC) to {key: value} of W, L, nf or m, where a value is a number in
+    the netlist's units (um) or a parameter expression such as {wn}.
     """
     overrides = {device.upper(): values for device, values in (overrides or {}).items()}
     unknown = set(overrides) - {device.instance.upper() for device in netlist.devices}
@@ -139,14 +139,14 @@ def subcircuit(netlist, name=None, overrides=None, extra_ports=()):
         raise SpiceError(f"{netlist.cell} has no device {', '.join(sorted(unknown))}")
     lines = [f".subckt {name or netlist.cell} {' '.join(netlist.ports + tuple(extra_ports))}"]
     for device in netlist.devices:
-        values = {"l": f"{rules.um(device.l):g}", "w": f"{rules.um(device.w):g}", "nf": str(device.nf)}
+        values = {"l": f"{rules.um(device.l):g}", "w": f"{rules.um(device.w):g}", "nf": str(device.nf), "m": "1"}
         for key, value in overrides.get(device.instance.upper(), {}).items():
             if key.lower() not in values:
                 raise SpiceError(f"{device.name} has no {key} parameter")
             values[key.lower()] = value if isinstance(value, str) else f"{value:g}"
-        # m=1 as xschem writes it; merta.schematic refuses any other multiplier
+        # m=1 as xschem writes it, unless an override gives the multiplier
         lines.append(f"X{device.instance} {' '.join(device.terminals)} {device.model} "
-                     f"L={values['l']} W={values['w']} nf={values['nf']} m=1")
+                     f"L={values['l']} W={values['w']} nf={values['nf']} m={values['m']}")
     lines.append(".ends")
     return "\n".join(lines)
 

@@ -186,29 +186,29 @@ def test_static_of_maj3_against_its_delta_device(runs, extracted, tmp_path):
 
 
 def test_arc_delays_against_the_liberty_table(runs):
-    """MAJ3_X1 pin C at the bench's point, against lib/merta_hd__tt.lib at the same slew and load.
+    """MAJ3_X1 pin A at the bench's point, against lib/merta_hd__tt.lib at the same slew and load.
 
     The Liberty carries the slowest side state of each edge, so it is set against the largest rise
-    and the largest fall over C's arcs. Its load is a capacitor of four INV_X1 pin capacitances where
+    and the largest fall over A's arcs. Its load is a capacitor of four INV_X1 pin capacitances where
     the bench has four inverters, whose gate charge moves with their own switching, so 10 % is
-    allowed. Pin C rises in about 260 ps and falls in about 150 ps, so a swapped edge misses by over
-    40 % and a factor of 2 by 50 %.
+    allowed. Pin A makes the output rise in about 240 ps and fall in about 390 ps, so a swapped edge
+    misses by about 40 % and a factor of 2 by 50 %.
     """
     library = liberty.read(ROOT / "lib" / "merta_hd__tt.lib")
     load = 4 * library.cells["INV_X1"].pins["A"].capacitance
     timing, = [timing for timing in library.cells["MAJ3_X1"].pins["X"].timings
-               if timing.related_pin == "C" and not timing.when]
+               if timing.related_pin == "A" and not timing.when]
     table_rise = 1000 * timing.tables["cell_rise"].lookup(balance.SLEW_NS, load)
     table_fall = 1000 * timing.tables["cell_fall"].lookup(balance.SLEW_NS, load)
 
-    delays = [(rise, fall) for label, rise, fall in runs["balance"][0]["MAJ3_X1"].delays() if label.startswith("C ")]
+    delays = [(rise, fall) for label, rise, fall in runs["balance"][0]["MAJ3_X1"].delays() if label.startswith("A ")]
     assert len(delays) == 2
     bench_rise = max(rise for rise, _ in delays)
     bench_fall = max(fall for _, fall in delays)
 
     assert bench_rise == pytest.approx(table_rise, rel=0.10)
     assert bench_fall == pytest.approx(table_fall, rel=0.10)
-    assert abs(table_rise - table_fall) > 0.25 * table_fall
+    assert abs(table_rise - table_fall) > 0.3 * table_fall
 
 
 @pytest.fixture(scope="module")

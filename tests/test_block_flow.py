@@ -511,7 +511,7 @@ def test_spef_capacitance_refuses_a_garbled_file(text):
 @pytest.mark.parametrize("name", sorted(BUILT))
 def test_wire_capacitance_agrees_with_the_wire_length(name):
     # the platform's per-um capacitance, correlated on several sky130hd designs, times the routed length
-    # of each layer; the kit's spef_extractor rules come out at 0.56 of the estimate on merta_hd and fail here
+    # of each layer; the kit's spef_extractor rules come out at about half of the estimate on merta_hd and fail here
     built = BUILT[name]
     nets, total = spef_capacitance(built.file("spef").read_text())
     _, _, layers = def_wiring(built.file("def").read_text())

@@ -233,14 +233,12 @@ def test_leakage_agrees_with_an_operating_point(simulated):
     # a swapped vector or a factor of 2 would show: the state's neighbours differ by more than 10 %
     others = [value for vector, value in static.items() if vector != LEAKAGE_VECTOR]
     assert all(abs(value / static[LEAKAGE_VECTOR] - 1) > 0.1 for value in others)
-    assert current > 100e-6
+    # a fighting state, far above the leakage of any state without a fight
+    assert current > 10e-6
 
 
 # between grid points
 
-@pytest.mark.xfail(strict=True, reason="interpolated between slews of 0.9 and 1.5 ns, MAJ3_X1 A rise at tt gives "
-                                       "-39 ps where ngspice gives -30 ps, outside 5 % and 2 ps "
-                                       "(release:case:liberty_between_points)")
 def test_table_between_points_against_ngspice(tmp_path):
     """The committed tt table at the centre of a grid cell against the slower of the two rise states.
 
@@ -409,3 +407,24 @@ def test_tie_levels_agree_with_a_power_up_transient(tmp_path):
     assert ramped["high"] == pytest.approx(operating["level_HI"], abs=0.01)
     assert ramped["low"] == pytest.approx(operating["level_LO"], abs=0.01)
     assert (operating["level_HI"], operating["level_LO"]) == (pytest.approx(1.8, abs=0.01), pytest.approx(0, abs=0.01))
+
+
+# screening window
+
+def test_screening_window_holds_the_slowest_output_rise_at_ss(tmp_path):
+    """MAJ3_X1's output rise from 001 to 101 at ss and the largest load settles last of its arcs."""
+    spec = cells.cell_spec("MAJ3_X1")
+    netlist = characterise.load_netlist("MAJ3_X1")
+    corner = characterise.CORNERS[1]
+    load = characterise.LOADS[-1]
+    arc, = [arc for arc in cells.arcs(spec) if arc.pin == "A" and spec.label(arc.side_vector(spec)) == "001"]
+    run = Run("A", arc.side_vector(spec), True, characterise.SLEWS[0], load, True,
+              characterise.screening_window(load))
+    job, names = characterise.session("MAJ3_X1", netlist, corner, [run], "window", tmp_path)
+    results = characterise.read_results("MAJ3_X1", [run], spice.parse(spice.run(*job), names))[1]
+    assert results[0].edge == "rise"
+    # 16 ns takes the output past 80 % (about 13.6 ns) but ends before it settles (about 20 ns)
+    short = Run(run.pin, run.before, True, run.slew, load, True, 16.0)
+    job, names = characterise.session("MAJ3_X1", netlist, corner, [short], "short", tmp_path)
+    with pytest.raises(CharacteriseError, match="the window is too short"):
+        characterise.read_results("MAJ3_X1", [short], spice.parse(spice.run(*job), names))

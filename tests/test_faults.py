@@ -179,8 +179,8 @@ def test_retarget_patch_applies_cleanly_and_touches_one_file(name):
 def test_rounds_width_widens_one_pfet_of_maj3_only(retargets):
     clean, faulty = retargets[None], retargets["retarget_rounds_width"]
     before, after = Counter(geometry.devices(clean["MAJ3_X1"])), Counter(geometry.devices(faulty["MAJ3_X1"]))
-    assert before - after == Counter({(rules.LIMITS.models[1], 850, 150, "B"): 1})
-    assert after - before == Counter({(rules.LIMITS.models[1], 1020, 150, "B"): 1})
+    assert before - after == Counter({(rules.LIMITS.models[1], 700, 300, "B"): 1})
+    assert after - before == Counter({(rules.LIMITS.models[1], 850, 300, "B"): 1})
     assert {cell: faulty[cell] for cell in faulty if cell != "MAJ3_X1"} == \
         {cell: clean[cell] for cell in clean if cell != "MAJ3_X1"}
 

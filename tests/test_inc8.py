@@ -650,10 +650,12 @@ def test_doc_kit_table_matches_the_lefs():
 
 
 def test_site_count_against_hand_count():
-    # 16 inverters of 3 sites, 13 maj3_1 of 8, 16 a21o_1 of 6 and conb_1 of 3; inc8 has GEN2_X1 at 9
+    # 16 inverters of 3 sites, 13 maj3_1 of 8, 16 a21o_1 of 6 and conb_1 of 3; inc8 has MAJ3_X1 at 11 and
+    # GEN2_X1 at 15
     twin = netlist.analyse(TWIN, kit_pins())
     assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 13 * 8 + 16 * 6 + 3 == 251
-    assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))) == 16 * 3 + 13 * 8 + 16 * 9 + 3 == 299
+    assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))) == \
+        16 * 3 + 13 * 11 + 16 * 15 + 3 == 434
 
 
 def test_kit_table_fails_a_missing_or_garbled_lef(tmp_path):

@@ -205,8 +205,7 @@ def test_long_p_strip_ends_on_its_own_vpwr_contact():
 
 
 def test_short_p_strip_still_ends_on_the_inverter_contact():
-    made = layout.draw_netlist(schematic.read("MAJ3_X1", ROOT))
-    drawn = reread(made)
+    drawn = reread(long_case("sweep", "MAJ3_X1")[1])
     last = gates_on(drawn, "B", "scpmos")[-1]
     inverter = gates_on(drawn, "cmp", "scpmos")[0]
     contacts = [rect for rect in drawn.layer("pdiffc") if last.x1 < rect.x0 < inverter.x0]

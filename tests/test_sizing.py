@@ -212,6 +212,33 @@ def test_subcircuit_keeps_or_overrides_sizes():
     ]
 
 
+def test_fingered_device_is_written_as_parallel_fingers():
+    assert sizing.literal_values({"MPO": (1000, 150, 2), "MND": (420, 2000, 1)}) == {
+        "MPO": {"W": "0.5", "L": "0.15", "nf": "1", "m": "2"},
+        "MND": {"W": "0.42", "L": "2", "nf": "1", "m": "1"},
+    }
+
+
+def test_uneven_fingers_fail():
+    with pytest.raises(SizingError, match="MPO: the width does not split"):
+        sizing.literal_values({"MPO": (1005, 150, 2)})
+
+
+def test_each_point_has_its_own_subcircuit_with_sizes_written_out():
+    netlist = sizing.load_netlist("MAJ3_X1", CASES)
+    inverter = sizing.load_netlist("INV_X1", CASES)
+    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    points = [Point(420, 700, 1000, 2000, 420, 1000, 300), Point(420, 420, 500, 4000, 650, 600, 150)]
+    for builder in (sizing.levels_deck, sizing.switching_deck, sizing.delay_deck):
+        deck, _ = builder(sizing.cell_spec("MAJ3_X1"), netlist, inverter, inverter_size, points, sizing.CORNERS[0])
+        assert "alterparam" not in deck and "{" not in deck
+        mnd = [line for line in deck.splitlines() if line.startswith("XMND ")]
+        assert [line.split()[6:8] for line in mnd] == [["L=2", "W=0.42"], ["L=4", "W=0.42"]]
+        mpo = [line for line in deck.splitlines() if line.startswith("XMPO ")]
+        assert [line.split()[6:] for line in mpo] == [["L=0.15", "W=0.5", "nf=1", "m=2"],
+                                                    ["L=0.15", "W=0.6", "nf=1", "m=1"]]
+
+
 @pytest.mark.parametrize("overrides, message", [
     ({"MNX": {"W": 0.5}}, "no device MNX"),
     ({"MN": {"AD": 0.1}}, "no AD parameter"),
@@ -261,7 +288,7 @@ def cmp_balance_deck(netlist, point, vector):
     """The comparator node where the pull-up and pull-down currents cancel, from a DC sweep of cmp."""
     spec = sizing.cell_spec(netlist.cell)
     lines = sizing.header(f"{netlist.cell} comparator balance", sizing.CORNERS[0],
-                          [(netlist, sizing.sizes(netlist.cell, point))], [(netlist, ("cmp",))])
+                          [(netlist, sizing.sizes(netlist.cell, point), f"{netlist.cell}_probe", ("cmp",))])
     connections = dict(sizing.supply_map(), X="x")
     for pin, value in spec.pins(vector).items():
         connections[pin] = "vdd" if value else "0"
@@ -270,6 +297,42 @@ def cmp_balance_deck(netlist, point, vector):
     body = ["dc vc 0 1.8 0.001", "let current = i(vc)", "meas dc balance when current=0",
             "echo \"cmp_balance = $&balance\""]
     return "\n".join(lines + spice.control(body) + [".end", ""])
+
+
+def literal_levels_deck(cell, corner):
+    """The comparator node of every vector on the schematic netlist as xschem writes it, fingers split."""
+    netlist = (sizing.NETLISTS / f"{cell}.spice").read_text()
+    netlist = re.sub(r"W=(\S+) nf=(\d+) m=1",
+                     lambda found: f"W={float(found.group(1)) / int(found.group(2)):g} nf=1 m={found.group(2)}", netlist)
+    spec = sizing.cell_spec(cell)
+    lines = [f"{cell} levels from its own netlist", f".lib {spice.MODEL_LIBRARY} {corner.process}",
+             f".temp {corner.temp:g}", netlist, "vdd vdd 0 1.8"]
+    body = ["set num_threads=1", "op"]
+    for vector in spec.vectors():
+        nodes = {pin: "vdd" if value else "0" for pin, value in spec.pins(vector).items()}
+        ports = [nodes.get(port, {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}.get(port, f"out{vector}"))
+                 for port in sizing.load_netlist(cell).ports]
+        lines.append(f"x{vector} {' '.join(ports)} {cell}")
+        body += [f"let q = v(x{vector}.cmp)", f"echo \"level{vector} = $&q\""]
+    body.append(f"echo \"{spice.END_MARK} = 1\"")
+    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""]), spec
+
+
+@pytest.mark.parametrize("cell", ["MAJ3_X1", "GEN2_X1"])
+def test_levels_deck_matches_the_netlist_written_out_at_ss(tmp_path, monkeypatch, cell):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    corner = sizing.CORNERS[1]
+    netlist = sizing.load_netlist(cell)
+    inverter = sizing.load_netlist("INV_X1")
+    point = sizing.point_from_sizes(cell, sizing.netlist_sizes(netlist))
+    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
+    spec = sizing.cell_spec(cell)
+    (levels,), = sizing.run_batches([sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter,
+                                                  inverter_size, [point], corner, "literal")])
+    deck, spec = literal_levels_deck(cell, corner)
+    values = spice.parse(spice.run(deck, tmp_path / "second", "second"), [f"level{v}" for v in spec.vectors()])
+    for vector in spec.vectors():
+        assert levels["cmp"][vector] == pytest.approx(values[f"level{vector}"], abs=1e-4)
 
 
 def test_delta_v_against_current_balance(tmp_path, monkeypatch):
@@ -465,8 +528,8 @@ def inputs(tmp_path, monkeypatch):
     runs.mkdir()
     (runs / "sweep.json").write_text(SUMMARY.read_text())
     (runs / "study.json").write_text(STUDY.read_text())
-    choice = tmp_path / "sizing_choice.toml"
-    choice.write_text(sizing.CHOICE.read_text())
+    choice = tmp_path / "study_choice.toml"
+    choice.write_text(sizing.APPLIED.read_text())
     schematics = tmp_path / "xschem"
     schematics.mkdir()
     for cell in sizing.SIZED_CELLS:
@@ -478,7 +541,7 @@ def inputs(tmp_path, monkeypatch):
     report = tmp_path / "sizing.md"
     report.write_text(ORIGINAL_REPORT)
     monkeypatch.setattr(sizing, "RUNS", runs)
-    monkeypatch.setattr(sizing, "CHOICE", choice)
+    monkeypatch.setattr(sizing, "APPLIED", choice)
     monkeypatch.setattr(sizing, "SCHEMATICS", schematics)
     monkeypatch.setattr(sizing, "REPORT", report)
 
@@ -575,7 +638,7 @@ def test_garbled_choice_fails_the_report(inputs, capsys, text, message):
 
 def test_cut_choice_fails_the_report(inputs, capsys):
     text = inputs["choice"].read_text()
-    inputs["choice"].write_text(text[:text.index("MNO = { W = 0.42")])
+    inputs["choice"].write_text(text[:text.index("MNO = ", text.index("[GEN2_X1]"))])
     report_fails(inputs, capsys, str(inputs["choice"]), "GEN2_X1: devices")
 
 
@@ -615,9 +678,10 @@ def test_netlist_of_other_sizes_fails_the_report(inputs, capsys):
 
 
 def changed_choice(inputs):
-    """The choice with MAJ3_X1's pFETs narrowed, so that apply has a schematic to rewrite."""
+    """The choice with MAJ3_X1's pFETs at a width that no choice has held, so that apply has a schematic to rewrite."""
     text = inputs["choice"].read_text()
-    text = text.replace("MPA = { W = 0.85", "MPA = { W = 0.7").replace("MPB = { W = 0.85", "MPB = { W = 0.7")
+    text, count = re.subn(r"^(MP[AB] = \{ W = )[0-9.]+", r"\g<1>0.55", text, flags=re.M)
+    assert count == 2
     inputs["choice"].write_text(text)
 
 
@@ -636,7 +700,7 @@ def test_apply_rewrites_the_copies(inputs, capsys):
     changed_choice(inputs)
     assert sizing.main(["apply"]) == 0
     assert "rewrote" in capsys.readouterr().out
-    assert "name=MPA\nW=0.70\nL=0.15\nnf=1" in (inputs["schematics"] / "MAJ3_X1.sch").read_text()
+    assert "name=MPA\nW=0.55\n" in (inputs["schematics"] / "MAJ3_X1.sch").read_text()
 
 
 def test_garbled_choice_fails_apply(inputs, capsys):
@@ -676,6 +740,21 @@ def fake_figures(screen):
     return found, figures
 
 
+@pytest.mark.parametrize("rule, said", [("limit", True), ("kit", False)])
+def test_a_choice_slower_than_the_kit_is_reported(tmp_path, rule, said):
+    studied = sizing.read_study(STUDY)
+    record = studied["cells"]["GEN2_X1"]
+    record["rule"] = rule
+    plots = {cell: sizing.write_front(cell, studied["cells"][cell], tmp_path).name for cell in sizing.LAYOUT}
+    text = "\n".join(sizing.render_study(studied, plots))
+    assert ("No admissible point within 100 uA is as fast as sky130_fd_sc_hd__a21o_1" in text) == said
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
+    report = sizing.render_report(sizing.read_summary(SUMMARY), *fake_figures(screen), (), studied["cells"])
+    slower = f"- GEN2_X1 has a worst delay of {max(record['final']['tplh'], record['final']['tphl']):.1f} ps at tt, " \
+             f"slower than sky130_fd_sc_hd__a21o_1 ({record['kit']['delay']:.1f} ps in the same bench)"
+    assert (slower in report) == said
+
+
 def test_checked_summary_renders_with_the_screen_table():
     screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
     screen["sf_m40"] = {"least_dv": -292.4, "least_vector": "001"}
@@ -706,6 +785,9 @@ def open_cell_deck(corner):
     pull-up off settles within millivolts of ground.
     """
     netlist = (sizing.NETLISTS / "MAJ3_X1.spice").read_text()
+    # a fingered device is drawn and extracted as single fingers in parallel
+    netlist = re.sub(r"W=(\S+) nf=(\d+) m=1",
+                     lambda found: f"W={float(found.group(1)) / int(found.group(2)):g} nf=1 m={found.group(2)}", netlist)
     opened = netlist.replace(".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X",
                              ".subckt MAJ3_X1_open A B C VGND VNB VPB VPWR X cmp")
     assert opened != netlist
@@ -863,6 +945,50 @@ def test_bad_delay_bound_fails(bound):
         sizing.choose_least_current([study_entry(40.0, 200.0)], bound)
 
 
+def test_kit_rule_stands_within_the_static_limit():
+    slow = study_entry(30.0, 400.0)
+    kit_pick = study_entry(90.0, 300.0)
+    assert sizing.choose([slow, kit_pick], 320.0) == (kit_pick, "kit")
+    assert sizing.choose([kit_pick, slow], 320.0) == (kit_pick, "kit")
+
+
+def test_fastest_within_the_limit_when_the_kit_pick_is_over_it_in_either_order():
+    over = study_entry(245.0, 180.0)
+    slow = study_entry(70.0, 390.0)
+    faster = study_entry(95.0, 290.0)
+    assert sizing.choose([over, slow, faster], 190.0) == (faster, "limit")
+    assert sizing.choose([faster, slow, over], 190.0) == (faster, "limit")
+
+
+def test_equal_delays_within_the_limit_go_to_the_lesser_current_in_either_order():
+    high = study_entry(72.7, 388.0)
+    low = study_entry(70.9, 388.0)
+    assert sizing.choose([high, low], 190.0) == (low, "limit")
+    assert sizing.choose([low, high], 190.0) == (low, "limit")
+
+
+def test_a_point_just_past_the_static_limit_is_not_taken_by_the_limit_rule():
+    on_limit = study_entry(100.0, 400.0)
+    past = study_entry(100.01, 300.0)
+    assert sizing.choose([past, on_limit], 190.0) == (on_limit, "limit")
+    assert sizing.choose([on_limit, past], 190.0) == (on_limit, "limit")
+    assert sizing.choose([past], 320.0) == (past, "kit")
+    assert sizing.choose([past], 190.0) == (None, None)
+
+
+def test_limit_rule_keeps_the_admissible_bounds():
+    unbalanced = study_entry(50.0, 250.0, cell_pct=15.01)
+    thin = study_entry(50.0, 250.0, dv_ss=99.9)
+    kept = study_entry(60.0, 380.0)
+    assert sizing.choose([unbalanced, thin, kept], 190.0) == (kept, "limit")
+
+
+@pytest.mark.parametrize("limit", [0.0, -1.0, float("nan"), None, "100", True])
+def test_bad_static_limit_fails(limit):
+    with pytest.raises(SizingError, match="static limit"):
+        sizing.choose([study_entry(40.0, 200.0)], 320.0, limit)
+
+
 def test_study_point_lengths_reach_the_devices():
     point = Point(420, 700, 1000, 4000, 650, 1000, 300, 500)
     sized = sizing.sizes("MAJ3_X1", point)
@@ -906,6 +1032,35 @@ def test_ticks_cover_the_range():
 
 # long-channel study: runs
 
+def test_delay_decks_hold_few_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "RUNS", tmp_path)
+    spec = sizing.cell_spec("MAJ3_X1")
+    netlist = sizing.load_netlist("MAJ3_X1")
+    inverter = sizing.load_netlist("INV_X1")
+    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    points = [Point(420, 420, 150 + 5 * index, 500, 420, 600) for index in range(2 * sizing.DECK_POINTS + 1)]
+    counts = []
+
+    def fake_run_all(jobs):
+        outputs = []
+        for deck, _, _ in jobs:
+            counts.append(deck.count("\n.subckt MAJ3_X1_p"))
+            names = [line.split('"')[1].split(" = ")[0] for line in deck.splitlines() if line.startswith("echo \"p")]
+            outputs.append("\n".join(f"{name} = 1e-10" for name in names))
+        return outputs
+
+    monkeypatch.setattr(sizing, "run_all", fake_run_all)
+    delays, levels = sizing.run_batches([
+        sizing.Batch(sizing.delay_deck, sizing.read_delays, spec, netlist, inverter, inverter_size, points,
+                     sizing.CORNERS[0], "few"),
+        sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter, inverter_size, points,
+                     sizing.CORNERS[0], "many"),
+    ])
+    # three transient decks of at most DECK_POINTS points, and one DC deck of them all
+    assert len(counts) == 4 and max(counts[:3]) <= sizing.DECK_POINTS and counts[3] == len(points)
+    assert sum(counts[:3]) == len(points) and len(delays) == len(levels) == len(points)
+
+
 def test_a_failing_point_costs_only_its_own_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "RUNS", tmp_path)
     spec = sizing.cell_spec("MAJ3_X1")
@@ -917,17 +1072,17 @@ def test_a_failing_point_costs_only_its_own_figures(tmp_path, monkeypatch):
     decks = []
 
     def fake_run(deck, folder, name):
-        marker = f"maj3_x1_mnc_l={sizing.rules.um(slow.ln):g}"
-        count = deck.count("\nop") + deck.count("\ntran ")
+        marker = f"XMNC cmp C VGND VNB {sizing.NFET} L={sizing.rules.um(slow.ln):g} W="
         decks.append(name)
-        if marker + "\n" in deck + "\n" or marker + " " in deck:
+        if marker in deck:
             raise SpiceError("measure m0_0_r trig(TARG) : out of interval")
         names = [line.split('"')[1].split(" = ")[0] for line in deck.splitlines() if line.startswith("echo \"p")]
         return "\n".join(f"{name} = {1e-12 * (100 + int(name.split('_')[1][1:]))}" for name in names)
 
     monkeypatch.setattr(sizing.spice, "run", fake_run)
     monkeypatch.setattr(sizing, "DECK_POINTS", 4)
-    found = sizing.isolated_delays(spec, netlist, inverter, None, points, sizing.CORNERS[0], "probe")
+    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    found = sizing.isolated_delays(spec, netlist, inverter, inverter_size, points, sizing.CORNERS[0], "probe")
     assert len(found) == len(points)
     assert isinstance(found[4], str) and "out of interval" in found[4]
     assert all(not isinstance(item, str) for number, item in enumerate(found) if number != 4)

@@ -41,24 +41,24 @@ C {devices/iopin.sym} 220 -460 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} 220 -430 0 0 {name=p7 lab=VPWR}
 C {devices/opin.sym} 940 -220 0 0 {name=p8 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPP1
-W=0.85
-L=0.15
+W=0.42
+L=0.30
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPG0
-W=0.85
-L=0.15
+W=0.42
+L=0.30
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MNG1
-W=1.00
-L=0.18
+W=0.84
+L=1.00
 nf=2
 mult=1
 model=nfet_01v8
@@ -66,14 +66,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -140 0 0 {name=MND
 W=0.42
-L=0.80
+L=3.00
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=MNO
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -81,9 +81,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 840 -300 0 0 {name=MPO
-W=1.00
+W=0.60
 L=0.15
-nf=2
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X

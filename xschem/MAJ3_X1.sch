@@ -41,16 +41,16 @@ C {devices/iopin.sym} 220 -460 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} 220 -430 0 0 {name=p7 lab=VPWR}
 C {devices/opin.sym} 940 -220 0 0 {name=p8 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA
-W=0.85
-L=0.15
+W=0.70
+L=0.30
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPB
-W=0.85
-L=0.15
+W=0.70
+L=0.30
 nf=1
 mult=1
 model=pfet_01v8
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MNC
 W=0.42
-L=0.30
+L=1.00
 nf=1
 mult=1
 model=nfet_01v8
@@ -66,14 +66,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -140 0 0 {name=MND
 W=0.42
-L=0.50
+L=2.00
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=MNO
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -81,9 +81,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 840 -300 0 0 {name=MPO
-W=0.80
+W=1.20
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -3,120 +3,128 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 774 582
+rect -38 261 1050 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 124 47 184 131
-rect 240 47 340 131
-rect 581 47 611 177
+rect 92 47 292 131
+rect 348 47 748 131
+rect 804 47 834 131
 << scpmos >>
-rect 349 297 379 467
-rect 435 297 465 467
-rect 581 297 611 457
+rect 427 297 487 437
+rect 543 297 603 437
+rect 804 297 834 417
+rect 890 297 920 417
 << ndiff >>
-rect 71 47 124 59
-rect 184 47 240 67
-rect 340 47 581 59
-rect 611 47 664 67
-rect 71 59 79 93
-rect 113 59 124 93
-rect 340 59 476 93
-rect 510 59 581 93
-rect 184 67 195 101
-rect 229 67 240 101
-rect 611 67 622 101
-rect 656 67 664 101
-rect 71 93 124 131
-rect 340 93 581 131
-rect 184 101 240 131
-rect 611 101 664 177
-rect 471 131 581 177
+rect 39 47 92 59
+rect 292 47 348 67
+rect 748 47 804 59
+rect 834 47 887 67
+rect 39 59 47 93
+rect 81 59 92 93
+rect 748 59 759 93
+rect 793 59 804 93
+rect 292 67 303 101
+rect 337 67 348 101
+rect 834 67 845 101
+rect 879 67 887 101
+rect 39 93 92 131
+rect 748 93 804 131
+rect 292 101 348 131
+rect 834 101 887 131
 << pdiff >>
-rect 218 297 349 353
-rect 379 297 435 353
-rect 465 297 581 343
-rect 611 297 664 343
-rect 465 343 476 377
-rect 510 343 581 377
-rect 611 343 622 377
-rect 656 343 664 377
-rect 218 353 226 387
-rect 260 353 349 387
-rect 379 353 390 387
-rect 424 353 435 387
-rect 465 377 581 411
-rect 611 377 664 411
-rect 218 387 349 421
-rect 379 387 435 421
-rect 465 411 476 445
-rect 510 411 581 445
-rect 611 411 622 445
-rect 656 411 664 445
-rect 218 421 226 455
-rect 260 421 349 455
-rect 379 421 390 455
-rect 424 421 435 455
-rect 465 445 581 457
-rect 611 445 664 457
-rect 218 455 349 467
-rect 379 455 435 467
-rect 465 457 515 467
+rect 326 297 427 323
+rect 487 297 543 323
+rect 603 297 656 323
+rect 751 297 804 371
+rect 834 297 890 371
+rect 920 297 973 371
+rect 326 323 334 357
+rect 368 323 427 357
+rect 487 323 498 357
+rect 532 323 543 357
+rect 603 323 614 357
+rect 648 323 656 357
+rect 326 357 427 391
+rect 487 357 543 391
+rect 603 357 656 391
+rect 751 371 759 405
+rect 793 371 804 405
+rect 834 371 845 405
+rect 879 371 890 405
+rect 920 371 931 405
+rect 965 371 973 405
+rect 326 391 334 425
+rect 368 391 427 425
+rect 487 391 498 425
+rect 532 391 543 425
+rect 603 391 614 425
+rect 648 391 656 425
+rect 751 405 804 417
+rect 834 405 890 417
+rect 920 405 973 417
+rect 326 425 427 437
+rect 487 425 543 437
+rect 603 425 656 437
 << ndiffc >>
-rect 79 59 113 93
-rect 476 59 510 93
-rect 195 67 229 101
-rect 622 67 656 101
+rect 47 59 81 93
+rect 759 59 793 93
+rect 303 67 337 101
+rect 845 67 879 101
 << pdiffc >>
-rect 476 343 510 377
-rect 622 343 656 377
-rect 226 353 260 387
-rect 390 353 424 387
-rect 476 411 510 445
-rect 622 411 656 445
-rect 226 421 260 455
-rect 390 421 424 455
+rect 334 323 368 357
+rect 498 323 532 357
+rect 614 323 648 357
+rect 759 371 793 405
+rect 845 371 879 405
+rect 931 371 965 405
+rect 334 391 368 425
+rect 498 391 532 425
+rect 614 391 648 425
 << poly >>
-rect 124 21 184 47
-rect 240 21 340 47
-rect 581 21 611 47
-rect 124 131 184 157
-rect 240 131 340 157
-rect 124 157 171 199
-rect 240 157 270 199
-rect 581 177 611 199
-rect 117 199 171 215
-rect 216 199 270 215
-rect 312 199 379 215
-rect 435 199 502 215
-rect 544 199 611 215
-rect 117 215 127 249
-rect 161 215 171 249
-rect 216 215 226 249
-rect 260 215 270 249
-rect 312 215 322 249
-rect 356 215 379 249
-rect 435 215 458 249
-rect 492 215 502 249
-rect 544 215 554 249
-rect 588 215 611 249
-rect 117 249 171 265
-rect 216 249 270 265
-rect 312 249 379 271
-rect 435 249 502 271
-rect 544 249 611 265
-rect 581 265 611 297
-rect 349 271 379 297
-rect 435 271 465 297
-rect 581 457 611 483
-rect 349 467 379 493
-rect 435 467 465 493
+rect 92 21 292 47
+rect 348 21 748 47
+rect 804 21 834 47
+rect 92 131 292 157
+rect 348 131 748 157
+rect 804 131 834 199
+rect 225 157 279 215
+rect 348 157 378 199
+rect 324 199 378 215
+rect 420 199 474 215
+rect 556 199 610 215
+rect 767 199 920 215
+rect 225 215 235 249
+rect 269 215 279 249
+rect 324 215 334 249
+rect 368 215 378 249
+rect 420 215 430 249
+rect 464 215 474 249
+rect 556 215 566 249
+rect 600 215 610 249
+rect 767 215 777 249
+rect 811 215 920 249
+rect 225 249 279 265
+rect 324 249 378 265
+rect 420 249 474 265
+rect 556 249 610 265
+rect 767 249 920 265
+rect 427 265 474 271
+rect 556 265 603 271
+rect 804 265 834 297
+rect 890 265 920 297
+rect 427 271 487 297
+rect 543 271 603 297
+rect 804 417 834 443
+rect 890 417 920 443
+rect 427 437 487 463
+rect 543 437 603 463
 << polycont >>
-rect 127 215 161 249
-rect 226 215 260 249
-rect 322 215 356 249
-rect 458 215 492 249
-rect 554 215 588 249
+rect 235 215 269 249
+rect 334 215 368 249
+rect 430 215 464 249
+rect 566 215 600 249
+rect 777 215 811 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -126,38 +134,44 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
-rect 707 -17 736 17
-rect 63 17 129 59
-rect 460 17 526 59
-rect 195 51 229 67
-rect 622 51 656 67
-rect 63 59 79 93
-rect 113 59 129 93
-rect 460 59 476 93
-rect 510 59 526 93
-rect 195 101 229 127
-rect 622 101 656 343
-rect 195 127 588 161
-rect 390 161 424 353
-rect 554 161 588 215
-rect 127 199 161 215
-rect 226 199 260 215
-rect 322 199 356 215
-rect 458 199 492 215
-rect 127 249 161 265
-rect 226 249 260 353
-rect 322 249 356 265
-rect 458 249 492 265
-rect 554 249 588 265
-rect 476 327 510 343
-rect 476 377 510 411
-rect 622 377 656 411
-rect 226 387 260 421
-rect 390 387 424 421
-rect 476 445 510 527
-rect 622 445 656 461
-rect 226 455 260 527
-rect 390 455 424 471
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1012 17
+rect 31 17 97 59
+rect 743 17 809 59
+rect 303 51 337 67
+rect 845 51 879 67
+rect 31 59 47 93
+rect 81 59 97 93
+rect 743 59 759 93
+rect 793 59 809 93
+rect 303 101 337 127
+rect 845 101 879 371
+rect 303 127 811 161
+rect 498 161 532 323
+rect 777 161 811 215
+rect 235 199 269 215
+rect 334 199 368 215
+rect 430 199 464 215
+rect 566 199 600 215
+rect 235 249 269 265
+rect 334 249 368 323
+rect 430 249 464 265
+rect 566 249 600 265
+rect 777 249 811 265
+rect 614 307 648 323
+rect 759 355 793 371
+rect 931 355 965 371
+rect 334 357 368 391
+rect 498 357 532 391
+rect 614 357 648 391
+rect 759 405 793 527
+rect 845 405 879 421
+rect 931 405 965 527
+rect 334 425 368 527
+rect 498 425 532 441
+rect 614 425 648 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -166,7 +180,10 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
-rect 707 527 736 561
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1012 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -176,6 +193,9 @@ rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -184,8 +204,11 @@ rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
+rect 765 527 799 561
+rect 857 527 891 561
+rect 949 527 983 561
 << metal1 >>
-rect 0 -48 736 -17
+rect 0 -48 1012 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -194,9 +217,12 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
-rect 707 -17 736 17
-rect 0 17 736 48
-rect 0 496 736 527
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1012 17
+rect 0 17 1012 48
+rect 0 496 1012 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -205,14 +231,17 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
-rect 707 527 736 561
-rect 0 561 736 592
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1012 561
+rect 0 561 1012 592
 << labels >>
-flabel locali s 322 221 356 255 0 FreeSans 200 0 0 0 A
+flabel locali s 430 221 464 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 458 221 492 255 0 FreeSans 200 0 0 0 B
+flabel locali s 566 221 600 255 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 127 221 161 255 0 FreeSans 200 0 0 0 C
+flabel locali s 235 221 269 255 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -222,15 +251,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali s 622 221 656 255 0 FreeSans 200 0 0 0 X
+flabel locali s 845 221 879 255 0 FreeSans 200 0 0 0 X
 port 8 nsew signal output
-flabel locali s 195 127 229 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 303 127 337 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 736 544
-string MASKHINTS_NSDM 0 -38 736 203
-string MASKHINTS_PSDM 0 271 736 582
-string MASKHINTS_NPC 0 195 736 269
-string MASKHINTS_HVTP 0 261 313 582 647 261 736 582 313 503 647 582
+string FIXED_BBOX 0 0 1012 544
+string MASKHINTS_NSDM 0 -38 1012 203
+string MASKHINTS_PSDM 0 271 1012 582
+string MASKHINTS_NPC 0 195 1012 269
+string MASKHINTS_HVTP 0 261 391 582 391 473 1012 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -44,9 +44,9 @@ module GEN2_X1 (
 
     // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
     specify
-        (G1 +=> X) = (0.2145, 0.1811);
-        (P1 +=> X) = (0.1480, 0.2446);
-        (G0 +=> X) = (0.1491, 0.2449);
+        (G1 +=> X) = (0.4102, 0.4728);
+        (P1 +=> X) = (0.4426, 0.4987);
+        (G0 +=> X) = (0.4434, 0.4990);
     endspecify
 endmodule
 `endcelldefine

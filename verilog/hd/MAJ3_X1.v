@@ -44,9 +44,9 @@ module MAJ3_X1 (
 
     // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.1718, 0.2839);
-        (B +=> X) = (0.1726, 0.2842);
-        (C +=> X) = (0.2601, 0.1498);
+        (A +=> X) = (0.2394, 0.4001);
+        (B +=> X) = (0.2406, 0.4005);
+        (C +=> X) = (0.3375, 0.2776);
     endspecify
 endmodule
 `endcelldefine

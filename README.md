@@ -19,7 +19,7 @@ Other targets are run by hand after a change of design:
 
 | target | does |
 | --- | --- |
-| `make sizing` | reruns the sizing sweep, writes the chosen sizes into xschem/ and rewrites reports/sizing.md |
+| `make sizing` | reruns the sizing sweep and the long-channel study, writes the chosen sizes into xschem/ and rewrites reports/sizing.md |
 | `make netlists mag` | rewrites mag/hd/ from the schematics |
 | `make lef lef-commit` | rebuilds the merged LEF and copies it into lef/ |
 | `make lib lib-commit` | characterises the extracted cells at tt and ss and copies the Liberty into lib/ |
