@@ -977,7 +977,8 @@ def remarks(results):
         f"{compared(area['12t'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} cell area, "
         "because every cell is 1.5 times as tall at the same width. The logic cells of the kit twin take "
         f"{compared(area['kit'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} area than those "
-        "of merta_hd, as a21o_1 is 3 sites narrower than GEN2_X1.",
+        "of merta_hd, because the long channels of the ratio cells make MAJ3_X1 and GEN2_X1 wider than maj3_1 "
+        "and a21o_1.",
         "",
         f"At tt the worst delay of merta_12t lies {compared(delay['12t']['tt'], delay['hd']['tt'])} that of merta_hd, "
         f"and that of the kit twin {compared(delay['kit']['tt'], delay['hd']['tt'])}. From tt to ss the worst delay "

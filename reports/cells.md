@@ -4,21 +4,21 @@
 
 Each drawn logic cell of merta_hd stands beside its equivalent in sky130_fd_sc_hd. Every electrical figure comes from the dv, balance and static benches, run by signoff on the netlists that `signoff extract` writes (Magic extraction with wiring capacitance, the kit's cells extracted from their own layouts) with the kit's models from libs.tech/combined, at tt (1.8 V, 25 C) and ss (1.8 V, 100 C).
 
-The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict OPEN) on commit 5475a4d. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
+The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict OPEN) on commit 4554558. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
 
 | figure | INV_X1 | inv_1 | MAJ3_X1 | maj3_1 | GEN2_X1 | a21o_1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) | 3.75 | 3.75 | 10.01 | 10.01 | 11.26 | 7.51 |
-| width (sites) | 3 | 3 | 8 | 8 | 9 | 6 |
-| tpLH, tt (ps) | 89 | 130 | 262 | 220 | 214 | 181 |
-| tpHL, tt (ps) | 91 | 70 | 264 | 428 | 230 | 230 |
-| cell imbalance, tt (%) | 2.2 | 60.0 | 0.7 | 64.1 | 7.3 | 23.9 |
-| worst-arc imbalance, tt (%) | 2.2 | 60.0 | 63.6 | 65.3 | 89.7 | 30.6 |
-| least Delta V, tt (mV) | none | none | 248 | none | 532 | none |
-| least Delta V, ss (mV) | none | none | 264 | none | 422 | none |
-| largest static current, tt (uA) | 0.000382 | 1.91e-06 | 224 | 1.09e-05 | 293 | 6.62e-06 |
-| largest static current, ss (uA) | 0.00338 | 6.45e-06 | 158 | 1.44e-05 | 259 | 1.46e-05 |
-| energy per transition, tt (fJ) | 23.6 | 18.7 | 21.0 | 29.3 | 23.1 | 28.2 |
+| area (um2) | 3.75 | 3.75 | 13.76 | 10.01 | 18.77 | 7.51 |
+| width (sites) | 3 | 3 | 11 | 8 | 15 | 6 |
+| tpLH, tt (ps) | 89 | 130 | 338 | 220 | 446 | 181 |
+| tpHL, tt (ps) | 91 | 70 | 386 | 428 | 487 | 230 |
+| cell imbalance, tt (%) | 2.2 | 60.0 | 13.1 | 64.1 | 8.7 | 23.9 |
+| worst-arc imbalance, tt (%) | 2.2 | 60.0 | 47.2 | 65.3 | 79.4 | 30.6 |
+| least Delta V, tt (mV) | none | none | 356 | none | 451 | none |
+| least Delta V, ss (mV) | none | none | 118 | none | 233 | none |
+| largest static current, tt (uA) | 0.000382 | 1.91e-06 | 82.3 | 1.09e-05 | 71 | 6.62e-06 |
+| largest static current, ss (uA) | 0.00338 | 6.45e-06 | 55 | 1.44e-05 | 66.5 | 1.46e-05 |
+| energy per transition, tt (fJ) | 23.6 | 18.7 | 25.0 | 29.3 | 28.0 | 28.2 |
 
 ## Definitions
 
