@@ -106,7 +106,7 @@ as Magic extracts them.
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
 within 100 µA is as fast as a21o_1: it takes 370 ps against 190 ps, and the
-only point no slower than a21o_1 draws 245 µA. The long channels make
+two points no slower than a21o_1 draw 245 µA. The long channels make
 MAJ3_X1 11 sites wide and GEN2_X1 15, against 8 and 6 for maj3_1 and
 a21o_1.
 
