@@ -295,10 +295,11 @@ these cases. Each has a test that fails without its fix.
      - A transient deck holds at most ten points. DC decks keep every point.
      - tests/test_sizing.py
    * - 3
-     - Near its switching point the long-channel MAJ3_X1 rises slowly at ss:
-       from 001 to 101 at 0.18 pF its output settles to 2 % about 20 ns after
-       the edge, at 1.72 V. The characteriser's screening window, 23.6 ns at
-       that load, was sized for the earlier cells.
+     - Near its switching point a long-channel MAJ3_X1 rises slowly at ss.
+       From 001 to 101 at 0.18 pF the study's first pick (output p 1.0 µm)
+       settled to 2 % about 26 ns after the edge, past the characteriser's
+       screening window of 23.6 ns at that load, and ``make lib`` stopped.
+       The chosen cell settles in about 20 ns, at 1.72 V.
      - The screening window grows by 240 ns/pF instead of 120 ns/pF.
      - tests/test_characterise.py runs the arc with the window and with a
        16 ns window, which must fail
