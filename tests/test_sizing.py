@@ -299,11 +299,15 @@ def cmp_balance_deck(netlist, point, vector):
     return "\n".join(lines + spice.control(body) + [".end", ""])
 
 
+def fingers_apart(netlist):
+    """xschem's netlist with each fingered device written as single fingers in parallel, as it is drawn."""
+    return re.sub(r"W=(\S+) nf=(\d+) m=1",
+                  lambda found: f"W={float(found.group(1)) / int(found.group(2)):g} nf=1 m={found.group(2)}", netlist)
+
+
 def literal_levels_deck(cell, corner):
     """The comparator node of every vector on the schematic netlist as xschem writes it, fingers split."""
-    netlist = (sizing.NETLISTS / f"{cell}.spice").read_text()
-    netlist = re.sub(r"W=(\S+) nf=(\d+) m=1",
-                     lambda found: f"W={float(found.group(1)) / int(found.group(2)):g} nf=1 m={found.group(2)}", netlist)
+    netlist = fingers_apart((sizing.NETLISTS / f"{cell}.spice").read_text())
     spec = sizing.cell_spec(cell)
     lines = [f"{cell} levels from its own netlist", f".lib {spice.MODEL_LIBRARY} {corner.process}",
              f".temp {corner.temp:g}", netlist, "vdd vdd 0 1.8"]
@@ -784,10 +788,7 @@ def open_cell_deck(corner):
     output equals the forced node. The sweep starts below 0 V because a node with every
     pull-up off settles within millivolts of ground.
     """
-    netlist = (sizing.NETLISTS / "MAJ3_X1.spice").read_text()
-    # a fingered device is drawn and extracted as single fingers in parallel
-    netlist = re.sub(r"W=(\S+) nf=(\d+) m=1",
-                     lambda found: f"W={float(found.group(1)) / int(found.group(2)):g} nf=1 m={found.group(2)}", netlist)
+    netlist = fingers_apart((sizing.NETLISTS / "MAJ3_X1.spice").read_text())
     opened = netlist.replace(".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X",
                              ".subckt MAJ3_X1_open A B C VGND VNB VPB VPWR X cmp")
     assert opened != netlist
