@@ -37,6 +37,12 @@ class ReportError(RuntimeError):
     pass
 
 
+def table(head, rows):
+    """Lines of a Markdown table; every item is written with str()."""
+    lines = ["| " + " | ".join(str(item) for item in head) + " |", "|" + "|".join(" --- " for _ in head) + "|"]
+    return lines + ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
+
+
 def read_log(path):
     """Figures of one bench run: `name = number` lines, with comment lines starting with #."""
     path = Path(path)
@@ -182,11 +188,9 @@ def render(report, benches, tree):
         f"The figures were made by {run_name(report, tree)}. The areas of merta_hd come from its lvs check, "
         "and those of the kit from the SIZE of its LEF.",
         "",
-        "| figure | " + " | ".join(name for name, _ in columns) + " |",
-        "|" + "|".join(" --- " for _ in range(len(columns) + 1)) + "|",
     ]
-    for key, label in ROWS:
-        out.append(f"| {label} | " + " | ".join(values[key] for _, values in columns) + " |")
+    out += table(["figure", *(name for name, _ in columns)],
+                 [[label, *(values[key] for _, values in columns)] for key, label in ROWS])
     out += [
         "",
         "## Definitions",
