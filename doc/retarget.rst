@@ -10,9 +10,9 @@ weights of the threshold function, and every x, because both sites are
 
 ::
 
-    merta retarget --to 12t --out build/mag/12t mag/hd/INV_X1.mag ...
+    python3 -m merta retarget --to 12t --out build/mag/12t mag/hd/INV_X1.mag ...
 
-``make`` runs it as ``python3 -m merta retarget`` into build/mag/12t/, which
+It runs from the project's root, and ``make mag-12t`` runs it into build/mag/12t/, which
 is never committed. The LEF, the extracted netlists, the Liberty and the
 Verilog models of merta_12t are made from these layouts as those of merta_hd
 are made from mag/hd/.
