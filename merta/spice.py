@@ -16,6 +16,8 @@ PROCESS_LIMIT = 4
 END_MARK = "end_of_run"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 COMPATIBILITY = "Compatibility modes selected: hs a"
+# error lines of ngspice repeated in a failure's message
+FAULT_LINES = 8
 
 # ngspice reports most faults on stderr and still exits 0, so any of these fails the run
 FAULT_PATTERN = re.compile(r"error|could not find|timestep too small|singular matrix|"
@@ -76,12 +78,18 @@ def parse(text, names):
     return found
 
 
+def listed(lines):
+    return "".join(f"\n  {line}" for line in lines)
+
+
 def check_output(stdout, stderr, returncode, deck_path):
+    errors = [line.strip() for line in (stderr + "\n" + stdout).splitlines() if FAULT_PATTERN.search(line)]
     if returncode != 0:
-        raise SpiceError(f"ngspice exited with {returncode} on {deck_path}")
-    for line in (stderr + "\n" + stdout).splitlines():
-        if FAULT_PATTERN.search(line):
-            raise SpiceError(f"ngspice on {deck_path}: {line.strip()}")
+        # with no line that reads as an error, the end of stderr is the best account of the stop
+        shown = errors or [line.strip() for line in stderr.splitlines() if line.strip()][-FAULT_LINES:]
+        raise SpiceError(f"ngspice exited with {returncode} on {deck_path}" + listed(shown[:FAULT_LINES]))
+    if errors:
+        raise SpiceError(f"ngspice on {deck_path}:" + listed(errors[:FAULT_LINES]))
     if COMPATIBILITY not in stdout:
         raise SpiceError(f"ngspice on {deck_path} did not run in hsa compatibility mode")
     marks = [m for m in stdout.splitlines() if m.strip() == f"{END_MARK} = 1"]

@@ -8,7 +8,7 @@ CHARACTERISER := merta/characterise.py merta/liberty.py merta/spice.py merta/cel
 lib: $(LIBS)
 
 # one run writes both corners from signoff's own extraction
-$(LIBS) &: $(EXTRACTED)/.stamp lef/merta_hd.lef $(CHARACTERISER)
+$(LIBS) &: $(EXTRACTED)/.stamp $(EXTRACTED_NETLISTS) lef/merta_hd.lef $(CHARACTERISER)
 	$(PYTHON) -m merta.characterise --out $(LIB_BUILD)
 
 lib-commit: $(LIBS)

@@ -1,6 +1,8 @@
 EXTRACT_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TIE
 KIT_TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__a21o_1 sky130_fd_sc_hd__conb_1
 EXTRACTED := build/extracted/hd
+EXTRACTED_NETLISTS := $(EXTRACT_CELLS:%=$(EXTRACTED)/%.spice)
+KIT_EXTRACTED_NETLISTS := $(KIT_TWINS:%=$(EXTRACTED)/kit/%.spice)
 
 .PHONY: extracted
 
@@ -14,3 +16,6 @@ $(EXTRACTED)/.stamp: $(LAYOUT_MAGS) $(NETLISTS) signoff/merta_hd.toml mk/extract
 	@for cell in $(EXTRACT_CELLS); do test -s $(EXTRACTED)/$$cell.spice \
 		|| { echo "signoff extract wrote no $(EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
 	@touch $@
+
+# the netlists come with the stamp; naming them lets a rule that reads one rebuild when it changes
+$(EXTRACTED_NETLISTS) $(KIT_EXTRACTED_NETLISTS): $(EXTRACTED)/.stamp ;

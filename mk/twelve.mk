@@ -9,6 +9,7 @@ TWELVE_LEF := $(LEF_BUILD)/merta_12t.lef
 TWELVE_SITE_LEF := $(LEF_BUILD)/merta_12t_site.lef
 
 TWELVE_EXTRACTED := build/extracted/12t
+TWELVE_EXTRACTED_NETLISTS := $(TWELVE_LOGIC_CELLS:%=$(TWELVE_EXTRACTED)/%.spice)
 TWELVE_LIBS := $(LIB_CORNERS:%=$(LIB_BUILD)/merta_12t__%.lib)
 
 TWELVE_VERILOG_LIBERTY := lib/merta_12t__tt.lib
@@ -48,10 +49,12 @@ $(TWELVE_EXTRACTED)/.stamp: $(TWELVE_MAGS) $(NETLISTS) signoff/merta_12t.toml
 		|| { echo "signoff extract wrote no $(TWELVE_EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
 	@touch $@
 
+$(TWELVE_EXTRACTED_NETLISTS): $(TWELVE_EXTRACTED)/.stamp ;
+
 # Liberty
 lib-12t: $(TWELVE_LIBS)
 
-$(TWELVE_LIBS) &: $(TWELVE_EXTRACTED)/.stamp lef/merta_12t.lef $(CHARACTERISER)
+$(TWELVE_LIBS) &: $(TWELVE_EXTRACTED)/.stamp $(TWELVE_EXTRACTED_NETLISTS) lef/merta_12t.lef $(CHARACTERISER)
 	$(PYTHON) -m merta.characterise --library merta_12t --out $(LIB_BUILD)
 
 lib-12t-commit: $(TWELVE_LIBS)

@@ -154,6 +154,16 @@ def test_garbled_ngspice_output_fails_with_no_liberty(tmp_path, monkeypatch, out
     assert not list((tmp_path / "lib").iterdir())
 
 
+def test_a_failed_ngspice_run_prints_its_own_error_lines(tmp_path, monkeypatch, capsys):
+    missing = tmp_path / "nokit.lib.spice"
+    monkeypatch.setattr(spice, "MODEL_LIBRARY", missing)
+    monkeypatch.setattr(characterise, "RUNS", tmp_path / "runs")
+    assert characterise.main(["--corner", "tt", "--out", str(tmp_path / "lib")]) == 1
+    printed = capsys.readouterr().err
+    assert printed.startswith("characterise: ngspice exited with 1 on ")
+    assert f"  Error: Could not find library file {missing}\n" in printed
+
+
 def inverter_values(end):
     return {"static0": 1e-12, "static1": 1e-9, "level0": 1.8, "level1": 0.001, "r0_qpwr": -2e-15, "r0_qpb": 0.0,
             "r0_qin": -3.6e-15, "r0_end": end, "r0_delay": 5e-11, "r0_slew": 4e-11}
