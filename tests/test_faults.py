@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from merta import geometry, layout, magfile, rules, schematic
+from merta import geometry, layout, magfile, retarget, rules, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -142,6 +142,8 @@ def test_patched_layout_draws_the_patched_schematic(planted, name):
 # faults of the retargeter and the 12t table
 
 RETARGET_PATCHES = {"retarget_rounds_width": "merta/retarget.py", "rail_off_pitch": "merta/rules.py"}
+# the merta_hd layouts that mk/twelve.mk retargets
+CELLS = ["FILL", "GEN2_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
 
 
 def retargeted(folder, name=None):
@@ -185,15 +187,21 @@ def test_rounds_width_widens_one_pfet_of_maj3_only(retargets):
         {cell: clean[cell] for cell in clean if cell != "MAJ3_X1"}
 
 
-def test_rounds_width_sits_after_the_guard():
-    text = patch_path("retarget_rounds_width").read_text()
-    added = [line for line in text.splitlines() if line.startswith("+") and "rounded(" in line]
-    assert any("cell = rounded(" in line for line in added)
-    assert "def write(cell, path):" in text and "guard(" not in text
+# the patched writer widens B's finger on its way out, so the retargeter exits 0 with a cell that its own
+# guard refuses
+def test_rounds_width_sits_after_the_guard(retargets):
+    clean, faulty = retargets[None], retargets["retarget_rounds_width"]
+    assert sorted(clean) == sorted(faulty) == CELLS
+    source = magfile.read(ROOT / "mag" / "hd" / "MAJ3_X1.mag")
+    _, lines = retarget.stretch(source, rules.HD, rules.TWELVE)
+    retarget.guard(source, clean["MAJ3_X1"], rules.HD, rules.TWELVE, lines)
+    with pytest.raises(retarget.RetargetError, match=r"MAJ3_X1: devices changed under the map: .*700, 300, 'B'"):
+        retarget.guard(source, faulty["MAJ3_X1"], rules.HD, rules.TWELVE, lines)
 
 
 def test_rail_off_pitch_moves_the_vpwr_rail_and_keeps_the_outline(retargets):
     clean, faulty = retargets[None], retargets["rail_off_pitch"]
+    assert sorted(clean) == sorted(faulty) == CELLS
     for cell in clean:
         vpwr = [label for label in faulty[cell].labels if label.text == "VPWR"]
         assert [(label.y0 + label.y1) // 2 for label in vpwr] == [4000]
@@ -222,6 +230,7 @@ def junction_cuts(cell, height):
 # this stands in for the catch: the flipped rows merge the VPWR mcons into cuts 0.33 um long
 def test_rail_off_pitch_merges_the_mcons_of_flipped_rows(retargets):
     clean, faulty = retargets[None], retargets["rail_off_pitch"]
+    assert sorted(clean) == sorted(faulty) == CELLS
     for cell in clean:
         height = rules.TWELVE.height
         assert set(junction_cuts(clean[cell], height)) == {170}, cell

@@ -65,7 +65,7 @@ def test_garbled_log_line_fails(run):
 def test_value_that_is_no_number_fails(run):
     log = run / "spec" / "dv" / "tt" / "command.log"
     log.write_text(log.read_text().replace("MAJ3_X1_least_dv_mv = 247.837", "MAJ3_X1_least_dv_mv = nan"))
-    with pytest.raises(ReportError, match="not"):
+    with pytest.raises(ReportError, match=r"dv/tt/command\.log:\d+: 'nan' is not finite$"):
         report.read_run(run)
 
 

@@ -226,6 +226,11 @@ def test_guard_passes_a_plain_map():
     cell = source("MAJ3_X1")
     result, lines = retarget.stretch(cell, HD, TWELVE)
     retarget.guard(cell, result, HD, TWELVE, lines)
+    assert retarget.retarget(cell, "12t") == result
+
+    # the same guard must refuse the map with one finger a grid step wider, or its pass says nothing
+    with pytest.raises(RetargetError, match="devices changed"):
+        retarget.guard(cell, widened(result), HD, TWELVE, lines)
 
 
 def test_guard_stops_a_width_changed_by_one_grid_step():
