@@ -110,8 +110,9 @@ yet says so, and the part stands on ``signoff/pending``.
      - medium
      - The fault stays at 4.00 µm and must fail abutment. If abutment misses
        it, the miss is listed and a case at 3.80 µm is added.
-     - In the fault's run abutment fails on rows_4.08um/ct.1_b (516 merged
-       VPWR mcons) and rows_4.08um/psdm.2, so the case holds. signoff's
+     - In the fault's run abutment fails on rows_4.08um/ct.1_b (828 KLayout
+       markers of mcons longer than 0.17 µm, where the VPWR mcons of flipped
+       rows merge) and rows_4.08um/psdm.2 (1 marker), so the case holds. signoff's
        faults check still counts no catch, because it matches items by name
        and the clean run's passing item is rows_4.08um. The fault stays in
        the configuration with a ``tool:`` row on ``signoff/pending``, and
