@@ -85,12 +85,21 @@ rule table and with the source:
 - the transistors read back from the result (model, W, L and gate net) must
   equal those of the source.
 
-Any difference stops the run. A missing or truncated .mag, an unknown layer,
-a damaged rectangle, a channel with no free line, a site or a target that the
-rule table does not hold, a pair of templates without a stretch plan, and a
-cell without its met1 rails stop it too. The retargeter then prints the
-reason and exits with status 1, and writes no file even for the inputs that
-were good. tests/test_retarget.py holds a case for each.
+Any difference stops the run. So do the following inputs:
+
+- a .mag that is missing, unreadable, a folder, cut off or not UTF-8;
+- an unknown layer, or a damaged, empty or inverted rectangle;
+- a .mag without a ``<< labels >>`` section or with an unreadable FIXED_BBOX;
+- two sources of one cell name, or an ``--out`` that names a file or cannot
+  be made;
+- a channel with no free line, a site or a target that the rule table does
+  not hold, a pair of templates without a stretch plan, or a cell without its
+  met1 rails.
+
+The retargeter then prints the reason on one line, with the file and line
+(``path:line: ...``) where the reader gives them. It exits with status 1 and
+writes no file even for the inputs that were good. tests/test_retarget.py and
+tests/test_retarget_inputs.py hold a case for each.
 
 Faults
 ------

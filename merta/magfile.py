@@ -77,6 +77,10 @@ class Cell:
     labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
     timestamp: int = 0
+    # file and line numbers from the reader
+    source: str = field(default="", compare=False, repr=False)
+    sections: dict = field(default_factory=dict, compare=False, repr=False)
+    property_lines: dict = field(default_factory=dict, compare=False, repr=False)
 
     def layer(self, name):
         return [rect for rect in self.rects if rect.layer == name]
@@ -218,9 +222,18 @@ def read(path):
     """Rectangles (in nm), labels and properties of a .mag file written by write() or by Magic."""
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise MagError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise MagError(f"{path}: is a folder, not a .mag file") from None
+    except OSError as error:
+        raise MagError(f"{path}: cannot read the file ({error.strerror})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise MagError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8") from None
     return parse(text, path.stem, str(path))
 
 
@@ -230,7 +243,7 @@ def parse(text, name, source="mag"):
         raise MagError(f"{source}: not a Magic file")
     if lines[-1] != "<< end >>":
         raise MagError(f"{source}: no '<< end >>' line (cut off?)")
-    cell = Cell(name)
+    cell = Cell(name, source=source)
     scale = None
     section = None
     last_label = None
@@ -242,6 +255,7 @@ def parse(text, name, source="mag"):
         match = SECTION.match(line)
         if match:
             section = match[1]
+            cell.sections.setdefault(section, number)
             continue
         if section is None:
             if words[0] == "magscale":
@@ -287,6 +301,7 @@ def parse(text, name, source="mag"):
                 if not values or len(values) % 4 or not all(re.fullmatch(r"-?\d+", value) for value in values):
                     raise MagError(f"{where}: {words[1]} is not whole rectangles of integers")
             cell.properties[words[1]] = " ".join(words[2:])
+            cell.property_lines[words[1]] = number
             continue
         if section not in LAYERS:
             raise MagError(f"{where}: unknown layer {section}")
@@ -296,6 +311,8 @@ def parse(text, name, source="mag"):
             x0, y0, x1, y1 = (int(word) * rules.MAGIC_UNIT_NM for word in words[1:])
         except ValueError:
             raise MagError(f"{where}: cannot read {line!r}") from None
+        if x0 >= x1 or y0 >= y1:
+            raise MagError(f"{where}: empty or inverted {section} rectangle {line.strip()!r}")
         cell.rects.append(Rect(section, x0, y0, x1, y1))
     if scale != ("1", "2"):
         raise MagError(f"{source}: magscale is {scale}, expected 1 2")

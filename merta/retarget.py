@@ -24,27 +24,46 @@ class RetargetError(ValueError):
     pass
 
 
+def where(cell, key=None):
+    """The file of a cell from the reader, with the line of property key; the cell name otherwise."""
+    if not cell.source:
+        return cell.name
+    line = cell.property_lines.get(key)
+    return f"{cell.source}:{line}" if line else cell.source
+
+
+def check_ports(cell):
+    if any(label.port for label in cell.labels):
+        return
+    if "labels" in cell.sections:
+        raise RetargetError(f"{where(cell)}:{cell.sections['labels']}: no port in the << labels >> section")
+    raise RetargetError(f"{where(cell)}: no << labels >> section, so the cell has no ports")
+
+
 def source_template(cell):
     site = cell.properties.get("LEFsite")
     found = [template for template in rules.TEMPLATES.values() if template.site == site]
     if not found:
-        raise RetargetError(f"{cell.name}: site {site!r} is not a site of the rule table")
+        raise RetargetError(f"{where(cell, 'LEFsite')}: site {site!r} is not a site of the rule table")
     template = found[0]
     width, height = outline(cell)
     if height != template.height:
-        raise RetargetError(f"{cell.name}: outline {height} nm tall, template {template.name} is "
+        raise RetargetError(f"{where(cell, 'FIXED_BBOX')}: outline {height} nm tall, template {template.name} is "
                             f"{template.height} nm")
     return template
 
 
 def outline(cell):
-    values = cell.properties.get("FIXED_BBOX", "").split()
+    if "FIXED_BBOX" not in cell.properties:
+        raise RetargetError(f"{where(cell)}: no FIXED_BBOX property")
+    values = cell.properties["FIXED_BBOX"].split()
     try:
         x0, y0, x1, y1 = (int(value) * rules.MAGIC_UNIT_NM for value in values)
     except ValueError:
-        raise RetargetError(f"{cell.name}: cannot read FIXED_BBOX {' '.join(values)!r}") from None
+        raise RetargetError(f"{where(cell, 'FIXED_BBOX')}: cannot read FIXED_BBOX {' '.join(values)!r}") from None
     if (x0, y0) != (0, 0) or x1 <= 0:
-        raise RetargetError(f"{cell.name}: FIXED_BBOX {' '.join(values)} does not start at the origin")
+        raise RetargetError(f"{where(cell, 'FIXED_BBOX')}: FIXED_BBOX {' '.join(values)} does not start "
+                            f"at the origin")
     return x1, y1
 
 
@@ -202,6 +221,7 @@ def retarget(cell, target_name):
         target = rules.template(target_name)
     except rules.RuleError as error:
         raise RetargetError(str(error)) from None
+    check_ports(cell)
     source = source_template(cell)
     plan(source, target)
     result, lines = stretch(cell, source, target)
@@ -224,20 +244,37 @@ def main(argv=None):
     parser.add_argument("--to", default="12t", help="target template or library (default 12t)")
     parser.add_argument("--out", required=True, help="folder for the target CELL.mag files")
     args = parser.parse_args(argv)
-    results = []
+    out = Path(args.out)
+    results, sources = [], {}
     try:
+        if out.exists() and not out.is_dir():
+            raise RetargetError(f"{out}: --out names a file, not a folder")
         for path in args.mags:
+            name = Path(path).stem
+            if name in sources:
+                raise RetargetError(f"{path}: cell {name} again, already read from {sources[name]}")
+            sources[name] = path
             cell = magfile.read(path)
             results.append(retarget(cell, args.to))
     except (RetargetError, MagError, rules.RuleError, placer.PlacementError) as error:
-        print(f"merta retarget: {error}", file=sys.stderr)
-        return 1
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+        return refuse(error)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        return refuse(f"{out}: cannot make the folder ({error.strerror})")
     for cell in results:
-        write(cell, out / f"{cell.name}.mag")
-        print(f"wrote {out / cell.name}.mag")
+        path = out / f"{cell.name}.mag"
+        try:
+            write(cell, path)
+        except OSError as error:
+            return refuse(f"{path}: cannot write the file ({error.strerror})")
+        print(f"wrote {path}")
     return 0
+
+
+def refuse(message):
+    print(f"merta retarget: {message}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

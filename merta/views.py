@@ -128,8 +128,6 @@ def check_mag(path, netlist, template, directions=None):
     devices, ports and port directions of its schematic."""
     try:
         drawn = magfile.read(path)
-    except UnicodeDecodeError:
-        return None, [f"{path}: not a text file"]
     except magfile.MagError as error:
         return None, [str(error)]
     problems = []
