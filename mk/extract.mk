@@ -8,14 +8,13 @@ KIT_EXTRACTED_NETLISTS := $(KIT_TWINS:%=$(EXTRACTED)/kit/%.spice)
 
 extracted: $(EXTRACTED)/.stamp
 
-# signoff's own extraction, so that the characteriser sees the netlist that the arcs check simulates
-$(EXTRACTED)/.stamp: $(LAYOUT_MAGS) $(NETLISTS) signoff/merta_hd.toml mk/extract.mk
+# signoff's own extraction, so that the characteriser sees the netlist that the arcs check simulates. The
+# netlists are targets too, so that a rule reading one rebuilds when it changes.
+$(EXTRACTED)/.stamp $(EXTRACTED_NETLISTS) $(KIT_EXTRACTED_NETLISTS) &: $(LAYOUT_MAGS) $(NETLISTS) \
+		signoff/merta_hd.toml mk/extract.mk
 	@mkdir -p $(EXTRACTED)/kit
 	$(SIGNOFF) extract signoff/merta_hd.toml $(EXTRACT_CELLS) --to $(EXTRACTED) --out build/extract/hd
 	$(SIGNOFF) extract signoff/merta_hd.toml $(KIT_TWINS) --to $(EXTRACTED)/kit --out build/extract/kit
 	@for cell in $(EXTRACT_CELLS); do test -s $(EXTRACTED)/$$cell.spice \
 		|| { echo "signoff extract wrote no $(EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
-	@touch $@
-
-# the netlists come with the stamp; naming them lets a rule that reads one rebuild when it changes
-$(EXTRACTED_NETLISTS) $(KIT_EXTRACTED_NETLISTS): $(EXTRACTED)/.stamp ;
+	@touch $(EXTRACTED)/.stamp

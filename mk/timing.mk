@@ -16,8 +16,8 @@ timing: $(TIMING_REPORTS)
 # kit cells at ss, 1.8 V, 100 C, which the kit has no Liberty of
 kit-lib: $(TIMING_KIT_LIB)
 
-$(TIMING_KIT_LIB): $(EXTRACTED)/.stamp $(KIT_EXTRACTED_NETLISTS) merta/characterise.py merta/liberty.py merta/spice.py merta/cells.py \
-		merta/threshold.py
+$(TIMING_KIT_LIB): $(EXTRACTED)/.stamp $(KIT_EXTRACTED_NETLISTS) merta/characterise.py merta/liberty.py \
+		merta/spice.py merta/cells.py merta/threshold.py
 	$(PYTHON) -m merta.characterise --library sky130_fd_sc_hd_extracted --corner ss --jobs 2 --out $(TIMING_KIT) \
 		--summary $(TIMING_KIT)/summary.json
 

@@ -42,14 +42,12 @@ lef-12t-commit: $(TWELVE_LEF) $(TWELVE_SITE_LEF)
 # extraction
 extracted-12t: $(TWELVE_EXTRACTED)/.stamp
 
-$(TWELVE_EXTRACTED)/.stamp: $(TWELVE_MAGS) $(NETLISTS) signoff/merta_12t.toml
+$(TWELVE_EXTRACTED)/.stamp $(TWELVE_EXTRACTED_NETLISTS) &: $(TWELVE_MAGS) $(NETLISTS) signoff/merta_12t.toml
 	@mkdir -p $(TWELVE_EXTRACTED)
 	$(SIGNOFF) extract signoff/merta_12t.toml $(TWELVE_LOGIC_CELLS) --to $(TWELVE_EXTRACTED) --out build/extract/12t
 	@for cell in $(TWELVE_LOGIC_CELLS); do test -s $(TWELVE_EXTRACTED)/$$cell.spice \
 		|| { echo "signoff extract wrote no $(TWELVE_EXTRACTED)/$$cell.spice" >&2; exit 1; }; done
-	@touch $@
-
-$(TWELVE_EXTRACTED_NETLISTS): $(TWELVE_EXTRACTED)/.stamp ;
+	@touch $(TWELVE_EXTRACTED)/.stamp
 
 # Liberty
 lib-12t: $(TWELVE_LIBS)
