@@ -9,6 +9,10 @@ NPROC := $(shell nproc 2>/dev/null || echo 1)
 
 # the pinned test environment, which make test builds when it is missing
 VENV := build/venv
+# The Python with KLayout's module stays the one found before the venv is put first on PATH, because the
+# venv has no klayout.
+PYTHON_EXE ?= $(shell command -v python3)
+export PYTHON_EXE
 VENV_BIN := $(CURDIR)/$(VENV)/bin
 VENV_STAMP := $(VENV)/.installed
 
