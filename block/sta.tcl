@@ -1,5 +1,5 @@
 # run by python3 -m merta.timing sta (make timing), which sets DESIGN, ODB, LIBERTY, SPEF, LOAD_PF,
-# INPUT_SLEW_NS, DENSITY, CONSTANTS and REPORT; merta.timing reads the report that this script writes
+# INPUT_SLEW_NS, DENSITY, CONSTANTS and REPORT; merta.timing.sta reads the report that this script writes
 
 proc fail {message} {
     puts stderr "block/sta.tcl: $message"

@@ -4,16 +4,18 @@ import statistics
 
 import pytest
 
-from merta import cells, characterise, lef, liberty, spice, timing
+from merta import cells, characterise, lef, liberty, spice
 from merta.characterise import CORNERS
-from merta.timing import TimingError
+from merta.timing import blocks, crosscheck, logic, power, sta
+from merta.timing.blocks import TimingError
+from merta.timing.report import collect, compared, render, signed, significant
 
-ROOT = timing.ROOT
+ROOT = blocks.ROOT
 CASES = ROOT / "tests" / "cases" / "inc8_timing"
 REPORT_CASE = CASES / "inc8_12t.tt.rpt"
 TT, SS = CORNERS
-BUILT = {(name, corner.name): timing.report_path(timing.FOLDER, name, corner.name)
-         for name in timing.BLOCKS for corner in CORNERS}
+BUILT = {(name, corner.name): blocks.report_path(blocks.FOLDER, name, corner.name)
+         for name in blocks.BLOCKS for corner in CORNERS}
 
 # ngspice against OpenSTA on the worst path; the opposite edge of that path lies further off than this
 PATH_BOUND = 0.10
@@ -29,13 +31,13 @@ def built(name, corner_name="tt"):
     path = BUILT[name, corner_name]
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make timing")
-    return timing.read_report(path)
+    return sta.read_report(path)
 
 
 # reports of block/sta.tcl
 
 def test_the_case_report_reads_whole():
-    report = timing.parse_report(case_text(), "case")
+    report = sta.parse_report(case_text(), "case")
     worst = report.worst()
     assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[7]", "fall", "fall")
     assert worst.cells == ["gen_c1", "gen_c3", "gen_c7", "and_set7", "xor_s7"]
@@ -53,13 +55,13 @@ def test_a_report_without_a_section_fails(section):
     text = re.sub(rf"^== {section}\n(?:(?!== ).*\n)*", "", case_text(), flags=re.M)
     assert f"== {section}" not in text
     with pytest.raises(TimingError, match=f"no section {section}"):
-        timing.parse_report(text, "case")
+        sta.parse_report(text, "case")
 
 
 def test_a_cut_off_report_fails():
     text = case_text()
     with pytest.raises(TimingError, match="no section"):
-        timing.parse_report(text[:text.index("== power")], "case")
+        sta.parse_report(text[:text.index("== power")], "case")
 
 
 @pytest.mark.parametrize("old, new, complaint", [
@@ -77,95 +79,95 @@ def test_a_garbled_report_fails(old, new, complaint):
     text = case_text()
     assert old in text
     with pytest.raises(TimingError, match=re.escape(complaint)):
-        timing.parse_report(text.replace(old, new, 1), "case")
+        sta.parse_report(text.replace(old, new, 1), "case")
 
 
 def test_a_partly_annotated_net_fails():
     text = case_text().replace("Found 0 partially unannotated drivers.",
                                "Found 1 partially unannotated drivers.\n gen_c1/X")
     with pytest.raises(TimingError, match="partial parasitics at gen_c1/X"):
-        timing.parse_report(text, "case")
+        sta.parse_report(text, "case")
 
 
 def test_a_second_path_to_one_output_fails():
     text = case_text()
     first = text[text.index("Startpoint:"):text.index("Startpoint:", text.index("Startpoint:") + 1)]
     with pytest.raises(TimingError, match=re.escape("more than one path to S[7]")):
-        timing.parse_report(text.replace(first, first + first, 1), "case")
+        sta.parse_report(text.replace(first, first + first, 1), "case")
 
 
 def test_a_missing_report_fails(tmp_path):
     with pytest.raises(TimingError, match="cannot read"):
-        timing.read_report(tmp_path / "inc8_12t.tt.rpt")
+        sta.read_report(tmp_path / "inc8_12t.tt.rpt")
 
 
 def path(end, arrival):
-    return timing.TimingPath("A[0]", end, arrival, [])
+    return sta.TimingPath("A[0]", end, arrival, [])
 
 
 @pytest.mark.parametrize("arrivals, picked", [((1.0, 1.2), "S[1]"), ((1.2, 1.0), "S[0]"), ((1.1, 1.1), "S[0]")])
 def test_the_worst_path_is_the_latest(arrivals, picked):
-    assert timing.worst_path([path("S[0]", arrivals[0]), path("S[1]", arrivals[1])]).end == picked
+    assert sta.worst_path([path("S[0]", arrivals[0]), path("S[1]", arrivals[1])]).end == picked
 
 
 def test_no_path_has_no_worst():
     with pytest.raises(TimingError):
-        timing.worst_path([])
+        sta.worst_path([])
 
 
 @pytest.mark.parametrize("delays, picked", [({3: 1.0, 5: 1.2}, 5), ({3: 1.2, 5: 1.0}, 3), ({3: 1.1, 5: 1.1}, 3)])
 def test_the_slowest_vector_is_picked(delays, picked):
-    assert timing.slowest(delays)[0] == picked
+    assert crosscheck.slowest(delays)[0] == picked
 
 
 def test_no_delay_has_no_slowest():
     with pytest.raises(TimingError):
-        timing.slowest({})
+        crosscheck.slowest({})
 
 
 def test_every_output_needs_its_path():
-    report = timing.parse_report(case_text(), "case")
-    found = timing.structure(timing.BLOCKS["12t"])
+    report = sta.parse_report(case_text(), "case")
+    found = logic.structure(blocks.BLOCKS["12t"])
     report.paths = [entry for entry in report.paths if entry.end != "CO"]
     with pytest.raises(TimingError, match="no path to CO"):
-        timing.check_coverage(report, found, "case")
+        sta.check_coverage(report, found, "case")
 
 
 def test_every_instance_needs_its_power():
-    report = timing.parse_report(case_text(), "case")
+    report = sta.parse_report(case_text(), "case")
     del report.instances["gen_c7"]
     with pytest.raises(TimingError, match="the power report has no gen_c7"):
-        timing.check_coverage(report, timing.structure(timing.BLOCKS["12t"]), "case")
+        sta.check_coverage(report, logic.structure(blocks.BLOCKS["12t"]), "case")
 
 
 def test_only_open_pins_may_lack_parasitics():
-    report = timing.parse_report(case_text(), "case")
-    found = timing.structure(timing.BLOCKS["12t"])
-    timing.check_coverage(report, found, "case")
+    report = sta.parse_report(case_text(), "case")
+    found = logic.structure(blocks.BLOCKS["12t"])
+    sta.check_coverage(report, found, "case")
     report.unannotated = ["tie/HI", "tie/LO"]
     with pytest.raises(TimingError, match="no parasitics on the nets of tie/LO"):
-        timing.check_coverage(report, found, "case")
+        sta.check_coverage(report, found, "case")
 
 
 # OpenSTA runs
 
 def test_a_missing_spef_fails_before_openroad(tmp_path, monkeypatch):
-    chosen = dataclasses.replace(timing.BLOCKS["hd"], spef=tmp_path / "inc8.spef")
-    monkeypatch.setitem(timing.BLOCKS, "hd", chosen)
+    chosen = dataclasses.replace(blocks.BLOCKS["hd"], spef=tmp_path / "inc8.spef")
+    monkeypatch.setitem(blocks.BLOCKS, "hd", chosen)
     with pytest.raises(TimingError, match="no file .*inc8.spef"):
-        timing.run_sta("hd", "tt", tmp_path, openroad=str(tmp_path / "no-openroad"))
+        sta.run_sta("hd", "tt", tmp_path, openroad=str(tmp_path / "no-openroad"))
 
 
 def test_a_missing_openroad_fails(tmp_path):
     with pytest.raises(TimingError, match="is not installed"):
-        timing.run_sta("hd", "tt", tmp_path, openroad=str(tmp_path / "no-openroad"))
+        sta.run_sta("hd", "tt", tmp_path, openroad=str(tmp_path / "no-openroad"))
     assert not list(tmp_path.glob("*.rpt"))
 
 
 def test_a_block_of_another_name_fails_in_sta(tmp_path, monkeypatch):
-    monkeypatch.setitem(timing.BLOCKS, "hd", dataclasses.replace(timing.BLOCKS["hd"], design="inc9"))
+    monkeypatch.setitem(blocks.BLOCKS, "hd", dataclasses.replace(blocks.BLOCKS["hd"], design="inc9"))
     with pytest.raises(TimingError, match="openroad exited with 1"):
-        timing.run_sta("hd", "tt", tmp_path)
+        sta.run_sta("hd", "tt", tmp_path)
     assert "holds inc8, not inc9" in (tmp_path / "inc8_hd.tt.log").read_text()
     assert not (tmp_path / "inc8_hd.tt.rpt").exists()
 
@@ -178,37 +180,37 @@ def spef_without(text, net):
 
 
 def test_a_net_without_parasitics_fails(tmp_path, monkeypatch):
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     (tmp_path / "cut.spef").write_text(spef_without(chosen.spef.read_text(), "c3"))
-    monkeypatch.setitem(timing.BLOCKS, "12t", dataclasses.replace(chosen, spef=tmp_path / "cut.spef"))
+    monkeypatch.setitem(blocks.BLOCKS, "12t", dataclasses.replace(chosen, spef=tmp_path / "cut.spef"))
     with pytest.raises(TimingError, match="no parasitics on the nets of gen_c3/X"):
-        timing.run_sta("12t", "tt", tmp_path)
+        sta.run_sta("12t", "tt", tmp_path)
     assert not (tmp_path / "inc8_12t.tt.rpt").exists()
 
 
 def test_a_spef_of_other_pins_fails(tmp_path, monkeypatch):
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     text = chosen.spef.read_text()
     renamed = re.sub(r"^(\*I \*\d+:)G0 ", r"\1Q ", text, count=1, flags=re.M)
     assert renamed != text
     (tmp_path / "other.spef").write_text(renamed)
-    monkeypatch.setitem(timing.BLOCKS, "12t", dataclasses.replace(chosen, spef=tmp_path / "other.spef"))
+    monkeypatch.setitem(blocks.BLOCKS, "12t", dataclasses.replace(chosen, spef=tmp_path / "other.spef"))
     with pytest.raises(TimingError, match=r"\[WARNING STA-\d+\].*Q not found"):
-        timing.run_sta("12t", "tt", tmp_path)
+        sta.run_sta("12t", "tt", tmp_path)
 
 
 def test_an_unknown_block_or_corner_fails():
     with pytest.raises(TimingError, match="no block 'nokit'"):
-        timing.find_block("nokit")
+        blocks.find_block("nokit")
     with pytest.raises(TimingError, match="no corner 'ff'"):
-        timing.find_corner("ff")
+        blocks.find_corner("ff")
 
 
 # constraints and area, by hand
 
 @pytest.mark.parametrize("name", ["hd", "12t", "kit"])
 def test_output_load_is_four_inverter_inputs(name):
-    chosen = timing.BLOCKS[name]
+    chosen = blocks.BLOCKS[name]
     for corner in CORNERS:
         report = built(name, corner.name)
         text = chosen.liberty_path(corner.name).read_text()
@@ -221,10 +223,10 @@ def test_output_load_is_four_inverter_inputs(name):
 
 @pytest.mark.parametrize("name", ["hd", "12t", "kit"])
 def test_cell_area_is_the_sum_of_the_lef_sizes(name):
-    chosen = timing.BLOCKS[name]
+    chosen = blocks.BLOCKS[name]
     report = built(name)
     areas = lef.areas(chosen.lef)
-    found = timing.structure(chosen)
+    found = logic.structure(chosen)
     by_hand = sum(areas[instance.cell] for instance in found.instances.values())
     assert report.area.cells["logic"] == (len(found.instances), pytest.approx(by_hand, abs=1e-3))
     area = report.area
@@ -236,22 +238,22 @@ def test_cell_area_is_the_sum_of_the_lef_sizes(name):
 def test_switching_power_of_one_inverter_by_hand():
     # inv_a0 follows A[0], so its output toggles at the input's density; a transition costs C V^2 / 2 in the
     # nets and the table's energy inside the cell
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     report = built("12t")
     library = liberty.read(chosen.liberty["tt"])
-    found = timing.structure(chosen)
-    capacitance = timing.spef_capacitances(chosen.spef)["a0_n"]
+    found = logic.structure(chosen)
+    capacitance = crosscheck.spef_capacitances(chosen.spef)["a0_n"]
     for name, instance in found.instances.items():
         for pin, net in instance.pins:
             if net == "a0_n" and pin in found.cells[instance.cell].inputs:
                 capacitance += library.cells[instance.cell].pins[pin].capacitance
-    density = timing.DENSITY_PER_NS * 1e9
-    switching = 0.5 * capacitance * 1e-12 * timing.VDD ** 2 * density
+    density = blocks.DENSITY_PER_NS * 1e9
+    switching = 0.5 * capacitance * 1e-12 * blocks.VDD ** 2 * density
     measured = report.instances["inv_a0"]
     assert measured.switching == pytest.approx(switching, rel=0.02)
 
     power, = library.cells["INV_X1"].pins["Y"].internal_power
-    energy = statistics.fmean(power.tables[kind].lookup(timing.INPUT_SLEW_NS, capacitance)
+    energy = statistics.fmean(power.tables[kind].lookup(blocks.INPUT_SLEW_NS, capacitance)
                               for kind in ("rise_power", "fall_power"))
     assert measured.internal == pytest.approx(energy * 1e-12 * density, rel=0.03)
 
@@ -259,18 +261,18 @@ def test_switching_power_of_one_inverter_by_hand():
 # static power
 
 def test_leakage_states_are_read_as_conjunctions():
-    assert timing.holds("!A&B", ("A", "B"), (0, 1))
-    assert not timing.holds("!A&B", ("A", "B"), (1, 1))
-    assert timing.holds("", ("A",), (0,))
+    assert power.holds("!A&B", ("A", "B"), (0, 1))
+    assert not power.holds("!A&B", ("A", "B"), (1, 1))
+    assert power.holds("", ("A",), (0,))
     for when in ("!A&C", "!!A", "A|B"):
         with pytest.raises(TimingError, match="cannot read the leakage state"):
-            timing.holds(when, ("A", "B"), (0, 1))
+            power.holds(when, ("A", "B"), (0, 1))
 
 
 def one_cell_library(leakage, cell_leakage=None):
     cell = liberty.Cell("INV_X1", 1.0, leakage=[liberty.Leakage(when, value) for when, value in leakage],
                         cell_leakage_power=cell_leakage)
-    return timing.CellLibrary(liberty.Library("case", 1.8, 25.0, cells={"INV_X1": cell}), 1.0)
+    return power.CellLibrary(liberty.Library("case", 1.8, 25.0, cells={"INV_X1": cell}), 1.0)
 
 
 def test_leakage_takes_the_one_state_that_holds():
@@ -293,7 +295,7 @@ def test_a_cell_without_leakage_is_listed_not_zero():
 def test_leakage_units_are_read():
     text = (ROOT / "lib" / "merta_12t__tt.lib").read_text()
     assert 'leakage_power_unit : "1nW";' in text
-    assert timing.read_library(ROOT / "lib" / "merta_12t__tt.lib").leakage_scale == 1.0
+    assert power.read_library(ROOT / "lib" / "merta_12t__tt.lib").leakage_scale == 1.0
 
 
 @pytest.mark.parametrize("unit", ['"1kW"', ""])
@@ -301,17 +303,17 @@ def test_a_library_without_a_known_leakage_unit_fails(tmp_path, unit):
     text = (ROOT / "lib" / "merta_12t__tt.lib").read_text().replace('"1nW"', unit, 1)
     (tmp_path / "case.lib").write_text(text)
     with pytest.raises(TimingError, match="leakage_power_unit"):
-        timing.read_library(tmp_path / "case.lib")
+        power.read_library(tmp_path / "case.lib")
 
 
 def test_static_power_of_one_state_by_hand():
-    chosen = timing.BLOCKS["12t"]
-    library = timing.read_library(chosen.liberty["tt"])
-    found, results = timing.block_states(chosen)
+    chosen = blocks.BLOCKS["12t"]
+    library = power.read_library(chosen.liberty["tt"])
+    found, results = logic.block_states(chosen)
     levels, states = results[0]
     by_hand = sum(library.leakage_nw(found.instances[name].cell, cells.cell_spec(found.instances[name].cell).inputs,
                                      state) for name, state in states.items()) * 1e-9
-    single = timing.static_power(chosen, library, (found, [results[0]]))
+    single = power.static_power(chosen, library, (found, [results[0]]))
     assert single.mean_w == pytest.approx(by_hand)
     assert single.unstated == ("TIE",)
     # with every input at 0 each AND2 sees A = B = C = 0 and each carry cell G1 = P1 = 0
@@ -323,15 +325,15 @@ def test_static_power_of_one_state_by_hand():
 
 def test_a_netlist_that_does_not_add_fails():
     swapped = ROOT / "tests" / "cases" / "inc8" / "inc8_swapped_carry.v"
-    chosen = dataclasses.replace(timing.BLOCKS["hd"], netlist=swapped)
+    chosen = dataclasses.replace(blocks.BLOCKS["hd"], netlist=swapped)
     with pytest.raises(TimingError, match="A \\+ CI"):
-        timing.block_states(chosen)
+        logic.block_states(chosen)
 
 
 # parasitics
 
 def test_spef_capacitance_by_name():
-    found = timing.spef_capacitances(CASES / "tiny.spef.txt")
+    found = crosscheck.spef_capacitances(CASES / "tiny.spef.txt")
     assert found == {"A[0]": pytest.approx(0.002), "n1": pytest.approx(0.0005)}
 
 
@@ -346,12 +348,12 @@ def test_a_garbled_spef_fails(tmp_path, old, new, complaint):
     assert old in text
     (tmp_path / "case.spef").write_text(text.replace(old, new))
     with pytest.raises(TimingError, match=re.escape(complaint)):
-        timing.spef_capacitances(tmp_path / "case.spef")
+        crosscheck.spef_capacitances(tmp_path / "case.spef")
 
 
 def test_a_missing_spef_fails(tmp_path):
     with pytest.raises(TimingError, match="cannot read"):
-        timing.spef_capacitances(tmp_path / "inc8.spef")
+        crosscheck.spef_capacitances(tmp_path / "inc8.spef")
 
 
 # the kit's cells in the characteriser
@@ -381,7 +383,7 @@ def test_kit_netlist_without_a_port_fails(tmp_path):
 
 def test_kit_liberty_at_ss_against_ngspice(tmp_path):
     # one grid point of maj3_1's A arc, at the balance bench's ramp and load
-    library = liberty.read(timing.BLOCKS["kit"].liberty["ss"])
+    library = liberty.read(blocks.BLOCKS["kit"].liberty["ss"])
     assert library.cells["sky130_fd_sc_hd__maj3_1"].area == pytest.approx(10.0096)
     netlist = characterise.load_netlist("sky130_fd_sc_hd__maj3_1", characterise.KIT_NETLISTS)
     spec = cells.cell_spec("sky130_fd_sc_hd__maj3_1")
@@ -401,48 +403,49 @@ def test_kit_liberty_at_ss_against_ngspice(tmp_path):
 
 @pytest.fixture(scope="module")
 def twelve_states():
-    return timing.block_states(timing.BLOCKS["12t"])
+    return logic.block_states(blocks.BLOCKS["12t"])
 
 
 def test_worst_path_against_ngspice(tmp_path, twelve_states):
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     worst = built("12t").worst()
-    delays = timing.simulated_delays(chosen, TT, worst, tmp_path, states=twelve_states)
-    _, simulated = timing.slowest(delays)
+    delays = crosscheck.simulated_delays(chosen, TT, worst, tmp_path, states=twelve_states)
+    _, simulated = crosscheck.slowest(delays)
     assert abs(worst.arrival - simulated) <= PATH_BOUND * simulated, \
         f"OpenSTA {worst.arrival:.4f} ns, ngspice {simulated:.4f} ns on {worst.start} to {worst.end}"
 
 
 def test_the_opposite_edge_lies_past_the_bound(tmp_path, twelve_states):
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     worst = built("12t").worst()
     flip = {"rise": "fall", "fall": "rise"}
     opposite = dataclasses.replace(worst, points=[dataclasses.replace(point, edge=flip[point.edge])
                                                   for point in worst.points])
-    _, simulated = timing.slowest(timing.simulated_delays(chosen, TT, opposite, tmp_path, states=twelve_states))
+    delays = crosscheck.simulated_delays(chosen, TT, opposite, tmp_path, states=twelve_states)
+    _, simulated = crosscheck.slowest(delays)
     assert abs(worst.arrival - simulated) > PATH_BOUND * simulated, \
         f"OpenSTA {worst.arrival:.4f} ns, opposite edge in ngspice {simulated:.4f} ns"
 
 
 def test_a_net_without_capacitance_fails_the_simulation(tmp_path, twelve_states):
-    chosen = timing.BLOCKS["12t"]
+    chosen = blocks.BLOCKS["12t"]
     (tmp_path / "cut.spef").write_text(spef_without(chosen.spef.read_text(), "set7"))
-    capacitances = timing.spef_capacitances(tmp_path / "cut.spef")
+    capacitances = crosscheck.spef_capacitances(tmp_path / "cut.spef")
     with pytest.raises(TimingError, match="no capacitance of set7"):
-        timing.simulated_delays(chosen, TT, built("12t").worst(), tmp_path, capacitances, twelve_states)
+        crosscheck.simulated_delays(chosen, TT, built("12t").worst(), tmp_path, capacitances, twelve_states)
 
 
 def test_a_path_that_no_vector_moves_fails(tmp_path, twelve_states):
     worst = built("12t").worst()
     stuck = dataclasses.replace(worst, points=worst.points[:-1] + [dataclasses.replace(worst.points[-1], edge="rise")])
     with pytest.raises(TimingError, match="no vector moves"):
-        timing.simulated_delays(timing.BLOCKS["12t"], TT, stuck, tmp_path, states=twelve_states)
+        crosscheck.simulated_delays(blocks.BLOCKS["12t"], TT, stuck, tmp_path, states=twelve_states)
 
 
 def test_static_power_against_the_static_bench(tmp_path, twelve_states):
-    chosen = timing.BLOCKS["12t"]
-    from_liberty = timing.static_power(chosen, timing.read_library(chosen.liberty["tt"]), twelve_states).mean_w
-    from_bench = timing.bench_static_power(chosen, TT, tmp_path, twelve_states)
+    chosen = blocks.BLOCKS["12t"]
+    from_liberty = power.static_power(chosen, power.read_library(chosen.liberty["tt"]), twelve_states).mean_w
+    from_bench = power.bench_static_power(chosen, TT, tmp_path, twelve_states)
     assert abs(from_liberty - from_bench) <= STATIC_BOUND * from_bench, \
         f"Liberty {from_liberty * 1e6:.1f} uW, static bench {from_bench * 1e6:.1f} uW"
 
@@ -452,12 +455,12 @@ def test_static_power_against_the_static_bench(tmp_path, twelve_states):
 @pytest.mark.parametrize("new, old, words, sign", [
     (1.2, 1.0, "20 % above", "+20 %"), (1.0, 1.25, "20 % below", "-20 %"), (1.0, 1.0, "0 % above", "+0 %")])
 def test_comparisons_name_their_sense(new, old, words, sign):
-    assert (timing.compared(new, old), timing.signed(new, old)) == (words, sign)
+    assert (compared(new, old), signed(new, old)) == (words, sign)
 
 
 @pytest.mark.parametrize("value, text", [(3502.487, "3502"), (4.6149, "4.61"), (0.00023769, "0.000238"), (0, "0")])
 def test_powers_keep_three_digits(value, text):
-    assert timing.significant(value) == text
+    assert significant(value) == text
 
 
 def table_rows(text):
@@ -467,5 +470,5 @@ def table_rows(text):
 def test_committed_report_agrees_with_the_build():
     committed = (ROOT / "reports" / "inc8.md").read_text()
     assert committed.startswith("<!-- generated by make inc8-report (python3 -m merta.timing report)")
-    rebuilt = timing.render(timing.collect(), "this tree")
+    rebuilt = render(collect(), "this tree")
     assert table_rows(committed) == table_rows(rebuilt)
