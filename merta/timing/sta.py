@@ -346,7 +346,6 @@ def read_paths(lines, source):
     return paths
 
 
-POWER_ROW = re.compile(r"^(?P<name>\S+)\s+(?P<values>(?:-?\d\.\d+e[-+]\d+\s+){3}-?\d\.\d+e[-+]\d+)\s*(?P<rest>.*)$")
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 POWER_HEADERS = ("Group", "Power", "Internal")
 
