@@ -1,5 +1,4 @@
 import os
-import pathlib
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from merta import magfile, retarget
 ROOT = Path(__file__).resolve().parent.parent
 MAG = ROOT / "mag" / "hd"
 CASES = ROOT / "tests" / "cases" / "retarget"
-CELLS = sorted(path.stem for path in MAG.glob("*.mag"))
+CELLS = ["FILL", "GEN2_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
 
 
 def run(folder, *arguments, out="out"):
@@ -101,7 +100,7 @@ def test_mag_that_cannot_be_opened(tmp_path, capsys, monkeypatch):
     def denied(path):
         raise PermissionError(13, "Permission denied", str(path))
 
-    monkeypatch.setattr(pathlib.Path, "read_bytes", denied)
+    monkeypatch.setattr(Path, "read_bytes", denied)
     assert retarget.main([str(MAG / "INV_X1.mag"), "--out", str(tmp_path / "out")]) == 1
     assert capsys.readouterr().err.splitlines() == [
         f"merta retarget: {MAG / 'INV_X1.mag'}: cannot read the file (Permission denied)"]
