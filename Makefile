@@ -39,7 +39,7 @@ $(VENV_STAMP): pyproject.toml
 	$$python -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
 		|| { echo "make venv: $$python is not Python 3.11" >&2; exit 1; }; \
 	rm -rf $(VENV) && $$python -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --no-cache-dir -q -e '.[test]'
+	$(VENV)/bin/python -m pip install --no-cache-dir --disable-pip-version-check -q -e '.[test]'
 	@touch $@
 
 pytest: $(VENV_STAMP)
