@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from merta import cells, frontplot, rules, sizing, spice
-from merta.sizing import Point, SizingError
+from merta import cells, frontplot, rules, spice
+from merta.sizing import __main__ as cli
+from merta.sizing import choice, common, corners, decks, report, study, sweep
+from merta.sizing.common import Point, SizingError
 from merta.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "sizing"
@@ -15,18 +17,18 @@ CASES = Path(__file__).parent / "cases" / "sizing"
 # picks
 
 def test_least_picks_the_smaller_in_either_order():
-    assert sizing.least({3: 120.0, 5: 80.0}) == (80.0, 5)
-    assert sizing.least({5: 80.0, 3: 120.0}) == (80.0, 5)
+    assert cells.least({3: 120.0, 5: 80.0}) == (80.0, 5)
+    assert cells.least({5: 80.0, 3: 120.0}) == (80.0, 5)
 
 
 def test_least_of_nothing_fails():
     with pytest.raises(cells.CellError):
-        sizing.least({})
+        cells.least({})
 
 
 def test_largest_delays_in_either_order():
-    first = sizing.balance([(100.0, 50.0), (60.0, 90.0)])
-    second = sizing.balance([(60.0, 90.0), (100.0, 50.0)])
+    first = cells.balance([(100.0, 50.0), (60.0, 90.0)])
+    second = cells.balance([(60.0, 90.0), (100.0, 50.0)])
     for figures in (first, second):
         assert figures.tplh == 100.0
         assert figures.tphl == 90.0
@@ -35,109 +37,109 @@ def test_largest_delays_in_either_order():
 def test_worst_arc_in_either_order():
     even = (100.0, 100.0)
     skewed = (150.0, 50.0)
-    assert sizing.balance([even, skewed]).worst_arc == 1
-    assert sizing.balance([skewed, even]).worst_arc == 0
-    assert sizing.balance([even, skewed]).arc_pct == pytest.approx(100.0)
+    assert cells.balance([even, skewed]).worst_arc == 1
+    assert cells.balance([skewed, even]).worst_arc == 0
+    assert cells.balance([even, skewed]).arc_pct == pytest.approx(100.0)
 
 
 def test_imbalance_on_known_numbers():
-    assert sizing.imbalance(100.0, 80.0) == pytest.approx(100.0 * 20.0 / 90.0)
-    assert sizing.imbalance(80.0, 100.0) == pytest.approx(100.0 * 20.0 / 90.0)
-    assert sizing.imbalance(42.0, 42.0) == 0.0
-    cell = sizing.balance([(120.0, 60.0), (80.0, 100.0)])
+    assert cells.imbalance(100.0, 80.0) == pytest.approx(100.0 * 20.0 / 90.0)
+    assert cells.imbalance(80.0, 100.0) == pytest.approx(100.0 * 20.0 / 90.0)
+    assert cells.imbalance(42.0, 42.0) == 0.0
+    cell = cells.balance([(120.0, 60.0), (80.0, 100.0)])
     assert cell.cell_pct == pytest.approx(100.0 * 20.0 / 110.0)
     assert cell.arc_pct == pytest.approx(100.0 * 60.0 / 90.0)
 
 
 def test_imbalance_refuses_a_missing_delay():
     with pytest.raises(cells.CellError):
-        sizing.imbalance(0.0, 80.0)
+        cells.imbalance(0.0, 80.0)
 
 
 def test_static_largest_and_mean_in_either_order():
-    assert sizing.static_figures({0: 5.0, 1: 245.0}) == {"static_max": 245.0, "static_mean": 125.0}
-    assert sizing.static_figures({1: 245.0, 0: 5.0}) == {"static_max": 245.0, "static_mean": 125.0}
+    assert cells.static_figures({0: 5.0, 1: 245.0}) == {"static_max": 245.0, "static_mean": 125.0}
+    assert cells.static_figures({1: 245.0, 0: 5.0}) == {"static_max": 245.0, "static_mean": 125.0}
     with pytest.raises(cells.CellError):
-        sizing.static_figures({})
+        cells.static_figures({})
 
 
 def test_rank_prefers_cell_then_worst_arc():
     first = {"cell_pct": 3.2, "arc_pct": 60.0, "index": 0}
     second = {"cell_pct": 3.4, "arc_pct": 40.0, "index": 1}
     third = {"cell_pct": 7.0, "arc_pct": 10.0, "index": 2}
-    assert sorted([third, first, second], key=sizing.rank_key) == [second, first, third]
-    assert sorted([second, third, first], key=sizing.rank_key) == [second, first, third]
+    assert sorted([third, first, second], key=sweep.rank_key) == [second, first, third]
+    assert sorted([second, third, first], key=sweep.rank_key) == [second, first, third]
 
 
 # delta v
 
 def test_delta_v_signs_and_least():
-    spec = sizing.cell_spec("MAJ3_X1")
+    spec = cells.cell_spec("MAJ3_X1")
     levels = {vector: 0.9 for vector in spec.vectors()}
     levels[5] = 0.5
     levels[1] = 1.2
-    figures = sizing.delta_v(spec, 0.8, levels)
+    figures = cells.delta_v(spec, 0.8, levels)
     assert figures[5] == pytest.approx(300.0)
     assert figures[1] == pytest.approx(400.0)
     assert figures[3] == pytest.approx(-100.0)
-    assert sizing.least(figures) == (pytest.approx(-100.0), 3)
+    assert cells.least(figures) == (pytest.approx(-100.0), 3)
 
 
 @pytest.mark.parametrize("distance, passes", [(0.1001, True), (0.0999, False)])
 def test_floor_just_either_side(distance, passes):
-    spec = sizing.cell_spec("MAJ3_X1")
+    spec = cells.cell_spec("MAJ3_X1")
     levels = {vector: (0.0 if vector in spec.true else 1.8) for vector in spec.vectors()}
     levels[spec.true[0]] = 0.9 - distance
-    value, vector = sizing.least(sizing.delta_v(spec, 0.9, levels))
+    value, vector = cells.least(cells.delta_v(spec, 0.9, levels))
     assert vector == spec.true[0]
-    assert sizing.meets_floor(value) is passes
+    assert common.meets_floor(value) is passes
 
 
 def test_delta_v_needs_bearing_sets():
     with pytest.raises(cells.CellError):
-        sizing.delta_v(sizing.cell_spec("INV_X1"), 0.9, {0: 1.8, 1: 0.0})
+        cells.delta_v(cells.cell_spec("INV_X1"), 0.9, {0: 1.8, 1: 0.0})
 
 
 # arcs and sizes
 
 def test_arcs_of_the_cells():
-    assert len(sizing.arcs(sizing.cell_spec("MAJ3_X1"))) == 6
-    gen2 = sizing.arcs(sizing.cell_spec("GEN2_X1"))
+    assert len(cells.arcs(cells.cell_spec("MAJ3_X1"))) == 6
+    gen2 = cells.arcs(cells.cell_spec("GEN2_X1"))
     assert [arc.pin for arc in gen2] == ["G1", "G1", "G1", "P1", "G0"]
     assert all(arc.positive for arc in gen2)
-    inverter, = sizing.arcs(sizing.cell_spec("INV_X1"))
+    inverter, = cells.arcs(cells.cell_spec("INV_X1"))
     assert not inverter.positive
 
 
 def test_weight_two_device_splits_into_fingers():
-    sized = sizing.sizes("GEN2_X1", Point(420, 1000, 150, 600, 420, 1400))
+    sized = common.sizes("GEN2_X1", Point(420, 1000, 150, 600, 420, 1400))
     assert sized["MNG1"] == (840, 150, 2)
     assert sized["MPO"] == (1400, 150, 2)
     assert sized["MND"] == (420, 600, 1)
 
 
 def test_pfet_splits_at_the_drawn_finger_limit():
-    limit = sizing.FINGER_LIMITS[sizing.PFET]
-    assert sizing.device_size(sizing.PFET, limit, 150, "MP") == (limit, 150, 1)
-    assert sizing.device_size(sizing.PFET, limit + rules.GRID_NM, 150, "MP")[2] == 2
+    limit = common.FINGER_LIMITS[common.PFET]
+    assert common.device_size(common.PFET, limit, 150, "MP") == (limit, 150, 1)
+    assert common.device_size(common.PFET, limit + rules.GRID_NM, 150, "MP")[2] == 2
 
 
 def test_off_grid_length_fails():
     with pytest.raises(rules.RuleError):
-        sizing.sizes("MAJ3_X1", Point(420, 1000, 152, 600, 420, 1000))
+        common.sizes("MAJ3_X1", Point(420, 1000, 152, 600, 420, 1000))
 
 
 def test_narrow_device_fails():
     with pytest.raises(rules.RuleError):
-        sizing.sizes("MAJ3_X1", Point(360, 1000, 150, 600, 420, 1000))
+        common.sizes("MAJ3_X1", Point(360, 1000, 150, 600, 420, 1000))
 
 
 def test_point_from_sizes_refuses_a_mismatch():
-    sized = sizing.sizes("MAJ3_X1", Point(420, 1000, 150, 600, 420, 1000))
-    assert sizing.point_from_sizes("MAJ3_X1", sized) == Point(420, 1000, 150, 600, 420, 1000)
+    sized = common.sizes("MAJ3_X1", Point(420, 1000, 150, 600, 420, 1000))
+    assert choice.point_from_sizes("MAJ3_X1", sized) == Point(420, 1000, 150, 600, 420, 1000)
     sized["MPB"] = (700, 150, 1)
     with pytest.raises(SizingError):
-        sizing.point_from_sizes("MAJ3_X1", sized)
+        choice.point_from_sizes("MAJ3_X1", sized)
 
 
 # ngspice output
@@ -184,25 +186,25 @@ def test_clean_output_passes():
 
 
 def test_netlist_reads_devices():
-    netlist = sizing.load_netlist("MAJ3_X1", CASES)
+    netlist = decks.load_netlist("MAJ3_X1", CASES)
     assert netlist.ports == ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X")
     assert [d.instance for d in netlist.devices] == ["MPA", "MPB", "MNC", "MND", "MNO", "MPO"]
-    assert sizing.netlist_sizes(netlist)["MND"] == (420, 600, 1)
+    assert choice.netlist_sizes(netlist)["MND"] == (420, 600, 1)
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
     with pytest.raises(SizingError, match="no such netlist"):
-        sizing.load_netlist("INV_X1", tmp_path)
+        decks.load_netlist("INV_X1", tmp_path)
     (tmp_path / "INV_X1.spice").write_text(
         ".subckt INV_X1 A VGND VNB VPB VPWR Y\nRX Y A 10\n.ends\n")
     with pytest.raises(SizingError, match="cannot read line"):
-        sizing.load_netlist("INV_X1", tmp_path)
+        decks.load_netlist("INV_X1", tmp_path)
 
 
 # subcircuit writer
 
 def test_subcircuit_keeps_or_overrides_sizes():
-    netlist = sizing.load_netlist("INV_X1", CASES)
+    netlist = decks.load_netlist("INV_X1", CASES)
     text = spice.subcircuit(netlist, "INV_X1_probe", {"mp": {"W": "{wp}", "nf": 2, "l": 0.18}}, ("cmp",))
     assert text.splitlines() == [
         ".subckt INV_X1_probe A VGND VNB VPB VPWR Y cmp",
@@ -213,7 +215,7 @@ def test_subcircuit_keeps_or_overrides_sizes():
 
 
 def test_fingered_device_is_written_as_parallel_fingers():
-    assert sizing.literal_values({"MPO": (1000, 150, 2), "MND": (420, 2000, 1)}) == {
+    assert decks.literal_values({"MPO": (1000, 150, 2), "MND": (420, 2000, 1)}) == {
         "MPO": {"W": "0.5", "L": "0.15", "nf": "1", "m": "2"},
         "MND": {"W": "0.42", "L": "2", "nf": "1", "m": "1"},
     }
@@ -221,16 +223,16 @@ def test_fingered_device_is_written_as_parallel_fingers():
 
 def test_uneven_fingers_fail():
     with pytest.raises(SizingError, match="MPO: the width does not split"):
-        sizing.literal_values({"MPO": (1005, 150, 2)})
+        decks.literal_values({"MPO": (1005, 150, 2)})
 
 
 def test_each_point_has_its_own_subcircuit_with_sizes_written_out():
-    netlist = sizing.load_netlist("MAJ3_X1", CASES)
-    inverter = sizing.load_netlist("INV_X1", CASES)
-    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    netlist = decks.load_netlist("MAJ3_X1", CASES)
+    inverter = decks.load_netlist("INV_X1", CASES)
+    inverter_size = common.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
     points = [Point(420, 700, 1000, 2000, 420, 1000, 300), Point(420, 420, 500, 4000, 650, 600, 150)]
-    for builder in (sizing.levels_deck, sizing.switching_deck, sizing.delay_deck):
-        deck, _ = builder(sizing.cell_spec("MAJ3_X1"), netlist, inverter, inverter_size, points, sizing.CORNERS[0])
+    for builder in (decks.levels_deck, decks.switching_deck, decks.delay_deck):
+        deck, _ = builder(cells.cell_spec("MAJ3_X1"), netlist, inverter, inverter_size, points, common.CORNERS[0])
         assert "alterparam" not in deck and "{" not in deck
         mnd = [line for line in deck.splitlines() if line.startswith("XMND ")]
         assert [line.split()[6:8] for line in mnd] == [["L=2", "W=0.42"], ["L=4", "W=0.42"]]
@@ -245,14 +247,14 @@ def test_each_point_has_its_own_subcircuit_with_sizes_written_out():
 ])
 def test_subcircuit_refuses_unknown_names(overrides, message):
     with pytest.raises(SpiceError, match=message):
-        spice.subcircuit(sizing.load_netlist("INV_X1", CASES), overrides=overrides)
+        spice.subcircuit(decks.load_netlist("INV_X1", CASES), overrides=overrides)
 
 
 # choice file and schematics
 
 def test_rewrite_changes_only_sizes():
     text = (CASES / "GEN2_X1.sch").read_text()
-    changed = sizing.rewrite_schematic(text, {"MNG1": (1000, 180, 2), "MPP1": (850, 150, 1)})
+    changed = choice.rewrite_schematic(text, {"MNG1": (1000, 180, 2), "MPP1": (850, 150, 1)})
     assert "name=MNG1\nW=1.00\nL=0.18\nnf=2\n" in changed
     assert "name=MPP1\nW=0.85\nL=0.15\nnf=1\n" in changed
     assert changed.replace("W=1.00\nL=0.18", "W=0.84\nL=0.15").replace("W=0.85", "W=1.0") == text
@@ -260,40 +262,40 @@ def test_rewrite_changes_only_sizes():
 
 def test_rewrite_missing_instance_fails():
     with pytest.raises(SizingError, match="MPG0"):
-        sizing.rewrite_schematic((CASES / "GEN2_X1.sch").read_text(), {"MPG0": (850, 150, 1)})
+        choice.rewrite_schematic((CASES / "GEN2_X1.sch").read_text(), {"MPG0": (850, 150, 1)})
 
 
 def test_choice_round_trip(tmp_path):
     path = tmp_path / "choice.toml"
     chosen = {"INV_X1": Point(0, 0, 0, 0, 550, 1600), "MAJ3_X1": Point(420, 850, 180, 600, 420, 1000),
               "GEN2_X1": Point(500, 850, 180, 800, 420, 1000)}
-    sizing.write_choice(chosen, path)
-    read = sizing.read_choice(path)
+    choice.write_choice(chosen, path)
+    read = choice.read_choice(path)
     assert read["MAJ3_X1"]["MNC"] == (420, 180, 1)
-    assert {cell: sizing.point_from_sizes(cell, devices) for cell, devices in read.items()} == chosen
+    assert {cell: choice.point_from_sizes(cell, devices) for cell, devices in read.items()} == chosen
 
 
 def test_missing_or_garbled_choice_fails(tmp_path):
     with pytest.raises(SizingError):
-        sizing.read_choice(tmp_path / "nothing.toml")
+        choice.read_choice(tmp_path / "nothing.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[MAJ3_X1]\nMNC = { W = 0.42, L = \n")
     with pytest.raises(SizingError):
-        sizing.read_choice(garbled)
+        choice.read_choice(garbled)
 
 
 # ngspice runs
 
 def cmp_balance_deck(netlist, point, vector):
     """The comparator node where the pull-up and pull-down currents cancel, from a DC sweep of cmp."""
-    spec = sizing.cell_spec(netlist.cell)
-    lines = sizing.header(f"{netlist.cell} comparator balance", sizing.CORNERS[0],
-                          [(netlist, sizing.sizes(netlist.cell, point), f"{netlist.cell}_probe", ("cmp",))])
-    connections = dict(sizing.supply_map(), X="x")
+    spec = cells.cell_spec(netlist.cell)
+    lines = decks.header(f"{netlist.cell} comparator balance", common.CORNERS[0],
+                         [(netlist, common.sizes(netlist.cell, point), f"{netlist.cell}_probe", ("cmp",))])
+    connections = dict(decks.supply_map(), X="x")
     for pin, value in spec.pins(vector).items():
         connections[pin] = "vdd" if value else "0"
-    lines += [f"vpb vpb 0 {sizing.VDD}", f"vdd vdd 0 {sizing.VDD}", "vc c 0 0",
-              sizing.instance("probe", netlist, connections, f"{netlist.cell}_probe", ("c",))]
+    lines += [f"vpb vpb 0 {common.VDD}", f"vdd vdd 0 {common.VDD}", "vc c 0 0",
+              decks.instance("probe", netlist, connections, f"{netlist.cell}_probe", ("c",))]
     body = ["dc vc 0 1.8 0.001", "let current = i(vc)", "meas dc balance when current=0",
             "echo \"cmp_balance = $&balance\""]
     return "\n".join(lines + spice.control(body) + [".end", ""])
@@ -307,15 +309,15 @@ def fingers_apart(netlist):
 
 def literal_levels_deck(cell, corner):
     """The comparator node of every vector on the schematic netlist as xschem writes it, fingers split."""
-    netlist = fingers_apart((sizing.NETLISTS / f"{cell}.spice").read_text())
-    spec = sizing.cell_spec(cell)
+    netlist = fingers_apart((common.NETLISTS / f"{cell}.spice").read_text())
+    spec = cells.cell_spec(cell)
     lines = [f"{cell} levels from its own netlist", f".lib {spice.MODEL_LIBRARY} {corner.process}",
              f".temp {corner.temp:g}", netlist, "vdd vdd 0 1.8"]
     body = ["set num_threads=1", "op"]
     for vector in spec.vectors():
         nodes = {pin: "vdd" if value else "0" for pin, value in spec.pins(vector).items()}
         ports = [nodes.get(port, {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}.get(port, f"out{vector}"))
-                 for port in sizing.load_netlist(cell).ports]
+                 for port in decks.load_netlist(cell).ports]
         lines.append(f"x{vector} {' '.join(ports)} {cell}")
         body += [f"let q = v(x{vector}.cmp)", f"echo \"level{vector} = $&q\""]
     body.append(f"echo \"{spice.END_MARK} = 1\"")
@@ -324,15 +326,15 @@ def literal_levels_deck(cell, corner):
 
 @pytest.mark.parametrize("cell", ["MAJ3_X1", "GEN2_X1"])
 def test_levels_deck_matches_the_netlist_written_out_at_ss(tmp_path, monkeypatch, cell):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    corner = sizing.CORNERS[1]
-    netlist = sizing.load_netlist(cell)
-    inverter = sizing.load_netlist("INV_X1")
-    point = sizing.point_from_sizes(cell, sizing.netlist_sizes(netlist))
-    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
-    spec = sizing.cell_spec(cell)
-    (levels,), = sizing.run_batches([sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter,
-                                                  inverter_size, [point], corner, "literal")])
+    monkeypatch.setattr(decks, "RUNS", tmp_path)
+    corner = common.CORNERS[1]
+    netlist = decks.load_netlist(cell)
+    inverter = decks.load_netlist("INV_X1")
+    point = choice.point_from_sizes(cell, choice.netlist_sizes(netlist))
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
+    spec = cells.cell_spec(cell)
+    (levels,), = decks.run_batches([decks.Batch(decks.levels_deck, decks.read_levels, spec, netlist, inverter,
+                                                inverter_size, [point], corner, "literal")])
     deck, spec = literal_levels_deck(cell, corner)
     values = spice.parse(spice.run(deck, tmp_path / "second", "second"), [f"level{v}" for v in spec.vectors()])
     for vector in spec.vectors():
@@ -340,20 +342,20 @@ def test_levels_deck_matches_the_netlist_written_out_at_ss(tmp_path, monkeypatch
 
 
 def test_delta_v_against_current_balance(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    netlist = sizing.load_netlist("MAJ3_X1", CASES)
-    inverter = sizing.load_netlist("INV_X1", CASES)
+    monkeypatch.setattr(decks, "RUNS", tmp_path)
+    netlist = decks.load_netlist("MAJ3_X1", CASES)
+    inverter = decks.load_netlist("INV_X1", CASES)
     point = Point(420, 1000, 150, 600, 420, 1000)
-    spec = sizing.cell_spec("MAJ3_X1")
-    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 420, 1000))
-    corner = sizing.CORNERS[0]
-    levels, switching = sizing.run_batches([
-        sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter, inverter_size, [point],
-                     corner, "levels"),
-        sizing.Batch(sizing.switching_deck, sizing.read_switching, spec, netlist, inverter, inverter_size,
-                     [point], corner, "switching"),
+    spec = cells.cell_spec("MAJ3_X1")
+    inverter_size = common.sizes("INV_X1", Point(0, 0, 0, 0, 420, 1000))
+    corner = common.CORNERS[0]
+    levels, switching = decks.run_batches([
+        decks.Batch(decks.levels_deck, decks.read_levels, spec, netlist, inverter, inverter_size, [point],
+                    corner, "levels"),
+        decks.Batch(decks.switching_deck, decks.read_switching, spec, netlist, inverter, inverter_size,
+                    [point], corner, "switching"),
     ])
-    smallest, vector = sizing.least(sizing.delta_v(spec, switching[0], levels[0]["cmp"]))
+    smallest, vector = cells.least(cells.delta_v(spec, switching[0], levels[0]["cmp"]))
 
     output = spice.run(cmp_balance_deck(netlist, point, vector), tmp_path, "balance")
     level = spice.parse(output, ["cmp_balance"])["cmp_balance"]
@@ -363,9 +365,9 @@ def test_delta_v_against_current_balance(tmp_path, monkeypatch):
 
 
 def test_device_without_model_bin_fails(tmp_path):
-    deck = "\n".join(["narrow device"] + sizing.CORNERS[0].lines() + [
+    deck = "\n".join(["narrow device"] + common.CORNERS[0].lines() + [
         "vd d 0 1.8",
-        f"xm d d 0 0 {sizing.NFET} W=0.36 L=0.15 nf=1",
+        f"xm d d 0 0 {common.NFET} W=0.36 L=0.15 nf=1",
     ] + spice.control(["op", "let q = i(vd)", "echo \"q = $&q\""]) + [".end", ""])
     with pytest.raises(SpiceError):
         spice.run(deck, tmp_path, "narrow")
@@ -386,8 +388,8 @@ def second_deck():
         "MAJ3_X1 arc C and static current, second deck",
         f".lib {spice.MODEL_LIBRARY} tt",
         ".temp 25",
-        f".include {sizing.NETLISTS / 'MAJ3_X1.spice'}",
-        f".include {sizing.NETLISTS / 'INV_X1.spice'}",
+        f".include {common.NETLISTS / 'MAJ3_X1.spice'}",
+        f".include {common.NETLISTS / 'INV_X1.spice'}",
         "vdd vdd 0 1.8",
         f"vc c 0 pulse(0 1.8 0.2n {ramp:.3f}p {ramp:.3f}p 1.3n 4n)",
         "xarc vdd 0 c 0 0 vdd vdd x MAJ3_X1",
@@ -413,24 +415,24 @@ def second_deck():
 def maj3_runs(tmp_path_factory):
     """The report's delay and level decks for MAJ3_X1 at tt, and the second deck, run side by side."""
     folder = tmp_path_factory.mktemp("cross")
-    netlist = sizing.load_netlist("MAJ3_X1")
-    inverter = sizing.load_netlist("INV_X1")
+    netlist = decks.load_netlist("MAJ3_X1")
+    inverter = decks.load_netlist("INV_X1")
     assert netlist.ports == CROSS_PORTS
-    point = sizing.point_from_sizes("MAJ3_X1", sizing.netlist_sizes(netlist))
-    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
-    spec = sizing.cell_spec("MAJ3_X1")
-    corner = sizing.CORNERS[0]
+    point = choice.point_from_sizes("MAJ3_X1", choice.netlist_sizes(netlist))
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
+    spec = cells.cell_spec("MAJ3_X1")
+    corner = common.CORNERS[0]
     batches = [
-        sizing.Batch(sizing.delay_deck, sizing.read_delays, spec, netlist, inverter, inverter_size, [point],
-                     corner, "cross_delay"),
-        sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter, inverter_size, [point],
-                     corner, "cross_levels"),
+        decks.Batch(decks.delay_deck, decks.read_delays, spec, netlist, inverter, inverter_size, [point],
+                    corner, "cross_delay"),
+        decks.Batch(decks.levels_deck, decks.read_levels, spec, netlist, inverter, inverter_size, [point],
+                    corner, "cross_levels"),
     ]
     names = ["x_before", "output_rise", "output_fall"] + [f"{device}_id" for device in PULL_DOWN]
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sizing, "RUNS", folder)
+        patch.setattr(decks, "RUNS", folder)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            ours = pool.submit(sizing.run_batches, batches)
+            ours = pool.submit(decks.run_batches, batches)
             second = pool.submit(spice.run, second_deck(), folder / "second", "second")
             (delays,), (levels,) = ours.result()
             values = spice.parse(second.result(), names)
@@ -440,7 +442,7 @@ def maj3_runs(tmp_path_factory):
 def test_arc_delays_against_second_deck(maj3_runs):
     spec, delays, _, values = maj3_runs
     pin, side = CROSS_ARC
-    number, = [n for n, arc in enumerate(sizing.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
+    number, = [n for n, arc in enumerate(cells.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
     rise, fall = delays[number]
     second_rise = 1e12 * values["output_rise"]
     second_fall = 1e12 * values["output_fall"]
@@ -469,11 +471,11 @@ def test_static_current_against_device_currents(maj3_runs):
 
 def test_screen_holds_the_fifteen_corners():
     expected = {(process, temp) for process in ("tt", "ff", "ss", "sf", "fs") for temp in (-40, 25, 100)}
-    assert len(sizing.SCREEN) == 15
-    assert {(corner.process, corner.temp) for corner in sizing.SCREEN} == expected
-    assert len({corner.name for corner in sizing.SCREEN}) == 15
-    assert all(corner.vdd == 1.8 for corner in sizing.SCREEN)
-    assert [(c.process, c.temp) for c in sizing.CORNERS] == [("tt", 25), ("ss", 100)]
+    assert len(common.SCREEN) == 15
+    assert {(corner.process, corner.temp) for corner in common.SCREEN} == expected
+    assert len({corner.name for corner in common.SCREEN}) == 15
+    assert all(corner.vdd == 1.8 for corner in common.SCREEN)
+    assert [(c.process, c.temp) for c in common.CORNERS] == [("tt", 25), ("ss", 100)]
 
 
 def screen_of(values):
@@ -487,18 +489,18 @@ def screen_of(values):
     ([("ff_m40", -300.0), ("sf_m40", -100.0), ("tt_25", 248.0)], ["ff_m40", "sf_m40"]),
 ])
 def test_wrong_corners_least_first_in_either_order(values, wrong):
-    assert sizing.wrong_corners(screen_of(values)) == wrong
+    assert corners.wrong_corners(screen_of(values)) == wrong
 
 
 def test_thin_corners_least_first_in_either_order():
     first = screen_of([("fs_100", 60.0), ("sf_m40", -5.0), ("tt_m40", 20.0), ("ss_25", 300.0)])
     second = screen_of([("tt_m40", 20.0), ("ss_25", 300.0), ("sf_m40", -5.0), ("fs_100", 60.0)])
     for screen in (first, second):
-        assert sizing.thin_corners(screen) == ["tt_m40", "fs_100"]
+        assert corners.thin_corners(screen) == ["tt_m40", "fs_100"]
 
 
 def test_equal_values_keep_the_screen_order():
-    assert sizing.wrong_corners(screen_of([("sf_100", -10.0), ("ff_m40", -10.0)])) == ["ff_m40", "sf_100"]
+    assert corners.wrong_corners(screen_of([("sf_100", -10.0), ("ff_m40", -10.0)])) == ["ff_m40", "sf_100"]
 
 
 @pytest.mark.parametrize("value, wrong, thin", [
@@ -509,13 +511,13 @@ def test_equal_values_keep_the_screen_order():
 ])
 def test_corner_limits_just_either_side(value, wrong, thin):
     screen = screen_of([("ff_m40", value), ("tt_25", 500.0)])
-    assert sizing.wrong_corners(screen) == (["ff_m40"] if wrong else [])
-    assert sizing.thin_corners(screen) == (["ff_m40"] if thin else [])
+    assert corners.wrong_corners(screen) == (["ff_m40"] if wrong else [])
+    assert corners.thin_corners(screen) == (["ff_m40"] if thin else [])
 
 
 def test_unknown_screen_corner_fails():
     with pytest.raises(SizingError, match="ff_m55"):
-        sizing.wrong_corners(screen_of([("ff_m55", -10.0)]))
+        corners.wrong_corners(screen_of([("ff_m55", -10.0)]))
 
 
 # broken inputs of report and apply
@@ -532,34 +534,36 @@ def inputs(tmp_path, monkeypatch):
     runs.mkdir()
     (runs / "sweep.json").write_text(SUMMARY.read_text())
     (runs / "study.json").write_text(STUDY.read_text())
-    choice = tmp_path / "study_choice.toml"
-    choice.write_text(sizing.APPLIED.read_text())
+    choice_path = tmp_path / "study_choice.toml"
+    choice_path.write_text(common.APPLIED.read_text())
     schematics = tmp_path / "xschem"
     schematics.mkdir()
-    for cell in sizing.SIZED_CELLS:
-        (schematics / f"{cell}.sch").write_text((sizing.SCHEMATICS / f"{cell}.sch").read_text())
+    for cell in common.SIZED_CELLS:
+        (schematics / f"{cell}.sch").write_text((common.SCHEMATICS / f"{cell}.sch").read_text())
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    for cell in sizing.SIZED_CELLS:
-        (netlists / f"{cell}.spice").write_text((sizing.NETLISTS / f"{cell}.spice").read_text())
-    report = tmp_path / "sizing.md"
-    report.write_text(ORIGINAL_REPORT)
-    monkeypatch.setattr(sizing, "RUNS", runs)
-    monkeypatch.setattr(sizing, "APPLIED", choice)
-    monkeypatch.setattr(sizing, "SCHEMATICS", schematics)
-    monkeypatch.setattr(sizing, "REPORT", report)
+    for cell in common.SIZED_CELLS:
+        (netlists / f"{cell}.spice").write_text((common.NETLISTS / f"{cell}.spice").read_text())
+    report_path = tmp_path / "sizing.md"
+    report_path.write_text(ORIGINAL_REPORT)
+    monkeypatch.setattr(report, "RUNS", runs)
+    for module in (choice, report):
+        monkeypatch.setattr(module, "APPLIED", choice_path)
+    monkeypatch.setattr(choice, "SCHEMATICS", schematics)
+    for module in (report, cli):
+        monkeypatch.setattr(module, "REPORT", report_path)
 
     # a run that got past the input checks would start ngspice, which these tests must never reach
     def no_simulation(*arguments, **options):
         raise AssertionError("a broken input reached the simulation")
-    monkeypatch.setattr(sizing, "run_batches", no_simulation)
-    monkeypatch.setattr(sizing, "measure_delta_weights", no_simulation)
-    return {"summary": runs / "sweep.json", "study": runs / "study.json", "choice": choice, "schematics": schematics, "netlists": netlists,
-            "report": report}
+    monkeypatch.setattr(decks, "run_batches", no_simulation)
+    monkeypatch.setattr(report, "measure_delta_weights", no_simulation)
+    return {"summary": runs / "sweep.json", "study": runs / "study.json", "choice": choice_path,
+            "schematics": schematics, "netlists": netlists, "report": report_path}
 
 
 def report_fails(inputs, capsys, *messages):
-    status = sizing.main(["report", "--netlists", str(inputs["netlists"])])
+    status = cli.main(["report", "--netlists", str(inputs["netlists"])])
     error = capsys.readouterr().err
     assert status == 1
     assert error.startswith("sizing: ")
@@ -660,7 +664,7 @@ def test_choice_with_a_bad_value_fails(inputs, old, new, message):
     assert old in text
     inputs["choice"].write_text(text.replace(old, new, 1))
     with pytest.raises(SizingError, match=re.escape(message)):
-        sizing.read_choice(inputs["choice"])
+        choice.read_choice(inputs["choice"])
 
 
 @pytest.mark.parametrize("content, message", [
@@ -691,7 +695,7 @@ def changed_choice(inputs):
 
 def apply_fails(inputs, capsys, *messages):
     before = {path.name: path.read_bytes() for path in inputs["schematics"].iterdir()}
-    status = sizing.main(["apply"])
+    status = cli.main(["apply"])
     error = capsys.readouterr().err
     assert status == 1
     assert "Traceback" not in error
@@ -702,7 +706,7 @@ def apply_fails(inputs, capsys, *messages):
 
 def test_apply_rewrites_the_copies(inputs, capsys):
     changed_choice(inputs)
-    assert sizing.main(["apply"]) == 0
+    assert cli.main(["apply"]) == 0
     assert "rewrote" in capsys.readouterr().out
     assert "name=MPA\nW=0.55\n" in (inputs["schematics"] / "MAJ3_X1.sch").read_text()
 
@@ -730,14 +734,14 @@ def fake_figures(screen):
     """Figures as chosen_figures gives them, for rendering without ngspice."""
     found = {}
     figures = {}
-    for cell in sizing.SIZED_CELLS:
-        netlist = sizing.load_netlist(cell)
-        found[cell] = sizing.point_from_sizes(cell, sizing.netlist_sizes(netlist))
-        spec = sizing.cell_spec(cell)
+    for cell in common.SIZED_CELLS:
+        netlist = decks.load_netlist(cell)
+        found[cell] = choice.point_from_sizes(cell, choice.netlist_sizes(netlist))
+        spec = cells.cell_spec(cell)
         entry = {"tplh": 100.0, "tphl": 90.0, "cell_pct": 10.5, "arc_pct": 20.0, "worst_arc": "A",
-                 "delays": [[100.0, 90.0] for _ in sizing.arcs(spec)], "delta_weight": 0.5,
+                 "delays": [[100.0, 90.0] for _ in cells.arcs(spec)], "delta_weight": 0.5,
                  "corners": {corner.name: {"static_max": 1.0, "static_mean": 0.5, "least_dv": 300.0,
-                                           "least_vector": "001", "vm": 0.9} for corner in sizing.CORNERS}}
+                                           "least_vector": "001", "vm": 0.9} for corner in common.CORNERS}}
         if spec.comparator:
             entry["screen"] = screen
         figures[cell] = entry
@@ -746,25 +750,25 @@ def fake_figures(screen):
 
 @pytest.mark.parametrize("rule, said", [("limit", True), ("kit", False)])
 def test_a_choice_slower_than_the_kit_is_reported(tmp_path, rule, said):
-    studied = sizing.read_study(STUDY)
+    studied = report.read_study(STUDY)
     record = studied["cells"]["GEN2_X1"]
     record["rule"] = rule
-    plots = {cell: sizing.write_front(cell, studied["cells"][cell], tmp_path).name for cell in sizing.LAYOUT}
-    text = "\n".join(sizing.render_study(studied, plots))
+    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.LAYOUT}
+    text = "\n".join(report.render_study(studied, plots))
     assert ("No admissible point within 100 uA is as fast as sky130_fd_sc_hd__a21o_1" in text) == said
-    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
-    report = sizing.render_report(sizing.read_summary(SUMMARY), *fake_figures(screen), (), studied["cells"])
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in common.SCREEN}
+    rendered = report.render_report(report.read_summary(SUMMARY), *fake_figures(screen), (), studied["cells"])
     slower = f"- GEN2_X1 has a worst delay of {max(record['final']['tplh'], record['final']['tphl']):.1f} ps at tt, " \
              f"slower than sky130_fd_sc_hd__a21o_1 ({record['kit']['delay']:.1f} ps in the same bench)"
-    assert (slower in report) == said
+    assert (slower in rendered) == said
 
 
 def test_checked_summary_renders_with_the_screen_table():
-    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in common.SCREEN}
     screen["sf_m40"] = {"least_dv": -292.4, "least_vector": "001"}
     screen["ff_m40"] = {"least_dv": -164.5, "least_vector": "001"}
     screen["fs_100"] = {"least_dv": 60.2, "least_vector": "101"}
-    text = sizing.render_report(sizing.read_summary(SUMMARY), *fake_figures(screen))
+    text = report.render_report(report.read_summary(SUMMARY), *fake_figures(screen))
     assert text.startswith("<!-- generated by make sizing")
     assert text.count("| process | -40 C | 25 C | 100 C |") == 2
     assert "| sf | -292 (001) | 250 (011) | 250 (011) |" in text
@@ -788,7 +792,7 @@ def open_cell_deck(corner):
     output equals the forced node. The sweep starts below 0 V because a node with every
     pull-up off settles within millivolts of ground.
     """
-    netlist = fingers_apart((sizing.NETLISTS / "MAJ3_X1.spice").read_text())
+    netlist = fingers_apart((common.NETLISTS / "MAJ3_X1.spice").read_text())
     opened = netlist.replace(".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X",
                              ".subckt MAJ3_X1_open A B C VGND VNB VPB VPWR X cmp")
     assert opened != netlist
@@ -812,13 +816,13 @@ def open_cell_deck(corner):
 
 
 def test_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    corner, = [c for c in sizing.SCREEN if c.name == SCREEN_CORNER]
-    netlist = sizing.load_netlist("MAJ3_X1")
-    inverter = sizing.load_netlist("INV_X1")
-    point = sizing.point_from_sizes("MAJ3_X1", sizing.netlist_sizes(netlist))
-    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
-    screen = sizing.screen_figures("MAJ3_X1", netlist, inverter, inverter_size, point, [corner])
+    monkeypatch.setattr(decks, "RUNS", tmp_path)
+    corner, = [c for c in common.SCREEN if c.name == SCREEN_CORNER]
+    netlist = decks.load_netlist("MAJ3_X1")
+    inverter = decks.load_netlist("INV_X1")
+    point = choice.point_from_sizes("MAJ3_X1", choice.netlist_sizes(netlist))
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
+    screen = corners.screen_figures("MAJ3_X1", netlist, inverter, inverter_size, point, [corner])
 
     labels = MAJ3_TRUE + MAJ3_FALSE
     names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
@@ -847,8 +851,8 @@ def test_run_line_names_the_process_count_only_when_known(tmp_path, processes, l
         data["processes"] = processes
     path = tmp_path / "sweep.json"
     path.write_text(json.dumps(data))
-    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
-    text = sizing.render_report(sizing.read_summary(path), *fake_figures(screen))
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in common.SCREEN}
+    text = report.render_report(report.read_summary(path), *fake_figures(screen))
     assert text.endswith(line + "\n")
 
 
@@ -859,27 +863,27 @@ def test_bad_process_count_fails(tmp_path, processes):
     path = tmp_path / "sweep.json"
     path.write_text(json.dumps(data))
     with pytest.raises(SizingError, match="processes"):
-        sizing.read_summary(path)
+        report.read_summary(path)
 
 
 def test_report_is_replaced_whole_or_not_at_all(inputs, monkeypatch):
-    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in sizing.SCREEN}
-    monkeypatch.setattr(sizing, "chosen_figures", lambda netlists, choice=None: fake_figures(screen))
-    report = inputs["report"]
+    screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in common.SCREEN}
+    monkeypatch.setattr(report, "chosen_figures", lambda netlists, choice=None: fake_figures(screen))
+    report_path = inputs["report"]
 
     def refuse(source, target):
         raise OSError(28, "No space left on device")
     with monkeypatch.context() as patch:
-        patch.setattr(sizing.os, "replace", refuse)
+        patch.setattr(report.os, "replace", refuse)
         with pytest.raises(SizingError, match="No space left"):
-            sizing.write_report(inputs["netlists"])
-    assert report.read_text() == ORIGINAL_REPORT
-    assert sorted(path.name for path in report.parent.glob("sizing.md*")) == ["sizing.md"]
+            report.write_report(inputs["netlists"])
+    assert report_path.read_text() == ORIGINAL_REPORT
+    assert sorted(path.name for path in report_path.parent.glob("sizing.md*")) == ["sizing.md"]
 
-    text = sizing.write_report(inputs["netlists"])
-    assert report.read_text() == text
+    text = report.write_report(inputs["netlists"])
+    assert report_path.read_text() == text
     assert "| tt | 250 (011) | 250 (011) | 250 (011) |" in text
-    assert sorted(path.name for path in report.parent.glob("sizing.md*")) == ["sizing.md"]
+    assert sorted(path.name for path in report_path.parent.glob("sizing.md*")) == ["sizing.md"]
 
 
 # long-channel study: choice and front
@@ -893,15 +897,15 @@ def study_entry(static_max, delay, cell_pct=5.0, dv_tt=200.0, dv_ss=200.0, **poi
 def test_choice_picks_the_least_current_in_either_order():
     low = study_entry(40.0, 300.0)
     high = study_entry(90.0, 200.0)
-    assert sizing.choose_least_current([low, high], 320.0) is low
-    assert sizing.choose_least_current([high, low], 320.0) is low
+    assert study.choose_least_current([low, high], 320.0) is low
+    assert study.choose_least_current([high, low], 320.0) is low
 
 
 def test_equal_currents_go_to_the_faster_in_either_order():
     slow = study_entry(40.0, 300.0)
     fast = study_entry(40.0, 250.0)
-    assert sizing.choose_least_current([slow, fast], 320.0) is fast
-    assert sizing.choose_least_current([fast, slow], 320.0) is fast
+    assert study.choose_least_current([slow, fast], 320.0) is fast
+    assert study.choose_least_current([fast, slow], 320.0) is fast
 
 
 @pytest.mark.parametrize("change", [
@@ -913,17 +917,17 @@ def test_a_point_just_past_a_bound_is_refused(change):
     figures.update(change)
     past = study_entry(5.0, **figures)
     fallback = study_entry(80.0, 100.0)
-    assert sizing.choose_least_current([past, on_bound, fallback], 320.0) is on_bound
-    assert sizing.choose_least_current([past], 320.0) is None
+    assert study.choose_least_current([past, on_bound, fallback], 320.0) is on_bound
+    assert study.choose_least_current([past], 320.0) is None
 
 
 def test_front_keeps_only_points_that_nothing_beats():
     entries = [study_entry(50.0, 300.0), study_entry(80.0, 200.0), study_entry(90.0, 250.0),
                study_entry(30.0, 400.0), study_entry(10.0, 100.0, cell_pct=20.0)]
-    front = sizing.pareto_front(entries)
+    front = study.pareto_front(entries)
     assert [(entry["delay"], entry["static_max"]) for entry in front] == [(200.0, 80.0), (300.0, 50.0),
                                                                            (400.0, 30.0)]
-    assert sizing.pareto_front(list(reversed(entries))) == front
+    assert study.pareto_front(list(reversed(entries))) == front
 
 
 @pytest.mark.parametrize("entries, message", [
@@ -937,70 +941,70 @@ def test_front_keeps_only_points_that_nothing_beats():
 ])
 def test_empty_or_garbled_front_fails(entries, message):
     with pytest.raises(SizingError, match=message):
-        sizing.pareto_front(entries)
+        study.pareto_front(entries)
 
 
 @pytest.mark.parametrize("bound", [0.0, float("inf"), None, "320"])
 def test_bad_delay_bound_fails(bound):
     with pytest.raises(SizingError, match="delay bound"):
-        sizing.choose_least_current([study_entry(40.0, 200.0)], bound)
+        study.choose_least_current([study_entry(40.0, 200.0)], bound)
 
 
 def test_kit_rule_stands_within_the_static_limit():
     slow = study_entry(30.0, 400.0)
     kit_pick = study_entry(90.0, 300.0)
-    assert sizing.choose([slow, kit_pick], 320.0) == (kit_pick, "kit")
-    assert sizing.choose([kit_pick, slow], 320.0) == (kit_pick, "kit")
+    assert study.choose([slow, kit_pick], 320.0) == (kit_pick, "kit")
+    assert study.choose([kit_pick, slow], 320.0) == (kit_pick, "kit")
 
 
 def test_fastest_within_the_limit_when_the_kit_pick_is_over_it_in_either_order():
     over = study_entry(245.0, 180.0)
     slow = study_entry(70.0, 390.0)
     faster = study_entry(95.0, 290.0)
-    assert sizing.choose([over, slow, faster], 190.0) == (faster, "limit")
-    assert sizing.choose([faster, slow, over], 190.0) == (faster, "limit")
+    assert study.choose([over, slow, faster], 190.0) == (faster, "limit")
+    assert study.choose([faster, slow, over], 190.0) == (faster, "limit")
 
 
 def test_equal_delays_within_the_limit_go_to_the_lesser_current_in_either_order():
     high = study_entry(72.7, 388.0)
     low = study_entry(70.9, 388.0)
-    assert sizing.choose([high, low], 190.0) == (low, "limit")
-    assert sizing.choose([low, high], 190.0) == (low, "limit")
+    assert study.choose([high, low], 190.0) == (low, "limit")
+    assert study.choose([low, high], 190.0) == (low, "limit")
 
 
 def test_a_point_just_past_the_static_limit_is_not_taken_by_the_limit_rule():
     on_limit = study_entry(100.0, 400.0)
     past = study_entry(100.01, 300.0)
-    assert sizing.choose([past, on_limit], 190.0) == (on_limit, "limit")
-    assert sizing.choose([on_limit, past], 190.0) == (on_limit, "limit")
-    assert sizing.choose([past], 320.0) == (past, "kit")
-    assert sizing.choose([past], 190.0) == (None, None)
+    assert study.choose([past, on_limit], 190.0) == (on_limit, "limit")
+    assert study.choose([on_limit, past], 190.0) == (on_limit, "limit")
+    assert study.choose([past], 320.0) == (past, "kit")
+    assert study.choose([past], 190.0) == (None, None)
 
 
 def test_limit_rule_keeps_the_admissible_bounds():
     unbalanced = study_entry(50.0, 250.0, cell_pct=15.01)
     thin = study_entry(50.0, 250.0, dv_ss=99.9)
     kept = study_entry(60.0, 380.0)
-    assert sizing.choose([unbalanced, thin, kept], 190.0) == (kept, "limit")
+    assert study.choose([unbalanced, thin, kept], 190.0) == (kept, "limit")
 
 
 @pytest.mark.parametrize("limit", [0.0, -1.0, float("nan"), None, "100", True])
 def test_bad_static_limit_fails(limit):
     with pytest.raises(SizingError, match="static limit"):
-        sizing.choose([study_entry(40.0, 200.0)], 320.0, limit)
+        study.choose([study_entry(40.0, 200.0)], 320.0, limit)
 
 
 def test_study_point_lengths_reach_the_devices():
     point = Point(420, 700, 1000, 4000, 650, 1000, 300, 500)
-    sized = sizing.sizes("MAJ3_X1", point)
+    sized = common.sizes("MAJ3_X1", point)
     assert sized["MPA"] == (700, 300, 1) and sized["MPB"] == (700, 300, 1)
     assert sized["MNC"] == (420, 1000, 1)
     assert sized["MND"] == (420, 4000, 1)
     assert sized["MNO"] == (650, 500, 1) and sized["MPO"] == (1000, 500, 2)
-    assert sizing.point_from_sizes("MAJ3_X1", sized) == point
-    assert sizing.knob_text("MAJ3_X1", point) == ("W_n 0.42, W_p 0.7, L_p 0.3, L_n 1, L_d 4, out n 0.65, "
+    assert choice.point_from_sizes("MAJ3_X1", sized) == point
+    assert report.knob_text("MAJ3_X1", point) == ("W_n 0.42, W_p 0.7, L_p 0.3, L_n 1, L_d 4, out n 0.65, "
                                                   "out p 1, out L 0.5")
-    assert "L_p" not in sizing.knob_text("MAJ3_X1", Point(420, 700, 1000, 4000, 650, 1000))
+    assert "L_p" not in report.knob_text("MAJ3_X1", Point(420, 700, 1000, 4000, 650, 1000))
 
 
 # front plot
@@ -1034,12 +1038,12 @@ def test_ticks_cover_the_range():
 # long-channel study: runs
 
 def test_delay_decks_hold_few_points(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    spec = sizing.cell_spec("MAJ3_X1")
-    netlist = sizing.load_netlist("MAJ3_X1")
-    inverter = sizing.load_netlist("INV_X1")
-    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
-    points = [Point(420, 420, 150 + 5 * index, 500, 420, 600) for index in range(2 * sizing.DECK_POINTS + 1)]
+    monkeypatch.setattr(decks, "RUNS", tmp_path)
+    spec = cells.cell_spec("MAJ3_X1")
+    netlist = decks.load_netlist("MAJ3_X1")
+    inverter = decks.load_netlist("INV_X1")
+    inverter_size = common.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    points = [Point(420, 420, 150 + 5 * index, 500, 420, 600) for index in range(2 * decks.DECK_POINTS + 1)]
     counts = []
 
     def fake_run_all(jobs):
@@ -1050,44 +1054,44 @@ def test_delay_decks_hold_few_points(tmp_path, monkeypatch):
             outputs.append("\n".join(f"{name} = 1e-10" for name in names))
         return outputs
 
-    monkeypatch.setattr(sizing, "run_all", fake_run_all)
-    delays, levels = sizing.run_batches([
-        sizing.Batch(sizing.delay_deck, sizing.read_delays, spec, netlist, inverter, inverter_size, points,
-                     sizing.CORNERS[0], "few"),
-        sizing.Batch(sizing.levels_deck, sizing.read_levels, spec, netlist, inverter, inverter_size, points,
-                     sizing.CORNERS[0], "many"),
+    monkeypatch.setattr(decks, "run_all", fake_run_all)
+    delays, levels = decks.run_batches([
+        decks.Batch(decks.delay_deck, decks.read_delays, spec, netlist, inverter, inverter_size, points,
+                    common.CORNERS[0], "few"),
+        decks.Batch(decks.levels_deck, decks.read_levels, spec, netlist, inverter, inverter_size, points,
+                    common.CORNERS[0], "many"),
     ])
     # three transient decks of at most DECK_POINTS points, and one DC deck of them all
-    assert len(counts) == 4 and max(counts[:3]) <= sizing.DECK_POINTS and counts[3] == len(points)
+    assert len(counts) == 4 and max(counts[:3]) <= decks.DECK_POINTS and counts[3] == len(points)
     assert sum(counts[:3]) == len(points) and len(delays) == len(levels) == len(points)
 
 
 def test_a_failing_point_costs_only_its_own_figures(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    spec = sizing.cell_spec("MAJ3_X1")
-    netlist = sizing.load_netlist("MAJ3_X1")
-    inverter = sizing.load_netlist("INV_X1")
+    monkeypatch.setattr(study, "RUNS", tmp_path)
+    spec = cells.cell_spec("MAJ3_X1")
+    netlist = decks.load_netlist("MAJ3_X1")
+    inverter = decks.load_netlist("INV_X1")
     points = [Point(420, 420, 150 + 10 * index, 500, 420, 600) for index in range(7)]
     slow = points[4]
     delays = [(100.0 + index, 110.0 + index) for index in range(len(spec.inputs) * 2)]
-    decks = []
+    runs = []
 
     def fake_run(deck, folder, name):
-        marker = f"XMNC cmp C VGND VNB {sizing.NFET} L={sizing.rules.um(slow.ln):g} W="
-        decks.append(name)
+        marker = f"XMNC cmp C VGND VNB {common.NFET} L={rules.um(slow.ln):g} W="
+        runs.append(name)
         if marker in deck:
             raise SpiceError("measure m0_0_r trig(TARG) : out of interval")
         names = [line.split('"')[1].split(" = ")[0] for line in deck.splitlines() if line.startswith("echo \"p")]
         return "\n".join(f"{name} = {1e-12 * (100 + int(name.split('_')[1][1:]))}" for name in names)
 
-    monkeypatch.setattr(sizing.spice, "run", fake_run)
-    monkeypatch.setattr(sizing, "DECK_POINTS", 4)
-    inverter_size = sizing.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
-    found = sizing.isolated_delays(spec, netlist, inverter, inverter_size, points, sizing.CORNERS[0], "probe")
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(study, "DECK_POINTS", 4)
+    inverter_size = common.sizes("INV_X1", Point(0, 0, 0, 0, 550, 1600))
+    found = study.isolated_delays(spec, netlist, inverter, inverter_size, points, common.CORNERS[0], "probe")
     assert len(found) == len(points)
     assert isinstance(found[4], str) and "out of interval" in found[4]
     assert all(not isinstance(item, str) for number, item in enumerate(found) if number != 4)
-    assert len(found[0]) == len(sizing.arcs(spec))
+    assert len(found[0]) == len(cells.arcs(spec))
 
 
 def kit_second_deck(inverter_netlist):
@@ -1097,7 +1101,7 @@ def kit_second_deck(inverter_netlist):
         "maj3_1 arc C, second deck",
         f".lib {spice.MODEL_LIBRARY} tt",
         ".temp 25",
-        f".include {sizing.KIT_NETLIST}",
+        f".include {study.KIT_NETLIST}",
         f".include {inverter_netlist}",
         "vdd vdd 0 1.8",
         f"vc c 0 pwl(0 0 0.1n 0 {0.1 + ramp / 1e3:.6f}n 1.8 1.4n 1.8 {1.4 + ramp / 1e3:.6f}n 0)",
@@ -1113,18 +1117,18 @@ def kit_second_deck(inverter_netlist):
 
 
 def test_kit_delays_against_second_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "RUNS", tmp_path)
-    inverter = sizing.load_netlist("INV_X1")
-    inverter_size = sizing.sizes("INV_X1", sizing.point_from_sizes("INV_X1", sizing.netlist_sizes(inverter)))
+    monkeypatch.setattr(study, "RUNS", tmp_path)
+    inverter = decks.load_netlist("INV_X1")
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ours = pool.submit(sizing.kit_delays, "MAJ3_X1", inverter, inverter_size)
-        second = pool.submit(spice.run, kit_second_deck(sizing.NETLISTS / "INV_X1.spice"), tmp_path / "second",
+        ours = pool.submit(study.kit_delays, "MAJ3_X1", inverter, inverter_size)
+        second = pool.submit(spice.run, kit_second_deck(common.NETLISTS / "INV_X1.spice"), tmp_path / "second",
                              "second")
         delays = ours.result()
         values = spice.parse(second.result(), ["output_rise", "output_fall"])
-    spec = sizing.cell_spec("MAJ3_X1")
+    spec = cells.cell_spec("MAJ3_X1")
     pin, side = CROSS_ARC
-    number, = [n for n, arc in enumerate(sizing.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
+    number, = [n for n, arc in enumerate(cells.arcs(spec)) if arc.pin == pin and dict(arc.side) == side]
     rise, fall = delays[number]
     second_rise, second_fall = 1e12 * values["output_rise"], 1e12 * values["output_fall"]
     assert abs(second_rise - second_fall) > 0.2 * second_rise
@@ -1144,7 +1148,7 @@ def test_missing_or_garbled_kit_netlist_fails(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(SizingError, match=message):
-        sizing.kit_subcircuit("sky130_fd_sc_hd__maj3_1", path)
+        study.kit_subcircuit("sky130_fd_sc_hd__maj3_1", path)
 
 
 # study summary as the report reads it
@@ -1180,10 +1184,10 @@ def test_cut_study_fails_the_report(inputs, capsys):
 
 
 def test_study_renders_front_choice_and_corners(tmp_path):
-    studied = sizing.read_study(STUDY)
-    plots = {cell: sizing.write_front(cell, studied["cells"][cell], tmp_path).name for cell in sizing.LAYOUT}
-    text = "\n".join(sizing.render_study(studied, plots))
-    for cell in sizing.LAYOUT:
+    studied = report.read_study(STUDY)
+    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.LAYOUT}
+    text = "\n".join(report.render_study(studied, plots))
+    for cell in common.LAYOUT:
         assert f"![front of {cell}](sizing_front_{cell}.svg)" in text
         assert (tmp_path / f"sizing_front_{cell}.svg").read_text().startswith(f"<!-- {frontplot.GENERATED} -->\n<svg ")
     assert text.count("| process | -40 C | 25 C | 100 C |") >= 4

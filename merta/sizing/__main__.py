@@ -1,0 +1,54 @@
+import argparse
+import sys
+
+from merta import frontplot, rules, threshold
+from merta.cells import CellError
+from merta.sizing.choice import apply_choice
+from merta.sizing.common import APPLIED, LAYOUT, NETLISTS, REPORT, RUNS, SizingError
+from merta.sizing.report import write_report
+from merta.sizing.study import STUDY_NAME, study
+from merta.sizing.sweep import first_choice_table, sweep
+from merta.spice import SpiceError
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m merta.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("sweep")
+    run.add_argument("--netlists", default=str(NETLISTS))
+    run.add_argument("--first-choice")
+    applied = commands.add_parser("apply")
+    applied.add_argument("--choice")
+    studied = commands.add_parser("study")
+    studied.add_argument("--netlists", default=str(NETLISTS))
+    studied.add_argument("--cell", action="append", choices=tuple(LAYOUT))
+    report = commands.add_parser("report")
+    report.add_argument("--netlists", default=str(NETLISTS))
+    report.add_argument("--study")
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "sweep":
+            summary, chosen = sweep(options.netlists, options.first_choice)
+            print(first_choice_table(chosen), end="")
+            print(f"ngspice CPU {summary['cpu_seconds']:.0f} s, wall {summary['wall_seconds']:.0f} s")
+        elif options.command == "study":
+            summary = study(options.netlists, options.cell)
+            for cell, record in summary["cells"].items():
+                print(f"{cell}: {record['transients']} transients, {record['eligible']} within the bounds")
+            print(f"wrote {RUNS / STUDY_NAME} and {APPLIED}")
+            print(f"ngspice CPU {summary['cpu_seconds']:.0f} s, wall {summary['wall_seconds']:.0f} s")
+        elif options.command == "apply":
+            for path in apply_choice(choice=options.choice):
+                print(f"rewrote {path}")
+        else:
+            write_report(options.netlists, study=options.study)
+            print(f"wrote {REPORT}")
+    except (SizingError, CellError, SpiceError, rules.RuleError, threshold.ThresholdError,
+            frontplot.PlotError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

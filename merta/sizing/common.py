@@ -1,0 +1,103 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from merta import rules
+from merta.layout import Frame, finger_count
+from merta.spice import Corner
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+NETLISTS = ROOT / "build" / "xschem"
+RUNS = ROOT / "build" / "sizing"
+SCHEMATICS = ROOT / "xschem"
+CHOICE = ROOT / "merta" / "sizing_choice.toml"
+# the sizes that the schematics hold: INV_X1 from the sweep, the ratio cells from the long-channel study
+APPLIED = ROOT / "merta" / "study_choice.toml"
+REPORT = ROOT / "reports" / "sizing.md"
+
+CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
+PROCESSES = ("tt", "ff", "ss", "sf", "fs")
+TEMPERATURES = (-40, 25, 100)
+# ratio cells are screened here for information only; the sweep and sign-off keep to CORNERS
+SCREEN = tuple(Corner(f"{process}_{temp:g}".replace("-", "m"), process, temp)
+               for process in PROCESSES for temp in TEMPERATURES)
+VDD = 1.8
+DV_FLOOR_MV = 100.0
+STOP_NS = 2.8
+STEP_PS = 10
+NFET, PFET = rules.LIMITS.models
+TEMPLATE = rules.template("hd")
+# the drawn row limits a finger, the p row more than its band because of the HVTP strip
+FINGER_LIMITS = Frame(TEMPLATE).finger_limits
+UNIT_L = rules.LIMITS.min_l
+DELTA_W = rules.LIMITS.sim_min_w
+
+# whole-percent comparison lets the second objective decide between near-equal cells
+RANK_STEP_PCT = 1.0
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def meets_floor(least_mv):
+    return least_mv >= DV_FLOOR_MV
+
+
+def read_input(path, kind, remedy):
+    """Text of an input file, refused when it is missing, unreadable, not UTF-8 or empty."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such {kind} ({remedy})") from None
+    except UnicodeDecodeError as error:
+        raise SizingError(f"{path}: byte {error.start} is not UTF-8 text ({remedy})") from None
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the {kind} ({error.strerror})") from None
+    if not text.strip():
+        raise SizingError(f"{path}: the {kind} is empty ({remedy})")
+    return text
+
+
+# sizes
+
+def device_size(model, width, length, name):
+    count = finger_count(width, FINGER_LIMITS[model], name)
+    rules.check_device(model, width // count, length, name=name)
+    return (width, length, count)
+
+
+@dataclass(frozen=True)
+class Point:
+    wn: int
+    wp: int
+    ln: int
+    ld: int
+    won: int
+    wop: int
+    lp: int = UNIT_L
+    lo: int = UNIT_L
+
+
+LAYOUT = {
+    "MAJ3_X1": {"p": ("MPA", "MPB"), "n": {"MNC": 1}},
+    "GEN2_X1": {"p": ("MPP1", "MPG0"), "n": {"MNG1": 2}},
+}
+SIZED_CELLS = ("INV_X1",) + tuple(LAYOUT)
+
+
+def sizes(cell, point):
+    """Device instance to (W nm, L nm, nf)."""
+    if cell == "INV_X1":
+        return {"MN": device_size(NFET, point.won, UNIT_L, "MN"),
+                "MP": device_size(PFET, point.wop, UNIT_L, "MP")}
+    layout = LAYOUT[cell]
+    found = {}
+    for name in layout["p"]:
+        found[name] = device_size(PFET, point.wp, point.lp, name)
+    for name, weight in layout["n"].items():
+        found[name] = device_size(NFET, weight * point.wn, point.ln, name)
+    found["MND"] = device_size(NFET, DELTA_W, point.ld, "MND")
+    found["MNO"] = device_size(NFET, point.won, point.lo, "MNO")
+    found["MPO"] = device_size(PFET, point.wop, point.lo, "MPO")
+    return found

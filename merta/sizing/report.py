@@ -1,0 +1,607 @@
+import json
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from merta import frontplot, rules, spice, threshold
+from merta.cells import arcs, cell_spec, imbalance
+from merta.report import table
+from merta.sizing.choice import netlist_sizes, point_from_sizes, read_choice
+from merta.sizing.common import (APPLIED, CORNERS, DV_FLOOR_MV, LAYOUT, NETLISTS, PROCESSES, RANK_STEP_PCT,
+                                 REPORT, RUNS, SCREEN, SIZED_CELLS, STEP_PS, TEMPERATURES, UNIT_L, Point,
+                                 SizingError, read_input, sizes)
+from merta.sizing.corners import screen_figures, thin_corners, wrong_corners
+from merta.sizing.decks import full_figures, load_netlist, measure_delta_weights
+from merta.sizing.study import IMBALANCE_BOUND_PCT, SPEC_SCREEN, STATIC_LIMIT_UA, STUDY_NAME, check_entries
+
+
+def millivolts(value):
+    return f"{value:.0f}"
+
+
+def chosen_figures(netlists, choice=None):
+    """Figures of the chosen sizes, run on the netlists as they stand."""
+    choice = Path(choice or APPLIED)
+    chosen = read_choice(choice)
+    netlist_of = {cell: load_netlist(cell, netlists) for cell in SIZED_CELLS}
+    found = {}
+    for cell, netlist in netlist_of.items():
+        drawn = netlist_sizes(netlist)
+        if drawn != chosen[cell]:
+            raise SizingError(f"{netlist.source}: sizes differ from {choice} "
+                              "(run python3 -m merta.sizing apply and make netlists)")
+        found[cell] = point_from_sizes(cell, drawn)
+    inverter = netlist_of["INV_X1"]
+    inverter_size = sizes("INV_X1", found["INV_X1"])
+    figures = {}
+    for cell, point in found.items():
+        netlist = netlist_of[cell]
+        entry = full_figures(cell, netlist, inverter, inverter_size, [point], CORNERS)[0]
+        if cell in LAYOUT:
+            entry["screen"] = screen_figures(cell, netlist, inverter, inverter_size, point)
+        figures[cell] = entry
+    weights = measure_delta_weights([(found[cell].wn, found[cell].ln, found[cell].ld) for cell in LAYOUT])
+    for cell, weight in zip(LAYOUT, weights):
+        figures[cell]["delta_weight"] = weight
+    return found, figures
+
+
+def device_rows(cell, point):
+    return [(device, f"{rules.um(w):g}", f"{rules.um(l):g}", count)
+            for device, (w, l, count) in sizes(cell, point).items()]
+
+
+def knob_text(cell, point):
+    if cell == "INV_X1":
+        return f"n {rules.um(point.won):g}, p {rules.um(point.wop):g}"
+    text = f"W_n {rules.um(point.wn):g}, W_p {rules.um(point.wp):g}, "
+    if point.lp != UNIT_L:
+        text += f"L_p {rules.um(point.lp):g}, "
+    text += (f"L_n {rules.um(point.ln):g}, L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, "
+             f"out p {rules.um(point.wop):g}")
+    if point.lo != UNIT_L:
+        text += f", out L {rules.um(point.lo):g}"
+    return text
+
+
+# sweep summary as the report reads it: a dict needs its keys, a list at least one item
+NUMBER = "number"
+COUNT = "count"
+TEXT = "text"
+
+
+@dataclass(frozen=True)
+class Entries:
+    """An object with any keys, every value of one shape."""
+    shape: object
+
+
+# lp and lo came with the long-channel study, so older summaries may lack them
+POINT = {key: COUNT for key in ("wn", "wp", "ln", "ld", "won", "wop")}
+CANDIDATE = {"point": POINT, "cell_pct": NUMBER, "arc_pct": NUMBER}
+RATIO_RECORD = {
+    "points": COUNT, "transients": COUNT, "grid": Entries([COUNT]),
+    "candidates": [dict(CANDIDATE, least_dv={corner.name: NUMBER for corner in CORNERS})],
+    "least_arc": dict(CANDIDATE, worst_arc=TEXT),
+    "windows": [{"subset": [TEXT], "ld": COUNT, "delta": NUMBER, "low": NUMBER, "high": NUMBER,
+                 "width": NUMBER}],
+    "widest": {"subset": [TEXT], "delta": NUMBER},
+}
+INVERTER_RECORD = {"points": COUNT, "grid": Entries([COUNT]), "candidates": [CANDIDATE]}
+SUMMARY_REMEDY = "run python3 -m merta.sizing sweep"
+
+
+def check_shape(value, shape, path, place):
+    def fail(what):
+        raise SizingError(f"{path}: {place or 'the top level'} {what} ({SUMMARY_REMEDY})")
+
+    if shape == NUMBER:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail("is not a number")
+    elif shape == COUNT:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            fail("is not a whole number")
+    elif shape == TEXT:
+        if not isinstance(value, str):
+            fail("is not text")
+    elif isinstance(shape, list):
+        if not isinstance(value, list) or not value:
+            fail("is not a list with items")
+        for index, item in enumerate(value):
+            check_shape(item, shape[0], path, f"{place}[{index}]")
+    elif isinstance(shape, Entries):
+        if not isinstance(value, dict) or not value:
+            fail("is not an object with entries")
+        for key, item in value.items():
+            check_shape(item, shape.shape, path, f"{place}.{key}")
+    else:
+        if not isinstance(value, dict):
+            fail("is not an object")
+        for key, item in shape.items():
+            if key not in value:
+                fail(f"has no {key}")
+            check_shape(value[key], item, path, f"{place}.{key}" if place else key)
+
+
+def read_summary(path=None):
+    """The sweep's summary, refused unless it holds every figure that the report prints."""
+    path = Path(path or RUNS / "sweep.json")
+    text = read_input(path, "sweep summary", SUMMARY_REMEDY)
+    try:
+        summary = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} column {error.colno} "
+                          f"({SUMMARY_REMEDY})") from None
+    records = {cell: (INVERTER_RECORD if cell == "INV_X1" else RATIO_RECORD) for cell in SIZED_CELLS}
+    check_shape(summary, {"cells": records, "cpu_seconds": NUMBER, "wall_seconds": NUMBER}, path, "")
+    if "processes" in summary:
+        check_shape(summary["processes"], COUNT, path, "processes")
+        if summary["processes"] < 1:
+            raise SizingError(f"{path}: processes is under 1 ({SUMMARY_REMEDY})")
+    extra = sorted(set(summary["cells"]) - set(SIZED_CELLS))
+    if extra:
+        raise SizingError(f"{path}: cells.{extra[0]} is not a cell that the sweep sizes ({SUMMARY_REMEDY})")
+    for cell in LAYOUT:
+        record = summary["cells"][cell]
+        if not any(row["delta"] == record["widest"]["delta"] for row in record["windows"]):
+            raise SizingError(f"{path}: cells.{cell}.widest.delta is in no row of its windows "
+                              f"({SUMMARY_REMEDY})")
+    return summary
+
+
+def write_report(netlists=None, path=None, summary=None, choice=None, study=None):
+    """Rerun the chosen sizes and write the report, only once every figure is in hand."""
+    netlists = netlists or NETLISTS
+    path = Path(path or REPORT)
+    checked = read_summary(summary)
+    studied = read_study(study)
+    found, figures = chosen_figures(netlists, choice)
+    plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in LAYOUT}
+    text = render_report(checked, found, figures, render_study(studied, plots), studied["cells"])
+    # the old report stays whole until the new one is complete on disk
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise SizingError(f"{path}: cannot write the report ({error.strerror})") from None
+    return text
+
+
+def listing(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
+def corner_text(screen, names):
+    named = {corner.name: corner for corner in SCREEN}
+    return listing(f"{named[name].process} {named[name].temp:g} C ({millivolts(screen[name]['least_dv'])} mV)"
+                   for name in names)
+
+
+def screen_lines(cell, screen):
+    spec = cell_spec(cell)
+    rows = []
+    for process in PROCESSES:
+        row = [process]
+        for corner in SCREEN:
+            if corner.process == process:
+                data = screen[corner.name]
+                row.append(f"{millivolts(data['least_dv'])} ({data['least_vector']})")
+        rows.append(row)
+    out = [f"Least Delta V in mV, with its vector {'/'.join(spec.inputs)}, at every process corner and "
+           "temperature (information only):", ""]
+    out += table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows) + [""]
+    wrong = wrong_corners(screen)
+    thin = thin_corners(screen)
+    if wrong:
+        out.append(f"A negative least Delta V means that the cell computes a wrong output, which the chosen sizes "
+                   f"of {cell} do at {corner_text(screen, wrong)}.")
+    if thin:
+        out.append(f"The output is right but the least Delta V is under {DV_FLOOR_MV:g} mV at "
+                   f"{corner_text(screen, thin)}.")
+    if wrong or thin:
+        out.append("")
+    return out
+
+
+def render_report(summary, found, figures, studied=(), studied_cells=None):
+    studied_cells = studied_cells or {}
+    cells = summary["cells"]
+    out = [
+        "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing study, "
+        "python3 -m merta.sizing apply, make netlists, python3 -m merta.sizing report) -->",
+        "",
+        "# Sizing of INV_X1, MAJ3_X1 and GEN2_X1",
+        "",
+        "The device sizes of INV_X1 come from a fixed-grid ngspice sweep, and those of MAJ3_X1 and GEN2_X1 "
+        "from the long-channel study below, which starts from the sweep's sizes. Both run on the schematic "
+        "netlists (build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and "
+        "the kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa "
+        "compatibility mode, which bins a fingered device on the width of one finger. Each point is its own "
+        "subcircuit with its sizes written out and a fingered device written as parallel single fingers, "
+        "as Magic extracts it, because sizes given as parameters simulate differently in that mode. "
+        "Every figure in the "
+        "tables of chosen sizes was rerun by `python3 -m merta.sizing report` on the netlists written from "
+        "the schematics after `python3 -m merta.sizing apply`. The sizes in the schematics are kept in "
+        "merta/study_choice.toml, the sweep's own choice in merta/sizing_choice.toml.",
+        "",
+        "In the sweep, a point of the grid must keep the least Delta V at 100 mV or more at both corners. "
+        "Among those, "
+        "the smallest cell imbalance at tt is chosen first and the smallest worst-arc imbalance second, "
+        f"both compared in steps of {RANK_STEP_PCT:g} %. The DC screen runs first. Because the "
+        "comparator node draws no DC current into the output inverter, its levels and the switching point "
+        "V_M are simulated on separate grids and combined, and only the points that pass the screen get "
+        "transients. The leading candidates are then simulated again as whole cells.",
+        "",
+        "Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four "
+        f"INV_X1 inputs and a maximum time step of {STEP_PS} ps. Delta V is V_M minus the comparator node "
+        "on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight "
+        "is the on-current of the delta device over that of one unit n device, both with gate and drain at "
+        "VDD, at tt.",
+        "",
+        f"The chosen sizes of every ratio cell are also screened at the process corners {listing(PROCESSES)}, "
+        f"each at {listing(f'{temp:g}' for temp in TEMPERATURES)} C, with the same decks for the comparator "
+        "levels and V_M. These corners are information only. They are not constraints of the sweep and "
+        "not corners of the specification.",
+        "",
+    ]
+    out += ["## Chosen sizes", ""]
+    for cell, point in found.items():
+        entry = figures[cell]
+        out += [f"### {cell}", ""]
+        out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
+        rows = []
+        if cell in LAYOUT:
+            widest = cells[cell]["widest"]
+            rows.append(("S", "{" + ", ".join(threshold.CELLS[cell].subset) + "}"))
+            rows.append(("delta", f"L_d = {rules.um(point.ld):g} um, weight {entry['delta_weight']:.3f} at tt"))
+            for corner in CORNERS:
+                data = entry["corners"][corner.name]
+                rows.append((f"least Delta V, {corner.name} (mV)",
+                             f"{millivolts(data['least_dv'])} (vector {'/'.join(cell_spec(cell).inputs)} = "
+                             f"{data['least_vector']}, V_M {data['vm']:.3f} V)"))
+        rows.append(("tpLH, tt (ps)", f"{entry['tplh']:.1f}"))
+        rows.append(("tpHL, tt (ps)", f"{entry['tphl']:.1f}"))
+        rows.append(("cell imbalance, tt (%)", f"{entry['cell_pct']:.1f}"))
+        rows.append(("worst-arc imbalance, tt (%)", f"{entry['arc_pct']:.1f} (arc {entry['worst_arc']})"))
+        for corner in CORNERS:
+            data = entry["corners"][corner.name]
+            rows.append((f"static current, {corner.name}, max / mean (uA)",
+                         f"{data['static_max']:.3g} / {data['static_mean']:.3g}"))
+        out += table(("figure", "value"), rows) + [""]
+        if cell in LAYOUT:
+            out += screen_lines(cell, entry["screen"])
+        arc_rows = [(arc.label, f"{rise:.1f}", f"{fall:.1f}", f"{imbalance(rise, fall):.1f}")
+                    for arc, (rise, fall) in zip(arcs(cell_spec(cell)), entry["delays"])]
+        out += ["Arcs at tt:", ""]
+        out += table(("arc", "output rise (ps)", "output fall (ps)", "imbalance (%)"), arc_rows) + [""]
+
+    out += ["## Candidates", ""]
+    for cell, data in cells.items():
+        out += [f"### {cell}", ""]
+        grid = ", ".join(f"{key} {'/'.join(f'{rules.um(v):g}' for v in values)}"
+                         for key, values in data["grid"].items())
+        if cell in LAYOUT:
+            out.append(f"The grid ({grid}, in um) holds {data['points']} points. "
+                       f"{data['transients']} of them passed the DC screen and were run as transients.")
+        else:
+            out.append(f"The grid ({grid}, in um) holds {data['points']} points, each run as a transient "
+                       "with four loads of its own sizes. Ties in whole percent go to the smaller total width.")
+        out.append("")
+        rows = []
+        for rank, candidate in enumerate(data["candidates"], 1):
+            point = Point(**candidate["point"])
+            row = [rank, knob_text(cell, point), f"{candidate['cell_pct']:.1f}", f"{candidate['arc_pct']:.1f}"]
+            if cell in LAYOUT:
+                row += [millivolts(candidate["least_dv"]["tt"]), millivolts(candidate["least_dv"]["ss"])]
+            rows.append(row)
+        head = ["rank", "sizes (um)", "cell imbalance (%)", "worst arc (%)"]
+        if cell in LAYOUT:
+            head += ["least Delta V tt (mV)", "least Delta V ss (mV)"]
+        out += table(head, rows) + [""]
+        if "least_arc" in data:
+            best = data["least_arc"]
+            out.append(f"The least worst-arc imbalance of all transients of the grid was {best['arc_pct']:.1f} % "
+                       f"(arc {best['worst_arc']}), at {knob_text(cell, Point(**best['point']))} um, where the "
+                       f"cell imbalance was {best['cell_pct']:.1f} %.")
+            out.append("")
+
+    out += ["## Windows", ""]
+    out.append("The delta weights of the grid's delta lengths, against a 0.42/0.15 um unit n device at tt, "
+               "give these windows of k = (p unit conductance)/(n unit conductance) for every S. The width is "
+               "k_hi/k_lo.")
+    out.append("")
+    for cell in LAYOUT:
+        subsets = []
+        for row in cells[cell]["windows"]:
+            if row["subset"] not in subsets:
+                subsets.append(row["subset"])
+        shapes = {}
+        for row in cells[cell]["windows"]:
+            shapes.setdefault(tuple(row["subset"]), []).append((row["low"], row["high"]))
+        shown = [subsets[0]] + [s for s in subsets[1:] if shapes[tuple(s)] != shapes[tuple(subsets[0])]]
+        rows = [("{" + ", ".join(row["subset"]) + "}", f"{rules.um(row['ld']):g}", f"{row['delta']:.3f}",
+                 f"{row['low']:.3f}", f"{row['high']:.3f}", f"{row['width']:.3f}")
+                for row in cells[cell]["windows"] if row["subset"] in shown]
+        out += [f"### {cell}", ""]
+        out += table(("S", "L_d (um)", "delta", "k_lo", "k_hi", "width"), rows) + [""]
+        hidden = [s for s in subsets if s not in shown]
+        if hidden:
+            out.append(f"S = {' and '.join('{' + ', '.join(s) + '}' for s in hidden)} give the same windows as "
+                       f"{{{', '.join(shown[0])}}}.")
+        widest = cells[cell]["widest"]
+        length = next(row["ld"] for row in cells[cell]["windows"] if row["delta"] == widest["delta"])
+        out.append(f"The widest window is at S = {{{', '.join(widest['subset'])}}} with delta "
+                   f"{widest['delta']:.3f} (L_d = {rules.um(length):g} um). Equal widths go to the smaller "
+                   f"delta. The schematic's S is {{{', '.join(threshold.CELLS[cell].subset)}}}.")
+        out.append("")
+
+    out += ["## Objectives not met", ""]
+    misses = []
+    for cell, entry in figures.items():
+        if entry["cell_pct"] > 15:
+            misses.append(f"{cell} has a cell imbalance of {entry['cell_pct']:.1f} % at tt, over 15 %.")
+        if entry["arc_pct"] > 15:
+            line = (f"{cell} has a worst-arc imbalance of {entry['arc_pct']:.1f} % at tt (arc "
+                    f"{entry['worst_arc']}), over the 15 % stretch goal.")
+            best = cells.get(cell, {}).get("least_arc")
+            if best and best["arc_pct"] > 15:
+                line += (f" No point of the sweep's grid reaches it (the least there is {best['arc_pct']:.1f} %), because "
+                         "inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to "
+                         "make it rise.")
+            misses.append(line)
+        over = [f"{entry['corners'][c.name]['static_max']:.0f} uA at {c.name}" for c in CORNERS
+                if entry["corners"][c.name]["static_max"] > 100]
+        if over:
+            misses.append(f"{cell} draws up to {' and '.join(over)}, over the {STATIC_LIMIT_UA:g} uA stretch "
+                          "limit.")
+    for cell, record in studied_cells.items():
+        if record.get("rule") == "limit":
+            final, kit = record["final"], record["kit"]
+            misses.append(f"{cell} has a worst delay of {max(final['tplh'], final['tphl']):.1f} ps at tt, slower "
+                          f"than {kit['name']} ({kit['delay']:.1f} ps in the same bench); no admissible point "
+                          f"within {STATIC_LIMIT_UA:g} uA is as fast.")
+    out += ([f"- {line}" for line in misses] or ["Every objective was met."]) + [""]
+
+    out += list(studied)
+
+    out += ["## Run", ""]
+    # a summary without a process count leaves the wall time without it rather than guess
+    wall = f"{summary['wall_seconds'] / 60:.1f} minutes of wall time"
+    if "processes" in summary:
+        wall += f", at most {summary['processes']} single-threaded ngspice processes at a time"
+    out.append(f"The sweep took {summary['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice ({wall}).")
+    out.append("")
+    return "\n".join(out)
+
+
+# study report
+
+FRONT_PLOT = "sizing_front_{cell}.svg"
+STUDY_REMEDY = "run python3 -m merta.sizing study"
+STUDY_ENTRY = {"point": POINT, "static_max": NUMBER, "static_mean": NUMBER, "delay": NUMBER, "cell_pct": NUMBER,
+               "arc_pct": NUMBER, "worst_arc": TEXT,
+               "least_dv": {corner.name: NUMBER for corner in SCREEN}}
+FINAL_RECORD = {"corners": {corner.name: {"least_dv": NUMBER, "static_max": NUMBER, "static_mean": NUMBER}
+                            for corner in CORNERS},
+                "tplh": NUMBER, "tphl": NUMBER, "cell_pct": NUMBER, "arc_pct": NUMBER, "worst_arc": TEXT,
+                "screen": {corner.name: {"least_dv": NUMBER, "least_vector": TEXT} for corner in SCREEN}}
+STUDY_RECORD = {
+    "points": COUNT, "screened": COUNT, "transients": COUNT, "ceiling": NUMBER, "grid": Entries([COUNT]),
+    "kit": {"name": TEXT, "delay": NUMBER}, "front": [STUDY_ENTRY], "admissible": COUNT, "eligible": COUNT,
+    "best_anywhere": {corner.name: {"least_dv": NUMBER, "point": POINT} for corner in SCREEN},
+    "best_transient": {corner.name: NUMBER for corner in SCREEN},
+    "entries": [STUDY_ENTRY], "today": FINAL_RECORD,
+}
+
+
+def read_study(path=None):
+    """The study's summary, refused unless it holds every figure that the report prints."""
+    path = Path(path or RUNS / STUDY_NAME)
+    text = read_input(path, "study summary", STUDY_REMEDY)
+    try:
+        summary = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({STUDY_REMEDY})") from None
+    check_shape(summary, {"cells": {cell: STUDY_RECORD for cell in LAYOUT}, "cpu_seconds": NUMBER,
+                          "wall_seconds": NUMBER}, path, "")
+    for cell in LAYOUT:
+        record = summary["cells"][cell]
+        if "chosen" in record:
+            check_shape(record, {"chosen": POINT, "final": FINAL_RECORD}, path, f"cells.{cell}")
+        if "variants" in record:
+            check_shape(record["variants"], [{"point": POINT, "least_dv": {corner.name: NUMBER for corner in SCREEN}}],
+                        path, f"cells.{cell}.variants")
+        try:
+            check_entries(record["entries"], f"{path}: cells.{cell}.entries")
+            check_entries(record["front"], f"{path}: cells.{cell}.front")
+        except SizingError as error:
+            raise SizingError(f"{error} ({STUDY_REMEDY})") from None
+    return summary
+
+
+def write_front(cell, record, folder):
+    """The front of one cell as an SVG beside the report, with the sweep's and the chosen point marked."""
+    front = [(entry["delay"], entry["static_max"]) for entry in record["front"]]
+    today = record["today"]
+    marks = [("sweep", max(today["tplh"], today["tphl"]), today["corners"]["tt"]["static_max"], "#b03030")]
+    if "chosen" in record:
+        final = record["final"]
+        marks.append(("chosen", max(final["tplh"], final["tphl"]), final["corners"]["tt"]["static_max"], "#208040"))
+    lines = [(record["kit"]["name"].replace(KIT_PREFIX_TEXT, ""), record["kit"]["delay"], "#666")]
+    try:
+        text = frontplot.front_svg(f"{cell}: static current against worst delay, tt 25 C", front, marks,
+                                   "worst delay, four INV_X1 loads (ps)", "largest static current (uA)", lines)
+    except frontplot.PlotError as error:
+        raise SizingError(f"{cell}: {error}") from None
+    path = Path(folder) / FRONT_PLOT.format(cell=cell)
+    path.write_text(text)
+    return path
+
+
+KIT_PREFIX_TEXT = "sky130_fd_sc_hd__"
+
+
+def screen_table(screen):
+    rows = []
+    for process in PROCESSES:
+        row = [process]
+        for corner in SCREEN:
+            if corner.process == process:
+                data = screen[corner.name]
+                row.append(f"{millivolts(data['least_dv'])} ({data['least_vector']})" if isinstance(data, dict)
+                           else millivolts(data))
+        rows.append(row)
+    return table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows)
+
+
+def figure_rows(final, kit_delay, kit_name):
+    rows = []
+    for corner in CORNERS:
+        rows.append((f"least Delta V, {corner.name} (mV)", millivolts(final["corners"][corner.name]["least_dv"])))
+    rows.append(("cell imbalance, tt (%)", f"{final['cell_pct']:.1f}"))
+    rows.append(("worst-arc imbalance, tt (%)", f"{final['arc_pct']:.1f} (arc {final['worst_arc']})"))
+    rows.append(("worst delay, tt (ps)", f"{max(final['tplh'], final['tphl']):.1f} ({kit_name} {kit_delay:.1f})"))
+    for corner in CORNERS:
+        data = final["corners"][corner.name]
+        rows.append((f"static current, {corner.name}, max / mean (uA)",
+                     f"{data['static_max']:.3g} / {data['static_mean']:.3g}"))
+    return rows
+
+
+def render_study(study, plots):
+    named = {corner.name: corner for corner in SCREEN}
+    out = ["## Long-channel study", ""]
+    out.append("The study looks for the least static current that keeps a ratio cell correct and no slower than "
+               "its kit twin. It runs on the same schematic netlists and benches as the sweep, with the "
+               "comparator's input devices and the delta device allowed long channels. Each point's static "
+               "current is the current from VPWR at DC with the inputs at the rails, and its largest and mean "
+               "values over all input vectors are taken as in the static bench of sign-off. The kit twin "
+               "(sky130_fd_sc_hd__maj3_1 for MAJ3_X1, sky130_fd_sc_hd__a21o_1 for GEN2_X1) is read at run time "
+               "from the kit's schematic-level netlist (libs.ref/sky130_fd_sc_hd/spice) and timed in the same "
+               "delay bench with the same four INV_X1 loads.")
+    out.append("")
+    out.append(f"A point is admissible when its least Delta V is {DV_FLOOR_MV:g} mV or more at tt 25 C and ss "
+               f"100 C and its cell imbalance at tt is {IMBALANCE_BOUND_PCT:g} % or less. Among the admissible "
+               "points whose worst delay at tt does not exceed the kit twin's, the least largest static current "
+               f"at tt is chosen. Where that current is over the specification's {STATIC_LIMIT_UA:g} uA, the "
+               f"fastest admissible point within {STATIC_LIMIT_UA:g} uA is chosen instead, ties to the lesser "
+               "current. The DC screen combines comparator levels and V_M as the sweep does, at all "
+               "fifteen screen corners. Only survivors that draw less than the sweep's sizes at tt get a "
+               "transient. A transient that fails on its own, mostly an output that does not reach 50 % inside "
+               "the 1.3 ns window of the bench, is counted and leaves the point out.")
+    out.append("")
+    out += ["### Grid", ""]
+    rows = []
+    for cell, record in study["cells"].items():
+        grid = ", ".join(f"{key} {'/'.join(f'{rules.um(v):g}' for v in values)}"
+                         for key, values in record["grid"].items())
+        rows.append((cell, grid, record["points"], record["screened"], record["transients"],
+                     len(record.get("faults", [])), record["admissible"], record["eligible"]))
+    out += table(("cell", "grid (um)", "points", "pass DC at tt and ss", "under the sweep's current",
+                  "transient failed", "admissible", "no slower than kit"), rows) + [""]
+    out.append("The p inputs have length L_p and the n inputs L_n. The delta device is one device 0.42 um wide "
+               "and L_d long. The output inverter keeps L = 0.15 um in the grid.")
+    out.append("")
+
+    for cell, record in study["cells"].items():
+        kit = record["kit"]
+        out += [f"### {cell}", ""]
+        out.append(f"![front of {cell}]({plots[cell]})")
+        out.append("")
+        out.append(f"The front holds the admissible points that no other admissible point beats in both largest "
+                   f"static current and worst delay at tt. The kit twin {kit['name']} has a worst delay of "
+                   f"{kit['delay']:.1f} ps in the same bench.")
+        out.append("")
+        rows = [(knob_text(cell, Point(**entry["point"])), f"{entry['static_max']:.1f}", f"{entry['static_mean']:.1f}",
+                 f"{entry['delay']:.1f}", f"{entry['cell_pct']:.1f}", millivolts(entry["least_dv"]["tt"]),
+                 millivolts(entry["least_dv"]["ss"])) for entry in record["front"]]
+        out += table(("sizes (um)", "static max, tt (uA)", "static mean, tt (uA)", "worst delay, tt (ps)",
+                      "cell imbalance (%)", "least Delta V tt (mV)", "least Delta V ss (mV)"), rows) + [""]
+        today = record["today"]
+        if "chosen" in record:
+            point = Point(**record["chosen"])
+            if record.get("rule") == "limit":
+                out.append(f"No admissible point within {STATIC_LIMIT_UA:g} uA is as fast as {kit['name']}, so "
+                           f"the fastest admissible point within {STATIC_LIMIT_UA:g} uA is chosen.")
+                out.append("")
+            out.append(f"The chosen point is {knob_text(cell, point)} um. Its device sizes are:")
+            out.append("")
+            out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
+            out.append("Figures of the whole cell, rerun on the chosen point and the sweep's sizes:")
+            out.append("")
+            chosen_rows = figure_rows(record["final"], kit["delay"], kit["name"])
+            today_rows = figure_rows(today, kit["delay"], kit["name"])
+            out += table(("figure", "chosen", "sweep"),
+                         [(a[0], a[1], b[1]) for a, b in zip(chosen_rows, today_rows)]) + [""]
+        else:
+            out.append(f"No admissible point of the grid is as fast as {kit['name']} or within "
+                       f"{STATIC_LIMIT_UA:g} uA, so none is chosen and the sweep's sizes stay.")
+            out.append("")
+        for label, data in ([("the chosen point", record["final"])] if "chosen" in record else []) + \
+                [("the sweep's sizes", today)]:
+            out.append(f"Least Delta V in mV, with its vector {'/'.join(cell_spec(cell).inputs)}, of "
+                       f"{label} at every screen corner:")
+            out.append("")
+            out += screen_table(data["screen"]) + [""]
+            wrong = wrong_corners(data["screen"])
+            if wrong:
+                out.append(f"The output of {label} is wrong at {corner_text(data['screen'], wrong)}.")
+                out.append("")
+
+        best = record["best_anywhere"]
+        missing = [name for name in best if best[name]["least_dv"] < 0]
+        out.append("The best least Delta V that any point of the grid reaches at each corner, whatever it does "
+                   "elsewhere, and the best among the points that reached a transient:")
+        out.append("")
+        rows = []
+        for process in PROCESSES:
+            row = [process]
+            for corner in SCREEN:
+                if corner.process == process:
+                    row.append(f"{millivolts(best[corner.name]['least_dv'])} / "
+                               f"{millivolts(record['best_transient'][corner.name])}")
+            rows.append(row)
+        out += table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows) + [""]
+        if missing:
+            out.append(f"No point of the grid decides {cell} correctly at "
+                       f"{listing(f'{named[name].process} {named[name].temp:g} C' for name in missing)}.")
+            out.append("")
+        if "variants" in record:
+            wrong = wrong_corners(record["final"]["screen"]) or thin_corners(record["final"]["screen"])
+            shown = wrong or [SPEC_SCREEN[corner.name] for corner in CORNERS]
+            out.append("The chosen comparator was tried with other output inverters, wider or narrower and with "
+                       "channel lengths matched to its own devices, to see whether the inverter's V_M follows "
+                       "the comparator's ratio over the corners. Least Delta V in mV:")
+            out.append("")
+            rows = []
+            for variant in record["variants"]:
+                point = Point(**variant["point"])
+                rows.append([f"n {rules.um(point.won):g}, p {rules.um(point.wop):g}, L {rules.um(point.lo):g}"] +
+                            [millivolts(variant["least_dv"][name]) for name in shown])
+            out += table(["output inverter (um)"] +
+                         [f"{named[name].process} {named[name].temp:g} C" for name in shown], rows) + [""]
+            fixed = [name for name in shown
+                     if any(variant["least_dv"][name] >= 0 for variant in record["variants"])]
+            unfixed = [name for name in shown if name not in fixed]
+            whole = sum(1 for variant in record["variants"]
+                        if all(variant["least_dv"][name] >= 0 for name in shown))
+            if wrong:
+                if fixed:
+                    out.append(f"At {listing(f'{named[n].process} {named[n].temp:g} C' for n in fixed)} some "
+                               "variant gives the right output.")
+                if unfixed:
+                    out.append(f"At {listing(f'{named[n].process} {named[n].temp:g} C' for n in unfixed)} none "
+                               "does.")
+                out.append(f"{whole} of the {len(record['variants'])} variants give the right output at every "
+                           "one of these corners.")
+                out.append("")
+    out += ["### Study run", ""]
+    out.append(f"The study took {study['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice "
+               f"({study['wall_seconds'] / 60:.1f} minutes of wall time, at most {spice.PROCESS_LIMIT} "
+               "single-threaded ngspice processes at a time).")
+    out.append("")
+    return out
