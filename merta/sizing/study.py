@@ -210,10 +210,6 @@ def isolated_delays(spec, netlist, inverter, inverter_size, points, corner, tag)
     return [found[index] for index in range(len(points))]
 
 
-def corner_leasts(spec, levels, switching, names):
-    return {name: least(delta_v(spec, switching[name], levels[name]["cmp"])) for name in names}
-
-
 def study_cell(cell, netlist, inverter, inverter_size, today):
     spec = cell_spec(cell)
     comparators = long_comparator_points()
