@@ -312,3 +312,77 @@ these cases. Each has a test that fails without its fix.
        gives the catch.
      - tests/test_faults.py
 
+
+A fresh machine, the retargeter's inputs and weak tests
+-------------------------------------------------------
+
+The project was built on a fresh clone with an empty HOME and no venv, the
+retargeter was given broken inputs, and four tests were run against broken
+copies of the product. Each case has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - ``make test`` called ``python3 -m pytest``, and a fresh machine has no
+       pytest, so only .ci/run could pass the tests. ``merta retarget``,
+       which README.md named, was not on PATH after the README's commands.
+     - ``make test`` makes the pinned venv in build/venv when it is missing
+       and runs the build, pytest and signoff with build/venv/bin first on
+       PATH. .ci/run keeps its Debian packages and calls ``make test``.
+       README.md names ``python3 -m merta retarget`` and the folders of the
+       cell GDS, the routed blocks and the STA reports.
+     - .ci/run on a fresh clone with an empty HOME
+   * - 2
+     - The retargeter took a .mag with no ``<< labels >>`` section and wrote
+       a cell with no ports. A byte that is not UTF-8, a folder given as the
+       .mag and an ``--out`` naming a file gave tracebacks, two sources of
+       one cell name left the second in place of the first, an inverted
+       rectangle was reported in nm with no file, and an unreadable
+       FIXED_BBOX named the cell and not the file.
+     - Each stops the run with one line naming the file, and the line where
+       there is one, before anything is written.
+     - tests/test_retarget_inputs.py
+   * - 3
+     - ``make lib`` did nothing after an extracted netlist changed, because
+       it depended only on the extraction's stamp. A failed ngspice run was
+       reported by the deck's name and exit status alone.
+     - The extracted netlists are targets of the extraction rule and
+       prerequisites of the Liberty rules of merta_hd, merta_12t and the kit
+       at ss. A failed run's message carries ngspice's own error lines, or
+       the end of its stderr where no line reads as an error.
+     - tests/test_make.py, tests/test_spice.py, tests/test_characterise.py
+   * - 4
+     - Four tests passed on a broken product. The check that the width
+       fault sits after the guard read only the patch file. The two
+       rail_off_pitch tests passed when the writer wrote no cell. The
+       guard's plain-map test asserted no more than the absence of an
+       exception, and the report's test of ``nan`` matched "not", which
+       "cannot read" holds too.
+     - The width test runs the patched retargeter and shows that the guard
+       refuses the cell it wrote. The rail tests name the six cells they
+       expect. The plain-map test compares the retargeted cell with the plain
+       map and shows the same guard refusing one finger a grid step wider.
+       The ``nan`` test matches its own message.
+     - Each fails on its broken copy (guard turned into ``return``, writer
+       writing nothing, a figure parser that refuses ``nan`` as unreadable)
+   * - 5
+     - The ``tool:`` row of rail_off_pitch stated 516 merged VPWR mcons,
+       while the abutment run of the fault reports 828 markers of ct.1_b.
+     - The row states the run's figures.
+     - none, the row is text
+   * - 6
+     - merta/sizing.py and merta/timing.py had grown to 1,794 and 1,108
+       lines, each holding several tools.
+     - Each is a package whose modules are named for what they hold, and
+       every Markdown table is written by ``merta.report.table``.
+     - On the inputs of one sweep and study, ``python3 -m merta.sizing
+       report`` writes reports/sizing.md and both front plots byte for byte
+       as the single module did. On the same STA reports, ``python3 -m
+       merta.timing report`` writes reports/inc8.md as before but for the
+       commit that it names.
