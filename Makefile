@@ -26,9 +26,9 @@ include mk/xschem.mk mk/layout.mk mk/extract.mk
 include $(filter-out mk/xschem.mk mk/layout.mk mk/extract.mk mk/twelve.mk,$(sort $(wildcard mk/*.mk)))
 include mk/twelve.mk
 
-# everything under test runs on the venv, the bench commands that signoff starts as python3 included
+# the build runs on the venv's Python too; pytest and signoff put the venv first on PATH themselves
 test: $(VENV_STAMP)
-	PATH="$(VENV_BIN):$$PATH" $(MAKE) check PYTHON="$(VENV_BIN)/python"
+	$(MAKE) check PYTHON="$(VENV_BIN)/python"
 
 check: all pytest pending signoff
 

@@ -1,9 +1,7 @@
 TIMING_BUILD := build/timing
 TIMING_CORNERS := tt ss
 TIMING_REPORTS := $(foreach block,hd 12t kit,$(TIMING_CORNERS:%=$(TIMING_BUILD)/inc8_$(block).%.rpt))
-TIMING_PACKAGE := $(addprefix merta/timing/,__init__.py __main__.py blocks.py logic.py power.py sta.py \
-	crosscheck.py report.py)
-TIMING_SOURCES := $(TIMING_PACKAGE) block/sta.tcl merta/netlist.py merta/cells.py merta/liberty.py
+TIMING_SOURCES := $(wildcard merta/timing/*.py) block/sta.tcl merta/netlist.py merta/cells.py merta/liberty.py
 
 TIMING_KIT := $(TIMING_BUILD)/kit
 TIMING_KIT_LIB := $(TIMING_KIT)/sky130_fd_sc_hd_extracted__ss.lib
