@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEM ?= xschem
 XSCHEM_RC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-XSCHEM_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TIE TAP FILL
+XSCHEM_CELLS := INV_X1 BUF_X2 MAJ3_X1 GEN2_X1 AND4_X1 TIE TAP FILL
 XSCHEM_BUILD := build/xschem
 XSCHEM_MAKEFILE := $(lastword $(MAKEFILE_LIST))
 
