@@ -22,6 +22,8 @@ KIT_TWINS = {
     "INV_X1": (KIT_INVERTER, {"A": "A", "Y": "Y"}),
     "MAJ3_X1": (KIT_PREFIX + "maj3_1", {"A": "A", "B": "B", "C": "C", "X": "X"}),
     "GEN2_X1": (KIT_PREFIX + "a21o_1", {"G1": "B1", "P1": "A1", "G0": "A2", "X": "X"}),
+    "AND4_X1": (KIT_PREFIX + "and4_1", {"A": "A", "B": "B", "C": "C", "D": "D", "X": "X"}),
+    "BUF_X2": (KIT_PREFIX + "buf_2", {"A": "A", "X": "X"}),
 }
 
 # tie cells, with the level that each output holds
