@@ -24,7 +24,7 @@ LIBRARY = "merta_hd"
 COMMAND = "make lib"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
-LOGIC_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
 TIE_CELLS = tuple(cell_table.TIES)
 PHYSICAL_CELLS = ("TAP", "FILL")
 VDD = 1.8

@@ -24,7 +24,7 @@ REPORT = ROOT / "reports" / "cells.md"
 KIT_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref"
            / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
 
-CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
 CORNERS = ("tt", "ss")
 # signoff runs a bench only at the corners of its rows, and every balance row is bound at tt
 BENCH_CORNERS = {"dv": CORNERS, "balance": ("tt",), "static": CORNERS}

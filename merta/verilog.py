@@ -15,8 +15,10 @@ from pathlib import Path
 from merta import liberty, rules, schematic, threshold
 from merta.cells import SUPPLIES, TIES, CellError, cell_spec, tie_levels, unate
 
-CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL")
-LOGIC_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")
+LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+# the complementary cells, which have no Sign form
+PLAIN = {"INV_X1": ("~A", "Y = !A"), "BUF_X2": ("A", "X = A")}
 
 SLEW_NS = 0.1
 LOAD_CELL = "INV_X1"
@@ -93,7 +95,7 @@ def lookup_point(library):
 
 def function_of(cell):
     """(inputs, output, the Liberty sense of each input)."""
-    if cell != "INV_X1" and cell not in threshold.CELLS:
+    if cell not in PLAIN and cell not in threshold.CELLS:
         raise VerilogError(f"{cell} has no Sign form in merta.threshold.CELLS")
     try:
         spec = cell_spec(cell)
@@ -104,8 +106,8 @@ def function_of(cell):
 
 def expression(cell):
     """The output's value as a Verilog expression of the inputs."""
-    if cell == "INV_X1":
-        return "~A"
+    if cell in PLAIN:
+        return PLAIN[cell][0]
     function = threshold.CELLS[cell].function
     terms = [name if weight == 1 else f"{weight} * {name}"
              for name, weight in zip(function.inputs, function.weights) if weight]
@@ -224,7 +226,7 @@ def module_text(cell, library=None, point=None, source="lib/merta_hd__tt.lib", c
         if library is None or point is None:
             raise VerilogError(f"{cell} needs the Liberty for its delays")
         found = paths(cell, library, point)
-        label = "Y = !A" if cell == "INV_X1" else str(threshold.CELLS[cell].function)
+        label = PLAIN[cell][1] if cell in PLAIN else str(threshold.CELLS[cell].function)
         lines += ["",
                   "    wire powered;",
                   f"    wire {output}_value;",
