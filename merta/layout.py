@@ -18,7 +18,7 @@ from merta.placer import SKY130, Column, Shape
 
 ROOT = Path(__file__).resolve().parent.parent
 MAG_FOLDER = Path("mag") / "hd"
-CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL")
+CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")
 NFET, PFET = rules.LIMITS.models
 COMPARATOR = "cmp"
 
@@ -157,6 +157,8 @@ class Part:
     span: tuple = None
     step: tuple = None
     column: Column = None
+    # x of a contact from its column's x, where it shares a column with a gate
+    offset: int = 0
 
 
 @dataclass
@@ -283,7 +285,7 @@ class Plan:
 
 def side(part, which):
     if part.kind == "contact":
-        return part.column.x
+        return part.column.x + part.offset
     left = part.column.x - part.finger.l // 2
     return left + part.finger.l if which == "right" else left
 
@@ -454,10 +456,11 @@ def other_end(device, net):
     return rest.pop() if rest else net
 
 
-def inverter(plan, n_strip, p_strip, n_fingers, p_fingers, input_net, output_net, reach=None):
+def inverter(plan, n_strip, p_strip, n_fingers, p_fingers, input_net, output_net, reach=None, onward=False):
     """Rail, gate, output, gate, rail ... with the gates joined by poly and the outputs by li1 over the
-    n band. reach carries the input contact's li1 down to the n band's lane. Returns the x of the input
-    contact and of the first output column, as functions."""
+    n band. reach carries the input contact's li1 down to the n band's lane, and onward keeps the last
+    rail contact under the lane for a wire that runs on to the right. Returns the x of the input contact
+    and of the first output column, as functions."""
     frame, process = plan.frame, plan.process
     count = max(len(n_fingers), len(p_fingers))
     many = count > 1
@@ -468,7 +471,7 @@ def inverter(plan, n_strip, p_strip, n_fingers, p_fingers, input_net, output_net
         has_n, has_p = index <= len(n_fingers), index <= len(p_fingers)
         parts = []
         if index % 2 == 0:
-            under = (reach is not None and index == 0) or (many and 0 < index < count)
+            under = (reach is not None and index == 0) or (many and 0 < index < count) or (onward and index == count)
             if has_n:
                 parts.append(plan.contact(n_strip, "VGND", rail=True, confined=under))
             if has_p:
@@ -512,6 +515,33 @@ def draw_inverter(netlist, frame):
     return plan.finish(netlist)
 
 
+def draw_buffer(netlist, frame):
+    """Two inverters in series. The first one's output runs on the n band's lane to the second one's
+    gate contact, as cmp does in the ratio cells."""
+    devices = split(netlist, frame)
+    first = [device for device in netlist.devices if device.gate in netlist.ports]
+    second = [device for device in netlist.devices if device not in first]
+    n_first, p_first = single(netlist, NFET, first), single(netlist, PFET, first)
+    n_second, p_second = single(netlist, NFET, second), single(netlist, PFET, second)
+    middle = other_end(n_first, "VGND")
+    output = other_end(n_second, "VGND")
+    if (n_first.gate != p_first.gate or other_end(p_first, "VPWR") != middle or n_second.gate != middle
+            or p_second.gate != middle or other_end(p_second, "VPWR") != output):
+        raise LayoutError(f"{netlist.cell}: the plan draws two inverters in series, the first gated by a port "
+                          f"and the second by the first one's output")
+    plan = Plan(frame, netlist.cell)
+    lane = frame.n_lane
+    pad, inner = inverter(plan, plan.strip("n"), plan.strip("p"), devices[n_first.instance],
+                          devices[p_first.instance], n_first.gate, middle, onward=True)
+    second_pad, out = inverter(plan, plan.strip("n"), plan.strip("p"), devices[n_second.instance],
+                               devices[p_second.instance], middle, output, reach=lane)
+    plan.wire(middle, inner, second_pad, lane)
+    plan.label(n_first.gate, pad, frame.pad)
+    plan.label(middle, inner, lane)
+    plan.label(output, out, frame.pad)
+    return plan.finish(netlist)
+
+
 def single(netlist, model, devices=None):
     found = [device for device in (devices or netlist.devices) if device.model == model]
     if len(found) != 1:
@@ -522,14 +552,17 @@ def single(netlist, model, devices=None):
 def draw_ratio(netlist, frame):
     """Comparator (n inputs and delta from cmp to VGND, p inputs from VPWR to cmp) and output inverter.
 
-    An even count of p fingers ends on the inverter's first VPWR contact. Where a long delta device
-    holds the inverter far to the right, that leaves a long run of p diffusion in series with the
-    last p input, so the strip then gets a VPWR contact of its own, as long as the cell grows no wider."""
-    joined, gap = ratio_plan(netlist, frame, own_end=False)
+    An even count of p fingers ends on the inverter's first VPWR contact, and the delta device on its
+    first VGND contact. Where a long delta device holds the inverter far to the right, that leaves a
+    long run of p diffusion in series with the last p input, so the p strip then gets a VPWR contact of
+    its own. Where the p inputs hold it there instead, the delta gets a VGND contact of its own. Either
+    is kept only as long as the cell grows no wider."""
+    joined, gaps = ratio_plan(netlist, frame, ends=())
     drawn = joined.finish(netlist)
-    if gap is None or not own_end_pays(gap(), frame.process):
+    ends = tuple(band for band, gap in gaps.items() if gap is not None and own_end_pays(gap(), frame.process))
+    if not ends:
         return drawn
-    ended, _ = ratio_plan(netlist, frame, own_end=True)
+    ended, _ = ratio_plan(netlist, frame, ends)
     return narrower(drawn, ended.finish(netlist))
 
 
@@ -555,6 +588,16 @@ def delta_stack(cell, devices):
         names = ", ".join(device.instance for device in devices)
         raise LayoutError(f"{cell}: the delta devices ({names}) do not join cmp to VGND in one series chain")
     return order
+
+
+def delta_shapes(plan, parts, units, pad):
+    """The delta device or stack, then any contact that shares its column."""
+    gate, contacts = parts[0], parts[1:]
+    if len(units) > 1:
+        shapes = stack_shapes(plan, gate, units, pad)
+    else:
+        shapes = gate_shapes(plan, [gate], "VPWR", pad=pad)
+    return shapes + [shape.moved(part.offset) for part in contacts for shape in contact_shapes(plan, part)]
 
 
 def stack_shapes(plan, part, units, pad):
@@ -586,9 +629,10 @@ def stack_joint(process):
     return max(process.poly_spacing, process.diff_extension)
 
 
-def ratio_plan(netlist, frame, own_end):
-    """The ratio cell's plan, and the length of p diffusion left between the last p gate and the
-    inverter's VPWR contact once it is placed (None where the p strip does not end there)."""
+def ratio_plan(netlist, frame, ends):
+    """The ratio cell's plan, and by band the length of diffusion left between the last comparator gate
+    and the inverter's rail contact once it is placed (None where the strip does not end there). ends
+    names the bands whose comparator strip ends on a rail contact of its own."""
     process = frame.process
     devices = split(netlist, frame)
     cell = netlist.cell
@@ -597,10 +641,10 @@ def ratio_plan(netlist, frame, own_end):
     n_inputs = [device for device in netlist.devices if device.model == NFET
                 and device not in inverting + delta]
     p_inputs = [device for device in netlist.devices if device.model == PFET and device not in inverting]
-    if not delta or len(n_inputs) != 1 or len(p_inputs) != 2 or len(inverting) != 2:
-        raise LayoutError(f"{cell}: the plan draws one n input, two p inputs, a delta device or a series stack "
-                          f"of them and an output inverter; the netlist has {len(n_inputs)}, {len(p_inputs)}, "
-                          f"{len(delta)} and {len(inverting)} devices on cmp")
+    if not delta or len(n_inputs) > 1 or not p_inputs or len(inverting) != 2:
+        raise LayoutError(f"{cell}: the plan draws at most one n input, one or more p inputs, a delta device or "
+                          f"a series stack of them and an output inverter; the netlist has {len(n_inputs)}, "
+                          f"{len(p_inputs)}, {len(delta)} and {len(inverting)} devices on cmp")
     for device in n_inputs:
         if other_end(device, "VGND") != COMPARATOR:
             raise LayoutError(f"{cell}: {device.instance} does not join cmp to VGND")
@@ -626,8 +670,8 @@ def ratio_plan(netlist, frame, own_end):
     n_strip, p_strip = plan.strip("n"), plan.strip("p")
     lane = frame.n_lane
 
-    # n inputs, their fingers joined by a bar
-    pieces = devices[n_inputs[0].instance]
+    # n inputs, their fingers joined by a bar; without one the strip starts on a cmp contact
+    pieces = [piece for device in n_inputs for piece in devices[device.instance]]
     count = len(pieces)
     comparator_columns, input_columns = [], []
     for index in range(count + 1):
@@ -647,8 +691,9 @@ def ratio_plan(netlist, frame, own_end):
                                         stub=count > 1 and not first, barred=count > 1))
     if count > 1:
         plan.bar(n_inputs[0].gate, lambda: input_columns[0].x, lambda: input_columns[-1].x)
-    n_pad = clear_right(process, pieces[0].l)
-    plan.label(n_inputs[0].gate, lambda: input_columns[0].x + n_pad, frame.pad)
+    if n_inputs:
+        n_pad = clear_right(process, pieces[0].l)
+        plan.label(n_inputs[0].gate, lambda: input_columns[0].x + n_pad, frame.pad)
 
     # delta, its gate contact tied up to the next VPWR contact; a stack is one column, so that the p
     # inputs can still start over its left end
@@ -658,11 +703,16 @@ def ratio_plan(netlist, frame, own_end):
         finger = Finger("+".join(unit.device for unit in units), NFET, finger.w, length)
     gate = plan.gate(n_strip, finger, "VPWR")
     delta_pad = -(finger.l // 2) + process.poly_width - process.licon // 2 - process.poly_licon_enclosure
-    if len(units) > 1:
-        delta_column = plan.add("delta", [gate], lambda gate=gate: stack_shapes(plan, gate, units, delta_pad))
-    else:
-        delta_column = plan.gates("delta", [gate], "VPWR", pad=delta_pad)
+    parts = [gate]
+    if "n" in ends:
+        # the delta's own VGND contact rides in its column, so that the tie still starts over its left end
+        ground = plan.contact(n_strip, "VGND", rail=True, confined=True)
+        ground.offset = finger.l - finger.l // 2 + process.licon_gate_spacing + process.licon // 2
+        parts.append(ground)
+        n_strip = plan.strip("n")
+    delta_column = plan.add("delta", parts, lambda parts=parts: delta_shapes(plan, parts, units, delta_pad))
     delta_column.anchor = delta_pad
+    n_gap = None if "n" in ends else gap_after(n_strip)
     tie = plan.contact(p_strip, "VPWR", rail=True, reach=frame.pad)
     tie_column = plan.contacts("tie", [tie])
     plan.wire("VPWR", lambda: delta_column.x + delta_pad, lambda: tie_column.x, frame.pad)
@@ -687,7 +737,7 @@ def ratio_plan(netlist, frame, own_end):
             if place % 2:
                 part = plan.contact(p_strip, COMPARATOR, reach=lane)
                 comparator_columns.append(plan.contacts(f"p{place}", [part]))
-            elif place < total or own_end:
+            elif place < total or "p" in ends:
                 plan.contacts(f"p{place}", [plan.contact(p_strip, "VPWR", rail=True)])
         position += len(pieces)
         if len(columns) > 1:
@@ -695,19 +745,24 @@ def ratio_plan(netlist, frame, own_end):
         index, offset = contact
         plan.label(device.gate, lambda column=columns[index], offset=offset: column.x + offset, frame.pad)
     # an even count of p fingers ends on VPWR, which the inverter's first rail contact gives
-    gap = None
-    if total % 2 or own_end:
+    p_gap = None
+    if total % 2 or "p" in ends:
         p_strip = plan.strip("p")
     else:
-        last = len(p_strip.items) - 1
-        gap = lambda strip=p_strip, last=last: side(strip.items[last + 1], "left") - side(strip.items[last], "right")
+        p_gap = gap_after(p_strip)
 
     pad, out = inverter(plan, n_strip, p_strip, devices[n_out.instance], devices[p_out.instance],
                         COMPARATOR, output, reach=lane)
     plan.wire(COMPARATOR, lambda: comparator_columns[0].x, pad, lane)
     plan.label(COMPARATOR, lambda: comparator_columns[0].x, lane)
     plan.label(output, out, frame.pad)
-    return plan, gap
+    return plan, {"p": p_gap, "n": n_gap}
+
+
+def gap_after(strip):
+    """The length of diffusion between the strip's last item so far and the next, once they are placed."""
+    last = len(strip.items) - 1
+    return lambda: side(strip.items[last + 1], "left") - side(strip.items[last], "right")
 
 
 def vpwr_side(position):
@@ -905,8 +960,8 @@ def implant_hints(frame, cell, width):
             "MASKHINTS_NPC": f"0 {units(npc[0])} {units(width)} {units(npc[1])}"}
 
 
-DRAWERS = {"INV_X1": draw_inverter, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio, "TIE": draw_tie,
-           "TAP": draw_tap, "FILL": draw_fill}
+DRAWERS = {"INV_X1": draw_inverter, "BUF_X2": draw_buffer, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio,
+           "AND4_X1": draw_ratio, "TIE": draw_tie, "TAP": draw_tap, "FILL": draw_fill}
 
 
 def draw(cell, root=ROOT, template="hd"):

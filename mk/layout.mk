@@ -1,6 +1,6 @@
 MAGIC ?= magic
 MAGIC_RC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_CELLS := INV_X1 MAJ3_X1 GEN2_X1 TIE TAP FILL
+LAYOUT_CELLS := INV_X1 BUF_X2 MAJ3_X1 GEN2_X1 AND4_X1 TIE TAP FILL
 LAYOUT_MAGS := $(LAYOUT_CELLS:%=mag/hd/%.mag)
 LEF_BUILD := build/lef
 GDS_BUILD := build/gds
