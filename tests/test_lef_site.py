@@ -92,7 +92,8 @@ def line_of(text, fragment):
 @pytest.mark.parametrize("library", sorted(LIBRARY_LEF))
 def test_committed_library_lef_is_read_whole(library):
     macros = lef.parse(LIBRARY_LEF[library].read_text(), library)
-    assert [macro.name for macro in macros] == ["INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL"]
+    assert [macro.name for macro in macros] == ["INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP",
+                                                "FILL"]
     for macro in macros:
         lef.check(macro, library)
     inverter = macros[0]
@@ -100,16 +101,16 @@ def test_committed_library_lef_is_read_whole(library):
     assert sorted(inverter.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert (inverter.pins["A"].direction, inverter.pins["A"].use) == ("INPUT", "SIGNAL")
     assert inverter.pins["VGND"].shape == "ABUTMENT"
-    tie = macros[3]
+    tie = macros[5]
     assert tie.size == (1380, rules.template(library).height)
     assert {name: (pin.direction, pin.use) for name, pin in tie.pins.items() if name in ("HI", "LO")} == {
         "HI": ("OUTPUT", "SIGNAL"), "LO": ("OUTPUT", "SIGNAL")}
-    assert "VPB" not in macros[4].pins
+    assert "VPB" not in macros[6].pins
 
 
 def test_merge_of_magic_cell_files_keeps_every_line(tmp_path):
     paths = [write_cell(tmp_path, cell_lef(cell), cell)
-             for cell in ("INV_X1", "MAJ3_X1", "GEN2_X1", "TIE", "TAP", "FILL")]
+             for cell in ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")]
     assert lef.merge(paths, "merta_hd", checked=True) == LIBRARY_LEF["merta_hd"].read_text()
 
 
