@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MAG = ROOT / "mag" / "hd"
 CASES = ROOT / "tests" / "cases" / "layout"
 SIZINGS = ("wide", "narrow", "corner")
-RATIO_AND_INVERTER = ("INV_X1", "MAJ3_X1", "GEN2_X1")
+RATIO_AND_INVERTER = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
 FRAME = layout.Frame(rules.HD)
 LIMITS = FRAME.finger_limits
 
@@ -79,9 +79,10 @@ def test_ports_numbered_in_schematic_order(cell):
     assert numbered == {port: number for number, port in enumerate(netlist.ports, start=1)}
 
 
-@pytest.mark.parametrize("cell", ("MAJ3_X1", "GEN2_X1"))
-def test_comparator_node_is_labelled_on_li1(cell):
-    labels = [label for label in committed(cell).labels if label.text == layout.COMPARATOR]
+@pytest.mark.parametrize("cell, net", [("MAJ3_X1", layout.COMPARATOR), ("GEN2_X1", layout.COMPARATOR),
+                                       ("AND4_X1", layout.COMPARATOR), ("BUF_X2", "an")])
+def test_inner_node_is_labelled_on_li1(cell, net):
+    labels = [label for label in committed(cell).labels if label.text == net]
     assert [(label.layer, label.port) for label in labels] == [("locali", 0)]
 
 
@@ -97,6 +98,14 @@ def test_generator_follows_other_sizings(sizing, cell):
     geometry.check_channels(drawn, rules.HD)
     geometry.check_hvtp(drawn, made.width, rules.HD.nwell.top, FRAME.process.hvtp_width,
                         FRAME.process.hvtp_gate_spacing)
+
+
+@pytest.mark.parametrize("sizing", SIZINGS)
+@pytest.mark.parametrize("cell", RATIO_AND_INVERTER)
+def test_other_sizings_survive_the_retargeter(sizing, cell):
+    source = reread(layout.draw_netlist(case_netlist(sizing, cell)))
+    target = retarget.retarget(source, "12t")
+    assert Counter(geometry.devices(target)) == Counter(geometry.devices(source))
 
 
 def test_wide_devices_become_equal_fingers_on_the_grid():
@@ -140,7 +149,7 @@ def test_schematic_fingers_off_the_grid_are_refused():
 
 # long channels
 
-LONG = [("long", "MAJ3_X1", 17), ("long", "GEN2_X1", 18), ("long/stacked", "MAJ3_X1", 17)]
+LONG = [("long", "MAJ3_X1", 17), ("long", "GEN2_X1", 18), ("long/stacked", "MAJ3_X1", 17), ("long", "AND4_X1", 11)]
 
 
 def long_case(sizing, cell):
@@ -196,9 +205,11 @@ def test_stacked_delta_units_share_bare_diffusion_and_one_gate_net():
     assert len([rect for rect in drawn.layer("polycont") if names[rect] == "VPWR"]) == 1
 
 
-def test_long_p_strip_ends_on_its_own_vpwr_contact():
-    drawn = reread(long_case("long", "MAJ3_X1")[1])
-    last = gates_on(drawn, "B", "scpmos")[-1]
+@pytest.mark.parametrize("sizing, cell, input_net", [("long", "MAJ3_X1", "B"), ("long", "AND4_X1", "D"),
+                                                     ("corner", "AND4_X1", "D")])
+def test_long_p_strip_ends_on_its_own_vpwr_contact(sizing, cell, input_net):
+    drawn = reread(long_case(sizing, cell)[1])
+    last = gates_on(drawn, input_net, "scpmos")[-1]
     names = geometry.nets(drawn)
     beside = {names[rect] for rect in drawn.layer("pdiffc") if 0 < rect.x0 - last.x1 < 2 * FRAME.process.licon}
     assert beside == {"VPWR"}
@@ -209,6 +220,25 @@ def test_short_p_strip_still_ends_on_the_inverter_contact():
     last = gates_on(drawn, "B", "scpmos")[-1]
     inverter = gates_on(drawn, "cmp", "scpmos")[0]
     contacts = [rect for rect in drawn.layer("pdiffc") if last.x1 < rect.x0 < inverter.x0]
+    assert len({rect.x0 for rect in contacts}) == 1
+
+
+def test_short_delta_ends_on_its_own_vgnd_contact():
+    drawn = reread(long_case("narrow", "AND4_X1")[1])
+    delta, = gates_on(drawn, "VPWR")
+    inverter, = gates_on(drawn, layout.COMPARATOR)
+    names = geometry.nets(drawn)
+    beside = {names[rect] for rect in drawn.layer("ndiffc") if 0 < rect.x0 - delta.x1 < 2 * FRAME.process.licon}
+    assert beside == {"VGND"}
+    middle = (delta.x1 + inverter.x0) // 2
+    assert [rect for rect in drawn.layer("ndiff") if rect.x0 <= middle <= rect.x1] == []
+
+
+def test_long_delta_still_ends_on_the_inverter_contact():
+    drawn = committed("MAJ3_X1")
+    delta = gates_on(drawn, "VPWR")[-1]
+    inverter = gates_on(drawn, layout.COMPARATOR)[0]
+    contacts = [rect for rect in drawn.layer("ndiffc") if delta.x1 < rect.x0 < inverter.x0]
     assert len({rect.x0 for rect in contacts}) == 1
 
 
@@ -247,6 +277,62 @@ def test_ratio_plan_refuses_a_netlist_without_delta():
     text = "\n".join(line for line in STACKED.splitlines() if not line.startswith("XMND"))
     with pytest.raises(layout.LayoutError, match="a delta device or a series stack"):
         layout.draw_netlist(schematic.parse(text, "MAJ3_X1"))
+
+
+AND4 = (CASES / "narrow" / "AND4_X1.spice").read_text()
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (("XMND cmp VPWR VGND VNB", "XMND cmp VGND VGND VNB"), "a delta device or a series stack"),
+    (("XMPD cmp D VPWR", "XMPD cmp D VGND"), "MPD does not reach VPWR"),
+    (("XMND cmp VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
+      "XMND cmp VPWR VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2"), "each delta device as one"),
+])
+def test_ratio_plan_refuses_an_and4_it_cannot_draw(change, complaint):
+    assert change[0] in AND4
+    with pytest.raises(layout.LayoutError, match=complaint):
+        layout.draw_netlist(schematic.parse(AND4.replace(*change), "AND4_X1"))
+
+
+def test_ratio_plan_refuses_two_n_inputs():
+    text = AND4
+    for name in ("XMPC cmp C", "XMPD cmp D"):
+        text = text.replace(f"{name} VPWR VPB sky130_fd_pr__pfet_01v8", f"{name} VGND VNB sky130_fd_pr__nfet_01v8")
+    with pytest.raises(layout.LayoutError, match="at most one n input, one or more p inputs"):
+        layout.draw_netlist(schematic.parse(text, "AND4_X1"))
+
+
+def test_ratio_plan_refuses_an_and4_without_delta():
+    text = "\n".join(line for line in AND4.splitlines() if not line.startswith("XMND"))
+    with pytest.raises(layout.LayoutError, match="a delta device or a series stack"):
+        layout.draw_netlist(schematic.parse(text, "AND4_X1"))
+
+
+# buffer
+
+BUFFER = (CASES / "wide" / "BUF_X2.spice").read_text()
+
+
+def test_buffer_lane_passes_over_the_first_stage_rail_contacts():
+    # both first-stage devices have two fingers, so the first stage ends on a VGND contact under the lane
+    drawn = reread(layout.draw_netlist(case_netlist("wide", "BUF_X2")))
+    names = geometry.nets(drawn)
+    lane = FRAME.n_lane
+    middle = [rect for rect in drawn.layer("locali") if names[rect] == "an" and rect.y0 <= lane[0] < rect.y1]
+    grounds = [rect for rect in drawn.layer("locali") if names[rect] == "VGND" and rect.y1 > 0 and rect.y0 <= 0
+               and any(wire.x0 < rect.x0 < wire.x1 for wire in middle)]
+    assert grounds and all(rect.y1 <= lane[0] - FRAME.process.li_spacing for rect in grounds)
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (("XMNO X an VGND", "XMNO X A VGND"), "the plan needs one"),
+    (("XMPO X an VPWR", "XMPO an an VPWR"), "two inverters in series"),
+    (("XMPA an A VPWR", "XMPA X A VPWR"), "two inverters in series"),
+])
+def test_buffer_plan_refuses_a_netlist_it_cannot_draw(change, complaint):
+    assert change[0] in BUFFER
+    with pytest.raises(layout.LayoutError, match=complaint):
+        layout.draw_netlist(schematic.parse(BUFFER.replace(*change), "BUF_X2"))
 
 
 # tie
