@@ -55,8 +55,9 @@ Cells
      - 1
      - fill_1 (1)
 
-GEN3_X1, AND4_X1 and BUF_X2 are listed in the sign-off configuration but are
-not drawn yet. Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, then
+AND4_X1 and BUF_X2 are drawn but have no Verilog model or Liberty cell yet,
+and GEN3_X1 is listed in the sign-off configuration but is not drawn yet.
+Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, then
 the outputs. TIE's pFET ties HI to VPWR and its nFET ties LO to VGND, each with
 its gate on the other output, so no gate is wired to a rail. Its Liberty cell
 has no arcs and states no leakage, because ngspice finds none above its 1 pA

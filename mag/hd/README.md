@@ -16,7 +16,7 @@ that the kit's rules allow, then centres them in whole sites. The rows below are
 | row | y (µm) | contents |
 | --- | --- | --- |
 | n diffusion | 0.235 up, at most 0.65 tall | nFET fingers, bottom-aligned |
-| n lane | 0.635 to 0.805 | li1 joining the comparator node, or the outputs of a fingered output stage |
+| n lane | 0.635 to 0.805 | li1 joining the comparator node or BUF_X2's node `an`, or the outputs of a fingered output stage |
 | gate contacts | 1.075 to 1.245 (licon) | every gate contact and every pin of an input |
 | p diffusion | 1.485 up, at most 0.865 tall | pFET fingers, bottom-aligned |
 | HVTP | 1.305 to 2.91 | the whole width, open around the pFET gates |
@@ -39,7 +39,8 @@ with one opening around all its pFET gates, and keeps a strip 0.38 µm tall abov
 
 Ports are numbered in the order of the schematic's `.subckt` line. Inputs and outputs are on li1 and
 cross the met1 track at y = 1.19 µm; VPWR and VGND are on the met1 rails, VPB on the nwell and VNB on a
-small pwell under the first VGND contact. MAJ3_X1 and GEN2_X1 label the comparator node `cmp` on li1.
+small pwell under the first VGND contact. MAJ3_X1, GEN2_X1 and AND4_X1 label the comparator node `cmp` on
+li1, and BUF_X2 labels the node `an` between its stages the same way.
 
 The TAP joins the nwell to VPWR and the substrate to VGND, so Magic sees VPB and VPWR as one net.
 magic/lef.tcl leaves the well ports of a cell of class CORE WELLTAP out of its LEF, as the kit's
