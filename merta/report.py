@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from merta import lef, rules
-from merta.cells import KIT_TWINS
+from merta.cells import KIT_TWINS, cell_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "merta_hd"
@@ -124,7 +124,7 @@ def column(cell, own, report, benches):
         name = f"{cell}_least_dv_mv"
         if name in benches[corner]["dv"]:
             values[f"dv_{corner}"] = f"{benches[corner]['dv'][name]:.0f}"
-        elif own and cell != "INV_X1":
+        elif own and cell_spec(cell).comparator:
             raise ReportError(f"bench dv printed no {name} at {corner}")
         else:
             values[f"dv_{corner}"] = "none"
