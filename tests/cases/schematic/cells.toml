@@ -5,6 +5,14 @@ ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 MN = ["nfet", "Y", "A", "VGND", "VNB"]
 MP = ["pfet", "Y", "A", "VPWR", "VPB"]
 
+[BUF_X2]
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+[BUF_X2.devices]
+MNA = ["nfet", "an", "A", "VGND", "VNB"]
+MPA = ["pfet", "an", "A", "VPWR", "VPB"]
+MNO = ["nfet", "X", "an", "VGND", "VNB"]
+MPO = ["pfet", "X", "an", "VPWR", "VPB"]
+
 [MAJ3_X1]
 ports = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"]
 [MAJ3_X1.devices]
@@ -21,6 +29,17 @@ ports = ["G1", "P1", "G0", "VGND", "VNB", "VPB", "VPWR", "X"]
 MPP1 = ["pfet", "cmp", "P1", "VPWR", "VPB"]
 MPG0 = ["pfet", "cmp", "G0", "VPWR", "VPB"]
 MNG1 = ["nfet", "cmp", "G1", "VGND", "VNB"]
+MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
+MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
+MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
+
+[AND4_X1]
+ports = ["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X"]
+[AND4_X1.devices]
+MPA = ["pfet", "cmp", "A", "VPWR", "VPB"]
+MPB = ["pfet", "cmp", "B", "VPWR", "VPB"]
+MPC = ["pfet", "cmp", "C", "VPWR", "VPB"]
+MPD = ["pfet", "cmp", "D", "VPWR", "VPB"]
 MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
 MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
 MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
