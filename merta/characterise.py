@@ -47,7 +47,7 @@ SCREEN = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
 # the balance bench's ramp and load
 SAMPLE = (2, 3)
 
-MAX_STEP_PS = 10
+MAX_STEP_PS = 5
 START_NS = 0.02
 # The second edge of every stimulus lies past the end of the run, so each run makes one edge from DC.
 FAR_NS = 1000.0

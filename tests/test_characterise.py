@@ -209,6 +209,13 @@ def independent_leakage_deck(netlist, spec, vector):
     return "\n".join(lines + spice.control(body) + [".end", ""])
 
 
+# the reference step is well below the fastest edge of any cell
+REFERENCE_STEP_PS = 1
+# BUF_X2's output rises in under 20 ps at the grid's fastest ramp and lightest load, where a 10 ps step gave a
+# slew 2.6 ps too slow in merta_12t
+FAST_POINT = (0.03, 0.0005)
+
+
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("characterise")
@@ -217,23 +224,31 @@ def simulated(tmp_path_factory):
     arc = next(arc for arc in cells.arcs(spec) if arc.pin == "A" and dict(arc.side) == {"B": 0, "C": 1})
     slew, load = STEP_POINT
     runs = [Run("A", arc.side_vector(spec), True, slew, load, True, characterise.screening_window(load))]
-    jobs = [characterise.session("MAJ3_X1", netlist, TT, runs, f"step{step}", folder, step) for step in (10, 2)]
+    buffer = characterise.load_netlist("BUF_X2")
+    slew, load = FAST_POINT
+    fast = [Run("A", 0, True, slew, load, True, characterise.screening_window(load))]
+    steps = (characterise.MAX_STEP_PS, REFERENCE_STEP_PS)
+    jobs = [characterise.session("MAJ3_X1", netlist, TT, runs, f"step{step}", folder, step) for step in steps]
+    jobs += [characterise.session("BUF_X2", buffer, TT, fast, f"step{step}", folder, step) for step in steps]
     jobs.append(characterise.session("MAJ3_X1", netlist, TT, [], "leakage", folder))
     independent = (independent_leakage_deck(netlist, spec, LEAKAGE_VECTOR), folder / "independent", "op")
     *outputs, returned = spice.run_all([job for job, _ in jobs] + [independent])
     values = [spice.parse(output, names) for output, (_, names) in zip(outputs, jobs)]
-    return {"steps": [characterise.read_results("MAJ3_X1", runs, found)[1][0] for found in values[:2]],
-            "static": characterise.read_results("MAJ3_X1", [], values[2])[0],
+    return {"steps": {"MAJ3_X1": [characterise.read_results("MAJ3_X1", runs, found)[1][0] for found in values[:2]],
+                      "BUF_X2": [characterise.read_results("BUF_X2", fast, found)[1][0] for found in values[2:4]]},
+            "static": characterise.read_results("MAJ3_X1", [], values[4])[0],
             "returned": spice.parse(returned, ["returned"])["returned"]}
 
 
-def test_one_grid_point_at_a_10_ps_and_a_2_ps_step(simulated):
-    coarse, fine = simulated["steps"]
+@pytest.mark.parametrize("cell", ["MAJ3_X1", "BUF_X2"])
+def test_one_grid_point_at_the_step_and_a_finer_one(simulated, cell):
+    coarse, fine = simulated["steps"][cell]
     assert coarse.edge == fine.edge == "rise"
     for kind in ("delay", "slew"):
         value, reference = getattr(coarse, kind), getattr(fine, kind)
         allowed = max(STEP_TOLERANCE_SHARE * abs(reference), STEP_TOLERANCE_PS / 1000)
-        assert abs(value - reference) <= allowed, f"{kind}: {value} ns at 10 ps, {reference} ns at 2 ps"
+        assert abs(value - reference) <= allowed, \
+            f"{cell} {kind}: {value} ns at {characterise.MAX_STEP_PS} ps, {reference} ns at {REFERENCE_STEP_PS} ps"
 
 
 def test_leakage_agrees_with_an_operating_point(simulated):
