@@ -106,6 +106,31 @@ close $channel
 # reports
 section annotation
 report_parasitic_annotation -report_unannotated >> $report
+section fanout
+set channel [open $report a]
+foreach net [$block getNets] {
+    if {[$net getSigType] ne "SIGNAL"} {
+        continue
+    }
+    set loads 0
+    foreach iterm [$net getITerms] {
+        if {[$iterm isInputSignal]} {
+            incr loads
+        }
+    }
+    foreach bterm [$net getBTerms] {
+        if {[$bterm getIoType] eq "OUTPUT"} {
+            incr loads
+        }
+    }
+    set timed [sta::find_net [$net getName]]
+    if {$timed eq "NULL"} {
+        fail "OpenSTA has no net [$net getName]"
+    }
+    set farads [$timed capacitance [sta::cmd_scene] max]
+    puts $channel "[$net getName] $loads [format %.5f [expr {$farads * 1e12}]]"
+}
+close $channel
 section paths
 report_checks -path_delay max -group_path_count 100 -endpoint_path_count 1 -unique_paths_to_endpoint \
     -fields {slew cap input_pin fanout} -digits 4 >> $report

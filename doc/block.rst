@@ -36,52 +36,71 @@ Structure
 The carries come from a Sklansky prefix tree over nine positions, CI and
 A[0] to A[7]. With no second operand every bit generate is 0 and every bit
 propagate is A[i], so the carry c\ :sub:`i` into bit i is the AND of CI and
-A[i−1:0]. A group propagate is then an AND2: p_2_1 = A[2]·A[1],
-p_4_3 = A[4]·A[3] and p_6_5 = A[6]·A[5] on level 1, and p_5_3 = A[5]·p_4_3
-and p_6_3 = p_6_5·p_4_3 on level 2. A carry is GEN2_X1 with G1 on TIE LO, P1
-on the propagate of the upper group and G0 on the carry of the lower one,
-with c\ :sub:`0` = CI. The tree needs ⌈log2 9⌉ = 4 levels to CO, where a
-ripple chain needs 8.
+A[i−1:0]. A node of the tree that takes four signals is one AND4_X1, which
+gives c3 = ci·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
+c7 = c3·p_4_3·A[5]·A[6]. Every other carry is GEN2_X1 with G1 on TIE LO, P1
+on the propagate of the upper group and G0 on the carry of the lower one. The
+one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
+c5 and c7.
+
+Two BUF_X2 drive the nets of the most loads. buf_ci takes the port CI onto
+the net ci, which feeds c1, c3, ¬CI and set0, and buf_c3 takes the output
+of and_c3 (c3_and) to the six loads of c3. The path from CI to CO holds
+three logic cells (and_c3, and_c7 and gen_co) and the two buffers, where a
+tree of two-input nodes needs ⌈log2 9⌉ = 4 logic cells and a ripple chain
+needs 8.
+
+The table gives the cell of each carry with its inputs, P1 and G0 for a
+GEN2_X1, and the level of the cell that drives the carry.
 
 .. list-table::
    :header-rows: 1
 
    * - Carry
-     - P1
-     - G0
+     - Cell
+     - Inputs
+     - Buffer
      - Level
    * - c1
-     - A[0]
-     - CI
-     - 1
+     - GEN2_X1 gen_c1
+     - A[0], ci
+     -
+     - 2
    * - c2
-     - A[1]
-     - c1
-     - 2
+     - GEN2_X1 gen_c2
+     - A[1], c1
+     -
+     - 3
    * - c3
-     - p_2_1
-     - c1
-     - 2
+     - AND4_X1 and_c3
+     - ci, A[0], A[1], A[2]
+     - buf_c3
+     - 3
    * - c4
-     - A[3]
-     - c3
-     - 3
-   * - c5
-     - p_4_3
-     - c3
-     - 3
-   * - c6
-     - p_5_3
-     - c3
-     - 3
-   * - c7
-     - p_6_3
-     - c3
-     - 3
-   * - CO
-     - A[7]
-     - c7
+     - GEN2_X1 gen_c4
+     - A[3], c3
+     -
      - 4
+   * - c5
+     - GEN2_X1 gen_c5
+     - p_4_3, c3
+     -
+     - 4
+   * - c6
+     - AND4_X1 and_c6
+     - c3, A[3], A[4], A[5]
+     -
+     - 4
+   * - c7
+     - AND4_X1 and_c7
+     - c3, p_4_3, A[5], A[6]
+     -
+     - 4
+   * - CO
+     - GEN2_X1 gen_co
+     - A[7], c7
+     -
+     - 5
 
 Each AND2 is MAJ3_X1 with its C input on LO. The nFET of C then stays off and
 leaves Rt(δ/(Ā + B̄)), whose window is every k above δ, where a constant on A
@@ -93,20 +112,22 @@ Each sum S[i] = A[i] ⊕ c\ :sub:`i` is a GEN2_X1 with G1 on set\ :sub:`i` =
 ¬c\ :sub:`i`. Two INV_X1 a bit give ¬A[i] and ¬c\ :sub:`i`, so each sum
 settles two levels after its carry.
 
-One TIE drives every constant input of the block (21 inputs). Its HI output
+One TIE drives every constant input of the block (14 inputs). Its HI output
 is left open.
 
 Levels
 ------
 
 The level of a cell is one more than the highest level among its inputs,
-with the block's inputs and TIE on level 0. The last row counts the cells of
-each type.
+with the block's inputs and TIE on level 0. A buffer takes a level like any
+other cell. The last row counts the cells of each type.
 
 .. list-table::
    :header-rows: 1
 
    * - Level
+     - AND4_X1
+     - BUF_X2
      - GEN2_X1
      - INV_X1
      - MAJ3_X1
@@ -116,51 +137,73 @@ each type.
      -
      -
      -
+     -
+     -
      - 1
      - 1
    * - 1
-     - 1
-     - 9
-     - 3
      -
-     - 13
-   * - 2
-     - 2
      - 1
-     - 4
      -
-     - 7
-   * - 3
-     - 6
-     - 2
-     - 2
+     - 8
+     - 1
      -
      - 10
+   * - 2
+     - 1
+     -
+     - 1
+     - 1
+     - 1
+     -
+     - 4
+   * - 3
+     -
+     - 1
+     - 2
+     - 1
+     - 1
+     -
+     - 5
    * - 4
+     - 2
+     -
+     - 3
+     - 2
+     - 2
+     -
+     - 9
+   * - 5
+     -
+     -
      - 3
      - 4
      - 4
      -
      - 11
-   * - 5
+   * - 6
+     -
+     -
      - 4
      -
      -
      -
      - 4
    * - all
-     - 16
-     - 16
+     - 3
+     - 2
      - 13
+     - 16
+     - 9
      - 1
-     - 46
+     - 44
 
 Longest paths
 -------------
 
 The table gives, for each output, the number of cells on its longest path
 from an input and the inputs at which such a path starts. Cells are counted,
-not delays.
+not delays, and a buffer counts as a cell.
 
 .. list-table::
    :header-rows: 1
@@ -170,33 +213,33 @@ not delays.
      - From
    * - S[0]
      - 3
-     - A[0]
-   * - S[1]
-     - 3
-     - A[1:0], CI
-   * - S[2]
-     - 4
      - A[0], CI
+   * - S[1]
+     - 4
+     - CI
+   * - S[2]
+     - 5
+     - CI
    * - S[3]
-     - 4
-     - A[2:0], CI
+     - 5
+     - CI
    * - S[4]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - S[5]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - S[6]
-     - 5
-     - A[4:0], CI
+     - 6
+     - CI
    * - S[7]
-     - 5
-     - A[6:0], CI
+     - 6
+     - CI
    * - CO
-     - 4
-     - A[6:0], CI
+     - 5
+     - CI
 
-The longest path of the block runs through 5 cells: A[0] → gen_c1 → gen_c3 → gen_c4 → and_set4 → xor_s4 → S[4].
+The longest path of the block runs through 6 cells: CI → buf_ci → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4].
 
 The tables in this section and the previous one are printed by
 ``python3 -m merta.netlist block/inc8.v``, which reads the netlist against the
@@ -212,11 +255,12 @@ of A and CI. The same run is made with the models in verilog/12t. Every
 output is compared with A + CI, and an x or z counts as a mismatch. A missing
 model, a cell with no model or a missing iverilog or vvp fails the test.
 
-The case tests/cases/inc8/inc8_swapped_carry.v is the block with G0 of
-gen_c7 taken from c1 instead of c3. It fails the check at exactly the 6
-vectors counted by hand: CI, A[0] and A[6:3] at 1 and A[2:1] not both 1.
-Note that no check of the function can see an exchange of A[0] and CI, or of
-P1 and G0 in a carry cell, because the function is symmetric in them.
+The case tests/cases/inc8/inc8_swapped_carry.v is the block with input A of
+and_c7 taken from c1 instead of c3, so c7 loses A[1] and A[2]. It fails the
+check at exactly the 6 vectors counted by hand: CI, A[0] and A[6:3] at 1 and
+A[2:1] not both 1. Note that no check of the function can see an exchange of
+A[0] and CI, of P1 and G0 in a carry cell or of two inputs of AND4_X1,
+because the function is symmetric in them.
 
 Kit twin
 --------
@@ -286,7 +330,7 @@ FUNCTIONAL defined, which selects the models without specify blocks, and
 with UNIT_DELAY defined as #1, a macro that only the kit's flops and latches
 use. Without either define Icarus warns, and the check fails. USE_POWER_PINS
 is left undefined. The case tests/cases/inc8/inc8_kit_swapped_carry.v takes
-A2 of gen_c7 from c1 instead of c3 and fails at the same 6 vectors as the
+A of and_c7 from c1 instead of c3 and fails at the same 6 vectors as the
 inc8 case. A1 and A2 of a21o_1 are interchangeable in the function, so an
 exchange of P1 and G0 is found only by the comparison of the netlists.
 

@@ -210,8 +210,9 @@ def test_every_vector_of_the_block_matches_a_plus_ci(tmp_path, library):
 
 
 def test_exchanged_carry_fails_at_exactly_the_vectors_counted_by_hand(tmp_path):
-    # gen_c7 takes c1 in place of c3, so c7 drops A[1] and A[2]: wrong where CI, A[0] and A[6:3] are 1
-    # and A[1] and A[2] are not both 1, which is 3 states of A[2:1] times 2 of A[7]
+    # and_c7 takes c1 in place of c3, so c7 = c1 p_4_3 A[5] A[6] = CI A[0] A[6:3] drops A[1] and A[2].
+    # it can only be 1 where it should be 0, which is where CI, A[0] and A[6:3] are 1 and A[1] and A[2]
+    # are not both 1: 3 states of A[2:1] times 2 of A[7]
     hand = {(a, 1) for a in range(256) if a & 0b01111001 == 0b01111001 and a & 0b110 != 0b110}
     assert len(hand) == 3 * 2
 
@@ -230,8 +231,8 @@ def test_exchanged_carry_case_differs_from_the_block_in_one_instance():
     assert case[0].startswith("// deliberate test case")
     changed = [(old, new) for old, new in zip(block, case[1:]) if old != new]
     assert len(case) == len(block) + 1
-    assert changed == [("    GEN2_X1 gen_c7 (.G1(lo), .P1(p_6_3), .G0(c3), .X(c7));",
-                        "    GEN2_X1 gen_c7 (.G1(lo), .P1(p_6_3), .G0(c1), .X(c7));")]
+    assert changed == [("    AND4_X1 and_c7 (.A(c3), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));",
+                        "    AND4_X1 and_c7 (.A(c1), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));")]
 
 
 def test_ripple_netlist_passes_the_same_check(tmp_path):
@@ -396,36 +397,55 @@ def block_structure():
 def test_block_uses_every_drawn_logic_cell_and_tie():
     structure = block_structure()
     drawn = {cell for cell, pins in structure.cells.items() if pins.outputs}
-    assert drawn >= {"INV_X1", "MAJ3_X1", "GEN2_X1", "TIE"}
+    assert drawn >= {"INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE"}
     assert set(structure.count()) == drawn
 
 
 def test_block_cell_count_against_hand_count():
-    # INV_X1: A[7:0] and the carries into bits 0 to 7; MAJ3_X1: five group propagates and eight
-    # !A[i] c[i]; GEN2_X1: eight carries and eight sums
-    assert block_structure().count() == {"INV_X1": 16, "MAJ3_X1": 13, "GEN2_X1": 16, "TIE": 1}
+    # INV_X1: A[7:0] and the carries into bits 0 to 7; BUF_X2: ci and c3; MAJ3_X1: the group propagate
+    # p_4_3 and eight !A[i] c[i]; GEN2_X1: the carries c1, c2, c4, c5 and CO and eight sums; AND4_X1: the
+    # carries c3, c6 and c7
+    assert block_structure().count() == {"INV_X1": 16, "BUF_X2": 2, "MAJ3_X1": 9, "GEN2_X1": 13, "AND4_X1": 3,
+                                         "TIE": 1}
 
 
 def test_block_is_a_lookahead_tree():
-    # Sklansky over nine positions (CI and A[7:0]) needs ceil(log2 9) levels to CO, and each sum
-    # adds two cells to the last carry below CO, which is on level 3; a ripple chain needs 8 to CO
+    # every cell on a path counts, a buffer too. Sklansky with two-input nodes over nine positions (CI and
+    # A[7:0]) would need ceil(log2 9) = 4 cells to CO. the four-input nodes on AND4_X1 leave three logic cells
+    # (and_c3, and_c7, gen_co), and buf_ci and buf_c3 add two. c4 to c7 lie four cells from CI, and each sum
+    # adds two cells to its carry; a ripple chain needs 8 to CO
     paths = {path.output: path.cells for path in block_structure().longest()}
-    assert paths["CO"] == math.ceil(math.log2(WIDTH + 1)) == 4
-    assert max(paths.values()) == 3 + 2
+    assert paths["CO"] == 3 + 2
+    assert 3 < math.ceil(math.log2(WIDTH + 1)) == 4
+    assert max(paths.values()) == 4 + 2
 
     ripple = {path.output: path.cells for path in netlist.analyse(CASES / "inc8_ripple.v", library_models()).longest()}
     assert ripple["CO"] == 8
     assert ripple["S[7]"] == 7 + 2
 
 
+CARRIES = [f"c{bit}" for bit in range(1, WIDTH)] + ["CO"]
+
+
 def carry_table(structure):
-    """The carry cells (gen_*) with their inputs and levels, as the doc lists them."""
+    """Each carry with its logic cell, that cell's inputs, any buffer after it and its level, as the doc lists them."""
     rows = []
-    for instance in structure.module.instances:
-        if instance.name.startswith("gen_"):
+    for carry in CARRIES:
+        name, _ = structure.driver[carry]
+        buffers = []
+        while structure.instances[name].cell == "BUF_X2":
+            buffers.insert(0, name)
+            name, _ = structure.driver[structure.instances[name].net("A")]
+        instance = structure.instances[name]
+        if instance.cell == "GEN2_X1":
             assert structure.driver[instance.net("G1")][0] == "tie"
-            rows.append([instance.net("X"), instance.net("P1"), instance.net("G0"), str(structure.level[instance.name])])
-    return netlist.list_table(["Carry", "P1", "G0", "Level"], rows)
+            inputs = [instance.net("P1"), instance.net("G0")]
+        else:
+            assert instance.cell == "AND4_X1"
+            inputs = [instance.net(pin) for pin in ("A", "B", "C", "D")]
+        level = structure.level[structure.driver[carry][0]]
+        rows.append([carry, f"{instance.cell} {name}", ", ".join(inputs), ", ".join(buffers), str(level)])
+    return netlist.list_table(["Carry", "Cell", "Inputs", "Buffer", "Level"], rows)
 
 
 def test_doc_tables_match_the_netlist():
@@ -497,10 +517,13 @@ def test_twin_is_the_block_with_each_cell_and_pin_mapped():
 
 @pytest.mark.parametrize("old, new, difference", [
     ("module inc8_kit (", "module inc8 (", "module inc8, expected inc8_kit"),
-    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A1 is on CI, expected A[0]"),
-    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A2 is on A[0], expected CI"),
+    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A1 is on ci, expected A[0]"),
+    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A2 is on A[0], expected ci"),
     (".A1(A[3]), .A2(c3_n), .B1(set3)", ".A1(A[3]), .A2(set3), .B1(c3_n)", "xor_s3.B1 is on c3_n, expected set3"),
-    (".A2(c3), .B1(lo), .X(c7)", ".A2(c1), .B1(lo), .X(c7)", "gen_c7.A2 is on c1, expected c3"),
+    (".A(c3), .B(p_4_3)", ".A(c1), .B(p_4_3)", "and_c7.A is on c1, expected c3"),
+    (".A(c3_and), .X(c3)", ".A(c3), .X(c3_and)", "buf_c3.X is on c3_and, expected c3"),
+    ("sky130_fd_sc_hd__buf_2 buf_ci", "sky130_fd_sc_hd__buf_1 buf_ci",
+     "buf_ci is sky130_fd_sc_hd__buf_1, expected sky130_fd_sc_hd__buf_2"),
     ("sky130_fd_sc_hd__maj3_1 and_set0", "sky130_fd_sc_hd__and3_1 and_set0",
      "and_set0 is sky130_fd_sc_hd__and3_1, expected sky130_fd_sc_hd__maj3_1"),
     ("sky130_fd_sc_hd__inv_1 inv_c7 (", "sky130_fd_sc_hd__inv_1 inv_c7_kit (", "inv_c7 is missing"),
@@ -535,7 +558,8 @@ def test_twin_has_the_levels_and_paths_of_the_block():
     # so at xor_s4 the twin follows G0 through inv_c4 where the block follows G1 through and_set4
     path, twin_path = block.critical(), twin.critical()
     assert (len(twin_path), twin_path[0], twin_path[-1]) == (len(path), path[0], path[-1])
-    assert twin_path[:4] == path[:4] and twin_path[-2:] == path[-2:]
+    assert twin_path[:5] == path[:5] and twin_path[-2:] == path[-2:]
+    assert (path[5], twin_path[5]) == ("and_set4", "inv_c4")
 
 
 def test_twin_with_supply_pins_fails_the_structure():
@@ -562,8 +586,8 @@ def test_twin_exchanged_carry_case_differs_from_the_twin_in_one_instance():
     assert case[0].startswith("// deliberate test case")
     changed = [(old, new) for old, new in zip(twin, case[1:]) if old != new]
     assert len(case) == len(twin) + 1
-    assert changed == [("    sky130_fd_sc_hd__a21o_1 gen_c7 (.A1(p_6_3), .A2(c3), .B1(lo), .X(c7));",
-                        "    sky130_fd_sc_hd__a21o_1 gen_c7 (.A1(p_6_3), .A2(c1), .B1(lo), .X(c7));")]
+    assert changed == [("    sky130_fd_sc_hd__and4_1 and_c7 (.A(c3), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));",
+                        "    sky130_fd_sc_hd__and4_1 and_c7 (.A(c1), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));")]
 
 
 @pytest.mark.parametrize("defines, warning", [((), "Choosing typ expression"), (("FUNCTIONAL",), "UNIT_DELAY")])

@@ -8,7 +8,7 @@ from merta import cells, characterise, lef, liberty, spice
 from merta.characterise import CORNERS
 from merta.timing import blocks, crosscheck, logic, power, sta
 from merta.timing.blocks import TimingError
-from merta.timing.report import collect, compared, render, signed, significant
+from merta.timing.report import Result, collect, compared, largest_fanout, render, signed, significant
 
 ROOT = blocks.ROOT
 CASES = ROOT / "tests" / "cases" / "inc8_timing"
@@ -50,7 +50,7 @@ def test_the_case_report_reads_whole():
     assert len(report.instances) == 46
 
 
-@pytest.mark.parametrize("section", ["setup", "area", "annotation", "paths", "power", "end"])
+@pytest.mark.parametrize("section", ["setup", "area", "annotation", "fanout", "paths", "power", "end"])
 def test_a_report_without_a_section_fails(section):
     text = re.sub(rf"^== {section}\n(?:(?!== ).*\n)*", "", case_text(), flags=re.M)
     assert f"== {section}" not in text
@@ -135,8 +135,8 @@ def test_every_output_needs_its_path():
 
 def test_every_instance_needs_its_power():
     report = sta.parse_report(case_text(), "case")
-    del report.instances["gen_c7"]
-    with pytest.raises(TimingError, match="the power report has no gen_c7"):
+    del report.instances["and_c7"]
+    with pytest.raises(TimingError, match="the power report has no and_c7"):
         sta.check_coverage(report, logic.structure(blocks.BLOCKS["12t"]), "case")
 
 
@@ -147,6 +147,59 @@ def test_only_open_pins_may_lack_parasitics():
     report.unannotated = ["tie/HI", "tie/LO"]
     with pytest.raises(TimingError, match="no parasitics on the nets of tie/LO"):
         sta.check_coverage(report, found, "case")
+
+
+def test_every_net_needs_the_loads_of_the_netlist():
+    # c3 feeds gen_c4, gen_c5, and_c6, and_c7, inv_c3 and and_set3
+    report = sta.parse_report(case_text(), "case")
+    found = logic.structure(blocks.BLOCKS["12t"])
+    assert report.fanout["c3"].loads == 6
+    report.fanout["c3"] = sta.Fanout(5, report.fanout["c3"].capacitance)
+    with pytest.raises(TimingError, match="net c3 has 5 loads, and 6 in the netlist"):
+        sta.check_coverage(report, found, "case")
+
+
+def test_every_net_needs_its_fanout():
+    report = sta.parse_report(case_text(), "case")
+    del report.fanout["c3_and"]
+    with pytest.raises(TimingError, match="the fanout has no net c3_and"):
+        sta.check_coverage(report, logic.structure(blocks.BLOCKS["12t"]), "case")
+
+
+def test_a_fanout_of_a_net_outside_the_netlist_fails():
+    report = sta.parse_report(case_text(), "case")
+    report.fanout["p_6_3"] = sta.Fanout(1, 0.002)
+    with pytest.raises(TimingError, match="the fanout lists p_6_3, which the netlist lacks"):
+        sta.check_coverage(report, logic.structure(blocks.BLOCKS["12t"]), "case")
+
+
+def test_largest_fanout_by_hand():
+    # lo holds the 14 constant inputs and is left out. c3 has six loads, A[3] five (inv_a3, and_p_4_3, gen_c4,
+    # and_c6, xor_s3), and ci, A[0], A[1], A[4] and A[5] four each, of which the table keeps the four of the
+    # largest capacitance
+    report = sta.parse_report(case_text(), "case")
+    results = {name: {corner.name: Result(report, None, None) for corner in CORNERS} for name in blocks.BLOCKS}
+    constants, rows = largest_fanout(results)
+    assert constants == ["lo"] and report.fanout["lo"].loads == 14
+    assert len(rows) == 6
+    assert rows[:2] == [("c3", 6, "buf_c3 (BUF_X2)"), ("A[3]", 5, "input port")]
+    assert {loads for _, loads, _ in rows[2:]} == {4}
+    capacitance = {net: report.fanout[net].capacitance for net in ("ci", "A[0]", "A[1]", "A[4]", "A[5]")}
+    kept = [capacitance[net] for net, _, _ in rows[2:]]
+    dropped, = set(capacitance) - {net for net, _, _ in rows}
+    assert kept == sorted(kept, reverse=True) and capacitance[dropped] <= min(kept)
+
+
+def test_fanout_lines_must_read():
+    lines = [(1, "c3 6 0.01735"), (2, "ci 4 0.0103")]
+    assert sta.read_fanout(lines, "case") == {"c3": sta.Fanout(6, pytest.approx(0.01735)),
+                                              "ci": sta.Fanout(4, pytest.approx(0.0103))}
+    for garbled, complaint in [((3, "c4 six 0.01"), "cannot read fanout line"), ((3, "c4 2"), "cannot read fanout line"),
+                               ((3, "c4 2 lots"), "is not a number"), ((3, "ci 4 0.01"), "net ci is given twice")]:
+        with pytest.raises(TimingError, match=complaint):
+            sta.read_fanout(lines + [garbled], "case")
+    with pytest.raises(TimingError, match="lists no net"):
+        sta.read_fanout([], "case")
 
 
 # OpenSTA runs
@@ -183,7 +236,7 @@ def test_a_net_without_parasitics_fails(tmp_path, monkeypatch):
     chosen = blocks.BLOCKS["12t"]
     (tmp_path / "cut.spef").write_text(spef_without(chosen.spef.read_text(), "c3"))
     monkeypatch.setitem(blocks.BLOCKS, "12t", dataclasses.replace(chosen, spef=tmp_path / "cut.spef"))
-    with pytest.raises(TimingError, match="no parasitics on the nets of gen_c3/X"):
+    with pytest.raises(TimingError, match="no parasitics on the nets of buf_c3/X"):
         sta.run_sta("12t", "tt", tmp_path)
     assert not (tmp_path / "inc8_12t.tt.rpt").exists()
 
@@ -316,9 +369,9 @@ def test_static_power_of_one_state_by_hand():
     single = power.static_power(chosen, library, (found, [results[0]]))
     assert single.mean_w == pytest.approx(by_hand)
     assert single.unstated == ("TIE",)
-    # with every input at 0 each AND2 sees A = B = C = 0 and each carry cell G1 = P1 = 0
+    # with every input at 0 the AND2 of p_4_3 sees A = B = C = 0
     maj3 = library.library.cells["MAJ3_X1"].leakage
-    assert states["and_p_2_1"] == (0, 0, 0)
+    assert states["and_p_4_3"] == (0, 0, 0)
     assert [entry.value for entry in maj3 if entry.when == "!A&!B&!C"] == [pytest.approx(
         library.leakage_nw("MAJ3_X1", ("A", "B", "C"), (0, 0, 0)))]
 

@@ -32,8 +32,9 @@ def test_reads_the_block():
     assert module.ports == ("A", "CI", "S", "CO")
     assert module.inputs == tuple(f"A[{bit}]" for bit in range(7, -1, -1)) + ("CI",)
     assert module.outputs == tuple(f"S[{bit}]" for bit in range(7, -1, -1)) + ("CO",)
-    gen_c3 = next(instance for instance in module.instances if instance.name == "gen_c3")
-    assert (gen_c3.cell, gen_c3.pins) == ("GEN2_X1", (("G1", "lo"), ("P1", "p_2_1"), ("G0", "c1"), ("X", "c3")))
+    and_c7 = next(instance for instance in module.instances if instance.name == "and_c7")
+    assert (and_c7.cell, and_c7.pins) == ("AND4_X1", (("A", "c3"), ("B", "p_4_3"), ("C", "A[5]"), ("D", "A[6]"),
+                                                     ("X", "c7")))
     tie = next(instance for instance in module.instances if instance.cell == "TIE")
     assert tie.net("HI") is None and tie.net("LO") == "lo"
 
@@ -171,7 +172,7 @@ def test_missing_kit_library_fails():
 
 @pytest.mark.parametrize("old, new, message", [
     ("MAJ3_X1 and_set0", "XOR2_X1 and_set0", "XOR2_X1 of and_set0 has no model"),
-    (".C(lo), .X(p_2_1)", ".D(lo), .X(p_2_1)", "MAJ3_X1 has no pin D"),
+    (".C(lo), .X(p_4_3)", ".D(lo), .X(p_4_3)", "MAJ3_X1 has no pin D"),
     (".G0(c1), .X(c2)", ".G0(c1_typo), .X(c2)", "net c1_typo at gen_c2.G0 is not declared"),
     (".G0(c1), .X(c2)", ".G0(), .X(c2)", "input G0 of gen_c2 is open"),
     (".G0(c1), .X(c2)", ".X(c2)", "input G0 of gen_c2 is open"),
@@ -188,9 +189,9 @@ def test_broken_structure_fails(old, new, message):
 
 
 def test_longer_loop_is_named():
-    # c1 from c3 and c3 from c1
-    module = block_with(".P1(A[0]), .G0(CI), .X(c1)", ".P1(A[0]), .G0(c3), .X(c1)")
-    with pytest.raises(netlist.NetlistError, match="loop through gen_c1 -> gen_c3 -> gen_c1"):
+    # c3 from c4 through buf_c3, and c4 from c3
+    module = block_with(".A(ci), .B(A[0])", ".A(c4), .B(A[0])")
+    with pytest.raises(netlist.NetlistError, match="loop through and_c3 -> gen_c4 -> buf_c3 -> and_c3"):
         netlist.Structure(module, models())
 
 

@@ -6,12 +6,13 @@ from merta.characterise import CORNERS, RESOLVED_W
 from merta.report import ReportError, table, tree_name as commit_name
 from merta.timing.blocks import (ACTIVITY, BLOCKS, DENSITY_PER_NS, FOLDER, FREQUENCY_MHZ, INPUT_SLEW_NS,
                                  LOAD_INVERTERS, ROOT, TimingError, report_path)
-from merta.timing.logic import block_states
+from merta.timing.logic import block_states, structure
 from merta.timing.power import Static, read_library, static_power
 from merta.timing.sta import StaReport, check_coverage, read_report, relative
 
 REPORT = ROOT / "reports" / "inc8.md"
 COMMAND = "make inc8-report"
+FANOUT_ROWS = 6
 
 
 @dataclass(frozen=True)
@@ -95,6 +96,56 @@ def paths_table(results):
             rows.append([chosen.title, corner_name, f"{worst.arrival:.3f}",
                          " → ".join([worst.start, *worst.cells, worst.end]), edges])
     return table(["block", "corner", "delay (ns)", "path", "edges"], rows)
+
+
+def constant_nets(block, found):
+    return {net for net, driver in found.driver.items()
+            if driver is not None and found.instances[driver[0]].cell in block.ties}
+
+
+def driver_text(found, net):
+    driver = found.driver[net]
+    if driver is None:
+        return "input port"
+    return f"{driver[0]} ({found.instances[driver[0]].cell})"
+
+
+def largest_fanout(results):
+    """(constant nets, [(net, loads, driver)]) of the nets of the most loads in merta_hd, constants left out."""
+    chosen = BLOCKS["hd"]
+    found = structure(chosen)
+    constants = constant_nets(chosen, found)
+    fanout = results["hd"]["tt"].report.fanout
+    for name in BLOCKS:
+        for corner_name in ("tt", "ss"):
+            other = results[name][corner_name].report.fanout
+            differing = sorted(net for net in fanout if net not in other or other[net].loads != fanout[net].loads)
+            if differing:
+                raise TimingError(f"{BLOCKS[name].title} at {corner_name} gives other loads of {differing[0]} "
+                                  "than merta_hd")
+    nets = sorted((net for net in fanout if net not in constants),
+                  key=lambda net: (-fanout[net].loads, -fanout[net].capacitance, net))
+    return sorted(constants), [(net, fanout[net].loads, driver_text(found, net)) for net in nets[:FANOUT_ROWS]]
+
+
+def fanout_table(results):
+    _, nets = largest_fanout(results)
+    rows = []
+    for net, loads, driver in nets:
+        rows.append([net, str(loads), driver] +
+                    [f"{1000 * results[name]['tt'].report.fanout[net].capacitance:.1f}" for name in BLOCKS])
+    return table(["net", "loads", "driver in inc8", *(f"{BLOCKS[name].title} (fF)" for name in BLOCKS)], rows)
+
+
+def fanout_text(results):
+    constants, rows = largest_fanout(results)
+    buffered = [net for net, _, driver in rows if driver.endswith("(BUF_X2)")]
+    text = (f"The table lists the {len(rows)} nets of the most loads, leaving out the tie's constant "
+            f"{'net' if len(constants) == 1 else 'nets'} {' and '.join(constants)}. The capacitance is that of "
+            "OpenSTA at tt, the input pins of the loads and the routed wire.")
+    if buffered:
+        text += f" BUF_X2 (buf_2 in the kit twin) drives {' and '.join(buffered)}."
+    return text
 
 
 def conditions_table(results):
@@ -204,6 +255,12 @@ def render(results, tree):
         "## Worst paths",
         "",
         *paths_table(results),
+        "",
+        "## Fan-out",
+        "",
+        *fanout_table(results),
+        "",
+        fanout_text(results),
         "",
         "## Conditions",
         "",

@@ -13,7 +13,7 @@ from merta.timing.power import read_library
 OPENROAD = os.environ.get("OPENROAD", "openroad")
 STA_SCRIPT = ROOT / "block" / "sta.tcl"
 
-SECTIONS = ("setup", "area", "annotation", "paths", "power", "end")
+SECTIONS = ("setup", "area", "annotation", "fanout", "paths", "power", "end")
 
 
 # OpenSTA runs
@@ -163,11 +163,18 @@ class Area:
         return (self.core[2] - self.core[0]) * (self.core[3] - self.core[1])
 
 
+@dataclass(frozen=True)
+class Fanout:
+    loads: int
+    capacitance: float
+
+
 @dataclass
 class StaReport:
     setup: dict
     area: Area
     unannotated: list
+    fanout: dict
     paths: list
     power: Power
     instances: dict
@@ -284,6 +291,23 @@ def read_annotation(lines, source):
     return found["unannotated"][1]
 
 
+def read_fanout(lines, source):
+    """{net: Fanout} of every signal net, with its loads and its capacitance in pF."""
+    found = {}
+    for number, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3 or not words[1].isdigit():
+            raise TimingError(f"{source}:{number}: cannot read fanout line {line!r}")
+        if words[0] in found:
+            raise TimingError(f"{source}:{number}: net {words[0]} is given twice")
+        found[words[0]] = Fanout(int(words[1]), number_of(words[2], source, number))
+    if not found:
+        raise TimingError(f"{source}: the fanout section lists no net")
+    return found
+
+
 POINT = re.compile(r"^(?P<numbers>(?:\s*-?\d+(?:\.\d+)?)+)\s+(?P<edge>[v^])\s+(?P<what>\S.*?)\s*$")
 DESCRIPTION = re.compile(r"^(?P<pin>\S+) \((?P<cell>[^)]+)\)$")
 SUMMARY = re.compile(r"^\s*(-?\d+(?:\.\d+)?)(?:\s+(-?\d+(?:\.\d+)?))?\s+(data arrival time|data required time|"
@@ -395,13 +419,21 @@ def parse_report(text, source="report"):
     setup = read_setup(found["setup"], source)
     area = read_area(found["area"], source)
     unannotated = read_annotation(found["annotation"], source)
+    fanout = read_fanout(found["fanout"], source)
     paths = read_paths(found["paths"], source)
     power, instances = read_power(found["power"], source)
-    return StaReport(setup, area, unannotated, paths, power, instances)
+    return StaReport(setup, area, unannotated, fanout, paths, power, instances)
+
+
+def netlist_loads(found):
+    """{net: loads} of every connected net of the netlist, an output port counting as one load."""
+    nets = set(found.driver) | set(found.loads)
+    return {net: len(found.loads.get(net, ())) + (net in found.module.outputs) for net in nets}
 
 
 def check_coverage(report, found, source):
-    """Every output has its path, every logic instance is placed, and only open pins lack parasitics."""
+    """Every output has its path, every logic instance is placed, every net has the netlist's loads, and only
+    open pins lack parasitics."""
     ends = {path.end for path in report.paths}
     missing = [bit for bit in found.module.outputs if bit not in ends]
     if missing:
@@ -409,6 +441,16 @@ def check_coverage(report, found, source):
     if report.area.cells["logic"][0] != len(found.instances):
         raise TimingError(f"{source}: {report.area.cells['logic'][0]} logic cells placed, "
                           f"and the netlist has {len(found.instances)}")
+    wanted = netlist_loads(found)
+    unknown = sorted(net for net in report.fanout if net not in wanted)
+    if unknown:
+        raise TimingError(f"{source}: the fanout lists {', '.join(unknown)}, which the netlist lacks")
+    for net in sorted(wanted):
+        if net not in report.fanout:
+            raise TimingError(f"{source}: the fanout has no net {net}")
+        if report.fanout[net].loads != wanted[net]:
+            raise TimingError(f"{source}: net {net} has {report.fanout[net].loads} loads, and {wanted[net]} "
+                              "in the netlist")
     open_pins = {f"{name}/{pin}" for name, instance in found.instances.items() for pin, net in instance.pins
                  if net is None}
     stray = [pin for pin in report.unannotated if pin not in open_pins]

@@ -1,7 +1,7 @@
-// deliberate test case: block/inc8_kit.v with the carry input A2 of gen_c7 (G0 of GEN2_X1) taken from c1 instead of c3
+// deliberate test case: block/inc8_kit.v with the carry input A of and_c7 taken from c1 instead of c3
 // inc8 built from sky130_fd_sc_hd cells, instance for instance, for comparison with the merta blocks.
-// INV_X1, MAJ3_X1 and TIE become inv_1, maj3_1 and conb_1 with the same pins. GEN2_X1 becomes a21o_1,
-// X = (A1 & A2) | B1, with P1 on A1, G0 on A2 and G1 on B1.
+// INV_X1, BUF_X2, MAJ3_X1, AND4_X1 and TIE become inv_1, buf_2, maj3_1, and4_1 and conb_1 with the same pins.
+// GEN2_X1 becomes a21o_1, X = (A1 & A2) | B1, with P1 on A1, G0 on A2 and G1 on B1.
 
 module inc8_kit (
     A,
@@ -15,30 +15,29 @@ module inc8_kit (
     output [7:0] S;
     output       CO;
 
-    wire lo;
-    wire p_2_1, p_4_3, p_6_5, p_5_3, p_6_3;
-    wire c1, c2, c3, c4, c5, c6, c7;
+    wire lo, ci;
+    wire p_4_3;
+    wire c1, c2, c3_and, c3, c4, c5, c6, c7;
     wire a0_n, a1_n, a2_n, a3_n, a4_n, a5_n, a6_n, a7_n;
     wire ci_n, c1_n, c2_n, c3_n, c4_n, c5_n, c6_n, c7_n;
     wire set0, set1, set2, set3, set4, set5, set6, set7;
 
     sky130_fd_sc_hd__conb_1 tie (.HI(), .LO(lo));
 
-    // group propagates
-    sky130_fd_sc_hd__maj3_1 and_p_2_1 (.A(A[2]), .B(A[1]), .C(lo), .X(p_2_1));
+    sky130_fd_sc_hd__buf_2 buf_ci (.A(CI), .X(ci));
+
+    // group propagate
     sky130_fd_sc_hd__maj3_1 and_p_4_3 (.A(A[4]), .B(A[3]), .C(lo), .X(p_4_3));
-    sky130_fd_sc_hd__maj3_1 and_p_6_5 (.A(A[6]), .B(A[5]), .C(lo), .X(p_6_5));
-    sky130_fd_sc_hd__maj3_1 and_p_5_3 (.A(A[5]), .B(p_4_3), .C(lo), .X(p_5_3));
-    sky130_fd_sc_hd__maj3_1 and_p_6_3 (.A(p_6_5), .B(p_4_3), .C(lo), .X(p_6_3));
 
     // carries
-    sky130_fd_sc_hd__a21o_1 gen_c1 (.A1(A[0]), .A2(CI), .B1(lo), .X(c1));
+    sky130_fd_sc_hd__a21o_1 gen_c1 (.A1(A[0]), .A2(ci), .B1(lo), .X(c1));
     sky130_fd_sc_hd__a21o_1 gen_c2 (.A1(A[1]), .A2(c1), .B1(lo), .X(c2));
-    sky130_fd_sc_hd__a21o_1 gen_c3 (.A1(p_2_1), .A2(c1), .B1(lo), .X(c3));
+    sky130_fd_sc_hd__and4_1 and_c3 (.A(ci), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
+    sky130_fd_sc_hd__buf_2 buf_c3 (.A(c3_and), .X(c3));
     sky130_fd_sc_hd__a21o_1 gen_c4 (.A1(A[3]), .A2(c3), .B1(lo), .X(c4));
     sky130_fd_sc_hd__a21o_1 gen_c5 (.A1(p_4_3), .A2(c3), .B1(lo), .X(c5));
-    sky130_fd_sc_hd__a21o_1 gen_c6 (.A1(p_5_3), .A2(c3), .B1(lo), .X(c6));
-    sky130_fd_sc_hd__a21o_1 gen_c7 (.A1(p_6_3), .A2(c1), .B1(lo), .X(c7));
+    sky130_fd_sc_hd__and4_1 and_c6 (.A(c3), .B(A[3]), .C(A[4]), .D(A[5]), .X(c6));
+    sky130_fd_sc_hd__and4_1 and_c7 (.A(c1), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));
     sky130_fd_sc_hd__a21o_1 gen_co (.A1(A[7]), .A2(c7), .B1(lo), .X(CO));
 
     // sums: S[i] = A[i] xor c[i] = (A[i] & !c[i]) | (!A[i] & c[i])
@@ -51,7 +50,7 @@ module inc8_kit (
     sky130_fd_sc_hd__inv_1 inv_a6 (.A(A[6]), .Y(a6_n));
     sky130_fd_sc_hd__inv_1 inv_a7 (.A(A[7]), .Y(a7_n));
 
-    sky130_fd_sc_hd__inv_1 inv_ci (.A(CI), .Y(ci_n));
+    sky130_fd_sc_hd__inv_1 inv_ci (.A(ci), .Y(ci_n));
     sky130_fd_sc_hd__inv_1 inv_c1 (.A(c1), .Y(c1_n));
     sky130_fd_sc_hd__inv_1 inv_c2 (.A(c2), .Y(c2_n));
     sky130_fd_sc_hd__inv_1 inv_c3 (.A(c3), .Y(c3_n));
@@ -60,7 +59,7 @@ module inc8_kit (
     sky130_fd_sc_hd__inv_1 inv_c6 (.A(c6), .Y(c6_n));
     sky130_fd_sc_hd__inv_1 inv_c7 (.A(c7), .Y(c7_n));
 
-    sky130_fd_sc_hd__maj3_1 and_set0 (.A(a0_n), .B(CI), .C(lo), .X(set0));
+    sky130_fd_sc_hd__maj3_1 and_set0 (.A(a0_n), .B(ci), .C(lo), .X(set0));
     sky130_fd_sc_hd__maj3_1 and_set1 (.A(a1_n), .B(c1), .C(lo), .X(set1));
     sky130_fd_sc_hd__maj3_1 and_set2 (.A(a2_n), .B(c2), .C(lo), .X(set2));
     sky130_fd_sc_hd__maj3_1 and_set3 (.A(a3_n), .B(c3), .C(lo), .X(set3));
