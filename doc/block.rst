@@ -37,18 +37,17 @@ The carries come from a Sklansky prefix tree over nine positions, CI and
 A[0] to A[7]. With no second operand every bit generate is 0 and every bit
 propagate is A[i], so the carry c\ :sub:`i` into bit i is the AND of CI and
 A[i−1:0]. A node of the tree that takes four signals is one AND4_X1, which
-gives c3 = ci·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
+gives c3 = CI·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
 c7 = c3·p_4_3·A[5]·A[6]. Every other carry is GEN2_X1 with G1 on TIE LO, P1
 on the propagate of the upper group and G0 on the carry of the lower one. The
 one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
 c5 and c7.
 
-Two BUF_X2 drive the nets of the most loads. buf_ci takes the port CI onto
-the net ci, which feeds c1, c3, ¬CI and set0, and buf_c3 takes the output
-of and_c3 (c3_and) to the six loads of c3. The path from CI to CO holds
-three logic cells (and_c3, and_c7 and gen_co) and the two buffers, where a
-tree of two-input nodes needs ⌈log2 9⌉ = 4 logic cells and a ripple chain
-needs 8.
+c3 feeds six cells, more than any other net that a cell drives, so and_c3
+drives the net c3_and and BUF_X2 buf_c3 takes it to the six loads of c3.
+The path to CO holds three logic cells (and_c3, and_c7 and gen_co) and
+buf_c3, where a tree of two-input nodes needs ⌈log2 9⌉ = 4 logic cells and
+a ripple chain needs 8.
 
 The table gives the cell of each carry with its inputs, P1 and G0 for a
 GEN2_X1, and the level of the cell that drives the carry.
@@ -63,44 +62,44 @@ GEN2_X1, and the level of the cell that drives the carry.
      - Level
    * - c1
      - GEN2_X1 gen_c1
-     - A[0], ci
+     - A[0], CI
      -
-     - 2
+     - 1
    * - c2
      - GEN2_X1 gen_c2
      - A[1], c1
      -
-     - 3
+     - 2
    * - c3
      - AND4_X1 and_c3
-     - ci, A[0], A[1], A[2]
+     - CI, A[0], A[1], A[2]
      - buf_c3
-     - 3
+     - 2
    * - c4
      - GEN2_X1 gen_c4
      - A[3], c3
      -
-     - 4
+     - 3
    * - c5
      - GEN2_X1 gen_c5
      - p_4_3, c3
      -
-     - 4
+     - 3
    * - c6
      - AND4_X1 and_c6
      - c3, A[3], A[4], A[5]
      -
-     - 4
+     - 3
    * - c7
      - AND4_X1 and_c7
      - c3, p_4_3, A[5], A[6]
      -
-     - 4
+     - 3
    * - CO
      - GEN2_X1 gen_co
      - A[7], c7
      -
-     - 5
+     - 4
 
 Each AND2 is MAJ3_X1 with its C input on LO. The nFET of C then stays off and
 leaves Rt(δ/(Ā + B̄)), whose window is every k above δ, where a constant on A
@@ -142,38 +141,30 @@ other cell. The last row counts the cells of each type.
      - 1
      - 1
    * - 1
-     -
      - 1
      -
-     - 8
+     - 1
+     - 9
      - 1
      -
-     - 10
+     - 12
    * - 2
-     - 1
      -
      - 1
      - 1
-     - 1
-     -
-     - 4
-   * - 3
-     -
      - 1
      - 2
-     - 1
-     - 1
      -
      - 5
+   * - 3
+     - 2
+     -
+     - 4
+     - 2
+     - 2
+     -
+     - 10
    * - 4
-     - 2
-     -
-     - 3
-     - 2
-     - 2
-     -
-     - 9
-   * - 5
      -
      -
      - 3
@@ -181,7 +172,7 @@ other cell. The last row counts the cells of each type.
      - 4
      -
      - 11
-   * - 6
+   * - 5
      -
      -
      - 4
@@ -191,12 +182,12 @@ other cell. The last row counts the cells of each type.
      - 4
    * - all
      - 3
-     - 2
+     - 1
      - 13
      - 16
      - 9
      - 1
-     - 44
+     - 43
 
 Longest paths
 -------------
@@ -213,33 +204,33 @@ not delays, and a buffer counts as a cell.
      - From
    * - S[0]
      - 3
-     - A[0], CI
+     - A[0]
    * - S[1]
-     - 4
-     - CI
+     - 3
+     - A[1:0], CI
    * - S[2]
-     - 5
-     - CI
+     - 4
+     - A[0], CI
    * - S[3]
-     - 5
-     - CI
+     - 4
+     - A[2:0], CI
    * - S[4]
-     - 6
-     - CI
-   * - S[5]
-     - 6
-     - CI
-   * - S[6]
-     - 6
-     - CI
-   * - S[7]
-     - 6
-     - CI
-   * - CO
      - 5
-     - CI
+     - A[2:0], CI
+   * - S[5]
+     - 5
+     - A[2:0], CI
+   * - S[6]
+     - 5
+     - A[2:0], CI
+   * - S[7]
+     - 5
+     - A[2:0], CI
+   * - CO
+     - 4
+     - A[2:0], CI
 
-The longest path of the block runs through 6 cells: CI → buf_ci → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4].
+The longest path of the block runs through 5 cells: A[0] → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4].
 
 The tables in this section and the previous one are printed by
 ``python3 -m merta.netlist block/inc8.v``, which reads the netlist against the
@@ -299,6 +290,18 @@ no supply pins.
      - 15
      - 15
      - 6
+   * - AND4_X1
+     - and4_1
+     - A → A, B → B, C → C, D → D, X → X
+     - 10
+     - 10
+     - 7
+   * - BUF_X2
+     - buf_2
+     - A → A, X → X
+     - 7
+     - 7
+     - 4
    * - TIE
      - conb_1
      - HI → HI, LO → LO
@@ -307,10 +310,10 @@ no supply pins.
      - 3
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
-4.08 µm in merta12t rows. The 46 cells of the twin take 251 unithd sites,
-against 434 for inc8 in merta_hd, because the long channels of the ratio
-cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 3 wider than
-maj3_1.
+4.08 µm in merta12t rows. The 43 cells of the twin take 226 unithd sites,
+against 382 for inc8 in merta_hd, because the long channels of the ratio
+cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 and AND4_X1 3
+wider than maj3_1 and and4_1. BUF_X2 takes 7 sites, and buf_2 takes 4.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
 on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, so

@@ -175,7 +175,7 @@ def test_a_fanout_of_a_net_outside_the_netlist_fails():
 
 def test_largest_fanout_by_hand():
     # lo holds the 14 constant inputs and is left out. c3 has six loads, A[3] five (inv_a3, and_p_4_3, gen_c4,
-    # and_c6, xor_s3), and ci, A[0], A[1], A[4] and A[5] four each, of which the table keeps the four of the
+    # and_c6, xor_s3), and CI, A[0], A[1], A[4] and A[5] four each, of which the table keeps the four of the
     # largest capacitance
     report = sta.parse_report(case_text(), "case")
     results = {name: {corner.name: Result(report, None, None) for corner in CORNERS} for name in blocks.BLOCKS}
@@ -184,7 +184,7 @@ def test_largest_fanout_by_hand():
     assert len(rows) == 6
     assert rows[:2] == [("c3", 6, "buf_c3 (BUF_X2)"), ("A[3]", 5, "input port")]
     assert {loads for _, loads, _ in rows[2:]} == {4}
-    capacitance = {net: report.fanout[net].capacitance for net in ("ci", "A[0]", "A[1]", "A[4]", "A[5]")}
+    capacitance = {net: report.fanout[net].capacitance for net in ("CI", "A[0]", "A[1]", "A[4]", "A[5]")}
     kept = [capacitance[net] for net, _, _ in rows[2:]]
     dropped, = set(capacitance) - {net for net, _, _ in rows}
     assert kept == sorted(kept, reverse=True) and capacitance[dropped] <= min(kept)
