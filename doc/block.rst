@@ -44,7 +44,8 @@ one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
 c5 and c7.
 
 c3 feeds six cells, more than any other net that a cell drives, so and_c3
-drives the net c3_and and BUF_X2 buf_c3 takes it to the six loads of c3.
+drives the net c3_and and BUF_X2 buf_c3 takes it to the six loads of c3
+(see Buffers for the choice).
 The path to CO holds three logic cells (and_c3, and_c7 and gen_co) and
 buf_c3, where a tree of two-input nodes needs ⌈log2 9⌉ = 4 logic cells and
 a ripple chain needs 8.
@@ -236,6 +237,75 @@ The tables in this section and the previous one are printed by
 ``python3 -m merta.netlist block/inc8.v``, which reads the netlist against the
 models in verilog/hd, and tests/test_inc8.py holds this page against the
 netlist.
+
+Buffers
+-------
+
+The place of BUF_X2 comes from the timing run. The timing report (inc8 in
+merta_hd, merta_12t and the kit, section Fan-out) lists the nets of the
+most loads in the routed blocks, the tie's constant net left out. c3 has
+six loads, and every other net that a cell drives has three or fewer. The
+nets of four and five loads are inputs of the block (A[3] has five, and CI
+has four, as A[0], A[1], A[4] and A[5] do). The constraints drive an input
+with a fixed transition whatever its load, so a buffer on one adds its own
+delay and relieves no driver that the timing sees.
+
+Four versions of the netlist were placed, routed and timed by
+block/flow.tcl and block/sta.tcl with the inputs of ``make block`` and
+``make timing``, on the sources of commit f7e2568 with the buffers of
+block/inc8.v and block/inc8_kit.v changed. The version with c3 alone is the
+netlist as it stands, and c7 of the last version feeds three cells on the
+paths to S[7] and CO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffered nets
+     - merta_hd tt (ns)
+     - merta_hd ss (ns)
+     - merta_12t tt (ns)
+     - merta_12t ss (ns)
+     - kit twin tt (ns)
+     - kit twin ss (ns)
+   * - CI and c3
+     - 1.889
+     - 2.930
+     - 1.920
+     - 2.879
+     - 1.165
+     - 1.566
+   * - c3
+     - 1.752
+     - 2.671
+     - 1.810
+     - 2.765
+     - 1.119
+     - 1.512
+   * - none
+     - 1.746
+     - 2.645
+     - 1.791
+     - 2.765
+     - 1.112
+     - 1.506
+   * - c3 and c7
+     - 1.747
+     - 2.654
+     - 1.788
+     - 2.740
+     - 1.206
+     - 1.634
+
+In the netlist as it stands the worst paths start at CI or at an input bit
+and run through gen_c1 and gen_c2, through and_p_4_3 and gen_c5, or
+through and_p_4_3 and and_c7, none of them through c3. A buffer on CI adds
+0.05 to 0.26 ns to the worst delay in every block and corner, so CI is left
+unbuffered. buf_c3 keeps the worst delay within 0.03 ns of the
+netlist without buffers, and in merta_12t at tt it brings S[3], S[4] and
+S[5] in 0.06 to 0.07 ns sooner (1.193, 1.659 and 1.628 ns against 1.249,
+1.714 and 1.698 ns). A second buffer on c7 gains less than 0.03 ns in the
+merta blocks and costs the kit twin 0.09 ns at tt and 0.12 ns at ss, so
+BUF_X2 drives c3 alone.
 
 Gate-level check
 ----------------
@@ -470,8 +540,8 @@ placement are filled with the fill cell.
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
 half the core so that each supply has two straps on each layer. In the
-merta_hd block the met4 straps lie at 8.89 and 27.89 µm (VGND) and 18.39
-and 37.39 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
+merta_hd block the met4 straps lie at 8.64 and 26.64 µm (VGND) and 17.64
+and 35.64 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
 18.19 and 35.19 µm (VPWR).
 
 Parasitics
@@ -489,16 +559,16 @@ written under other names first and renamed together at the end, so a
 failed run leaves none of them. A rules file that OpenROAD cannot read
 makes it crash, which fails the run.
 
-The rules were chosen by extracting the routed merta_hd block with each
-file at hand and comparing the total capacitance of its 55 signal nets with
-a hand estimate. The estimate is the routed length on each layer, summed
+The rules were chosen on the merta_hd block of the netlist before AND4_X1
+and BUF_X2, by extracting the routed block with each file at hand and
+comparing the total capacitance of its 55 signal nets with a hand estimate. The estimate is the routed length on each layer, summed
 from the DEF (met1 404.1 µm, met2 390.3 µm, met3 197.9 µm), times the
 capacitance per µm that the sky130hd platform's setRC.tcl gives from its
 correlation on several designs (0.172, 0.136 and 0.215 fF/µm). The table
 gives the totals for the block with the resized ratio cells, each
 extracted from its routed database by extract_parasitics in its own
-OpenROAD run. The run with the Calibre rules gives the flow's SPEF again,
-apart from its date line.
+OpenROAD run. The run with the Calibre rules gave the flow's SPEF of that
+block again, apart from its date line.
 
 .. list-table::
    :header-rows: 1
@@ -543,66 +613,65 @@ Results
      - merta_12t
      - kit twin
    * - die (µm)
-     - 47.39 × 47.39
-     - 56.24 × 56.24
-     - 37.955 × 37.955
+     - 44.955 × 44.955
+     - 53.26 × 53.26
+     - 36.425 × 36.425
    * - core (µm)
-     - 39.1 × 35.36 at (4.14, 5.44)
-     - 47.84 × 44.88 at (4.14, 4.08)
-     - 29.44 × 27.2 at (4.14, 5.44)
+     - 36.8 × 35.36 at (4.14, 5.44)
+     - 45.08 × 44.88 at (4.14, 4.08)
+     - 28.06 × 24.48 at (4.14, 5.44)
    * - rows
-     - 13 of 85 unithd sites each
-     - 11 of 104 merta12t sites each
-     - 10 of 64 unithd sites each
+     - 13 of 80 unithd sites each
+     - 11 of 98 merta12t sites each
+     - 9 of 61 unithd sites each
    * - logic cells
-     - 46, 434 sites, 543.0 µm²
-     - 46, 434 sites, 814.5 µm²
-     - 46, 251 sites, 314.1 µm²
+     - 43, 382 sites, 478.0 µm²
+     - 43, 382 sites, 716.9 µm²
+     - 43, 226 sites, 282.8 µm²
    * - utilisation of the core
-     - 39.3 %
-     - 37.9 %
-     - 39.2 %
+     - 36.7 %
+     - 35.4 %
+     - 41.2 %
    * - taps (at row ends)
      - 41 (26)
      - 41 (22)
-     - 32 (20)
+     - 23 (18)
    * - fill cells
-     - 630
-     - 669
-     - 357
-   * - wire length (µm)
-     - 992 (met1 404, met2 390, met3 197)
-     - 1169 (met1 539, met2 630)
-     - 806 (met1 360, met2 438, met3 7)
-   * - vias
-     - 314
+     - 617
+     - 655
      - 300
-     - 295
+   * - wire length (µm)
+     - 966 (met1 395, met2 570)
+     - 1137 (met1 505, met2 631)
+     - 710 (met1 296, met2 200, met3 213)
+   * - vias
+     - 293
+     - 279
+     - 273
    * - router violations
-     - 0, in the third iteration
      - 0, in the fourth iteration
-     - 0, in the third iteration
+     - 0, in the fourth iteration
+     - 0, in the second iteration
    * - met4, met5 strap pitch (µm)
-     - 19, 17
-     - 23, 22
-     - 14, 13
+     - 18, 17
+     - 22, 22
+     - 14, 12
    * - SPEF total capacitance (fF)
-     - 152.2
-     - 159.6
-     - 133.2
+     - 142.2
+     - 159.4
+     - 116.3
 
 These figures were printed by OpenROAD 26Q2 in the flow logs
 (build/block/inc8.flow.log, build/block/12t/inc8.flow.log and
 build/block/kit/inc8_kit.flow.log) during ``make block`` on block/inc8.v
-and block/inc8_kit.v, or summed from the routed DEF and the SPEF. The
-utilisation is that of the rows, which OpenROAD rounds up from the 35 %
-target. tests/test_block_flow.py sums the wire length and the via count of
+and block/inc8_kit.v at commit e06cfec, or summed from the routed DEF and
+the SPEF. The utilisation is that of the rows, which OpenROAD rounds up
+from the 35 % target. tests/test_block_flow.py sums the wire length and the via count of
 each block from its DEF and compares them with the log, and computes the
 utilisation from the DEF's rows and the cell sizes of the LEF. The three
 DEF files are the same from run to run. A second run of block/flow.tcl on
-each block, with the environment that mk/block.mk sets, wrote DEF files
-identical byte for byte to the first and SPEF files that differ only in
-their date line. Before the ratio cells were resized, ``make block`` took 45
+each block, with the same inputs, wrote DEF files identical byte for byte
+to the first and SPEF files that differ only in their date line. Before the ratio cells were resized, ``make block`` took 45
 CPU seconds from an empty build folder for all three blocks with their
 parasitics and GDS, the cells' GDS included.
 
@@ -625,9 +694,77 @@ Sign-off
 ~~~~~~~~
 
 signoff's routed check reads the ODB and GDS of the merta_hd and the
-merta_12t block. In full runs of ``signoff run`` (signoff 1.6c) on both
-configurations with the resized ratio cells, every drawn row cell was found
-in the block as it is drawn, Magic and the kit's KLayout deck found no DRC
-violation, and LVS matched all 228 devices of the merta_hd block. The
-merta_12t block passed the same items. GEN3_X1, AND4_X1 and BUF_X2 fail
-the check until they are drawn and the netlist uses them.
+merta_12t block. In runs of the routed item alone
+(``signoff run CONFIG --only routed``, signoff 1.6c) on both configurations,
+on the blocks that ``make block`` built at commit e06cfec, every drawn row
+cell, AND4_X1 and BUF_X2 among them, was found in the block as it is
+drawn, Magic and the kit's KLayout deck found no DRC violation, and LVS
+matched all 191 devices of the merta_hd block. The merta_12t block passed
+the same items. GEN3_X1 fails the check until it is drawn and the netlist
+uses it.
+
+Timing against the netlist before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the worst paths of the timing report of commit 0a09896,
+made on the netlist with five group propagates and eight GEN2_X1 carries,
+with those of the run of ``make timing`` at commit e06cfec on the netlist of
+AND4_X1 and buf_c3. Each delay is the latest arrival at an output, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Corner
+     - Before
+     - Path before
+     - Now
+     - Path now
+   * - merta_hd
+     - tt
+     - 2.368
+     - CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]
+     - 1.752
+     - A[0] → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
+   * - merta_hd
+     - ss
+     - 3.265
+     - CI → gen_c1 → gen_c3 → gen_c6 → and_set6 → xor_s6 → S[6]
+     - 2.671
+     - A[3] → and_p_4_3 → gen_c5 → and_set5 → xor_s5 → S[5]
+   * - merta_12t
+     - tt
+     - 2.452
+     - CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]
+     - 1.810
+     - CI → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
+   * - merta_12t
+     - ss
+     - 3.372
+     - CI → gen_c1 → gen_c3 → gen_c4 → and_set4 → xor_s4 → S[4]
+     - 2.765
+     - CI → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
+   * - kit twin
+     - tt
+     - 1.459
+     - A[4] → and_p_4_3 → and_p_6_3 → gen_c7 → and_set7 → xor_s7 → S[7]
+     - 1.119
+     - A[4] → and_p_4_3 → and_c7 → and_set7 → xor_s7 → S[7]
+   * - kit twin
+     - ss
+     - 1.970
+     - A[4] → and_p_4_3 → and_p_6_3 → gen_c7 → and_set7 → xor_s7 → S[7]
+     - 1.512
+     - A[4] → and_p_4_3 → and_c7 → and_set7 → xor_s7 → S[7]
+
+Before, the worst paths of the merta blocks ran from CI through three
+GEN2_X1 in a row (gen_c1, gen_c3 and one of gen_c4 to gen_c7). and_c3 now
+takes c3 from CI in one cell, and and_c6 and and_c7 take c6 and c7 from c3
+in one more, so those paths lose a cell and the worst path moves to the
+carries that stay GEN2_X1: c2 through gen_c1 and gen_c2, or c5 through
+and_p_4_3 and gen_c5. The worst delay falls by 26 % at tt and 18 % at ss in
+merta_hd and merta_12t. In the kit twin the worst path keeps its ends, with
+and_c7 in place of and_p_6_3 and gen_c7, and falls by 23 % at both corners.
+The logic cells go from 46 to 43, and their area from 543.0 to 478.0 µm²
+in merta_hd, from 814.5 to 716.9 µm² in merta_12t and from 314.1 to
+282.8 µm² in the kit twin.

@@ -39,15 +39,18 @@ def built(name, corner_name="tt"):
 def test_the_case_report_reads_whole():
     report = sta.parse_report(case_text(), "case")
     worst = report.worst()
-    assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[7]", "fall", "fall")
-    assert worst.cells == ["gen_c1", "gen_c3", "gen_c7", "and_set7", "xor_s7"]
-    assert worst.arrival == pytest.approx(1.1774)
+    assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[2]", "fall", "fall")
+    assert worst.cells == ["gen_c1", "gen_c2", "and_set2", "xor_s2"]
+    assert worst.arrival == pytest.approx(1.8102)
     assert len(report.paths) == 9
     assert report.unannotated == ["tie/HI"]
-    assert report.area.cells["logic"] == (46, pytest.approx(561.1632))
+    # 382 sites of 0.46 by 4.08 um
+    assert report.area.cells["logic"] == (43, pytest.approx(382 * 0.46 * 4.08))
+    # 9 inputs, 9 outputs and 34 wires; the tie's HI is open
+    assert len(report.fanout) == 52 and report.fanout["lo"].loads == 14
     assert report.power.total == pytest.approx(report.power.internal + report.power.switching + report.power.leakage,
                                                rel=1e-3)
-    assert len(report.instances) == 46
+    assert len(report.instances) == 43
 
 
 @pytest.mark.parametrize("section", ["setup", "area", "annotation", "fanout", "paths", "power", "end"])
@@ -65,15 +68,16 @@ def test_a_cut_off_report_fails():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("1.1774 v S[7] (out)", "1.1774 x S[7] (out)", "cannot read path line"),
-    ("1.1774 v S[7] (out)", "1.17.4 v S[7] (out)", "is not a number"),
+    ("1.8102 v S[2] (out)", "1.8102 x S[2] (out)", "cannot read path line"),
+    ("1.8102 v S[2] (out)", "1.81.02 v S[2] (out)", "is not a number"),
     ("Startpoint: CI (input port)", "Startpoint: CI (input port)\nstray words", "cannot read path line"),
-    ("   1.1774   data arrival time", "   1.2774   data arrival time", "arrives at 1.2774"),
+    ("   1.8102   data arrival time", "   1.9102   data arrival time", "arrives at 1.9102"),
     ("Total                ", "Totally               ", "cannot read power line"),
     ("Found 1 unannotated drivers.", "Found 2 unannotated drivers.", "2 unannotated drivers are counted and 1"),
-    ("cells logic 46", "cells logic forty-six", "not a number"),
-    ("rows 9 774", "rows nine 774", "not a number"),
-    ("rows 9 774", "rows 9", "cannot read area line"),
+    ("cells logic 43", "cells logic forty-three", "not a number"),
+    ("rows 11 1078", "rows eleven 1078", "not a number"),
+    ("rows 11 1078", "rows 11", "cannot read area line"),
+    ("\nc3 6 ", "\nc3 six ", "cannot read fanout line"),
 ])
 def test_a_garbled_report_fails(old, new, complaint):
     text = case_text()
@@ -92,7 +96,7 @@ def test_a_partly_annotated_net_fails():
 def test_a_second_path_to_one_output_fails():
     text = case_text()
     first = text[text.index("Startpoint:"):text.index("Startpoint:", text.index("Startpoint:") + 1)]
-    with pytest.raises(TimingError, match=re.escape("more than one path to S[7]")):
+    with pytest.raises(TimingError, match=re.escape("more than one path to S[2]")):
         sta.parse_report(text.replace(first, first + first, 1), "case")
 
 
@@ -415,8 +419,8 @@ def test_kit_target_names_its_folders():
     kit = characterise.target(characterise.KIT)
     assert kit.netlists == ROOT / "build" / "extracted" / "hd" / "kit"
     assert kit.physical == ()
-    assert kit.cells == ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__a21o_1",
-                         "sky130_fd_sc_hd__conb_1")
+    assert kit.cells == ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__maj3_1",
+                         "sky130_fd_sc_hd__a21o_1", "sky130_fd_sc_hd__and4_1", "sky130_fd_sc_hd__conb_1")
     assert characterise.output_path("out", SS, characterise.KIT).name == "sky130_fd_sc_hd_extracted__ss.lib"
 
 

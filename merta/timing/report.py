@@ -139,10 +139,15 @@ def fanout_table(results):
 
 def fanout_text(results):
     constants, rows = largest_fanout(results)
+    driven = [net for net, _, driver in rows if driver != "input port"]
     buffered = [net for net, _, driver in rows if driver.endswith("(BUF_X2)")]
     text = (f"The table lists the {len(rows)} nets of the most loads, leaving out the tie's constant "
             f"{'net' if len(constants) == 1 else 'nets'} {' and '.join(constants)}. The capacitance is that of "
             "OpenSTA at tt, the input pins of the loads and the routed wire.")
+    if driven and len(driven) < len(rows):
+        text += (f" Of these nets only {' and '.join(driven)} {'is' if len(driven) == 1 else 'are'} driven by a "
+                 "cell. The others are inputs of the block, which the constraints drive with a fixed transition "
+                 "whatever their load.")
     if buffered:
         text += f" BUF_X2 (buf_2 in the kit twin) drives {' and '.join(buffered)}."
     return text
@@ -169,8 +174,8 @@ def remarks(results):
         f"{compared(area['12t'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} cell area, "
         "because every cell is 1.5 times as tall at the same width. The logic cells of the kit twin take "
         f"{compared(area['kit'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} area than those "
-        "of merta_hd, because the long channels of the ratio cells make MAJ3_X1 and GEN2_X1 wider than maj3_1 "
-        "and a21o_1.",
+        "of merta_hd, because the long channels of the ratio cells make MAJ3_X1, GEN2_X1 and AND4_X1 wider than "
+        "maj3_1, a21o_1 and and4_1.",
         "",
         f"At tt the worst delay of merta_12t lies {compared(delay['12t']['tt'], delay['hd']['tt'])} that of merta_hd, "
         f"and that of the kit twin {compared(delay['kit']['tt'], delay['hd']['tt'])}. From tt to ss the worst delay "
