@@ -297,15 +297,15 @@ paths to S[7] and CO.
      - 1.634
 
 In the netlist as it stands the worst paths start at CI or at an input bit
-and run through gen_c1 and gen_c2, through and_p_4_3 and gen_c5, or
-through and_p_4_3 and and_c7, none of them through c3. A buffer on CI adds
-0.05 to 0.26 ns to the worst delay in every block and corner, so CI is left
-unbuffered. buf_c3 keeps the worst delay within 0.03 ns of the
-netlist without buffers, and in merta_12t at tt it brings S[3], S[4] and
-S[5] in 0.06 to 0.07 ns sooner (1.193, 1.659 and 1.628 ns against 1.249,
-1.714 and 1.698 ns). A second buffer on c7 gains less than 0.03 ns in the
-merta blocks and costs the kit twin 0.09 ns at tt and 0.12 ns at ss, so
-BUF_X2 drives c3 alone.
+and run through gen_c1 and gen_c2, through and_p_4_3 and gen_c5, or through
+and_p_4_3 and and_c7, none of them through c3. A buffer on CI adds 0.05 to
+0.26 ns to the worst delay in every block and corner, so CI is left
+unbuffered. buf_c3 keeps the worst delay within 0.03 ns of the netlist
+without buffers, and in merta_12t at tt it brings S[3], S[4] and S[5] in
+0.06 to 0.07 ns sooner (1.193, 1.659 and 1.628 ns against 1.249, 1.714 and
+1.698 ns). A second buffer on c7 gains less than 0.03 ns in the merta blocks
+and costs the kit twin 0.09 ns at tt and 0.12 ns at ss, so BUF_X2 drives c3
+alone.
 
 Gate-level check
 ----------------
@@ -708,7 +708,7 @@ Timing against the netlist before
 
 The table compares the worst paths of the timing report of commit 0a09896,
 made on the netlist with five group propagates and eight GEN2_X1 carries,
-with those of the run of ``make timing`` at commit e06cfec on the netlist of
+with those of the timing report made at commit b64c6cb on the netlist of
 AND4_X1 and buf_c3. Each delay is the latest arrival at an output, in ns.
 
 .. list-table::

@@ -488,8 +488,10 @@ def test_a_net_without_capacitance_fails_the_simulation(tmp_path, twelve_states)
     chosen = blocks.BLOCKS["12t"]
     (tmp_path / "cut.spef").write_text(spef_without(chosen.spef.read_text(), "set7"))
     capacitances = crosscheck.spef_capacitances(tmp_path / "cut.spef")
+    # the path into S[7] is moved by a single vector, so the deck is written and finds the cut net
+    path, = [found for found in built("12t").paths if found.end == "S[7]"]
     with pytest.raises(TimingError, match="no capacitance of set7"):
-        crosscheck.simulated_delays(chosen, TT, built("12t").worst(), tmp_path, capacitances, twelve_states)
+        crosscheck.simulated_delays(chosen, TT, path, tmp_path, capacitances, twelve_states)
 
 
 def test_a_path_that_no_vector_moves_fails(tmp_path, twelve_states):
