@@ -6,12 +6,13 @@ from merta.characterise import CORNERS, RESOLVED_W
 from merta.report import ReportError, table, tree_name as commit_name
 from merta.timing.blocks import (ACTIVITY, BLOCKS, DENSITY_PER_NS, FOLDER, FREQUENCY_MHZ, INPUT_SLEW_NS,
                                  LOAD_INVERTERS, ROOT, TimingError, report_path)
-from merta.timing.logic import block_states
+from merta.timing.logic import block_states, structure
 from merta.timing.power import Static, read_library, static_power
 from merta.timing.sta import StaReport, check_coverage, read_report, relative
 
 REPORT = ROOT / "reports" / "inc8.md"
 COMMAND = "make inc8-report"
+FANOUT_ROWS = 6
 
 
 @dataclass(frozen=True)
@@ -97,6 +98,61 @@ def paths_table(results):
     return table(["block", "corner", "delay (ns)", "path", "edges"], rows)
 
 
+def constant_nets(block, found):
+    return {net for net, driver in found.driver.items()
+            if driver is not None and found.instances[driver[0]].cell in block.ties}
+
+
+def driver_text(found, net):
+    driver = found.driver[net]
+    if driver is None:
+        return "input port"
+    return f"{driver[0]} ({found.instances[driver[0]].cell})"
+
+
+def largest_fanout(results):
+    """(constant nets, [(net, loads, driver)]) of the nets of the most loads in merta_hd, constants left out."""
+    chosen = BLOCKS["hd"]
+    found = structure(chosen)
+    constants = constant_nets(chosen, found)
+    fanout = results["hd"]["tt"].report.fanout
+    for name in BLOCKS:
+        for corner_name in ("tt", "ss"):
+            other = results[name][corner_name].report.fanout
+            differing = sorted(net for net in fanout if net not in other or other[net].loads != fanout[net].loads)
+            if differing:
+                raise TimingError(f"{BLOCKS[name].title} at {corner_name} gives other loads of {differing[0]} "
+                                  "than merta_hd")
+    nets = sorted((net for net in fanout if net not in constants),
+                  key=lambda net: (-fanout[net].loads, -fanout[net].capacitance, net))
+    return sorted(constants), [(net, fanout[net].loads, driver_text(found, net)) for net in nets[:FANOUT_ROWS]]
+
+
+def fanout_table(results):
+    _, nets = largest_fanout(results)
+    rows = []
+    for net, loads, driver in nets:
+        rows.append([net, str(loads), driver] +
+                    [f"{1000 * results[name]['tt'].report.fanout[net].capacitance:.1f}" for name in BLOCKS])
+    return table(["net", "loads", "driver in inc8", *(f"{BLOCKS[name].title} (fF)" for name in BLOCKS)], rows)
+
+
+def fanout_text(results):
+    constants, rows = largest_fanout(results)
+    driven = [net for net, _, driver in rows if driver != "input port"]
+    buffered = [net for net, _, driver in rows if driver.endswith("(BUF_X2)")]
+    text = (f"The table lists the {len(rows)} nets of the most loads, leaving out the tie's constant "
+            f"{'net' if len(constants) == 1 else 'nets'} {' and '.join(constants)}. The capacitance is that of "
+            "OpenSTA at tt, the input pins of the loads and the routed wire.")
+    if driven and len(driven) < len(rows):
+        text += (f" Of these nets only {' and '.join(driven)} {'is' if len(driven) == 1 else 'are'} driven by a "
+                 "cell. The others are inputs of the block, which the constraints drive with a fixed transition "
+                 "whatever their load.")
+    if buffered:
+        text += f" BUF_X2 (buf_2 in the kit twin) drives {' and '.join(buffered)}."
+    return text
+
+
 def conditions_table(results):
     rows = []
     for name, chosen in BLOCKS.items():
@@ -118,8 +174,8 @@ def remarks(results):
         f"{compared(area['12t'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} cell area, "
         "because every cell is 1.5 times as tall at the same width. The logic cells of the kit twin take "
         f"{compared(area['kit'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} area than those "
-        "of merta_hd, because the long channels of the ratio cells make MAJ3_X1 and GEN2_X1 wider than maj3_1 "
-        "and a21o_1.",
+        "of merta_hd, because the long channels of the ratio cells make MAJ3_X1, GEN2_X1 and AND4_X1 wider than "
+        "maj3_1, a21o_1 and and4_1.",
         "",
         f"At tt the worst delay of merta_12t lies {compared(delay['12t']['tt'], delay['hd']['tt'])} that of merta_hd, "
         f"and that of the kit twin {compared(delay['kit']['tt'], delay['hd']['tt'])}. From tt to ss the worst delay "
@@ -204,6 +260,12 @@ def render(results, tree):
         "## Worst paths",
         "",
         *paths_table(results),
+        "",
+        "## Fan-out",
+        "",
+        *fanout_table(results),
+        "",
+        fanout_text(results),
         "",
         "## Conditions",
         "",
