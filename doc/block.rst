@@ -36,8 +36,9 @@ Structure
 The carries come from a Sklansky prefix tree over nine positions, CI and
 A[0] to A[7]. With no second operand every bit generate is 0 and every bit
 propagate is A[i], so the carry c\ :sub:`i` into bit i is the AND of CI and
-A[i−1:0]. A node of the tree that takes four signals is one AND4_X1, which
-gives c3 = CI·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
+A[i−1:0]. BUF_X2 buf_ci takes CI to the net ci, which feeds every cell that
+reads the carry input. A node of the tree that takes four signals is one
+AND4_X1, which gives c3 = ci·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
 c7 = c3·p_4_3·A[5]·A[6]. Every other carry is GEN2_X1 with G1 on TIE LO, P1
 on the propagate of the upper group and G0 on the carry of the lower one. The
 one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
@@ -46,9 +47,9 @@ c5 and c7.
 c3 feeds six cells, more than any other net that a cell drives, so and_c3
 drives the net c3_and and BUF_X2 buf_c3 takes it to the six loads of c3
 (see Buffers for the choice).
-The path to CO holds three logic cells (and_c3, and_c7 and gen_co) and
-buf_c3, where a tree of two-input nodes needs ⌈log2 9⌉ = 4 logic cells and
-a ripple chain needs 8.
+The path to CO holds three logic cells (and_c3, and_c7 and gen_co) and the
+buffers buf_ci and buf_c3, where a tree of two-input nodes needs
+⌈log2 9⌉ = 4 logic cells and a ripple chain needs 8.
 
 The table gives the cell of each carry with its inputs, P1 and G0 for a
 GEN2_X1, and the level of the cell that drives the carry.
@@ -63,44 +64,44 @@ GEN2_X1, and the level of the cell that drives the carry.
      - Level
    * - c1
      - GEN2_X1 gen_c1
-     - A[0], CI
+     - A[0], ci
      -
-     - 1
+     - 2
    * - c2
      - GEN2_X1 gen_c2
      - A[1], c1
      -
-     - 2
+     - 3
    * - c3
      - AND4_X1 and_c3
-     - CI, A[0], A[1], A[2]
+     - ci, A[0], A[1], A[2]
      - buf_c3
-     - 2
+     - 3
    * - c4
      - GEN2_X1 gen_c4
      - A[3], c3
      -
-     - 3
+     - 4
    * - c5
      - GEN2_X1 gen_c5
      - p_4_3, c3
      -
-     - 3
+     - 4
    * - c6
      - AND4_X1 and_c6
      - c3, A[3], A[4], A[5]
      -
-     - 3
+     - 4
    * - c7
      - AND4_X1 and_c7
      - c3, p_4_3, A[5], A[6]
      -
-     - 3
+     - 4
    * - CO
      - GEN2_X1 gen_co
      - A[7], c7
      -
-     - 4
+     - 5
 
 Each AND2 is MAJ3_X1 with its C input on LO. The nFET of C then stays off and
 leaves Rt(δ/(Ā + B̄)), whose window is every k above δ, where a constant on A
@@ -142,30 +143,38 @@ other cell. The last row counts the cells of each type.
      - 1
      - 1
    * - 1
-     - 1
      -
      - 1
-     - 9
-     - 1
      -
-     - 12
-   * - 2
-     -
+     - 8
      - 1
-     - 1
-     - 1
-     - 2
-     -
-     - 5
-   * - 3
-     - 2
-     -
-     - 4
-     - 2
-     - 2
      -
      - 10
+   * - 2
+     - 1
+     -
+     - 1
+     - 1
+     - 1
+     -
+     - 4
+   * - 3
+     -
+     - 1
+     - 2
+     - 1
+     - 1
+     -
+     - 5
    * - 4
+     - 2
+     -
+     - 3
+     - 2
+     - 2
+     -
+     - 9
+   * - 5
      -
      -
      - 3
@@ -173,7 +182,7 @@ other cell. The last row counts the cells of each type.
      - 4
      -
      - 11
-   * - 5
+   * - 6
      -
      -
      - 4
@@ -183,12 +192,12 @@ other cell. The last row counts the cells of each type.
      - 4
    * - all
      - 3
-     - 1
+     - 2
      - 13
      - 16
      - 9
      - 1
-     - 43
+     - 44
 
 Longest paths
 -------------
@@ -205,33 +214,33 @@ not delays, and a buffer counts as a cell.
      - From
    * - S[0]
      - 3
-     - A[0]
-   * - S[1]
-     - 3
-     - A[1:0], CI
-   * - S[2]
-     - 4
      - A[0], CI
+   * - S[1]
+     - 4
+     - CI
+   * - S[2]
+     - 5
+     - CI
    * - S[3]
-     - 4
-     - A[2:0], CI
+     - 5
+     - CI
    * - S[4]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - S[5]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - S[6]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - S[7]
-     - 5
-     - A[2:0], CI
+     - 6
+     - CI
    * - CO
-     - 4
-     - A[2:0], CI
+     - 5
+     - CI
 
-The longest path of the block runs through 5 cells: A[0] → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4].
+6 cells: CI → buf_ci → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4]
 
 The tables in this section and the previous one are printed by
 ``python3 -m merta.netlist block/inc8.v``, which reads the netlist against the
@@ -248,14 +257,17 @@ six loads, and every other net that a cell drives has three or fewer. The
 nets of four and five loads are inputs of the block (A[3] has five, and CI
 has four, as A[0], A[1], A[4] and A[5] do). The constraints drive an input
 with a fixed transition whatever its load, so a buffer on one adds its own
-delay and relieves no driver that the timing sees.
+delay and relieves no driver that the timing sees. CI is buffered all the
+same, so that the carry input loads whatever drives the block with one cell
+input (buf_ci's A) instead of four, as a block's carry input usually comes
+from another block's output.
 
 Four versions of the netlist were placed, routed and timed by
 block/flow.tcl and block/sta.tcl with the inputs of ``make block`` and
 ``make timing``, on the sources of commit f7e2568 with the buffers of
-block/inc8.v and block/inc8_kit.v changed. The version with c3 alone is the
-netlist as it stands, and c7 of the last version feeds three cells on the
-paths to S[7] and CO.
+block/inc8.v and block/inc8_kit.v changed, with the first sizes of AND4_X1
+and BUF_X2. The version with CI and c3 is the netlist as it stands, and c7
+of the last version feeds three cells on the paths to S[7] and CO.
 
 .. list-table::
    :header-rows: 1
@@ -296,16 +308,16 @@ paths to S[7] and CO.
      - 1.206
      - 1.634
 
-In the netlist as it stands the worst paths start at CI or at an input bit
-and run through gen_c1 and gen_c2, through and_p_4_3 and gen_c5, or through
-and_p_4_3 and and_c7, none of them through c3. A buffer on CI adds 0.05 to
-0.26 ns to the worst delay in every block and corner, so CI is left
-unbuffered. buf_c3 keeps the worst delay within 0.03 ns of the netlist
-without buffers, and in merta_12t at tt it brings S[3], S[4] and S[5] in
-0.06 to 0.07 ns sooner (1.193, 1.659 and 1.628 ns against 1.249, 1.714 and
-1.698 ns). A second buffer on c7 gains less than 0.03 ns in the merta blocks
-and costs the kit twin 0.09 ns at tt and 0.12 ns at ss, so BUF_X2 drives c3
-alone.
+In these runs the worst paths of the version with c3 alone start at CI or
+at an input bit and run through gen_c1 and gen_c2, through and_p_4_3 and
+gen_c5, or through and_p_4_3 and and_c7, none of them through c3. The buffer
+on CI adds 0.05 to 0.26 ns to the worst delay in every block and corner,
+which is the price of the lighter carry input. buf_c3 keeps the worst delay
+within 0.03 ns of the netlist without buffers, and in merta_12t at tt it
+brings S[3], S[4] and S[5] in 0.06 to 0.07 ns sooner (1.193, 1.659 and
+1.628 ns against 1.249, 1.714 and 1.698 ns). A second buffer on c7 gains
+less than 0.03 ns in the merta blocks and costs the kit twin 0.09 ns at tt
+and 0.12 ns at ss, so no other net is buffered.
 
 Gate-level check
 ----------------
@@ -380,8 +392,8 @@ no supply pins.
      - 3
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
-4.08 µm in merta12t rows. The 43 cells of the twin take 226 unithd sites,
-against 382 for inc8 in merta_hd, because the long channels of the ratio
+4.08 µm in merta12t rows. The 44 cells of the twin take 230 unithd sites,
+against 389 for inc8 in merta_hd, because the long channels of the ratio
 cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 and AND4_X1 3
 wider than maj3_1 and and4_1. BUF_X2 takes 7 sites, and buf_2 takes 4.
 

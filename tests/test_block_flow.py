@@ -749,8 +749,8 @@ def test_spef_check_counts_the_routed_nets(tmp_path):
     assert result.returncode == 0, result.stdout
     lines = [line for line in result.stdout.splitlines() if line.split(":")[0] in
              ("whole", "one_net_short", "one_end_short", "not_spef")]
-    # 9 inputs, 9 outputs and the 34 wires of block/inc8.v; the tie's HI is open and makes no net
-    assert lines[0] == "whole: 0 52"
-    assert lines[1].endswith("holds 51 nets with 51 ends for the block's 52 routed signal nets")
-    assert lines[2].endswith("holds 52 nets with 51 ends for the block's 52 routed signal nets")
+    # 9 inputs, 9 outputs and the 35 wires of block/inc8.v; the tie's HI is open and makes no net
+    assert lines[0] == "whole: 0 53"
+    assert lines[1].endswith("holds 52 nets with 52 ends for the block's 53 routed signal nets")
+    assert lines[2].endswith("holds 53 nets with 52 ends for the block's 53 routed signal nets")
     assert lines[3].endswith("is not a SPEF file")

@@ -402,21 +402,21 @@ def test_block_uses_every_drawn_logic_cell_and_tie():
 
 
 def test_block_cell_count_against_hand_count():
-    # INV_X1: A[7:0] and the carries into bits 0 to 7; BUF_X2: c3; MAJ3_X1: the group propagate p_4_3 and
+    # INV_X1: A[7:0] and the carries into bits 0 to 7; BUF_X2: ci and c3; MAJ3_X1: the group propagate p_4_3 and
     # eight !A[i] c[i]; GEN2_X1: the carries c1, c2, c4, c5 and CO and eight sums; AND4_X1: the carries c3,
     # c6 and c7
-    assert block_structure().count() == {"INV_X1": 16, "BUF_X2": 1, "MAJ3_X1": 9, "GEN2_X1": 13, "AND4_X1": 3,
+    assert block_structure().count() == {"INV_X1": 16, "BUF_X2": 2, "MAJ3_X1": 9, "GEN2_X1": 13, "AND4_X1": 3,
                                          "TIE": 1}
 
 
 def test_block_is_a_lookahead_tree():
     # every cell on a path counts, a buffer too. Sklansky with two-input nodes over nine positions (CI and
     # A[7:0]) needs ceil(log2 9) = 4 logic cells to CO. the four-input nodes on AND4_X1 leave three
-    # (and_c3, and_c7, gen_co), and buf_c3 adds one. c4 to c7 lie three cells from CI (and_c3, buf_c3 and
-    # their own), and each sum adds two cells to its carry; a ripple chain needs 8 to CO
+    # (and_c3, and_c7, gen_co), and buf_ci and buf_c3 add two. c4 to c7 lie four cells from CI (buf_ci,
+    # and_c3, buf_c3 and their own), and each sum adds two cells to its carry; a ripple chain needs 8 to CO
     paths = {path.output: path.cells for path in block_structure().longest()}
-    assert paths["CO"] == 3 + 1 == math.ceil(math.log2(WIDTH + 1))
-    assert max(paths.values()) == 3 + 2
+    assert paths["CO"] == 3 + 2 == math.ceil(math.log2(WIDTH + 1)) + 1
+    assert max(paths.values()) == 4 + 2
 
     ripple = {path.output: path.cells for path in netlist.analyse(CASES / "inc8_ripple.v", library_models()).longest()}
     assert ripple["CO"] == 8
@@ -516,8 +516,9 @@ def test_twin_is_the_block_with_each_cell_and_pin_mapped():
 
 @pytest.mark.parametrize("old, new, difference", [
     ("module inc8_kit (", "module inc8 (", "module inc8, expected inc8_kit"),
-    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A1 is on CI, expected A[0]"),
-    (".A1(A[0]), .A2(CI)", ".A1(CI), .A2(A[0])", "gen_c1.A2 is on A[0], expected CI"),
+    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A1 is on ci, expected A[0]"),
+    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A2 is on A[0], expected ci"),
+    (".A(CI), .X(ci)", ".A(ci), .X(CI)", "buf_ci.X is on CI, expected ci"),
     (".A1(A[3]), .A2(c3_n), .B1(set3)", ".A1(A[3]), .A2(set3), .B1(c3_n)", "xor_s3.B1 is on c3_n, expected set3"),
     (".A(c3), .B(p_4_3)", ".A(c1), .B(p_4_3)", "and_c7.A is on c1, expected c3"),
     (".A(c3_and), .X(c3)", ".A(c3), .X(c3_and)", "buf_c3.X is on c3_and, expected c3"),
@@ -557,8 +558,8 @@ def test_twin_has_the_levels_and_paths_of_the_block():
     # so at xor_s4 the twin follows G0 through inv_c4 where the block follows G1 through and_set4
     path, twin_path = block.critical(), twin.critical()
     assert (len(twin_path), twin_path[0], twin_path[-1]) == (len(path), path[0], path[-1])
-    assert twin_path[:4] == path[:4] and twin_path[-2:] == path[-2:]
-    assert (path[4], twin_path[4]) == ("and_set4", "inv_c4")
+    assert twin_path[:5] == path[:5] and twin_path[-2:] == path[-2:]
+    assert (path[5], twin_path[5]) == ("and_set4", "inv_c4")
 
 
 def test_twin_with_supply_pins_fails_the_structure():
@@ -673,12 +674,12 @@ def test_doc_kit_table_matches_the_lefs():
 
 
 def test_site_count_against_hand_count():
-    # 16 inverters of 3 sites, 9 maj3_1 of 8, 13 a21o_1 of 6, 3 and4_1 of 7, buf_2 of 4 and conb_1 of 3;
+    # 16 inverters of 3 sites, 9 maj3_1 of 8, 13 a21o_1 of 6, 3 and4_1 of 7, 2 buf_2 of 4 and conb_1 of 3;
     # inc8 has MAJ3_X1 at 11, GEN2_X1 at 15, AND4_X1 at 10 and BUF_X2 at 7
     twin = netlist.analyse(TWIN, kit_pins())
-    assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 9 * 8 + 13 * 6 + 3 * 7 + 4 + 3 == 226
+    assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 9 * 8 + 13 * 6 + 3 * 7 + 2 * 4 + 3 == 230
     assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))) == \
-        16 * 3 + 9 * 11 + 13 * 15 + 3 * 10 + 7 + 3 == 382
+        16 * 3 + 9 * 11 + 13 * 15 + 3 * 10 + 2 * 7 + 3 == 389
 
 
 def test_kit_table_fails_a_missing_or_garbled_lef(tmp_path):

@@ -190,7 +190,7 @@ def test_broken_structure_fails(old, new, message):
 
 def test_longer_loop_is_named():
     # c3 from c4 through buf_c3, and c4 from c3
-    module = block_with(".A(CI), .B(A[0])", ".A(c4), .B(A[0])")
+    module = block_with(".A(ci), .B(A[0])", ".A(c4), .B(A[0])")
     with pytest.raises(netlist.NetlistError, match="loop through and_c3 -> gen_c4 -> buf_c3 -> and_c3"):
         netlist.Structure(module, models())
 
@@ -258,8 +258,8 @@ def test_command_line_prints_the_tables(capsys):
     assert netlist.main([str(BLOCK), "--models", str(MODELS)]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith(".. list-table::")
-    # and_c3, buf_c3 and gen_c4 to c4, then and_set4 and xor_s4 to S[4]
-    assert "5 cells: A[0] → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4]" in printed
+    # buf_ci, and_c3, buf_c3 and gen_c4 to c4, then and_set4 and xor_s4 to S[4]
+    assert "6 cells: CI → buf_ci → and_c3 → buf_c3 → gen_c4 → and_set4 → xor_s4 → S[4]" in printed
 
 
 def test_command_line_fails_without_models(tmp_path, capsys):
