@@ -3,7 +3,7 @@
 // of CI and the bits below it. a carry of four signals is AND4_X1, and the others are GEN2_X1 with G1 on TIE LO.
 // an AND2 is MAJ3_X1 with LO on C, whose nFET then stays off: that leaves Rt(delta / (!A + !B)),
 // the widest window of the three inputs that could take the constant.
-// BUF_X2 drives c3, the carry of the most loads, and ci, so that CI loads the block's driver with one
+// BUF_X2 drives c3, the carry of the most loads, and ci_buf, so that CI loads the block's driver with one
 // cell input instead of four (inc8 incrementer, section Buffers).
 
 module inc8 (
@@ -20,7 +20,7 @@ module inc8 (
 
     wire lo;
     wire p_4_3;
-    wire ci, c1, c2, c3_and, c3, c4, c5, c6, c7;
+    wire ci_buf, c1, c2, c3_and, c3, c4, c5, c6, c7;
     wire a0_n, a1_n, a2_n, a3_n, a4_n, a5_n, a6_n, a7_n;
     wire ci_n, c1_n, c2_n, c3_n, c4_n, c5_n, c6_n, c7_n;
     wire set0, set1, set2, set3, set4, set5, set6, set7;
@@ -31,10 +31,10 @@ module inc8 (
     MAJ3_X1 and_p_4_3 (.A(A[4]), .B(A[3]), .C(lo), .X(p_4_3));
 
     // carries
-    BUF_X2 buf_ci (.A(CI), .X(ci));
-    GEN2_X1 gen_c1 (.G1(lo), .P1(A[0]), .G0(ci), .X(c1));
+    BUF_X2 buf_ci (.A(CI), .X(ci_buf));
+    GEN2_X1 gen_c1 (.G1(lo), .P1(A[0]), .G0(ci_buf), .X(c1));
     GEN2_X1 gen_c2 (.G1(lo), .P1(A[1]), .G0(c1), .X(c2));
-    AND4_X1 and_c3 (.A(ci), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
+    AND4_X1 and_c3 (.A(ci_buf), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
     BUF_X2 buf_c3 (.A(c3_and), .X(c3));
     GEN2_X1 gen_c4 (.G1(lo), .P1(A[3]), .G0(c3), .X(c4));
     GEN2_X1 gen_c5 (.G1(lo), .P1(p_4_3), .G0(c3), .X(c5));
@@ -52,7 +52,7 @@ module inc8 (
     INV_X1 inv_a6 (.A(A[6]), .Y(a6_n));
     INV_X1 inv_a7 (.A(A[7]), .Y(a7_n));
 
-    INV_X1 inv_ci (.A(ci), .Y(ci_n));
+    INV_X1 inv_ci (.A(ci_buf), .Y(ci_n));
     INV_X1 inv_c1 (.A(c1), .Y(c1_n));
     INV_X1 inv_c2 (.A(c2), .Y(c2_n));
     INV_X1 inv_c3 (.A(c3), .Y(c3_n));
@@ -61,7 +61,7 @@ module inc8 (
     INV_X1 inv_c6 (.A(c6), .Y(c6_n));
     INV_X1 inv_c7 (.A(c7), .Y(c7_n));
 
-    MAJ3_X1 and_set0 (.A(a0_n), .B(ci), .C(lo), .X(set0));
+    MAJ3_X1 and_set0 (.A(a0_n), .B(ci_buf), .C(lo), .X(set0));
     MAJ3_X1 and_set1 (.A(a1_n), .B(c1), .C(lo), .X(set1));
     MAJ3_X1 and_set2 (.A(a2_n), .B(c2), .C(lo), .X(set2));
     MAJ3_X1 and_set3 (.A(a3_n), .B(c3), .C(lo), .X(set3));

@@ -36,9 +36,9 @@ Structure
 The carries come from a Sklansky prefix tree over nine positions, CI and
 A[0] to A[7]. With no second operand every bit generate is 0 and every bit
 propagate is A[i], so the carry c\ :sub:`i` into bit i is the AND of CI and
-A[i−1:0]. BUF_X2 buf_ci takes CI to the net ci, which feeds every cell that
+A[i−1:0]. BUF_X2 buf_ci takes CI to the net ci_buf, which feeds every cell that
 reads the carry input. A node of the tree that takes four signals is one
-AND4_X1, which gives c3 = ci·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
+AND4_X1, which gives c3 = ci_buf·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
 c7 = c3·p_4_3·A[5]·A[6]. Every other carry is GEN2_X1 with G1 on TIE LO, P1
 on the propagate of the upper group and G0 on the carry of the lower one. The
 one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
@@ -64,7 +64,7 @@ GEN2_X1, and the level of the cell that drives the carry.
      - Level
    * - c1
      - GEN2_X1 gen_c1
-     - A[0], ci
+     - A[0], ci_buf
      -
      - 2
    * - c2
@@ -74,7 +74,7 @@ GEN2_X1, and the level of the cell that drives the carry.
      - 3
    * - c3
      - AND4_X1 and_c3
-     - ci, A[0], A[1], A[2]
+     - ci_buf, A[0], A[1], A[2]
      - buf_c3
      - 3
    * - c4

@@ -516,9 +516,9 @@ def test_twin_is_the_block_with_each_cell_and_pin_mapped():
 
 @pytest.mark.parametrize("old, new, difference", [
     ("module inc8_kit (", "module inc8 (", "module inc8, expected inc8_kit"),
-    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A1 is on ci, expected A[0]"),
-    (".A1(A[0]), .A2(ci)", ".A1(ci), .A2(A[0])", "gen_c1.A2 is on A[0], expected ci"),
-    (".A(CI), .X(ci)", ".A(ci), .X(CI)", "buf_ci.X is on CI, expected ci"),
+    (".A1(A[0]), .A2(ci_buf)", ".A1(ci_buf), .A2(A[0])", "gen_c1.A1 is on ci_buf, expected A[0]"),
+    (".A1(A[0]), .A2(ci_buf)", ".A1(ci_buf), .A2(A[0])", "gen_c1.A2 is on A[0], expected ci_buf"),
+    (".A(CI), .X(ci_buf)", ".A(ci_buf), .X(CI)", "buf_ci.X is on CI, expected ci_buf"),
     (".A1(A[3]), .A2(c3_n), .B1(set3)", ".A1(A[3]), .A2(set3), .B1(c3_n)", "xor_s3.B1 is on c3_n, expected set3"),
     (".A(c3), .B(p_4_3)", ".A(c1), .B(p_4_3)", "and_c7.A is on c1, expected c3"),
     (".A(c3_and), .X(c3)", ".A(c3), .X(c3_and)", "buf_c3.X is on c3_and, expected c3"),

@@ -190,7 +190,7 @@ def test_broken_structure_fails(old, new, message):
 
 def test_longer_loop_is_named():
     # c3 from c4 through buf_c3, and c4 from c3
-    module = block_with(".A(ci), .B(A[0])", ".A(c4), .B(A[0])")
+    module = block_with(".A(ci_buf), .B(A[0])", ".A(c4), .B(A[0])")
     with pytest.raises(netlist.NetlistError, match="loop through and_c3 -> gen_c4 -> buf_c3 -> and_c3"):
         netlist.Structure(module, models())
 

@@ -61,9 +61,10 @@ def node(net):
 def path_deck(found, block, chosen_corner, path, vector, capacitances, circuits):
     """One transient of the whole block, every net with its SPEF capacitance, in which the path's start moves."""
     inputs = list(found.module.inputs)
+    # ngspice folds names to lower case, so CI and ci would be one node
     used = {}
     for net in sorted({*inputs, *found.module.outputs, *found.module.wires}):
-        used.setdefault(node(net), []).append(net)
+        used.setdefault(node(net).lower(), []).append(net)
     clashes = [nets for nets in used.values() if len(nets) > 1]
     if clashes:
         raise TimingError(f"nets {', '.join(clashes[0])} take the same node name")
@@ -84,7 +85,7 @@ def path_deck(found, block, chosen_corner, path, vector, capacitances, circuits)
             connections[port] = node(net) if net is not None else f"open_{name}_{port}"
         lines.append(common.instance(name, circuit, connections))
     for net, capacitance in sorted(capacitances.items()):
-        if node(net) in used:
+        if node(net).lower() in used:
             lines.append(f"c{node(net)} {node(net)} 0 {capacitance:.6g}p")
     inverter = circuits[block.inverter]
     spec = cell_spec(block.inverter)
@@ -107,11 +108,55 @@ def path_deck(found, block, chosen_corner, path, vector, capacitances, circuits)
     return "\n".join(lines + spice.control(body) + [".end", ""])
 
 
+def cone_inputs(found, path):
+    """The block inputs that can change the path's delay.
+
+    The parasitics are capacitances to ground and the supplies are ideal, so only the cells on the path and
+    the cells that load one of its nets act on it, through their own input states; an input outside their
+    fan-in leaves every node near the path where it was."""
+    missing = [name for name in path.cells if name not in found.instances]
+    if missing:
+        raise TimingError(f"the path runs through {missing[0]}, which is not in the netlist")
+    near = set(path.cells)
+    for name in list(near):
+        instance = found.instances[name]
+        for pin in found.cells[instance.cell].outputs:
+            near.update(load for load, _ in found.loads.get(instance.net(pin), []))
+    near.update(load for load, _ in found.loads.get(path.start, []))
+    inputs, seen, pending = set(), set(), list(near)
+    while pending:
+        name = pending.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        instance = found.instances[name]
+        for pin in found.cells[instance.cell].inputs:
+            net = instance.net(pin)
+            if net is None:
+                continue
+            driver = found.driver.get(net)
+            if driver is None:
+                inputs.add(net)
+            else:
+                pending.append(driver[0])
+    return [net for net in found.module.inputs if net in inputs]
+
+
+def distinct_vectors(found, path, vectors):
+    """The lowest vector of each class that agrees on the inputs of the path's cone, in order."""
+    positions = [found.module.inputs.index(net) for net in cone_inputs(found, path)]
+    mask = sum(1 << position for position in positions)
+    kept = {}
+    for vector in sorted(vectors):
+        kept.setdefault(vector & mask, vector)
+    return sorted(kept.values())
+
+
 def simulated_delays(block, chosen_corner, path, folder, capacitances=None, states=None):
-    """{vector: delay in ns} of the path in ngspice, for each vector that sensitises it."""
+    """{vector: delay in ns} of the path in ngspice, for one vector of each class that sensitises it."""
     found, results = states or block_states(block)
     capacitances = spef_capacitances(block.spef) if capacitances is None else capacitances
-    vectors = sensitising_vectors(found, block, path, results)
+    vectors = distinct_vectors(found, path, sensitising_vectors(found, block, path, results))
     if not vectors:
         raise TimingError(f"no vector moves every point of the path from {path.start} to {path.end}")
     if len(vectors) > PATH_VECTOR_LIMIT:

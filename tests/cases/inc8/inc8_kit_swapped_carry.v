@@ -17,7 +17,7 @@ module inc8_kit (
 
     wire lo;
     wire p_4_3;
-    wire ci, c1, c2, c3_and, c3, c4, c5, c6, c7;
+    wire ci_buf, c1, c2, c3_and, c3, c4, c5, c6, c7;
     wire a0_n, a1_n, a2_n, a3_n, a4_n, a5_n, a6_n, a7_n;
     wire ci_n, c1_n, c2_n, c3_n, c4_n, c5_n, c6_n, c7_n;
     wire set0, set1, set2, set3, set4, set5, set6, set7;
@@ -28,10 +28,10 @@ module inc8_kit (
     sky130_fd_sc_hd__maj3_1 and_p_4_3 (.A(A[4]), .B(A[3]), .C(lo), .X(p_4_3));
 
     // carries
-    sky130_fd_sc_hd__buf_2 buf_ci (.A(CI), .X(ci));
-    sky130_fd_sc_hd__a21o_1 gen_c1 (.A1(A[0]), .A2(ci), .B1(lo), .X(c1));
+    sky130_fd_sc_hd__buf_2 buf_ci (.A(CI), .X(ci_buf));
+    sky130_fd_sc_hd__a21o_1 gen_c1 (.A1(A[0]), .A2(ci_buf), .B1(lo), .X(c1));
     sky130_fd_sc_hd__a21o_1 gen_c2 (.A1(A[1]), .A2(c1), .B1(lo), .X(c2));
-    sky130_fd_sc_hd__and4_1 and_c3 (.A(ci), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
+    sky130_fd_sc_hd__and4_1 and_c3 (.A(ci_buf), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
     sky130_fd_sc_hd__buf_2 buf_c3 (.A(c3_and), .X(c3));
     sky130_fd_sc_hd__a21o_1 gen_c4 (.A1(A[3]), .A2(c3), .B1(lo), .X(c4));
     sky130_fd_sc_hd__a21o_1 gen_c5 (.A1(p_4_3), .A2(c3), .B1(lo), .X(c5));
@@ -49,7 +49,7 @@ module inc8_kit (
     sky130_fd_sc_hd__inv_1 inv_a6 (.A(A[6]), .Y(a6_n));
     sky130_fd_sc_hd__inv_1 inv_a7 (.A(A[7]), .Y(a7_n));
 
-    sky130_fd_sc_hd__inv_1 inv_ci (.A(ci), .Y(ci_n));
+    sky130_fd_sc_hd__inv_1 inv_ci (.A(ci_buf), .Y(ci_n));
     sky130_fd_sc_hd__inv_1 inv_c1 (.A(c1), .Y(c1_n));
     sky130_fd_sc_hd__inv_1 inv_c2 (.A(c2), .Y(c2_n));
     sky130_fd_sc_hd__inv_1 inv_c3 (.A(c3), .Y(c3_n));
@@ -58,7 +58,7 @@ module inc8_kit (
     sky130_fd_sc_hd__inv_1 inv_c6 (.A(c6), .Y(c6_n));
     sky130_fd_sc_hd__inv_1 inv_c7 (.A(c7), .Y(c7_n));
 
-    sky130_fd_sc_hd__maj3_1 and_set0 (.A(a0_n), .B(ci), .C(lo), .X(set0));
+    sky130_fd_sc_hd__maj3_1 and_set0 (.A(a0_n), .B(ci_buf), .C(lo), .X(set0));
     sky130_fd_sc_hd__maj3_1 and_set1 (.A(a1_n), .B(c1), .C(lo), .X(set1));
     sky130_fd_sc_hd__maj3_1 and_set2 (.A(a2_n), .B(c2), .C(lo), .X(set2));
     sky130_fd_sc_hd__maj3_1 and_set3 (.A(a3_n), .B(c3), .C(lo), .X(set3));
