@@ -386,3 +386,45 @@ copies of the product. Each case has a test that fails without its fix.
        as the single module did. On the same STA reports, ``python3 -m
        merta.timing report`` writes reports/inc8.md as before but for the
        commit that it names.
+
+AND4_X1 and BUF_X2
+------------------
+
+Adding the two cells to both libraries and to inc8 brought up these cases.
+Each has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - BUF_X2's output rises in under 20 ps at the grid's fastest ramp and
+       lightest load. With the characteriser's 10 ps step its slew came out
+       20.4 ps in merta_12t, where signoff's arcs check found 17.8 ps, 2.6 ps
+       past the 2 ps it allows.
+     - The step is 5 ps at most. ``make lib`` of merta_hd then took 290 s of
+       ngspice CPU time where it took 230 s at 10 ps, against 495 s at 3 ps.
+     - tests/test_characterise.py runs BUF_X2's fastest point and a MAJ3_X1
+       point at the step and at 1 ps. The BUF_X2 case fails at 10 ps.
+   * - 2
+     - With BUF_X2 on the carry input, a net named ci beside the port CI
+       shorted the two in the path cross-check, because ngspice folds names
+       to lower case. The deck failed with a device that already existed,
+       where a name with no clash in its capacitor would have run shorted.
+     - The net is ci_buf. The cross-check refuses nets that differ only in
+       case.
+     - tests/test_inc8_timing.py
+   * - 3
+     - With AND4_X1 in the carry tree, 32 vectors sensitise the worst path
+       of merta_12t, over the cross-check's limit of 16 full-block runs,
+       because A[7:3] are free on it.
+     - Only the cells on the path and the cells that load its nets act on
+       it, since the parasitics are capacitances to ground and the supplies
+       are ideal. Vectors that agree on the block inputs of their fan-in are
+       one class, and one vector of each class is simulated. The limit is
+       unchanged.
+     - tests/test_inc8_timing.py
