@@ -167,9 +167,9 @@ def tree_name(root=ROOT):
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
-def render(report, benches, tree):
+def render(report, benches, tree, cells=CELLS):
     columns = []
-    for cell in CELLS:
+    for cell in cells:
         kit = KIT_TWINS[cell][0]
         columns.append((cell, column(cell, True, report, benches)))
         columns.append((kit.removeprefix("sky130_fd_sc_hd__"), column(kit, False, report, benches)))

@@ -8,6 +8,8 @@ from merta import report
 from merta.report import ReportError
 
 RUN = Path(__file__).parent / "cases" / "report" / "run"
+# the case run is of the library before BUF_X2 and AND4_X1 were drawn
+RUN_CELLS = ("INV_X1", "MAJ3_X1", "GEN2_X1")
 
 
 @pytest.fixture
@@ -32,7 +34,7 @@ def rows(text):
 # rendering
 
 def test_table_sets_each_cell_beside_its_kit_twin(run):
-    text = report.render(*report.read_run(run), "commit 0000000")
+    text = report.render(*report.read_run(run), "commit 0000000", RUN_CELLS)
     assert "| figure | INV_X1 | inv_1 | MAJ3_X1 | maj3_1 | GEN2_X1 | a21o_1 |" in text
     table = rows(text)
     assert table["least Delta V, tt (mV)"] == ["none", "none", "248", "none", "532", "none"]
@@ -49,7 +51,7 @@ def test_kit_area_against_sites():
 
 
 def test_widths_in_sites(run):
-    table = rows(report.render(*report.read_run(run), "commit 0000000"))
+    table = rows(report.render(*report.read_run(run), "commit 0000000", RUN_CELLS))
     assert table["width (sites)"] == ["3", "3", "8", "8", "9", "6"]
 
 
@@ -75,12 +77,18 @@ def test_missing_log_fails(run):
         report.read_run(run)
 
 
+def test_run_without_a_cell_of_the_library_fails(run):
+    assert report.CELLS == ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+    with pytest.raises(ReportError, match="report.json has no BUF_X2.area_um2"):
+        report.render(*report.read_run(run), "commit 0000000")
+
+
 def test_missing_figure_fails(run):
     log = run / "spec" / "dv" / "ss" / "command.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
                            if not line.startswith("GEN2_X1_least_dv_mv")))
     with pytest.raises(ReportError, match="GEN2_X1_least_dv_mv"):
-        report.render(*report.read_run(run), "commit 0000000")
+        report.render(*report.read_run(run), "commit 0000000", RUN_CELLS)
 
 
 def test_missing_or_garbled_report_fails(run):

@@ -20,12 +20,17 @@ SETTLE_NS = 10
 # 0.75 (v11 + v12) / 2 + 0.25 (v21 + v22) / 2; MAJ3_X1's A also has a group with when, at 0.9 ns
 HAND = {
     ("INV_X1", "A"): (0.06, 0.03),
+    ("BUF_X2", "A"): (0.08, 0.05),
     ("MAJ3_X1", "A"): (0.14, 0.30),
     ("MAJ3_X1", "B"): (0.15, 0.31),
     ("MAJ3_X1", "C"): (0.09, 0.12),
     ("GEN2_X1", "G1"): (0.07, 0.25),
     ("GEN2_X1", "P1"): (0.16, 0.10),
     ("GEN2_X1", "G0"): (0.17, 0.11),
+    ("AND4_X1", "A"): (0.12, 0.14),
+    ("AND4_X1", "B"): (0.13, 0.15),
+    ("AND4_X1", "C"): (0.14, 0.16),
+    ("AND4_X1", "D"): (0.15, 0.17),
 }
 
 SPECIFY_LINE = re.compile(r"^\s*\((\w+) ([+-]?=>) (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
@@ -52,6 +57,8 @@ def run(command, folder):
 def expected_table(cell):
     if cell == "INV_X1":
         return (1, 0)
+    if cell == "BUF_X2":
+        return (0, 1)
     function = threshold.CELLS[cell].function
     return tuple(function.value(vector) for vector in range(threshold.vector_count(function.size)))
 
@@ -150,6 +157,9 @@ def test_expected_tables():
     # vector bits are A, B, C from bit 0; GEN2 is G1 + P1 G0 over G1, P1, G0
     assert expected_table("MAJ3_X1") == (0, 0, 0, 1, 0, 1, 1, 1)
     assert expected_table("GEN2_X1") == (0, 1, 0, 1, 0, 1, 1, 1)
+    assert expected_table("BUF_X2") == (0, 1)
+    # AND4 is 1 only with A, B, C and D all 1
+    assert expected_table("AND4_X1") == (0,) * 15 + (1,)
 
 
 def test_changed_weight_fails_the_comparison(tmp_path):

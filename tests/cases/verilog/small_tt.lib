@@ -32,6 +32,24 @@ library ("merta_hd_case") {
         }
     }
 
+    cell ("BUF_X2") {
+        area : 8.7584;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0021;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.04, 0.08", "0.12, 0.16"); }
+                cell_fall ("del_2_2") { values("0.03, 0.05", "0.07, 0.09"); }
+            }
+        }
+    }
+
     cell ("MAJ3_X1") {
         area : 10.01;
         pin ("A") { direction : "input"; capacitance : 0.002; }
@@ -93,6 +111,42 @@ library ("merta_hd_case") {
                 timing_sense : "positive_unate";
                 cell_rise ("del_2_2") { values("0.13, 0.17", "0.21, 0.25"); }
                 cell_fall ("del_2_2") { values("0.07, 0.11", "0.15, 0.19"); }
+            }
+        }
+    }
+
+    cell ("AND4_X1") {
+        area : 12.512;
+        pin ("A") { direction : "input"; capacitance : 0.002; }
+        pin ("B") { direction : "input"; capacitance : 0.002; }
+        pin ("C") { direction : "input"; capacitance : 0.002; }
+        pin ("D") { direction : "input"; capacitance : 0.002; }
+        pin ("X") {
+            direction : "output";
+            function : "A&B&C&D";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.08, 0.12", "0.16, 0.20"); }
+                cell_fall ("del_2_2") { values("0.10, 0.14", "0.18, 0.22"); }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.09, 0.13", "0.17, 0.21"); }
+                cell_fall ("del_2_2") { values("0.11, 0.15", "0.19, 0.23"); }
+            }
+            timing () {
+                related_pin : "C";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.10, 0.14", "0.18, 0.22"); }
+                cell_fall ("del_2_2") { values("0.12, 0.16", "0.20, 0.24"); }
+            }
+            timing () {
+                related_pin : "D";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.11, 0.15", "0.19, 0.23"); }
+                cell_fall ("del_2_2") { values("0.13, 0.17", "0.21, 0.25"); }
             }
         }
     }
