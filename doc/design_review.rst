@@ -406,10 +406,12 @@ Each has a test that fails without its fix.
        lightest load. With the characteriser's 10 ps step its slew came out
        20.4 ps in merta_12t, where signoff's arcs check found 17.8 ps, 2.6 ps
        past the 2 ps it allows.
-     - The step is 5 ps at most. ``make lib`` of merta_hd then took 290 s of
-       ngspice CPU time where it took 230 s at 10 ps, against 495 s at 3 ps.
+     - Each grid run steps at a quarter of the output slew that the screen
+       gives at its point, from 2 to 10 ps, so only the fast edges of light
+       loads run finer. The screening runs keep 10 ps.
      - tests/test_characterise.py runs BUF_X2's fastest point and a MAJ3_X1
-       point at the step and at 1 ps. The BUF_X2 case fails at 10 ps.
+       point at the step that their screened slews give and at 1 ps. At a
+       fixed 10 ps the BUF_X2 case fails.
    * - 2
      - With BUF_X2 on the carry input, a net named ci beside the port CI
        shorted the two in the path cross-check, because ngspice folds names

@@ -190,9 +190,11 @@ of the grid. The full grid is run for the slowest state of each output edge
 apart, because the side state that slows a rise can speed the fall (GEN2_X1's
 G1 arc). Any other state that is more than 1 % slower than the chosen one at a
 screened point is gridded too, and each entry takes the slower of the two. The
-maximum time step is fixed at 5 ps, because BUF_X2's output rises in under
-20 ps at the fastest ramp and lightest load, where a 10 ps step made the
-slew 2.6 ps too slow in merta_12t. Leakage is given per input state, and
+screening runs step at 10 ps at most. Each grid run steps at a quarter of
+the output slew that the screen gives at its point, from 2 to 10 ps,
+because BUF_X2's output rises in under 20 ps at the fastest ramp and
+lightest load, where a 10 ps step made its slew 2.6 ps too slow in
+merta_12t. Leakage is given per input state, and
 internal power as the energy from VPWR and VPB less the static power of the
 state after the edge and less C·V² where the output charges the load. Between
 grid points the tables are less exact at slow ramps than at the points

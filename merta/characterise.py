@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import statistics
@@ -47,7 +48,12 @@ SCREEN = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
 # the balance bench's ramp and load
 SAMPLE = (2, 3)
 
-MAX_STEP_PS = 5
+# A grid run steps at a quarter of the output slew that the screen gives at its point, from 2 to 10 ps.
+# BUF_X2's output rises in under 20 ps at the fastest ramp and lightest load, where a fixed 10 ps step made
+# its slew 2.6 ps too slow, and a fixed finer step would cost the slow runs of every cell as much.
+MAX_STEP_PS = 10
+MIN_STEP_PS = 2
+STEPS_PER_SLEW = 4
 START_NS = 0.02
 # The second edge of every stimulus lies past the end of the run, so each run makes one edge from DC.
 FAR_NS = 1000.0
@@ -201,6 +207,7 @@ class Run:
     switching: bool
     window: float
     point: tuple = ()
+    step: int = MAX_STEP_PS
 
     def after(self, spec):
         return self.before ^ (1 << spec.inputs.index(self.pin))
@@ -232,8 +239,9 @@ def output_edge(spec, run):
     return "rise" if spec.table[run.after(spec)] else "fall"
 
 
-def deck(cell, netlist, corner, runs, title, max_step_ps=MAX_STEP_PS):
-    """One ngspice session: the operating point of every input vector, then every run."""
+def deck(cell, netlist, corner, runs, title, max_step_ps=None):
+    """One ngspice session: the operating point of every input vector, then every run, each at its own
+    step unless max_step_ps is given."""
     spec = cell_spec(cell)
     output = node(spec.output)
     lines = [f"* {cell} {title} at {corner.name}", *corner.lines(), netlist.text(),
@@ -257,7 +265,7 @@ def deck(cell, netlist, corner, runs, title, max_step_ps=MAX_STEP_PS):
         body += [f"alter @v{node(pin)}[pwl] = [ {constant(VDD * value)} ]"
                  for pin, value in spec.pins(run.before).items() if pin != run.pin]
         body += [f"alter @v{moving}[pwl] = [ {ramp_points(run.pin, run.rising, run.slew)} ]",
-                 f"alter cload = {run.load:g}p", f"tran 1p {run.stop:.6f}n 0 {max_step_ps:g}p"]
+                 f"alter cload = {run.load:g}p", f"tran 1p {run.stop:.6f}n 0 {max_step_ps or run.step:g}p"]
         window = f"from={START_NS:g}n to={run.stop:.6f}n"
         measures = {"qpwr": f"integ i(vvpwr) {window}", "qpb": f"integ i(vvpb) {window}",
                     "qin": f"integ i(v{moving}) {window}"}
@@ -403,14 +411,27 @@ def screened(spec, results):
     return found
 
 
-def settle_estimate(entries, slew, load):
-    """Delay plus three slews at a grid point, bilinear between the screened grid corners."""
-    corners = [(s, l) for s, l in SCREEN if (s, l) != (3, 3)]
-    values = {(SLEWS[s], LOADS[l]): entries[(s, l)][0] + 3 * entries[(s, l)][1] for s, l in corners}
+def bilinear(values, slew, load):
+    """A figure at a grid point from its values at the grid's four corners."""
     x = (slew - SLEWS[0]) / (SLEWS[-1] - SLEWS[0])
     y = (load - LOADS[0]) / (LOADS[-1] - LOADS[0])
     return (values[(SLEWS[0], LOADS[0])] * (1 - x) * (1 - y) + values[(SLEWS[-1], LOADS[0])] * x * (1 - y)
             + values[(SLEWS[0], LOADS[-1])] * (1 - x) * y + values[(SLEWS[-1], LOADS[-1])] * x * y)
+
+
+def corner_values(entries, figure):
+    corners = [(s, l) for s, l in SCREEN if (s, l) != (3, 3)]
+    return {(SLEWS[s], LOADS[l]): figure(*entries[(s, l)]) for s, l in corners}
+
+
+def settle_estimate(entries, slew, load):
+    """Delay plus three slews at a grid point, bilinear between the screened grid corners."""
+    return bilinear(corner_values(entries, lambda delay, output_slew: delay + 3 * output_slew), slew, load)
+
+
+def slew_estimate(entries, slew, load):
+    """Output slew at a grid point, bilinear between the screened grid corners."""
+    return bilinear(corner_values(entries, lambda delay, output_slew: output_slew), slew, load)
 
 
 def gridded(screen):
@@ -428,6 +449,13 @@ def gridded(screen):
     return plan, chosen
 
 
+def step_for(slew_ns):
+    """Largest whole-picosecond step of the run whose output slew is slew_ns."""
+    if not slew_ns > 0:
+        raise CharacteriseError(f"an output slew of {slew_ns!r} ns gives no step")
+    return max(MIN_STEP_PS, min(MAX_STEP_PS, math.floor(1000.0 * slew_ns / STEPS_PER_SLEW)))
+
+
 def grid_runs(spec, screen, plan):
     """The 7 x 7 grid of each planned side state and output edge."""
     runs = []
@@ -442,7 +470,8 @@ def grid_runs(spec, screen, plan):
                 for s, l in itertools.product(range(len(SLEWS)), range(len(LOADS))):
                     slew, load = SLEWS[s], LOADS[l]
                     window = WINDOW_FACTOR * settle_estimate(entries, slew, load) + WINDOW_FLOOR_NS
-                    runs.append(Run(pin, base if rising else base | bit, rising, slew, load, True, window, (s, l)))
+                    runs.append(Run(pin, base if rising else base | bit, rising, slew, load, True, window, (s, l),
+                                    step_for(slew_estimate(entries, slew, load))))
     return runs
 
 
@@ -453,7 +482,7 @@ def cpu_seconds():
     return times.children_user + times.children_system
 
 
-def session(cell, netlist, corner, runs, stage, folder, max_step_ps=MAX_STEP_PS):
+def session(cell, netlist, corner, runs, stage, folder, max_step_ps=None):
     text, names = deck(cell, netlist, corner, runs, stage, max_step_ps)
     return (text, Path(folder) / corner.name / cell, stage), names
 

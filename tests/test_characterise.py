@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 
 import pytest
@@ -223,32 +224,61 @@ def simulated(tmp_path_factory):
     netlist = characterise.load_netlist("MAJ3_X1")
     arc = next(arc for arc in cells.arcs(spec) if arc.pin == "A" and dict(arc.side) == {"B": 0, "C": 1})
     slew, load = STEP_POINT
-    runs = [Run("A", arc.side_vector(spec), True, slew, load, True, characterise.screening_window(load))]
-    buffer = characterise.load_netlist("BUF_X2")
+    cases = {"MAJ3_X1": (netlist, Run("A", arc.side_vector(spec), True, slew, load, True,
+                                      characterise.screening_window(load)))}
     slew, load = FAST_POINT
-    fast = [Run("A", 0, True, slew, load, True, characterise.screening_window(load))]
-    steps = (characterise.MAX_STEP_PS, REFERENCE_STEP_PS)
-    jobs = [characterise.session("MAJ3_X1", netlist, TT, runs, f"step{step}", folder, step) for step in steps]
-    jobs += [characterise.session("BUF_X2", buffer, TT, fast, f"step{step}", folder, step) for step in steps]
+    cases["BUF_X2"] = (characterise.load_netlist("BUF_X2"),
+                       Run("A", 0, True, slew, load, True, characterise.screening_window(load)))
+
+    # as in the characteriser, the screen's run at the largest step gives the output slew that sets the step
+    jobs = [characterise.session(cell, loaded, TT, [run], "screen", folder) for cell, (loaded, run) in cases.items()]
+    screened = [characterise.read_results(cell, [run], found)[1][0]
+                for (cell, (_, run)), found in zip(cases.items(), characterise.sessions(jobs))]
+    steps = {cell: characterise.step_for(result.slew) for cell, result in zip(cases, screened)}
+    jobs = []
+    for cell, (loaded, run) in cases.items():
+        jobs.append(characterise.session(cell, loaded, TT, [dataclasses.replace(run, step=steps[cell])], "step", folder))
+        jobs.append(characterise.session(cell, loaded, TT, [run], "reference", folder, REFERENCE_STEP_PS))
     jobs.append(characterise.session("MAJ3_X1", netlist, TT, [], "leakage", folder))
     independent = (independent_leakage_deck(netlist, spec, LEAKAGE_VECTOR), folder / "independent", "op")
     *outputs, returned = spice.run_all([job for job, _ in jobs] + [independent])
     values = [spice.parse(output, names) for output, (_, names) in zip(outputs, jobs)]
-    return {"steps": {"MAJ3_X1": [characterise.read_results("MAJ3_X1", runs, found)[1][0] for found in values[:2]],
-                      "BUF_X2": [characterise.read_results("BUF_X2", fast, found)[1][0] for found in values[2:4]]},
+    found = {}
+    for number, (cell, (_, run)) in enumerate(cases.items()):
+        found[cell] = [characterise.read_results(cell, [run], values[2 * number + offset])[1][0] for offset in (0, 1)]
+    return {"steps": found, "step_ps": steps,
             "static": characterise.read_results("MAJ3_X1", [], values[4])[0],
             "returned": spice.parse(returned, ["returned"])["returned"]}
 
 
 @pytest.mark.parametrize("cell", ["MAJ3_X1", "BUF_X2"])
-def test_one_grid_point_at_the_step_and_a_finer_one(simulated, cell):
+def test_one_grid_point_at_its_step_and_a_finer_one(simulated, cell):
     coarse, fine = simulated["steps"][cell]
+    step = simulated["step_ps"][cell]
     assert coarse.edge == fine.edge == "rise"
     for kind in ("delay", "slew"):
         value, reference = getattr(coarse, kind), getattr(fine, kind)
         allowed = max(STEP_TOLERANCE_SHARE * abs(reference), STEP_TOLERANCE_PS / 1000)
         assert abs(value - reference) <= allowed, \
-            f"{cell} {kind}: {value} ns at {characterise.MAX_STEP_PS} ps, {reference} ns at {REFERENCE_STEP_PS} ps"
+            f"{cell} {kind}: {value} ns at {step} ps, {reference} ns at {REFERENCE_STEP_PS} ps"
+
+
+def test_fast_edge_gets_a_finer_step(simulated):
+    # MAJ3_X1's output takes about 50 ps from 20 to 80 % at its point, BUF_X2's under 20 ps at its own
+    assert simulated["step_ps"]["MAJ3_X1"] == characterise.MAX_STEP_PS
+    assert simulated["step_ps"]["BUF_X2"] < 5
+
+
+@pytest.mark.parametrize("slew, step", [
+    (0.0439, 10), (0.04, 10), (0.0399, 9), (0.012, 3), (0.0119, 2), (0.008, 2), (0.001, 2), (1.5, 10)])
+def test_step_is_a_quarter_of_the_slew_within_its_limits(slew, step):
+    assert characterise.step_for(slew) == step
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.01, float("nan")])
+def test_slew_that_gives_no_step_fails(slew):
+    with pytest.raises(characterise.CharacteriseError, match="gives no step"):
+        characterise.step_for(slew)
 
 
 def test_leakage_agrees_with_an_operating_point(simulated):
