@@ -404,8 +404,8 @@ Each has a test that fails without its fix.
    * - 1
      - BUF_X2's output rises in under 20 ps at the grid's fastest ramp and
        lightest load. With the characteriser's 10 ps step its slew came out
-       20.4 ps in merta_12t, where signoff's arcs check found 17.8 ps, 2.6 ps
-       past the 2 ps it allows.
+       20.4 ps in merta_12t, where signoff's arcs check found 17.8 ps and
+       allows 2 ps.
      - Each grid run steps at a quarter of the output slew that the screen
        gives at its point, from 2 to 10 ps, so only the fast edges of light
        loads run finer. The screening runs keep 10 ps.
