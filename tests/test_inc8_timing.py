@@ -8,7 +8,8 @@ from merta import cells, characterise, lef, liberty, netlist, spice
 from merta.characterise import CORNERS
 from merta.timing import blocks, crosscheck, logic, power, sta
 from merta.timing.blocks import TimingError
-from merta.timing.report import Result, collect, compared, largest_fanout, render, signed, significant
+from merta.timing.report import (PREVIOUS, Result, changes_table, collect, compared, largest_fanout, previous_paths,
+                                 render, signed, significant)
 
 ROOT = blocks.ROOT
 CASES = ROOT / "tests" / "cases" / "inc8_timing"
@@ -582,3 +583,49 @@ def test_nets_that_differ_only_in_case_fail_the_deck(twelve_states):
     renamed = netlist.Structure(netlist.parse(text, "inc8_case.v"), logic.cell_pins(blocks.BLOCKS["12t"]))
     with pytest.raises(TimingError, match="nets CI, ci take the same node name"):
         crosscheck.path_deck(renamed, blocks.BLOCKS["12t"], TT, carry_path(), 0, {}, {})
+
+
+# the earlier report that the changed paths are read from
+
+def test_previous_report_gives_every_worst_path():
+    commit, found = previous_paths()
+    assert commit == "commit 0a09896"
+    assert found["merta_hd", "tt"] == (2.368, "CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]")
+    assert len(found) == 6
+
+
+def previous_with(tmp_path, old, new):
+    text = PREVIOUS.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "inc8_previous.md"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| merta_hd | ss | 3.265 |", "| merta_hd | ss | fast |", "delay 'fast' of merta_hd at ss is not a number"),
+    ("| kit twin | ss | 1.970 |", "| kit twin | ss 1.970 |", "cannot read worst-path row"),
+    ("| merta_12t | tt | 2.452 |", "| merta_12t | ff | 2.452 |", "no worst path of merta_12t at tt"),
+    ("## Worst paths", "## Paths", "no worst-paths table"),
+    ("on commit 0a09896; do not edit", "; do not edit", "no line naming the commit"),
+])
+def test_garbled_previous_report_fails(tmp_path, old, new, message):
+    with pytest.raises(TimingError, match=re.escape(message)):
+        previous_paths(previous_with(tmp_path, old, new))
+
+
+def test_missing_previous_report_fails(tmp_path):
+    with pytest.raises(TimingError, match="cannot read"):
+        previous_paths(tmp_path / "inc8_previous.md")
+
+
+def test_changed_path_is_named_and_an_unchanged_one_is_not():
+    results = collect()
+    _, found = previous_paths()
+    worst = results["hd"]["tt"].report.worst()
+    now = " → ".join([worst.start, *worst.cells, worst.end])
+    found["merta_hd", "tt"] = (worst.arrival * 2, now)
+    rows = {tuple(cells[:2]): cells for cells in
+            ([cell.strip() for cell in line.strip("|").split("|")] for line in changes_table(results, found)[2:])}
+    assert rows["merta_hd", "tt"][4:] == ["-50 %", "same"]
+    assert rows["merta_hd", "ss"][5] == found["merta_hd", "ss"][1]
