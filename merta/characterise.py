@@ -214,7 +214,12 @@ class Run:
 
     @property
     def stop(self):
-        return START_NS + full_ramp(self.slew) + self.window
+        """The end of the run, on a whole number of steps.
+
+        A stop between two steps can leave ngspice a last step of 1e-23 s, which it refuses as too small:
+        AND4_X1's D falling at 1.5 ns into 0.18 pF in merta_12t at tt stopped so at 11.595 ns with 10 ps steps."""
+        steps = math.ceil(round(1000.0 * (START_NS + full_ramp(self.slew) + self.window) / self.step, 6))
+        return steps * self.step / 1000.0
 
 
 def screening_window(load):

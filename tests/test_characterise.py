@@ -483,3 +483,21 @@ def test_screening_window_holds_the_slowest_output_rise_at_ss(tmp_path):
     job, names = characterise.session("MAJ3_X1", netlist, corner, [short], "short", tmp_path)
     with pytest.raises(CharacteriseError, match="the window is too short"):
         characterise.read_results("MAJ3_X1", [short], spice.parse(spice.run(*job), names))
+
+
+@pytest.mark.parametrize("window, step, stop", [
+    (9.075, 10, 11.6), (9.08, 10, 11.6), (9.0801, 10, 11.61), (9.075, 4, 11.596), (9.075, 5, 11.595)])
+def test_run_stops_on_a_whole_number_of_steps(window, step, stop):
+    # a 1.5 ns ramp takes 2.5 ns from rail to rail, and every run starts at 0.02 ns
+    run = Run("D", 15, False, 1.5, 0.18, True, window, (6, 6), step)
+    assert run.stop == pytest.approx(stop, abs=1e-9)
+
+
+def test_run_that_stopped_between_steps_now_finishes(tmp_path):
+    # AND4_X1's D falling into 0.18 pF in merta_12t at tt once stopped at 11.595 ns, where ngspice was left a
+    # last step of 1e-23 s and gave up
+    netlist = characterise.load_netlist("AND4_X1", characterise.target("merta_12t").netlists)
+    run = Run("D", 15, False, 1.5, 0.18, True, 9.075, (6, 6))
+    job, names = characterise.session("AND4_X1", netlist, TT, [run], "stop", tmp_path)
+    _, (result,) = characterise.read_results("AND4_X1", [run], characterise.sessions([(job, names)])[0])
+    assert result.edge == "fall" and result.delay > 0
