@@ -430,3 +430,11 @@ Each has a test that fails without its fix.
        one class, and one vector of each class is simulated. The limit is
        unchanged.
      - tests/test_inc8_timing.py
+   * - 4
+     - At its swept sizes AND4_X1's D input falling at 1.5 ns into 0.18 pF
+       in merta_12t at tt stopped at 11.595 ns with 10 ps steps. ngspice was
+       left a last step of 1e-23 s, refused it as too small and dropped the
+       whole session.
+     - A characterisation run stops on a whole number of its steps.
+     - tests/test_characterise.py runs that edge on its own, and checks the
+       stop of runs just on and just past a whole step.
