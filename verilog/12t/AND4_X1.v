@@ -44,12 +44,12 @@ module AND4_X1 (
     assign X_value = (A + B + C + D) >= 4;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.012992 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.1699, 0.2417);
-        (B +=> X) = (0.1700, 0.2417);
-        (C +=> X) = (0.1700, 0.2417);
-        (D +=> X) = (0.1713, 0.2421);
+        (A +=> X) = (0.2554, 0.2332);
+        (B +=> X) = (0.2554, 0.2332);
+        (C +=> X) = (0.2554, 0.2332);
+        (D +=> X) = (0.2575, 0.2337);
     endspecify
 endmodule
 `endcelldefine

@@ -38,9 +38,9 @@ module BUF_X2 (
     assign X_value = A;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.012992 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.1300, 0.1610);
+        (A +=> X) = (0.1320, 0.1312);
     endspecify
 endmodule
 `endcelldefine

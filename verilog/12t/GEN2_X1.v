@@ -42,11 +42,11 @@ module GEN2_X1 (
     assign X_value = (2 * G1 + P1 + G0) >= 2;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.012992 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
         (G1 +=> X) = (0.4208, 0.4832);
-        (P1 +=> X) = (0.4543, 0.5081);
-        (G0 +=> X) = (0.4551, 0.5085);
+        (P1 +=> X) = (0.4542, 0.5081);
+        (G0 +=> X) = (0.4550, 0.5085);
     endspecify
 endmodule
 `endcelldefine

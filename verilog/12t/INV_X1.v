@@ -38,9 +38,9 @@ module INV_X1 (
     assign Y_value = ~A;
     assign Y = powered ? Y_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.012992 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A -=> Y) = (0.0927, 0.1007);
+        (A -=> Y) = (0.0926, 0.1007);
     endspecify
 endmodule
 `endcelldefine

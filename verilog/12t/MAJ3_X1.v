@@ -42,11 +42,11 @@ module MAJ3_X1 (
     assign X_value = (A + B + C) >= 2;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.012992 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.2481, 0.4102);
+        (A +=> X) = (0.2481, 0.4101);
         (B +=> X) = (0.2492, 0.4106);
-        (C +=> X) = (0.3469, 0.2866);
+        (C +=> X) = (0.3468, 0.2866);
     endspecify
 endmodule
 `endcelldefine

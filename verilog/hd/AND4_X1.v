@@ -44,12 +44,12 @@ module AND4_X1 (
     assign X_value = (A + B + C + D) >= 4;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.1648, 0.2361);
-        (B +=> X) = (0.1649, 0.2361);
-        (C +=> X) = (0.1649, 0.2361);
-        (D +=> X) = (0.1662, 0.2364);
+        (A +=> X) = (0.2473, 0.2274);
+        (B +=> X) = (0.2473, 0.2274);
+        (C +=> X) = (0.2474, 0.2274);
+        (D +=> X) = (0.2494, 0.2279);
     endspecify
 endmodule
 `endcelldefine

@@ -38,9 +38,9 @@ module BUF_X2 (
     assign X_value = A;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.1271, 0.1574);
+        (A +=> X) = (0.1291, 0.1285);
     endspecify
 endmodule
 `endcelldefine

@@ -42,7 +42,7 @@ module GEN2_X1 (
     assign X_value = (2 * G1 + P1 + G0) >= 2;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
         (G1 +=> X) = (0.4102, 0.4728);
         (P1 +=> X) = (0.4426, 0.4987);

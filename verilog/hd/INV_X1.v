@@ -38,9 +38,9 @@ module INV_X1 (
     assign Y_value = ~A;
     assign Y = powered ? Y_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (A -=> Y) = (0.0913, 0.0990);
+        (A -=> Y) = (0.0912, 0.0990);
     endspecify
 endmodule
 `endcelldefine

@@ -42,11 +42,11 @@ module MAJ3_X1 (
     assign X_value = (A + B + C) >= 2;
     assign X = powered ? X_value : 1'bx;
 
-    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126408 pF (4 x INV_X1 A)
+    // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
         (A +=> X) = (0.2394, 0.4001);
-        (B +=> X) = (0.2406, 0.4005);
-        (C +=> X) = (0.3375, 0.2776);
+        (B +=> X) = (0.2405, 0.4005);
+        (C +=> X) = (0.3374, 0.2776);
     endspecify
 endmodule
 `endcelldefine
