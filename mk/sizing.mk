@@ -1,8 +1,8 @@
 .PHONY: sizing
 
-# the sweep sizes INV_X1 and gives the study its starting sizes, the study sizes the ratio cells,
-# apply writes merta/study_choice.toml into the schematics, and the report reruns the
-# applied sizes on the netlists made from them
+# the sweep sizes INV_X1, BUF_X2 and AND4_X1 and gives the study its starting sizes, the study sizes
+# MAJ3_X1 and GEN2_X1, apply writes merta/study_choice.toml into the schematics, and the report reruns
+# the applied sizes on the netlists made from them
 sizing: netlists
 	$(PYTHON) -m merta.sizing sweep
 	$(PYTHON) -m merta.sizing study

@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -142,6 +143,127 @@ def test_point_from_sizes_refuses_a_mismatch():
         choice.point_from_sizes("MAJ3_X1", sized)
 
 
+@pytest.mark.parametrize("cell, point", [
+    ("AND4_X1", Point(0, 850, 0, 1000, 420, 1200, 150, 150)),
+    ("AND4_X1", Point(0, 420, 0, 3000, 650, 1800, 300, 150)),
+    ("BUF_X2", Point(420, 840, 0, 0, 1100, 3200)),
+    ("BUF_X2", Point(840, 1700, 0, 0, 1200, 2800)),
+])
+def test_point_from_sizes_round_trips_the_new_cells(cell, point):
+    sized = common.sizes(cell, point)
+    assert choice.point_from_sizes(cell, sized) == point
+    assert common.sizes(cell, choice.point_from_sizes(cell, sized)) == sized
+
+
+@pytest.mark.parametrize("cell, device, size", [
+    ("AND4_X1", "MPD", (700, 150, 1)),
+    ("AND4_X1", "MND", (500, 1000, 1)),
+    ("AND4_X1", "MPO", (1200, 300, 2)),
+    ("BUF_X2", "MPA", (840, 180, 1)),
+    ("BUF_X2", "MNO", (1100, 150, 1)),
+])
+def test_point_from_sizes_refuses_the_new_cells_off_their_form(cell, device, size):
+    point = {"AND4_X1": Point(0, 850, 0, 1000, 420, 1200, 150, 150), "BUF_X2": Point(420, 840, 0, 0, 1100, 3200)}
+    sized = common.sizes(cell, point[cell])
+    sized[device] = size
+    with pytest.raises(SizingError):
+        choice.point_from_sizes(cell, sized)
+
+
+def test_and4_has_no_n_input():
+    sized = common.sizes("AND4_X1", Point(0, 850, 0, 1000, 420, 1200, 150, 150))
+    assert sorted(sized) == ["MND", "MNO", "MPA", "MPB", "MPC", "MPD", "MPO"]
+    sized["MNA"] = (420, 150, 1)
+    with pytest.raises(SizingError, match="devices"):
+        choice.point_from_sizes("AND4_X1", sized)
+
+
+def test_buffer_output_stage_is_twice_the_inverter():
+    inverter = Point(0, 0, 0, 0, 550, 1600)
+    assert common.BUFFER_DRIVE == 2
+    for point in sweep.buffer_points(inverter):
+        sized = common.sizes("BUF_X2", point)
+        assert sized["MNO"][:2] == (2 * 550, 150)
+        assert sized["MPO"][:2] == (2 * 1600, 150)
+    assert {(point.wn, point.wp) for point in sweep.buffer_points(inverter)} == set(
+        itertools.product(*sweep.BUFFER_GRID.values()))
+
+
+@pytest.mark.parametrize("path", [common.CHOICE, common.APPLIED])
+def test_buffer_output_stage_is_twice_the_inverter_in_the_choice(path):
+    chosen = choice.read_choice(path)
+    inverter = chosen["INV_X1"]
+    buffer = chosen["BUF_X2"]
+    assert buffer["MNO"][0] == 2 * inverter["MN"][0] and buffer["MNO"][1] == inverter["MN"][1]
+    assert buffer["MPO"][0] == 2 * inverter["MP"][0] and buffer["MPO"][1] == inverter["MP"][1]
+
+
+def test_grids_of_the_new_cells_stay_drawable():
+    inverter = Point(0, 0, 0, 0, 550, 1600)
+    for point in sweep.buffer_points(inverter):
+        sized = common.sizes("BUF_X2", point)
+        assert 420 <= sized["MNA"][0] <= 840 and 420 <= sized["MPA"][0] <= 1700
+    for point in sweep.and4_points():
+        sized = common.sizes("AND4_X1", point)
+        for device in ("MPA", "MPB", "MPC", "MPD"):
+            width, length, count = sized[device]
+            assert 420 <= width <= 1000 and 150 <= length <= 500 and count == 1
+        assert sized["MND"][0] == 420 and 150 <= sized["MND"][1] <= 3000
+        assert 420 <= sized["MNO"][0] <= 650 and sized["MNO"][2] == 1
+        assert 600 <= sized["MPO"][0] <= 2000 and sized["MPO"][2] <= 3
+
+
+# AND4_X1 bounds and ranks
+
+def and4_figures(**changes):
+    least_dv = {corner.name: 300.0 for corner in common.SCREEN}
+    static = {"tt": 60.0, "ss": 40.0}
+    for name, value in changes.items():
+        (static if name in static else least_dv)[name] = value
+    return least_dv, static
+
+
+@pytest.mark.parametrize("corner", ["sf_m40", "fs_100", "tt_25", "ss_100"])
+def test_and4_floor_just_either_side_at_one_screen_corner(corner):
+    assert not corners.within_bounds(*and4_figures(**{corner: 99.9}))
+    assert corners.within_bounds(*and4_figures(**{corner: 100.0}))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_and4_static_limit_just_either_side(corner):
+    assert not corners.within_bounds(*and4_figures(**{corner: 101.0}))
+    assert corners.within_bounds(*and4_figures(**{corner: 100.0}))
+
+
+@pytest.mark.parametrize("drop, message", [("sf_m40", "no least Delta V at sf_m40"),
+                                           ("ss", "no static current at ss")])
+def test_and4_bounds_without_a_corner_fail(drop, message):
+    least_dv, static = and4_figures()
+    (static if drop in static else least_dv).pop(drop)
+    with pytest.raises(SizingError, match=message):
+        corners.within_bounds(least_dv, static)
+
+
+def test_and4_rank_in_either_order():
+    balanced = {"cell_pct": 0.3, "arc_pct": 2.2, "index": 0}
+    worse_cell = {"cell_pct": 1.6, "arc_pct": 0.1, "index": 1}
+    worse_arc = {"cell_pct": 0.1, "arc_pct": 4.9, "index": 2}
+    expected = [balanced, worse_arc, worse_cell]
+    assert sorted([worse_cell, worse_arc, balanced], key=sweep.rank_key) == expected
+    assert sorted([balanced, worse_cell, worse_arc], key=sweep.rank_key) == expected
+
+
+def test_buffer_rank_in_either_order():
+    inverter = Point(0, 0, 0, 0, 550, 1600)
+    narrow, wide, skewed = (common.buffer_point(420, 840, inverter), common.buffer_point(650, 1200, inverter),
+                            common.buffer_point(420, 600, inverter))
+    delays = {narrow: (100.0, 100.4), wide: (90.0, 90.0), skewed: (90.0, 110.0)}
+    for order in ([narrow, wide, skewed], [skewed, wide, narrow]):
+        ranked = sweep.width_ranked("BUF_X2", order, [[delays[point]] for point in order])
+        # equal in whole percent, so the smaller width leads; the skewed point is 20 % off
+        assert [entry["point"] for entry in ranked] == [narrow, wide, skewed]
+
+
 # ngspice output
 
 def test_parse_reads_values():
@@ -268,10 +390,14 @@ def test_rewrite_missing_instance_fails():
 def test_choice_round_trip(tmp_path):
     path = tmp_path / "choice.toml"
     chosen = {"INV_X1": Point(0, 0, 0, 0, 550, 1600), "MAJ3_X1": Point(420, 850, 180, 600, 420, 1000),
-              "GEN2_X1": Point(500, 850, 180, 800, 420, 1000)}
+              "GEN2_X1": Point(500, 850, 180, 800, 420, 1000), "BUF_X2": Point(500, 1200, 0, 0, 1100, 3200),
+              "AND4_X1": Point(0, 700, 0, 1500, 500, 1400, 200, 150)}
     choice.write_choice(chosen, path)
     read = choice.read_choice(path)
     assert read["MAJ3_X1"]["MNC"] == (420, 180, 1)
+    assert read["BUF_X2"]["MPO"] == (3200, 150, 4)
+    assert read["AND4_X1"]["MPC"] == (700, 200, 1)
+    assert read["AND4_X1"]["MND"] == (420, 1500, 1)
     assert {cell: choice.point_from_sizes(cell, devices) for cell, devices in read.items()} == chosen
 
 
@@ -611,6 +737,13 @@ def drop(data, place):
     (("cells", "INV_X1", "candidates", 1, "point", "wop"), "cells.INV_X1.candidates[1].point has no wop"),
     (("cells", "GEN2_X1", "candidates", 0, "least_dv", "ss"),
      "cells.GEN2_X1.candidates[0].least_dv has no ss"),
+    (("cells", "BUF_X2"), "cells has no BUF_X2"),
+    (("cells", "BUF_X2", "cpu_seconds"), "cells.BUF_X2 has no cpu_seconds"),
+    (("cells", "AND4_X1", "best"), "cells.AND4_X1 has no best"),
+    (("cells", "AND4_X1", "candidates", 0, "least_dv", "sf_m40"),
+     "cells.AND4_X1.candidates[0].least_dv has no sf_m40"),
+    (("cells", "AND4_X1", "candidates", 1, "static_max", "ss"),
+     "cells.AND4_X1.candidates[1].static_max has no ss"),
 ])
 def test_sweep_summary_with_a_missing_key_fails(inputs, capsys, place, message):
     data = json.loads(SUMMARY.read_text())
@@ -667,6 +800,49 @@ def test_choice_with_a_bad_value_fails(inputs, old, new, message):
         choice.read_choice(inputs["choice"])
 
 
+def without_table(text, cell):
+    start = text.index(f"[{cell}]")
+    end = text.find("\n[", start)
+    return text[:start] + (text[end + 1:] if end >= 0 else "")
+
+
+def with_device(text, cell, device, line):
+    """The choice with one device line of one cell's table replaced, or dropped when line is empty."""
+    start = text.index(f"[{cell}]")
+    end = text.find("\n[", start)
+    end = len(text) if end < 0 else end
+    table_text, count = re.subn(rf"^{device} = .*$\n?", line + "\n" if line else "", text[start:end], flags=re.M)
+    assert count == 1
+    return text[:start] + table_text + text[end:]
+
+
+@pytest.mark.parametrize("cell", ["BUF_X2", "AND4_X1"])
+def test_choice_without_a_new_cell_fails(inputs, capsys, cell):
+    inputs["choice"].write_text(without_table(inputs["choice"].read_text(), cell))
+    with pytest.raises(SizingError, match=f"no table for {cell}"):
+        choice.read_choice(inputs["choice"])
+    report_fails(inputs, capsys, str(inputs["choice"]), f"no table for {cell}")
+
+
+@pytest.mark.parametrize("cell, device, line, message", [
+    ("BUF_X2", "MNA", "", "BUF_X2: devices"),
+    ("BUF_X2", "MNA", "MNA = { W = 0.5, L = }", "Invalid"),
+    ("BUF_X2", "MPA", "MPA = { W = 0.84, L = 0.18, nf = 1 }", "not a point of the sweep's form"),
+    ("BUF_X2", "MPO", "MPO = { W = 3, L = 0.15, nf = 4 }", "not 2 times INV_X1's MN and MP"),
+    ("BUF_X2", "MNO", "MNO = { W = 1.2, L = 0.15, nf = 2 }", "not 2 times INV_X1's MN and MP"),
+    ("AND4_X1", "MPB", "MPB = { W = 0.55, L = 0.15, nf = 1 }", "not a point of the sweep's form"),
+    ("AND4_X1", "MND", "MND = { W = 0.42, L = 1, nf = 0 }", "has nf = 0"),
+    ("AND4_X1", "MND", "MND = { W = \"wide\", L = 1, nf = 1 }", "MND W = 'wide' is not a positive length"),
+    ("AND4_X1", "MND", "MND = { W = 0.42, L = 1, nf = 1 }\nMNA = { W = 0.42, L = 0.15, nf = 1 }",
+     "AND4_X1: devices"),
+    ("AND4_X1", "MPO", "", "AND4_X1: devices"),
+])
+def test_garbled_new_cell_in_the_choice_fails(inputs, cell, device, line, message):
+    inputs["choice"].write_text(with_device(inputs["choice"].read_text(), cell, device, line))
+    with pytest.raises(SizingError, match=re.escape(message)):
+        choice.read_choice(inputs["choice"])
+
+
 @pytest.mark.parametrize("content, message", [
     (b"", "netlist is empty"),
     (None, "has no .ends"),
@@ -688,9 +864,11 @@ def test_netlist_of_other_sizes_fails_the_report(inputs, capsys):
 def changed_choice(inputs):
     """The choice with MAJ3_X1's pFETs at a width that no choice has held, so that apply has a schematic to rewrite."""
     text = inputs["choice"].read_text()
-    text, count = re.subn(r"^(MP[AB] = \{ W = )[0-9.]+", r"\g<1>0.55", text, flags=re.M)
+    start = text.index("[MAJ3_X1]")
+    end = text.index("\n[", start)
+    table_text, count = re.subn(r"^(MP[AB] = \{ W = )[0-9.]+", r"\g<1>0.55", text[start:end], flags=re.M)
     assert count == 2
-    inputs["choice"].write_text(text)
+    inputs["choice"].write_text(text[:start] + table_text + text[end:])
 
 
 def apply_fails(inputs, capsys, *messages):
@@ -744,6 +922,8 @@ def fake_figures(screen):
                                            "least_vector": "001", "vm": 0.9} for corner in common.CORNERS}}
         if spec.comparator:
             entry["screen"] = screen
+        if cell in common.KIT_COMPARED:
+            entry["kit"] = {"name": cells.kit_twin(cell), "delays": [[80.0, 70.0] for _ in cells.arcs(spec)]}
         figures[cell] = entry
     return found, figures
 
@@ -753,7 +933,7 @@ def test_a_choice_slower_than_the_kit_is_reported(tmp_path, rule, said):
     studied = report.read_study(STUDY)
     record = studied["cells"]["GEN2_X1"]
     record["rule"] = rule
-    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.LAYOUT}
+    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.STUDIED}
     text = "\n".join(report.render_study(studied, plots))
     assert ("No admissible point within 100 uA is as fast as sky130_fd_sc_hd__a21o_1" in text) == said
     screen = {corner.name: {"least_dv": 250.0, "least_vector": "011"} for corner in common.SCREEN}
@@ -770,7 +950,7 @@ def test_checked_summary_renders_with_the_screen_table():
     screen["fs_100"] = {"least_dv": 60.2, "least_vector": "101"}
     text = report.render_report(report.read_summary(SUMMARY), *fake_figures(screen))
     assert text.startswith("<!-- generated by make sizing")
-    assert text.count("| process | -40 C | 25 C | 100 C |") == 2
+    assert text.count("| process | -40 C | 25 C | 100 C |") == len(common.LAYOUT)
     assert "| sf | -292 (001) | 250 (011) | 250 (011) |" in text
     assert "| ff | -164 (001) | 250 (011) | 250 (011) |" in text
     assert "do at sf -40 C (-292 mV) and ff -40 C (-164 mV)." in text
@@ -838,6 +1018,79 @@ def test_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
     assert abs(second[vector]) > 50.0
     assert screen[SCREEN_CORNER]["least_vector"] == vector
     assert screen[SCREEN_CORNER]["least_dv"] == pytest.approx(second[vector], abs=3.0)
+
+
+# AND4_X1 screen figure against a second deck
+
+AND4_CORNER = "sf_m40"
+# bearing vectors of AND4_X1 as A/B/C/D
+AND4_TRUE = ("1111",)
+AND4_FALSE = ("0111", "1011", "1101", "1110")
+
+
+def and4_open_deck(corner):
+    """Every bearing vector of AND4_X1 with its comparator node forced and swept, written out by hand."""
+    netlist = fingers_apart((common.NETLISTS / "AND4_X1.spice").read_text())
+    opened = netlist.replace(".subckt AND4_X1 A B C D VGND VNB VPB VPWR X",
+                             ".subckt AND4_X1_open A B C D VGND VNB VPB VPWR X cmp")
+    assert opened != netlist
+    lines = ["AND4_X1 comparator node by current balance, second deck",
+             f".lib {spice.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
+             opened, "vdd vdd 0 1.8"]
+    body = ["set num_threads=1"]
+    for label in AND4_TRUE + AND4_FALSE:
+        inputs = " ".join("vdd" if bit == "1" else "0" for bit in label)
+        lines += [f"x{label} {inputs} 0 0 vdd vdd out{label} node{label} AND4_X1_open",
+                  f"vn{label} node{label} 0 0"]
+        body += [f"dc vn{label} -0.1 1.9 0.001",
+                 f"let current = i(vn{label})",
+                 f"let gap = v(out{label}) - v(node{label})",
+                 "meas dc level when current=0",
+                 "meas dc middle when gap=0",
+                 f"echo \"level{label} = $&level\"",
+                 f"echo \"middle{label} = $&middle\""]
+    body.append(f"echo \"{spice.END_MARK} = 1\"")
+    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
+
+
+def reported_and4_screen(corner):
+    """Least Delta V and vector of AND4_X1 at one screen corner, as reports/sizing.md gives them."""
+    text = common.REPORT.read_text()
+    section = text[text.index("## Chosen sizes"):text.index("## Candidates")]
+    section = section[section.index("### AND4_X1"):]
+    row = next(line for line in section.splitlines() if line.startswith(f"| {corner.process} |"))
+    column = 1 + common.TEMPERATURES.index(corner.temp)
+    found = re.fullmatch(r"(-?\d+) \((\d{4})\)", row.strip("|").split("|")[column].strip())
+    assert found, row
+    return float(found.group(1)), found.group(2)
+
+
+def test_and4_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "RUNS", tmp_path)
+    corner, = [c for c in common.SCREEN if c.name == AND4_CORNER]
+    netlist = decks.load_netlist("AND4_X1")
+    inverter = decks.load_netlist("INV_X1")
+    point = choice.point_from_sizes("AND4_X1", choice.netlist_sizes(netlist))
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
+    screen = corners.screen_figures("AND4_X1", netlist, inverter, inverter_size, point, [corner])[AND4_CORNER]
+
+    labels = AND4_TRUE + AND4_FALSE
+    names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
+    values = spice.parse(spice.run(and4_open_deck(corner), tmp_path / "second", "second"), names)
+    middles = [values[f"middle{label}"] for label in labels]
+    assert max(middles) - min(middles) < 0.002
+    switching = sum(middles) / len(middles)
+    second = {label: 1000.0 * (switching - values[f"level{label}"]) for label in AND4_TRUE}
+    second.update({label: 1000.0 * (values[f"level{label}"] - switching) for label in AND4_FALSE})
+
+    # the four false vectors are alike, so any of them may be the least
+    assert min(second.values()) > 50.0
+    assert screen["least_vector"] in labels
+    assert screen["least_dv"] == pytest.approx(second[screen["least_vector"]], abs=3.0)
+    assert screen["least_dv"] == pytest.approx(min(second.values()), abs=3.0)
+    reported, vector = reported_and4_screen(corner)
+    assert vector in labels
+    assert reported == pytest.approx(min(second.values()), abs=3.0)
 
 
 @pytest.mark.parametrize("processes, line", [
@@ -1185,9 +1438,9 @@ def test_cut_study_fails_the_report(inputs, capsys):
 
 def test_study_renders_front_choice_and_corners(tmp_path):
     studied = report.read_study(STUDY)
-    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.LAYOUT}
+    plots = {cell: report.write_front(cell, studied["cells"][cell], tmp_path).name for cell in common.STUDIED}
     text = "\n".join(report.render_study(studied, plots))
-    for cell in common.LAYOUT:
+    for cell in common.STUDIED:
         assert f"![front of {cell}](sizing_front_{cell}.svg)" in text
         assert (tmp_path / f"sizing_front_{cell}.svg").read_text().startswith(f"<!-- {frontplot.GENERATED} -->\n<svg ")
     assert text.count("| process | -40 C | 25 C | 100 C |") >= 4

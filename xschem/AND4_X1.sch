@@ -47,7 +47,7 @@ C {devices/iopin.sym} 220 -460 0 0 {name=p7 lab=VPB}
 C {devices/iopin.sym} 220 -430 0 0 {name=p8 lab=VPWR}
 C {devices/opin.sym} 1440 -220 0 0 {name=p9 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA
-W=0.85
+W=0.70
 L=0.15
 nf=1
 mult=1
@@ -55,7 +55,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPB
-W=0.85
+W=0.70
 L=0.15
 nf=1
 mult=1
@@ -63,7 +63,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPC
-W=0.85
+W=0.70
 L=0.15
 nf=1
 mult=1
@@ -71,7 +71,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -300 0 0 {name=MPD
-W=0.85
+W=0.70
 L=0.15
 nf=1
 mult=1
@@ -80,7 +80,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -140 0 0 {name=MND
 W=0.42
-L=1.00
+L=1.50
 nf=1
 mult=1
 model=nfet_01v8
@@ -95,9 +95,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -300 0 0 {name=MPO
-W=1.20
+W=0.80
 L=0.15
-nf=2
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -38,9 +38,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA
-W=0.84
+W=1.40
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X

@@ -4,7 +4,7 @@ import sys
 from merta import frontplot, rules, threshold
 from merta.cells import CellError
 from merta.sizing.choice import apply_choice
-from merta.sizing.common import APPLIED, LAYOUT, NETLISTS, REPORT, RUNS, SizingError
+from merta.sizing.common import APPLIED, NETLISTS, REPORT, RUNS, STUDIED, SizingError
 from merta.sizing.report import write_report
 from merta.sizing.study import STUDY_NAME, study
 from merta.sizing.sweep import first_choice_table, sweep
@@ -21,7 +21,7 @@ def main(arguments=None):
     applied.add_argument("--choice")
     studied = commands.add_parser("study")
     studied.add_argument("--netlists", default=str(NETLISTS))
-    studied.add_argument("--cell", action="append", choices=tuple(LAYOUT))
+    studied.add_argument("--cell", action="append", choices=STUDIED)
     report = commands.add_parser("report")
     report.add_argument("--netlists", default=str(NETLISTS))
     report.add_argument("--study")

@@ -4,8 +4,8 @@ import tomllib
 from pathlib import Path
 
 from merta import rules
-from merta.sizing.common import (APPLIED, CHOICE, DELTA_W, LAYOUT, SCHEMATICS, SIZED_CELLS, UNIT_L, Point,
-                                 SizingError, read_input, sizes)
+from merta.sizing.common import (APPLIED, BUFFER_DRIVE, CHOICE, DELTA_W, LAYOUT, SCHEMATICS, SIZED_CELLS, UNIT_L,
+                                 Point, SizingError, buffer_point, read_input, sizes)
 
 
 def write_choice(chosen, path=None, generator="python3 -m merta.sizing sweep"):
@@ -42,11 +42,11 @@ def read_choice(path=None):
     unknown = sorted(set(data) - set(SIZED_CELLS))
     if unknown:
         raise SizingError(f"{path}: {', '.join(unknown)} is not a cell that the sweep sizes")
-    missing = [cell for cell in SIZED_CELLS if cell not in data]
-    if missing:
-        raise SizingError(f"{path}: no table for {', '.join(missing)} ({CHOICE_REMEDY})")
     chosen = {}
+    problems = []
     for cell in SIZED_CELLS:
+        if cell not in data:
+            continue
         devices = data[cell]
         if not isinstance(devices, dict):
             raise SizingError(f"{path}: {cell} is not a table of devices")
@@ -62,7 +62,18 @@ def read_choice(path=None):
         try:
             point_from_sizes(cell, chosen[cell])
         except (SizingError, rules.RuleError) as error:
-            raise SizingError(f"{path}: {error}") from None
+            problems.append(str(error))
+    missing = [cell for cell in SIZED_CELLS if cell not in data]
+    if missing:
+        problems.append(f"no table for {', '.join(missing)} ({CHOICE_REMEDY})")
+    # a cut file shows both a broken last table and the tables after it
+    if problems:
+        raise SizingError(f"{path}: {'; '.join(problems)}")
+    inverter = point_from_sizes("INV_X1", chosen["INV_X1"])
+    buffer = point_from_sizes("BUF_X2", chosen["BUF_X2"])
+    if buffer != buffer_point(buffer.wn, buffer.wp, inverter):
+        raise SizingError(f"{path}: BUF_X2 MNO and MPO are {rules.um(buffer.won):g} and {rules.um(buffer.wop):g} um "
+                          f"wide, not {BUFFER_DRIVE} times INV_X1's MN and MP")
     return chosen
 
 
@@ -77,12 +88,17 @@ def point_from_sizes(cell, sized):
         raise SizingError(f"{cell}: devices {' '.join(sorted(sized))} are not {' '.join(sorted(expected))}")
     if cell == "INV_X1":
         point = Point(0, 0, 0, 0, sized["MN"][0], sized["MP"][0])
+    elif cell == "BUF_X2":
+        point = Point(sized["MNA"][0], sized["MPA"][0], 0, 0, sized["MNO"][0], sized["MPO"][0])
     else:
         layout = LAYOUT[cell]
-        (n_name, weight), = layout["n"].items()
         p_name = layout["p"][0]
-        point = Point(sized[n_name][0] // weight, sized[p_name][0], sized[n_name][1],
-                      sized["MND"][1], sized["MNO"][0], sized["MPO"][0], sized[p_name][1], sized["MNO"][1])
+        wn = ln = 0
+        if layout["n"]:
+            (n_name, weight), = layout["n"].items()
+            wn, ln = sized[n_name][0] // weight, sized[n_name][1]
+        point = Point(wn, sized[p_name][0], ln, sized["MND"][1], sized["MNO"][0], sized["MPO"][0],
+                      sized[p_name][1], sized["MNO"][1])
     if sizes(cell, point) != sized:
         raise SizingError(f"{cell}: device sizes {sized} are not a point of the sweep's form")
     return point

@@ -31,6 +31,9 @@ FINGER_LIMITS = Frame(TEMPLATE).finger_limits
 UNIT_L = rules.LIMITS.min_l
 DELTA_W = rules.LIMITS.sim_min_w
 
+# the specification's stretch limit of the largest static current of a ratio cell
+STATIC_LIMIT_UA = 100.0
+
 # whole-percent comparison lets the second objective decide between near-equal cells
 RANK_STEP_PCT = 1.0
 
@@ -41,6 +44,10 @@ class SizingError(RuntimeError):
 
 def meets_floor(least_mv):
     return least_mv >= DV_FLOOR_MV
+
+
+def within_limit(static_ua):
+    return static_ua <= STATIC_LIMIT_UA
 
 
 def read_input(path, kind, remedy):
@@ -79,11 +86,26 @@ class Point:
     lo: int = UNIT_L
 
 
+# ratio cells: p inputs, n inputs with their weights, then MND, MNO and MPO
 LAYOUT = {
     "MAJ3_X1": {"p": ("MPA", "MPB"), "n": {"MNC": 1}},
     "GEN2_X1": {"p": ("MPP1", "MPG0"), "n": {"MNG1": 2}},
+    "AND4_X1": {"p": ("MPA", "MPB", "MPC", "MPD"), "n": {}},
 }
-SIZED_CELLS = ("INV_X1",) + tuple(LAYOUT)
+# the ratio cells that the long-channel study sizes; the sweep's choice of the others stands
+STUDIED = ("MAJ3_X1", "GEN2_X1")
+SIZED_CELLS = ("INV_X1",) + STUDIED + ("BUF_X2", "AND4_X1")
+# cells whose sweep holds the floor at every screen corner
+SCREEN_BOUND = ("AND4_X1",)
+# cells timed beside their kit twins in the report
+KIT_COMPARED = ("BUF_X2", "AND4_X1")
+# BUF_X2 drives twice INV_X1
+BUFFER_DRIVE = 2
+
+
+def buffer_point(wn, wp, inverter):
+    """BUF_X2 with this first stage and an output stage of twice the inverter's widths."""
+    return Point(wn, wp, 0, 0, BUFFER_DRIVE * inverter.won, BUFFER_DRIVE * inverter.wop)
 
 
 def sizes(cell, point):
@@ -91,6 +113,11 @@ def sizes(cell, point):
     if cell == "INV_X1":
         return {"MN": device_size(NFET, point.won, UNIT_L, "MN"),
                 "MP": device_size(PFET, point.wop, UNIT_L, "MP")}
+    if cell == "BUF_X2":
+        return {"MNA": device_size(NFET, point.wn, UNIT_L, "MNA"),
+                "MPA": device_size(PFET, point.wp, UNIT_L, "MPA"),
+                "MNO": device_size(NFET, point.won, UNIT_L, "MNO"),
+                "MPO": device_size(PFET, point.wop, UNIT_L, "MPO")}
     layout = LAYOUT[cell]
     found = {}
     for name in layout["p"]:
@@ -101,3 +128,10 @@ def sizes(cell, point):
     found["MNO"] = device_size(NFET, point.won, point.lo, "MNO")
     found["MPO"] = device_size(PFET, point.wop, point.lo, "MPO")
     return found
+
+
+def delta_case(cell, point):
+    """Unit n device (W, L) and delta length that give the cell's delta weight."""
+    if LAYOUT[cell]["n"]:
+        return (point.wn, point.ln, point.ld)
+    return (DELTA_W, UNIT_L, point.ld)

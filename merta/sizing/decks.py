@@ -64,13 +64,14 @@ def check_ports(spec, netlist):
         raise SizingError(f"{netlist.cell} has ports {' '.join(netlist.ports)}")
 
 
-def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
+def levels_deck(spec, netlist, inverter, inverter_size, points, corner, vectors=None):
     cell = netlist.cell
+    vectors = spec.vectors() if vectors is None else vectors
     lines = header(f"{cell} comparator levels at {corner.name}", corner,
                    [(netlist, sizes(cell, point), point_name(cell, index), ()) for index, point in enumerate(points)])
     lines += [f"vpb vpb 0 {VDD}", f"vhi vhi 0 {VDD}", f"vdd vdd 0 {VDD}"]
     for index in range(len(points)):
-        for vector in spec.vectors():
+        for vector in vectors:
             tag = f"{index}_{vector}"
             connections = dict(supply_map(f"p{tag}"), **{spec.output: f"o{tag}"})
             for pin, value in spec.pins(vector).items():
@@ -80,7 +81,7 @@ def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
     names = []
     body = ["op"]
     for index in range(len(points)):
-        for vector in spec.vectors():
+        for vector in vectors:
             tag = f"{index}_{vector}"
             if spec.comparator:
                 body += [f"let q = v(xv{tag}.cmp)", f"echo \"p{index}_c{vector} = $&q\""]
@@ -90,14 +91,25 @@ def levels_deck(spec, netlist, inverter, inverter_size, points, corner):
     return "\n".join(lines + control(body) + [".end", ""]), names
 
 
-def read_levels(spec, values, count):
+def read_levels(spec, values, count, vectors=None):
+    vectors = spec.vectors() if vectors is None else vectors
     found = []
     for index in range(count):
-        entry = {"static": {v: 1e6 * values[f"p{index}_s{v}"] for v in spec.vectors()}}
+        entry = {"static": {v: 1e6 * values[f"p{index}_s{v}"] for v in vectors}}
         if spec.comparator:
-            entry["cmp"] = {v: values[f"p{index}_c{v}"] for v in spec.vectors()}
+            entry["cmp"] = {v: values[f"p{index}_c{v}"] for v in vectors}
         found.append(entry)
     return found
+
+
+# A cell instance costs ngspice about 5 MB in hsa mode, so a deck of many points holds only the vectors
+# that Delta V needs. Its currents are of those vectors alone and are no static figures.
+def bearing_levels_deck(spec, netlist, inverter, inverter_size, points, corner):
+    return levels_deck(spec, netlist, inverter, inverter_size, points, corner, spec.true + spec.false)
+
+
+def read_bearing_levels(spec, values, count):
+    return read_levels(spec, values, count, spec.true + spec.false)
 
 
 def switching_deck(spec, netlist, inverter, inverter_size, points, corner):

@@ -8,12 +8,14 @@ from merta import frontplot, rules, spice, threshold
 from merta.cells import arcs, cell_spec, imbalance
 from merta.report import table
 from merta.sizing.choice import netlist_sizes, point_from_sizes, read_choice
-from merta.sizing.common import (APPLIED, CORNERS, DV_FLOOR_MV, LAYOUT, NETLISTS, PROCESSES, RANK_STEP_PCT,
-                                 REPORT, RUNS, SCREEN, SIZED_CELLS, STEP_PS, TEMPERATURES, UNIT_L, Point,
-                                 SizingError, read_input, sizes)
+from merta.cells import kit_twin
+from merta.sizing.common import (APPLIED, BUFFER_DRIVE, CORNERS, DV_FLOOR_MV, KIT_COMPARED, LAYOUT, NETLISTS,
+                                 PROCESSES, RANK_STEP_PCT, REPORT, RUNS, SCREEN, SCREEN_BOUND, SIZED_CELLS,
+                                 STATIC_LIMIT_UA, STEP_PS, STUDIED, TEMPERATURES, UNIT_L, Point, SizingError,
+                                 delta_case, read_input, sizes)
 from merta.sizing.corners import screen_figures, thin_corners, wrong_corners
 from merta.sizing.decks import full_figures, load_netlist, measure_delta_weights
-from merta.sizing.study import IMBALANCE_BOUND_PCT, SPEC_SCREEN, STATIC_LIMIT_UA, STUDY_NAME, check_entries
+from merta.sizing.study import IMBALANCE_BOUND_PCT, SPEC_SCREEN, STUDY_NAME, check_entries, kit_delays
 
 
 def millivolts(value):
@@ -41,9 +43,11 @@ def chosen_figures(netlists, choice=None):
         if cell in LAYOUT:
             entry["screen"] = screen_figures(cell, netlist, inverter, inverter_size, point)
         figures[cell] = entry
-    weights = measure_delta_weights([(found[cell].wn, found[cell].ln, found[cell].ld) for cell in LAYOUT])
+    weights = measure_delta_weights([delta_case(cell, found[cell]) for cell in LAYOUT])
     for cell, weight in zip(LAYOUT, weights):
         figures[cell]["delta_weight"] = weight
+    for cell in KIT_COMPARED:
+        figures[cell]["kit"] = {"name": kit_twin(cell), "delays": kit_delays(cell, inverter, inverter_size)}
     return found, figures
 
 
@@ -55,11 +59,15 @@ def device_rows(cell, point):
 def knob_text(cell, point):
     if cell == "INV_X1":
         return f"n {rules.um(point.won):g}, p {rules.um(point.wop):g}"
-    text = f"W_n {rules.um(point.wn):g}, W_p {rules.um(point.wp):g}, "
+    if cell == "BUF_X2":
+        return f"first n {rules.um(point.wn):g}, first p {rules.um(point.wp):g}"
+    text = f"W_n {rules.um(point.wn):g}, " if LAYOUT[cell]["n"] else ""
+    text += f"W_p {rules.um(point.wp):g}, "
     if point.lp != UNIT_L:
         text += f"L_p {rules.um(point.lp):g}, "
-    text += (f"L_n {rules.um(point.ln):g}, L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, "
-             f"out p {rules.um(point.wop):g}")
+    if LAYOUT[cell]["n"]:
+        text += f"L_n {rules.um(point.ln):g}, "
+    text += f"L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, out p {rules.um(point.wop):g}"
     if point.lo != UNIT_L:
         text += f", out L {rules.um(point.lo):g}"
     return text
@@ -89,6 +97,19 @@ RATIO_RECORD = {
     "widest": {"subset": [TEXT], "delta": NUMBER},
 }
 INVERTER_RECORD = {"points": COUNT, "grid": Entries([COUNT]), "candidates": [CANDIDATE]}
+BUFFER_RECORD = dict(INVERTER_RECORD, candidates=[dict(CANDIDATE, tplh=NUMBER, tphl=NUMBER)], cpu_seconds=NUMBER)
+SCREEN_CANDIDATE = dict(CANDIDATE, worst_arc=TEXT, least_dv={corner.name: NUMBER for corner in SCREEN},
+                        least_corner=TEXT, static_max={corner.name: NUMBER for corner in CORNERS})
+AND4_RECORD = {
+    "points": COUNT, "screened": COUNT, "static_checked": COUNT, "static": COUNT, "transients": COUNT,
+    "faults": [],
+    "grid": Entries([COUNT]), "candidates": [SCREEN_CANDIDATE], "chosen": POINT,
+    "least_arc": dict(CANDIDATE, worst_arc=TEXT),
+    "best": {"point": POINT, "corner": TEXT, "least_dv": NUMBER, "least_vector": TEXT},
+    "windows": [{"subset": [TEXT], "ld": COUNT, "delta": NUMBER, "low": NUMBER}],
+    "cpu_seconds": NUMBER,
+}
+RECORDS = {"INV_X1": INVERTER_RECORD, "BUF_X2": BUFFER_RECORD, "AND4_X1": AND4_RECORD}
 SUMMARY_REMEDY = "run python3 -m merta.sizing sweep"
 
 
@@ -105,6 +126,9 @@ def check_shape(value, shape, path, place):
     elif shape == TEXT:
         if not isinstance(value, str):
             fail("is not text")
+    elif shape == []:
+        if not isinstance(value, list):
+            fail("is not a list")
     elif isinstance(shape, list):
         if not isinstance(value, list) or not value:
             fail("is not a list with items")
@@ -133,7 +157,7 @@ def read_summary(path=None):
     except json.JSONDecodeError as error:
         raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} column {error.colno} "
                           f"({SUMMARY_REMEDY})") from None
-    records = {cell: (INVERTER_RECORD if cell == "INV_X1" else RATIO_RECORD) for cell in SIZED_CELLS}
+    records = {cell: RECORDS.get(cell, RATIO_RECORD) for cell in SIZED_CELLS}
     check_shape(summary, {"cells": records, "cpu_seconds": NUMBER, "wall_seconds": NUMBER}, path, "")
     if "processes" in summary:
         check_shape(summary["processes"], COUNT, path, "processes")
@@ -142,7 +166,7 @@ def read_summary(path=None):
     extra = sorted(set(summary["cells"]) - set(SIZED_CELLS))
     if extra:
         raise SizingError(f"{path}: cells.{extra[0]} is not a cell that the sweep sizes ({SUMMARY_REMEDY})")
-    for cell in LAYOUT:
+    for cell in STUDIED:
         record = summary["cells"][cell]
         if not any(row["delta"] == record["widest"]["delta"] for row in record["windows"]):
             raise SizingError(f"{path}: cells.{cell}.widest.delta is in no row of its windows "
@@ -157,7 +181,7 @@ def write_report(netlists=None, path=None, summary=None, choice=None, study=None
     checked = read_summary(summary)
     studied = read_study(study)
     found, figures = chosen_figures(netlists, choice)
-    plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in LAYOUT}
+    plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in STUDIED}
     text = render_report(checked, found, figures, render_study(studied, plots), studied["cells"])
     # the old report stays whole until the new one is complete on disk
     partial = path.with_name(path.name + ".partial")
@@ -173,6 +197,11 @@ def write_report(netlists=None, path=None, summary=None, choice=None, study=None
 def listing(items):
     items = list(items)
     return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
+def corner_text_short(name):
+    corner, = [corner for corner in SCREEN if corner.name == name]
+    return f"{corner.process} {corner.temp:g} C"
 
 
 def corner_text(screen, names):
@@ -191,8 +220,9 @@ def screen_lines(cell, screen):
                 data = screen[corner.name]
                 row.append(f"{millivolts(data['least_dv'])} ({data['least_vector']})")
         rows.append(row)
+    role = f"each held to {DV_FLOOR_MV:g} mV by the sweep" if cell in SCREEN_BOUND else "information only"
     out = [f"Least Delta V in mV, with its vector {'/'.join(spec.inputs)}, at every process corner and "
-           "temperature (information only):", ""]
+           f"temperature ({role}):", ""]
     out += table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows) + [""]
     wrong = wrong_corners(screen)
     thin = thin_corners(screen)
@@ -214,10 +244,11 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing study, "
         "python3 -m merta.sizing apply, make netlists, python3 -m merta.sizing report) -->",
         "",
-        "# Sizing of INV_X1, MAJ3_X1 and GEN2_X1",
+        f"# Sizing of {listing(SIZED_CELLS)}",
         "",
-        "The device sizes of INV_X1 come from a fixed-grid ngspice sweep, and those of MAJ3_X1 and GEN2_X1 "
-        "from the long-channel study below, which starts from the sweep's sizes. Both run on the schematic "
+        f"The device sizes of {listing(cell for cell in SIZED_CELLS if cell not in STUDIED)} come from a "
+        f"fixed-grid ngspice sweep, and those of {listing(STUDIED)} from the long-channel study below, which "
+        "starts from the sweep's sizes. Both run on the schematic "
         "netlists (build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and "
         "the kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa "
         "compatibility mode, which bins a fingered device on the width of one finger. Each point is its own "
@@ -236,6 +267,19 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         "V_M are simulated on separate grids and combined, and only the points that pass the screen get "
         "transients. The leading candidates are then simulated again as whole cells.",
         "",
+        f"BUF_X2 has an output stage of {BUFFER_DRIVE} times INV_X1's chosen widths at the same length, in as "
+        "many fingers as the rows need, and the sweep sizes its first stage only. Its grid is ranked as "
+        "INV_X1's, by cell imbalance at tt in whole percent with ties to the smaller total width.",
+        "",
+        f"AND4_X1 has no n input, and its window is open above delta, so the sweep holds it to a least Delta V "
+        f"of {DV_FLOOR_MV:g} mV at every one of the fifteen screen corners below rather than at tt and ss "
+        f"only. A point must also draw at most {STATIC_LIMIT_UA:g} uA of largest static current at tt and at "
+        "ss. The points within both bounds are ranked as the other ratio cells, and the first of the leading "
+        "candidates that keeps both bounds again on the whole cell, at tt, ss and the fifteen screen corners, "
+        "is chosen. Only the vectors that Delta V needs are simulated in the DC screen, because a deck of "
+        "many whole cells takes several gigabytes in ngspice, and the static current of every vector is "
+        "simulated on the ranked points from the top down until enough of them keep the limit.",
+        "",
         "Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four "
         f"INV_X1 inputs and a maximum time step of {STEP_PS} ps. Delta V is V_M minus the comparator node "
         "on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight "
@@ -244,8 +288,8 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         "",
         f"The chosen sizes of every ratio cell are also screened at the process corners {listing(PROCESSES)}, "
         f"each at {listing(f'{temp:g}' for temp in TEMPERATURES)} C, with the same decks for the comparator "
-        "levels and V_M. These corners are information only. They are not constraints of the sweep and "
-        "not corners of the specification.",
+        "levels and V_M. These corners are not corners of the specification, and except for "
+        f"{listing(SCREEN_BOUND)} they are information only.",
         "",
     ]
     out += ["## Chosen sizes", ""]
@@ -255,7 +299,6 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
         rows = []
         if cell in LAYOUT:
-            widest = cells[cell]["widest"]
             rows.append(("S", "{" + ", ".join(threshold.CELLS[cell].subset) + "}"))
             rows.append(("delta", f"L_d = {rules.um(point.ld):g} um, weight {entry['delta_weight']:.3f} at tt"))
             for corner in CORNERS:
@@ -276,17 +319,40 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
             out += screen_lines(cell, entry["screen"])
         arc_rows = [(arc.label, f"{rise:.1f}", f"{fall:.1f}", f"{imbalance(rise, fall):.1f}")
                     for arc, (rise, fall) in zip(arcs(cell_spec(cell)), entry["delays"])]
-        out += ["Arcs at tt:", ""]
-        out += table(("arc", "output rise (ps)", "output fall (ps)", "imbalance (%)"), arc_rows) + [""]
+        head = ("arc", "output rise (ps)", "output fall (ps)", "imbalance (%)")
+        if cell in KIT_COMPARED:
+            kit = entry["kit"]
+            if len(kit["delays"]) != len(arc_rows):
+                raise SizingError(f"{cell}: {len(kit['delays'])} kit arcs for {len(arc_rows)} arcs")
+            arc_rows = [row + (f"{rise:.1f}", f"{fall:.1f}") for row, (rise, fall) in zip(arc_rows, kit["delays"])]
+            head += ("kit rise (ps)", "kit fall (ps)")
+            out += [f"Arcs at tt, beside {kit['name']} from the kit's schematic-level netlist "
+                    "(libs.ref/sky130_fd_sc_hd/spice) in the same delay bench with the same four INV_X1 loads:", ""]
+        else:
+            out += ["Arcs at tt:", ""]
+        out += table(head, arc_rows) + [""]
 
     out += ["## Candidates", ""]
     for cell, data in cells.items():
         out += [f"### {cell}", ""]
         grid = ", ".join(f"{key} {'/'.join(f'{rules.um(v):g}' for v in values)}"
                          for key, values in data["grid"].items())
-        if cell in LAYOUT:
+        if cell in SCREEN_BOUND:
+            out.append(f"The grid ({grid}, in um) holds {data['points']} points. {data['screened']} of them keep "
+                       f"a least Delta V of {DV_FLOOR_MV:g} mV at all fifteen screen corners in the DC screen and "
+                       f"were run as transients, of which {len(data['faults'])} failed. The largest static "
+                       f"current of whole cells was then simulated in rank order on {data['static_checked']} "
+                       f"points, of which {data['static']} draw at most {STATIC_LIMIT_UA:g} uA at tt and ss. "
+                       "The leading ones of those are below. L_p is the length of the p inputs, and the output "
+                       "inverter keeps L = 0.15 um.")
+        elif cell in LAYOUT:
             out.append(f"The grid ({grid}, in um) holds {data['points']} points. "
                        f"{data['transients']} of them passed the DC screen and were run as transients.")
+        elif cell == "BUF_X2":
+            chosen = Point(**data["chosen"])
+            out.append(f"The grid of the first stage ({grid}, in um) holds {data['points']} points, each run as "
+                       f"a transient with four INV_X1 loads and the output stage at n {rules.um(chosen.won):g} "
+                       f"and p {rules.um(chosen.wop):g} um. Ties in whole percent go to the smaller total width.")
         else:
             out.append(f"The grid ({grid}, in um) holds {data['points']} points, each run as a transient "
                        "with four loads of its own sizes. Ties in whole percent go to the smaller total width.")
@@ -295,13 +361,38 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         for rank, candidate in enumerate(data["candidates"], 1):
             point = Point(**candidate["point"])
             row = [rank, knob_text(cell, point), f"{candidate['cell_pct']:.1f}", f"{candidate['arc_pct']:.1f}"]
-            if cell in LAYOUT:
+            if cell in SCREEN_BOUND:
+                name = candidate["least_corner"]
+                row += [f"{millivolts(candidate['least_dv'][name])} ({corner_text_short(name)})",
+                        f"{candidate['static_max']['tt']:.1f}", f"{candidate['static_max']['ss']:.1f}"]
+            elif cell in LAYOUT:
                 row += [millivolts(candidate["least_dv"]["tt"]), millivolts(candidate["least_dv"]["ss"])]
+            elif cell == "BUF_X2":
+                row += [f"{candidate['tplh']:.1f}", f"{candidate['tphl']:.1f}"]
             rows.append(row)
         head = ["rank", "sizes (um)", "cell imbalance (%)", "worst arc (%)"]
-        if cell in LAYOUT:
+        if cell in SCREEN_BOUND:
+            head += ["least Delta V, screen (mV)", "static max, tt (uA)", "static max, ss (uA)"]
+        elif cell in LAYOUT:
             head += ["least Delta V tt (mV)", "least Delta V ss (mV)"]
+        elif cell == "BUF_X2":
+            head += ["tpLH (ps)", "tpHL (ps)"]
         out += table(head, rows) + [""]
+        if cell in SCREEN_BOUND:
+            picked = [rank for rank, candidate in enumerate(data["candidates"], 1)
+                      if candidate["point"] == data["chosen"]]
+            if len(picked) != 1:
+                raise SizingError(f"{cell}: the chosen point is not exactly one of the candidates")
+            if picked[0] != 1:
+                out.append(f"Candidate {picked[0]} is chosen, because the whole cell of every candidate ranked "
+                           "above it falls outside a bound.")
+                out.append("")
+            best = data["best"]
+            out.append(f"The highest least Delta V over the fifteen screen corners that any point of the grid "
+                       f"reaches is {millivolts(best['least_dv'])} mV, at {knob_text(cell, Point(**best['point']))} "
+                       f"um, where it is least at {corner_text_short(best['corner'])} on vector "
+                       f"{best['least_vector']}.")
+            out.append("")
         if "least_arc" in data:
             best = data["least_arc"]
             out.append(f"The least worst-arc imbalance of all transients of the grid was {best['arc_pct']:.1f} % "
@@ -314,7 +405,7 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
                "give these windows of k = (p unit conductance)/(n unit conductance) for every S. The width is "
                "k_hi/k_lo.")
     out.append("")
-    for cell in LAYOUT:
+    for cell in STUDIED:
         subsets = []
         for row in cells[cell]["windows"]:
             if row["subset"] not in subsets:
@@ -338,6 +429,21 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
                    f"{widest['delta']:.3f} (L_d = {rules.um(length):g} um). Equal widths go to the smaller "
                    f"delta. The schematic's S is {{{', '.join(threshold.CELLS[cell].subset)}}}.")
         out.append("")
+    for cell in SCREEN_BOUND:
+        subset = "{" + ", ".join(threshold.CELLS[cell].subset) + "}"
+        rows = [(f"{rules.um(row['ld']):g}", f"{row['delta']:.3f}", f"{row['low']:.3f}", "infinite")
+                for row in cells[cell]["windows"]]
+        out += [f"### {cell}", ""]
+        out.append(f"{cell} has S = {subset} and no n input, so its form is Rt(delta/(Abar + Bbar + Cbar + Dbar)). "
+                   "The true vector 1111 turns every pull-up off, so k_hi is infinite and k_lo is the delta weight "
+                   "of the false vectors with one input at 0. The window is k above delta, and the sweep's "
+                   "delta lengths give:")
+        out.append("")
+        out += table(("S", "L_d (um)", "delta", "k_lo", "k_hi"), [(subset,) + row for row in rows]) + [""]
+        point = found[cell]
+        out.append(f"The chosen L_d = {rules.um(point.ld):g} um gives delta {figures[cell]['delta_weight']:.3f} "
+                   "at tt, rerun on the applied sizes, so its window is k above that value.")
+        out.append("")
 
     out += ["## Objectives not met", ""]
     misses = []
@@ -349,15 +455,20 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
                     f"{entry['worst_arc']}), over the 15 % stretch goal.")
             best = cells.get(cell, {}).get("least_arc")
             if best and best["arc_pct"] > 15:
-                line += (f" No point of the sweep's grid reaches it (the least there is {best['arc_pct']:.1f} %), because "
-                         "inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to "
-                         "make it rise.")
+                line += f" No point of the sweep's grid reaches it (the least there is {best['arc_pct']:.1f} %)"
+                line += (", because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow "
+                         "to make it rise." if cell in STUDIED else ".")
             misses.append(line)
         over = [f"{entry['corners'][c.name]['static_max']:.0f} uA at {c.name}" for c in CORNERS
-                if entry["corners"][c.name]["static_max"] > 100]
+                if entry["corners"][c.name]["static_max"] > STATIC_LIMIT_UA]
         if over:
             misses.append(f"{cell} draws up to {' and '.join(over)}, over the {STATIC_LIMIT_UA:g} uA stretch "
                           "limit.")
+        if cell in SCREEN_BOUND:
+            below = wrong_corners(entry["screen"]) + thin_corners(entry["screen"])
+            if below:
+                misses.append(f"{cell} has a least Delta V under {DV_FLOOR_MV:g} mV at "
+                              f"{corner_text(entry['screen'], below)}.")
     for cell, record in studied_cells.items():
         if record.get("rule") == "limit":
             final, kit = record["final"], record["kit"]
@@ -373,6 +484,9 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
     wall = f"{summary['wall_seconds'] / 60:.1f} minutes of wall time"
     if "processes" in summary:
         wall += f", at most {summary['processes']} single-threaded ngspice processes at a time"
+    parts = [f"{cell} took {cells[cell]['cpu_seconds'] / 60:.1f} CPU-minutes" for cell in SIZED_CELLS
+             if "cpu_seconds" in RECORDS.get(cell, {})]
+    out.append(f"Of the sweep's ngspice time, {listing(parts)}.")
     out.append(f"The sweep took {summary['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice ({wall}).")
     out.append("")
     return "\n".join(out)
@@ -406,9 +520,9 @@ def read_study(path=None):
         summary = json.loads(text)
     except json.JSONDecodeError as error:
         raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({STUDY_REMEDY})") from None
-    check_shape(summary, {"cells": {cell: STUDY_RECORD for cell in LAYOUT}, "cpu_seconds": NUMBER,
+    check_shape(summary, {"cells": {cell: STUDY_RECORD for cell in STUDIED}, "cpu_seconds": NUMBER,
                           "wall_seconds": NUMBER}, path, "")
-    for cell in LAYOUT:
+    for cell in STUDIED:
         record = summary["cells"][cell]
         if "chosen" in record:
             check_shape(record, {"chosen": POINT, "final": FINAL_RECORD}, path, f"cells.{cell}")

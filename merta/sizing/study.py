@@ -8,8 +8,8 @@ from pathlib import Path
 from merta import spice
 from merta.cells import KIT_TWINS, arcs, balance, cell_spec, delta_v, kit_twin, least, static_figures
 from merta.sizing.choice import netlist_sizes, point_from_sizes, read_choice, write_choice
-from merta.sizing.common import (APPLIED, CORNERS, DV_FLOOR_MV, LAYOUT, NETLISTS, RUNS, SCREEN, SIZED_CELLS,
-                                 STEP_PS, STOP_NS, UNIT_L, VDD, Point, SizingError, meets_floor, read_input)
+from merta.sizing.common import (APPLIED, CORNERS, DV_FLOOR_MV, NETLISTS, RUNS, SCREEN, SIZED_CELLS, STATIC_LIMIT_UA,
+                                 STEP_PS, STOP_NS, STUDIED, UNIT_L, VDD, Point, SizingError, meets_floor, read_input)
 from merta.sizing.corners import screen_figures, wrong_corners
 from merta.sizing.decks import (DECK_POINTS, Batch, chunks, cpu_seconds, delay_deck, full_figures, header,
                                 levels_deck, load_lines, load_netlist, read_delays, read_levels, read_switching,
@@ -30,8 +30,6 @@ LONG_OUTPUT_GRID = {
 # output inverter lengths tried on the chosen comparator for the corner study
 INVERTER_LENGTHS = (150, 300, 500)
 IMBALANCE_BOUND_PCT = 15.0
-# the specification's stretch limit of the largest static current of a ratio cell
-STATIC_LIMIT_UA = 100.0
 KIT_NETLIST = spice.PDK_ROOT / spice.PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 STUDY_NAME = "study.json"
 # the screen's names of the specification corners
@@ -361,7 +359,7 @@ def study(netlists=NETLISTS, cells=None):
     # a run of some cells adds them to the study of the others
     if cells and (RUNS / STUDY_NAME).exists():
         summary = json.loads(read_input(RUNS / STUDY_NAME, "study summary", "remove it and rerun the study"))
-    for cell in cells or LAYOUT:
+    for cell in cells or STUDIED:
         summary["cells"][cell] = study_cell(cell, netlist_of[cell], inverter, inverter_size,
                                             point_from_sizes(cell, chosen[cell]))
     summary["cpu_seconds"] += cpu_seconds() - spent
@@ -369,8 +367,9 @@ def study(netlists=NETLISTS, cells=None):
     summary["processes"] = spice.PROCESS_LIMIT
     RUNS.mkdir(parents=True, exist_ok=True)
     (RUNS / STUDY_NAME).write_text(json.dumps(summary, indent=1))
-    picks = {"INV_X1": point_from_sizes("INV_X1", chosen["INV_X1"])}
-    for cell in LAYOUT:
+    # cells outside the study keep the sweep's sizes
+    picks = {}
+    for cell in SIZED_CELLS:
         record = summary["cells"].get(cell, {})
         picks[cell] = Point(**record["chosen"]) if "chosen" in record else point_from_sizes(cell, chosen[cell])
     write_choice(picks, APPLIED, "python3 -m merta.sizing study")
