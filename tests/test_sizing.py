@@ -1445,3 +1445,13 @@ def test_study_renders_front_choice_and_corners(tmp_path):
         assert (tmp_path / f"sizing_front_{cell}.svg").read_text().startswith(f"<!-- {frontplot.GENERATED} -->\n<svg ")
     assert text.count("| process | -40 C | 25 C | 100 C |") >= 4
     assert "The study took" in text
+
+
+def test_extracted_correction_widens_only_the_output_pfet_of_and4():
+    from merta.sizing.common import EXTRACTED_OUTPUT_P, Point, extracted_correction
+    point = Point(0, 700, 0, 1500, 420, 800, 150, 150)
+    widened = extracted_correction("AND4_X1", point)
+    assert widened == Point(0, 700, 0, 1500, 420, EXTRACTED_OUTPUT_P["AND4_X1"], 150, 150)
+    assert widened.wop > point.wop
+    other = Point(420, 700, 300, 1000, 420, 800, 300, 150)
+    assert extracted_correction("MAJ3_X1", other) is other

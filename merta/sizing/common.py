@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from merta import rules
@@ -99,6 +99,12 @@ SIZED_CELLS = ("INV_X1",) + STUDIED + ("BUF_X2", "AND4_X1")
 SCREEN_BOUND = ("AND4_X1",)
 # cells timed beside their kit twins in the report
 KIT_COMPARED = ("BUF_X2", "AND4_X1")
+# AND4_X1's comparator node is pulled down by delta alone, so the drain junctions and wiring on it, which the
+# schematic netlists leave out, slow its output rise far more than the sweep sees. With the sweep's output pFET
+# of 0.8 um the extracted cell measured 248.8 / 215.5 ps (14.4 %) in merta_hd and 256.9 / 221.0 ps (15.0 %)
+# in merta_12t at tt in signoff's balance bench; with 1.2 um the extracted merta_12t cell measured 227.5 / 229.8
+# ps (1.0 %). The output pFET is therefore widened after the sweep's pick.
+EXTRACTED_OUTPUT_P = {"AND4_X1": 1200}
 # BUF_X2 drives twice INV_X1
 BUFFER_DRIVE = 2
 
@@ -128,6 +134,13 @@ def sizes(cell, point):
     found["MNO"] = device_size(NFET, point.won, point.lo, "MNO")
     found["MPO"] = device_size(PFET, point.wop, point.lo, "MPO")
     return found
+
+
+def extracted_correction(cell, point):
+    """The sweep's pick with the output pFET that the extracted cell needs, where one is given."""
+    if cell not in EXTRACTED_OUTPUT_P:
+        return point
+    return replace(point, wop=EXTRACTED_OUTPUT_P[cell])
 
 
 def delta_case(cell, point):

@@ -103,7 +103,7 @@ SCREEN_CANDIDATE = dict(CANDIDATE, worst_arc=TEXT, least_dv={corner.name: NUMBER
 AND4_RECORD = {
     "points": COUNT, "screened": COUNT, "static_checked": COUNT, "static": COUNT, "transients": COUNT,
     "faults": [],
-    "grid": Entries([COUNT]), "candidates": [SCREEN_CANDIDATE], "chosen": POINT,
+    "grid": Entries([COUNT]), "candidates": [SCREEN_CANDIDATE], "picked": POINT, "chosen": POINT,
     "least_arc": dict(CANDIDATE, worst_arc=TEXT),
     "best": {"point": POINT, "corner": TEXT, "least_dv": NUMBER, "least_vector": TEXT},
     "windows": [{"subset": [TEXT], "ld": COUNT, "delta": NUMBER, "low": NUMBER}],
@@ -280,6 +280,15 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         "many whole cells takes several gigabytes in ngspice, and the static current of every vector is "
         "simulated on the ranked points from the top down until enough of them keep the limit.",
         "",
+        f"The sweep's pick for AND4_X1 has an output pFET of {rules.um(cells['AND4_X1']['picked']['wop']):g} um, "
+        f"and the chosen sizes widen it to {rules.um(cells['AND4_X1']['chosen']['wop']):g} um. Delta alone pulls "
+        "its comparator node down, so the drain junctions and wiring on that node, which the schematic netlists "
+        "leave out, slow the output rise of the extracted cell far more than the sweep sees. With the sweep's "
+        "pick, signoff's balance bench at tt measured a cell imbalance of 14.4 % on the extracted merta_hd cell "
+        "and 15.0 % on the extracted merta_12t cell, and 1.0 % on the merta_12t cell with a 1.2 um output pFET. "
+        "Every figure of AND4_X1's chosen sizes below is of the widened cell, and the bounds of the sweep were "
+        "checked on it again.",
+        "",
         "Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four "
         f"INV_X1 inputs and a maximum time step of {STEP_PS} ps. Delta V is V_M minus the comparator node "
         "on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight "
@@ -380,9 +389,9 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         out += table(head, rows) + [""]
         if cell in SCREEN_BOUND:
             picked = [rank for rank, candidate in enumerate(data["candidates"], 1)
-                      if candidate["point"] == data["chosen"]]
+                      if candidate["point"] == data["picked"]]
             if len(picked) != 1:
-                raise SizingError(f"{cell}: the chosen point is not exactly one of the candidates")
+                raise SizingError(f"{cell}: the sweep's pick is not exactly one of the candidates")
             if picked[0] != 1:
                 out.append(f"Candidate {picked[0]} is chosen, because the whole cell of every candidate ranked "
                            "above it falls outside a bound.")

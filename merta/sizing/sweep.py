@@ -8,6 +8,7 @@ from merta.cells import arcs, balance, cell_spec, delta_v, least, static_figures
 from merta.sizing.choice import write_choice
 from merta.sizing.common import (CORNERS, DELTA_W, DV_FLOOR_MV, NETLISTS, RANK_STEP_PCT, RUNS, SCREEN,
                                  STATIC_LIMIT_UA, STUDIED, UNIT_L, Point, SizingError, buffer_point, delta_case,
+                                 extracted_correction,
                                  meets_floor, sizes)
 from merta.sizing.corners import (keeps_floor_everywhere, open_windows, screen_figures, screens, windows,
                                   within_bounds)
@@ -328,12 +329,19 @@ def sweep(netlists=NETLISTS, first_choice=None, top=5):
     if not passing:
         raise SizingError("AND4_X1: no leading candidate keeps the floor at every screen corner and the static "
                           "limit on the whole cell")
-    chosen["AND4_X1"] = leading[passing[0]]["point"]
+    picked = leading[passing[0]]["point"]
+    chosen["AND4_X1"] = extracted_correction("AND4_X1", picked)
+    final, = full_figures("AND4_X1", and4, inverter, inverter_size, [chosen["AND4_X1"]], CORNERS)
+    screen, = screens("AND4_X1", and4, inverter, inverter_size, [chosen["AND4_X1"]])
+    if not (all(meets_floor(final["corners"][c.name]["least_dv"]) for c in CORNERS)
+            and within_bounds({name: data["least_dv"] for name, data in screen.items()},
+                              {c.name: final["corners"][c.name]["static_max"] for c in CORNERS})):
+        raise SizingError("AND4_X1: the widened output pFET leaves the floor or the static limit")
     summary["cells"]["AND4_X1"] = dict(
         counts,
         grid={key: list(values) for key, values in {**AND4_COMPARATOR_GRID, **AND4_OUTPUT_GRID}.items()},
         candidates=[dict(entry_record(e), final=f, screen=s) for e, f, s in zip(leading, finals, leading_screens)],
-        chosen=vars(chosen["AND4_X1"]).copy(), final=finals[passing[0]], screen=leading_screens[passing[0]],
+        picked=vars(picked).copy(), chosen=vars(chosen["AND4_X1"]).copy(), final=final, screen=screen,
         least_arc=entry_record(min(entries, key=lambda e: (e["arc_pct"], e["index"]))),
         cpu_seconds=cpu_seconds() - cell_spent,
     )
