@@ -95,9 +95,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -300 0 0 {name=MPO
-W=0.80
+W=1.20
 L=0.15
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
