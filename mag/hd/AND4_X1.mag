@@ -3,144 +3,144 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 866 582
+rect -38 261 958 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 112 47 412 131
-rect 685 47 715 131
+rect 115 47 415 131
+rect 688 47 718 131
 << scpmos >>
-rect 221 297 251 437
-rect 307 297 337 437
-rect 453 297 483 437
-rect 539 297 569 437
-rect 685 297 715 457
+rect 224 297 254 437
+rect 310 297 340 437
+rect 456 297 486 437
+rect 542 297 572 437
+rect 688 297 718 417
+rect 774 297 804 417
 << ndiff >>
-rect 59 47 112 67
-rect 412 47 465 59
-rect 581 47 685 59
-rect 715 47 768 67
-rect 412 59 423 93
-rect 457 59 465 93
-rect 581 59 589 93
-rect 623 59 685 93
-rect 59 67 67 101
-rect 101 67 112 101
-rect 715 67 726 101
-rect 760 67 768 101
-rect 412 93 465 131
-rect 581 93 685 131
-rect 59 101 112 131
-rect 715 101 768 131
+rect 62 47 115 67
+rect 415 47 468 59
+rect 575 47 688 59
+rect 718 47 771 67
+rect 415 59 426 93
+rect 460 59 468 93
+rect 575 59 583 93
+rect 617 59 688 93
+rect 62 67 70 101
+rect 104 67 115 101
+rect 718 67 729 101
+rect 763 67 771 101
+rect 415 93 468 131
+rect 575 93 688 131
+rect 62 101 115 131
+rect 718 101 771 131
 << pdiff >>
-rect 90 297 221 323
-rect 251 297 307 323
-rect 337 297 453 323
-rect 483 297 539 323
-rect 569 297 685 323
-rect 715 297 768 343
-rect 90 323 98 357
-rect 132 323 221 357
-rect 251 323 262 357
-rect 296 323 307 357
-rect 337 323 348 357
-rect 382 323 453 357
-rect 483 323 494 357
-rect 528 323 539 357
-rect 569 323 589 357
-rect 623 323 685 357
-rect 715 343 726 377
-rect 760 343 768 377
-rect 90 357 221 391
-rect 251 357 307 391
-rect 337 357 453 391
-rect 483 357 539 391
-rect 569 357 685 391
-rect 715 377 768 411
-rect 90 391 98 425
-rect 132 391 221 425
-rect 251 391 262 425
-rect 296 391 307 425
-rect 337 391 348 425
-rect 382 391 453 425
-rect 483 391 494 425
-rect 528 391 539 425
-rect 569 391 589 425
-rect 623 391 685 425
-rect 715 411 726 445
-rect 760 411 768 445
-rect 90 425 221 437
-rect 251 425 307 437
-rect 337 425 453 437
-rect 483 425 539 437
-rect 569 425 685 437
-rect 584 437 685 457
-rect 715 445 768 457
+rect 93 297 224 323
+rect 254 297 310 323
+rect 340 297 456 323
+rect 486 297 542 323
+rect 572 297 688 371
+rect 718 297 774 371
+rect 804 297 857 371
+rect 93 323 101 357
+rect 135 323 224 357
+rect 254 323 265 357
+rect 299 323 310 357
+rect 340 323 351 357
+rect 385 323 456 357
+rect 486 323 497 357
+rect 531 323 542 357
+rect 93 357 224 391
+rect 254 357 310 391
+rect 340 357 456 391
+rect 486 357 542 391
+rect 572 371 583 405
+rect 617 371 688 405
+rect 718 371 729 405
+rect 763 371 774 405
+rect 804 371 815 405
+rect 849 371 857 405
+rect 93 391 101 425
+rect 135 391 224 425
+rect 254 391 265 425
+rect 299 391 310 425
+rect 340 391 351 425
+rect 385 391 456 425
+rect 486 391 497 425
+rect 531 391 542 425
+rect 572 405 688 417
+rect 718 405 774 417
+rect 804 405 857 417
+rect 572 417 622 437
+rect 93 425 224 437
+rect 254 425 310 437
+rect 340 425 456 437
+rect 486 425 542 437
 << ndiffc >>
-rect 423 59 457 93
-rect 589 59 623 93
-rect 67 67 101 101
-rect 726 67 760 101
+rect 426 59 460 93
+rect 583 59 617 93
+rect 70 67 104 101
+rect 729 67 763 101
 << pdiffc >>
-rect 98 323 132 357
-rect 262 323 296 357
-rect 348 323 382 357
-rect 494 323 528 357
-rect 589 323 623 357
-rect 726 343 760 377
-rect 98 391 132 425
-rect 262 391 296 425
-rect 348 391 382 425
-rect 494 391 528 425
-rect 589 391 623 425
-rect 726 411 760 445
+rect 101 323 135 357
+rect 265 323 299 357
+rect 351 323 385 357
+rect 497 323 531 357
+rect 583 371 617 405
+rect 729 371 763 405
+rect 815 371 849 405
+rect 101 391 135 425
+rect 265 391 299 425
+rect 351 391 385 425
+rect 497 391 531 425
 << poly >>
-rect 112 21 412 47
-rect 685 21 715 47
-rect 112 131 412 157
-rect 685 131 715 199
-rect 112 157 142 199
-rect 88 199 142 215
-rect 184 199 251 215
-rect 307 199 374 215
-rect 416 199 483 215
-rect 539 199 606 215
-rect 648 199 715 215
-rect 88 215 98 249
-rect 132 215 142 249
-rect 184 215 194 249
-rect 228 215 251 249
-rect 307 215 330 249
-rect 364 215 374 249
-rect 416 215 426 249
-rect 460 215 483 249
-rect 539 215 562 249
-rect 596 215 606 249
-rect 648 215 658 249
-rect 692 215 715 249
-rect 88 249 142 265
-rect 184 249 251 271
-rect 307 249 374 271
-rect 416 249 483 271
-rect 539 249 606 271
-rect 648 249 715 265
-rect 685 265 715 297
-rect 221 271 251 297
-rect 307 271 337 297
-rect 453 271 483 297
-rect 539 271 569 297
-rect 221 437 251 463
-rect 307 437 337 463
-rect 453 437 483 463
-rect 539 437 569 463
-rect 685 457 715 483
+rect 115 21 415 47
+rect 688 21 718 47
+rect 115 131 415 157
+rect 688 131 718 199
+rect 115 157 145 199
+rect 91 199 145 215
+rect 187 199 254 215
+rect 310 199 377 215
+rect 419 199 486 215
+rect 542 199 609 215
+rect 651 199 804 215
+rect 91 215 101 249
+rect 135 215 145 249
+rect 187 215 197 249
+rect 231 215 254 249
+rect 310 215 333 249
+rect 367 215 377 249
+rect 419 215 429 249
+rect 463 215 486 249
+rect 542 215 565 249
+rect 599 215 609 249
+rect 651 215 661 249
+rect 695 215 804 249
+rect 91 249 145 265
+rect 187 249 254 271
+rect 310 249 377 271
+rect 419 249 486 271
+rect 542 249 609 271
+rect 651 249 804 265
+rect 688 265 718 297
+rect 774 265 804 297
+rect 224 271 254 297
+rect 310 271 340 297
+rect 456 271 486 297
+rect 542 271 572 297
+rect 688 417 718 443
+rect 774 417 804 443
+rect 224 437 254 463
+rect 310 437 340 463
+rect 456 437 486 463
+rect 542 437 572 463
 << polycont >>
-rect 98 215 132 249
-rect 194 215 228 249
-rect 330 215 364 249
-rect 426 215 460 249
-rect 562 215 596 249
-rect 658 215 692 249
+rect 101 215 135 249
+rect 197 215 231 249
+rect 333 215 367 249
+rect 429 215 463 249
+rect 565 215 599 249
+rect 661 215 695 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -151,46 +151,47 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
-rect 407 17 473 59
-rect 573 17 639 59
-rect 67 51 101 67
-rect 726 51 760 67
-rect 407 59 423 93
-rect 457 59 473 93
-rect 573 59 589 93
-rect 623 59 639 93
-rect 67 101 101 127
-rect 726 101 760 343
-rect 67 127 692 161
-rect 262 161 296 323
-rect 494 161 528 323
-rect 658 161 692 215
-rect 98 199 132 215
-rect 194 199 228 215
-rect 330 199 364 215
-rect 426 199 460 215
-rect 562 199 596 215
-rect 98 249 132 323
-rect 194 249 228 265
-rect 330 249 364 265
-rect 426 249 460 265
-rect 562 249 596 265
-rect 658 249 692 265
-rect 348 307 382 323
-rect 589 307 623 323
-rect 98 357 132 391
-rect 262 357 296 391
-rect 348 357 382 391
-rect 494 357 528 391
-rect 589 357 623 391
-rect 726 377 760 411
-rect 98 425 132 527
-rect 262 425 296 441
-rect 348 425 382 527
-rect 494 425 528 441
-rect 589 425 623 527
-rect 726 445 760 461
+rect 799 -17 857 17
+rect 891 -17 920 17
+rect 410 17 476 59
+rect 567 17 633 59
+rect 70 51 104 67
+rect 729 51 763 67
+rect 410 59 426 93
+rect 460 59 476 93
+rect 567 59 583 93
+rect 617 59 633 93
+rect 70 101 104 127
+rect 729 101 763 371
+rect 70 127 695 161
+rect 265 161 299 323
+rect 497 161 531 323
+rect 661 161 695 215
+rect 101 199 135 215
+rect 197 199 231 215
+rect 333 199 367 215
+rect 429 199 463 215
+rect 565 199 599 215
+rect 101 249 135 323
+rect 197 249 231 265
+rect 333 249 367 265
+rect 429 249 463 265
+rect 565 249 599 265
+rect 661 249 695 265
+rect 351 307 385 323
+rect 583 355 617 371
+rect 815 355 849 371
+rect 101 357 135 391
+rect 265 357 299 391
+rect 351 357 385 391
+rect 497 357 531 391
+rect 583 405 617 527
+rect 729 405 763 421
+rect 815 405 849 527
+rect 101 425 135 527
+rect 265 425 299 441
+rect 351 425 385 527
+rect 497 425 531 441
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -200,7 +201,8 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 828 561
+rect 799 527 857 561
+rect 891 527 920 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -211,6 +213,7 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
+rect 857 -17 891 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -220,8 +223,9 @@ rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
+rect 857 527 891 561
 << metal1 >>
-rect 0 -48 828 -17
+rect 0 -48 920 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -231,9 +235,10 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
-rect 0 17 828 48
-rect 0 496 828 527
+rect 799 -17 857 17
+rect 891 -17 920 17
+rect 0 17 920 48
+rect 0 496 920 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -243,16 +248,17 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 673 561
 rect 707 527 765 561
-rect 799 527 828 561
-rect 0 561 828 592
+rect 799 527 857 561
+rect 891 527 920 561
+rect 0 561 920 592
 << labels >>
-flabel locali s 194 221 228 255 0 FreeSans 200 0 0 0 A
+flabel locali s 197 221 231 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 330 221 364 255 0 FreeSans 200 0 0 0 B
+flabel locali s 333 221 367 255 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 426 221 460 255 0 FreeSans 200 0 0 0 C
+flabel locali s 429 221 463 255 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
-flabel locali s 562 221 596 255 0 FreeSans 200 0 0 0 D
+flabel locali s 565 221 599 255 0 FreeSans 200 0 0 0 D
 port 4 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
@@ -262,15 +268,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali s 726 221 760 255 0 FreeSans 200 0 0 0 X
+flabel locali s 729 221 763 255 0 FreeSans 200 0 0 0 X
 port 9 nsew signal output
-flabel locali s 67 127 101 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 70 127 104 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 828 544
-string MASKHINTS_NSDM 0 -38 828 203
-string MASKHINTS_PSDM 0 271 828 582
-string MASKHINTS_NPC 0 195 828 269
-string MASKHINTS_HVTP 0 261 185 582 751 261 828 582 185 493 751 582
+string FIXED_BBOX 0 0 920 544
+string MASKHINTS_NSDM 0 -38 920 203
+string MASKHINTS_PSDM 0 271 920 582
+string MASKHINTS_NPC 0 195 920 269
+string MASKHINTS_HVTP 0 261 188 582 840 261 920 582 188 473 840 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
