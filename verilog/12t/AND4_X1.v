@@ -46,10 +46,10 @@ module AND4_X1 (
 
     // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.2554, 0.2332);
-        (B +=> X) = (0.2554, 0.2332);
-        (C +=> X) = (0.2554, 0.2332);
-        (D +=> X) = (0.2575, 0.2337);
+        (A +=> X) = (0.2310, 0.2441);
+        (B +=> X) = (0.2310, 0.2441);
+        (C +=> X) = (0.2310, 0.2441);
+        (D +=> X) = (0.2331, 0.2447);
     endspecify
 endmodule
 `endcelldefine

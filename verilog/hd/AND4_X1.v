@@ -46,10 +46,10 @@ module AND4_X1 (
 
     // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.2473, 0.2274);
-        (B +=> X) = (0.2473, 0.2274);
-        (C +=> X) = (0.2474, 0.2274);
-        (D +=> X) = (0.2494, 0.2279);
+        (A +=> X) = (0.2242, 0.2384);
+        (B +=> X) = (0.2242, 0.2385);
+        (C +=> X) = (0.2243, 0.2385);
+        (D +=> X) = (0.2263, 0.2390);
     endspecify
 endmodule
 `endcelldefine
