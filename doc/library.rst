@@ -29,6 +29,11 @@ Cells
      - complementary inverter
      - 3
      - inv_1 (3)
+   * - BUF_X2
+     - X = A
+     - two complementary stages, the second at twice INV_X1's widths
+     - 8
+     - buf_2 (4)
    * - MAJ3_X1
      - X = AB + AC + BC
      - Rt((C + δ)/(Ā + B̄))
@@ -39,6 +44,11 @@ Cells
      - Rt((2 G1 + δ)/(P̄1 + Ḡ0))
      - 15
      - a21o_1 (6)
+   * - AND4_X1
+     - X = ABCD
+     - Rt(δ/(Ā + B̄ + C̄ + D̄))
+     - 10
+     - and4_1 (7)
    * - TIE
      - HI = 1, LO = 0
      - cross-coupled pFET and nFET
@@ -55,8 +65,7 @@ Cells
      - 1
      - fill_1 (1)
 
-AND4_X1 and BUF_X2 are drawn but have no Verilog model or Liberty cell yet,
-and GEN3_X1 is listed in the sign-off configuration but is not drawn yet.
+GEN3_X1 is listed in the sign-off configuration but is not drawn yet.
 Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, then
 the outputs. TIE's pFET ties HI to VPWR and its nFET ties LO to VGND, each with
 its gate on the other output, so no gate is wired to a rail. Its Liberty cell
@@ -72,13 +81,23 @@ training paper). The range is closed at its low end k_lo and open at its high
 end k_hi, because Rt needs the numerator strictly above k times the
 denominator. For GEN2_X1, S = {P1, G0} gives δ ≤ k < 1 + δ/2, which is wider
 than S = {G1} at every realisable δ. Every MAJ3_X1 form has a 2:1 window.
+AND4_X1 has one form, S = {A, B, C, D}, whose window is every k above δ,
+because no pFET is on against its one true vector.
 
 Sizes
 -----
 
 INV_X1 is sized by the sizing sweep in reports/sizing.md (``make sizing``),
 which keeps the least ΔV at 100 mV or more at tt 25 °C and ss 100 °C and then
-minimises the rise/fall imbalance. MAJ3_X1 and GEN2_X1 are sized by the
+minimises the rise/fall imbalance. BUF_X2's output stage has twice INV_X1's
+widths (n 1.1 µm in two fingers, p 3.2 µm in four), and the sweep sizes its
+first stage for the least imbalance (n 0.42 µm, p 1.4 µm in two fingers).
+The sweep sizes AND4_X1 as well, holding it to a least ΔV of 100 mV at all
+fifteen corners of the screen below and to 100 µA at tt and ss before it ranks
+the points by imbalance. Its output pFET is then widened from the sweep's
+0.8 µm to 1.2 µm, because δ alone pulls its comparator node down, and the
+drain junctions and wiring on that node, which the schematic netlists leave
+out, made the extracted cell's output rise 15 % slower than its fall. MAJ3_X1 and GEN2_X1 are sized by the
 long-channel study of the same report, which starts from the sweep's sizes.
 Among the points that keep the least ΔV at 100 mV or more at tt and ss and
 the cell imbalance at 15 % or less, it takes the least static current whose
@@ -103,6 +122,10 @@ as Magic extracts them.
      - P1, G0: p 0.42/0.3; G1: n 0.84/1 in two fingers
      - 0.42/3
      - n 0.65/0.15, p 0.6/0.15
+   * - AND4_X1
+     - A, B, C, D: p 0.7/0.15
+     - 0.42/1.5
+     - n 0.42/0.15, p 1.2/0.15 in two fingers
 
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
@@ -111,8 +134,9 @@ two points no slower than a21o_1 draw 245 µA. The long channels make
 MAJ3_X1 11 sites wide and GEN2_X1 15, against 8 and 6 for maj3_1 and
 a21o_1.
 
-The same report screens both ratio cells at the process corners tt, ff, ss,
-sf and fs, each at −40, 25 and 100 °C, for information. MAJ3_X1 decides
+The same report screens the ratio cells at the process corners tt, ff, ss,
+sf and fs, each at −40, 25 and 100 °C. AND4_X1 is held to 100 mV at all of
+them, and the others are screened for information. MAJ3_X1 decides
 vector 001 wrongly at sf, ss, tt and ff at −40 °C, by −280 mV at worst, and
 holds only 24 mV at fs 100 °C. No MAJ3 form can cover sf −40 °C and
 fs 100 °C together, because the k spread between them is wider than 2:1,
