@@ -252,15 +252,17 @@ Buffers
 
 The place of BUF_X2 comes from the timing run. The timing report (inc8 in
 merta_hd, merta_12t and the kit, section Fan-out) lists the nets of the
-most loads in the routed blocks, the tie's constant net left out. c3 has
-six loads, and every other net that a cell drives has three or fewer. The
-nets of four and five loads are inputs of the block (A[3] has five, and CI
-has four, as A[0], A[1], A[4] and A[5] do). The constraints drive an input
-with a fixed transition whatever its load, so a buffer on one adds its own
-delay and relieves no driver that the timing sees. CI is buffered all the
-same, so that the carry input loads whatever drives the block with one cell
-input (buf_ci's A) instead of four, as a block's carry input usually comes
-from another block's output.
+most loads in the routed blocks, the tie's constant net left out. In
+``make timing`` on the sources of commit a799234, c3 has six loads and
+ci_buf, which buf_ci drives, has four. Every other net that a cell drives
+has three or fewer, and the other nets of four and five loads are inputs of
+the block (A[3] has five, and A[0], A[1], A[4] and A[5] have four). The
+constraints drive an input with a fixed transition whatever its load, so a
+buffer on one adds its own delay and relieves no driver that the timing
+sees. CI is buffered all the same, so that the carry input loads whatever
+drives the block with one cell input (buf_ci's A) instead of the four that
+ci_buf feeds, as a block's carry input usually comes from another block's
+output.
 
 Four versions of the netlist were placed, routed and timed by
 block/flow.tcl and block/sta.tcl with the inputs of ``make block`` and
@@ -381,8 +383,8 @@ no supply pins.
    * - BUF_X2
      - buf_2
      - A → A, X → X
-     - 7
-     - 7
+     - 8
+     - 8
      - 4
    * - TIE
      - conb_1
@@ -393,9 +395,9 @@ no supply pins.
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
 4.08 µm in merta12t rows. The 44 cells of the twin take 230 unithd sites,
-against 389 for inc8 in merta_hd, because the long channels of the ratio
+against 391 for inc8 in merta_hd, because the long channels of the ratio
 cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 and AND4_X1 3
-wider than maj3_1 and and4_1. BUF_X2 takes 7 sites, and buf_2 takes 4.
+wider than maj3_1 and and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
 on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, so
@@ -552,7 +554,8 @@ placement are filled with the fill cell.
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
 half the core so that each supply has two straps on each layer. In the
-merta_hd block the met4 straps lie at 8.64 and 26.64 µm (VGND) and 17.64
+merta_hd block that ``make block`` built on the sources of commit a799234,
+the met4 straps lie at 8.64 and 26.64 µm (VGND) and 17.64
 and 35.64 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
 18.19 and 35.19 µm (VPWR).
 
@@ -625,67 +628,69 @@ Results
      - merta_12t
      - kit twin
    * - die (µm)
-     - 44.955 × 44.955
-     - 53.26 × 53.26
-     - 36.425 × 36.425
+     - 45.385 × 45.385
+     - 53.79 × 53.79
+     - 36.675 × 36.675
    * - core (µm)
      - 36.8 × 35.36 at (4.14, 5.44)
-     - 45.08 × 44.88 at (4.14, 4.08)
-     - 28.06 × 24.48 at (4.14, 5.44)
+     - 45.54 × 44.88 at (4.14, 4.08)
+     - 28.52 × 27.2 at (4.14, 5.44)
    * - rows
      - 13 of 80 unithd sites each
-     - 11 of 98 merta12t sites each
-     - 9 of 61 unithd sites each
+     - 11 of 99 merta12t sites each
+     - 10 of 62 unithd sites each
    * - logic cells
-     - 43, 382 sites, 478.0 µm²
-     - 43, 382 sites, 716.9 µm²
-     - 43, 226 sites, 282.8 µm²
+     - 44, 391 sites, 489.2 µm²
+     - 44, 391 sites, 733.8 µm²
+     - 44, 230 sites, 287.8 µm²
    * - utilisation of the core
-     - 36.7 %
-     - 35.4 %
-     - 41.2 %
+     - 37.6 %
+     - 35.9 %
+     - 37.1 %
    * - taps (at row ends)
      - 41 (26)
      - 41 (22)
-     - 23 (18)
+     - 32 (20)
    * - fill cells
-     - 617
-     - 655
-     - 300
+     - 608
+     - 657
+     - 358
    * - wire length (µm)
-     - 966 (met1 395, met2 570)
-     - 1137 (met1 505, met2 631)
-     - 710 (met1 296, met2 200, met3 213)
+     - 949 (met1 390, met2 559)
+     - 1031 (met1 444, met2 587)
+     - 715 (met1 288, met2 426)
    * - vias
-     - 293
-     - 279
-     - 273
+     - 284
+     - 285
+     - 278
    * - router violations
      - 0, in the fourth iteration
      - 0, in the fourth iteration
-     - 0, in the second iteration
+     - 0, in the third iteration
    * - met4, met5 strap pitch (µm)
      - 18, 17
      - 22, 22
-     - 14, 12
+     - 14, 13
    * - SPEF total capacitance (fF)
-     - 142.2
-     - 159.4
-     - 116.3
+     - 142.5
+     - 135.4
+     - 114.4
 
-These figures were printed by OpenROAD 26Q2 in the flow logs
+The figures are those of ``make block`` with OpenROAD 26Q2 on the sources
+of commit a799234. The die, core, rows, utilisation, taps, fill cells, wire
+length, vias and router iterations were printed in the flow logs
 (build/block/inc8.flow.log, build/block/12t/inc8.flow.log and
-build/block/kit/inc8_kit.flow.log) during ``make block`` on block/inc8.v
-and block/inc8_kit.v at commit e06cfec, or summed from the routed DEF and
-the SPEF. The utilisation is that of the rows, which OpenROAD rounds up
-from the 35 % target. tests/test_block_flow.py sums the wire length and the via count of
-each block from its DEF and compares them with the log, and computes the
-utilisation from the DEF's rows and the cell sizes of the LEF. The three
-DEF files are the same from run to run. A second run of block/flow.tcl on
-each block, with the same inputs, wrote DEF files identical byte for byte
-to the first and SPEF files that differ only in their date line. Before the ratio cells were resized, ``make block`` took 45
-CPU seconds from an empty build folder for all three blocks with their
-parasitics and GDS, the cells' GDS included.
+build/block/kit/inc8_kit.flow.log). The logic cells and their sites and area
+were counted from the routed DEF with the cell sizes of the LEF, the taps at
+row ends and the strap pitch were read from the DEF, and the capacitance is
+the sum of the SPEF's net totals. The die is sized for the 35 % target, and
+the core then shrinks to whole rows and sites inside the 4 µm margin, so the
+rows are a little fuller than the target. tests/test_block_flow.py sums the
+wire length and the via count of each block from its DEF and compares them
+with the log, and computes the utilisation from the DEF's rows and the cell
+sizes of the LEF. In these runs the DEF sums agree with the logs within
+1 µm of wire and to the via, and the utilisation from the DEF matches the
+log's to the third decimal.
 
 GDS
 ~~~
@@ -706,77 +711,40 @@ Sign-off
 ~~~~~~~~
 
 signoff's routed check reads the ODB and GDS of the merta_hd and the
-merta_12t block. In runs of the routed item alone
-(``signoff run CONFIG --only routed``, signoff 1.6c) on both configurations,
-on the blocks that ``make block`` built at commit e06cfec, every drawn row
-cell, AND4_X1 and BUF_X2 among them, was found in the block as it is
-drawn, Magic and the kit's KLayout deck found no DRC violation, and LVS
-matched all 191 devices of the merta_hd block. The merta_12t block passed
-the same items. GEN3_X1 fails the check until it is drawn and the netlist
-uses it.
+merta_12t block. In a whole run of signoff 1.6c on each configuration, on
+the sources of commit a799234 and the blocks that ``make block`` built from
+them, every row cell in the block, AND4_X1 and BUF_X2 among them, was found
+as it is now drawn, Magic and the kit's KLayout deck found no DRC violation,
+and LVS matched all 195 devices of the merta_hd block. The merta_12t block
+passed the same items, with 195 devices matched as well. The check is left
+open by its item for GEN3_X1, an error marked pending until the cell is
+drawn and the netlist uses it. The routed check leaves out the block's
+timing, antennas and density.
 
 Timing against the netlist before
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the worst paths of the timing report of commit 0a09896,
-made on the netlist with five group propagates and eight GEN2_X1 carries,
-with those of the timing report made at commit b64c6cb on the netlist of
-AND4_X1 and buf_c3. Each delay is the latest arrival at an output, in ns.
+The timing report (inc8 in merta_hd, merta_12t and the kit, section Changed
+paths) compares the worst path of each block and corner with that of the
+report of commit 0a09896, made on the netlist with five group propagates and
+eight GEN2_X1 carries. The report was written from ``make timing`` at commit
+21abcdf. ``make timing`` on the sources of commit a799234, whose blocks are
+the same, gave the same worst paths and delays.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Corner
-     - Before
-     - Path before
-     - Now
-     - Path now
-   * - merta_hd
-     - tt
-     - 2.368
-     - CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]
-     - 1.752
-     - A[0] → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
-   * - merta_hd
-     - ss
-     - 3.265
-     - CI → gen_c1 → gen_c3 → gen_c6 → and_set6 → xor_s6 → S[6]
-     - 2.671
-     - A[3] → and_p_4_3 → gen_c5 → and_set5 → xor_s5 → S[5]
-   * - merta_12t
-     - tt
-     - 2.452
-     - CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]
-     - 1.810
-     - CI → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
-   * - merta_12t
-     - ss
-     - 3.372
-     - CI → gen_c1 → gen_c3 → gen_c4 → and_set4 → xor_s4 → S[4]
-     - 2.765
-     - CI → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]
-   * - kit twin
-     - tt
-     - 1.459
-     - A[4] → and_p_4_3 → and_p_6_3 → gen_c7 → and_set7 → xor_s7 → S[7]
-     - 1.119
-     - A[4] → and_p_4_3 → and_c7 → and_set7 → xor_s7 → S[7]
-   * - kit twin
-     - ss
-     - 1.970
-     - A[4] → and_p_4_3 → and_p_6_3 → gen_c7 → and_set7 → xor_s7 → S[7]
-     - 1.512
-     - A[4] → and_p_4_3 → and_c7 → and_set7 → xor_s7 → S[7]
+Every worst path now starts at CI and passes buf_ci. At tt the worst paths
+of merta_hd and merta_12t run through gen_c1 and gen_c2 to S[2], falling at
+both ends. At ss they run through and_c3, buf_c3 and one GEN2_X1 carry
+(gen_c4 to S[4] in merta_hd, gen_c5 to S[5] in merta_12t), rising at both
+ends. The worst path of the kit twin is the same at both corners, falling
+through and_c3, buf_c3 and gen_c5 to S[5].
 
 Before, the worst paths of the merta blocks ran from CI through three
-GEN2_X1 in a row (gen_c1, gen_c3 and one of gen_c4 to gen_c7). and_c3 now
-takes c3 from CI in one cell, and and_c6 and and_c7 take c6 and c7 from c3
-in one more, so those paths lose a cell and the worst path moves to the
-carries that stay GEN2_X1: c2 through gen_c1 and gen_c2, or c5 through
-and_p_4_3 and gen_c5. The worst delay falls by 26 % at tt and 18 % at ss in
-merta_hd and merta_12t. In the kit twin the worst path keeps its ends, with
-and_c7 in place of and_p_6_3 and gen_c7, and falls by 23 % at both corners.
-The logic cells go from 46 to 43, and their area from 543.0 to 478.0 µm²
-in merta_hd, from 814.5 to 716.9 µm² in merta_12t and from 314.1 to
-282.8 µm² in the kit twin.
+GEN2_X1 carries in a row (gen_c1, gen_c3 and one of gen_c4 to gen_c7), and
+that of the kit twin from A[4] through and_p_4_3, and_p_6_3 and gen_c7.
+and_c3 now takes c3 from ci_buf in one cell, and and_c6 and and_c7 take c6
+and c7 from c3 in one more, so no path passes more than two GEN2_X1 carries
+in a row. The worst delay falls by 22 % at tt and 12 % at ss in merta_hd, by
+24 % and 11 % in merta_12t and by 20 % and 21 % in the kit twin. The logic
+cells go from 46 to 44, and their area from 543.0 to 489.2 µm² in merta_hd,
+from 814.5 to 733.8 µm² in merta_12t and from 314.1 to 287.8 µm² in the kit
+twin.
