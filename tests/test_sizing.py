@@ -965,24 +965,24 @@ MAJ3_TRUE = ("011", "101", "110")
 MAJ3_FALSE = ("001", "010", "100")
 
 
-def open_cell_deck(corner):
-    """Every bearing vector of MAJ3_X1 with its comparator node forced and swept, written out by hand.
+def open_cell_deck(corner, cell="MAJ3_X1", labels=MAJ3_TRUE + MAJ3_FALSE):
+    """Every bearing vector of a ratio cell with its comparator node forced and swept, written out by hand.
 
     The node settles where the forcing source carries no current, and V_M is where the
     output equals the forced node. The sweep starts below 0 V because a node with every
     pull-up off settles within millivolts of ground.
     """
-    netlist = fingers_apart((common.NETLISTS / "MAJ3_X1.spice").read_text())
-    opened = netlist.replace(".subckt MAJ3_X1 A B C VGND VNB VPB VPWR X",
-                             ".subckt MAJ3_X1_open A B C VGND VNB VPB VPWR X cmp")
+    netlist = fingers_apart((common.NETLISTS / f"{cell}.spice").read_text())
+    ports = " ".join(netlist_ports(netlist, cell))
+    opened = netlist.replace(f".subckt {cell} {ports}", f".subckt {cell}_open {ports} cmp")
     assert opened != netlist
-    lines = ["MAJ3_X1 comparator node by current balance, second deck",
+    lines = [f"{cell} comparator node by current balance, second deck",
              f".lib {spice.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
              opened, "vdd vdd 0 1.8"]
     body = ["set num_threads=1"]
-    for label in MAJ3_TRUE + MAJ3_FALSE:
+    for label in labels:
         inputs = " ".join("vdd" if bit == "1" else "0" for bit in label)
-        lines += [f"x{label} {inputs} 0 0 vdd vdd out{label} node{label} MAJ3_X1_open",
+        lines += [f"x{label} {inputs} 0 0 vdd vdd out{label} node{label} {cell}_open",
                   f"vn{label} node{label} 0 0"]
         body += [f"dc vn{label} -0.1 1.9 0.001",
                  f"let current = i(vn{label})",
@@ -993,6 +993,11 @@ def open_cell_deck(corner):
                  f"echo \"middle{label} = $&middle\""]
     body.append(f"echo \"{spice.END_MARK} = 1\"")
     return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
+
+
+def netlist_ports(netlist, cell):
+    line, = [line for line in netlist.splitlines() if line.startswith(f".subckt {cell} ")]
+    return line.split()[2:]
 
 
 def test_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
@@ -1028,31 +1033,6 @@ AND4_TRUE = ("1111",)
 AND4_FALSE = ("0111", "1011", "1101", "1110")
 
 
-def and4_open_deck(corner):
-    """Every bearing vector of AND4_X1 with its comparator node forced and swept, written out by hand."""
-    netlist = fingers_apart((common.NETLISTS / "AND4_X1.spice").read_text())
-    opened = netlist.replace(".subckt AND4_X1 A B C D VGND VNB VPB VPWR X",
-                             ".subckt AND4_X1_open A B C D VGND VNB VPB VPWR X cmp")
-    assert opened != netlist
-    lines = ["AND4_X1 comparator node by current balance, second deck",
-             f".lib {spice.MODEL_LIBRARY} {corner.process}", f".temp {corner.temp:g}",
-             opened, "vdd vdd 0 1.8"]
-    body = ["set num_threads=1"]
-    for label in AND4_TRUE + AND4_FALSE:
-        inputs = " ".join("vdd" if bit == "1" else "0" for bit in label)
-        lines += [f"x{label} {inputs} 0 0 vdd vdd out{label} node{label} AND4_X1_open",
-                  f"vn{label} node{label} 0 0"]
-        body += [f"dc vn{label} -0.1 1.9 0.001",
-                 f"let current = i(vn{label})",
-                 f"let gap = v(out{label}) - v(node{label})",
-                 "meas dc level when current=0",
-                 "meas dc middle when gap=0",
-                 f"echo \"level{label} = $&level\"",
-                 f"echo \"middle{label} = $&middle\""]
-    body.append(f"echo \"{spice.END_MARK} = 1\"")
-    return "\n".join(lines + [".control"] + body + [".endc", ".end", ""])
-
-
 def reported_and4_screen(corner):
     """Least Delta V and vector of AND4_X1 at one screen corner, as reports/sizing.md gives them."""
     text = common.REPORT.read_text()
@@ -1076,7 +1056,8 @@ def test_and4_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
 
     labels = AND4_TRUE + AND4_FALSE
     names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
-    values = spice.parse(spice.run(and4_open_deck(corner), tmp_path / "second", "second"), names)
+    deck = open_cell_deck(corner, "AND4_X1", AND4_TRUE + AND4_FALSE)
+    values = spice.parse(spice.run(deck, tmp_path / "second", "second"), names)
     middles = [values[f"middle{label}"] for label in labels]
     assert max(middles) - min(middles) < 0.002
     switching = sum(middles) / len(middles)
