@@ -41,17 +41,17 @@ def test_the_case_report_reads_whole():
     report = sta.parse_report(case_text(), "case")
     worst = report.worst()
     assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[2]", "fall", "fall")
-    assert worst.cells == ["gen_c1", "gen_c2", "and_set2", "xor_s2"]
-    assert worst.arrival == pytest.approx(1.8102)
+    assert worst.cells == ["buf_ci", "gen_c1", "gen_c2", "and_set2", "xor_s2"]
+    assert worst.arrival == pytest.approx(1.8651)
     assert len(report.paths) == 9
     assert report.unannotated == ["tie/HI"]
-    # 382 sites of 0.46 by 4.08 um
-    assert report.area.cells["logic"] == (43, pytest.approx(382 * 0.46 * 4.08))
-    # 9 inputs, 9 outputs and 34 wires; the tie's HI is open
-    assert len(report.fanout) == 52 and report.fanout["lo"].loads == 14
+    # 391 sites of 0.46 by 4.08 um
+    assert report.area.cells["logic"] == (44, pytest.approx(391 * 0.46 * 4.08))
+    # 9 inputs, 9 outputs and 35 wires; the tie's HI is open
+    assert len(report.fanout) == 53 and report.fanout["lo"].loads == 14
     assert report.power.total == pytest.approx(report.power.internal + report.power.switching + report.power.leakage,
                                                rel=1e-3)
-    assert len(report.instances) == 43
+    assert len(report.instances) == 44
 
 
 @pytest.mark.parametrize("section", ["setup", "area", "annotation", "fanout", "paths", "power", "end"])
@@ -69,15 +69,15 @@ def test_a_cut_off_report_fails():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("1.8102 v S[2] (out)", "1.8102 x S[2] (out)", "cannot read path line"),
-    ("1.8102 v S[2] (out)", "1.81.02 v S[2] (out)", "is not a number"),
+    ("1.8651 v S[2] (out)", "1.8651 x S[2] (out)", "cannot read path line"),
+    ("1.8651 v S[2] (out)", "1.86.51 v S[2] (out)", "is not a number"),
     ("Startpoint: CI (input port)", "Startpoint: CI (input port)\nstray words", "cannot read path line"),
-    ("   1.8102   data arrival time", "   1.9102   data arrival time", "arrives at 1.9102"),
+    ("   1.8651   data arrival time", "   1.9651   data arrival time", "arrives at 1.9651"),
     ("Total                ", "Totally               ", "cannot read power line"),
     ("Found 1 unannotated drivers.", "Found 2 unannotated drivers.", "2 unannotated drivers are counted and 1"),
-    ("cells logic 43", "cells logic forty-three", "not a number"),
-    ("rows 11 1078", "rows eleven 1078", "not a number"),
-    ("rows 11 1078", "rows 11", "cannot read area line"),
+    ("cells logic 44", "cells logic forty-four", "not a number"),
+    ("rows 11 1089", "rows eleven 1089", "not a number"),
+    ("rows 11 1089", "rows 11", "cannot read area line"),
     ("\nc3 6 ", "\nc3 six ", "cannot read fanout line"),
 ])
 def test_a_garbled_report_fails(old, new, complaint):
