@@ -10,6 +10,8 @@ BUF_X2 has an output stage of 2 times INV_X1's chosen widths at the same length,
 
 AND4_X1 has no n input, and its window is open above delta, so the sweep holds it to a least Delta V of 100 mV at every one of the fifteen screen corners below rather than at tt and ss only. A point must also draw at most 100 uA of largest static current at tt and at ss. The points within both bounds are ranked as the other ratio cells, and the first of the leading candidates that keeps both bounds again on the whole cell, at tt, ss and the fifteen screen corners, is chosen. Only the vectors that Delta V needs are simulated in the DC screen, because a deck of many whole cells takes several gigabytes in ngspice, and the static current of every vector is simulated on the ranked points from the top down until enough of them keep the limit.
 
+The sweep's pick for AND4_X1 has an output pFET of 0.8 um, and the chosen sizes widen it to 1.2 um. Delta alone pulls its comparator node down, so the drain junctions and wiring on that node, which the schematic netlists leave out, slow the output rise of the extracted cell far more than the sweep sees. With the sweep's pick, signoff's balance bench at tt measured a cell imbalance of 14.4 % on the extracted merta_hd cell and 15.0 % on the extracted merta_12t cell, and 1.0 % on the merta_12t cell with a 1.2 um output pFET. Every figure of AND4_X1's chosen sizes below is of the widened cell, and the bounds of the sweep were checked on it again.
+
 Delays are taken at 50 % with a straight input ramp of 0.1 ns from 20 % to 80 %, a load of four INV_X1 inputs and a maximum time step of 10 ps. Delta V is V_M minus the comparator node on the true bearing vectors and the comparator node minus V_M on the false ones. The delta weight is the on-current of the delta device over that of one unit n device, both with gate and drain at VDD, at tt.
 
 The chosen sizes of every ratio cell are also screened at the process corners tt, ff, ss, sf and fs, each at -40, 25 and 100 C, with the same decks for the comparator levels and V_M. These corners are not corners of the specification, and except for AND4_X1 they are information only.
@@ -166,18 +168,18 @@ Arcs at tt, beside sky130_fd_sc_hd__buf_2 from the kit's schematic-level netlist
 | MPD | 0.7 | 0.15 | 1 |
 | MND | 0.42 | 1.5 | 1 |
 | MNO | 0.42 | 0.15 | 1 |
-| MPO | 0.8 | 0.15 | 1 |
+| MPO | 1.2 | 0.15 | 2 |
 
 | figure | value |
 | --- | --- |
 | S | {A, B, C, D} |
 | delta | L_d = 1.5 um, weight 0.203 at tt |
-| least Delta V, tt (mV) | 703 (vector A/B/C/D = 1110, V_M 0.879 V) |
-| least Delta V, ss (mV) | 717 (vector A/B/C/D = 1110, V_M 0.928 V) |
-| tpLH, tt (ps) | 171.5 |
-| tpHL, tt (ps) | 171.1 |
-| cell imbalance, tt (%) | 0.2 |
-| worst-arc imbalance, tt (%) | 0.2 (arc A (B=1 C=1 D=1)) |
+| least Delta V, tt (mV) | 682 (vector A/B/C/D = 1110, V_M 0.901 V) |
+| least Delta V, ss (mV) | 693 (vector A/B/C/D = 1110, V_M 0.952 V) |
+| tpLH, tt (ps) | 152.5 |
+| tpHL, tt (ps) | 180.5 |
+| cell imbalance, tt (%) | 16.8 |
+| worst-arc imbalance, tt (%) | 16.8 (arc A (B=1 C=1 D=1)) |
 | static current, tt, max / mean (uA) | 37.5 / 35 |
 | static current, ss, max / mean (uA) | 24.1 / 22.5 |
 
@@ -185,20 +187,20 @@ Least Delta V in mV, with its vector A/B/C/D, at every process corner and temper
 
 | process | -40 C | 25 C | 100 C |
 | --- | --- | --- | --- |
-| tt | 646 (1110) | 703 (1110) | 724 (1110) |
-| ff | 653 (1110) | 710 (1110) | 733 (1110) |
-| ss | 638 (1110) | 699 (1110) | 717 (1110) |
-| sf | 635 (1110) | 747 (1110) | 790 (1110) |
-| fs | 607 (1110) | 640 (1110) | 649 (1110) |
+| tt | 632 (1110) | 682 (1110) | 692 (1110) |
+| ff | 631 (1110) | 678 (1110) | 689 (1110) |
+| ss | 630 (1110) | 685 (1110) | 693 (1110) |
+| sf | 629 (1110) | 733 (1110) | 765 (1110) |
+| fs | 586 (1110) | 612 (1110) | 610 (1110) |
 
 Arcs at tt, beside sky130_fd_sc_hd__and4_1 from the kit's schematic-level netlist (libs.ref/sky130_fd_sc_hd/spice) in the same delay bench with the same four INV_X1 loads:
 
 | arc | output rise (ps) | output fall (ps) | imbalance (%) | kit rise (ps) | kit fall (ps) |
 | --- | --- | --- | --- | --- | --- |
-| A (B=1 C=1 D=1) | 171.5 | 171.1 | 0.2 | 206.4 | 162.8 |
-| B (A=1 C=1 D=1) | 171.5 | 171.1 | 0.2 | 215.6 | 177.7 |
-| C (A=1 B=1 D=1) | 171.5 | 171.1 | 0.2 | 219.4 | 190.7 |
-| D (A=1 B=1 C=1) | 171.5 | 171.1 | 0.2 | 220.4 | 201.8 |
+| A (B=1 C=1 D=1) | 152.5 | 180.5 | 16.8 | 206.4 | 162.8 |
+| B (A=1 C=1 D=1) | 152.5 | 180.5 | 16.8 | 215.6 | 177.7 |
+| C (A=1 B=1 D=1) | 152.5 | 180.5 | 16.8 | 219.4 | 190.7 |
+| D (A=1 B=1 C=1) | 152.5 | 180.5 | 16.8 | 220.4 | 201.8 |
 
 ## Candidates
 
@@ -327,6 +329,8 @@ The chosen L_d = 1.5 um gives delta 0.203 at tt, rerun on the applied sizes, so 
 
 - MAJ3_X1 has a worst-arc imbalance of 58.5 % at tt (arc A (B=1 C=0)), over the 15 % stretch goal. No point of the sweep's grid reaches it (the least there is 69.8 %), because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to make it rise.
 - GEN2_X1 has a worst-arc imbalance of 89.7 % at tt (arc G1 (P1=0 G0=0)), over the 15 % stretch goal. No point of the sweep's grid reaches it (the least there is 73.2 %), because inputs on pFETs are slow to make the output fall and inputs on nFETs are slow to make it rise.
+- AND4_X1 has a cell imbalance of 16.8 % at tt, over 15 %.
+- AND4_X1 has a worst-arc imbalance of 16.8 % at tt (arc A (B=1 C=1 D=1)), over the 15 % stretch goal.
 - GEN2_X1 has a worst delay of 370.3 ps at tt, slower than sky130_fd_sc_hd__a21o_1 (189.7 ps in the same bench); no admissible point within 100 uA is as fast.
 
 ## Long-channel study
@@ -542,9 +546,9 @@ The best least Delta V that any point of the grid reaches at each corner, whatev
 
 ### Study run
 
-The study took 86.5 CPU-minutes of ngspice (22.9 minutes of wall time, at most 4 single-threaded ngspice processes at a time).
+The study took 85.6 CPU-minutes of ngspice (22.6 minutes of wall time, at most 4 single-threaded ngspice processes at a time).
 
 ## Run
 
-Of the sweep's ngspice time, BUF_X2 took 0.6 CPU-minutes and AND4_X1 took 21.1 CPU-minutes.
-The sweep took 82.4 CPU-minutes of ngspice (22.0 minutes of wall time, at most 4 single-threaded ngspice processes at a time).
+Of the sweep's ngspice time, BUF_X2 took 0.7 CPU-minutes and AND4_X1 took 23.4 CPU-minutes.
+The sweep took 82.4 CPU-minutes of ngspice (22.6 minutes of wall time, at most 4 single-threaded ngspice processes at a time).
