@@ -1436,3 +1436,10 @@ def test_extracted_correction_widens_only_the_output_pfet_of_and4():
     assert widened.wop > point.wop
     other = Point(420, 700, 300, 1000, 420, 800, 300, 150)
     assert extracted_correction("MAJ3_X1", other) is other
+
+
+@pytest.mark.parametrize("order", [("tt_25", "sf_m40"), ("sf_m40", "tt_25")])
+def test_least_screen_corner_in_either_order(order):
+    from merta.sizing.sweep import least_of
+    figures = {"tt_25": (703.0, 14), "sf_m40": (635.0, 7)}
+    assert least_of({name: figures[name] for name in order}) == ("sf_m40", 635.0, 7)

@@ -165,8 +165,15 @@ def size_cell(cell, netlist, inverter, inverter_size):
 
 def least_of(leasts):
     """The screen corner with the least Delta V, its value and vector."""
-    name = min(leasts, key=lambda key: (leasts[key][0], list(leasts).index(key)))
-    return name, leasts[name][0], leasts[name][1]
+    value, name = least({key: item[0] for key, item in leasts.items()})
+    return name, value, leasts[name][1]
+
+
+def keeps_and4_bounds(final, screen):
+    """A whole AND4_X1 cell at the floor at tt, ss and every screen corner, and within the static limit."""
+    return (all(meets_floor(final["corners"][c.name]["least_dv"]) for c in CORNERS)
+            and within_bounds({name: data["least_dv"] for name, data in screen.items()},
+                              {c.name: final["corners"][c.name]["static_max"] for c in CORNERS}))
 
 
 def size_and4(netlist, inverter, inverter_size, top=5):
@@ -322,10 +329,7 @@ def sweep(netlists=NETLISTS, first_choice=None, top=5):
     points = [e["point"] for e in leading]
     finals = full_figures("AND4_X1", and4, inverter, inverter_size, points, CORNERS)
     leading_screens = screens("AND4_X1", and4, inverter, inverter_size, points)
-    passing = [n for n, (f, screen) in enumerate(zip(finals, leading_screens))
-               if all(meets_floor(f["corners"][c.name]["least_dv"]) for c in CORNERS)
-               and within_bounds({name: data["least_dv"] for name, data in screen.items()},
-                                 {c.name: f["corners"][c.name]["static_max"] for c in CORNERS})]
+    passing = [n for n, (f, screen) in enumerate(zip(finals, leading_screens)) if keeps_and4_bounds(f, screen)]
     if not passing:
         raise SizingError("AND4_X1: no leading candidate keeps the floor at every screen corner and the static "
                           "limit on the whole cell")
@@ -333,9 +337,7 @@ def sweep(netlists=NETLISTS, first_choice=None, top=5):
     chosen["AND4_X1"] = extracted_correction("AND4_X1", picked)
     final, = full_figures("AND4_X1", and4, inverter, inverter_size, [chosen["AND4_X1"]], CORNERS)
     screen, = screens("AND4_X1", and4, inverter, inverter_size, [chosen["AND4_X1"]])
-    if not (all(meets_floor(final["corners"][c.name]["least_dv"]) for c in CORNERS)
-            and within_bounds({name: data["least_dv"] for name, data in screen.items()},
-                              {c.name: final["corners"][c.name]["static_max"] for c in CORNERS})):
+    if not keeps_and4_bounds(final, screen):
         raise SizingError("AND4_X1: the widened output pFET leaves the floor or the static limit")
     summary["cells"]["AND4_X1"] = dict(
         counts,
