@@ -1000,14 +1000,19 @@ def netlist_ports(netlist, cell):
     return line.split()[2:]
 
 
+def product_screen(cell, corner):
+    """The product's least Delta V screen of the cell's netlist at one corner."""
+    netlist = decks.load_netlist(cell)
+    inverter = decks.load_netlist("INV_X1")
+    point = choice.point_from_sizes(cell, choice.netlist_sizes(netlist))
+    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
+    return corners.screen_figures(cell, netlist, inverter, inverter_size, point, [corner])
+
+
 def test_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "RUNS", tmp_path)
     corner, = [c for c in common.SCREEN if c.name == SCREEN_CORNER]
-    netlist = decks.load_netlist("MAJ3_X1")
-    inverter = decks.load_netlist("INV_X1")
-    point = choice.point_from_sizes("MAJ3_X1", choice.netlist_sizes(netlist))
-    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
-    screen = corners.screen_figures("MAJ3_X1", netlist, inverter, inverter_size, point, [corner])
+    screen = product_screen("MAJ3_X1", corner)
 
     labels = MAJ3_TRUE + MAJ3_FALSE
     names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
@@ -1048,11 +1053,7 @@ def reported_and4_screen(corner):
 def test_and4_screen_least_delta_v_against_second_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "RUNS", tmp_path)
     corner, = [c for c in common.SCREEN if c.name == AND4_CORNER]
-    netlist = decks.load_netlist("AND4_X1")
-    inverter = decks.load_netlist("INV_X1")
-    point = choice.point_from_sizes("AND4_X1", choice.netlist_sizes(netlist))
-    inverter_size = common.sizes("INV_X1", choice.point_from_sizes("INV_X1", choice.netlist_sizes(inverter)))
-    screen = corners.screen_figures("AND4_X1", netlist, inverter, inverter_size, point, [corner])[AND4_CORNER]
+    screen = product_screen("AND4_X1", corner)[AND4_CORNER]
 
     labels = AND4_TRUE + AND4_FALSE
     names = [f"{kind}{label}" for label in labels for kind in ("level", "middle")]
