@@ -84,6 +84,22 @@ than S = {G1} at every realisable δ. Every MAJ3_X1 form has a 2:1 window.
 AND4_X1 has one form, S = {A, B, C, D}, whose window is every k above δ,
 because no pFET is on against its one true vector.
 
+The weights of each ratio cell are the least realisation of its truth table,
+the one with the least sum of weights and threshold. merta/weights.py finds it
+with an integer program that OR-Tools' CP-SAT solves for positive tables of 8
+or fewer inputs. The program has one constraint for each input vector and integer
+weights from 0 up to the bound of "Theory of Majority Decision Elements", and
+it runs on one worker with a fixed seed and a limit of 100,000 conflicts. Only
+a proven optimum is taken. An infeasible program means that the table is not a
+threshold function, and a solve stopped by the limit is an error. The result is
+then confirmed by merta.threshold.least_realisations, which enumerates every
+realisation whose weights are at most the solver's total, and the solver's
+function must be one of the least ones it finds. For GEN3_X1 this gives
+Sign(5 G2 + 3 P2 + 2 G1 + P1 + G0 − 5), the Horner function of the first type
+in five variables of section 4.2 of the neuron training paper. The command
+``build/venv/bin/python -m merta.weights`` prints the realisation of every
+ratio cell. It needs the venv, because the system Python has no OR-Tools.
+
 Sizes
 -----
 

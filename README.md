@@ -16,7 +16,7 @@ Two libraries are made from one set of sources:
     make test     # makes the pinned venv in build/venv when it is missing, builds what make builds,
                   # then runs pytest and signoff on every configuration with that venv
 
-`make test` installs the test packages from pyproject.toml into build/venv and puts build/venv/bin first on PATH for pytest and signoff, so the bench commands that signoff starts as `python3` run on the same interpreter. `make venv` makes that venv alone.
+`make test` installs the pinned packages from pyproject.toml, OR-Tools among them, into build/venv and puts build/venv/bin first on PATH for pytest and signoff, so the bench commands that signoff starts as `python3` run on the same interpreter. `make venv` makes that venv alone.
 
 | output | where |
 | --- | --- |
