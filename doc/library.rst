@@ -88,7 +88,7 @@ The weights of each ratio cell are the least realisation of its truth table,
 the one with the least sum of weights and threshold. merta/weights.py finds it
 with an integer program that OR-Tools' CP-SAT solves for positive tables of 8
 or fewer inputs. The program has one constraint for each input vector and integer
-weights from 0 up to the bound of "Theory of Majority Decision Elements", and
+weights from 0 up to Muroga's bound of (n + 1)^((n + 1)/2)/2^n, and
 it runs on one worker with a fixed seed and a limit of 100,000 conflicts. Only
 a proven optimum is taken. An infeasible program means that the table is not a
 threshold function, and a solve stopped by the limit is an error. The result is

@@ -20,7 +20,7 @@ def muroga_bound(size):
     """The least integer at or above (n + 1)^((n + 1)/2) / 2^n.
 
     Every threshold function of n inputs has a realisation with integer weights
-    no larger than this ("Theory of Majority Decision Elements"). Setting the
+    no larger than this (Muroga's bound). Setting the
     negative weights of a positive function's realisation to 0 leaves it a
     realisation, so a positive table with none within the bound is not a
     threshold function.
