@@ -189,9 +189,9 @@ def test_buffer_output_stage_is_twice_the_inverter():
         itertools.product(*sweep.BUFFER_GRID.values()))
 
 
-@pytest.mark.parametrize("path", [common.CHOICE, common.APPLIED])
-def test_buffer_output_stage_is_twice_the_inverter_in_the_choice(path):
-    chosen = choice.read_choice(path)
+@pytest.mark.parametrize("path, read", [(common.CHOICE, common.SIZED_CELLS), (common.APPLIED, common.APPLIED_CELLS)])
+def test_buffer_output_stage_is_twice_the_inverter_in_the_choice(path, read):
+    chosen = choice.read_choice(path, read)
     inverter = chosen["INV_X1"]
     buffer = chosen["BUF_X2"]
     assert buffer["MNO"][0] == 2 * inverter["MN"][0] and buffer["MNO"][1] == inverter["MN"][1]
@@ -650,6 +650,7 @@ def test_unknown_screen_corner_fails():
 
 SUMMARY = CASES / "sweep.json"
 STUDY = CASES / "study.json"
+GEN3_STUDY = CASES / "gen3.json"
 ORIGINAL_REPORT = "# Sizing\n\nthe report as it stood\n"
 
 
@@ -660,15 +661,16 @@ def inputs(tmp_path, monkeypatch):
     runs.mkdir()
     (runs / "sweep.json").write_text(SUMMARY.read_text())
     (runs / "study.json").write_text(STUDY.read_text())
+    (runs / "gen3.json").write_text(GEN3_STUDY.read_text())
     choice_path = tmp_path / "study_choice.toml"
     choice_path.write_text(common.APPLIED.read_text())
     schematics = tmp_path / "xschem"
     schematics.mkdir()
-    for cell in common.SIZED_CELLS:
+    for cell in common.APPLIED_CELLS:
         (schematics / f"{cell}.sch").write_text((common.SCHEMATICS / f"{cell}.sch").read_text())
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    for cell in common.SIZED_CELLS:
+    for cell in common.APPLIED_CELLS:
         (netlists / f"{cell}.spice").write_text((common.NETLISTS / f"{cell}.spice").read_text())
     report_path = tmp_path / "sizing.md"
     report_path.write_text(ORIGINAL_REPORT)
@@ -684,7 +686,8 @@ def inputs(tmp_path, monkeypatch):
         raise AssertionError("a broken input reached the simulation")
     monkeypatch.setattr(decks, "run_batches", no_simulation)
     monkeypatch.setattr(report, "measure_delta_weights", no_simulation)
-    return {"summary": runs / "sweep.json", "study": runs / "study.json", "choice": choice_path,
+    return {"summary": runs / "sweep.json", "study": runs / "study.json", "gen3": runs / "gen3.json",
+            "choice": choice_path,
             "schematics": schematics, "netlists": netlists, "report": report_path}
 
 
@@ -790,13 +793,18 @@ def test_cut_choice_fails_the_report(inputs, capsys):
     ("nf = 1 }", "nf = 0 }", "has nf = 0"),
     ("MN = { W = 0.55, L = 0.15, nf = 1 }", "MN = 0.55", "MN must give exactly W, L and nf"),
     ("[GEN2_X1]", "[GEN2_X1]\nMPX = { W = 0.85, L = 0.15, nf = 1 }", "GEN2_X1: devices"),
-    ("[GEN2_X1]", "[GEN3_X1]\n\n[GEN2_X1]", "GEN3_X1 is not a cell that the sweep sizes"),
+    ("[GEN2_X1]", "[GEN4_X1]\n\n[GEN2_X1]", "GEN4_X1 is not a cell that merta.sizing sizes"),
 ])
 def test_choice_with_a_bad_value_fails(inputs, old, new, message):
     text = inputs["choice"].read_text()
     assert old in text
     inputs["choice"].write_text(text.replace(old, new, 1))
     with pytest.raises(SizingError, match=re.escape(message)):
+        choice.read_choice(inputs["choice"], common.APPLIED_CELLS)
+
+
+def test_sweep_choice_refuses_gen3(inputs):
+    with pytest.raises(SizingError, match="GEN3_X1 is not a cell that the sweep sizes"):
         choice.read_choice(inputs["choice"])
 
 
@@ -816,11 +824,11 @@ def with_device(text, cell, device, line):
     return text[:start] + table_text + text[end:]
 
 
-@pytest.mark.parametrize("cell", ["BUF_X2", "AND4_X1"])
+@pytest.mark.parametrize("cell", ["BUF_X2", "AND4_X1", "GEN3_X1"])
 def test_choice_without_a_new_cell_fails(inputs, capsys, cell):
     inputs["choice"].write_text(without_table(inputs["choice"].read_text(), cell))
     with pytest.raises(SizingError, match=f"no table for {cell}"):
-        choice.read_choice(inputs["choice"])
+        choice.read_choice(inputs["choice"], common.APPLIED_CELLS)
     report_fails(inputs, capsys, str(inputs["choice"]), f"no table for {cell}")
 
 
@@ -840,7 +848,7 @@ def test_choice_without_a_new_cell_fails(inputs, capsys, cell):
 def test_garbled_new_cell_in_the_choice_fails(inputs, cell, device, line, message):
     inputs["choice"].write_text(with_device(inputs["choice"].read_text(), cell, device, line))
     with pytest.raises(SizingError, match=re.escape(message)):
-        choice.read_choice(inputs["choice"])
+        choice.read_choice(inputs["choice"], common.APPLIED_CELLS)
 
 
 @pytest.mark.parametrize("content, message", [
@@ -912,7 +920,7 @@ def fake_figures(screen):
     """Figures as chosen_figures gives them, for rendering without ngspice."""
     found = {}
     figures = {}
-    for cell in common.SIZED_CELLS:
+    for cell in common.APPLIED_CELLS:
         netlist = decks.load_netlist(cell)
         found[cell] = choice.point_from_sizes(cell, choice.netlist_sizes(netlist))
         spec = cells.cell_spec(cell)
@@ -923,7 +931,8 @@ def fake_figures(screen):
         if spec.comparator:
             entry["screen"] = screen
         if cell in common.KIT_COMPARED:
-            entry["kit"] = {"name": cells.kit_twin(cell), "delays": [[80.0, 70.0] for _ in cells.arcs(spec)]}
+            name = "two sky130_fd_sc_hd__a21o_1 in series" if cell == "GEN3_X1" else cells.kit_twin(cell)
+            entry["kit"] = {"name": name, "delays": [[80.0, 70.0] for _ in cells.arcs(spec)]}
         figures[cell] = entry
     return found, figures
 

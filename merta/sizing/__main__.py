@@ -6,6 +6,7 @@ from merta.cells import CellError
 from merta.sizing.choice import apply_choice
 from merta.sizing.common import APPLIED, NETLISTS, REPORT, RUNS, STUDIED, SizingError
 from merta.sizing.report import write_report
+from merta.sizing.gen3 import gen3_study
 from merta.sizing.study import STUDY_NAME, study
 from merta.sizing.sweep import first_choice_table, sweep
 from merta.spice import SpiceError
@@ -22,6 +23,8 @@ def main(arguments=None):
     studied = commands.add_parser("study")
     studied.add_argument("--netlists", default=str(NETLISTS))
     studied.add_argument("--cell", action="append", choices=STUDIED)
+    generate = commands.add_parser("gen3")
+    generate.add_argument("--netlists", default=str(NETLISTS))
     report = commands.add_parser("report")
     report.add_argument("--netlists", default=str(NETLISTS))
     report.add_argument("--study")
@@ -37,6 +40,11 @@ def main(arguments=None):
                 print(f"{cell}: {record['transients']} transients, {record['eligible']} within the bounds")
             print(f"wrote {RUNS / STUDY_NAME} and {APPLIED}")
             print(f"ngspice CPU {summary['cpu_seconds']:.0f} s, wall {summary['wall_seconds']:.0f} s")
+        elif options.command == "gen3":
+            record = gen3_study(options.netlists)
+            print(f"GEN3_X1: {record['points']} points, {record['screened']} keep the floor at tt and ss, "
+                  f"{record['transients']} transients, chose {record['chosen']}")
+            print(f"ngspice CPU {record['cpu_seconds']:.0f} s, wall {record['wall_seconds']:.0f} s")
         elif options.command == "apply":
             for path in apply_choice(choice=options.choice):
                 print(f"rewrote {path}")

@@ -1,11 +1,15 @@
+import json
 import math
 import re
 import tomllib
 from pathlib import Path
 
 from merta import rules
-from merta.sizing.common import (APPLIED, BUFFER_DRIVE, CHOICE, DELTA_W, LAYOUT, SCHEMATICS, SIZED_CELLS, UNIT_L,
-                                 Point, SizingError, buffer_point, read_input, sizes)
+from merta.sizing.common import (APPLIED, APPLIED_CELLS, BUFFER_DRIVE, CHOICE, DELTA_W, LAYOUT, RUNS, SCHEMATICS,
+                                 SIZED_CELLS, UNIT_L, Point, SizingError, buffer_point, read_input, sizes)
+
+# cells whose output pFET may take a length of its own
+OWN_OUTPUT_LENGTHS = ("GEN3_X1",)
 
 
 def write_choice(chosen, path=None, generator="python3 -m merta.sizing sweep"):
@@ -19,6 +23,7 @@ def write_choice(chosen, path=None, generator="python3 -m merta.sizing sweep"):
     Path(path).write_text("\n".join(lines))
 
 
+GEN3_NAME = "gen3.json"
 CHOICE_REMEDY = "restore it or run python3 -m merta.sizing sweep"
 
 
@@ -31,20 +36,21 @@ def choice_length(value, path, place):
         raise SizingError(f"{path}: {place}: {error}") from None
 
 
-def read_choice(path=None):
-    """Chosen device sizes of every sized cell, each a point of the sweep's form."""
+def read_choice(path=None, cells=SIZED_CELLS, optional=()):
+    """Chosen device sizes of the cells, each a point of the sweep's form; an optional cell may be missing."""
     path = Path(path or CHOICE)
     text = read_input(path, "choice file", CHOICE_REMEDY)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error} ({CHOICE_REMEDY})") from None
-    unknown = sorted(set(data) - set(SIZED_CELLS))
+    unknown = sorted(set(data) - set(cells))
     if unknown:
-        raise SizingError(f"{path}: {', '.join(unknown)} is not a cell that the sweep sizes")
+        sizer = "the sweep" if tuple(cells) == SIZED_CELLS else "merta.sizing"
+        raise SizingError(f"{path}: {', '.join(unknown)} is not a cell that {sizer} sizes")
     chosen = {}
     problems = []
-    for cell in SIZED_CELLS:
+    for cell in cells:
         if cell not in data:
             continue
         devices = data[cell]
@@ -63,7 +69,7 @@ def read_choice(path=None):
             point_from_sizes(cell, chosen[cell])
         except (SizingError, rules.RuleError) as error:
             problems.append(str(error))
-    missing = [cell for cell in SIZED_CELLS if cell not in data]
+    missing = [cell for cell in cells if cell not in data and cell not in optional]
     if missing:
         problems.append(f"no table for {', '.join(missing)} ({CHOICE_REMEDY})")
     # a cut file shows both a broken last table and the tables after it
@@ -92,13 +98,15 @@ def point_from_sizes(cell, sized):
         point = Point(sized["MNA"][0], sized["MPA"][0], 0, 0, sized["MNO"][0], sized["MPO"][0])
     else:
         layout = LAYOUT[cell]
-        p_name = layout["p"][0]
+        (p_name, p_weight), *_ = layout["p"].items()
         wn = ln = 0
         if layout["n"]:
-            (n_name, weight), = layout["n"].items()
+            (n_name, weight), *_ = layout["n"].items()
             wn, ln = sized[n_name][0] // weight, sized[n_name][1]
-        point = Point(wn, sized[p_name][0], ln, sized["MND"][1], sized["MNO"][0], sized["MPO"][0],
-                      sized[p_name][1], sized["MNO"][1])
+        output_p = sized["MPO"][1]
+        own = cell in OWN_OUTPUT_LENGTHS and output_p != sized["MNO"][1]
+        point = Point(wn, sized[p_name][0] // p_weight, ln, sized["MND"][1], sized["MNO"][0], sized["MPO"][0],
+                      sized[p_name][1], sized["MNO"][1], output_p if own else None)
     if sizes(cell, point) != sized:
         raise SizingError(f"{cell}: device sizes {sized} are not a point of the sweep's form")
     return point
@@ -161,7 +169,7 @@ def rewrite_schematic(text, devices, source="schematic"):
 
 def apply_choice(folder=None, choice=None):
     folder = Path(folder or SCHEMATICS)
-    chosen = read_choice(choice or APPLIED)
+    chosen = read_choice(choice or APPLIED, APPLIED_CELLS)
     updates = {}
     for cell, devices in chosen.items():
         path = folder / f"{cell}.sch"

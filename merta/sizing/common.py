@@ -1,7 +1,7 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from merta import rules
+from merta import rules, threshold
 from merta.layout import Frame, finger_count
 from merta.spice import Corner
 
@@ -84,21 +84,30 @@ class Point:
     wop: int
     lp: int = UNIT_L
     lo: int = UNIT_L
+    # the output pFET's length where it differs from the output nFET's
+    lpo: int = None
+
+    @property
+    def output_p_length(self):
+        return self.lo if self.lpo is None else self.lpo
 
 
-# ratio cells: p inputs, n inputs with their weights, then MND, MNO and MPO
+# ratio cells: p inputs and n inputs with their weights, then MND, MNO and MPO
 LAYOUT = {
-    "MAJ3_X1": {"p": ("MPA", "MPB"), "n": {"MNC": 1}},
-    "GEN2_X1": {"p": ("MPP1", "MPG0"), "n": {"MNG1": 2}},
-    "AND4_X1": {"p": ("MPA", "MPB", "MPC", "MPD"), "n": {}},
+    "MAJ3_X1": {"p": {"MPA": 1, "MPB": 1}, "n": {"MNC": 1}},
+    "GEN2_X1": {"p": {"MPP1": 1, "MPG0": 1}, "n": {"MNG1": 2}},
+    "GEN3_X1": {"p": {"MPP2": 3, "MPP1": 1, "MPG0": 1}, "n": {"MNG2": 5, "MNG1": 2}},
+    "AND4_X1": {"p": {"MPA": 1, "MPB": 1, "MPC": 1, "MPD": 1}, "n": {}},
 }
 # the ratio cells that the long-channel study sizes; the sweep's choice of the others stands
 STUDIED = ("MAJ3_X1", "GEN2_X1")
 SIZED_CELLS = ("INV_X1",) + STUDIED + ("BUF_X2", "AND4_X1")
+# GEN3_X1 is sized by its own study from the window up, so the sweep gives it no starting sizes
+APPLIED_CELLS = SIZED_CELLS + ("GEN3_X1",)
 # cells whose sweep holds the floor at every screen corner
 SCREEN_BOUND = ("AND4_X1",)
-# cells timed beside their kit twins in the report
-KIT_COMPARED = ("BUF_X2", "AND4_X1")
+# cells timed beside their kit twins in the report, GEN3_X1 beside two a21o_1 in series
+KIT_COMPARED = ("BUF_X2", "AND4_X1", "GEN3_X1")
 # AND4_X1's comparator node is pulled down by delta alone, so the drain junctions and wiring on it, which the
 # schematic netlists leave out, slow its output rise far more than the sweep sees. With the sweep's output pFET
 # of 0.8 um the extracted cell measured 248.8 / 215.5 ps (14.4 %) in merta_hd and 256.9 / 221.0 ps (15.0 %)
@@ -126,14 +135,19 @@ def sizes(cell, point):
                 "MPO": device_size(PFET, point.wop, UNIT_L, "MPO")}
     layout = LAYOUT[cell]
     found = {}
-    for name in layout["p"]:
-        found[name] = device_size(PFET, point.wp, point.lp, name)
+    for name, weight in layout["p"].items():
+        found[name] = device_size(PFET, weight * point.wp, point.lp, name)
     for name, weight in layout["n"].items():
         found[name] = device_size(NFET, weight * point.wn, point.ln, name)
     found["MND"] = device_size(NFET, DELTA_W, point.ld, "MND")
     found["MNO"] = device_size(NFET, point.won, point.lo, "MNO")
-    found["MPO"] = device_size(PFET, point.wop, point.lo, "MPO")
+    found["MPO"] = device_size(PFET, point.wop, point.output_p_length, "MPO")
     return found
+
+
+def subset_of(cell):
+    """S of a ratio cell, the inputs on pFETs, in the order of its function."""
+    return tuple(name for name in threshold.CELLS[cell].function.inputs if f"MP{name}" in LAYOUT[cell]["p"])
 
 
 def extracted_correction(cell, point):

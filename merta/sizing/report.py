@@ -7,15 +7,19 @@ from pathlib import Path
 from merta import frontplot, rules, spice, threshold
 from merta.cells import arcs, cell_spec, imbalance
 from merta.report import table
-from merta.sizing.choice import netlist_sizes, point_from_sizes, read_choice
+from merta.sizing.choice import GEN3_NAME, netlist_sizes, point_from_sizes, read_choice
 from merta.cells import kit_twin
-from merta.sizing.common import (APPLIED, BUFFER_DRIVE, CORNERS, DV_FLOOR_MV, KIT_COMPARED, LAYOUT, NETLISTS,
+from merta.sizing.common import (APPLIED, APPLIED_CELLS, BUFFER_DRIVE, CORNERS, DV_FLOOR_MV, KIT_COMPARED, LAYOUT, NETLISTS,
                                  PROCESSES, RANK_STEP_PCT, REPORT, RUNS, SCREEN, SCREEN_BOUND, SIZED_CELLS,
                                  STATIC_LIMIT_UA, STEP_PS, STUDIED, TEMPERATURES, UNIT_L, Point, SizingError,
-                                 delta_case, read_input, sizes)
+                                 delta_case, read_input, sizes, subset_of)
 from merta.sizing.corners import screen_figures, thin_corners, wrong_corners
 from merta.sizing.decks import full_figures, load_netlist, measure_delta_weights
+from merta.sizing.gen3 import SKEWED as SKEWED_NAMES
+from merta.sizing.gen3 import TRANSIENT_LIMIT, kit_pair_delays
 from merta.sizing.study import IMBALANCE_BOUND_PCT, SPEC_SCREEN, STUDY_NAME, check_entries, kit_delays
+
+GEN3_TRANSIENTS_TEXT = str(TRANSIENT_LIMIT)
 
 
 def millivolts(value):
@@ -25,8 +29,8 @@ def millivolts(value):
 def chosen_figures(netlists, choice=None):
     """Figures of the chosen sizes, run on the netlists as they stand."""
     choice = Path(choice or APPLIED)
-    chosen = read_choice(choice)
-    netlist_of = {cell: load_netlist(cell, netlists) for cell in SIZED_CELLS}
+    chosen = read_choice(choice, APPLIED_CELLS)
+    netlist_of = {cell: load_netlist(cell, netlists) for cell in APPLIED_CELLS}
     found = {}
     for cell, netlist in netlist_of.items():
         drawn = netlist_sizes(netlist)
@@ -47,7 +51,11 @@ def chosen_figures(netlists, choice=None):
     for cell, weight in zip(LAYOUT, weights):
         figures[cell]["delta_weight"] = weight
     for cell in KIT_COMPARED:
-        figures[cell]["kit"] = {"name": kit_twin(cell), "delays": kit_delays(cell, inverter, inverter_size)}
+        if cell == "GEN3_X1":
+            figures[cell]["kit"] = {"name": "two sky130_fd_sc_hd__a21o_1 in series",
+                                    "delays": kit_pair_delays(inverter, inverter_size)}
+        else:
+            figures[cell]["kit"] = {"name": kit_twin(cell), "delays": kit_delays(cell, inverter, inverter_size)}
     return found, figures
 
 
@@ -68,7 +76,9 @@ def knob_text(cell, point):
     if LAYOUT[cell]["n"]:
         text += f"L_n {rules.um(point.ln):g}, "
     text += f"L_d {rules.um(point.ld):g}, out n {rules.um(point.won):g}, out p {rules.um(point.wop):g}"
-    if point.lo != UNIT_L:
+    if point.lpo is not None:
+        text += f", out L_n {rules.um(point.lo):g}, out L_p {rules.um(point.lpo):g}"
+    elif point.lo != UNIT_L:
         text += f", out L {rules.um(point.lo):g}"
     return text
 
@@ -113,9 +123,9 @@ RECORDS = {"INV_X1": INVERTER_RECORD, "BUF_X2": BUFFER_RECORD, "AND4_X1": AND4_R
 SUMMARY_REMEDY = "run python3 -m merta.sizing sweep"
 
 
-def check_shape(value, shape, path, place):
+def check_shape(value, shape, path, place, remedy=SUMMARY_REMEDY):
     def fail(what):
-        raise SizingError(f"{path}: {place or 'the top level'} {what} ({SUMMARY_REMEDY})")
+        raise SizingError(f"{path}: {place or 'the top level'} {what} ({remedy})")
 
     if shape == NUMBER:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -133,19 +143,19 @@ def check_shape(value, shape, path, place):
         if not isinstance(value, list) or not value:
             fail("is not a list with items")
         for index, item in enumerate(value):
-            check_shape(item, shape[0], path, f"{place}[{index}]")
+            check_shape(item, shape[0], path, f"{place}[{index}]", remedy)
     elif isinstance(shape, Entries):
         if not isinstance(value, dict) or not value:
             fail("is not an object with entries")
         for key, item in value.items():
-            check_shape(item, shape.shape, path, f"{place}.{key}")
+            check_shape(item, shape.shape, path, f"{place}.{key}", remedy)
     else:
         if not isinstance(value, dict):
             fail("is not an object")
         for key, item in shape.items():
             if key not in value:
                 fail(f"has no {key}")
-            check_shape(value[key], item, path, f"{place}.{key}" if place else key)
+            check_shape(value[key], item, path, f"{place}.{key}" if place else key, remedy)
 
 
 def read_summary(path=None):
@@ -174,15 +184,20 @@ def read_summary(path=None):
     return summary
 
 
-def write_report(netlists=None, path=None, summary=None, choice=None, study=None):
+def write_report(netlists=None, path=None, summary=None, choice=None, study=None, gen3=None):
     """Rerun the chosen sizes and write the report, only once every figure is in hand."""
     netlists = netlists or NETLISTS
     path = Path(path or REPORT)
     checked = read_summary(summary)
     studied = read_study(study)
+    generate = read_gen3_record(gen3)
     found, figures = chosen_figures(netlists, choice)
+    if vars(found["GEN3_X1"]) != generate["chosen"]:
+        raise SizingError(f"GEN3_X1: the applied sizes are not the GEN3_X1 study's choice ({GEN3_REMEDY})")
     plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in STUDIED}
-    text = render_report(checked, found, figures, render_study(studied, plots), studied["cells"])
+    text = render_report(checked, found, figures,
+                         render_study(studied, plots) + render_gen3(generate, figures["GEN3_X1"]),
+                         studied["cells"])
     # the old report stays whole until the new one is complete on disk
     partial = path.with_name(path.name + ".partial")
     try:
@@ -244,13 +259,13 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         "<!-- generated by make sizing (python3 -m merta.sizing sweep, python3 -m merta.sizing study, "
         "python3 -m merta.sizing apply, make netlists, python3 -m merta.sizing report) -->",
         "",
-        f"# Sizing of {listing(SIZED_CELLS)}",
+        f"# Sizing of {listing(APPLIED_CELLS)}",
         "",
         f"The device sizes of {listing(cell for cell in SIZED_CELLS if cell not in STUDIED)} come from a "
         f"fixed-grid ngspice sweep, and those of {listing(STUDIED)} from the long-channel study below, which "
         "starts from the sweep's sizes. Both run on the schematic "
         "netlists (build/xschem/CELL.spice) without parasitics, at tt 25 C and ss 100 C with VDD = 1.8 V and "
-        "the kit's models from libs.tech/combined. ngspice runs single-threaded in the kit's hsa "
+        "the kit's models from libs.tech/combined. GEN3_X1 is sized by its own study, further below. ngspice runs single-threaded in the kit's hsa "
         "compatibility mode, which bins a fingered device on the width of one finger. Each point is its own "
         "subcircuit with its sizes written out and a fingered device written as parallel single fingers, "
         "as Magic extracts it, because sizes given as parameters simulate differently in that mode. "
@@ -308,7 +323,7 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         out += table(("instance", "W (um)", "L (um)", "nf"), device_rows(cell, point)) + [""]
         rows = []
         if cell in LAYOUT:
-            rows.append(("S", "{" + ", ".join(threshold.CELLS[cell].subset) + "}"))
+            rows.append(("S", "{" + ", ".join(subset_of(cell)) + "}"))
             rows.append(("delta", f"L_d = {rules.um(point.ld):g} um, weight {entry['delta_weight']:.3f} at tt"))
             for corner in CORNERS:
                 data = entry["corners"][corner.name]
@@ -473,6 +488,11 @@ def render_report(summary, found, figures, studied=(), studied_cells=None):
         if over:
             misses.append(f"{cell} draws up to {' and '.join(over)}, over the {STATIC_LIMIT_UA:g} uA stretch "
                           "limit.")
+        if cell == "GEN3_X1":
+            below = [name for name in SKEWED_NAMES if entry["screen"][name]["least_dv"] < DV_FLOOR_MV]
+            if below:
+                misses.append(f"{cell} has a least Delta V under {DV_FLOOR_MV:g} mV at "
+                              f"{corner_text(entry['screen'], below)}, the skewed corners of the second review.")
         if cell in SCREEN_BOUND:
             below = wrong_corners(entry["screen"]) + thin_corners(entry["screen"])
             if below:
@@ -725,6 +745,149 @@ def render_study(study, plots):
     out += ["### Study run", ""]
     out.append(f"The study took {study['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice "
                f"({study['wall_seconds'] / 60:.1f} minutes of wall time, at most {spice.PROCESS_LIMIT} "
+               "single-threaded ngspice processes at a time).")
+    out.append("")
+    return out
+
+
+# GEN3_X1 study report
+
+GEN3_REMEDY = "run python3 -m merta.sizing gen3"
+GEN3_TRIED = {"point": POINT, "least_dv": {corner.name: NUMBER for corner in CORNERS},
+              "static_max": {corner.name: NUMBER for corner in CORNERS}}
+GEN3_RECORD = {
+    "points": COUNT, "comparators": COUNT, "outputs": COUNT, "screened": COUNT, "static_checked": COUNT,
+    "transients": COUNT, "faults": [], "grid": Entries([COUNT]), "tried": [GEN3_TRIED], "chosen": POINT,
+    "rule": TEXT,
+    "best_anywhere": {"point": POINT, "worst": NUMBER, "least_dv": {corner.name: NUMBER for corner in SCREEN}},
+    "windows": [{"subset": [TEXT], "ld": COUNT, "delta": NUMBER, "low": NUMBER, "high": NUMBER, "width": NUMBER}],
+    "widest": {"subset": [TEXT], "delta": NUMBER}, "delta_weight": NUMBER,
+    "k": {corner.name: NUMBER for corner in SCREEN}, "skewed_spread": NUMBER, "spec_spread": NUMBER,
+    "kit": {"name": TEXT, "delay": NUMBER, "tplh": NUMBER, "tphl": NUMBER}, "cpu_seconds": NUMBER,
+    "wall_seconds": NUMBER,
+}
+
+
+def read_gen3_record(path=None):
+    """The GEN3_X1 study's summary, refused unless it holds every figure that the report prints."""
+    path = Path(path or RUNS / GEN3_NAME)
+    text = read_input(path, "GEN3_X1 study summary", GEN3_REMEDY)
+    try:
+        record = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({GEN3_REMEDY})") from None
+    check_shape(record, GEN3_RECORD, path, "", GEN3_REMEDY)
+    for number, entry in enumerate(record["tried"]):
+        if "cell_pct" in entry:
+            check_shape(entry, {"cell_pct": NUMBER, "delay": NUMBER}, path, f"tried[{number}]", GEN3_REMEDY)
+    # an open window has no width, and the summary holds null for it
+    for number, row in enumerate(record["windows"]):
+        width = row.get("held_width", "missing")
+        if width is not None:
+            check_shape(width, NUMBER, path, f"windows[{number}].held_width", GEN3_REMEDY)
+    return record
+
+
+def render_gen3(record, entry):
+    named = {corner.name: corner for corner in SCREEN}
+    point = Point(**record["chosen"])
+    out = ["## GEN3_X1 study", ""]
+    out.append("GEN3_X1 has the largest weights of the library, Sign(5 G2 + 3 P2 + 2 G1 + P1 + G0 - 5), and so "
+               "the narrowest window. Its study starts from the window of every S whose weights sum to the "
+               "threshold, then screens a grid of the chosen form at the fifteen screen corners. A point must keep "
+               f"a least Delta V of {DV_FLOOR_MV:g} mV at tt 25 C and ss 100 C, the corners of the specification. "
+               "For each comparator only the output inverter with the greatest least Delta V at those two corners "
+               "is kept. Those points are ordered by the larger of their largest static currents at tt and ss, "
+               f"least first, and at most {GEN3_TRANSIENTS_TEXT} of them get a transient at tt. A point is "
+               f"balanced when its cell imbalance at tt is {IMBALANCE_BOUND_PCT:g} % or less. The balanced point "
+               f"of least static current is chosen if it draws {STATIC_LIMIT_UA:g} uA or less, the stretch limit "
+               "of the specification, and otherwise the fastest balanced point, ties to the lesser current. "
+               "The output inverter is tried at L = 0.15 um and at the "
+               "comparator's own lengths (L_n for the nFET, L_p for the pFET), so that its switching point "
+               "could follow the comparator's ratio from corner to corner.")
+    out.append("")
+
+    out += ["### Window", ""]
+    out.append(f"Windows of k against the delta weights of the grid's delta lengths, with the chosen unit n device "
+               f"({rules.um(point.wn):g}/{rules.um(point.ln):g} um) at tt. The last column is the width of the "
+               "same form with G2 and G1 held at 0, as inc8 uses the cell.")
+    out.append("")
+    rows = [("{" + ", ".join(row["subset"]) + "}", f"{rules.um(row['ld']):g}", f"{row['delta']:.3f}",
+             f"{row['low']:.3f}", f"{row['high']:.3f}", f"{row['width']:.3f}",
+             "infinite" if row["held_width"] is None else f"{row['held_width']:.3f}")
+            for row in record["windows"]]
+    out += table(("S", "L_d (um)", "delta", "k_lo", "k_hi", "width", "width, G2 = G1 = 0"), rows) + [""]
+    widest = record["widest"]
+    out.append(f"The widest window is at S = {{{', '.join(widest['subset'])}}} with delta {widest['delta']:.3f} "
+               "over every delta of the grid. Equal widths go to the smaller delta, and S = {P2, G1} and "
+               "S = {P2, P1, G0} tie at every delta. The tie goes to the form whose window stays open above with "
+               "G2 and G1 held at 0, because every bit generate of an incrementer is 0 and inc8 ties both to "
+               "TIE LO. The schematic's S is "
+               f"{{{', '.join(subset_of('GEN3_X1'))}}}.")
+    out.append("")
+    k = record["k"]
+    rows = []
+    for process in PROCESSES:
+        row = [process]
+        for corner in SCREEN:
+            if corner.process == process:
+                row.append(f"{k[corner.name] / k['tt_25']:.3f}")
+        rows.append(row)
+    out.append(f"k of the chosen unit devices (p {rules.um(point.wp):g}/{rules.um(point.lp):g} um against n "
+               f"{rules.um(point.wn):g}/{rules.um(point.ln):g} um, gates on, drains at 0.9 V) at every screen corner, "
+               "relative to tt 25 C:")
+    out.append("")
+    out += table(["process"] + [f"{temp:g} C" for temp in TEMPERATURES], rows) + [""]
+    chosen_width = next(row["width"] for row in record["windows"]
+                        if row["subset"] == widest["subset"] and row["ld"] == point.ld)
+    out.append(f"k spreads {record['spec_spread']:.2f}:1 between tt 25 C and ss 100 C and "
+               f"{record['skewed_spread']:.2f}:1 over sf and fs at -40 and 100 C. The chosen form's window is "
+               f"{chosen_width:.3f}:1 wide at L_d = {rules.um(point.ld):g} um, and no delta of the grid gives more "
+               f"than {max(row['width'] for row in record['windows']):.3f}:1. A window narrower than the spread "
+               "of k cannot hold every vector at all four skewed corners, whatever the unit widths, so no sizing "
+               "of this form keeps the floor there.")
+    out.append("")
+
+    out += ["### Grid and choice", ""]
+    grid = ", ".join(f"{key} {'/'.join(f'{rules.um(v):g}' for v in values)}"
+                     for key, values in record["grid"].items())
+    out.append(f"The grid ({grid}, in um) pairs {record['comparators']} comparators with {record['outputs']} output "
+               f"inverters into {record['points']} points. {record['screened']} keep the floor at tt and ss, "
+               f"{record['static_checked']} comparators are left with their best output inverter, and "
+               f"{record['transients']} were run as transients, of which {len(record['faults'])} failed.")
+    out.append("")
+    rows = []
+    for entry_tried in record["tried"]:
+        tried = Point(**entry_tried["point"])
+        rows.append((knob_text("GEN3_X1", tried), millivolts(entry_tried["least_dv"]["tt"]),
+                     millivolts(entry_tried["least_dv"]["ss"]), f"{entry_tried['static_max']['tt']:.0f}",
+                     f"{entry_tried['static_max']['ss']:.0f}",
+                     f"{entry_tried['cell_pct']:.1f}" if "cell_pct" in entry_tried else "failed",
+                     f"{entry_tried['delay']:.1f}" if "delay" in entry_tried else "failed"))
+    out += table(("sizes (um)", "least Delta V tt (mV)", "least Delta V ss (mV)", "static max tt (uA)",
+                  "static max ss (uA)", "cell imbalance (%)", "worst delay tt (ps)"), rows) + [""]
+    reason = ("it is the balanced point of least static current, within the stretch limit"
+              if record["rule"] == "limit" else
+              f"no balanced point draws {STATIC_LIMIT_UA:g} uA or less, so the fastest balanced point is taken")
+    out.append(f"The chosen point is {knob_text('GEN3_X1', point)} um, because {reason}.")
+    out.append("")
+    best = record["best_anywhere"]
+    worst_name = min(best["least_dv"], key=lambda name: best["least_dv"][name])
+    out.append(f"The highest least Delta V over the fifteen screen corners that any point of the grid reaches is "
+               f"{millivolts(best['worst'])} mV, at {knob_text('GEN3_X1', Point(**best['point']))} um, where it "
+               f"is least at {named[worst_name].process} {named[worst_name].temp:g} C. At the four skewed "
+               f"corners that point gives {corner_text({n: {'least_dv': v} for n, v in best['least_dv'].items()}, list(SKEWED_NAMES))}.")
+    out.append("")
+
+    kit = record["kit"]
+    delay = max(entry["tplh"], entry["tphl"])
+    out.append(f"Beside {kit['name']} in series, timed in the same delay bench with the same four INV_X1 loads, "
+               f"the chosen cell has a worst delay of {delay:.1f} ps against {kit['delay']:.1f} ps at tt "
+               f"(tpLH {entry['tplh']:.1f} / {kit['tplh']:.1f} ps, tpHL {entry['tphl']:.1f} / "
+               f"{kit['tphl']:.1f} ps). The arcs are in the chosen sizes above.")
+    out.append("")
+    out.append(f"The GEN3_X1 study took {record['cpu_seconds'] / 60:.1f} CPU-minutes of ngspice "
+               f"({record['wall_seconds'] / 60:.1f} minutes of wall time, at most {spice.PROCESS_LIMIT} "
                "single-threaded ngspice processes at a time).")
     out.append("")
     return out

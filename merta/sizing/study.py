@@ -16,6 +16,7 @@ from merta.sizing.decks import (DECK_POINTS, Batch, chunks, cpu_seconds, delay_d
                                 run_batches, stimulus, supply_map, switching_deck)
 from merta.spice import SpiceError, control, delay_measure, echo, parse, run_all
 
+
 LONG_COMPARATOR_GRID = {
     "wn": (420,),
     "wp": (420, 700),
@@ -367,7 +368,7 @@ def study(netlists=NETLISTS, cells=None):
     summary["processes"] = spice.PROCESS_LIMIT
     RUNS.mkdir(parents=True, exist_ok=True)
     (RUNS / STUDY_NAME).write_text(json.dumps(summary, indent=1))
-    # cells outside the study keep the sweep's sizes
+    # cells outside the study keep the sweep's sizes, and GEN3_X1 gets its own from python3 -m merta.sizing gen3
     picks = {}
     for cell in SIZED_CELLS:
         record = summary["cells"].get(cell, {})
