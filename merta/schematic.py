@@ -19,6 +19,7 @@ PORTS = {
     "INV_X1": ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
     "MAJ3_X1": ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"),
     "GEN2_X1": ("G1", "P1", "G0", "VGND", "VNB", "VPB", "VPWR", "X"),
+    "GEN3_X1": ("G2", "P2", "G1", "P1", "G0", "VGND", "VNB", "VPB", "VPWR", "X"),
     "AND4_X1": ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X"),
     "BUF_X2": ("A", "VGND", "VNB", "VPB", "VPWR", "X"),
     "TIE": ("VGND", "VNB", "VPB", "VPWR", "HI", "LO"),

@@ -33,6 +33,18 @@ MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
 MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
 MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
 
+[GEN3_X1]
+ports = ["G2", "P2", "G1", "P1", "G0", "VGND", "VNB", "VPB", "VPWR", "X"]
+[GEN3_X1.devices]
+MPP2 = ["pfet", "cmp", "P2", "VPWR", "VPB"]
+MPP1 = ["pfet", "cmp", "P1", "VPWR", "VPB"]
+MPG0 = ["pfet", "cmp", "G0", "VPWR", "VPB"]
+MNG2 = ["nfet", "cmp", "G2", "VGND", "VNB"]
+MNG1 = ["nfet", "cmp", "G1", "VGND", "VNB"]
+MND = ["nfet", "cmp", "VPWR", "VGND", "VNB"]
+MNO = ["nfet", "X", "cmp", "VGND", "VNB"]
+MPO = ["pfet", "X", "cmp", "VPWR", "VPB"]
+
 [AND4_X1]
 ports = ["A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X"]
 [AND4_X1.devices]
