@@ -18,7 +18,7 @@ from merta.placer import SKY130, Column, Shape
 
 ROOT = Path(__file__).resolve().parent.parent
 MAG_FOLDER = Path("mag") / "hd"
-CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")
+CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1", "TIE", "TAP", "FILL")
 NFET, PFET = rules.LIMITS.models
 COMPARATOR = "cmp"
 
@@ -625,6 +625,18 @@ def stack_shapes(plan, part, units, pad):
     return shapes
 
 
+def stack_bridges(process, units):
+    """The x spans of the poly bridges of a stack, relative to its centre."""
+    joint = stack_joint(process)
+    left = -((sum(unit.l for unit in units) + joint * (len(units) - 1)) // 2)
+    spans = []
+    for unit in units[:-1]:
+        left += unit.l
+        spans.append((left - process.poly_width, left + joint + process.poly_width))
+        left += joint
+    return spans
+
+
 def stack_joint(process):
     return max(process.poly_spacing, process.diff_extension)
 
@@ -641,9 +653,9 @@ def ratio_plan(netlist, frame, ends):
     n_inputs = [device for device in netlist.devices if device.model == NFET
                 and device not in inverting + delta]
     p_inputs = [device for device in netlist.devices if device.model == PFET and device not in inverting]
-    if not delta or len(n_inputs) > 1 or not p_inputs or len(inverting) != 2:
-        raise LayoutError(f"{cell}: the plan draws at most one n input, one or more p inputs, a delta device or "
-                          f"a series stack of them and an output inverter; the netlist has {len(n_inputs)}, "
+    if not delta or not p_inputs or len(inverting) != 2:
+        raise LayoutError(f"{cell}: the plan draws n inputs, one or more p inputs, a delta device or a series "
+                          f"stack of them and an output inverter; the netlist has {len(n_inputs)}, "
                           f"{len(p_inputs)}, {len(delta)} and {len(inverting)} devices on cmp")
     for device in n_inputs:
         if other_end(device, "VGND") != COMPARATOR:
@@ -670,10 +682,13 @@ def ratio_plan(netlist, frame, ends):
     n_strip, p_strip = plan.strip("n"), plan.strip("p")
     lane = frame.n_lane
 
-    # n inputs, their fingers joined by a bar; without one the strip starts on a cmp contact
-    pieces = [piece for device in n_inputs for piece in devices[device.instance]]
+    # n inputs in netlist order, each one's fingers joined by a bar; without one the strip starts on a cmp
+    # contact
+    pieces = [(device, piece) for device in n_inputs for piece in devices[device.instance]]
     count = len(pieces)
-    comparator_columns, input_columns = [], []
+    comparator_columns = []
+    input_columns = {device.instance: [] for device in n_inputs}
+    pads = {}
     for index in range(count + 1):
         net = COMPARATOR if (count - index) % 2 == 0 else "VGND"
         if net == COMPARATOR:
@@ -684,16 +699,21 @@ def ratio_plan(netlist, frame, ends):
             plan.contacts(f"n{index}", [part])
         if index == count:
             break
-        gate = plan.gate(n_strip, pieces[index], n_inputs[0].gate)
-        first = index == 0
-        input_columns.append(plan.gates(f"input{index}", [gate], n_inputs[0].gate,
-                                        pad=clear_right(process, gate.finger.l) if first else None,
-                                        stub=count > 1 and not first, barred=count > 1))
-    if count > 1:
-        plan.bar(n_inputs[0].gate, lambda: input_columns[0].x, lambda: input_columns[-1].x)
-    if n_inputs:
-        n_pad = clear_right(process, pieces[0].l)
-        plan.label(n_inputs[0].gate, lambda: input_columns[0].x + n_pad, frame.pad)
+        device, finger = pieces[index]
+        columns = input_columns[device.instance]
+        barred = len(devices[device.instance]) > 1
+        pad = None
+        if not columns:
+            pad = n_input_pad(process, finger.l, device is n_inputs[0])
+            pads[device.instance] = pad
+        gate = plan.gate(n_strip, finger, device.gate)
+        columns.append(plan.gates(f"input{index}", [gate], device.gate, pad=pad, stub=barred and pad is None,
+                                  barred=barred))
+    for device in n_inputs:
+        columns, pad = input_columns[device.instance], pads[device.instance]
+        if len(columns) > 1:
+            plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x)
+        plan.label(device.gate, lambda column=columns[0], pad=pad: column.x + pad, frame.pad)
 
     # delta, its gate contact tied up to the next VPWR contact; a stack is one column, so that the p
     # inputs can still start over its left end
@@ -712,6 +732,10 @@ def ratio_plan(netlist, frame, ends):
         n_strip = plan.strip("n")
     delta_column = plan.add("delta", parts, lambda parts=parts: delta_shapes(plan, parts, units, delta_pad))
     delta_column.anchor = delta_pad
+    if len(units) > 1 and any(len(devices[device.instance]) > 1 for device in p_inputs):
+        # a bar in the gate contact row would pass within a poly spacing of a bridge, so the p inputs start
+        # past the last one
+        delta_column.anchor = max(delta_pad, stack_bridges(process, units)[-1][0])
     n_gap = None if "n" in ends else gap_after(n_strip)
     tie = plan.contact(p_strip, "VPWR", rail=True, reach=frame.pad)
     tie_column = plan.contacts("tie", [tie])
@@ -757,6 +781,13 @@ def ratio_plan(netlist, frame, ends):
     plan.label(COMPARATOR, lambda: comparator_columns[0].x, lane)
     plan.label(output, out, frame.pad)
     return plan, {"p": p_gap, "n": n_gap}
+
+
+def n_input_pad(process, length, first):
+    """Offset of an n input's gate contact on its first finger. The first input's contact leans left,
+    where only the strip's first contact lies; a later one is centred, because a lean either way would
+    bring its pad within a poly spacing of a neighbouring finger's stub."""
+    return clear_right(process, length) if first else 0
 
 
 def gap_after(strip):
@@ -961,7 +992,7 @@ def implant_hints(frame, cell, width):
 
 
 DRAWERS = {"INV_X1": draw_inverter, "BUF_X2": draw_buffer, "MAJ3_X1": draw_ratio, "GEN2_X1": draw_ratio,
-           "AND4_X1": draw_ratio, "TIE": draw_tie, "TAP": draw_tap, "FILL": draw_fill}
+           "GEN3_X1": draw_ratio, "AND4_X1": draw_ratio, "TIE": draw_tie, "TAP": draw_tap, "FILL": draw_fill}
 
 
 def draw(cell, root=ROOT, template="hd"):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MAG = ROOT / "mag" / "hd"
 CASES = ROOT / "tests" / "cases" / "layout"
 SIZINGS = ("wide", "narrow", "corner")
-RATIO_AND_INVERTER = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+RATIO_AND_INVERTER = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1")
 FRAME = layout.Frame(rules.HD)
 LIMITS = FRAME.finger_limits
 
@@ -80,7 +80,8 @@ def test_ports_numbered_in_schematic_order(cell):
 
 
 @pytest.mark.parametrize("cell, net", [("MAJ3_X1", layout.COMPARATOR), ("GEN2_X1", layout.COMPARATOR),
-                                       ("AND4_X1", layout.COMPARATOR), ("BUF_X2", "an")])
+                                       ("GEN3_X1", layout.COMPARATOR), ("AND4_X1", layout.COMPARATOR),
+                                       ("BUF_X2", "an")])
 def test_inner_node_is_labelled_on_li1(cell, net):
     labels = [label for label in committed(cell).labels if label.text == net]
     assert [(label.layer, label.port) for label in labels] == [("locali", 0)]
@@ -149,7 +150,8 @@ def test_schematic_fingers_off_the_grid_are_refused():
 
 # long channels
 
-LONG = [("long", "MAJ3_X1", 17), ("long", "GEN2_X1", 18), ("long/stacked", "MAJ3_X1", 17), ("long", "AND4_X1", 11)]
+LONG = [("long", "MAJ3_X1", 17), ("long", "GEN2_X1", 18), ("long/stacked", "MAJ3_X1", 17), ("long", "AND4_X1", 11),
+        ("long", "GEN3_X1", 25), ("long/stacked", "GEN3_X1", 38)]
 
 
 def long_case(sizing, cell):
@@ -294,18 +296,81 @@ def test_ratio_plan_refuses_an_and4_it_cannot_draw(change, complaint):
         layout.draw_netlist(schematic.parse(AND4.replace(*change), "AND4_X1"))
 
 
-def test_ratio_plan_refuses_two_n_inputs():
+def test_ratio_plan_draws_two_n_inputs():
     text = AND4
     for name in ("XMPC cmp C", "XMPD cmp D"):
         text = text.replace(f"{name} VPWR VPB sky130_fd_pr__pfet_01v8", f"{name} VGND VNB sky130_fd_pr__nfet_01v8")
-    with pytest.raises(layout.LayoutError, match="at most one n input, one or more p inputs"):
-        layout.draw_netlist(schematic.parse(text, "AND4_X1"))
+    netlist = schematic.parse(text, "AND4_X1")
+    drawn = reread(layout.draw_netlist(netlist))
+    assert sorted(net for *_, net in geometry.check_devices(drawn, netlist, LIMITS) if net in "CD") == ["C", "D"]
 
 
 def test_ratio_plan_refuses_an_and4_without_delta():
     text = "\n".join(line for line in AND4.splitlines() if not line.startswith("XMND"))
     with pytest.raises(layout.LayoutError, match="a delta device or a series stack"):
         layout.draw_netlist(schematic.parse(text, "AND4_X1"))
+
+
+# several n inputs
+
+GEN3 = (CASES / "narrow" / "GEN3_X1.spice").read_text()
+# P1 turned into a third n input of two fingers, beside G2 in five and G1 in two
+THREE_N = GEN3.replace("XMPP1 cmp P1 VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1",
+                       "XMPP1 cmp P1 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2")
+
+
+def n_input_cases():
+    three = schematic.parse(THREE_N, "GEN3_X1")
+    return [("committed", schematic.read("GEN3_X1", ROOT)), ("three", three)]
+
+
+@pytest.mark.parametrize("case", ["committed", "three"])
+def test_each_n_input_has_one_gate_contact_and_a_pin_on_a_track(case):
+    netlist = dict(n_input_cases())[case]
+    drawn = reread(layout.draw_netlist(netlist))
+    assert Counter(geometry.check_devices(drawn, netlist, LIMITS)) == Counter(
+        (finger.model, finger.w, finger.l, device.gate) for device in netlist.devices
+        for finger in layout.fingers(device, LIMITS[device.model]))
+    names = geometry.nets(drawn)
+    inputs = [device for device in netlist.devices if device.model == layout.NFET
+              and device.gate not in ("VPWR", layout.COMPARATOR)]
+    assert len(inputs) == (2 if case == "committed" else 3)
+    for device in inputs:
+        assert len(gates_on(drawn, device.gate)) == device.nf > 1
+        assert len([rect for rect in drawn.layer("polycont") if names[rect] == device.gate]) == 1
+        label, = [label for label in drawn.labels if label.text == device.gate]
+        assert label.layer == "locali" and rules.HD.on_track((label.y0 + label.y1) // 2)
+
+
+def test_three_n_inputs_keep_the_order_of_the_netlist():
+    netlist = schematic.parse(THREE_N, "GEN3_X1")
+    order = [device.gate for device in netlist.devices if device.model == layout.NFET and device.gate[0] in "GP"]
+    assert order == ["P1", "G2", "G1"]
+    drawn = reread(layout.draw_netlist(netlist))
+    spans = [(gates_on(drawn, net)[0].x0, gates_on(drawn, net)[-1].x1) for net in order]
+    assert all(first[1] < second[0] for first, second in zip(spans, spans[1:]))
+
+
+def test_barred_p_inputs_start_past_the_bridges_of_a_delta_stack():
+    made = long_case("long/stacked", "GEN3_X1")[1]
+    process = FRAME.process
+    bridges = [shape for shape in made.shapes if shape.layer == "poly" and shape.net == "VPWR"
+               and shape.y1 - shape.y0 == process.poly_width and shape.y1 < FRAME.pad[0]]
+    assert len(bridges) == 1
+    first = min(shape.x0 for shape in made.shapes if shape.layer == "scpmos" and shape.net != layout.COMPARATOR)
+    assert first >= bridges[0].x1 + process.poly_spacing
+
+
+def test_ratio_plan_refuses_an_n_input_that_misses_vgnd():
+    text = GEN3.replace("XMNG1 cmp G1 VGND", "XMNG1 cmp G1 VPWR")
+    with pytest.raises(layout.LayoutError, match="MNG1 does not reach VGND"):
+        layout.draw_netlist(schematic.parse(text, "GEN3_X1"))
+
+
+def test_ratio_plan_refuses_an_inverter_of_two_lengths():
+    text = GEN3.replace("XMPO X cmp VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15", "XMPO X cmp VPWR VPB sky130_fd_pr__pfet_01v8 L=0.3")
+    with pytest.raises(layout.LayoutError, match="differ in L"):
+        layout.draw_netlist(schematic.parse(text, "GEN3_X1"))
 
 
 # buffer
