@@ -143,7 +143,7 @@ def test_patched_layout_draws_the_patched_schematic(planted, name):
 
 RETARGET_PATCHES = {"retarget_rounds_width": "merta/retarget.py", "rail_off_pitch": "merta/rules.py"}
 # the merta_hd layouts that mk/twelve.mk retargets
-CELLS = ["AND4_X1", "BUF_X2", "FILL", "GEN2_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
+CELLS = ["AND4_X1", "BUF_X2", "FILL", "GEN2_X1", "GEN3_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
 
 
 def retargeted(folder, name=None):

@@ -92,25 +92,26 @@ def line_of(text, fragment):
 @pytest.mark.parametrize("library", sorted(LIBRARY_LEF))
 def test_committed_library_lef_is_read_whole(library):
     macros = lef.parse(LIBRARY_LEF[library].read_text(), library)
-    assert [macro.name for macro in macros] == ["INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP",
-                                                "FILL"]
+    assert [macro.name for macro in macros] == ["INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1", "TIE",
+                                                "TAP", "FILL"]
     for macro in macros:
         lef.check(macro, library)
-    inverter = macros[0]
+    named = {macro.name: macro for macro in macros}
+    inverter = named["INV_X1"]
     assert inverter.size == (1380, rules.template(library).height)
     assert sorted(inverter.pins) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert (inverter.pins["A"].direction, inverter.pins["A"].use) == ("INPUT", "SIGNAL")
     assert inverter.pins["VGND"].shape == "ABUTMENT"
-    tie = macros[5]
+    tie = named["TIE"]
     assert tie.size == (1380, rules.template(library).height)
     assert {name: (pin.direction, pin.use) for name, pin in tie.pins.items() if name in ("HI", "LO")} == {
         "HI": ("OUTPUT", "SIGNAL"), "LO": ("OUTPUT", "SIGNAL")}
-    assert "VPB" not in macros[6].pins
+    assert "VPB" not in named["TAP"].pins
 
 
 def test_merge_of_magic_cell_files_keeps_every_line(tmp_path):
     paths = [write_cell(tmp_path, cell_lef(cell), cell)
-             for cell in ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")]
+             for cell in ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1", "TIE", "TAP", "FILL")]
     assert lef.merge(paths, "merta_hd", checked=True) == LIBRARY_LEF["merta_hd"].read_text()
 
 

@@ -130,7 +130,7 @@ def test_no_width_or_spacing_shrinks(cell):
 
 
 def test_pins_stay_on_tracks():
-    for cell in ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1"):
+    for cell in ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1"):
         for label in target(cell).labels:
             if label.layer == "locali" and label.port:
                 assert TWELVE.on_track((label.y0 + label.y1) // 2), (cell, label.text)

@@ -11,7 +11,7 @@ from merta import magfile, retarget
 ROOT = Path(__file__).resolve().parent.parent
 MAG = ROOT / "mag" / "hd"
 CASES = ROOT / "tests" / "cases" / "retarget"
-CELLS = ["AND4_X1", "BUF_X2", "FILL", "GEN2_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
+CELLS = ["AND4_X1", "BUF_X2", "FILL", "GEN2_X1", "GEN3_X1", "INV_X1", "MAJ3_X1", "TAP", "TIE"]
 
 
 def run(folder, *arguments, out="out"):
