@@ -25,7 +25,7 @@ LIBRARY = "merta_hd"
 COMMAND = "make lib"
 
 CORNERS = (Corner("tt", "tt", 25), Corner("ss", "ss", 100))
-LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1")
 TIE_CELLS = tuple(cell_table.TIES)
 PHYSICAL_CELLS = ("TAP", "FILL")
 VDD = 1.8
@@ -36,7 +36,8 @@ KIT = "sky130_fd_sc_hd_extracted"
 KIT_NETLISTS = ROOT / "build" / "extracted" / "hd" / "kit"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref" / \
     "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-KIT_LOGIC_CELLS = tuple(cell_table.kit_twin(cell) for cell in LOGIC_CELLS)
+# GEN3_X1 has no single kit equivalent
+KIT_LOGIC_CELLS = tuple(cell_table.kit_twin(cell) for cell in LOGIC_CELLS if cell in cell_table.KIT_TWINS)
 KIT_TIES = cell_table.KIT_TIES
 TIES = {**cell_table.TIES, **KIT_TIES}
 

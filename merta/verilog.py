@@ -15,8 +15,8 @@ from pathlib import Path
 from merta import liberty, rules, schematic, threshold
 from merta.cells import SUPPLIES, TIES, CellError, cell_spec, tie_levels, unate
 
-CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE", "TAP", "FILL")
-LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1", "TIE", "TAP", "FILL")
+LOGIC_CELLS = ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1")
 # the complementary cells, which have no Sign form
 PLAIN = {"INV_X1": ("~A", "Y = !A"), "BUF_X2": ("A", "X = A")}
 

@@ -1,4 +1,4 @@
-EXTRACT_CELLS := INV_X1 BUF_X2 MAJ3_X1 GEN2_X1 AND4_X1 TIE
+EXTRACT_CELLS := INV_X1 BUF_X2 MAJ3_X1 GEN2_X1 GEN3_X1 AND4_X1 TIE
 KIT_TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__a21o_1 \
 	sky130_fd_sc_hd__and4_1 sky130_fd_sc_hd__conb_1
 EXTRACTED := build/extracted/hd

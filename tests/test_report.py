@@ -44,6 +44,14 @@ def test_table_sets_each_cell_beside_its_kit_twin(run):
     assert "signoff 1.6c" in text and "commit 0000000" in text
 
 
+def test_cell_without_a_kit_twin_stands_alone(run, monkeypatch):
+    monkeypatch.delitem(report.KIT_TWINS, "GEN2_X1")
+    text = report.render(*report.read_run(run), "commit 0000000", RUN_CELLS)
+    assert "| figure | INV_X1 | inv_1 | MAJ3_X1 | maj3_1 | GEN2_X1 |" in text
+    assert "GEN2_X1 has no single equivalent in the kit and stands alone." in text
+    assert rows(text)["width (sites)"] == ["3", "3", "8", "8", "9"]
+
+
 def test_kit_area_against_sites():
     # three and eight unithd sites of 0.46 um by 2.72 um
     assert report.kit_area("sky130_fd_sc_hd__inv_1") == pytest.approx(3 * 0.46 * 2.72)
@@ -78,7 +86,7 @@ def test_missing_log_fails(run):
 
 
 def test_run_without_a_cell_of_the_library_fails(run):
-    assert report.CELLS == ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1")
+    assert report.CELLS == ("INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "GEN3_X1", "AND4_X1")
     with pytest.raises(ReportError, match="report.json has no BUF_X2.area_um2"):
         report.render(*report.read_run(run), "commit 0000000")
 

@@ -27,6 +27,11 @@ HAND = {
     ("GEN2_X1", "G1"): (0.07, 0.25),
     ("GEN2_X1", "P1"): (0.16, 0.10),
     ("GEN2_X1", "G0"): (0.17, 0.11),
+    ("GEN3_X1", "G2"): (0.06, 0.26),
+    ("GEN3_X1", "P2"): (0.18, 0.09),
+    ("GEN3_X1", "G1"): (0.08, 0.27),
+    ("GEN3_X1", "P1"): (0.19, 0.10),
+    ("GEN3_X1", "G0"): (0.20, 0.11),
     ("AND4_X1", "A"): (0.12, 0.14),
     ("AND4_X1", "B"): (0.13, 0.15),
     ("AND4_X1", "C"): (0.14, 0.16),
@@ -157,6 +162,10 @@ def test_expected_tables():
     # vector bits are A, B, C from bit 0; GEN2 is G1 + P1 G0 over G1, P1, G0
     assert expected_table("MAJ3_X1") == (0, 0, 0, 1, 0, 1, 1, 1)
     assert expected_table("GEN2_X1") == (0, 1, 0, 1, 0, 1, 1, 1)
+    # GEN3 is G2 + P2 (G1 + P1 G0) over G2, P2, G1, P1, G0: 1 with G2, or with P2 and G1, or with P2, P1 and G0
+    gen3 = expected_table("GEN3_X1")
+    assert len(gen3) == 32 and sum(gen3) == 16 + 4 + 1
+    assert (gen3[0b00001], gen3[0b00110], gen3[0b11010], gen3[0b11000], gen3[0b10010]) == (1, 1, 1, 0, 0)
     assert expected_table("BUF_X2") == (0, 1)
     # AND4 is 1 only with A, B, C and D all 1
     assert expected_table("AND4_X1") == (0,) * 15 + (1,)

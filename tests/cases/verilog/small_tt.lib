@@ -115,6 +115,49 @@ library ("merta_hd_case") {
         }
     }
 
+    cell ("GEN3_X1") {
+        area : 25.024;
+        pin ("G2") { direction : "input"; capacitance : 0.003; }
+        pin ("P2") { direction : "input"; capacitance : 0.004; }
+        pin ("G1") { direction : "input"; capacitance : 0.002; }
+        pin ("P1") { direction : "input"; capacitance : 0.002; }
+        pin ("G0") { direction : "input"; capacitance : 0.002; }
+        pin ("X") {
+            direction : "output";
+            function : "G2 | (P2&(G1 | (P1&G0)))";
+            timing () {
+                related_pin : "G2";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.02, 0.06", "0.10, 0.14"); }
+                cell_fall ("del_2_2") { values("0.16, 0.26", "0.36, 0.46"); }
+            }
+            timing () {
+                related_pin : "P2";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.14, 0.18", "0.22, 0.26"); }
+                cell_fall ("del_2_2") { values("0.05, 0.09", "0.13, 0.17"); }
+            }
+            timing () {
+                related_pin : "G1";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.04, 0.08", "0.12, 0.16"); }
+                cell_fall ("del_2_2") { values("0.17, 0.27", "0.37, 0.47"); }
+            }
+            timing () {
+                related_pin : "P1";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.15, 0.19", "0.23, 0.27"); }
+                cell_fall ("del_2_2") { values("0.06, 0.10", "0.14, 0.18"); }
+            }
+            timing () {
+                related_pin : "G0";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") { values("0.16, 0.20", "0.24, 0.28"); }
+                cell_fall ("del_2_2") { values("0.07, 0.11", "0.15, 0.19"); }
+            }
+        }
+    }
+
     cell ("AND4_X1") {
         area : 12.512;
         pin ("A") { direction : "input"; capacitance : 0.002; }
