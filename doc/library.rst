@@ -44,6 +44,11 @@ Cells
      - Rt((2 G1 + δ)/(P̄1 + Ḡ0))
      - 15
      - a21o_1 (6)
+   * - GEN3_X1
+     - X = G2 + P2·(G1 + P1·G0)
+     - Rt((5 G2 + 2 G1 + δ)/(3 P̄2 + P̄1 + Ḡ0))
+     - 20
+     - none
    * - AND4_X1
      - X = ABCD
      - Rt(δ/(Ā + B̄ + C̄ + D̄))
@@ -65,7 +70,6 @@ Cells
      - 1
      - fill_1 (1)
 
-GEN3_X1 is listed in the sign-off configuration but is not drawn yet.
 Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, then
 the outputs. TIE's pFET ties HI to VPWR and its nFET ties LO to VGND, each with
 its gate on the other output, so no gate is wired to a rail. Its Liberty cell
@@ -127,6 +131,13 @@ as Magic extracts them.
      - 0.42/1.5
      - n 0.42/0.15, p 1.2/0.15 in two fingers
 
+GEN3_X1 is not sized by the sweep or the study yet. It is drawn at first sizes
+that give each input its weight in units of 0.42 µm for the n inputs and
+1.2 µm for the p inputs, all at L = 0.15 µm, with δ at 0.42/2 µm and an
+output inverter of n 0.42/0.15 µm and p 0.9/0.15 µm in two fingers. P2 takes
+five fingers of 0.72 µm, because four fingers of 0.9 µm would not fit under
+the HVTP strip.
+
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
 within 100 µA is as fast as a21o_1: it takes 370 ps against 190 ps, and the
@@ -149,6 +160,13 @@ Layout
 ------
 
 The layouts are generated from the schematic netlists by merta/layout.py.
+A ratio cell is drawn as one n row and one p row over a shared row of gate
+contacts. The n inputs come first, in the order of the netlist, and each has
+one gate contact, which carries its pin, and a poly bar over the contact row
+that joins its fingers. δ and the output inverter follow. The p inputs start
+over the left end of δ. Where δ is a series stack and a p input has several
+fingers, they start past the stack's last poly bridge instead, because the
+bar of that input would otherwise pass within a poly spacing of the bridge.
 mag/hd/README.md describes the rows of the template, the HVTP frame that keeps
 the cells clean beside the kit's high-Vt cells and limits a pFET finger to
 0.865 µm, and the ports. The template's landmarks are held in merta/rules.py.

@@ -39,8 +39,8 @@ with one opening around all its pFET gates, and keeps a strip 0.38 µm tall abov
 
 Ports are numbered in the order of the schematic's `.subckt` line. Inputs and outputs are on li1 and
 cross the met1 track at y = 1.19 µm; VPWR and VGND are on the met1 rails, VPB on the nwell and VNB on a
-small pwell under the first VGND contact. MAJ3_X1, GEN2_X1 and AND4_X1 label the comparator node `cmp` on
-li1, and BUF_X2 labels the node `an` between its stages the same way.
+small pwell under the first VGND contact. MAJ3_X1, GEN2_X1, GEN3_X1 and AND4_X1 label the comparator node
+`cmp` on li1, and BUF_X2 labels the node `an` between its stages the same way.
 
 The TAP joins the nwell to VPWR and the substrate to VGND, so Magic sees VPB and VPWR as one net.
 magic/lef.tcl leaves the well ports of a cell of class CORE WELLTAP out of its LEF, as the kit's
