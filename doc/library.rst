@@ -47,7 +47,7 @@ Cells
    * - GEN3_X1
      - X = G2 + P2·(G1 + P1·G0)
      - Rt((5 G2 + 2 G1 + δ)/(3 P̄2 + P̄1 + Ḡ0))
-     - 20
+     - 18
      - none
    * - AND4_X1
      - X = ABCD
@@ -133,10 +133,11 @@ as Magic extracts them.
 
 GEN3_X1 is not sized by the sweep or the study yet. It is drawn at first sizes
 that give each input its weight in units of 0.42 µm for the n inputs and
-1.2 µm for the p inputs, all at L = 0.15 µm, with δ at 0.42/2 µm and an
-output inverter of n 0.42/0.15 µm and p 0.9/0.15 µm in two fingers. P2 takes
-five fingers of 0.72 µm, because four fingers of 0.9 µm would not fit under
-the HVTP strip.
+0.9 µm for the p inputs, all at L = 0.15 µm, with δ at 0.42/2 µm and an
+output inverter of n 0.42/0.15 µm and p 0.9/0.15 µm in two fingers. A p unit
+of 1.2 µm made the p side too strong, so the schematic decided G2 P2 G1 P1 G0
+= 10000 and 01100 wrongly at tt 25 °C and ss 100 °C. With 0.9 µm the dv bench
+gives the schematic a least ΔV of 174 mV at tt and 177 mV at ss.
 
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study

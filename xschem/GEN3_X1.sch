@@ -52,15 +52,15 @@ C {devices/iopin.sym} 220 -490 0 0 {name=p8 lab=VPB}
 C {devices/iopin.sym} 220 -460 0 0 {name=p9 lab=VPWR}
 C {devices/opin.sym} 1180 -220 0 0 {name=p10 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPP2
-W=3.60
+W=2.70
 L=0.15
-nf=5
+nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPP1
-W=1.20
+W=0.90
 L=0.15
 nf=2
 mult=1
@@ -68,7 +68,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPG0
-W=1.20
+W=0.90
 L=0.15
 nf=2
 mult=1

@@ -3,252 +3,235 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 1878 582
+rect -38 261 1694 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 115 47 145 152
-rect 201 47 231 152
-rect 287 47 317 152
-rect 373 47 403 152
-rect 468 47 498 131
-rect 554 47 584 131
-rect 650 47 1050 131
-rect 1609 47 1639 131
+rect 88 47 118 152
+rect 174 47 204 152
+rect 260 47 290 152
+rect 346 47 376 152
+rect 441 47 471 131
+rect 527 47 557 131
+rect 623 47 1023 131
+rect 1452 47 1482 131
 << scpmos >>
-rect 722 297 752 441
-rect 808 297 838 441
-rect 894 297 924 441
-rect 980 297 1010 441
-rect 1066 297 1096 441
-rect 1161 297 1191 417
-rect 1247 297 1277 417
-rect 1333 297 1363 417
-rect 1419 297 1449 417
-rect 1609 297 1639 387
-rect 1695 297 1725 387
+rect 695 297 725 432
+rect 781 297 811 432
+rect 867 297 897 432
+rect 953 297 983 432
+rect 1062 297 1092 387
+rect 1148 297 1178 387
+rect 1257 297 1287 387
+rect 1343 297 1373 387
+rect 1452 297 1482 387
+rect 1538 297 1568 387
 << ndiff >>
-rect 62 47 115 67
-rect 145 47 201 59
-rect 231 47 287 67
-rect 317 47 373 59
-rect 403 47 468 67
-rect 498 47 554 59
-rect 584 47 650 67
-rect 1050 47 1103 59
-rect 1556 47 1609 59
-rect 1639 47 1692 67
-rect 145 59 156 93
-rect 190 59 201 93
-rect 317 59 328 93
-rect 362 59 373 93
-rect 498 59 509 93
-rect 543 59 554 93
-rect 1050 59 1061 93
-rect 1095 59 1103 93
-rect 1556 59 1564 93
-rect 1598 59 1609 93
-rect 62 67 70 101
-rect 104 67 115 101
-rect 231 67 242 101
-rect 276 67 287 101
-rect 403 67 414 101
-rect 448 67 468 101
-rect 584 67 595 101
-rect 629 67 650 101
-rect 1639 67 1650 101
-rect 1684 67 1692 101
-rect 145 93 201 152
-rect 317 93 373 152
-rect 498 93 554 131
-rect 1050 93 1103 131
-rect 1556 93 1609 131
-rect 62 101 115 152
-rect 231 101 287 152
-rect 403 101 468 131
-rect 584 101 650 131
-rect 1639 101 1692 131
-rect 403 131 453 152
+rect 35 47 88 67
+rect 118 47 174 59
+rect 204 47 260 67
+rect 290 47 346 59
+rect 376 47 441 67
+rect 471 47 527 59
+rect 557 47 623 67
+rect 1023 47 1076 59
+rect 1376 47 1452 59
+rect 1482 47 1535 67
+rect 118 59 129 93
+rect 163 59 174 93
+rect 290 59 301 93
+rect 335 59 346 93
+rect 471 59 482 93
+rect 516 59 527 93
+rect 1023 59 1034 93
+rect 1068 59 1076 93
+rect 1376 59 1384 93
+rect 1418 59 1452 93
+rect 35 67 43 101
+rect 77 67 88 101
+rect 204 67 215 101
+rect 249 67 260 101
+rect 376 67 387 101
+rect 421 67 441 101
+rect 557 67 568 101
+rect 602 67 623 101
+rect 1482 67 1493 101
+rect 1527 67 1535 101
+rect 118 93 174 152
+rect 290 93 346 152
+rect 471 93 527 131
+rect 1023 93 1076 131
+rect 1376 93 1452 131
+rect 35 101 88 152
+rect 204 101 260 152
+rect 376 101 441 131
+rect 557 101 623 131
+rect 1482 101 1535 131
+rect 376 131 426 152
 << pdiff >>
-rect 628 297 722 327
-rect 752 297 808 327
-rect 838 297 894 327
-rect 924 297 980 327
-rect 1010 297 1066 327
-rect 1096 297 1161 371
-rect 1191 297 1247 371
-rect 1277 297 1333 371
-rect 1363 297 1419 371
-rect 1449 297 1502 371
-rect 1556 297 1609 341
-rect 1639 297 1695 341
-rect 1725 297 1778 341
-rect 628 327 636 361
-rect 670 327 722 361
-rect 752 327 763 361
-rect 797 327 808 361
-rect 838 327 849 361
-rect 883 327 894 361
-rect 924 327 935 361
-rect 969 327 980 361
-rect 1010 327 1021 361
-rect 1055 327 1066 361
-rect 1556 341 1564 375
-rect 1598 341 1609 375
-rect 1639 341 1650 375
-rect 1684 341 1695 375
-rect 1725 341 1736 375
-rect 1770 341 1778 375
-rect 628 361 722 395
-rect 752 361 808 395
-rect 838 361 894 395
-rect 924 361 980 395
-rect 1010 361 1066 395
-rect 1096 371 1107 405
-rect 1141 371 1161 405
-rect 1191 371 1202 405
-rect 1236 371 1247 405
-rect 1277 371 1288 405
-rect 1322 371 1333 405
-rect 1363 371 1374 405
-rect 1408 371 1419 405
-rect 1449 371 1460 405
-rect 1494 371 1502 405
-rect 1556 375 1609 387
-rect 1639 375 1695 387
-rect 1725 375 1778 387
-rect 628 395 636 429
-rect 670 395 722 429
-rect 752 395 763 429
-rect 797 395 808 429
-rect 838 395 849 429
-rect 883 395 894 429
-rect 924 395 935 429
-rect 969 395 980 429
-rect 1010 395 1021 429
-rect 1055 395 1066 429
-rect 1096 405 1161 417
-rect 1191 405 1247 417
-rect 1277 405 1333 417
-rect 1363 405 1419 417
-rect 1449 405 1502 417
-rect 1096 417 1146 441
-rect 628 429 722 441
-rect 752 429 808 441
-rect 838 429 894 441
-rect 924 429 980 441
-rect 1010 429 1066 441
+rect 601 297 695 318
+rect 725 297 781 318
+rect 811 297 867 318
+rect 897 297 953 318
+rect 983 297 1062 341
+rect 1092 297 1148 341
+rect 1178 297 1257 341
+rect 1287 297 1343 341
+rect 1373 297 1452 341
+rect 1482 297 1538 341
+rect 1568 297 1621 341
+rect 601 318 609 352
+rect 643 318 695 352
+rect 725 318 736 352
+rect 770 318 781 352
+rect 811 318 822 352
+rect 856 318 867 352
+rect 897 318 908 352
+rect 942 318 953 352
+rect 983 341 994 375
+rect 1028 341 1062 375
+rect 1092 341 1103 375
+rect 1137 341 1148 375
+rect 1178 341 1189 375
+rect 1223 341 1257 375
+rect 1287 341 1298 375
+rect 1332 341 1343 375
+rect 1373 341 1384 375
+rect 1418 341 1452 375
+rect 1482 341 1493 375
+rect 1527 341 1538 375
+rect 1568 341 1579 375
+rect 1613 341 1621 375
+rect 601 352 695 386
+rect 725 352 781 386
+rect 811 352 867 386
+rect 897 352 953 386
+rect 983 375 1062 387
+rect 1092 375 1148 387
+rect 1178 375 1257 387
+rect 1287 375 1343 387
+rect 1373 375 1452 387
+rect 1482 375 1538 387
+rect 1568 375 1621 387
+rect 601 386 609 420
+rect 643 386 695 420
+rect 725 386 736 420
+rect 770 386 781 420
+rect 811 386 822 420
+rect 856 386 867 420
+rect 897 386 908 420
+rect 942 386 953 420
+rect 983 387 1033 432
+rect 601 420 695 432
+rect 725 420 781 432
+rect 811 420 867 432
+rect 897 420 953 432
 << ndiffc >>
-rect 156 59 190 93
-rect 328 59 362 93
-rect 509 59 543 93
-rect 1061 59 1095 93
-rect 1564 59 1598 93
-rect 70 67 104 101
-rect 242 67 276 101
-rect 414 67 448 101
-rect 595 67 629 101
-rect 1650 67 1684 101
+rect 129 59 163 93
+rect 301 59 335 93
+rect 482 59 516 93
+rect 1034 59 1068 93
+rect 1384 59 1418 93
+rect 43 67 77 101
+rect 215 67 249 101
+rect 387 67 421 101
+rect 568 67 602 101
+rect 1493 67 1527 101
 << pdiffc >>
-rect 636 327 670 361
-rect 763 327 797 361
-rect 849 327 883 361
-rect 935 327 969 361
-rect 1021 327 1055 361
-rect 1564 341 1598 375
-rect 1650 341 1684 375
-rect 1736 341 1770 375
-rect 1107 371 1141 405
-rect 1202 371 1236 405
-rect 1288 371 1322 405
-rect 1374 371 1408 405
-rect 1460 371 1494 405
-rect 636 395 670 429
-rect 763 395 797 429
-rect 849 395 883 429
-rect 935 395 969 429
-rect 1021 395 1055 429
+rect 609 318 643 352
+rect 736 318 770 352
+rect 822 318 856 352
+rect 908 318 942 352
+rect 994 341 1028 375
+rect 1103 341 1137 375
+rect 1189 341 1223 375
+rect 1298 341 1332 375
+rect 1384 341 1418 375
+rect 1493 341 1527 375
+rect 1579 341 1613 375
+rect 609 386 643 420
+rect 736 386 770 420
+rect 822 386 856 420
+rect 908 386 942 420
 << poly >>
-rect 115 21 145 47
-rect 201 21 231 47
-rect 287 21 317 47
-rect 373 21 403 47
-rect 468 21 498 47
-rect 554 21 584 47
-rect 650 21 1050 47
-rect 1609 21 1639 47
-rect 468 131 498 192
-rect 554 131 584 199
-rect 650 131 1050 157
-rect 1609 131 1639 199
-rect 115 152 145 192
-rect 201 152 231 199
-rect 287 152 317 199
-rect 373 152 403 199
-rect 650 157 680 199
-rect 78 192 145 199
-rect 456 192 510 199
-rect 78 199 403 215
-rect 456 199 584 215
-rect 626 199 680 215
-rect 722 199 1096 215
-rect 1161 199 1277 215
-rect 1333 199 1449 215
-rect 1572 199 1725 215
-rect 78 215 88 249
-rect 122 215 403 249
-rect 456 215 466 249
-rect 500 215 584 249
-rect 626 215 636 249
-rect 670 215 680 249
-rect 722 215 831 249
-rect 865 215 1096 249
-rect 1161 215 1184 249
-rect 1218 215 1277 249
-rect 1333 215 1356 249
-rect 1390 215 1449 249
-rect 1572 215 1582 249
-rect 1616 215 1725 249
-rect 78 249 403 265
-rect 456 249 584 265
-rect 626 249 680 265
-rect 722 249 1096 265
-rect 1161 249 1277 265
-rect 1333 249 1449 265
-rect 1572 249 1725 265
-rect 722 265 752 297
-rect 808 265 875 271
-rect 894 265 924 297
-rect 980 265 1010 297
-rect 1066 265 1096 297
-rect 1161 265 1228 271
-rect 1247 265 1277 297
-rect 1333 265 1400 271
-rect 1419 265 1449 297
-rect 1609 265 1639 297
-rect 1695 265 1725 297
-rect 808 271 838 297
-rect 1161 271 1191 297
-rect 1333 271 1363 297
-rect 1609 387 1639 413
-rect 1695 387 1725 413
-rect 1161 417 1191 443
-rect 1247 417 1277 443
-rect 1333 417 1363 443
-rect 1419 417 1449 443
-rect 722 441 752 467
-rect 808 441 838 467
-rect 894 441 924 467
-rect 980 441 1010 467
-rect 1066 441 1096 467
+rect 88 21 118 47
+rect 174 21 204 47
+rect 260 21 290 47
+rect 346 21 376 47
+rect 441 21 471 47
+rect 527 21 557 47
+rect 623 21 1023 47
+rect 1452 21 1482 47
+rect 441 131 471 192
+rect 527 131 557 199
+rect 623 131 1023 157
+rect 1452 131 1482 199
+rect 88 152 118 192
+rect 174 152 204 199
+rect 260 152 290 199
+rect 346 152 376 199
+rect 623 157 653 199
+rect 51 192 118 199
+rect 429 192 483 199
+rect 51 199 376 215
+rect 429 199 557 215
+rect 599 199 653 215
+rect 695 199 983 215
+rect 1025 199 1178 215
+rect 1220 199 1373 215
+rect 1415 199 1568 215
+rect 51 215 61 249
+rect 95 215 376 249
+rect 429 215 439 249
+rect 473 215 557 249
+rect 599 215 609 249
+rect 643 215 653 249
+rect 695 215 804 249
+rect 838 215 983 249
+rect 1025 215 1035 249
+rect 1069 215 1178 249
+rect 1220 215 1230 249
+rect 1264 215 1373 249
+rect 1415 215 1425 249
+rect 1459 215 1568 249
+rect 51 249 376 265
+rect 429 249 557 265
+rect 599 249 653 265
+rect 695 249 983 265
+rect 1025 249 1178 265
+rect 1220 249 1373 265
+rect 1415 249 1568 265
+rect 695 265 725 297
+rect 781 265 848 271
+rect 867 265 897 297
+rect 953 265 983 297
+rect 1025 265 1092 271
+rect 1148 265 1178 297
+rect 1220 265 1287 271
+rect 1343 265 1373 297
+rect 1452 265 1482 297
+rect 1538 265 1568 297
+rect 781 271 811 297
+rect 1062 271 1092 297
+rect 1257 271 1287 297
+rect 1062 387 1092 413
+rect 1148 387 1178 413
+rect 1257 387 1287 413
+rect 1343 387 1373 413
+rect 1452 387 1482 413
+rect 1538 387 1568 413
+rect 695 432 725 458
+rect 781 432 811 458
+rect 867 432 897 458
+rect 953 432 983 458
 << polycont >>
-rect 88 215 122 249
-rect 466 215 500 249
-rect 636 215 670 249
-rect 831 215 865 249
-rect 1184 215 1218 249
-rect 1356 215 1390 249
-rect 1582 215 1616 249
+rect 61 215 95 249
+rect 439 215 473 249
+rect 609 215 643 249
+rect 804 215 838 249
+rect 1035 215 1069 249
+rect 1230 215 1264 249
+rect 1425 215 1459 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -268,78 +251,71 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1840 17
-rect 140 17 206 59
-rect 312 17 378 59
-rect 493 17 559 59
-rect 1045 17 1111 59
-rect 1548 17 1614 59
-rect 70 51 104 67
-rect 242 51 276 67
-rect 414 51 448 67
-rect 595 51 629 67
-rect 1650 51 1684 67
-rect 140 59 156 93
-rect 190 59 206 93
-rect 312 59 328 93
-rect 362 59 378 93
-rect 493 59 509 93
-rect 543 59 559 93
-rect 1045 59 1061 93
-rect 1095 59 1111 93
-rect 1548 59 1564 93
-rect 1598 59 1614 93
-rect 70 101 104 127
-rect 242 101 276 127
-rect 414 101 448 127
-rect 595 101 629 127
-rect 1650 101 1684 341
-rect 70 127 1616 161
-rect 763 161 797 327
-rect 935 161 969 327
-rect 1107 161 1141 371
-rect 1288 161 1322 371
-rect 1460 161 1494 371
-rect 1582 161 1616 215
-rect 88 199 122 215
-rect 466 199 500 215
-rect 636 199 670 215
-rect 831 199 865 215
-rect 1184 199 1218 215
-rect 1356 199 1390 215
-rect 88 249 122 265
-rect 466 249 500 265
-rect 636 249 670 327
-rect 831 249 865 265
-rect 1184 249 1218 265
-rect 1356 249 1390 265
-rect 1582 249 1616 265
-rect 849 311 883 327
-rect 1021 311 1055 327
-rect 1564 325 1598 341
-rect 1736 325 1770 341
-rect 1202 355 1236 371
-rect 1374 355 1408 371
-rect 636 361 670 395
-rect 763 361 797 395
-rect 849 361 883 395
-rect 935 361 969 395
-rect 1021 361 1055 395
-rect 1564 375 1598 527
-rect 1650 375 1684 391
-rect 1736 375 1770 527
-rect 1107 405 1141 421
-rect 1202 405 1236 527
-rect 1288 405 1322 421
-rect 1374 405 1408 527
-rect 1460 405 1494 421
-rect 636 429 670 527
-rect 763 429 797 445
-rect 849 429 883 527
-rect 935 429 969 445
-rect 1021 429 1055 527
+rect 1627 -17 1656 17
+rect 113 17 179 59
+rect 285 17 351 59
+rect 466 17 532 59
+rect 1018 17 1084 59
+rect 1368 17 1434 59
+rect 43 51 77 67
+rect 215 51 249 67
+rect 387 51 421 67
+rect 568 51 602 67
+rect 1493 51 1527 67
+rect 113 59 129 93
+rect 163 59 179 93
+rect 285 59 301 93
+rect 335 59 351 93
+rect 466 59 482 93
+rect 516 59 532 93
+rect 1018 59 1034 93
+rect 1068 59 1084 93
+rect 1368 59 1384 93
+rect 1418 59 1434 93
+rect 43 101 77 127
+rect 215 101 249 127
+rect 387 101 421 127
+rect 568 101 602 127
+rect 1493 101 1527 341
+rect 43 127 1459 161
+rect 736 161 770 318
+rect 908 161 942 318
+rect 1103 161 1137 341
+rect 1298 161 1332 341
+rect 1425 161 1459 215
+rect 61 199 95 215
+rect 439 199 473 215
+rect 609 199 643 215
+rect 804 199 838 215
+rect 1035 199 1069 215
+rect 1230 199 1264 215
+rect 61 249 95 265
+rect 439 249 473 265
+rect 609 249 643 318
+rect 804 249 838 265
+rect 1035 249 1069 265
+rect 1230 249 1264 265
+rect 1425 249 1459 265
+rect 822 302 856 318
+rect 994 325 1028 341
+rect 1189 325 1223 341
+rect 1384 325 1418 341
+rect 1579 325 1613 341
+rect 609 352 643 386
+rect 736 352 770 386
+rect 822 352 856 386
+rect 908 352 942 386
+rect 994 375 1028 527
+rect 1103 375 1137 391
+rect 1189 375 1223 527
+rect 1298 375 1332 391
+rect 1384 375 1418 527
+rect 1493 375 1527 391
+rect 1579 375 1613 527
+rect 609 420 643 527
+rect 736 420 770 436
+rect 822 420 856 527
+rect 908 420 942 436
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -358,9 +334,7 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1840 561
+rect 1627 527 1656 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -380,8 +354,6 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
-rect 1685 -17 1719 17
-rect 1777 -17 1811 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -400,10 +372,8 @@ rect 1317 527 1351 561
 rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
-rect 1685 527 1719 561
-rect 1777 527 1811 561
 << metal1 >>
-rect 0 -48 1840 -17
+rect 0 -48 1656 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -422,11 +392,9 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1840 17
-rect 0 17 1840 48
-rect 0 496 1840 527
+rect 1627 -17 1656 17
+rect 0 17 1656 48
+rect 0 496 1656 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -445,20 +413,18 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1685 561
-rect 1719 527 1777 561
-rect 1811 527 1840 561
-rect 0 561 1840 592
+rect 1627 527 1656 561
+rect 0 561 1656 592
 << labels >>
-flabel locali s 88 221 122 255 0 FreeSans 200 0 0 0 G2
+flabel locali s 61 221 95 255 0 FreeSans 200 0 0 0 G2
 port 1 nsew signal input
-flabel locali s 831 221 865 255 0 FreeSans 200 0 0 0 P2
+flabel locali s 804 221 838 255 0 FreeSans 200 0 0 0 P2
 port 2 nsew signal input
-flabel locali s 466 221 500 255 0 FreeSans 200 0 0 0 G1
+flabel locali s 439 221 473 255 0 FreeSans 200 0 0 0 G1
 port 3 nsew signal input
-flabel locali s 1184 221 1218 255 0 FreeSans 200 0 0 0 P1
+flabel locali s 1035 221 1069 255 0 FreeSans 200 0 0 0 P1
 port 4 nsew signal input
-flabel locali s 1356 221 1390 255 0 FreeSans 200 0 0 0 G0
+flabel locali s 1230 221 1264 255 0 FreeSans 200 0 0 0 G0
 port 5 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 6 nsew ground bidirectional abutment
@@ -468,15 +434,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 8 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 9 nsew power bidirectional abutment
-flabel locali s 1650 221 1684 255 0 FreeSans 200 0 0 0 X
+flabel locali s 1493 221 1527 255 0 FreeSans 200 0 0 0 X
 port 10 nsew signal output
-flabel locali s 70 127 104 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 43 127 77 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 1840 544
-string MASKHINTS_NSDM 0 -38 1840 203
-string MASKHINTS_PSDM 0 271 1840 582
-string MASKHINTS_NPC 0 195 1840 269
-string MASKHINTS_HVTP 0 261 686 582 1761 261 1840 582 686 477 1761 582
+string FIXED_BBOX 0 0 1656 544
+string MASKHINTS_NSDM 0 -38 1656 203
+string MASKHINTS_PSDM 0 271 1656 582
+string MASKHINTS_NPC 0 195 1656 269
+string MASKHINTS_HVTP 0 261 659 582 659 468 1656 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
