@@ -223,9 +223,10 @@ class Plan:
         """li1 from one x to another over the given rows, once the columns are placed."""
         self.joins.append(("locali", net, first, second, rows))
 
-    def bar(self, net, first, second):
-        """Poly over the gate contact row joining the gates of two columns."""
-        self.joins.append(("poly", net, first, second, self.frame.pad))
+    def bar(self, net, first, second, top=None):
+        """Poly over the gate contact row joining the gates of two columns, up to top where given."""
+        rows = self.frame.pad if top is None else (self.frame.pad[0], top)
+        self.joins.append(("poly", net, first, second, rows))
 
     def label(self, net, where, rows):
         self.requests.append((net, where, rows))
@@ -744,6 +745,7 @@ def ratio_plan(netlist, frame, ends):
     # p inputs on one strip of VPWR, gate, cmp, gate, VPWR ... contacts from the tie on; each cmp contact
     # reaches down to the lane, so a gate's contact leans over a VPWR contact, and fingers share a bar
     total = sum(len(devices[device.instance]) for device in p_inputs)
+    p_gate_bottom = frame.template.p_band.bottom - max(process.poly_endcap, process.poly_diff_spacing)
     position = 0
     for device in p_inputs:
         pieces = devices[device.instance]
@@ -765,7 +767,10 @@ def ratio_plan(netlist, frame, ends):
                 plan.contacts(f"p{place}", [plan.contact(p_strip, "VPWR", rail=True)])
         position += len(pieces)
         if len(columns) > 1:
-            plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x)
+            # the bar reaches up to the gates, because the neck of a contact that leans over a finger of its
+            # own input would leave a notch under the gates narrower than a poly spacing
+            plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x,
+                     top=p_gate_bottom)
         index, offset = contact
         plan.label(device.gate, lambda column=columns[index], offset=offset: column.x + offset, frame.pad)
     # an even count of p fingers ends on VPWR, which the inverter's first rail contact gives

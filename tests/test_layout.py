@@ -87,6 +87,46 @@ def test_inner_node_is_labelled_on_li1(cell, net):
     assert [(label.layer, label.port) for label in labels] == [("locali", 0)]
 
 
+def poly_gaps(cell, spacing):
+    """Gaps narrower than spacing between pieces of poly, along x in every band of y and along y in every
+    band of x. The DRC decks see such a gap whatever the nets on either side."""
+    boxes = [(rect.x0, rect.y0, rect.x1, rect.y1) for rect in cell.rects
+             if rect.layer in ("poly", "scnmos", "scpmos", "polycont")]
+    found = []
+    for turned in (False, True):
+        spans = [(y0, x0, y1, x1) for x0, y0, x1, y1 in boxes] if turned else boxes
+        edges = sorted({value for span in spans for value in (span[1], span[3])})
+        for low, high in zip(edges, edges[1:]):
+            reach = None
+            for start, end in sorted((span[0], span[2]) for span in spans if span[1] <= low and span[3] >= high):
+                if reach is not None and 0 < start - reach < spacing:
+                    found.append((low, reach, start))
+                reach = end if reach is None else max(reach, end)
+    return found
+
+
+CASE_FILES = sorted(path.relative_to(CASES) for path in CASES.glob("**/*.spice"))
+
+
+@pytest.mark.parametrize("cell", layout.CELLS)
+def test_committed_poly_keeps_its_spacing(cell):
+    assert poly_gaps(committed(cell), FRAME.process.poly_spacing) == []
+
+
+@pytest.mark.parametrize("case", CASE_FILES, ids=str)
+def test_case_poly_keeps_its_spacing(case):
+    netlist = case_netlist(str(case.parent), case.stem)
+    assert poly_gaps(reread(layout.draw_netlist(netlist)), FRAME.process.poly_spacing) == []
+
+
+def test_poly_gap_under_a_spacing_is_found():
+    # two gates 200 nm apart, and a bar that joins them leaves no gap
+    gates = [Rect("poly", 0, 0, 150, 500), Rect("poly", 350, 0, 500, 500)]
+    assert poly_gaps(cell_of(*gates), 210) == [(0, 150, 350)]
+    assert poly_gaps(cell_of(*gates, Rect("poly", 0, 500, 500, 600)), 210) == [(0, 150, 350)]
+    assert poly_gaps(cell_of(*gates[:1], Rect("poly", 360, 0, 510, 500)), 210) == []
+
+
 # other sizings
 
 @pytest.mark.parametrize("sizing", SIZINGS)
@@ -349,6 +389,19 @@ def test_three_n_inputs_keep_the_order_of_the_netlist():
     drawn = reread(layout.draw_netlist(netlist))
     spans = [(gates_on(drawn, net)[0].x0, gates_on(drawn, net)[-1].x1) for net in order]
     assert all(first[1] < second[0] for first, second in zip(spans, spans[1:]))
+
+
+@pytest.mark.parametrize("sizing", ["committed", "narrow", "wide"])
+def test_bar_of_a_p_input_reaches_its_gates(sizing):
+    # P2's gate contact leans over a finger of its own, which must leave no notch under the gates
+    netlist = schematic.read("GEN3_X1", ROOT) if sizing == "committed" else case_netlist(sizing, "GEN3_X1")
+    made = layout.draw_netlist(netlist)
+    p2 = sorted((shape for shape in made.shapes if shape.layer == "scpmos" and shape.net == "P2"),
+                key=lambda shape: shape.x0)
+    assert len(p2) > 2
+    bottom = rules.HD.p_band.bottom - FRAME.process.poly_endcap
+    bar = placer.Shape("poly", (p2[0].x0 + p2[0].x1) // 2, FRAME.pad[0], (p2[-1].x0 + p2[-1].x1) // 2, bottom, "P2")
+    assert bar in made.shapes
 
 
 def test_barred_p_inputs_start_past_the_bridges_of_a_delta_stack():

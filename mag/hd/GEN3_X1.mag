@@ -197,23 +197,20 @@ rect 1459 215 1568 249
 rect 51 249 376 265
 rect 429 249 557 265
 rect 599 249 653 265
-rect 695 249 983 265
-rect 1025 249 1178 265
-rect 1220 249 1373 265
+rect 695 249 983 271
+rect 1025 249 1178 271
+rect 1220 249 1373 271
 rect 1415 249 1568 265
-rect 695 265 725 297
-rect 781 265 848 271
-rect 867 265 897 297
-rect 953 265 983 297
-rect 1025 265 1092 271
-rect 1148 265 1178 297
-rect 1220 265 1287 271
-rect 1343 265 1373 297
 rect 1452 265 1482 297
 rect 1538 265 1568 297
+rect 695 271 725 297
 rect 781 271 811 297
+rect 867 271 897 297
+rect 953 271 983 297
 rect 1062 271 1092 297
+rect 1148 271 1178 297
 rect 1257 271 1287 297
+rect 1343 271 1373 297
 rect 1062 387 1092 413
 rect 1148 387 1178 413
 rect 1257 387 1287 413
