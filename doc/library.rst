@@ -137,7 +137,9 @@ that give each input its weight in units of 0.42 µm for the n inputs and
 output inverter of n 0.42/0.15 µm and p 0.9/0.15 µm in two fingers. A p unit
 of 1.2 µm made the p side too strong, so the schematic decided G2 P2 G1 P1 G0
 = 10000 and 01100 wrongly at tt 25 °C and ss 100 °C. With 0.9 µm the dv bench
-gives the schematic a least ΔV of 174 mV at tt and 177 mV at ss.
+gives the schematic a least ΔV of 174 mV at tt and 177 mV at ss. Its short
+channels make the extracted cell draw up to 0.78 mA at tt (1.41 mW in the
+leakage of the typical Liberty), far above the 100 µA limit.
 
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
