@@ -1,6 +1,10 @@
-// inc8 built from sky130_fd_sc_hd cells, instance for instance, for comparison with the merta blocks.
+// inc8 built from sky130_fd_sc_hd cells, instance for instance apart from GEN3_X1, for comparison with the merta
+// blocks.
 // INV_X1, BUF_X2, MAJ3_X1, AND4_X1 and TIE become inv_1, buf_2, maj3_1, and4_1 and conb_1 with the same pins.
 // GEN2_X1 becomes a21o_1, X = (A1 & A2) | B1, with P1 on A1, G0 on A2 and G1 on B1.
+// the kit has no GEN3_X1, so each one becomes two a21o_1 in series. the inner one, gen_cN_inner, gives
+// G1 + P1 G0 on the net cN_inner, and the outer one keeps the instance name with P2 on A1, cN_inner on A2
+// and G2 on B1.
 
 module inc8_kit (
     A,
@@ -16,7 +20,7 @@ module inc8_kit (
 
     wire lo;
     wire p_4_3;
-    wire ci_buf, c1, c2, c3_and, c3, c4, c5, c6, c7;
+    wire ci_buf, c1, c2_inner, c2, c3_and, c3, c4, c5_inner, c5, c6, c7;
     wire a0_n, a1_n, a2_n, a3_n, a4_n, a5_n, a6_n, a7_n;
     wire ci_n, c1_n, c2_n, c3_n, c4_n, c5_n, c6_n, c7_n;
     wire set0, set1, set2, set3, set4, set5, set6, set7;
@@ -29,11 +33,13 @@ module inc8_kit (
     // carries
     sky130_fd_sc_hd__buf_2 buf_ci (.A(CI), .X(ci_buf));
     sky130_fd_sc_hd__a21o_1 gen_c1 (.A1(A[0]), .A2(ci_buf), .B1(lo), .X(c1));
-    sky130_fd_sc_hd__a21o_1 gen_c2 (.A1(A[1]), .A2(c1), .B1(lo), .X(c2));
+    sky130_fd_sc_hd__a21o_1 gen_c2_inner (.A1(A[0]), .A2(ci_buf), .B1(lo), .X(c2_inner));
+    sky130_fd_sc_hd__a21o_1 gen_c2 (.A1(A[1]), .A2(c2_inner), .B1(lo), .X(c2));
     sky130_fd_sc_hd__and4_1 and_c3 (.A(ci_buf), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
     sky130_fd_sc_hd__buf_2 buf_c3 (.A(c3_and), .X(c3));
     sky130_fd_sc_hd__a21o_1 gen_c4 (.A1(A[3]), .A2(c3), .B1(lo), .X(c4));
-    sky130_fd_sc_hd__a21o_1 gen_c5 (.A1(p_4_3), .A2(c3), .B1(lo), .X(c5));
+    sky130_fd_sc_hd__a21o_1 gen_c5_inner (.A1(A[3]), .A2(c3), .B1(lo), .X(c5_inner));
+    sky130_fd_sc_hd__a21o_1 gen_c5 (.A1(A[4]), .A2(c5_inner), .B1(lo), .X(c5));
     sky130_fd_sc_hd__and4_1 and_c6 (.A(c3), .B(A[3]), .C(A[4]), .D(A[5]), .X(c6));
     sky130_fd_sc_hd__and4_1 and_c7 (.A(c3), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));
     sky130_fd_sc_hd__a21o_1 gen_co (.A1(A[7]), .A2(c7), .B1(lo), .X(CO));

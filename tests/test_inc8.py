@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -284,11 +285,11 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_undeclared_net_fails(tmp_path):
-    text = BLOCK.read_text().replace(".G0(c1), .X(c2)", ".G0(c1_typo), .X(c2)")
-    assert "c1_typo" in text
+    text = BLOCK.read_text().replace(".G0(ci_buf), .X(c2)", ".G0(ci_buf_typo), .X(c2)")
+    assert "ci_buf_typo" in text
     typo = tmp_path / "inc8_typo.v"
     typo.write_text(text)
-    with pytest.raises(CheckError, match="c1_typo"):
+    with pytest.raises(CheckError, match="ci_buf_typo"):
         check(typo, library_models(), tmp_path / "run")
 
 
@@ -397,16 +398,16 @@ def block_structure():
 def test_block_uses_every_drawn_logic_cell_and_tie():
     structure = block_structure()
     drawn = {cell for cell, pins in structure.cells.items() if pins.outputs}
-    assert drawn >= {"INV_X1", "BUF_X2", "MAJ3_X1", "GEN2_X1", "AND4_X1", "TIE"}
+    assert drawn == {*cells.LOGIC_CELLS, "TIE"}
     assert set(structure.count()) == drawn
 
 
 def test_block_cell_count_against_hand_count():
     # INV_X1: A[7:0] and the carries into bits 0 to 7; BUF_X2: ci and c3; MAJ3_X1: the group propagate p_4_3 and
-    # eight !A[i] c[i]; GEN2_X1: the carries c1, c2, c4, c5 and CO and eight sums; AND4_X1: the carries c3,
-    # c6 and c7
-    assert block_structure().count() == {"INV_X1": 16, "BUF_X2": 2, "MAJ3_X1": 9, "GEN2_X1": 13, "AND4_X1": 3,
-                                         "TIE": 1}
+    # eight !A[i] c[i]; GEN2_X1: the carries c1, c4 and CO and eight sums; GEN3_X1: the carries c2 and c5;
+    # AND4_X1: the carries c3, c6 and c7
+    assert block_structure().count() == {"INV_X1": 16, "BUF_X2": 2, "MAJ3_X1": 9, "GEN2_X1": 11, "GEN3_X1": 2,
+                                         "AND4_X1": 3, "TIE": 1}
 
 
 def test_block_is_a_lookahead_tree():
@@ -439,6 +440,9 @@ def carry_table(structure):
         if instance.cell == "GEN2_X1":
             assert structure.driver[instance.net("G1")][0] == "tie"
             inputs = [instance.net("P1"), instance.net("G0")]
+        elif instance.cell == "GEN3_X1":
+            assert structure.driver[instance.net("G2")][0] == structure.driver[instance.net("G1")][0] == "tie"
+            inputs = [instance.net("P2"), instance.net("P1"), instance.net("G0")]
         else:
             assert instance.cell == "AND4_X1"
             inputs = [instance.net(pin) for pin in ("A", "B", "C", "D")]
@@ -461,11 +465,39 @@ def test_doc_tables_match_the_netlist():
 
 KIT_TIE = (cells.KIT_PREFIX + "conb_1", {"HI": "HI", "LO": "LO"})
 TWINS = {**cells.KIT_TWINS, "TIE": KIT_TIE}
+# The kit has no GEN3_X1, so the twin takes each one as two GEN2_X1 twins in series. NAME_inner takes G1, P1 and
+# G0 and drives X_inner, and NAME takes G2 and P2 on G1 and P1 and X_inner on G0.
+SPLITS = {"GEN3_X1": ("GEN2_X1", {"G1": "G1", "P1": "P1", "G0": "G0"}, {"G2": "G1", "P2": "P1"})}
+OWN_CELLS = [*TWINS, *SPLITS]
+
+
+def split_block(block, splits=SPLITS):
+    """(the block with each cell of splits as its two cells, the pins that no cell of a split takes)."""
+    instances = []
+    wires = list(block.wires)
+    unplaced = []
+    for instance in block.instances:
+        if instance.cell not in splits:
+            instances.append(instance)
+            continue
+        cell, inner_pins, outer_pins = splits[instance.cell]
+        pins = dict(instance.pins)
+        output = pins.get("X")
+        inner = f"{output}_inner"
+        wires.insert(wires.index(output) if output in wires else len(wires), inner)
+        unplaced += [f"{instance.name}.{pin} has no kit pin" for pin in pins
+                     if pin not in {*inner_pins, *outer_pins, "X"}]
+        inner_side = [(own, pins[pin]) for pin, own in inner_pins.items() if pin in pins]
+        outer_side = [(own, pins[pin]) for pin, own in outer_pins.items() if pin in pins]
+        instances.append(netlist.Instance(cell, f"{instance.name}_inner", (*inner_side, ("X", inner)), instance.line))
+        instances.append(netlist.Instance(cell, instance.name, (*outer_side, ("G0", inner), ("X", output)),
+                                          instance.line))
+    return dataclasses.replace(block, wires=tuple(wires), instances=tuple(instances)), unplaced
 
 
 def twin_differences(block, twin, twins=TWINS):
-    """Every place where a twin netlist is not the block with each cell and pin mapped to the kit."""
-    found = []
+    """Every place where a twin netlist is not the split block with each cell and pin mapped to the kit."""
+    block, found = split_block(block)
     if twin.name != f"{block.name}_kit":
         found.append(f"module {twin.name}, expected {block.name}_kit")
     for part in ("ports", "inputs", "outputs", "wires"):
@@ -511,13 +543,28 @@ def test_twin_is_the_block_with_each_cell_and_pin_mapped():
     block = netlist.read(BLOCK)
     twin = netlist.read(TWIN)
     assert twin_differences(block, twin) == []
-    assert [instance.name for instance in twin.instances] == [instance.name for instance in block.instances]
+    split, _ = split_block(block)
+    assert [instance.name for instance in twin.instances] == [instance.name for instance in split.instances]
+    ours = {instance.name for instance in block.instances}
+    assert [instance.name for instance in twin.instances if instance.name not in ours] == ["gen_c2_inner",
+                                                                                            "gen_c5_inner"]
+    assert set(twin.wires) - set(block.wires) == {"c2_inner", "c5_inner"}
 
 
 @pytest.mark.parametrize("old, new, difference", [
     ("module inc8_kit (", "module inc8 (", "module inc8, expected inc8_kit"),
-    (".A1(A[0]), .A2(ci_buf)", ".A1(ci_buf), .A2(A[0])", "gen_c1.A1 is on ci_buf, expected A[0]"),
-    (".A1(A[0]), .A2(ci_buf)", ".A1(ci_buf), .A2(A[0])", "gen_c1.A2 is on A[0], expected ci_buf"),
+    (".A1(A[0]), .A2(ci_buf), .B1(lo), .X(c1)", ".A1(ci_buf), .A2(A[0]), .B1(lo), .X(c1)",
+     "gen_c1.A1 is on ci_buf, expected A[0]"),
+    (".A1(A[0]), .A2(ci_buf), .B1(lo), .X(c1)", ".A1(ci_buf), .A2(A[0]), .B1(lo), .X(c1)",
+     "gen_c1.A2 is on A[0], expected ci_buf"),
+    # c1 is the same function as c2_inner, so only the netlists tell the two apart
+    (".A1(A[1]), .A2(c2_inner)", ".A1(A[1]), .A2(c1)", "gen_c2.A2 is on c1, expected c2_inner"),
+    (".A1(A[3]), .A2(c3), .B1(lo), .X(c5_inner)", ".A1(A[4]), .A2(c3), .B1(lo), .X(c5_inner)",
+     "gen_c5_inner.A1 is on A[4], expected A[3]"),
+    (".A1(A[4]), .A2(c5_inner), .B1(lo)", ".A1(A[4]), .A2(c5_inner), .B1(c5_inner)",
+     "gen_c5.B1 is on c5_inner, expected lo"),
+    ("sky130_fd_sc_hd__a21o_1 gen_c5_inner (", "sky130_fd_sc_hd__a21o_1 gen_c5_first (", "gen_c5_inner is missing"),
+    ("c4, c5_inner, c5,", "c4, c5,", "wires differ"),
     (".A(CI), .X(ci_buf)", ".A(ci_buf), .X(CI)", "buf_ci.X is on CI, expected ci_buf"),
     (".A1(A[3]), .A2(c3_n), .B1(set3)", ".A1(A[3]), .A2(set3), .B1(c3_n)", "xor_s3.B1 is on c3_n, expected set3"),
     (".A(c3), .B(p_4_3)", ".A(c1), .B(p_4_3)", "and_c7.A is on c1, expected c3"),
@@ -542,24 +589,53 @@ def test_twin_comparison_fails_a_cell_without_a_twin():
     assert "xor_s0: XOR2_X1 has no kit twin" in twin_differences(block, netlist.read(TWIN))
 
 
-def test_twin_comparison_fails_a_pin_without_a_twin():
-    text = BLOCK.read_text().replace(".G0(c1), .X(c2)", ".G0(c1), .G2(lo), .X(c2)")
-    assert "gen_c2.G2 has no kit pin" in twin_differences(netlist.parse(text), netlist.read(TWIN))
+@pytest.mark.parametrize("old, new, difference", [
+    (".G0(c3), .X(c4)", ".G0(c3), .G2(lo), .X(c4)", "gen_c4.G2 has no kit pin"),
+    (".G0(c3), .X(c5)", ".G0(c3), .D(lo), .X(c5)", "gen_c5.D has no kit pin"),
+])
+def test_twin_comparison_fails_a_pin_without_a_twin(old, new, difference):
+    text = BLOCK.read_text()
+    assert text.count(old) == 1
+    assert difference in twin_differences(netlist.parse(text.replace(old, new)), netlist.read(TWIN))
 
 
-def test_twin_has_the_levels_and_paths_of_the_block():
-    block = block_structure()
+def test_split_of_a_block_output():
+    text = BLOCK.read_text().replace("GEN2_X1 gen_co (.G1(lo), .P1(A[7]), .G0(c7), .X(CO));",
+                                     "GEN3_X1 gen_co (.G2(lo), .P2(A[7]), .G1(lo), .P1(A[6]), .G0(c7), .X(CO));")
+    split, unplaced = split_block(netlist.parse(text))
+    assert unplaced == [] and split.wires[-1] == "CO_inner"
+    inner, outer = (next(instance for instance in split.instances if instance.name == name)
+                    for name in ("gen_co_inner", "gen_co"))
+    assert (inner.cell, dict(inner.pins)) == ("GEN2_X1", {"G1": "lo", "P1": "A[6]", "G0": "c7", "X": "CO_inner"})
+    assert (outer.cell, dict(outer.pins)) == ("GEN2_X1", {"G1": "lo", "P1": "A[7]", "G0": "CO_inner", "X": "CO"})
+
+
+def test_twin_has_the_levels_and_paths_of_the_split_block():
+    split, _ = split_block(netlist.read(BLOCK))
+    block = netlist.analyse(split, library_models())
     twin = netlist.analyse(TWIN, kit_pins())
     ours = {kit: cell for cell, (kit, _) in TWINS.items()}
     assert {ours[kit]: count for kit, count in twin.count().items()} == block.count()
     assert twin.level == block.level
     assert twin.longest() == block.longest()
     # critical() breaks a tie by the order of the cell's inputs, which a21o_1 lists as A1 (P1), A2 (G0), B1 (G1),
-    # so at xor_s4 the twin follows G0 through inv_c4 where the block follows G1 through and_set4
+    # so at xor_s5 the twin follows G0 through inv_c5 where the split block follows G1 through and_set5
     path, twin_path = block.critical(), twin.critical()
     assert (len(twin_path), twin_path[0], twin_path[-1]) == (len(path), path[0], path[-1])
-    assert twin_path[:5] == path[:5] and twin_path[-2:] == path[-2:]
-    assert (path[5], twin_path[5]) == ("and_set4", "inv_c4")
+    assert twin_path[:6] == path[:6] and twin_path[-2:] == path[-2:]
+    assert (path[6], twin_path[6]) == ("and_set5", "inv_c5")
+
+
+def test_twin_is_one_cell_deeper_through_c2_and_c5():
+    # gen_c2_inner and gen_c5_inner add a cell to every path through c2 or c5, and those carries reach S[2] and
+    # S[5] only. buf_ci, gen_c2, and_set2 and xor_s2 to S[2] grow from four cells to five, and buf_ci, and_c3,
+    # buf_c3, gen_c5, and_set5 and xor_s5 to S[5] from six to seven, one more than any path of the block
+    block = {path.output: path.cells for path in block_structure().longest()}
+    twin = {path.output: path.cells for path in netlist.analyse(TWIN, kit_pins()).longest()}
+    assert {output: twin[output] - cells for output, cells in block.items() if twin[output] != cells} == \
+        {"S[2]": 1, "S[5]": 1}
+    assert (block["S[2]"], twin["S[2]"], block["S[5]"], twin["S[5]"]) == (4, 5, 6, 7)
+    assert max(twin.values()) == max(block.values()) + 1
 
 
 def test_twin_with_supply_pins_fails_the_structure():
@@ -649,14 +725,26 @@ def macro_sites(path, names):
     return found
 
 
+def mapped_pins(pins):
+    return ", ".join(f"{pin} → {kit_pin}" for pin, kit_pin in pins.items())
+
+
 def kit_table(kit=None):
+    """The doc's table of kit cells, each cell split in two placed after the cell that its halves become."""
     kit = macro_sites(kit_lef(), KIT_NAMES) if kit is None else kit
-    ours = {library: macro_sites(path, list(TWINS)) for library, path in MERTA_LEF.items()}
+    ours = {library: macro_sites(path, OWN_CELLS) for library, path in MERTA_LEF.items()}
     rows = []
     for cell, (twin, pins) in TWINS.items():
-        mapped = ", ".join(f"{pin} → {kit_pin}" for pin, kit_pin in pins.items())
-        rows.append([cell, twin.removeprefix(cells.KIT_PREFIX), mapped,
+        rows.append([cell, twin.removeprefix(cells.KIT_PREFIX), mapped_pins(pins),
                      str(ours["merta_hd"][cell]), str(ours["merta_12t"][cell]), str(kit[twin])])
+        for split, (half, inner_pins, outer_pins) in SPLITS.items():
+            if half != cell:
+                continue
+            outer = {pin: pins[own] for pin, own in outer_pins.items()}
+            inner = {pin: pins[own] for pin, own in inner_pins.items()}
+            rows.append([split, f"two {twin.removeprefix(cells.KIT_PREFIX)} in series",
+                         f"{mapped_pins(outer)} of the outer, {mapped_pins(inner)} of the inner",
+                         str(ours["merta_hd"][split]), str(ours["merta_12t"][split]), str(2 * kit[twin])])
     return netlist.list_table(["Cell", "Kit cell", "Pins", "merta_hd sites", "merta_12t sites", "Kit sites"], rows)
 
 
@@ -669,17 +757,18 @@ def test_doc_kit_table_matches_the_lefs():
     assert kit_table() in text
     twin = netlist.analyse(TWIN, kit_pins())
     sites = (block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)),
-             block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))))
+             block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], OWN_CELLS)))
     assert f"{sites[0]} unithd sites" in text and f"{sites[1]} for inc8" in text
 
 
 def test_site_count_against_hand_count():
-    # 16 inverters of 3 sites, 9 maj3_1 of 8, 13 a21o_1 of 6, 3 and4_1 of 7, 2 buf_2 of 4 and conb_1 of 3;
-    # inc8 has INV_X1 at 3, BUF_X2 at 8, MAJ3_X1 at 11, GEN2_X1 at 15, AND4_X1 at 10 and TIE at 3
+    # 16 inverters of 3 sites, 9 maj3_1 of 8, 15 a21o_1 of 6 (two for each GEN3_X1), 3 and4_1 of 7, 2 buf_2 of 4
+    # and conb_1 of 3; inc8 has INV_X1 at 3, BUF_X2 at 8, MAJ3_X1 at 11, GEN2_X1 at 15, GEN3_X1 at 18, AND4_X1 at
+    # 10 and TIE at 3
     twin = netlist.analyse(TWIN, kit_pins())
-    assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 9 * 8 + 13 * 6 + 3 * 7 + 2 * 4 + 3 == 230
-    assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], list(TWINS))) == \
-        16 * 3 + 2 * 8 + 9 * 11 + 13 * 15 + 3 * 10 + 3 == 391
+    assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 9 * 8 + 15 * 6 + 3 * 7 + 2 * 4 + 3 == 242
+    assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], OWN_CELLS)) == \
+        16 * 3 + 2 * 8 + 9 * 11 + 11 * 15 + 2 * 18 + 3 * 10 + 3 == 397
 
 
 def test_kit_table_fails_a_missing_or_garbled_lef(tmp_path):

@@ -75,6 +75,7 @@ def test_garbled_netlists_fail(text, message):
 def test_model_pins_leave_out_the_supplies():
     cells = models()
     assert cells["GEN2_X1"] == netlist.Pins(("G1", "P1", "G0"), ("X",))
+    assert cells["GEN3_X1"] == netlist.Pins(("G2", "P2", "G1", "P1", "G0"), ("X",))
     assert cells["INV_X1"] == netlist.Pins(("A",), ("Y",))
     assert cells["TIE"] == netlist.Pins((), ("HI", "LO"))
     assert cells["TAP"] == netlist.Pins((), ())
@@ -173,14 +174,16 @@ def test_missing_kit_library_fails():
 @pytest.mark.parametrize("old, new, message", [
     ("MAJ3_X1 and_set0", "XOR2_X1 and_set0", "XOR2_X1 of and_set0 has no model"),
     (".C(lo), .X(p_4_3)", ".D(lo), .X(p_4_3)", "MAJ3_X1 has no pin D"),
-    (".G0(c1), .X(c2)", ".G0(c1_typo), .X(c2)", "net c1_typo at gen_c2.G0 is not declared"),
-    (".G0(c1), .X(c2)", ".G0(), .X(c2)", "input G0 of gen_c2 is open"),
-    (".G0(c1), .X(c2)", ".X(c2)", "input G0 of gen_c2 is open"),
+    (".G0(ci_buf), .X(c2)", ".G0(ci_buf_typo), .X(c2)", "net ci_buf_typo at gen_c2.G0 is not declared"),
+    (".G0(ci_buf), .X(c2)", ".G0(), .X(c2)", "input G0 of gen_c2 is open"),
+    (".G0(ci_buf), .X(c2)", ".X(c2)", "input G0 of gen_c2 is open"),
+    (".G2(lo), .P2(A[1])", ".P2(A[1])", "input G2 of gen_c2 is open"),
+    (".P1(A[3]), .G0(c3), .X(c5)", ".P1(A[3]), .G0(c3), .P0(lo), .X(c5)", "GEN3_X1 has no pin P0"),
     (".Y(a0_n)", ".Y(a1_n)", "net a1_n is driven by"),
     (".Y(a0_n)", ".Y(CI)", "net CI is driven by inv_a0 and an input of the module"),
     (".Y(a0_n)", ".Y()", "net a0_n at and_set0.A is not driven"),
     (".X(S[7])", ".X()", "output S\\[7\\] is not driven"),
-    (".G0(c1), .X(c2)", ".G0(c2), .X(c2)", "loop through gen_c2 -> gen_c2"),
+    (".G0(ci_buf), .X(c2)", ".G0(c2), .X(c2)", "loop through gen_c2 -> gen_c2"),
     (".G0(ci_n), .X(S[0])", ".G0(ci_n), .X(S[9])", "net S\\[9\\] at xor_s0.X is not declared"),
 ])
 def test_broken_structure_fails(old, new, message):

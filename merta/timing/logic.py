@@ -12,10 +12,9 @@ def cell_spec(name):
 def cell_pins(block):
     """netlist.Pins of every cell that the block's netlist may use."""
     pins = {name: netlist.Pins((), tuple(levels)) for name, levels in block.ties.items()}
-    for own in cells.KIT_TWINS:
-        for name in (own, cells.kit_twin(own)):
-            spec = cells.cell_spec(name)
-            pins[name] = netlist.Pins(spec.inputs, (spec.output,))
+    for name in (*cells.LOGIC_CELLS, *(kit for kit, _ in cells.KIT_TWINS.values())):
+        spec = cells.cell_spec(name)
+        pins[name] = netlist.Pins(spec.inputs, (spec.output,))
     return pins
 
 

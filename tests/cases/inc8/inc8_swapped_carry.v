@@ -1,7 +1,8 @@
 // deliberate test case: block/inc8.v with the carry input A of and_c7 taken from c1 instead of c3
 // 8-bit incrementer, {CO, S} = A + CI, as a Sklansky prefix tree over CI and A[0..7].
 // with no second operand every bit generate is 0 and every bit propagate is A[i], so each carry is the AND
-// of CI and the bits below it. a carry of four signals is AND4_X1, and the others are GEN2_X1 with G1 on TIE LO.
+// of CI and the bits below it. a carry of four signals is AND4_X1, one of three groups (c2, c5) is GEN3_X1
+// with G2 and G1 on TIE LO, and the others are GEN2_X1 with G1 on TIE LO.
 // an AND2 is MAJ3_X1 with LO on C, whose nFET then stays off: that leaves Rt(delta / (!A + !B)),
 // the widest window of the three inputs that could take the constant.
 // BUF_X2 drives c3, the carry of the most loads, and ci_buf, so that CI loads the block's driver with one
@@ -34,11 +35,11 @@ module inc8 (
     // carries
     BUF_X2 buf_ci (.A(CI), .X(ci_buf));
     GEN2_X1 gen_c1 (.G1(lo), .P1(A[0]), .G0(ci_buf), .X(c1));
-    GEN2_X1 gen_c2 (.G1(lo), .P1(A[1]), .G0(c1), .X(c2));
+    GEN3_X1 gen_c2 (.G2(lo), .P2(A[1]), .G1(lo), .P1(A[0]), .G0(ci_buf), .X(c2));
     AND4_X1 and_c3 (.A(ci_buf), .B(A[0]), .C(A[1]), .D(A[2]), .X(c3_and));
     BUF_X2 buf_c3 (.A(c3_and), .X(c3));
     GEN2_X1 gen_c4 (.G1(lo), .P1(A[3]), .G0(c3), .X(c4));
-    GEN2_X1 gen_c5 (.G1(lo), .P1(p_4_3), .G0(c3), .X(c5));
+    GEN3_X1 gen_c5 (.G2(lo), .P2(A[4]), .G1(lo), .P1(A[3]), .G0(c3), .X(c5));
     AND4_X1 and_c6 (.A(c3), .B(A[3]), .C(A[4]), .D(A[5]), .X(c6));
     AND4_X1 and_c7 (.A(c1), .B(p_4_3), .C(A[5]), .D(A[6]), .X(c7));
     GEN2_X1 gen_co (.G1(lo), .P1(A[7]), .G0(c7), .X(CO));
