@@ -40,15 +40,15 @@ def built(name, corner_name="tt"):
 def test_the_case_report_reads_whole():
     report = sta.parse_report(case_text(), "case")
     worst = report.worst()
-    assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[2]", "fall", "fall")
-    assert worst.cells == ["buf_ci", "gen_c1", "gen_c2", "and_set2", "xor_s2"]
-    assert worst.arrival == pytest.approx(1.8651)
+    assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[4]", "fall", "fall")
+    assert worst.cells == ["buf_ci", "and_c3", "buf_c3", "gen_c4", "and_set4", "xor_s4"]
+    assert worst.arrival == pytest.approx(1.7001)
     assert len(report.paths) == 9
     assert report.unannotated == ["tie/HI"]
-    # 391 sites of 0.46 by 4.08 um
-    assert report.area.cells["logic"] == (44, pytest.approx(391 * 0.46 * 4.08))
+    # 397 sites of 0.46 by 4.08 um
+    assert report.area.cells["logic"] == (44, pytest.approx(397 * 0.46 * 4.08))
     # 9 inputs, 9 outputs and 35 wires; the tie's HI is open
-    assert len(report.fanout) == 53 and report.fanout["lo"].loads == 14
+    assert len(report.fanout) == 53 and report.fanout["lo"].loads == 16
     assert report.power.total == pytest.approx(report.power.internal + report.power.switching + report.power.leakage,
                                                rel=1e-3)
     assert len(report.instances) == 44
@@ -69,15 +69,15 @@ def test_a_cut_off_report_fails():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("1.8651 v S[2] (out)", "1.8651 x S[2] (out)", "cannot read path line"),
-    ("1.8651 v S[2] (out)", "1.86.51 v S[2] (out)", "is not a number"),
+    ("1.7001 v S[4] (out)", "1.7001 x S[4] (out)", "cannot read path line"),
+    ("1.7001 v S[4] (out)", "1.70.01 v S[4] (out)", "is not a number"),
     ("Startpoint: CI (input port)", "Startpoint: CI (input port)\nstray words", "cannot read path line"),
-    ("   1.8651   data arrival time", "   1.9651   data arrival time", "arrives at 1.9651"),
+    ("   1.7001   data arrival time", "   1.8001   data arrival time", "arrives at 1.8001"),
     ("Total                ", "Totally               ", "cannot read power line"),
     ("Found 1 unannotated drivers.", "Found 2 unannotated drivers.", "2 unannotated drivers are counted and 1"),
     ("cells logic 44", "cells logic forty-four", "not a number"),
-    ("rows 11 1089", "rows eleven 1089", "not a number"),
-    ("rows 11 1089", "rows 11", "cannot read area line"),
+    ("rows 11 1100", "rows eleven 1100", "not a number"),
+    ("rows 11 1100", "rows 11", "cannot read area line"),
     ("\nc3 6 ", "\nc3 six ", "cannot read fanout line"),
 ])
 def test_a_garbled_report_fails(old, new, complaint):
@@ -97,7 +97,7 @@ def test_a_partly_annotated_net_fails():
 def test_a_second_path_to_one_output_fails():
     text = case_text()
     first = text[text.index("Startpoint:"):text.index("Startpoint:", text.index("Startpoint:") + 1)]
-    with pytest.raises(TimingError, match=re.escape("more than one path to S[2]")):
+    with pytest.raises(TimingError, match=re.escape("more than one path to S[4]")):
         sta.parse_report(text.replace(first, first + first, 1), "case")
 
 
@@ -179,20 +179,25 @@ def test_a_fanout_of_a_net_outside_the_netlist_fails():
 
 
 def test_largest_fanout_by_hand():
-    # lo holds the 14 constant inputs and is left out. c3 has six loads, A[3] five (inv_a3, and_p_4_3, gen_c4,
-    # and_c6, xor_s3), and CI, A[0], A[1], A[4] and A[5] four each, of which the table keeps the four of the
-    # largest capacitance
+    # lo holds the 16 constant inputs and is left out. c3 has six loads (gen_c4, gen_c5, and_c6, and_c7, inv_c3,
+    # and_set3) and so has A[3] (inv_a3, and_p_4_3, gen_c4, gen_c5, and_c6, xor_s3). ci_buf (gen_c1, gen_c2,
+    # and_c3, inv_ci, and_set0), A[0] (inv_a0, gen_c1, gen_c2, and_c3, xor_s0) and A[4] (inv_a4, and_p_4_3,
+    # gen_c5, and_c6, xor_s4) have five, and A[1] and A[5] four each, of which the table keeps the one of the
+    # larger capacitance
     report = sta.parse_report(case_text(), "case")
     results = {name: {corner.name: Result(report, None, None) for corner in CORNERS} for name in blocks.BLOCKS}
     constants, rows = largest_fanout(results)
-    assert constants == ["lo"] and report.fanout["lo"].loads == 14
+    assert constants == ["lo"] and report.fanout["lo"].loads == 16
     assert len(rows) == 6
-    assert rows[:2] == [("c3", 6, "buf_c3 (BUF_X2)"), ("A[3]", 5, "input port")]
-    assert {loads for _, loads, _ in rows[2:]} == {4}
-    capacitance = {net: report.fanout[net].capacitance for net in ("CI", "A[0]", "A[1]", "A[4]", "A[5]")}
-    kept = [capacitance[net] for net, _, _ in rows[2:]]
-    dropped, = set(capacitance) - {net for net, _, _ in rows}
-    assert kept == sorted(kept, reverse=True) and capacitance[dropped] <= min(kept)
+    assert set(rows[:2]) == {("c3", 6, "buf_c3 (BUF_X2)"), ("A[3]", 6, "input port")}
+    assert set(rows[2:5]) == {("ci_buf", 5, "buf_ci (BUF_X2)"), ("A[0]", 5, "input port"), ("A[4]", 5, "input port")}
+    assert rows[5][1] == 4
+    for group in (rows[:2], rows[2:5]):
+        kept = [report.fanout[net].capacitance for net, _, _ in group]
+        assert kept == sorted(kept, reverse=True)
+    capacitance = {net: report.fanout[net].capacitance for net in ("A[1]", "A[5]")}
+    dropped, = set(capacitance) - {rows[5][0]}
+    assert capacitance[dropped] <= capacitance[rows[5][0]]
 
 
 def test_fanout_lines_must_read():
@@ -538,13 +543,13 @@ def test_committed_report_agrees_with_the_build():
 
 def carry_path(edge="rise"):
     points = [sta.Point("CI", "", edge, 0, 0)]
-    points += [sta.Point(f"{name}/X", "", edge, 0, 0) for name in ("buf_ci", "gen_c1", "gen_c2", "xor_s2")]
+    points += [sta.Point(f"{name}/X", "", edge, 0, 0) for name in ("buf_ci", "gen_c2", "xor_s2")]
     return sta.TimingPath("CI", "S[2]", 1.0, points + [sta.Point("S[2]", "", edge, 0, 0)])
 
 
 def test_cone_of_the_carry_path_into_s2(twelve_states):
-    # the path's cells and the cells on ci, c1 and c2 (and_c3, inv_ci, and_set0, inv_c1, and_set1, inv_c2 and
-    # and_set2) read CI and A[2:0] only
+    # the path's cells and the cells on ci_buf and c2 (gen_c1, and_c3, inv_ci, and_set0, inv_c2 and and_set2)
+    # read CI and A[2:0] only
     found, _ = twelve_states
     assert crosscheck.cone_inputs(found, carry_path()) == ["A[2]", "A[1]", "A[0]", "CI"]
 

@@ -234,7 +234,7 @@ def remarks(results):
         "because every cell is 1.5 times as tall at the same width. The logic cells of the kit twin take "
         f"{compared(area['kit'].cells['logic'][1], area['hd'].cells['logic'][1], 'more', 'less')} area than those "
         "of merta_hd, because the long channels of the ratio cells make MAJ3_X1, GEN2_X1 and AND4_X1 wider than "
-        "maj3_1, a21o_1 and and4_1.",
+        "maj3_1, a21o_1 and and4_1, and GEN3_X1 wider than the two a21o_1 that take its place.",
         "",
         f"At tt the worst delay of merta_12t lies {compared(delay['12t']['tt'], delay['hd']['tt'])} that of merta_hd, "
         f"and that of the kit twin {compared(delay['kit']['tt'], delay['hd']['tt'])}. From tt to ss the worst delay "
@@ -309,7 +309,8 @@ def render(results, tree, previous_path=PREVIOUS):
         "# inc8 in merta_hd, merta_12t and the kit",
         "",
         "The incrementer inc8 is placed and routed by `make block` in merta_hd rows and in merta_12t rows, and "
-        "its kit twin, the same netlist built from sky130_fd_sc_hd cells, in the kit's unithd rows. OpenSTA "
+        "its kit twin, the same netlist built from sky130_fd_sc_hd cells with two a21o_1 in series for each "
+        "GEN3_X1, in the kit's unithd rows. OpenSTA "
         "(block/sta.tcl in OpenROAD) times each routed block at tt (1.8 V, 25 C) and ss (1.8 V, 100 C) with the "
         f"parasitics that OpenROAD extracted from its routing. The figures come from `make timing` on {tree}.",
         "",
