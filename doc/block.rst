@@ -39,10 +39,12 @@ propagate is A[i], so the carry c\ :sub:`i` into bit i is the AND of CI and
 A[i−1:0]. BUF_X2 buf_ci takes CI to the net ci_buf, which feeds every cell that
 reads the carry input. A node of the tree that takes four signals is one
 AND4_X1, which gives c3 = ci_buf·A[0]·A[1]·A[2], c6 = c3·A[3]·A[4]·A[5] and
-c7 = c3·p_4_3·A[5]·A[6]. Every other carry is GEN2_X1 with G1 on TIE LO, P1
-on the propagate of the upper group and G0 on the carry of the lower one. The
-one group propagate left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds
-c5 and c7.
+c7 = c3·p_4_3·A[5]·A[6]. A node that combines three groups is one GEN3_X1
+with G2 and G1 on TIE LO, so that X = P2·P1·G0. It gives
+c2 = A[1]·A[0]·ci_buf, which no longer waits for c1, and c5 = A[4]·A[3]·c3.
+Every other carry is GEN2_X1 with G1 on TIE LO, P1 on the propagate of the
+upper group and G0 on the carry of the lower one. The one group propagate
+left, p_4_3 = A[4]·A[3], is an AND2 on level 1 and feeds c7.
 
 c3 feeds six cells, more than any other net that a cell drives, so and_c3
 drives the net c3_and and BUF_X2 buf_c3 takes it to the six loads of c3
@@ -51,8 +53,9 @@ The path to CO holds three logic cells (and_c3, and_c7 and gen_co) and the
 buffers buf_ci and buf_c3, where a tree of two-input nodes needs
 ⌈log2 9⌉ = 4 logic cells and a ripple chain needs 8.
 
-The table gives the cell of each carry with its inputs, P1 and G0 for a
-GEN2_X1, and the level of the cell that drives the carry.
+The table gives the cell of each carry with its inputs (P1 and G0 for a
+GEN2_X1, P2, P1 and G0 for a GEN3_X1) and the level of the cell that drives
+the carry.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +71,10 @@ GEN2_X1, and the level of the cell that drives the carry.
      -
      - 2
    * - c2
-     - GEN2_X1 gen_c2
-     - A[1], c1
+     - GEN3_X1 gen_c2
+     - A[1], A[0], ci_buf
      -
-     - 3
+     - 2
    * - c3
      - AND4_X1 and_c3
      - ci_buf, A[0], A[1], A[2]
@@ -83,8 +86,8 @@ GEN2_X1, and the level of the cell that drives the carry.
      -
      - 4
    * - c5
-     - GEN2_X1 gen_c5
-     - p_4_3, c3
+     - GEN3_X1 gen_c5
+     - A[4], A[3], c3
      -
      - 4
    * - c6
@@ -105,15 +108,15 @@ GEN2_X1, and the level of the cell that drives the carry.
 
 Each AND2 is MAJ3_X1 with its C input on LO. The nFET of C then stays off and
 leaves Rt(δ/(Ā + B̄)), whose window is every k above δ, where a constant on A
-or B would leave (1 + δ)/2 < k < 1 + δ. With G1 on LO a carry cell's window
-likewise loses its upper bound, 1 + δ/2.
+or B would leave (1 + δ)/2 < k < 1 + δ. With G1 on LO a GEN2_X1 carry cell's
+window likewise loses its upper bound, 1 + δ/2.
 
 Each sum S[i] = A[i] ⊕ c\ :sub:`i` is a GEN2_X1 with G1 on set\ :sub:`i` =
 ¬A[i]·c\ :sub:`i` (an AND2 as above), P1 on A[i] and G0 on
 ¬c\ :sub:`i`. Two INV_X1 a bit give ¬A[i] and ¬c\ :sub:`i`, so each sum
 settles two levels after its carry.
 
-One TIE drives every constant input of the block (14 inputs). Its HI output
+One TIE drives every constant input of the block (16 inputs). Its HI output
 is left open.
 
 Levels
@@ -130,11 +133,13 @@ other cell. The last row counts the cells of each type.
      - AND4_X1
      - BUF_X2
      - GEN2_X1
+     - GEN3_X1
      - INV_X1
      - MAJ3_X1
      - TIE
      - Cells
    * - 0
+     -
      -
      -
      -
@@ -146,6 +151,7 @@ other cell. The last row counts the cells of each type.
      -
      - 1
      -
+     -
      - 8
      - 1
      -
@@ -156,32 +162,36 @@ other cell. The last row counts the cells of each type.
      - 1
      - 1
      - 1
-     -
-     - 4
-   * - 3
-     -
-     - 1
-     - 2
-     - 1
      - 1
      -
      - 5
+   * - 3
+     -
+     - 1
+     - 1
+     -
+     - 2
+     - 2
+     -
+     - 6
    * - 4
      - 2
      -
      - 3
-     - 2
-     - 2
+     - 1
+     - 1
+     - 1
      -
-     - 9
+     - 8
    * - 5
      -
      -
-     - 3
+     - 2
+     -
      - 4
      - 4
      -
-     - 11
+     - 10
    * - 6
      -
      -
@@ -189,11 +199,13 @@ other cell. The last row counts the cells of each type.
      -
      -
      -
+     -
      - 4
    * - all
      - 3
      - 2
-     - 13
+     - 11
+     - 2
      - 16
      - 9
      - 1
@@ -219,7 +231,7 @@ not delays, and a buffer counts as a cell.
      - 4
      - CI
    * - S[2]
-     - 5
+     - 4
      - CI
    * - S[3]
      - 5
@@ -334,8 +346,9 @@ The case tests/cases/inc8/inc8_swapped_carry.v is the block with input A of
 and_c7 taken from c1 instead of c3, so c7 loses A[1] and A[2]. It fails the
 check at exactly the 6 vectors counted by hand: CI, A[0] and A[6:3] at 1 and
 A[2:1] not both 1. Note that no check of the function can see an exchange of
-A[0] and CI, of P1 and G0 in a carry cell or of two inputs of AND4_X1,
-because the function is symmetric in them.
+A[0] and CI, of P1 and G0 in a GEN2_X1 carry cell, of P2, P1 and G0 in a
+GEN3_X1 carry cell or of two inputs of AND4_X1, because the function is
+symmetric in them.
 
 Kit twin
 --------
@@ -344,8 +357,12 @@ block/inc8_kit.v holds the module inc8_kit, which is inc8 built from
 sky130_fd_sc_hd cells for comparison with the merta blocks. It has the ports
 of inc8, and every instance keeps its name and its nets. Only the cell and
 its pin names change, as given in the table. GEN2_X1 becomes a21o_1,
-X = A1·A2 + B1, with G1 on B1, P1 on A1 and G0 on A2. The instances connect
-no supply pins.
+X = A1·A2 + B1, with G1 on B1, P1 on A1 and G0 on A2. The kit has no cell
+for GEN3_X1, which becomes two a21o_1 in series. The inner one is named
+after the instance with _inner added (gen_c2_inner, gen_c5_inner) and gives
+G1 + P1·G0 on its own net (c2_inner, c5_inner). The outer one keeps the
+instance's name and output and takes P2 on A1, the inner net on A2 and G2
+on B1. The instances connect no supply pins.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +391,12 @@ no supply pins.
      - 15
      - 15
      - 6
+   * - GEN3_X1
+     - two a21o_1 in series
+     - G2 → B1, P2 → A1 of the outer, G1 → B1, P1 → A1, G0 → A2 of the inner
+     - 18
+     - 18
+     - 12
    * - AND4_X1
      - and4_1
      - A → A, B → B, C → C, D → D, X → X
@@ -394,21 +417,25 @@ no supply pins.
      - 3
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
-4.08 µm in merta12t rows. The 44 cells of the twin take 230 unithd sites,
-against 391 for inc8 in merta_hd, because the long channels of the ratio
-cells make GEN2_X1 9 sites wider than a21o_1 and MAJ3_X1 and AND4_X1 3
-wider than maj3_1 and and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
+4.08 µm in merta12t rows. The 46 cells of the twin take 242 unithd sites,
+against 397 for inc8 in merta_hd with its 44 cells, because the long
+channels of the ratio cells make GEN2_X1 9 sites wider than a21o_1, GEN3_X1
+6 wider than its two a21o_1, and MAJ3_X1 and AND4_X1 3 wider than maj3_1
+and and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
-on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, so
-the comparison is between two builds of one netlist and not with the best
-block that the kit could give.
+on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, and
+gen_c2_inner is kept although it gives the same function as gen_c1, so the
+comparison is between two builds of one netlist and not with the best block
+that the kit could give.
 
 tests/test_inc8.py reads both netlists with merta.netlist and holds that the
-twin is inc8 with each cell and pin mapped by the table, and that both have
-the same levels and longest paths. The pins of the kit cells are read from
-the kit's functional models. The site counts are taken from the LEF files of
-the three libraries.
+twin is inc8 with each cell and pin mapped by the table, and that it has the
+levels and longest paths of inc8 with each GEN3_X1 split into two GEN2_X1.
+The split puts one more cell on every path through c2 or c5, so the twin's
+longest paths to S[2] and S[5] hold 5 and 7 cells, where those of inc8 hold
+4 and 6. The pins of the kit cells are read from the kit's functional
+models. The site counts are taken from the LEF files of the three libraries.
 
 The 512-vector check of inc8 also runs on the twin, with the kit's own
 models, primitives.v and sky130_fd_sc_hd.v, read at run time from
