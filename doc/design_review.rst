@@ -174,9 +174,10 @@ checked with the shortest simulation that could show it.
        and 219 mV at ss, but −87 mV at sf 25 °C, −314 mV at sf −40 °C and 37 mV
        at fs 100 °C.
      - A ratio cell must keep its least ΔV at 100 mV or more at sf and fs at
-       −40 °C and 100 °C as well as at the signed-off corners. The sizing sweep
-       reports these corners for MAJ3_X1 and GEN2_X1. GEN3_X1 is not built
-       yet, and the case stands on ``signoff/pending``.
+       −40 °C and 100 °C as well as at the signed-off corners. The sizing
+       report screens these corners for every ratio cell. GEN3_X1's window is
+       narrower than the spread of k over them (GEN3_X1, case 5), and the
+       case stands on ``signoff/pending`` with its figures.
    * - 2
      - One full grid a pin cannot carry both the slowest rise and the slowest
        fall, because the side state that slows one output edge speeds the
@@ -438,3 +439,62 @@ Each has a test that fails without its fix.
      - A characterisation run stops on a whole number of its steps.
      - tests/test_characterise.py runs that edge on its own, and checks the
        stop of runs just on and just past a whole step.
+
+GEN3_X1
+-------
+
+Adding GEN3_X1 to both libraries and to inc8 brought up these cases. Each
+has a test that fails without its fix, except the last, which is a bound of
+the form and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - S = {P2, G1} and S = {P2, P1, G0} give GEN3_X1 the same window at every
+       δ, and the widest-window rule of merta.threshold takes the S listed
+       first, {P2, G1}. With G2 and G1 on TIE LO, as inc8 uses the cell,
+       that form keeps a closed window of 0.625 < k < 1.125 at δ = 0.25,
+       where {P2, P1, G0} is open above.
+     - The GEN3_X1 study breaks the tie by the width of the window with G2
+       and G1 held at 0. The schematic holds S = {P2, P1, G0}, and the study
+       fails if its choice differs.
+     - tests/test_gen3_sizing.py
+   * - 2
+     - The ratio plan drew one n input. With a p input of three or more
+       fingers its gate contact leaned over a finger of its own and left a
+       0.095 µm poly notch, which Magic and KLayout flag as poly.2 in the
+       cell and in the routed block.
+     - The plan draws any number of n inputs, each with its own bar, gate
+       contact and pin. The bar of a p input reaches up to its gates.
+     - tests/test_layout.py draws GEN3_X1 at several size sets and checks
+       every drawn and case layout for poly gaps under the spacing rule.
+   * - 3
+     - Ordered by static current, the least-current balanced point of the
+       first GEN3_X1 study had a worst delay of 613 ps at tt, against 314 ps
+       for two a21o_1 in series, while it drew 520 µA, five times the
+       stretch limit. Every point that keeps the window draws over 500 µA.
+     - Where no balanced point is within the 100 µA stretch limit, the study
+       takes the fastest balanced point: 379 ps at 747 µA.
+     - tests/test_gen3_sizing.py picks with the current just on and just past
+       the limit, and the two orders of every pick.
+   * - 4
+     - The timing code of inc8 took its cells' pins from the table of kit
+       twins and could not read GEN3_X1, which has no single twin.
+     - The pins come from every logic cell of the library and every kit
+       twin. The tests that compare inc8 with its kit twin split each
+       GEN3_X1 into two GEN2_X1 first.
+     - tests/test_inc8_timing.py and tests/test_inc8.py read the netlist
+       with GEN3_X1.
+   * - 5
+     - The widest window of GEN3_X1 is 1.47:1, while k of its unit devices
+       spreads 2.55:1 over sf and fs at −40 and 100 °C. No sizing of the
+       form decides every vector at those four corners.
+     - None within the form. reports/sizing.md gives the window arithmetic
+       and the screen, and release:case:skew_dv holds the figures.
+     - The GEN3_X1 study measures k at all fifteen corners on every run.

@@ -48,7 +48,7 @@ Cells
      - X = G2 + P2·(G1 + P1·G0)
      - Rt((5 G2 + 2 G1 + δ)/(3 P̄2 + P̄1 + Ḡ0))
      - 18
-     - none
+     - two a21o_1 in series (12)
    * - AND4_X1
      - X = ABCD
      - Rt(δ/(Ā + B̄ + C̄ + D̄))
@@ -147,15 +147,41 @@ as Magic extracts them.
      - 0.42/1.5
      - n 0.42/0.15, p 1.2/0.15 in two fingers
 
-GEN3_X1 is not sized by the sweep or the study yet. It is drawn at first sizes
-that give each input its weight in units of 0.42 µm for the n inputs and
-0.9 µm for the p inputs, all at L = 0.15 µm, with δ at 0.42/2 µm and an
-output inverter of n 0.42/0.15 µm and p 0.9/0.15 µm in two fingers. A p unit
-of 1.2 µm made the p side too strong, so the schematic decided G2 P2 G1 P1 G0
-= 10000 and 01100 wrongly at tt 25 °C and ss 100 °C. With 0.9 µm the dv bench
-gives the schematic a least ΔV of 174 mV at tt and 177 mV at ss. Its short
-channels make the extracted cell draw up to 0.78 mA at tt (1.41 mW in the
-leakage of the typical Liberty), far above the 100 µA limit.
+GEN3_X1 is sized by a study of its own (``python3 -m merta.sizing gen3``,
+part of ``make sizing``), because its weights are the largest of the library
+and its window the narrowest. The window of every S whose weights sum to 5 is
+computed from the measured δ weights first. S = {P2, G1} and S = {P2, P1, G0}
+tie at every δ, up to 0.692 < k < 1.015 (1.47:1) at L_d = 4 µm, and S = {G2}
+reaches only 1.24:1. The tie goes to S = {P2, P1, G0}, whose window stays
+open above when G2 and G1 are held at 0, as inc8 uses the cell. A grid of
+that form is then screened at all fifteen corners, and a point must keep
+the least ΔV at 100 mV or more at tt 25 °C and ss 100 °C. For each comparator
+the output inverter with the most margin is kept, and the survivors are run
+as transients in order of static current. No balanced survivor draws less
+than 520 µA, so the fastest point whose cell imbalance at tt is 15 % or less
+is chosen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Comparator (W/L, µm)
+     - δ (W/L, µm)
+     - Output inverter (W/L, µm)
+   * - GEN3_X1
+     - P2: p 3.3/0.18 in four fingers; P1, G0: p 1.1/0.18 in two; G2: n 2.1/0.15
+       in four; G1: n 0.84/0.15 in two
+     - 0.42/2
+     - n 0.42/0.15, p 1.2/0.15 in two fingers
+
+On the schematic it keeps 162 mV at tt and 176 mV at ss, with a cell
+imbalance of 13.7 % and a worst delay of 379 ps, against 314 ps for two
+a21o_1 in series in the same bench. The short channels that the window needs
+make it draw 747 µA at most at tt, over the 100 µA stretch limit. The unit
+devices' k spreads 2.55:1 over sf and fs at −40 and 100 °C, wider than any
+window of the cell, so no sizing of its form decides every vector at those
+four corners. The figures and the fifteen-corner screen are in
+reports/sizing.md, section GEN3_X1 study.
 
 MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
 bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study

@@ -189,7 +189,11 @@ def render(report, benches, tree, cells=CELLS):
     ]
     for cell in cells:
         if cell not in KIT_TWINS:
-            out += [f"{cell} has no single equivalent in the kit and stands alone.", ""]
+            text = f"{cell} has no single equivalent in the kit and stands alone."
+            if cell == "GEN3_X1":
+                text += (" Its kit equivalent is two a21o_1 in series, which reports/sizing.md times beside it "
+                         "in one bench.")
+            out += [text, ""]
     out += [
         f"The figures were made by {run_name(report, tree)}. The areas of merta_hd come from its lvs check, "
         "and those of the kit from the SIZE of its LEF.",

@@ -52,24 +52,24 @@ C {devices/iopin.sym} 220 -490 0 0 {name=p8 lab=VPB}
 C {devices/iopin.sym} 220 -460 0 0 {name=p9 lab=VPWR}
 C {devices/opin.sym} 1180 -220 0 0 {name=p10 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPP2
-W=2.70
-L=0.15
+W=3.30
+L=0.18
 nf=4
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPP1
-W=0.90
-L=0.15
+W=1.10
+L=0.18
 nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPG0
-W=0.90
-L=0.15
+W=1.10
+L=0.18
 nf=2
 mult=1
 model=pfet_01v8
@@ -108,7 +108,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -300 0 0 {name=MPO
-W=0.90
+W=1.20
 L=0.15
 nf=2
 mult=1

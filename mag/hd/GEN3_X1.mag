@@ -3,232 +3,233 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 1694 582
+rect -38 261 1786 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 88 47 118 152
-rect 174 47 204 152
-rect 260 47 290 152
-rect 346 47 376 152
-rect 441 47 471 131
-rect 527 47 557 131
-rect 623 47 1023 131
-rect 1452 47 1482 131
+rect 116 47 146 152
+rect 202 47 232 152
+rect 288 47 318 152
+rect 374 47 404 152
+rect 469 47 499 131
+rect 555 47 585 131
+rect 651 47 1051 131
+rect 1516 47 1546 131
 << scpmos >>
-rect 695 297 725 432
-rect 781 297 811 432
-rect 867 297 897 432
-rect 953 297 983 432
-rect 1062 297 1092 387
-rect 1148 297 1178 387
-rect 1257 297 1287 387
-rect 1343 297 1373 387
-rect 1452 297 1482 387
-rect 1538 297 1568 387
+rect 723 297 759 462
+rect 815 297 851 462
+rect 907 297 943 462
+rect 999 297 1035 462
+rect 1108 297 1144 407
+rect 1200 297 1236 407
+rect 1309 297 1345 407
+rect 1401 297 1437 407
+rect 1516 297 1546 417
+rect 1602 297 1632 417
 << ndiff >>
-rect 35 47 88 67
-rect 118 47 174 59
-rect 204 47 260 67
-rect 290 47 346 59
-rect 376 47 441 67
-rect 471 47 527 59
-rect 557 47 623 67
-rect 1023 47 1076 59
-rect 1376 47 1452 59
-rect 1482 47 1535 67
-rect 118 59 129 93
-rect 163 59 174 93
-rect 290 59 301 93
-rect 335 59 346 93
-rect 471 59 482 93
-rect 516 59 527 93
-rect 1023 59 1034 93
-rect 1068 59 1076 93
-rect 1376 59 1384 93
-rect 1418 59 1452 93
-rect 35 67 43 101
-rect 77 67 88 101
-rect 204 67 215 101
-rect 249 67 260 101
-rect 376 67 387 101
-rect 421 67 441 101
-rect 557 67 568 101
-rect 602 67 623 101
-rect 1482 67 1493 101
-rect 1527 67 1535 101
-rect 118 93 174 152
-rect 290 93 346 152
-rect 471 93 527 131
-rect 1023 93 1076 131
-rect 1376 93 1452 131
-rect 35 101 88 152
-rect 204 101 260 152
-rect 376 101 441 131
-rect 557 101 623 131
-rect 1482 101 1535 131
-rect 376 131 426 152
+rect 63 47 116 67
+rect 146 47 202 59
+rect 232 47 288 67
+rect 318 47 374 59
+rect 404 47 469 67
+rect 499 47 555 59
+rect 585 47 651 67
+rect 1051 47 1104 59
+rect 1449 47 1516 59
+rect 1546 47 1599 67
+rect 146 59 157 93
+rect 191 59 202 93
+rect 318 59 329 93
+rect 363 59 374 93
+rect 499 59 510 93
+rect 544 59 555 93
+rect 1051 59 1062 93
+rect 1096 59 1104 93
+rect 1449 59 1457 93
+rect 1491 59 1516 93
+rect 63 67 71 101
+rect 105 67 116 101
+rect 232 67 243 101
+rect 277 67 288 101
+rect 404 67 415 101
+rect 449 67 469 101
+rect 585 67 596 101
+rect 630 67 651 101
+rect 1546 67 1557 101
+rect 1591 67 1599 101
+rect 146 93 202 152
+rect 318 93 374 152
+rect 499 93 555 131
+rect 1051 93 1104 131
+rect 1449 93 1516 131
+rect 63 101 116 152
+rect 232 101 288 152
+rect 404 101 469 131
+rect 585 101 651 131
+rect 1546 101 1599 131
+rect 404 131 454 152
 << pdiff >>
-rect 601 297 695 318
-rect 725 297 781 318
-rect 811 297 867 318
-rect 897 297 953 318
-rect 983 297 1062 341
-rect 1092 297 1148 341
-rect 1178 297 1257 341
-rect 1287 297 1343 341
-rect 1373 297 1452 341
-rect 1482 297 1538 341
-rect 1568 297 1621 341
-rect 601 318 609 352
-rect 643 318 695 352
-rect 725 318 736 352
-rect 770 318 781 352
-rect 811 318 822 352
-rect 856 318 867 352
-rect 897 318 908 352
-rect 942 318 953 352
-rect 983 341 994 375
-rect 1028 341 1062 375
-rect 1092 341 1103 375
-rect 1137 341 1148 375
-rect 1178 341 1189 375
-rect 1223 341 1257 375
-rect 1287 341 1298 375
-rect 1332 341 1343 375
-rect 1373 341 1384 375
-rect 1418 341 1452 375
-rect 1482 341 1493 375
-rect 1527 341 1538 375
-rect 1568 341 1579 375
-rect 1613 341 1621 375
-rect 601 352 695 386
-rect 725 352 781 386
-rect 811 352 867 386
-rect 897 352 953 386
-rect 983 375 1062 387
-rect 1092 375 1148 387
-rect 1178 375 1257 387
-rect 1287 375 1343 387
-rect 1373 375 1452 387
-rect 1482 375 1538 387
-rect 1568 375 1621 387
-rect 601 386 609 420
-rect 643 386 695 420
-rect 725 386 736 420
-rect 770 386 781 420
-rect 811 386 822 420
-rect 856 386 867 420
-rect 897 386 908 420
-rect 942 386 953 420
-rect 983 387 1033 432
-rect 601 420 695 432
-rect 725 420 781 432
-rect 811 420 867 432
-rect 897 420 953 432
+rect 629 297 723 348
+rect 759 297 815 348
+rect 851 297 907 348
+rect 943 297 999 348
+rect 1035 297 1108 361
+rect 1144 297 1200 361
+rect 1236 297 1309 361
+rect 1345 297 1401 361
+rect 1437 297 1516 361
+rect 1546 297 1602 371
+rect 1632 297 1685 371
+rect 629 348 637 382
+rect 671 348 723 382
+rect 759 348 770 382
+rect 804 348 815 382
+rect 851 348 862 382
+rect 896 348 907 382
+rect 943 348 954 382
+rect 988 348 999 382
+rect 1035 361 1046 395
+rect 1080 361 1108 395
+rect 1144 361 1155 395
+rect 1189 361 1200 395
+rect 1236 361 1247 395
+rect 1281 361 1309 395
+rect 1345 361 1356 395
+rect 1390 361 1401 395
+rect 1437 361 1457 395
+rect 1491 361 1516 395
+rect 1546 371 1557 405
+rect 1591 371 1602 405
+rect 1632 371 1643 405
+rect 1677 371 1685 405
+rect 629 382 723 416
+rect 759 382 815 416
+rect 851 382 907 416
+rect 943 382 999 416
+rect 1035 395 1108 407
+rect 1144 395 1200 407
+rect 1236 395 1309 407
+rect 1345 395 1401 407
+rect 1437 395 1516 407
+rect 1546 405 1602 417
+rect 1632 405 1685 417
+rect 1035 407 1085 462
+rect 1452 407 1516 417
+rect 629 416 637 450
+rect 671 416 723 450
+rect 759 416 770 450
+rect 804 416 815 450
+rect 851 416 862 450
+rect 896 416 907 450
+rect 943 416 954 450
+rect 988 416 999 450
+rect 629 450 723 462
+rect 759 450 815 462
+rect 851 450 907 462
+rect 943 450 999 462
 << ndiffc >>
-rect 129 59 163 93
-rect 301 59 335 93
-rect 482 59 516 93
-rect 1034 59 1068 93
-rect 1384 59 1418 93
-rect 43 67 77 101
-rect 215 67 249 101
-rect 387 67 421 101
-rect 568 67 602 101
-rect 1493 67 1527 101
+rect 157 59 191 93
+rect 329 59 363 93
+rect 510 59 544 93
+rect 1062 59 1096 93
+rect 1457 59 1491 93
+rect 71 67 105 101
+rect 243 67 277 101
+rect 415 67 449 101
+rect 596 67 630 101
+rect 1557 67 1591 101
 << pdiffc >>
-rect 609 318 643 352
-rect 736 318 770 352
-rect 822 318 856 352
-rect 908 318 942 352
-rect 994 341 1028 375
-rect 1103 341 1137 375
-rect 1189 341 1223 375
-rect 1298 341 1332 375
-rect 1384 341 1418 375
-rect 1493 341 1527 375
-rect 1579 341 1613 375
-rect 609 386 643 420
-rect 736 386 770 420
-rect 822 386 856 420
-rect 908 386 942 420
+rect 637 348 671 382
+rect 770 348 804 382
+rect 862 348 896 382
+rect 954 348 988 382
+rect 1046 361 1080 395
+rect 1155 361 1189 395
+rect 1247 361 1281 395
+rect 1356 361 1390 395
+rect 1457 361 1491 395
+rect 1557 371 1591 405
+rect 1643 371 1677 405
+rect 637 416 671 450
+rect 770 416 804 450
+rect 862 416 896 450
+rect 954 416 988 450
 << poly >>
-rect 88 21 118 47
-rect 174 21 204 47
-rect 260 21 290 47
-rect 346 21 376 47
-rect 441 21 471 47
-rect 527 21 557 47
-rect 623 21 1023 47
-rect 1452 21 1482 47
-rect 441 131 471 192
-rect 527 131 557 199
-rect 623 131 1023 157
-rect 1452 131 1482 199
-rect 88 152 118 192
-rect 174 152 204 199
-rect 260 152 290 199
-rect 346 152 376 199
-rect 623 157 653 199
-rect 51 192 118 199
-rect 429 192 483 199
-rect 51 199 376 215
-rect 429 199 557 215
-rect 599 199 653 215
-rect 695 199 983 215
-rect 1025 199 1178 215
-rect 1220 199 1373 215
-rect 1415 199 1568 215
-rect 51 215 61 249
-rect 95 215 376 249
-rect 429 215 439 249
-rect 473 215 557 249
-rect 599 215 609 249
-rect 643 215 653 249
-rect 695 215 804 249
-rect 838 215 983 249
-rect 1025 215 1035 249
-rect 1069 215 1178 249
-rect 1220 215 1230 249
-rect 1264 215 1373 249
-rect 1415 215 1425 249
-rect 1459 215 1568 249
-rect 51 249 376 265
-rect 429 249 557 265
-rect 599 249 653 265
-rect 695 249 983 271
-rect 1025 249 1178 271
-rect 1220 249 1373 271
-rect 1415 249 1568 265
-rect 1452 265 1482 297
-rect 1538 265 1568 297
-rect 695 271 725 297
-rect 781 271 811 297
-rect 867 271 897 297
-rect 953 271 983 297
-rect 1062 271 1092 297
-rect 1148 271 1178 297
-rect 1257 271 1287 297
-rect 1343 271 1373 297
-rect 1062 387 1092 413
-rect 1148 387 1178 413
-rect 1257 387 1287 413
-rect 1343 387 1373 413
-rect 1452 387 1482 413
-rect 1538 387 1568 413
-rect 695 432 725 458
-rect 781 432 811 458
-rect 867 432 897 458
-rect 953 432 983 458
+rect 116 21 146 47
+rect 202 21 232 47
+rect 288 21 318 47
+rect 374 21 404 47
+rect 469 21 499 47
+rect 555 21 585 47
+rect 651 21 1051 47
+rect 1516 21 1546 47
+rect 469 131 499 192
+rect 555 131 585 199
+rect 651 131 1051 157
+rect 1516 131 1546 199
+rect 116 152 146 192
+rect 202 152 232 199
+rect 288 152 318 199
+rect 374 152 404 199
+rect 651 157 681 199
+rect 79 192 146 199
+rect 457 192 511 199
+rect 79 199 404 215
+rect 457 199 585 215
+rect 627 199 681 215
+rect 723 199 1035 215
+rect 1077 199 1236 215
+rect 1278 199 1437 215
+rect 1479 199 1632 215
+rect 79 215 89 249
+rect 123 215 404 249
+rect 457 215 467 249
+rect 501 215 585 249
+rect 627 215 637 249
+rect 671 215 681 249
+rect 723 215 838 249
+rect 872 215 1035 249
+rect 1077 215 1087 249
+rect 1121 215 1236 249
+rect 1278 215 1288 249
+rect 1322 215 1437 249
+rect 1479 215 1489 249
+rect 1523 215 1632 249
+rect 79 249 404 265
+rect 457 249 585 265
+rect 627 249 681 265
+rect 723 249 1035 271
+rect 1077 249 1236 271
+rect 1278 249 1437 271
+rect 1479 249 1632 265
+rect 1516 265 1546 297
+rect 1602 265 1632 297
+rect 723 271 759 297
+rect 815 271 851 297
+rect 907 271 943 297
+rect 999 271 1035 297
+rect 1108 271 1144 297
+rect 1200 271 1236 297
+rect 1309 271 1345 297
+rect 1401 271 1437 297
+rect 1108 407 1144 433
+rect 1200 407 1236 433
+rect 1309 407 1345 433
+rect 1401 407 1437 433
+rect 1516 417 1546 443
+rect 1602 417 1632 443
+rect 723 462 759 488
+rect 815 462 851 488
+rect 907 462 943 488
+rect 999 462 1035 488
 << polycont >>
-rect 61 215 95 249
-rect 439 215 473 249
-rect 609 215 643 249
-rect 804 215 838 249
-rect 1035 215 1069 249
-rect 1230 215 1264 249
-rect 1425 215 1459 249
+rect 89 215 123 249
+rect 467 215 501 249
+rect 637 215 671 249
+rect 838 215 872 249
+rect 1087 215 1121 249
+rect 1288 215 1322 249
+rect 1489 215 1523 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -248,71 +249,72 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
-rect 113 17 179 59
-rect 285 17 351 59
-rect 466 17 532 59
-rect 1018 17 1084 59
-rect 1368 17 1434 59
-rect 43 51 77 67
-rect 215 51 249 67
-rect 387 51 421 67
-rect 568 51 602 67
-rect 1493 51 1527 67
-rect 113 59 129 93
-rect 163 59 179 93
-rect 285 59 301 93
-rect 335 59 351 93
-rect 466 59 482 93
-rect 516 59 532 93
-rect 1018 59 1034 93
-rect 1068 59 1084 93
-rect 1368 59 1384 93
-rect 1418 59 1434 93
-rect 43 101 77 127
-rect 215 101 249 127
-rect 387 101 421 127
-rect 568 101 602 127
-rect 1493 101 1527 341
-rect 43 127 1459 161
-rect 736 161 770 318
-rect 908 161 942 318
-rect 1103 161 1137 341
-rect 1298 161 1332 341
-rect 1425 161 1459 215
-rect 61 199 95 215
-rect 439 199 473 215
-rect 609 199 643 215
-rect 804 199 838 215
-rect 1035 199 1069 215
-rect 1230 199 1264 215
-rect 61 249 95 265
-rect 439 249 473 265
-rect 609 249 643 318
-rect 804 249 838 265
-rect 1035 249 1069 265
-rect 1230 249 1264 265
-rect 1425 249 1459 265
-rect 822 302 856 318
-rect 994 325 1028 341
-rect 1189 325 1223 341
-rect 1384 325 1418 341
-rect 1579 325 1613 341
-rect 609 352 643 386
-rect 736 352 770 386
-rect 822 352 856 386
-rect 908 352 942 386
-rect 994 375 1028 527
-rect 1103 375 1137 391
-rect 1189 375 1223 527
-rect 1298 375 1332 391
-rect 1384 375 1418 527
-rect 1493 375 1527 391
-rect 1579 375 1613 527
-rect 609 420 643 527
-rect 736 420 770 436
-rect 822 420 856 527
-rect 908 420 942 436
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
+rect 141 17 207 59
+rect 313 17 379 59
+rect 494 17 560 59
+rect 1046 17 1112 59
+rect 1441 17 1507 59
+rect 71 51 105 67
+rect 243 51 277 67
+rect 415 51 449 67
+rect 596 51 630 67
+rect 1557 51 1591 67
+rect 141 59 157 93
+rect 191 59 207 93
+rect 313 59 329 93
+rect 363 59 379 93
+rect 494 59 510 93
+rect 544 59 560 93
+rect 1046 59 1062 93
+rect 1096 59 1112 93
+rect 1441 59 1457 93
+rect 1491 59 1507 93
+rect 71 101 105 127
+rect 243 101 277 127
+rect 415 101 449 127
+rect 596 101 630 127
+rect 1557 101 1591 371
+rect 71 127 1523 161
+rect 770 161 804 348
+rect 954 161 988 348
+rect 1155 161 1189 361
+rect 1356 161 1390 361
+rect 1489 161 1523 215
+rect 89 199 123 215
+rect 467 199 501 215
+rect 637 199 671 215
+rect 838 199 872 215
+rect 1087 199 1121 215
+rect 1288 199 1322 215
+rect 89 249 123 265
+rect 467 249 501 265
+rect 637 249 671 348
+rect 838 249 872 265
+rect 1087 249 1121 265
+rect 1288 249 1322 265
+rect 1489 249 1523 265
+rect 862 332 896 348
+rect 1046 345 1080 361
+rect 1247 345 1281 361
+rect 1457 345 1491 361
+rect 1643 355 1677 371
+rect 637 382 671 416
+rect 770 382 804 416
+rect 862 382 896 416
+rect 954 382 988 416
+rect 1046 395 1080 527
+rect 1155 395 1189 411
+rect 1247 395 1281 527
+rect 1356 395 1390 411
+rect 1457 395 1491 527
+rect 1557 405 1591 421
+rect 1643 405 1677 527
+rect 637 450 671 527
+rect 770 450 804 466
+rect 862 450 896 527
+rect 954 450 988 466
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -331,7 +333,8 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
+rect 1627 527 1685 561
+rect 1719 527 1748 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -351,6 +354,7 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
+rect 1685 -17 1719 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -369,8 +373,9 @@ rect 1317 527 1351 561
 rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
+rect 1685 527 1719 561
 << metal1 >>
-rect 0 -48 1656 -17
+rect 0 -48 1748 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -389,9 +394,10 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
-rect 0 17 1656 48
-rect 0 496 1656 527
+rect 1627 -17 1685 17
+rect 1719 -17 1748 17
+rect 0 17 1748 48
+rect 0 496 1748 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -410,18 +416,19 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
-rect 0 561 1656 592
+rect 1627 527 1685 561
+rect 1719 527 1748 561
+rect 0 561 1748 592
 << labels >>
-flabel locali s 61 221 95 255 0 FreeSans 200 0 0 0 G2
+flabel locali s 89 221 123 255 0 FreeSans 200 0 0 0 G2
 port 1 nsew signal input
-flabel locali s 804 221 838 255 0 FreeSans 200 0 0 0 P2
+flabel locali s 838 221 872 255 0 FreeSans 200 0 0 0 P2
 port 2 nsew signal input
-flabel locali s 439 221 473 255 0 FreeSans 200 0 0 0 G1
+flabel locali s 467 221 501 255 0 FreeSans 200 0 0 0 G1
 port 3 nsew signal input
-flabel locali s 1035 221 1069 255 0 FreeSans 200 0 0 0 P1
+flabel locali s 1087 221 1121 255 0 FreeSans 200 0 0 0 P1
 port 4 nsew signal input
-flabel locali s 1230 221 1264 255 0 FreeSans 200 0 0 0 G0
+flabel locali s 1288 221 1322 255 0 FreeSans 200 0 0 0 G0
 port 5 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 6 nsew ground bidirectional abutment
@@ -431,15 +438,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 8 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 9 nsew power bidirectional abutment
-flabel locali s 1493 221 1527 255 0 FreeSans 200 0 0 0 X
+flabel locali s 1557 221 1591 255 0 FreeSans 200 0 0 0 X
 port 10 nsew signal output
-flabel locali s 43 127 77 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 71 127 105 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 1656 544
-string MASKHINTS_NSDM 0 -38 1656 203
-string MASKHINTS_PSDM 0 271 1656 582
-string MASKHINTS_NPC 0 195 1656 269
-string MASKHINTS_HVTP 0 261 659 582 659 468 1656 582
+string FIXED_BBOX 0 0 1748 544
+string MASKHINTS_NSDM 0 -38 1748 203
+string MASKHINTS_PSDM 0 271 1748 582
+string MASKHINTS_NPC 0 195 1748 269
+string MASKHINTS_HVTP 0 261 687 582 1668 261 1748 582 687 498 1668 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -48,11 +48,11 @@ module GEN3_X1 (
 
     // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (G2 +=> X) = (0.3334, 0.4384);
-        (P2 +=> X) = (0.5251, 0.5073);
-        (G1 +=> X) = (0.3325, 0.1622);
-        (P1 +=> X) = (0.4694, 0.2430);
-        (G0 +=> X) = (0.4715, 0.2433);
+        (G2 +=> X) = (0.2517, 0.4428);
+        (P2 +=> X) = (0.5212, 0.5137);
+        (G1 +=> X) = (0.2612, 0.1780);
+        (P1 +=> X) = (0.4549, 0.2622);
+        (G0 +=> X) = (0.4569, 0.2626);
     endspecify
 endmodule
 `endcelldefine

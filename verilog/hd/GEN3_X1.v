@@ -48,11 +48,11 @@ module GEN3_X1 (
 
     // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (G2 +=> X) = (0.3249, 0.4253);
-        (P2 +=> X) = (0.5175, 0.4939);
-        (G1 +=> X) = (0.3246, 0.1583);
-        (P1 +=> X) = (0.4621, 0.2389);
-        (G0 +=> X) = (0.4642, 0.2393);
+        (G2 +=> X) = (0.2462, 0.4302);
+        (P2 +=> X) = (0.5150, 0.5009);
+        (G1 +=> X) = (0.2559, 0.1741);
+        (P1 +=> X) = (0.4489, 0.2583);
+        (G0 +=> X) = (0.4509, 0.2587);
     endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ Two libraries are made from one set of sources:
 
 | library | template | site | status |
 | --- | --- | --- | --- |
-| merta_hd | 2.72 µm, abuts sky130_fd_sc_hd | unithd | INV_X1, BUF_X2, MAJ3_X1, GEN2_X1, GEN3_X1, AND4_X1, TIE, TAP and FILL drawn, characterised at tt and ss, with Verilog models; GEN3_X1 at first sizes, not yet sized by the study; the incrementer inc8 placed and routed in its rows (`make block`, doc/block.rst) |
+| merta_hd | 2.72 µm, abuts sky130_fd_sc_hd | unithd | INV_X1, BUF_X2, MAJ3_X1, GEN2_X1, GEN3_X1, AND4_X1, TIE, TAP and FILL drawn, characterised at tt and ss, with Verilog models; the incrementer inc8 placed and routed in its rows (`make block`, doc/block.rst) |
 | merta_12t | 4.08 µm, 12 tracks | merta12t | the same cells, retargeted from the merta_hd layouts by `python3 -m merta retarget`, characterised at tt and ss, with Verilog models |
 
 ## Fresh machine
