@@ -541,14 +541,18 @@ STUDY_RECORD = {
 }
 
 
+def load_summary(path, kind, remedy):
+    text = read_input(path, kind, remedy)
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({remedy})") from None
+
+
 def read_study(path=None):
     """The study's summary, refused unless it holds every figure that the report prints."""
     path = Path(path or RUNS / STUDY_NAME)
-    text = read_input(path, "study summary", STUDY_REMEDY)
-    try:
-        summary = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({STUDY_REMEDY})") from None
+    summary = load_summary(path, "study summary", STUDY_REMEDY)
     check_shape(summary, {"cells": {cell: STUDY_RECORD for cell in STUDIED}, "cpu_seconds": NUMBER,
                           "wall_seconds": NUMBER}, path, "")
     for cell in STUDIED:
@@ -771,11 +775,7 @@ GEN3_RECORD = {
 def read_gen3_record(path=None):
     """The GEN3_X1 study's summary, refused unless it holds every figure that the report prints."""
     path = Path(path or RUNS / GEN3_NAME)
-    text = read_input(path, "GEN3_X1 study summary", GEN3_REMEDY)
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON, {error.msg} at line {error.lineno} ({GEN3_REMEDY})") from None
+    record = load_summary(path, "GEN3_X1 study summary", GEN3_REMEDY)
     check_shape(record, GEN3_RECORD, path, "", GEN3_REMEDY)
     for number, entry in enumerate(record["tried"]):
         if "cell_pct" in entry:
