@@ -164,9 +164,10 @@ the wiring capacitance, which is all that the retargeting changes. The taller
 cells are 0.2 to 2.5 % slower than merta_hd's at a 0.1 ns slew and 12.5 fF
 (``make lib-12t`` against ``make lib``). The faults check catches
 retarget_rounds_width in lvs and in MAJ3_X1_dv_change (12.5 % at tt, 225.9 %
-at ss). Abutment fails in the run of rail_off_pitch, but the faults check
-does not count the catch, so the fault stands on ``signoff/pending``. The
-cells that are not drawn yet stand there too.
+at ss), and rail_off_pitch in the abutment of the 4.08 µm rows (psdm.2,
+with GEN3_X1 in the library, in the sign-off run of commit c31e65d). Before
+GEN3_X1 the faults check did not count that catch, and the fault stood on
+``signoff/pending`` with a ``tool:`` row.
 
 The retargeter handles GEN2_X1, the largest cell, in 0.16 s including the
 start of Python (``time merta retarget --out /tmp/rt1 mag/hd/GEN2_X1.mag``),

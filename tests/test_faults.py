@@ -226,8 +226,8 @@ def junction_cuts(cell, height):
     return lengths
 
 
-# signoff's abutment check finds rail_off_pitch, but its faults check does not count it (signoff/pending);
-# this stands in for the catch: the flipped rows merge the VPWR mcons into cuts 0.33 um long
+# the flipped rows merge the VPWR mcons into cuts 0.33 um long, which the faults check of signoff did not count
+# as a catch before GEN3_X1 was in the library
 def test_rail_off_pitch_merges_the_mcons_of_flipped_rows(retargets):
     clean, faulty = retargets[None], retargets["rail_off_pitch"]
     assert sorted(clean) == sorted(faulty) == CELLS
