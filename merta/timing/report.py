@@ -208,7 +208,7 @@ def changes_text(results, previous, commit):
     moved = sum(1 for name, chosen in BLOCKS.items() for corner_name in ("tt", "ss")
                 if route(results[name][corner_name].report.worst()) != previous[chosen.title, corner_name][1])
     return (f"The table compares each worst path with that of reports/inc8_previous.md, the report made on {commit} "
-            "from the netlist before AND4_X1 and BUF_X2 took the carries c3, c6 and c7 and the nets ci_buf and c3. "
+            "from the netlist before GEN3_X1 took the carries c2 and c5. "
             f"Of the {2 * len(BLOCKS)} worst paths, {moved} run through other cells than before.")
 
 
