@@ -265,14 +265,14 @@ Buffers
 The place of BUF_X2 comes from the timing run. The timing report (inc8 in
 merta_hd, merta_12t and the kit, section Fan-out) lists the nets of the
 most loads in the routed blocks, the tie's constant net left out. In
-``make timing`` on the sources of commit a799234, c3 has six loads and
-ci_buf, which buf_ci drives, has four. Every other net that a cell drives
-has three or fewer, and the other nets of four and five loads are inputs of
-the block (A[3] has five, and A[0], A[1], A[4] and A[5] have four). The
-constraints drive an input with a fixed transition whatever its load, so a
-buffer on one adds its own delay and relieves no driver that the timing
-sees. CI is buffered all the same, so that the carry input loads whatever
-drives the block with one cell input (buf_ci's A) instead of the four that
+``make timing`` on the sources of commit 4e9098f, c3 has six loads and
+ci_buf, which buf_ci drives, has five. Every other net that a cell drives
+has three or fewer (c7 has three), and the other nets of four or more loads
+are inputs of the block (A[3] has six, A[0] and A[4] have five, and A[1]
+and A[5] have four). The constraints drive an input with a fixed transition
+whatever its load, so a buffer on one adds its own delay and relieves no
+driver that the timing sees. CI is buffered all the same, so that the carry input loads whatever
+drives the block with one cell input (buf_ci's A) instead of the five that
 ci_buf feeds, as a block's carry input usually comes from another block's
 output.
 
@@ -280,8 +280,9 @@ Four versions of the netlist were placed, routed and timed by
 block/flow.tcl and block/sta.tcl with the inputs of ``make block`` and
 ``make timing``, on the sources of commit f7e2568 with the buffers of
 block/inc8.v and block/inc8_kit.v changed, with the first sizes of AND4_X1
-and BUF_X2. The version with CI and c3 is the netlist as it stands, and c7
-of the last version feeds three cells on the paths to S[7] and CO.
+and BUF_X2, before GEN3_X1 took c2 and c5. The version with CI and c3 has
+the buffers of the netlist as it stands, and c7 of the last version feeds
+three cells on the paths to S[7] and CO.
 
 .. list-table::
    :header-rows: 1
@@ -394,8 +395,8 @@ on B1. The instances connect no supply pins.
    * - GEN3_X1
      - two a21o_1 in series
      - G2 → B1, P2 → A1 of the outer, G1 → B1, P1 → A1, G0 → A2 of the inner
-     - 18
-     - 18
+     - 19
+     - 19
      - 12
    * - AND4_X1
      - and4_1
@@ -418,9 +419,9 @@ on B1. The instances connect no supply pins.
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
 4.08 µm in merta12t rows. The 46 cells of the twin take 242 unithd sites,
-against 397 for inc8 in merta_hd with its 44 cells, because the long
+against 399 for inc8 in merta_hd with its 44 cells, because the long
 channels of the ratio cells make GEN2_X1 9 sites wider than a21o_1, GEN3_X1
-6 wider than its two a21o_1, and MAJ3_X1 and AND4_X1 3 wider than maj3_1
+7 wider than its two a21o_1, and MAJ3_X1 and AND4_X1 3 wider than maj3_1
 and and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
@@ -581,7 +582,7 @@ placement are filled with the fill cell.
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
 half the core so that each supply has two straps on each layer. In the
-merta_hd block that ``make block`` built on the sources of commit a799234,
+merta_hd block that ``make block`` built on the sources of commit 4e9098f,
 the met4 straps lie at 8.64 and 26.64 µm (VGND) and 17.64
 and 35.64 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
 18.19 and 35.19 µm (VPWR).
@@ -655,69 +656,79 @@ Results
      - merta_12t
      - kit twin
    * - die (µm)
-     - 45.385 × 45.385
-     - 53.79 × 53.79
-     - 36.675 × 36.675
-   * - core (µm)
-     - 36.8 × 35.36 at (4.14, 5.44)
-     - 45.54 × 44.88 at (4.14, 4.08)
-     - 28.52 × 27.2 at (4.14, 5.44)
+     - 45.765 × 45.765
+     - 54.255 × 54.255
+     - 37.41 × 37.41
+   * - core corners (µm)
+     - (4.14, 5.44) and (41.4, 40.8)
+     - (4.14, 4.08) and (50.14, 48.96)
+     - (4.14, 5.44) and (33.12, 32.64)
+   * - core area (µm²)
+     - 1317.5
+     - 2064.5
+     - 788.3
    * - rows
-     - 13 of 80 unithd sites each
-     - 11 of 99 merta12t sites each
-     - 10 of 62 unithd sites each
+     - 13 of 81 unithd sites each
+     - 11 of 100 merta12t sites each
+     - 10 of 63 unithd sites each
    * - logic cells
-     - 44, 391 sites, 489.2 µm²
-     - 44, 391 sites, 733.8 µm²
-     - 44, 230 sites, 287.8 µm²
+     - 44, 399 sites, 499.2 µm²
+     - 44, 399 sites, 748.8 µm²
+     - 46, 242 sites, 302.8 µm²
    * - utilisation of the core
-     - 37.6 %
-     - 35.9 %
-     - 37.1 %
+     - 37.9 %
+     - 36.3 %
+     - 38.4 %
    * - taps (at row ends)
      - 41 (26)
      - 41 (22)
      - 32 (20)
    * - fill cells
-     - 608
-     - 657
-     - 358
+     - 613
+     - 660
+     - 356
    * - wire length (µm)
-     - 949 (met1 390, met2 559)
-     - 1031 (met1 444, met2 587)
-     - 715 (met1 288, met2 426)
+     - 1014 (met1 419, met2 588, met3 6)
+     - 1087 (met1 516, met2 570)
+     - 776 (met1 338, met2 398, met3 5, met4 34)
    * - vias
-     - 284
-     - 285
-     - 278
+     - 299
+     - 290
+     - 287
    * - router violations
      - 0, in the fourth iteration
      - 0, in the fourth iteration
-     - 0, in the third iteration
+     - 0, in the second iteration
    * - met4, met5 strap pitch (µm)
      - 18, 17
-     - 22, 22
+     - 23, 22
      - 14, 13
+   * - SPEF nets
+     - 53
+     - 53
+     - 55
    * - SPEF total capacitance (fF)
-     - 142.5
-     - 135.4
-     - 114.4
+     - 153.1
+     - 148.0
+     - 123.0
 
 The figures are those of ``make block`` with OpenROAD 26Q2 on the sources
-of commit a799234. The die, core, rows, utilisation, taps, fill cells, wire
-length, vias and router iterations were printed in the flow logs
-(build/block/inc8.flow.log, build/block/12t/inc8.flow.log and
-build/block/kit/inc8_kit.flow.log). The logic cells and their sites and area
-were counted from the routed DEF with the cell sizes of the LEF, the taps at
-row ends and the strap pitch were read from the DEF, and the capacitance is
-the sum of the SPEF's net totals. The die is sized for the 35 % target, and
-the core then shrinks to whole rows and sites inside the 4 µm margin, so the
-rows are a little fuller than the target. tests/test_block_flow.py sums the
-wire length and the via count of each block from its DEF and compares them
-with the log, and computes the utilisation from the DEF's rows and the cell
-sizes of the LEF. In these runs the DEF sums agree with the logs within
-1 µm of wire and to the via, and the utilisation from the DEF matches the
-log's to the third decimal.
+of commit 4e9098f, the blocks that the timing report and the sign-off runs
+below read. The die, core, rows, utilisation, logic cells and their area,
+taps, fill cells, wire length, vias, router iterations and SPEF nets were
+printed in the flow logs (build/block/inc8.flow.log,
+build/block/12t/inc8.flow.log and build/block/kit/inc8_kit.flow.log). The
+per-layer lengths are the log's own rounded figures, so they can miss the
+total by 1 µm. The sites of the logic cells were counted from the routed DEF
+with the cell sizes of the LEF, the strap pitch was read from the DEF, and
+the capacitance is the sum of the SPEF's net totals. The die is sized for
+the 35 % target, and the core then shrinks to whole rows and sites inside
+the 4 µm margin, so the rows are a little fuller than the target.
+tests/test_block_flow.py sums the wire length and the via count of each
+block from its DEF and compares them with the log, and computes the
+utilisation from the DEF's rows and the cell sizes of the LEF. In these runs
+the DEF sums agree with the logs within 1 µm of wire and to the via, and the
+utilisation from the DEF matches the log's to the third decimal.
 
 GDS
 ~~~
@@ -738,40 +749,35 @@ Sign-off
 ~~~~~~~~
 
 signoff's routed check reads the ODB and GDS of the merta_hd and the
-merta_12t block. In a whole run of signoff 1.6c on each configuration, on
-the sources of commit a799234 and the blocks that ``make block`` built from
-them, every row cell in the block, AND4_X1 and BUF_X2 among them, was found
-as it is now drawn, Magic and the kit's KLayout deck found no DRC violation,
-and LVS matched all 195 devices of the merta_hd block. The merta_12t block
-passed the same items, with 195 devices matched as well. The check is left
-open by its item for GEN3_X1, an error marked pending until the cell is
-drawn and the netlist uses it. The routed check leaves out the block's
-timing, antennas and density.
+merta_12t block. Whole runs of signoff 1.6c on each configuration, on the
+sources of commit 4e9098f and the blocks that ``make block`` built from
+them, ended in SIGNOFF PASS with no check left unrun. In each block every
+row cell, GEN3_X1 among them, was found as it is now drawn, Magic and the
+kit's KLayout deck found no DRC violation, and LVS matched all 199 devices.
+The routed check leaves out the block's timing, antennas and density.
 
 Timing against the netlist before
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The timing report (inc8 in merta_hd, merta_12t and the kit, section Changed
 paths) compares the worst path of each block and corner with that of the
-report of commit 0a09896, made on the netlist with five group propagates and
-eight GEN2_X1 carries. The report was written from ``make timing`` at commit
-21abcdf. ``make timing`` on the sources of commit a799234, whose blocks are
-the same, gave the same worst paths and delays.
+report made on commit 21abcdf from the netlist before GEN3_X1 took c2 and
+c5. Its current figures come from ``make timing`` on commit 7d2c7e4, whose
+block and library sources are those of commit 4e9098f.
 
-Every worst path now starts at CI and passes buf_ci. At tt the worst paths
-of merta_hd and merta_12t run through gen_c1 and gen_c2 to S[2], falling at
-both ends. At ss they run through and_c3, buf_c3 and one GEN2_X1 carry
-(gen_c4 to S[4] in merta_hd, gen_c5 to S[5] in merta_12t), rising at both
-ends. The worst path of the kit twin is the same at both corners, falling
-through and_c3, buf_c3 and gen_c5 to S[5].
+Every worst path starts at CI and passes buf_ci, and_c3 and buf_c3. At tt
+the worst paths of merta_hd and merta_12t run through gen_c4 to S[4],
+falling at both ends, and at ss through the GEN3_X1 gen_c5 to S[5], rising
+at both ends. The worst path of the kit twin is the same at both corners,
+falling through gen_c5_inner and gen_c5 to S[5].
 
-Before, the worst paths of the merta blocks ran from CI through three
-GEN2_X1 carries in a row (gen_c1, gen_c3 and one of gen_c4 to gen_c7), and
-that of the kit twin from A[4] through and_p_4_3, and_p_6_3 and gen_c7.
-and_c3 now takes c3 from ci_buf in one cell, and and_c6 and and_c7 take c6
-and c7 from c3 in one more, so no path passes more than two GEN2_X1 carries
-in a row. The worst delay falls by 22 % at tt and 12 % at ss in merta_hd, by
-24 % and 11 % in merta_12t and by 20 % and 21 % in the kit twin. The logic
-cells go from 46 to 44, and their area from 543.0 to 489.2 µm² in merta_hd,
-from 814.5 to 733.8 µm² in merta_12t and from 314.1 to 287.8 µm² in the kit
-twin.
+Before, the worst paths of the merta blocks at tt ran from CI through
+gen_c1 and gen_c2 to S[2]. gen_c2 now takes c2 from ci_buf, A[0] and A[1]
+in one cell, so that path loses a cell, and the worst delay at tt falls by
+8 % in both merta blocks (1.849 to 1.692 ns in merta_hd, 1.865 to 1.719 ns
+in merta_12t). At ss it rises by 6 % in merta_hd (2.866 to 3.033 ns), whose
+worst path moves from gen_c4 to gen_c5, and by 1 % in merta_12t (3.002 to
+3.036 ns), whose worst path passes the same instances as before with
+gen_c5 now a GEN3_X1. In the kit twin the two a21o_1 in series put one more
+cell on the path through c5, and the worst delay rises by 16 % at tt (1.165
+to 1.346 ns) and by 15 % at ss (1.566 to 1.800 ns).
