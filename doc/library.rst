@@ -47,7 +47,7 @@ Cells
    * - GEN3_X1
      - X = G2 + P2·(G1 + P1·G0)
      - Rt((5 G2 + 2 G1 + δ)/(3 P̄2 + P̄1 + Ḡ0))
-     - 18
+     - 19
      - two a21o_1 in series (12)
    * - AND4_X1
      - X = ABCD

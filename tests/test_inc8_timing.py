@@ -42,11 +42,11 @@ def test_the_case_report_reads_whole():
     worst = report.worst()
     assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[4]", "fall", "fall")
     assert worst.cells == ["buf_ci", "and_c3", "buf_c3", "gen_c4", "and_set4", "xor_s4"]
-    assert worst.arrival == pytest.approx(1.7001)
+    assert worst.arrival == pytest.approx(1.7190)
     assert len(report.paths) == 9
     assert report.unannotated == ["tie/HI"]
-    # 397 sites of 0.46 by 4.08 um
-    assert report.area.cells["logic"] == (44, pytest.approx(397 * 0.46 * 4.08))
+    # 399 sites of 0.46 by 4.08 um
+    assert report.area.cells["logic"] == (44, pytest.approx(399 * 0.46 * 4.08))
     # 9 inputs, 9 outputs and 35 wires; the tie's HI is open
     assert len(report.fanout) == 53 and report.fanout["lo"].loads == 16
     assert report.power.total == pytest.approx(report.power.internal + report.power.switching + report.power.leakage,
@@ -69,10 +69,10 @@ def test_a_cut_off_report_fails():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("1.7001 v S[4] (out)", "1.7001 x S[4] (out)", "cannot read path line"),
-    ("1.7001 v S[4] (out)", "1.70.01 v S[4] (out)", "is not a number"),
+    ("1.7190 v S[4] (out)", "1.7190 x S[4] (out)", "cannot read path line"),
+    ("1.7190 v S[4] (out)", "1.71.90 v S[4] (out)", "is not a number"),
     ("Startpoint: CI (input port)", "Startpoint: CI (input port)\nstray words", "cannot read path line"),
-    ("   1.7001   data arrival time", "   1.8001   data arrival time", "arrives at 1.8001"),
+    ("   1.7190   data arrival time", "   1.8190   data arrival time", "arrives at 1.819 and its last point at 1.719"),
     ("Total                ", "Totally               ", "cannot read power line"),
     ("Found 1 unannotated drivers.", "Found 2 unannotated drivers.", "2 unannotated drivers are counted and 1"),
     ("cells logic 44", "cells logic forty-four", "not a number"),
@@ -594,8 +594,8 @@ def test_nets_that_differ_only_in_case_fail_the_deck(twelve_states):
 
 def test_previous_report_gives_every_worst_path():
     commit, found = previous_paths()
-    assert commit == "commit 0a09896"
-    assert found["merta_hd", "tt"] == (2.368, "CI → gen_c1 → gen_c3 → gen_c7 → and_set7 → xor_s7 → S[7]")
+    assert commit == "commit 21abcdf"
+    assert found["merta_hd", "tt"] == (1.849, "CI → buf_ci → gen_c1 → gen_c2 → and_set2 → xor_s2 → S[2]")
     assert len(found) == 6
 
 
@@ -608,11 +608,11 @@ def previous_with(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("| merta_hd | ss | 3.265 |", "| merta_hd | ss | fast |", "delay 'fast' of merta_hd at ss is not a number"),
-    ("| kit twin | ss | 1.970 |", "| kit twin | ss 1.970 |", "cannot read worst-path row"),
-    ("| merta_12t | tt | 2.452 |", "| merta_12t | ff | 2.452 |", "no worst path of merta_12t at tt"),
+    ("| merta_hd | ss | 2.866 |", "| merta_hd | ss | fast |", "delay 'fast' of merta_hd at ss is not a number"),
+    ("| kit twin | ss | 1.566 |", "| kit twin | ss 1.566 |", "cannot read worst-path row"),
+    ("| merta_12t | tt | 1.865 |", "| merta_12t | ff | 1.865 |", "no worst path of merta_12t at tt"),
     ("## Worst paths", "## Paths", "no worst-paths table"),
-    ("on commit 0a09896; do not edit", "; do not edit", "no line naming the commit"),
+    ("on commit 21abcdf; do not edit", "; do not edit", "no line naming the commit"),
 ])
 def test_garbled_previous_report_fails(tmp_path, old, new, message):
     with pytest.raises(TimingError, match=re.escape(message)):
