@@ -296,7 +296,7 @@ def gen3_study(netlists=NETLISTS):
         entry["static_max"] = {corner.name: static_figures(statics[n][number]["static"])["static_max"]
                                for n, corner in enumerate(CORNERS)}
 
-    # transients in order of static current until a point is balanced
+    # transients in order of static current, up to the limit
     ordered = static_order(kept)
     tried = ordered[:TRANSIENT_LIMIT]
     delays = isolated_delays(spec, netlist, inverter, inverter_size, [entry["point"] for entry in tried],
