@@ -207,6 +207,21 @@ def switching_point(name, source, output, node, vdd, step=0.001):
             f"meas dc {name} when {name}_difference=0"]
 
 
+def switching_window(name, width):
+    """Control lines that keep the crossing `name` +- width as the shell variables {name}_low and {name}_high.
+
+    They are copied out of the plot at once, because the next analysis opens a plot where `name` is unknown.
+    """
+    return [f"let {name}_low = {name} - {width:g}", f"let {name}_high = {name} + {width:g}",
+            f"set {name}_low = $&{name}_low", f"set {name}_high = $&{name}_high"]
+
+
+def switching_point_within(name, window, source, output, node, step=0.001):
+    """switching_point() over the window that switching_window() kept under the name window."""
+    return [f"dc {source} ${window}_low ${window}_high {step:g}", f"let {name}_difference = v({output}) - v({node})",
+            f"meas dc {name} when {name}_difference=0"]
+
+
 def echo(name, vector):
     """Print a control-block vector as a `name = value` line that parse() reads."""
     return f"echo \"{name} = $&{vector}\""

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from merta import cells, liberty, spice
-from merta.benches import balance, common, dv, static
+from merta.benches import balance, common, dv, mismatch, static
 from merta.benches.common import BenchError, Setup
 from merta.cells import CellError
 
@@ -19,6 +19,8 @@ EXTRACTED = ROOT / "build" / "extracted" / "hd"
 OWN = ("INV_X1", "MAJ3_X1", "GEN2_X1")
 KIT = tuple(cells.kit_twin(cell) for cell in OWN)
 BENCHES = {"dv": dv, "balance": balance, "static": static}
+# every command bench that signoff starts
+COMMANDS = (*BENCHES, "mismatch")
 VDD = 1.8
 # a stdout line that signoff would read as a figure
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
@@ -162,22 +164,26 @@ def test_least_dv_against_a_forced_sweep(runs, extracted, tmp_path):
 def test_static_of_maj3_against_its_delta_device(runs, extracted, tmp_path):
     """At A = B = C = 0 both pFETs feed cmp and only the delta device takes the current to VGND.
 
-    The delta device is simulated alone with its drain at the comparator node's level. The
-    output inverter's input then sits near VPWR, so the inverter draws a few nA of some 90 uA.
+    The delta device's fingers are simulated alone with their drains at the comparator node's level. The
+    output inverter's input then sits near VPWR, so the inverter draws a few nA of some 240 uA.
     A tolerance of 0.5 % lies far inside the factor of 2 or the change of sign of a wrong reading.
     """
     currents = runs["static"][0]["MAJ3_X1"]
     circuit = spice.subcircuits(extracted.netlist.read_text())["MAJ3_X1"]
     gated = [line.split() for line in circuit.body if line.startswith("X") and line.split()[2] == "VPWR"]
-    delta, = [words for words in gated if "nfet" in words[5]]
-    drain, source = ("dx", "0") if delta[1] == "cmp" else ("0", "dx")
+    deltas = [words for words in gated if "nfet" in words[5]]
+    assert deltas
+    fingers = []
+    for number, delta in enumerate(deltas):
+        drain, source = ("dx", "0") if delta[1] == "cmp" else ("0", "dx")
+        fingers.append(" ".join([f"xdelta{number}", drain, "vdd", source, "0"] + delta[5:]))
     deck = "\n".join([
         "delta device alone", f'.include "{extracted.header}"', circuit.probe("cmp", "probed"),
         f"vdd vdd 0 {VDD}", f"vpb vpb 0 {VDD}",
         common.instance("cell", circuit, dict(common.supplies("vdd"), A="0", B="0", C="0", X="x"), "probed",
                         ("level",)),
         "ecopy copy 0 level 0 1", "vsense copy dx 0",
-        " ".join(["xdelta", drain, "vdd", source, "0"] + delta[5:]),
+        *fingers,
         *spice.control(["op", "let current = abs(i(vsense))", spice.echo("delta_current", "current")]),
         ".end", ""])
     alone = spice.parse(spice.run(deck, tmp_path, "delta"), ["delta_current"])["delta_current"]
@@ -401,6 +407,114 @@ def test_dv_just_past_100_mv_and_its_sign(distance, text):
     assert f"MAJ3_X1_dv_{spec.label(spec.true[1])}_mv = {text}" in report.lines
 
 
+# mismatch bench
+
+def mismatch_values(levels, outputs):
+    values = dv_values(levels)
+    values.update({f"maj3_x1_v{vector}_out": level for vector, level in outputs.items()})
+    return values
+
+
+def due_outputs(spec):
+    return {vector: VDD * spec.table[vector] for vector in dv.bearing_vectors(spec)}
+
+
+def mismatch_report(sample, setup=None):
+    report = common.Report()
+    library = common.Library({"MAJ3_X1": cell("MAJ3_X1")}, [])
+    setup = setup or Setup(Path("cells.spice"), Path("header.spice"), Path("run"), "tt", VDD)
+    mismatch.write(setup, library, {"MAJ3_X1": sample}, report)
+    return report
+
+
+@pytest.mark.parametrize("due, level, wrong", [(1, 0.9001, 0), (1, 0.8999, 1), (1, 0.9, 1),
+                                               (0, 0.8999, 0), (0, 0.9001, 1), (0, 0.9, 1)])
+def test_wrong_outputs_on_each_side_of_half_vdd(due, level, wrong):
+    spec = cells.cell_spec("MAJ3_X1")
+    vector = spec.true[1] if due else spec.false[2]
+    outputs = due_outputs(spec)
+    outputs[vector] = level
+    sample = mismatch.read(cell("MAJ3_X1"), mismatch_values(quiet_levels(spec), outputs), VDD)
+    assert sample.wrong == (vector,) * wrong
+    report = mismatch_report(sample)
+    assert f"MAJ3_X1_wrong_outputs = {wrong}" in report.lines
+    assert any(line.startswith("# MAJ3_X1 output X = ") for line in report.lines) == bool(wrong)
+
+
+def test_wrong_outputs_counts_every_vector():
+    spec = cells.cell_spec("MAJ3_X1")
+    outputs = {vector: VDD - level for vector, level in due_outputs(spec).items()}
+    sample = mismatch.read(cell("MAJ3_X1"), mismatch_values(quiet_levels(spec), outputs), VDD)
+    assert len(sample.wrong) == 6
+    assert "MAJ3_X1_wrong_outputs = 6" in mismatch_report(sample).lines
+
+
+@pytest.mark.parametrize("low, high", [(3, 5), (5, 3)])
+def test_mismatch_least_dv_in_either_order(low, high):
+    spec = cells.cell_spec("MAJ3_X1")
+    levels = quiet_levels(spec)
+    levels[low] = 0.85 - 0.120
+    levels[high] = 0.85 - 0.150
+    sample = mismatch.read(cell("MAJ3_X1"), mismatch_values(levels, due_outputs(spec)), VDD)
+    assert sample.levels.vector == low
+    printed = figures(mismatch_report(sample).lines)
+    assert printed["MAJ3_X1_least_dv_mv"] == pytest.approx(120.0)
+    assert printed[f"MAJ3_X1_dv_{spec.label(high)}_mv"] == pytest.approx(150.0)
+    assert printed["MAJ3_X1_wrong_outputs"] == 0
+
+
+def test_mismatch_missing_output_fails(fake_setup, tmp_path):
+    fake = tmp_path / "partial_ngspice.py"
+    shutil.copy(CASES / "partial_ngspice.py", fake)
+    fake.chmod(0o755)
+    result = run_main("mismatch", fake_setup, NGSPICE=str(fake))
+    assert result.returncode != 0
+    assert not [line for line in result.stdout.splitlines() if FIGURE.match(line)]
+    assert "1 values missing from the ngspice output: maj3_x1_v" in result.stderr
+
+
+def sample_header(folder, seed):
+    """A sample's header as signoff writes it: the tt_mm section and the seed; no seed gives plain tt."""
+    section = "tt" if seed is None else "tt_mm"
+    lines = [f"* {section}", f".lib {spice.MODEL_LIBRARY} {section}", f".option seed={seed or 1}", ".temp 25",
+             f".param vdd={VDD:g}"]
+    path = Path(folder) / f"header_{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def maj3_samples(tmp_path_factory):
+    """The mismatch bench on extracted MAJ3_X1 at seeds 1 and 2 and without mismatch, and dv without it."""
+    folder = tmp_path_factory.mktemp("samples")
+    netlist = EXTRACTED / "MAJ3_X1.spice"
+    assert netlist.is_file(), f"run make extracted first: {netlist} missing"
+    found = {}
+    for key, module, seed in (("seed 1", mismatch, 1), ("seed 2", mismatch, 2), ("nominal", mismatch, None),
+                              ("dv", dv, None)):
+        setup = Setup(netlist, sample_header(folder, seed), folder / key.replace(" ", "_"), "tt", VDD)
+        results, report = common.run(module.measure, module.write, setup)
+        assert report.failed == []
+        found[key] = results["MAJ3_X1"]
+    return found
+
+
+def test_mismatch_samples_differ(maj3_samples):
+    first, second = maj3_samples["seed 1"].levels, maj3_samples["seed 2"].levels
+    changes = [abs(first.delta[vector] - second.delta[vector]) for vector in first.delta]
+    assert max(changes) > 1.0
+    assert first.switching_point != second.switching_point
+
+
+def test_mismatch_without_a_sample_is_the_dv_figure(maj3_samples):
+    """The mismatch bench finds the switching point by a coarse sweep and a fine one around its crossing."""
+    nominal, levels = maj3_samples["nominal"], maj3_samples["dv"]
+    assert nominal.levels.least == pytest.approx(levels.least, abs=1.0)
+    assert nominal.levels.switching_point == pytest.approx(levels.switching_point, abs=1e-3)
+    assert nominal.levels.vector == levels.vector
+    assert nominal.wrong == ()
+
+
 # bad input
 
 @pytest.fixture
@@ -412,7 +526,7 @@ def fake_setup(tmp_path):
 @pytest.mark.parametrize("script, message", [("silent_ngspice.py", "did not run in hsa compatibility mode"),
                                              ("garbage_ngspice.py", "did not run in hsa compatibility mode"),
                                              ("garbled_ngspice.py", "is not a number")])
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", COMMANDS)
 def test_bad_ngspice_output_fails(fake_setup, tmp_path, bench, script, message):
     fake = tmp_path / script
     shutil.copy(CASES / script, fake)
@@ -423,7 +537,7 @@ def test_bad_ngspice_output_fails(fake_setup, tmp_path, bench, script, message):
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("bench", BENCHES)
+@pytest.mark.parametrize("bench", COMMANDS)
 def test_missing_netlist_fails(fake_setup, tmp_path, bench):
     for changes in ({"SIGNOFF_NETLIST": None}, {"SIGNOFF_NETLIST": str(tmp_path / "absent.spice")}):
         result = run_main(bench, fake_setup, **changes)
@@ -432,9 +546,10 @@ def test_missing_netlist_fails(fake_setup, tmp_path, bench):
         assert "SIGNOFF_NETLIST" in result.stderr
 
 
-def test_netlist_without_cmp_fails(tmp_path):
+@pytest.mark.parametrize("bench", ["dv", "mismatch"])
+def test_netlist_without_cmp_fails(tmp_path, bench):
     setup = setup_in(tmp_path, write_netlist(tmp_path, [CASES / "maj3_no_cmp.spice"]), models=False)
-    result = run_main("dv", setup)
+    result = run_main(bench, setup)
     assert result.returncode != 0
     assert not [line for line in result.stdout.splitlines() if FIGURE.match(line)]
     assert "MAJ3_X1 has no node cmp" in result.stdout + result.stderr

@@ -35,14 +35,23 @@ def probe_name(cell):
     return f"{cell.tag}_{common.COMPARATOR}"
 
 
-def build(setup, chosen, title="dv bench"):
-    """The deck and the names it prints, for the cells chosen."""
+def output_name(cell, vector):
+    return f"{cell.tag}_v{vector}_out"
+
+
+def build(setup, chosen, title="dv bench", outputs=False, coarse=None):
+    """The deck and the names it prints, for the cells chosen; with outputs, each vector's output level too.
+
+    With a coarse step (V), the switching points are found by a sweep in coarse steps and then one in 1 mV
+    steps around each cell's crossing, which gives the figures of the 1 mV sweep over the rails in a fraction
+    of its time.
+    """
     circuits, body, control, names = [], [], ["op"], []
     for cell in chosen:
         spec, tag = cell.spec, cell.tag
         circuits.append(cell.circuit.probe(common.COMPARATOR, probe_name(cell)))
 
-        # comparator levels
+        # comparator levels, outputs unloaded
         for vector in bearing_vectors(spec):
             node = f"{tag}_v{vector}"
             connections = dict(common.supplies("vdd"), **common.rails(spec, vector), **{spec.output: f"{node}_x"})
@@ -50,6 +59,10 @@ def build(setup, chosen, title="dv bench"):
                                         (f"{node}_c",)))
             control += [f"let {node} = v({node}_c)", spice.echo(node, node)]
             names.append(node)
+            if outputs:
+                output = output_name(cell, vector)
+                control += [f"let {output} = v({node}_x)", spice.echo(output, output)]
+                names.append(output)
 
         # switching point, inputs low as in the sizing sweep
         connections = dict(common.supplies("vdd"), **common.rails(spec, 0), **{spec.output: f"{tag}_s_x"})
@@ -59,10 +72,20 @@ def build(setup, chosen, title="dv bench"):
     # one sweep of the forced node serves every cell, so later cells keep only the measure lines
     for number, cell in enumerate(chosen):
         tag = cell.tag
-        lines = spice.switching_point(f"{tag}_switch", "vforce", f"{tag}_s_x", FORCED, setup.vdd)
+        if coarse:
+            lines = spice.switching_point(f"{tag}_coarse", "vforce", f"{tag}_s_x", FORCED, setup.vdd, coarse)
+            lines += spice.switching_window(f"{tag}_coarse", coarse)
+        else:
+            lines = spice.switching_point(f"{tag}_switch", "vforce", f"{tag}_s_x", FORCED, setup.vdd)
+            lines.append(spice.echo(f"{tag}_vm", f"{tag}_switch"))
         control += lines if number == 0 else [line for line in lines if not line.startswith("dc ")]
-        control.append(spice.echo(f"{tag}_vm", f"{tag}_switch"))
         names.append(f"{tag}_vm")
+
+    # the fine steps, within one coarse step either side of each cell's crossing
+    for cell in chosen if coarse else ():
+        tag = cell.tag
+        control += spice.switching_point_within(f"{tag}_switch", f"{tag}_coarse", "vforce", f"{tag}_s_x", FORCED)
+        control.append(spice.echo(f"{tag}_vm", f"{tag}_switch"))
     deck = common.deck(f"{title} at {setup.corner}", setup, circuits, body, control)
     return deck, names
 
@@ -101,19 +124,28 @@ def measure(setup, library):
     return common.simulate(setup, library, chosen, build(setup, chosen), read, "dv")
 
 
-def write(setup, library, results, report):
+def measured(library, results, report):
+    """(name, spec, result) of each measured ratio cell; any other cell gets a note."""
     for name, cell in library.cells.items():
         if not cell.spec.comparator:
             report.note(f"{name} has no comparator node, so it has no Delta V")
             continue
-        if name not in results:
-            continue
-        levels = results[name]
-        spec = cell.spec
-        figures = [(f"{name}_least_dv_mv", levels.least), (f"{name}_vm_mv", 1000.0 * levels.switching_point)]
-        figures += [(f"{name}_dv_{spec.label(vector)}_mv", value) for vector, value in levels.delta.items()]
-        pins = " ".join(spec.inputs)
-        report.cell(name, figures, [f"{name} least Delta V at {pins} = {spec.label(levels.vector)}"])
+        if name in results:
+            yield name, cell.spec, results[name]
+
+
+def figures(name, spec, levels):
+    found = [(f"{name}_least_dv_mv", levels.least), (f"{name}_vm_mv", 1000.0 * levels.switching_point)]
+    return found + [(f"{name}_dv_{spec.label(vector)}_mv", value) for vector, value in levels.delta.items()]
+
+
+def least_note(name, spec, levels):
+    return f"{name} least Delta V at {' '.join(spec.inputs)} = {spec.label(levels.vector)}"
+
+
+def write(setup, library, results, report):
+    for name, spec, levels in measured(library, results, report):
+        report.cell(name, figures(name, spec, levels), [least_note(name, spec, levels)])
 
 
 def main():
