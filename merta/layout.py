@@ -216,16 +216,17 @@ class Plan:
 
         return self.add(name, parts, build)
 
-    def gates(self, name, parts, net, pad=None, stub=False, reach=None, barred=False):
-        return self.add(name, parts, lambda: gate_shapes(self, parts, net, pad, stub, reach, barred))
+    def gates(self, name, parts, net, pad=None, stub=False, reach=None, barred=False, bar=None):
+        return self.add(name, parts, lambda: gate_shapes(self, parts, net, pad, stub, reach, barred, bar))
 
     def wire(self, net, first, second, rows):
         """li1 from one x to another over the given rows, once the columns are placed."""
         self.joins.append(("locali", net, first, second, rows))
 
-    def bar(self, net, first, second, top=None):
-        """Poly over the gate contact row joining the gates of two columns, up to top where given."""
-        rows = self.frame.pad if top is None else (self.frame.pad[0], top)
+    def bar(self, net, first, second, top=None, bottom=None):
+        """Poly over the gate contact row joining the gates of two columns, up to top and down to bottom
+        where given."""
+        rows = (self.frame.pad[0] if bottom is None else bottom, self.frame.pad[1] if top is None else top)
         self.joins.append(("poly", net, first, second, rows))
 
     def label(self, net, where, rows):
@@ -361,10 +362,11 @@ def contact_shapes(plan, part):
     return shapes
 
 
-def gate_shapes(plan, parts, net, pad=None, stub=False, reach=None, barred=False):
+def gate_shapes(plan, parts, net, pad=None, stub=False, reach=None, barred=False, bar=None):
     """A gate, or an n and a p gate on one poly, relative to the gate's centre. pad is the offset of
-    the gate contact from that centre; a stub carries the poly up to the contact row for a bar, and a
-    barred gate is one that a bar joins."""
+    the gate contact from that centre; a stub carries the poly up to the contact row for a bar, or only
+    down to the rows of bar where the bar runs under the p gates alone, and a barred gate is one that a
+    bar joins."""
     frame, process = plan.frame, plan.process
     length = parts[0].finger.l
     if any(part.finger.l != length for part in parts):
@@ -380,6 +382,9 @@ def gate_shapes(plan, parts, net, pad=None, stub=False, reach=None, barred=False
     top = max(part.span[1] for part in parts) + process.poly_endcap
     shapes.append(Shape("poly", left, bottom, right, top, net, strips, channels))
     if pad is None and not stub:
+        return shapes
+    if pad is None and bar is not None:
+        shapes.append(Shape("poly", left, bar[0], right, bottom, net))
         return shapes
     pad_bottom, pad_top = frame.pad
     if pad is None:
@@ -591,25 +596,25 @@ def delta_stack(cell, devices):
     return order
 
 
-def delta_shapes(plan, parts, units, pad):
-    """The delta device or stack, then any contact that shares its column."""
+def delta_shapes(plan, parts, units, joints, pad):
+    """The delta device, stack or row of fingers, then any contact that shares its column."""
     gate, contacts = parts[0], parts[1:]
     if len(units) > 1:
-        shapes = stack_shapes(plan, gate, units, pad)
+        shapes = row_shapes(plan, gate, units, joints, pad)
     else:
         shapes = gate_shapes(plan, [gate], "VPWR", pad=pad)
     return shapes + [shape.moved(part.offset) for part in contacts for shape in contact_shapes(plan, part)]
 
 
-def stack_shapes(plan, part, units, pad):
-    """Series units of one gate net along the strip, relative to the centre of the whole stack.
+def row_shapes(plan, part, units, joints, pad):
+    """Units of one gate net along the strip, relative to the centre of the whole row.
 
-    Bare diffusion one poly overhang long joins each unit to the next, and a poly bridge over it joins
-    their gates, so that only the first unit needs a gate contact. The bridge lies between the band and
-    the gate contact row, where it keeps the pad row free for the p inputs above the stack."""
+    Series units of a stack are joined by bare diffusion one poly overhang long, and the fingers of one
+    device by a contact. A poly bridge over each joint joins the gates on either side, so that only the
+    first unit needs a gate contact. The bridge lies between the band and the gate contact row, where it
+    keeps the pad row free for the p inputs above the row."""
     process, strip, (bottom, top) = plan.process, part.strip, part.span
-    joint = stack_joint(process)
-    bridge = top + process.poly_diff_spacing, top + process.poly_diff_spacing + process.poly_width
+    bridge = bridge_rows(process, part.span)
     left = -(part.finger.l // 2)
     shapes = []
     for index, unit in enumerate(units):
@@ -619,23 +624,44 @@ def stack_shapes(plan, part, units, pad):
                    gate_shapes(plan, [piece], part.net, pad=pad - centre if index == 0 else None)]
         left += unit.l
         if index < len(units) - 1:
+            joint = joint_length(process, joints[index])
             shapes.append(Shape("ndiff", left, bottom, left + joint, top, "", frozenset({strip.name})))
+            if joints[index] is not None:
+                shapes += [shape.moved(left + joint // 2) for shape in contact_shapes(plan, joints[index])]
             shapes.append(Shape("poly", left - process.poly_width, bridge[0], left + joint + process.poly_width,
                                 bridge[1], part.net))
             left += joint
     return shapes
 
 
-def stack_bridges(process, units):
-    """The x spans of the poly bridges of a stack, relative to its centre."""
-    joint = stack_joint(process)
-    left = -((sum(unit.l for unit in units) + joint * (len(units) - 1)) // 2)
+def row_length(process, units, joints):
+    return sum(unit.l for unit in units) + sum(joint_length(process, joint) for joint in joints)
+
+
+def row_joints(process, units, joints):
+    """The x spans of a row's joints, relative to its centre."""
+    left = -(row_length(process, units, joints) // 2)
     spans = []
-    for unit in units[:-1]:
+    for unit, joint in zip(units, joints):
         left += unit.l
-        spans.append((left - process.poly_width, left + joint + process.poly_width))
-        left += joint
+        spans.append((left, left + joint_length(process, joint)))
+        left += joint_length(process, joint)
     return spans
+
+
+def row_bridges(process, units, joints):
+    """The x spans of the poly bridges of a row, relative to its centre."""
+    return [(x0 - process.poly_width, x1 + process.poly_width) for x0, x1 in row_joints(process, units, joints)]
+
+
+def bridge_rows(process, span):
+    return span[1] + process.poly_diff_spacing, span[1] + process.poly_diff_spacing + process.poly_width
+
+
+def joint_length(process, joint):
+    if joint is None:
+        return stack_joint(process)
+    return 2 * process.licon_gate_spacing + process.licon
 
 
 def stack_joint(process):
@@ -669,13 +695,18 @@ def ratio_plan(netlist, frame, ends):
     for device in p_inputs:
         if other_end(device, "VPWR") != COMPARATOR:
             raise LayoutError(f"{cell}: {device.instance} does not join VPWR to cmp")
-    for device in delta:
-        if len(devices[device.instance]) != 1:
-            raise LayoutError(f"{cell}: {device.instance} needs {len(devices[device.instance])} fingers; "
-                              f"the plan draws each delta device as one")
-    units = [devices[device.instance][0] for device in delta]
+    if len(delta) > 1:
+        for device in delta:
+            if len(devices[device.instance]) != 1:
+                raise LayoutError(f"{cell}: {device.instance} needs {len(devices[device.instance])} fingers; "
+                                  f"in a stack the plan draws each delta device as one")
+        units = [devices[device.instance][0] for device in delta]
+    else:
+        units = devices[delta[0].instance]
     if len({unit.w for unit in units}) != 1:
         raise LayoutError(f"{cell}: the delta units differ in width; the plan draws a stack at one width")
+    # fingers of one delta device side by side, which alternate cmp and VGND contacts as the inputs do
+    parallel = len(units) if len(delta) == 1 else 1
     n_out, p_out = single(netlist, NFET, inverting), single(netlist, PFET, inverting)
     output = other_end(n_out, "VGND")
 
@@ -683,15 +714,15 @@ def ratio_plan(netlist, frame, ends):
     n_strip, p_strip = plan.strip("n"), plan.strip("p")
     lane = frame.n_lane
 
-    # n inputs in netlist order, each one's fingers joined by a bar; without one the strip starts on a cmp
-    # contact
+    # n inputs in netlist order, each one's fingers joined by a bar; the contacts alternate so that the
+    # strip ends on VGND after the delta
     pieces = [(device, piece) for device in n_inputs for piece in devices[device.instance]]
     count = len(pieces)
     comparator_columns = []
     input_columns = {device.instance: [] for device in n_inputs}
     pads = {}
     for index in range(count + 1):
-        net = COMPARATOR if (count - index) % 2 == 0 else "VGND"
+        net = "VGND" if (count + parallel - index) % 2 == 0 else COMPARATOR
         if net == COMPARATOR:
             part = plan.contact(n_strip, net, reach=lane)
             comparator_columns.append(plan.contacts(f"n{index}", [part]))
@@ -716,12 +747,18 @@ def ratio_plan(netlist, frame, ends):
             plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x)
         plan.label(device.gate, lambda column=columns[0], pad=pad: column.x + pad, frame.pad)
 
-    # delta, its gate contact tied up to the next VPWR contact; a stack is one column, so that the p
-    # inputs can still start over its left end
+    # delta, its gate contact tied up to the next VPWR contact; a stack or a row of fingers is one column,
+    # so that the p inputs can still start over its left end
     finger = units[0]
+    span = frame.span("n", finger.w)
+    joints = [None] * (len(units) - 1)
+    if parallel > 1:
+        ground_joint = Part("contact", n_strip, "VGND", rail=True, confined=True, span=span)
+        comparator_joint = Part("contact", n_strip, COMPARATOR, reach=lane, span=span)
+        joints = [ground_joint if (parallel - place) % 2 == 0 else comparator_joint for place in range(1, parallel)]
     if len(units) > 1:
-        length = sum(unit.l for unit in units) + stack_joint(process) * (len(units) - 1)
-        finger = Finger("+".join(unit.device for unit in units), NFET, finger.w, length)
+        names = [finger.device] if parallel > 1 else [unit.device for unit in units]
+        finger = Finger("+".join(names), NFET, finger.w, row_length(process, units, joints))
     gate = plan.gate(n_strip, finger, "VPWR")
     delta_pad = -(finger.l // 2) + process.poly_width - process.licon // 2 - process.poly_licon_enclosure
     parts = [gate]
@@ -731,12 +768,20 @@ def ratio_plan(netlist, frame, ends):
         ground.offset = finger.l - finger.l // 2 + process.licon_gate_spacing + process.licon // 2
         parts.append(ground)
         n_strip = plan.strip("n")
-    delta_column = plan.add("delta", parts, lambda parts=parts: delta_shapes(plan, parts, units, delta_pad))
+    delta_column = plan.add("delta", parts,
+                            lambda parts=parts: delta_shapes(plan, parts, units, joints, delta_pad))
     delta_column.anchor = delta_pad
-    if len(units) > 1 and any(len(devices[device.instance]) > 1 for device in p_inputs):
+    inner_comparators = [(x0 + x1) // 2 for (x0, x1), joint in zip(row_joints(process, units, joints), joints)
+                         if joint is not None and joint.net == COMPARATOR]
+    p_gate_bottom = frame.template.p_band.bottom - max(process.poly_endcap, process.poly_diff_spacing)
+    # the p inputs' bars run under their gates alone over a row of fingers, where that clears the bridges
+    thin = None
+    if parallel > 1 and bridge_rows(process, span)[1] + process.poly_spacing <= p_gate_bottom - process.poly_width:
+        thin = p_gate_bottom - process.poly_width, p_gate_bottom
+    if len(units) > 1 and thin is None and any(len(devices[device.instance]) > 1 for device in p_inputs):
         # a bar in the gate contact row would pass within a poly spacing of a bridge, so the p inputs start
         # past the last one
-        delta_column.anchor = max(delta_pad, stack_bridges(process, units)[-1][0])
+        delta_column.anchor = max(delta_pad, row_bridges(process, units, joints)[-1][0])
     n_gap = None if "n" in ends else gap_after(n_strip)
     tie = plan.contact(p_strip, "VPWR", rail=True, reach=frame.pad)
     tie_column = plan.contacts("tie", [tie])
@@ -745,7 +790,6 @@ def ratio_plan(netlist, frame, ends):
     # p inputs on one strip of VPWR, gate, cmp, gate, VPWR ... contacts from the tie on; each cmp contact
     # reaches down to the lane, so a gate's contact leans over a VPWR contact, and fingers share a bar
     total = sum(len(devices[device.instance]) for device in p_inputs)
-    p_gate_bottom = frame.template.p_band.bottom - max(process.poly_endcap, process.poly_diff_spacing)
     position = 0
     for device in p_inputs:
         pieces = devices[device.instance]
@@ -759,7 +803,8 @@ def ratio_plan(netlist, frame, ends):
                 offset = clear_right(process, finger.l) if vpwr_side(place) < place else clear_left(process, finger.l)
                 contact = (len(columns), offset)
             columns.append(plan.gates(f"{device.instance}{place}", [gate], device.gate, pad=offset,
-                                      stub=len(pieces) > 1 and offset is None, barred=len(pieces) > 1))
+                                      stub=len(pieces) > 1 and offset is None, barred=len(pieces) > 1,
+                                      bar=thin))
             if place % 2:
                 part = plan.contact(p_strip, COMPARATOR, reach=lane)
                 comparator_columns.append(plan.contacts(f"p{place}", [part]))
@@ -770,7 +815,7 @@ def ratio_plan(netlist, frame, ends):
             # the bar reaches up to the gates, because the neck of a contact that leans over a finger of its
             # own input would leave a notch under the gates narrower than a poly spacing
             plan.bar(device.gate, lambda columns=columns: columns[0].x, lambda columns=columns: columns[-1].x,
-                     top=p_gate_bottom)
+                     top=p_gate_bottom, bottom=thin[0] if thin else None)
         index, offset = contact
         plan.label(device.gate, lambda column=columns[index], offset=offset: column.x + offset, frame.pad)
     # an even count of p fingers ends on VPWR, which the inverter's first rail contact gives
@@ -782,8 +827,12 @@ def ratio_plan(netlist, frame, ends):
 
     pad, out = inverter(plan, n_strip, p_strip, devices[n_out.instance], devices[p_out.instance],
                         COMPARATOR, output, reach=lane)
-    plan.wire(COMPARATOR, lambda: comparator_columns[0].x, pad, lane)
-    plan.label(COMPARATOR, lambda: comparator_columns[0].x, lane)
+
+    def first_comparator():
+        return min([column.x for column in comparator_columns] + [delta_column.x + x for x in inner_comparators])
+
+    plan.wire(COMPARATOR, first_comparator, pad, lane)
+    plan.label(COMPARATOR, first_comparator, lane)
     plan.label(output, out, frame.pad)
     return plan, {"p": p_gap, "n": n_gap}
 
