@@ -157,7 +157,7 @@ def test_point_from_sizes_round_trips_the_new_cells(cell, point):
 
 @pytest.mark.parametrize("cell, device, size", [
     ("AND4_X1", "MPD", (700, 150, 1)),
-    ("AND4_X1", "MND", (500, 1000, 1)),
+    ("AND4_X1", "MND", (420, 1000, 2)),
     ("AND4_X1", "MPO", (1200, 300, 2)),
     ("BUF_X2", "MPA", (840, 180, 1)),
     ("BUF_X2", "MNO", (1100, 150, 1)),
@@ -651,6 +651,7 @@ def test_unknown_screen_corner_fails():
 SUMMARY = CASES / "sweep.json"
 STUDY = CASES / "study.json"
 GEN3_STUDY = CASES / "gen3.json"
+MISMATCH_STUDY = CASES / "mismatch.json"
 ORIGINAL_REPORT = "# Sizing\n\nthe report as it stood\n"
 
 
@@ -662,6 +663,7 @@ def inputs(tmp_path, monkeypatch):
     (runs / "sweep.json").write_text(SUMMARY.read_text())
     (runs / "study.json").write_text(STUDY.read_text())
     (runs / "gen3.json").write_text(GEN3_STUDY.read_text())
+    (runs / "mismatch.json").write_text(MISMATCH_STUDY.read_text())
     choice_path = tmp_path / "study_choice.toml"
     choice_path.write_text(common.APPLIED.read_text())
     schematics = tmp_path / "xschem"
@@ -687,7 +689,7 @@ def inputs(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "run_batches", no_simulation)
     monkeypatch.setattr(report, "measure_delta_weights", no_simulation)
     return {"summary": runs / "sweep.json", "study": runs / "study.json", "gen3": runs / "gen3.json",
-            "choice": choice_path,
+            "mismatch": runs / "mismatch.json", "choice": choice_path,
             "schematics": schematics, "netlists": netlists, "report": report_path}
 
 
@@ -874,7 +876,8 @@ def changed_choice(inputs):
     text = inputs["choice"].read_text()
     start = text.index("[MAJ3_X1]")
     end = text.index("\n[", start)
-    table_text, count = re.subn(r"^(MP[AB] = \{ W = )[0-9.]+", r"\g<1>0.55", text[start:end], flags=re.M)
+    table_text, count = re.subn(r"^(MP[AB] = \{ W = )[0-9.]+(, L = [0-9.]+, nf = )[0-9]+", r"\g<1>0.55\g<2>1",
+                                text[start:end], flags=re.M)
     assert count == 2
     inputs["choice"].write_text(text[:start] + table_text + text[end:])
 
@@ -968,7 +971,7 @@ def test_checked_summary_renders_with_the_screen_table():
 
 # screen figure against a second deck
 
-SCREEN_CORNER = "ff_m40"
+SCREEN_CORNER = "tt_m40"
 # bearing vectors of MAJ3_X1 as A/B/C, with the node level that decides each one rightly
 MAJ3_TRUE = ("011", "101", "110")
 MAJ3_FALSE = ("001", "010", "100")

@@ -7,6 +7,7 @@ from merta.sizing.choice import apply_choice
 from merta.sizing.common import APPLIED, NETLISTS, REPORT, RUNS, STUDIED, SizingError
 from merta.sizing.report import write_report
 from merta.sizing.gen3 import gen3_study
+from merta.sizing.mismatch import MISMATCH_NAME, RATIO_CELLS, mismatch_study
 from merta.sizing.study import STUDY_NAME, study
 from merta.sizing.sweep import first_choice_table, sweep
 from merta.spice import SpiceError
@@ -25,6 +26,9 @@ def main(arguments=None):
     studied.add_argument("--cell", action="append", choices=STUDIED)
     generate = commands.add_parser("gen3")
     generate.add_argument("--netlists", default=str(NETLISTS))
+    matched = commands.add_parser("mismatch")
+    matched.add_argument("--netlists", default=str(NETLISTS))
+    matched.add_argument("--cell", action="append", choices=RATIO_CELLS)
     report = commands.add_parser("report")
     report.add_argument("--netlists", default=str(NETLISTS))
     report.add_argument("--study")
@@ -44,6 +48,15 @@ def main(arguments=None):
             record = gen3_study(options.netlists)
             print(f"GEN3_X1: {record['points']} points, {record['screened']} keep the floor at tt and ss, "
                   f"{record['transients']} transients, chose {record['chosen']}")
+            print(f"ngspice CPU {record['cpu_seconds']:.0f} s, wall {record['wall_seconds']:.0f} s")
+        elif options.command == "mismatch":
+            record = mismatch_study(options.netlists, options.cell or RATIO_CELLS)
+            for cell, entry in record["cells"].items():
+                worst = entry["attempts"][-1]["worst"]
+                print(f"{cell}: scale {entry['scale']['comparator']} x, output {entry['scale']['output']} x, "
+                      f"{'met' if entry['met'] else 'not met'}, last draw {worst['ratio']:.2f} sigma at "
+                      f"{worst['corner']} {worst['vector']}")
+            print(f"wrote {RUNS / MISMATCH_NAME} and {APPLIED}")
             print(f"ngspice CPU {record['cpu_seconds']:.0f} s, wall {record['wall_seconds']:.0f} s")
         elif options.command == "apply":
             for path in apply_choice(choice=options.choice):

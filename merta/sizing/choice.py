@@ -106,7 +106,7 @@ def point_from_sizes(cell, sized):
         output_p = sized["MPO"][1]
         own = cell in OWN_OUTPUT_LENGTHS and output_p != sized["MNO"][1]
         point = Point(wn, sized[p_name][0] // p_weight, ln, sized["MND"][1], sized["MNO"][0], sized["MPO"][0],
-                      sized[p_name][1], sized["MNO"][1], output_p if own else None)
+                      sized[p_name][1], sized["MNO"][1], output_p if own else None, sized["MND"][0])
     if sizes(cell, point) != sized:
         raise SizingError(f"{cell}: device sizes {sized} are not a point of the sweep's form")
     return point

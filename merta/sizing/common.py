@@ -86,6 +86,8 @@ class Point:
     lo: int = UNIT_L
     # the output pFET's length where it differs from the output nFET's
     lpo: int = None
+    # the delta device's width, wider than the least only in a cell scaled for mismatch
+    wd: int = DELTA_W
 
     @property
     def output_p_length(self):
@@ -139,7 +141,7 @@ def sizes(cell, point):
         found[name] = device_size(PFET, weight * point.wp, point.lp, name)
     for name, weight in layout["n"].items():
         found[name] = device_size(NFET, weight * point.wn, point.ln, name)
-    found["MND"] = device_size(NFET, DELTA_W, point.ld, "MND")
+    found["MND"] = device_size(NFET, point.wd, point.ld, "MND")
     found["MNO"] = device_size(NFET, point.won, point.lo, "MNO")
     found["MPO"] = device_size(PFET, point.wop, point.output_p_length, "MPO")
     return found
@@ -160,5 +162,6 @@ def extracted_correction(cell, point):
 def delta_case(cell, point):
     """Unit n device (W, L) and delta length that give the cell's delta weight."""
     if LAYOUT[cell]["n"]:
-        return (point.wn, point.ln, point.ld)
+        # a cell scaled for mismatch has its delta device as many times wider as its unit
+        return (point.wn * DELTA_W // point.wd, point.ln, point.ld)
     return (DELTA_W, UNIT_L, point.ld)

@@ -17,6 +17,7 @@ from merta.sizing.corners import screen_figures, thin_corners, wrong_corners
 from merta.sizing.decks import full_figures, load_netlist, measure_delta_weights
 from merta.sizing.gen3 import SKEWED as SKEWED_NAMES
 from merta.sizing.gen3 import TRANSIENT_LIMIT, kit_pair_delays
+from merta.sizing.mismatch import ATTEMPTS, BASE_SAMPLES, CHECK_SAMPLES, MISMATCH_NAME, SIGMA_TARGET, Scale
 from merta.sizing.study import IMBALANCE_BOUND_PCT, SPEC_SCREEN, STUDY_NAME, check_entries, kit_delays
 
 GEN3_TRANSIENTS_TEXT = str(TRANSIENT_LIMIT)
@@ -184,19 +185,26 @@ def read_summary(path=None):
     return summary
 
 
-def write_report(netlists=None, path=None, summary=None, choice=None, study=None, gen3=None):
+def write_report(netlists=None, path=None, summary=None, choice=None, study=None, gen3=None, mismatch=None):
     """Rerun the chosen sizes and write the report, only once every figure is in hand."""
     netlists = netlists or NETLISTS
     path = Path(path or REPORT)
     checked = read_summary(summary)
     studied = read_study(study)
     generate = read_gen3_record(gen3)
+    matched = read_mismatch_record(mismatch)
     found, figures = chosen_figures(netlists, choice)
-    if vars(found["GEN3_X1"]) != generate["chosen"]:
-        raise SizingError(f"GEN3_X1: the applied sizes are not the GEN3_X1 study's choice ({GEN3_REMEDY})")
+    scaled = Scale(**matched["cells"]["GEN3_X1"]["scale"]).point(Point(**generate["chosen"]))
+    if found["GEN3_X1"] != scaled:
+        raise SizingError(f"GEN3_X1: the applied sizes are not the GEN3_X1 study's choice at its mismatch scale "
+                          f"({GEN3_REMEDY} and python3 -m merta.sizing mismatch)")
+    for cell, entry in matched["cells"].items():
+        if vars(found[cell]) != chosen_attempt(entry)["point"]:
+            raise SizingError(f"{cell}: the applied sizes are not those of the mismatch study ({MISMATCH_REMEDY})")
     plots = {cell: write_front(cell, studied["cells"][cell], path.parent).name for cell in STUDIED}
     text = render_report(checked, found, figures,
-                         render_study(studied, plots) + render_gen3(generate, figures["GEN3_X1"]),
+                         render_study(studied, plots) + render_gen3(generate, figures["GEN3_X1"])
+                         + render_mismatch(matched),
                          studied["cells"])
     # the old report stays whole until the new one is complete on disk
     partial = path.with_name(path.name + ".partial")
@@ -891,4 +899,104 @@ def render_gen3(record, entry):
                f"({record['wall_seconds'] / 60:.1f} minutes of wall time, at most {spice.PROCESS_LIMIT} "
                "single-threaded ngspice processes at a time).")
     out.append("")
+    return out
+
+
+MISMATCH_REMEDY = "run python3 -m merta.sizing mismatch, apply and make netlists"
+VECTOR_FIGURES = {key: NUMBER for key in ("mean", "sigma", "least", "sigma_node", "sigma_vm")}
+MISMATCH_ATTEMPT = {"scale": {"comparator": COUNT, "output": COUNT}, "point": POINT, "width_um": NUMBER,
+                    "samples": COUNT, "seed": COUNT,
+                    "corners": {corner.name: Entries(dict(VECTOR_FIGURES, wrong=COUNT)) for corner in CORNERS},
+                    "worst": {"corner": TEXT, "vector": TEXT}}
+MISMATCH_RECORD = {"target": NUMBER, "largest_sites": COUNT, "cells": Entries({"scale": {"comparator": COUNT, "output": COUNT},
+                                                        "attempts": [MISMATCH_ATTEMPT]}),
+                   "cpu_seconds": NUMBER, "wall_seconds": NUMBER}
+
+
+def read_mismatch_record(path=None):
+    """The mismatch study's summary, refused unless it holds every figure that the report prints."""
+    path = Path(path or RUNS / MISMATCH_NAME)
+    record = load_summary(path, "mismatch study summary", MISMATCH_REMEDY)
+    check_shape(record, MISMATCH_RECORD, path, "", MISMATCH_REMEDY)
+    for cell, entry in record["cells"].items():
+        if not isinstance(entry.get("met"), bool):
+            raise SizingError(f"{path}: cells.{cell}.met is not true or false ({MISMATCH_REMEDY})")
+        if cell not in LAYOUT:
+            raise SizingError(f"{path}: {cell} is not a ratio cell ({MISMATCH_REMEDY})")
+    return record
+
+
+def chosen_attempt(entry):
+    """The attempt whose scale the study chose."""
+    for attempt in entry["attempts"]:
+        if attempt["scale"] == entry["scale"]:
+            return attempt
+    raise SizingError(f"the chosen scale {entry['scale']} is none of the attempts' ({MISMATCH_REMEDY})")
+
+
+def ratio_text(value):
+    return f"{value:.2f}" if math.isfinite(value) else "no spread"
+
+
+def render_mismatch(record):
+    out = ["## Mismatch", ""]
+    out.append("Every ratio cell is drawn again with the kit's local mismatch, at tt 25 C and ss 100 C with the "
+               "tt_mm and ss_mm sections of libs.tech/combined (process variation off). Each sample of each "
+               "bearing vector is its own instance with its inputs at the rails and its output unloaded, and "
+               "every finger is its own device, as Magic extracts it, so that each draws its own mismatch. The "
+               "switching point of a sample is that of its own output inverter with its input tied to its "
+               "output, which is where the forced sweep of the dv bench finds V_M. Delta V is taken against it "
+               "as in the rest of this report, and an output on the wrong side of VDD/2 is a wrong output.")
+    out.append("")
+    out.append(f"A cell holds when every bearing vector keeps a mean Delta V of {record['target']:g} sigma or more "
+               "at both corners, with no wrong output and no Delta V below 0 in any sample. The study draws "
+               f"{BASE_SAMPLES} samples at the chosen sizes. A cell that misses is widened by whole factors, "
+               "every comparator device (inputs and delta) by one factor and the output inverter by another no "
+               "larger, which keeps every length and every ratio of widths. The node's and V_M's variances are "
+               "taken to fall as their devices widen, the narrowest scale whose predicted worst vector reaches "
+               f"the target is drawn with {CHECK_SAMPLES} new samples, and a miss predicts again from that draw, "
+               f"at most {ATTEMPTS} times. Where no scale is predicted to reach the target, the one predicted best "
+               "is drawn if it beats the best draw so far.")
+    out.append("")
+    out.append(f"A scale must fit between two taps of a row ({record['largest_sites']} sites), keep every delay of "
+               "the delay deck above 0, because the balance bench refuses a delay below 0, keep its cell imbalance at "
+               f"tt within {IMBALANCE_BOUND_PCT:g} % or within the study's own figure where that is larger, and keep "
+               f"{DV_FLOOR_MV:g} mV at tt and ss. A refused scale caps the output inverter below its own, because a "
+               "stronger output inverter into the same loads is what tips the balance and the delays. A cell that "
+               "never holds keeps the draw with the best worst vector that was not refused.")
+    out.append("")
+    for cell, entry in record["cells"].items():
+        out += [f"### {cell} under mismatch", ""]
+        rows = []
+        for attempt in entry["attempts"]:
+            scale = attempt["scale"]
+            worst = attempt["worst"]
+            wrong = sum(figures["wrong"] for corner in attempt["corners"].values() for figures in corner.values())
+            least = min(figures["least"] for corner in attempt["corners"].values() for figures in corner.values())
+            verdict = "yes" if attempt["holds"] else "no"
+            if attempt["holds"] and attempt.get("refused"):
+                verdict = f"yes, refused: {attempt['refused']}"
+            rows.append((f"{scale['comparator']} x", f"{scale['output']} x", f"{attempt['width_um']:.2f}",
+                         attempt["samples"], f"{ratio_text(worst['ratio'])} at {worst['corner']} {worst['vector']}",
+                         wrong, millivolts(least), verdict))
+        out += table(("comparator", "output inverter", "device width (um)", "samples", "worst mean/sigma",
+                      "wrong outputs", "least Delta V (mV)", "holds"), rows) + [""]
+        chosen = chosen_attempt(entry)
+        scale = entry["scale"]
+        if entry["met"]:
+            out.append(f"{cell} is drawn at {scale['comparator']} times its comparator widths and "
+                       f"{scale['output']} times its output inverter's.")
+        else:
+            out.append(f"No scale tried holds {cell}. It is drawn at the best draw's scale, "
+                       f"{scale['comparator']} times its comparator widths and {scale['output']} times its output "
+                       "inverter's, and stands on signoff/pending.")
+        out.append("")
+        rows = []
+        for corner, figures in chosen["corners"].items():
+            for vector, data in sorted(figures.items(), key=lambda item: item[1]["ratio"]):
+                rows.append((corner, vector, millivolts(data["mean"]), f"{data['sigma']:.1f}",
+                             ratio_text(data["ratio"]), millivolts(data["least"]), data["wrong"],
+                             f"{data['sigma_node']:.1f}", f"{data['sigma_vm']:.1f}"))
+        out += table(("corner", "vector", "mean Delta V (mV)", "sigma (mV)", "mean/sigma", "least (mV)",
+                      "wrong", "node sigma (mV)", "V_M sigma (mV)"), rows) + [""]
     return out
