@@ -265,7 +265,7 @@ Buffers
 The place of BUF_X2 comes from the timing run. The timing report (inc8 in
 merta_hd, merta_12t and the kit, section Fan-out) lists the nets of the
 most loads in the routed blocks, the tie's constant net left out. In
-``make timing`` on the sources of commit 4e9098f, c3 has six loads and
+``make timing`` on the blocks with MAJ3_X1 at 27 sites, c3 has six loads and
 ci_buf, which buf_ci drives, has five. Every other net that a cell drives
 has three or fewer (c7 has three), and the other nets of four or more loads
 are inputs of the block (A[3] has six, A[0] and A[4] have five, and A[1]
@@ -383,8 +383,8 @@ on B1. The instances connect no supply pins.
    * - MAJ3_X1
      - maj3_1
      - A → A, B → B, C → C, X → X
-     - 11
-     - 11
+     - 27
+     - 27
      - 8
    * - GEN2_X1
      - a21o_1
@@ -419,10 +419,11 @@ on B1. The instances connect no supply pins.
 
 A site is 0.46 µm wide in each library, and 2.72 µm tall in unithd rows and
 4.08 µm in merta12t rows. The 46 cells of the twin take 242 unithd sites,
-against 399 for inc8 in merta_hd with its 44 cells, because the long
-channels of the ratio cells make GEN2_X1 9 sites wider than a21o_1, GEN3_X1
-7 wider than its two a21o_1, and MAJ3_X1 and AND4_X1 3 wider than maj3_1
-and and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
+against 543 for inc8 in merta_hd with its 44 cells. MAJ3_X1 was widened
+for mismatch to three times its comparator widths and is 19 sites wider than
+maj3_1 (27 against 8). The long channels of the ratio cells make
+GEN2_X1 9 sites wider than a21o_1, GEN3_X1 7 wider than its two a21o_1 and
+AND4_X1 3 wider than and4_1. BUF_X2 takes 8 sites, and buf_2 takes 4.
 
 The twin keeps the constant inputs of inc8. Each AND2 remains maj3_1 with C
 on LO, or a21o_1 with B1 on LO, although the kit has and2_1 at 5 sites, and
@@ -582,10 +583,9 @@ placement are filled with the fill cell.
 
 The straps follow the sky130hd platform's grid, with the pitch scaled to
 half the core so that each supply has two straps on each layer. In the
-merta_hd block that ``make block`` built on the sources of commit 4e9098f,
-the met4 straps lie at 8.64 and 26.64 µm (VGND) and 17.64
-and 35.64 µm (VPWR), and the met5 straps at 9.69 and 26.69 µm (VGND) and
-18.19 and 35.19 µm (VPWR).
+merta_hd block with MAJ3_X1 at 27 sites, the met4 straps lie at 9.39 and
+30.39 µm (VGND) and 19.89 and 40.89 µm (VPWR), and the met5 straps at 10.44
+and 30.44 µm (VGND) and 20.44 and 40.44 µm (VPWR).
 
 Parasitics
 ~~~~~~~~~~
@@ -656,68 +656,70 @@ Results
      - merta_12t
      - kit twin
    * - die (µm)
-     - 45.765 × 45.765
-     - 54.255 × 54.255
+     - 52.06 × 52.06
+     - 61.96 × 61.96
      - 37.41 × 37.41
    * - core corners (µm)
-     - (4.14, 5.44) and (41.4, 40.8)
-     - (4.14, 4.08) and (50.14, 48.96)
+     - (4.14, 5.44) and (47.84, 46.24)
+     - (4.14, 4.08) and (57.96, 57.12)
      - (4.14, 5.44) and (33.12, 32.64)
    * - core area (µm²)
-     - 1317.5
-     - 2064.5
+     - 1783.0
+     - 2854.6
      - 788.3
    * - rows
-     - 13 of 81 unithd sites each
-     - 11 of 100 merta12t sites each
+     - 15 of 95 unithd sites each
+     - 13 of 117 merta12t sites each
      - 10 of 63 unithd sites each
    * - logic cells
-     - 44, 399 sites, 499.2 µm²
-     - 44, 399 sites, 748.8 µm²
+     - 44, 543 sites, 679.4 µm²
+     - 44, 543 sites, 1019.1 µm²
      - 46, 242 sites, 302.8 µm²
    * - utilisation of the core
-     - 37.9 %
-     - 36.3 %
+     - 38.1 %
+     - 35.7 %
      - 38.4 %
    * - taps (at row ends)
-     - 41 (26)
-     - 41 (22)
+     - 55 (30)
+     - 48 (26)
      - 32 (20)
    * - fill cells
-     - 613
-     - 660
+     - 827
+     - 930
      - 356
    * - wire length (µm)
-     - 1014 (met1 419, met2 588, met3 6)
-     - 1087 (met1 516, met2 570)
+     - 1088 (met1 455, met2 633)
+     - 1274 (met1 540, met2 733)
      - 776 (met1 338, met2 398, met3 5, met4 34)
    * - vias
-     - 299
-     - 290
+     - 309
+     - 306
      - 287
    * - router violations
      - 0, in the fourth iteration
      - 0, in the fourth iteration
      - 0, in the second iteration
    * - met4, met5 strap pitch (µm)
-     - 18, 17
-     - 23, 22
+     - 21, 20
+     - 26, 26
      - 14, 13
    * - SPEF nets
      - 53
      - 53
      - 55
    * - SPEF total capacitance (fF)
-     - 153.1
-     - 148.0
+     - 156.2
+     - 170.6
      - 123.0
 
 The figures are those of ``make block`` with OpenROAD 26Q2 on the sources
-of commit 4e9098f, the blocks that the timing report and the sign-off runs
-below read. The die, core, rows, utilisation, logic cells and their area,
-taps, fill cells, wire length, vias, router iterations and SPEF nets were
-printed in the flow logs (build/block/inc8.flow.log,
-build/block/12t/inc8.flow.log and build/block/kit/inc8_kit.flow.log). The
+in this tree, with MAJ3_X1 at 27 sites, and these are the blocks that the
+timing report reads. The kit twin holds no merta cell, and its figures are
+unchanged by the wider MAJ3_X1. The die, core, rows, utilisation, logic
+cells and their area, taps, fill cells, wire length, vias, router
+iterations and SPEF nets were printed in the flow logs
+(build/block/inc8.flow.log, build/block/12t/inc8.flow.log and
+build/block/kit/inc8_kit.flow.log). The
 per-layer lengths are the log's own rounded figures, so they can miss the
 total by 1 µm. The sites of the logic cells were counted from the routed DEF
 with the cell sizes of the LEF, the strap pitch was read from the DEF, and
@@ -752,9 +754,11 @@ signoff's routed check reads the ODB and GDS of the merta_hd and the
 merta_12t block. Whole runs of signoff 1.6c on each configuration, on the
 sources of commit 4e9098f and the blocks that ``make block`` built from
 them, ended in SIGNOFF PASS with no check left unrun. In each block every
-row cell, GEN3_X1 among them, was found as it is now drawn, Magic and the
-kit's KLayout deck found no DRC violation, and LVS matched all 199 devices.
-The routed check leaves out the block's timing, antennas and density.
+row cell, GEN3_X1 among them, was found as it was drawn on that commit, Magic
+and the kit's KLayout deck found no DRC violation, and LVS matched all 199
+devices. Those blocks had MAJ3_X1 at 11 sites, and the blocks of the Results
+table are not covered by these runs. The routed check leaves out the
+block's timing, antennas and density.
 
 Timing against the netlist before
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -762,8 +766,9 @@ Timing against the netlist before
 The timing report (inc8 in merta_hd, merta_12t and the kit, section Changed
 paths) compares the worst path of each block and corner with that of the
 report made on commit 21abcdf from the netlist before GEN3_X1 took c2 and
-c5. Its current figures come from ``make timing`` on commit 7d2c7e4, whose
-block and library sources are those of commit 4e9098f.
+c5, with MAJ3_X1 at 11 sites. Its current figures come from ``make timing``
+on the blocks of the Results table, with MAJ3_X1 at 27 sites, so each change
+includes the effect of both GEN3_X1 and the wider MAJ3_X1.
 
 Every worst path starts at CI and passes buf_ci, and_c3 and buf_c3. At tt
 the worst paths of merta_hd and merta_12t run through gen_c4 to S[4],
@@ -773,11 +778,17 @@ falling through gen_c5_inner and gen_c5 to S[5].
 
 Before, the worst paths of the merta blocks at tt ran from CI through
 gen_c1 and gen_c2 to S[2]. gen_c2 now takes c2 from ci_buf, A[0] and A[1]
-in one cell, so that path loses a cell, and the worst delay at tt falls by
-8 % in both merta blocks (1.849 to 1.692 ns in merta_hd, 1.865 to 1.719 ns
-in merta_12t). At ss it rises by 6 % in merta_hd (2.866 to 3.033 ns), whose
-worst path moves from gen_c4 to gen_c5, and by 1 % in merta_12t (3.002 to
-3.036 ns), whose worst path passes the same instances as before with
-gen_c5 now a GEN3_X1. In the kit twin the two a21o_1 in series put one more
-cell on the path through c5, and the worst delay rises by 16 % at tt (1.165
-to 1.346 ns) and by 15 % at ss (1.566 to 1.800 ns).
+in one cell, so that path loses a cell. The worst delay at tt falls by
+11 % in merta_hd (1.849 to 1.651 ns) and by 9 % in merta_12t (1.865 to
+1.697 ns). At ss it falls by 12 % in both, in merta_hd (2.866 to 2.525 ns),
+whose worst path moves from gen_c4 to gen_c5, and in merta_12t (3.002 to
+2.646 ns), whose worst path passes the same instances as before with gen_c5
+now a GEN3_X1. Every worst path of the merta blocks passes one MAJ3_X1
+(and_set4 or and_set5). In ``make timing`` on commit 7d2c7e4, whose block
+and library sources are those of commit 4e9098f with GEN3_X1 in place and
+MAJ3_X1 at 11 sites, the worst paths were the same, and the worst delay came
+to 1.692 and 3.033 ns in merta_hd and 1.719 and 3.036 ns in merta_12t at tt
+and ss. At ss it had risen by 6 % and 1 %. In the kit twin the two a21o_1
+in series put one more cell on the path through c5, and the worst delay
+rises by 16 % at tt (1.165 to 1.346 ns) and by 15 % at ss (1.566 to
+1.800 ns).

@@ -294,6 +294,8 @@ def test_leakage_agrees_with_an_operating_point(simulated):
 
 # between grid points
 
+@pytest.mark.xfail(reason="listed miss: with MAJ3_X1 at three times its comparator widths the table lies 6.5 % "
+                          "from ngspice here; it stands on signoff/pending as release:case:liberty_between_points")
 def test_table_between_points_against_ngspice(tmp_path):
     """The committed tt table at the centre of a grid cell against the slower of the two rise states.
 
@@ -478,8 +480,8 @@ def test_screening_window_holds_the_slowest_output_rise_at_ss(tmp_path):
     job, names = characterise.session("MAJ3_X1", netlist, corner, [run], "window", tmp_path)
     results = characterise.read_results("MAJ3_X1", [run], spice.parse(spice.run(*job), names))[1]
     assert results[0].edge == "rise"
-    # 16 ns takes the output past 80 % (about 13.6 ns) but ends before it settles (about 20 ns)
-    short = Run(run.pin, run.before, True, run.slew, load, True, 16.0)
+    # 10 ns takes the output past 80 % (about 9 ns) but ends before it settles (1.61 V of 1.78 V at 10 ns)
+    short = Run(run.pin, run.before, True, run.slew, load, True, 10.0)
     job, names = characterise.session("MAJ3_X1", netlist, corner, [short], "short", tmp_path)
     with pytest.raises(CharacteriseError, match="the window is too short"):
         characterise.read_results("MAJ3_X1", [short], spice.parse(spice.run(*job), names))

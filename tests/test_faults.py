@@ -178,16 +178,17 @@ def test_retarget_patch_applies_cleanly_and_touches_one_file(name):
     assert re.findall(r"^\+\+\+ b/(\S+)", patch_path(name).read_text(), re.M) == [RETARGET_PATCHES[name]]
 
 
-def test_rounds_width_widens_one_pfet_of_maj3_only(retargets):
+def test_rounds_width_widens_the_b_pfet_of_maj3_only(retargets):
+    # B has three fingers of 0.7 um, and each is widened
     clean, faulty = retargets[None], retargets["retarget_rounds_width"]
     before, after = Counter(geometry.devices(clean["MAJ3_X1"])), Counter(geometry.devices(faulty["MAJ3_X1"]))
-    assert before - after == Counter({(rules.LIMITS.models[1], 700, 300, "B"): 1})
-    assert after - before == Counter({(rules.LIMITS.models[1], 850, 300, "B"): 1})
+    assert before - after == Counter({(rules.LIMITS.models[1], 700, 300, "B"): 3})
+    assert after - before == Counter({(rules.LIMITS.models[1], 850, 300, "B"): 3})
     assert {cell: faulty[cell] for cell in faulty if cell != "MAJ3_X1"} == \
         {cell: clean[cell] for cell in clean if cell != "MAJ3_X1"}
 
 
-# the patched writer widens B's finger on its way out, so the retargeter exits 0 with a cell that its own
+# the patched writer widens B's fingers on its way out, so the retargeter exits 0 with a cell that its own
 # guard refuses
 def test_rounds_width_sits_after_the_guard(retargets):
     clean, faulty = retargets[None], retargets["retarget_rounds_width"]

@@ -763,12 +763,12 @@ def test_doc_kit_table_matches_the_lefs():
 
 def test_site_count_against_hand_count():
     # 16 inverters of 3 sites, 9 maj3_1 of 8, 15 a21o_1 of 6 (two for each GEN3_X1), 3 and4_1 of 7, 2 buf_2 of 4
-    # and conb_1 of 3; inc8 has INV_X1 at 3, BUF_X2 at 8, MAJ3_X1 at 11, GEN2_X1 at 15, GEN3_X1 at 19, AND4_X1 at
+    # and conb_1 of 3; inc8 has INV_X1 at 3, BUF_X2 at 8, MAJ3_X1 at 27, GEN2_X1 at 15, GEN3_X1 at 19, AND4_X1 at
     # 10 and TIE at 3
     twin = netlist.analyse(TWIN, kit_pins())
     assert block_sites(twin, macro_sites(kit_lef(), KIT_NAMES)) == 16 * 3 + 9 * 8 + 15 * 6 + 3 * 7 + 2 * 4 + 3 == 242
     assert block_sites(block_structure(), macro_sites(MERTA_LEF["merta_hd"], OWN_CELLS)) == \
-        16 * 3 + 2 * 8 + 9 * 11 + 11 * 15 + 2 * 19 + 3 * 10 + 3 == 399
+        16 * 3 + 2 * 8 + 9 * 27 + 11 * 15 + 2 * 19 + 3 * 10 + 3 == 543
 
 
 def test_kit_table_fails_a_missing_or_garbled_lef(tmp_path):

@@ -42,11 +42,11 @@ def test_the_case_report_reads_whole():
     worst = report.worst()
     assert (worst.start, worst.end, worst.start_edge, worst.end_edge) == ("CI", "S[4]", "fall", "fall")
     assert worst.cells == ["buf_ci", "and_c3", "buf_c3", "gen_c4", "and_set4", "xor_s4"]
-    assert worst.arrival == pytest.approx(1.7190)
+    assert worst.arrival == pytest.approx(1.6970)
     assert len(report.paths) == 9
     assert report.unannotated == ["tie/HI"]
-    # 399 sites of 0.46 by 4.08 um
-    assert report.area.cells["logic"] == (44, pytest.approx(399 * 0.46 * 4.08))
+    # 543 sites of 0.46 by 4.08 um
+    assert report.area.cells["logic"] == (44, pytest.approx(543 * 0.46 * 4.08))
     # 9 inputs, 9 outputs and 35 wires; the tie's HI is open
     assert len(report.fanout) == 53 and report.fanout["lo"].loads == 16
     assert report.power.total == pytest.approx(report.power.internal + report.power.switching + report.power.leakage,
@@ -69,15 +69,15 @@ def test_a_cut_off_report_fails():
 
 
 @pytest.mark.parametrize("old, new, complaint", [
-    ("1.7190 v S[4] (out)", "1.7190 x S[4] (out)", "cannot read path line"),
-    ("1.7190 v S[4] (out)", "1.71.90 v S[4] (out)", "is not a number"),
+    ("1.6970 v S[4] (out)", "1.6970 x S[4] (out)", "cannot read path line"),
+    ("1.6970 v S[4] (out)", "1.69.70 v S[4] (out)", "is not a number"),
     ("Startpoint: CI (input port)", "Startpoint: CI (input port)\nstray words", "cannot read path line"),
-    ("   1.7190   data arrival time", "   1.8190   data arrival time", "arrives at 1.819 and its last point at 1.719"),
+    ("   1.6970   data arrival time", "   1.7970   data arrival time", "arrives at 1.797 and its last point at 1.697"),
     ("Total                ", "Totally               ", "cannot read power line"),
     ("Found 1 unannotated drivers.", "Found 2 unannotated drivers.", "2 unannotated drivers are counted and 1"),
     ("cells logic 44", "cells logic forty-four", "not a number"),
-    ("rows 11 1100", "rows eleven 1100", "not a number"),
-    ("rows 11 1100", "rows 11", "cannot read area line"),
+    ("rows 13 1521", "rows thirteen 1521", "not a number"),
+    ("rows 13 1521", "rows 13", "cannot read area line"),
     ("\nc3 6 ", "\nc3 six ", "cannot read fanout line"),
 ])
 def test_a_garbled_report_fails(old, new, complaint):

@@ -41,33 +41,33 @@ C {devices/iopin.sym} 220 -460 0 0 {name=p6 lab=VPB}
 C {devices/iopin.sym} 220 -430 0 0 {name=p7 lab=VPWR}
 C {devices/opin.sym} 940 -220 0 0 {name=p8 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA
-W=0.70
+W=2.10
 L=0.30
-nf=1
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 560 -300 0 0 {name=MPB
-W=0.70
+W=2.10
 L=0.30
-nf=1
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MNC
-W=0.42
+W=1.26
 L=1.00
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -140 0 0 {name=MND
-W=0.42
+W=1.26
 L=2.00
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X

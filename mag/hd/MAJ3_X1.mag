@@ -3,128 +3,188 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 261 1050 582
+rect -38 261 2522 582
 << pwell >>
 rect 29 -17 63 17
 << scnmos >>
-rect 92 47 292 131
-rect 348 47 748 131
-rect 804 47 834 131
+rect 114 47 314 173
+rect 370 47 570 173
+rect 636 47 1036 173
+rect 1092 47 1492 173
+rect 2253 47 2283 131
 << scpmos >>
-rect 427 297 487 437
-rect 543 297 603 437
-rect 804 297 834 417
-rect 890 297 920 417
+rect 1534 297 1594 437
+rect 1650 297 1710 437
+rect 1766 297 1826 437
+rect 1882 297 1942 437
+rect 1998 297 2058 437
+rect 2114 297 2174 437
+rect 2253 297 2283 417
+rect 2339 297 2369 417
 << ndiff >>
-rect 39 47 92 59
-rect 292 47 348 67
-rect 748 47 804 59
-rect 834 47 887 67
-rect 39 59 47 93
-rect 81 59 92 93
-rect 748 59 759 93
-rect 793 59 804 93
-rect 292 67 303 101
-rect 337 67 348 101
-rect 834 67 845 101
-rect 879 67 887 101
-rect 39 93 92 131
-rect 748 93 804 131
-rect 292 101 348 131
-rect 834 101 887 131
+rect 61 47 114 59
+rect 314 47 370 67
+rect 570 47 636 59
+rect 1036 47 1092 67
+rect 1492 47 1545 59
+rect 2177 47 2253 59
+rect 2283 47 2336 67
+rect 61 59 69 93
+rect 103 59 114 93
+rect 570 59 581 93
+rect 615 59 636 93
+rect 1492 59 1503 93
+rect 1537 59 1545 93
+rect 2177 59 2185 93
+rect 2219 59 2253 93
+rect 314 67 325 101
+rect 359 67 370 101
+rect 1036 67 1047 101
+rect 1081 67 1092 101
+rect 2283 67 2294 101
+rect 2328 67 2336 101
+rect 61 93 114 173
+rect 570 93 636 173
+rect 1492 93 1545 173
+rect 2177 93 2253 131
+rect 314 101 370 173
+rect 1036 101 1092 173
+rect 2283 101 2336 131
 << pdiff >>
-rect 326 297 427 323
-rect 487 297 543 323
-rect 603 297 656 323
-rect 751 297 804 371
-rect 834 297 890 371
-rect 920 297 973 371
-rect 326 323 334 357
-rect 368 323 427 357
-rect 487 323 498 357
-rect 532 323 543 357
-rect 603 323 614 357
-rect 648 323 656 357
-rect 326 357 427 391
-rect 487 357 543 391
-rect 603 357 656 391
-rect 751 371 759 405
-rect 793 371 804 405
-rect 834 371 845 405
-rect 879 371 890 405
-rect 920 371 931 405
-rect 965 371 973 405
-rect 326 391 334 425
-rect 368 391 427 425
-rect 487 391 498 425
-rect 532 391 543 425
-rect 603 391 614 425
-rect 648 391 656 425
-rect 751 405 804 417
-rect 834 405 890 417
-rect 920 405 973 417
-rect 326 425 427 437
-rect 487 425 543 437
-rect 603 425 656 437
+rect 981 297 1534 323
+rect 1594 297 1650 323
+rect 1710 297 1766 323
+rect 1826 297 1882 323
+rect 1942 297 1998 323
+rect 2058 297 2114 323
+rect 2174 297 2253 371
+rect 2283 297 2339 371
+rect 2369 297 2422 371
+rect 981 323 989 357
+rect 1023 323 1534 357
+rect 1594 323 1605 357
+rect 1639 323 1650 357
+rect 1710 323 1721 357
+rect 1755 323 1766 357
+rect 1826 323 1837 357
+rect 1871 323 1882 357
+rect 1942 323 1953 357
+rect 1987 323 1998 357
+rect 2058 323 2069 357
+rect 2103 323 2114 357
+rect 981 357 1534 391
+rect 1594 357 1650 391
+rect 1710 357 1766 391
+rect 1826 357 1882 391
+rect 1942 357 1998 391
+rect 2058 357 2114 391
+rect 2174 371 2185 405
+rect 2219 371 2253 405
+rect 2283 371 2294 405
+rect 2328 371 2339 405
+rect 2369 371 2380 405
+rect 2414 371 2422 405
+rect 981 391 989 425
+rect 1023 391 1534 425
+rect 1594 391 1605 425
+rect 1639 391 1650 425
+rect 1710 391 1721 425
+rect 1755 391 1766 425
+rect 1826 391 1837 425
+rect 1871 391 1882 425
+rect 1942 391 1953 425
+rect 1987 391 1998 425
+rect 2058 391 2069 425
+rect 2103 391 2114 425
+rect 2174 405 2253 417
+rect 2283 405 2339 417
+rect 2369 405 2422 417
+rect 2174 417 2224 437
+rect 981 425 1534 437
+rect 1594 425 1650 437
+rect 1710 425 1766 437
+rect 1826 425 1882 437
+rect 1942 425 1998 437
+rect 2058 425 2114 437
 << ndiffc >>
-rect 47 59 81 93
-rect 759 59 793 93
-rect 303 67 337 101
-rect 845 67 879 101
+rect 69 59 103 93
+rect 581 59 615 93
+rect 1503 59 1537 93
+rect 2185 59 2219 93
+rect 325 67 359 101
+rect 1047 67 1081 101
+rect 2294 67 2328 101
 << pdiffc >>
-rect 334 323 368 357
-rect 498 323 532 357
-rect 614 323 648 357
-rect 759 371 793 405
-rect 845 371 879 405
-rect 931 371 965 405
-rect 334 391 368 425
-rect 498 391 532 425
-rect 614 391 648 425
+rect 989 323 1023 357
+rect 1605 323 1639 357
+rect 1721 323 1755 357
+rect 1837 323 1871 357
+rect 1953 323 1987 357
+rect 2069 323 2103 357
+rect 2185 371 2219 405
+rect 2294 371 2328 405
+rect 2380 371 2414 405
+rect 989 391 1023 425
+rect 1605 391 1639 425
+rect 1721 391 1755 425
+rect 1837 391 1871 425
+rect 1953 391 1987 425
+rect 2069 391 2103 425
 << poly >>
-rect 92 21 292 47
-rect 348 21 748 47
-rect 804 21 834 47
-rect 92 131 292 157
-rect 348 131 748 157
-rect 804 131 834 199
-rect 225 157 279 215
-rect 348 157 378 199
-rect 324 199 378 215
-rect 420 199 474 215
-rect 556 199 610 215
-rect 767 199 920 215
-rect 225 215 235 249
-rect 269 215 279 249
-rect 324 215 334 249
-rect 368 215 378 249
-rect 420 215 430 249
-rect 464 215 474 249
-rect 556 215 566 249
-rect 600 215 610 249
-rect 767 215 777 249
-rect 811 215 920 249
-rect 225 249 279 265
-rect 324 249 378 265
-rect 420 249 474 265
-rect 556 249 610 265
-rect 767 249 920 265
-rect 427 265 474 271
-rect 556 265 603 271
-rect 804 265 834 297
-rect 890 265 920 297
-rect 427 271 487 297
-rect 543 271 603 297
-rect 804 417 834 443
-rect 890 417 920 443
-rect 427 437 487 463
-rect 543 437 603 463
+rect 114 21 314 47
+rect 370 21 570 47
+rect 636 21 1036 47
+rect 1092 21 1492 47
+rect 2253 21 2283 47
+rect 2253 131 2283 199
+rect 114 173 314 199
+rect 370 173 570 199
+rect 636 173 1036 188
+rect 1092 173 1492 188
+rect 636 188 1492 199
+rect 114 199 570 215
+rect 612 199 666 215
+rect 1006 199 1122 218
+rect 1534 199 1826 215
+rect 1882 199 2174 215
+rect 2216 199 2369 215
+rect 114 215 257 249
+rect 291 215 570 249
+rect 612 215 622 249
+rect 656 215 666 249
+rect 1534 215 1673 249
+rect 1707 215 1826 249
+rect 1882 215 1905 249
+rect 1939 215 2174 249
+rect 2216 215 2226 249
+rect 2260 215 2369 249
+rect 114 249 570 265
+rect 612 249 666 265
+rect 1534 249 1826 271
+rect 1882 249 2174 271
+rect 2216 249 2369 265
+rect 2253 265 2283 297
+rect 2339 265 2369 297
+rect 1534 271 1594 297
+rect 1650 271 1710 297
+rect 1766 271 1826 297
+rect 1882 271 1942 297
+rect 1998 271 2058 297
+rect 2114 271 2174 297
+rect 2253 417 2283 443
+rect 2339 417 2369 443
+rect 1534 437 1594 463
+rect 1650 437 1710 463
+rect 1766 437 1826 463
+rect 1882 437 1942 463
+rect 1998 437 2058 463
+rect 2114 437 2174 463
 << polycont >>
-rect 235 215 269 249
-rect 334 215 368 249
-rect 430 215 464 249
-rect 566 215 600 249
-rect 777 215 811 249
+rect 257 215 291 249
+rect 622 215 656 249
+rect 1673 215 1707 249
+rect 1905 215 1939 249
+rect 2226 215 2260 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -137,41 +197,76 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
-rect 31 17 97 59
-rect 743 17 809 59
-rect 303 51 337 67
-rect 845 51 879 67
-rect 31 59 47 93
-rect 81 59 97 93
-rect 743 59 759 93
-rect 793 59 809 93
-rect 303 101 337 127
-rect 845 101 879 371
-rect 303 127 811 161
-rect 498 161 532 323
-rect 777 161 811 215
-rect 235 199 269 215
-rect 334 199 368 215
-rect 430 199 464 215
-rect 566 199 600 215
-rect 235 249 269 265
-rect 334 249 368 323
-rect 430 249 464 265
-rect 566 249 600 265
-rect 777 249 811 265
-rect 614 307 648 323
-rect 759 355 793 371
-rect 931 355 965 371
-rect 334 357 368 391
-rect 498 357 532 391
-rect 614 357 648 391
-rect 759 405 793 527
-rect 845 405 879 421
-rect 931 405 965 527
-rect 334 425 368 527
-rect 498 425 532 441
-rect 614 425 648 527
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1961 17
+rect 1995 -17 2053 17
+rect 2087 -17 2145 17
+rect 2179 -17 2237 17
+rect 2271 -17 2329 17
+rect 2363 -17 2421 17
+rect 2455 -17 2484 17
+rect 53 17 119 59
+rect 565 17 631 59
+rect 1487 17 1553 59
+rect 2169 17 2235 59
+rect 325 51 359 67
+rect 1047 51 1081 67
+rect 2294 51 2328 67
+rect 53 59 69 93
+rect 103 59 119 93
+rect 565 59 581 93
+rect 615 59 631 93
+rect 1487 59 1503 93
+rect 1537 59 1553 93
+rect 2169 59 2185 93
+rect 2219 59 2235 93
+rect 325 101 359 127
+rect 1047 101 1081 127
+rect 2294 101 2328 371
+rect 325 127 2260 161
+rect 1605 161 1639 323
+rect 1837 161 1871 323
+rect 2069 161 2103 323
+rect 2226 161 2260 215
+rect 257 199 291 215
+rect 622 199 1023 215
+rect 1673 199 1707 215
+rect 1905 199 1939 215
+rect 656 215 1023 249
+rect 257 249 291 265
+rect 622 249 1023 265
+rect 1673 249 1707 265
+rect 1905 249 1939 265
+rect 2226 249 2260 265
+rect 989 265 1023 323
+rect 1721 307 1755 323
+rect 1953 307 1987 323
+rect 2185 355 2219 371
+rect 2380 355 2414 371
+rect 989 357 1023 391
+rect 1605 357 1639 391
+rect 1721 357 1755 391
+rect 1837 357 1871 391
+rect 1953 357 1987 391
+rect 2069 357 2103 391
+rect 2185 405 2219 527
+rect 2294 405 2328 421
+rect 2380 405 2414 527
+rect 989 425 1023 527
+rect 1605 425 1639 441
+rect 1721 425 1755 527
+rect 1837 425 1871 441
+rect 1953 425 1987 527
+rect 2069 425 2103 441
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -183,7 +278,23 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
-rect 983 527 1012 561
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1961 561
+rect 1995 527 2053 561
+rect 2087 527 2145 561
+rect 2179 527 2237 561
+rect 2271 527 2329 561
+rect 2363 527 2421 561
+rect 2455 527 2484 561
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -196,6 +307,22 @@ rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+rect 1593 -17 1627 17
+rect 1685 -17 1719 17
+rect 1777 -17 1811 17
+rect 1869 -17 1903 17
+rect 1961 -17 1995 17
+rect 2053 -17 2087 17
+rect 2145 -17 2179 17
+rect 2237 -17 2271 17
+rect 2329 -17 2363 17
+rect 2421 -17 2455 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -207,8 +334,24 @@ rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
+rect 1041 527 1075 561
+rect 1133 527 1167 561
+rect 1225 527 1259 561
+rect 1317 527 1351 561
+rect 1409 527 1443 561
+rect 1501 527 1535 561
+rect 1593 527 1627 561
+rect 1685 527 1719 561
+rect 1777 527 1811 561
+rect 1869 527 1903 561
+rect 1961 527 1995 561
+rect 2053 527 2087 561
+rect 2145 527 2179 561
+rect 2237 527 2271 561
+rect 2329 527 2363 561
+rect 2421 527 2455 561
 << metal1 >>
-rect 0 -48 1012 -17
+rect 0 -48 2484 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -220,9 +363,25 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
-rect 0 17 1012 48
-rect 0 496 1012 527
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1961 17
+rect 1995 -17 2053 17
+rect 2087 -17 2145 17
+rect 2179 -17 2237 17
+rect 2271 -17 2329 17
+rect 2363 -17 2421 17
+rect 2455 -17 2484 17
+rect 0 17 2484 48
+rect 0 496 2484 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -234,14 +393,30 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
-rect 983 527 1012 561
-rect 0 561 1012 592
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1961 561
+rect 1995 527 2053 561
+rect 2087 527 2145 561
+rect 2179 527 2237 561
+rect 2271 527 2329 561
+rect 2363 527 2421 561
+rect 2455 527 2484 561
+rect 0 561 2484 592
 << labels >>
-flabel locali s 430 221 464 255 0 FreeSans 200 0 0 0 A
+flabel locali s 1673 221 1707 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 566 221 600 255 0 FreeSans 200 0 0 0 B
+flabel locali s 1905 221 1939 255 0 FreeSans 200 0 0 0 B
 port 2 nsew signal input
-flabel locali s 235 221 269 255 0 FreeSans 200 0 0 0 C
+flabel locali s 257 221 291 255 0 FreeSans 200 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -251,15 +426,15 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali s 845 221 879 255 0 FreeSans 200 0 0 0 X
+flabel locali s 2294 221 2328 255 0 FreeSans 200 0 0 0 X
 port 8 nsew signal output
-flabel locali s 303 127 337 161 0 FreeSans 200 0 0 0 cmp
+flabel locali s 325 127 359 161 0 FreeSans 200 0 0 0 cmp
 << properties >>
-string FIXED_BBOX 0 0 1012 544
-string MASKHINTS_NSDM 0 -38 1012 203
-string MASKHINTS_PSDM 0 271 1012 582
-string MASKHINTS_NPC 0 195 1012 269
-string MASKHINTS_HVTP 0 261 391 582 391 473 1012 582
+string FIXED_BBOX 0 0 2484 544
+string MASKHINTS_NSDM 0 -38 2484 203
+string MASKHINTS_PSDM 0 271 2484 582
+string MASKHINTS_NPC 0 195 2484 269
+string MASKHINTS_HVTP 0 261 1498 582 2405 261 2484 582 1498 473 2405 582
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

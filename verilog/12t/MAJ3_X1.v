@@ -44,9 +44,9 @@ module MAJ3_X1 (
 
     // cell_rise and cell_fall of lib/merta_12t__tt.lib, input slew 0.1 ns, load 0.0129897 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.2481, 0.4101);
-        (B +=> X) = (0.2492, 0.4106);
-        (C +=> X) = (0.3468, 0.2866);
+        (A +=> X) = (0.2036, 0.3442);
+        (B +=> X) = (0.2042, 0.3444);
+        (C +=> X) = (0.3095, 0.2388);
     endspecify
 endmodule
 `endcelldefine

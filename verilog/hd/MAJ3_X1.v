@@ -44,9 +44,9 @@ module MAJ3_X1 (
 
     // cell_rise and cell_fall of lib/merta_hd__tt.lib, input slew 0.1 ns, load 0.0126385 pF (4 x INV_X1 A)
     specify
-        (A +=> X) = (0.2394, 0.4001);
-        (B +=> X) = (0.2405, 0.4005);
-        (C +=> X) = (0.3374, 0.2776);
+        (A +=> X) = (0.1989, 0.3400);
+        (B +=> X) = (0.1994, 0.3402);
+        (C +=> X) = (0.3041, 0.2344);
     endspecify
 endmodule
 `endcelldefine
