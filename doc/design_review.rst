@@ -444,8 +444,8 @@ GEN3_X1
 -------
 
 Adding GEN3_X1 to both libraries and to inc8 brought up these cases. Each
-has a test that fails without its fix, except the last, which is a bound of
-the form and stands on ``signoff/pending``.
+has a test that fails without its fix, except the fifth, which is a bound of
+the form, and GEN3_X1's part of the sixth. Both stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -498,3 +498,8 @@ the form and stands on ``signoff/pending``.
      - None within the form. reports/sizing.md gives the window arithmetic
        and the screen, and release:case:skew_dv holds the figures.
      - The GEN3_X1 study measures k at all fifteen corners on every run.
+   * - 6
+     - Under local mismatch at ss, GEN3_X1 and MAJ3_X1 decide bearing vectors
+       wrongly (1.7 and 2.4 σ).
+     - Widened to 4 σ: MAJ3_X1 threefold. No drawable GEN3_X1 holds.
+     - signoff's mismatch rows, tests/test_mismatch_sizing.py

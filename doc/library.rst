@@ -135,8 +135,8 @@ as Magic extracts them.
      - δ (W/L, µm)
      - Output inverter (W/L, µm)
    * - MAJ3_X1
-     - A, B: p 0.7/0.3; C: n 0.42/1
-     - 0.42/2
+     - A, B: p 2.1/0.3 in three fingers; C: n 1.26/1 in two
+     - 1.26/2 in two fingers
      - n 0.42/0.15, p 1.2/0.15 in two fingers
    * - GEN2_X1
      - P1, G0: p 0.42/0.3; G1: n 0.84/1 in two fingers
@@ -180,21 +180,83 @@ a21o_1 in series in the same bench. The short channels that the window needs
 make it draw 747 µA at most at tt, over the 100 µA stretch limit. The unit
 devices' k spreads 2.55:1 over sf and fs at −40 and 100 °C, wider than any
 window of the cell, so no sizing of its form decides every vector at those
-four corners. The figures and the fifteen-corner screen are in
-reports/sizing.md, section GEN3_X1 study.
+four corners. With the chosen sizes GEN3_X1 decides a vector wrongly at
+sf −40, sf 25 and fs 100 °C and at tt, ff and ss at −40 °C. The figures and
+the fifteen-corner screen are in reports/sizing.md, section GEN3_X1 study.
 
-MAJ3_X1 draws 82 µA at most at tt and is no slower than maj3_1 in the study's
-bench (310 against 321 ps). GEN2_X1 draws 71 µA, but no point of the study
-within 100 µA is as fast as a21o_1: it takes 370 ps against 190 ps, and the
-two points no slower than a21o_1 draw 245 µA. The long channels make
-MAJ3_X1 11 sites wide and GEN2_X1 15, against 8 and 6 for maj3_1 and
-a21o_1.
+GEN2_X1 draws 71 µA, but no point of the study within 100 µA is as fast as
+a21o_1: it takes 370 ps against 190 ps, and the two points no slower than
+a21o_1 draw 245 µA. The long channels make GEN2_X1 15 sites wide, against 6
+for a21o_1.
+
+Mismatch
+~~~~~~~~
+
+The comparator node of a ratio cell sits on a ratio of currents, so the
+threshold mismatch of its small devices moves it far more than it moves the
+output of a logic gate. The mismatch step of ``make sizing``
+(``python3 -m merta.sizing mismatch``) draws every bearing vector of every
+ratio cell with the kit's tt_mm and ss_mm models (local mismatch on, process
+variation off) at tt 25 °C and ss 100 °C, each sample and each finger its own
+instance. A cell holds when every bearing vector keeps a mean ΔV of 4 σ or more
+at both corners, with no wrong output and no ΔV below 0. A cell that misses is
+widened by whole factors, its comparator (inputs and δ) by one and its output
+inverter by another no larger, which keeps every length and every ratio of
+widths. A scaled cell must still fit between two taps, keep every delay of the
+balance bench above 0 and keep its imbalance within 15 %. MAJ3_X1 holds at
+three times its comparator widths. It is 27 sites wide and draws 236 µA at
+most at tt on the schematic, three times as much as before, and its worst
+delay is 259 ps against 321 ps for maj3_1. GEN3_X1 holds at no scale that
+can be drawn: at three times its comparator widths, with its output inverter
+at one, two or three times, one arc switches before its input's midpoint or
+the cell is 44 % out of balance, and a fourth time would not fit between two
+taps. It keeps the study's sizes and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Scale (comparator, output)
+     - Worst vector
+     - Mean ΔV (mV)
+     - σ (mV)
+     - Mean/σ
+   * - MAJ3_X1
+     - 3, 1
+     - 011 at ss
+     - 204
+     - 35.7
+     - 5.7
+   * - GEN2_X1
+     - 1, 1
+     - 100 at ss
+     - 235
+     - 29.4
+     - 8.0
+   * - GEN3_X1
+     - 1, 1
+     - 01100 at ss
+     - 168
+     - 100.0
+     - 1.7
+   * - AND4_X1
+     - 1, 1
+     - 1110 at tt
+     - 683
+     - 31.0
+     - 22.0
+
+The figures are those of the mismatch step on the schematic netlists with
+every finger drawn apart, 100 samples for MAJ3_X1 and 200 for the others
+(reports/sizing.md, section Mismatch). signoff's mismatch rows hold the
+extracted cells of both libraries to no wrong output and no ΔV below 0 in
+100 samples at tt and at ss.
 
 The same report screens the ratio cells at the process corners tt, ff, ss,
 sf and fs, each at −40, 25 and 100 °C. AND4_X1 is held to 100 mV at all of
 them, and the others are screened for information. MAJ3_X1 decides
-vector 001 wrongly at sf, ss, tt and ff at −40 °C, by −280 mV at worst, and
-holds only 24 mV at fs 100 °C. No MAJ3 form can cover sf −40 °C and
+vector 001 wrongly at sf, ss, tt and ff at −40 °C, by −264 mV at worst, and
+holds only 16 mV at fs 100 °C. No MAJ3 form can cover sf −40 °C and
 fs 100 °C together, because the k spread between them is wider than 2:1,
 and neither output inverter sizing nor channel lengths matched to the
 comparator's kept MAJ3_X1 correct at sf −40 °C. GEN2_X1 decides correctly at
@@ -216,14 +278,33 @@ mag/hd/README.md describes the rows of the template, the HVTP frame that keeps
 the cells clean beside the kit's high-Vt cells and limits a pFET finger to
 0.865 µm, and the ports. The template's landmarks are held in merta/rules.py.
 
+A δ of several fingers is drawn as one row, with a contact between each pair
+of fingers. These contacts alternate between cmp and VGND as those of the n
+inputs do, so the n row still ends on VGND. Poly bridges just above the n
+band join the fingers, and the first finger carries the one gate contact,
+which is tied to VPWR. The p inputs start over the left end of δ here too,
+with each bar drawn as a strip of poly one poly width tall under its gates,
+so that it keeps a poly spacing above the bridges. That holds for δ fingers
+up to 0.535 µm wide. Over wider fingers the p inputs start past the last
+bridge, as over a stack.
+
+The cells have no taps of their own. In signoff's drc check each cell stands
+between two TAP cells, and Magic's latch-up rules LU.2 and LU.3 fail where a
+diffusion lies 15 µm or more from both of them. In a block, tapcell lays the
+taps of a row 28 µm apart, so no cell may be wider than 59 sites.
+
 Measurements
 ------------
 
 Every figure of the specification is measured on the netlists that
 ``signoff extract`` writes, with the kit's models from libs.tech/combined, by
-three benches that signoff runs as commands at tt and ss. Each bench runs one
-ngspice session a corner on one thread and also measures the kit equivalents
-(inv_1, maj3_1, a21o_1), so reports/cells.md can set the cells side by side.
+benches that signoff runs as commands at tt and ss. The dv, balance and static
+benches run one ngspice session a corner on one thread and also measure the kit
+equivalents (inv_1, maj3_1, a21o_1), so reports/cells.md can set the cells side
+by side. The mismatch bench runs one session for each corner and mismatch
+sample, with the sample's models and seed in the header that signoff writes.
+Each instance in its deck draws its own mismatch, so every vector and the
+switching point are taken on separate copies of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +329,17 @@ ngspice session a corner on one thread and also measures the kit equivalents
    * - static
      - CELL_static_max_ua, CELL_static_mean_ua
      - DC current from VPWR over every input vector.
+   * - mismatch
+     - CELL_least_dv_mv, CELL_wrong_outputs
+     - The dv deck under the kit's tt_mm and ss_mm models, once for each of
+       100 samples at tt and ss. V_M is found by a 10 mV sweep of ``cmp`` and
+       a 1 mV sweep around its crossing. CELL_wrong_outputs counts the
+       bearing vectors whose unloaded output X is not on the due side of
+       VDD/2. The ratio cells only.
 
 A ratio cell draws a static current in every state where its pFETs and nFETs
-fight, so MAJ3_X1 and GEN2_X1 draw up to 82 and 71 µA where the kit's cells
-leak pA. The cells and their kit equivalents are compared in reports/cells.md,
+fight, tens to hundreds of µA where the kit's cells leak pA. The cells and
+their kit equivalents are compared in reports/cells.md,
 which names the sign-off run that made its figures.
 
 Liberty
@@ -276,7 +364,9 @@ Every side state of every arc is simulated at the four corners and the middle
 of the grid. The full grid is run for the slowest state of each output edge
 apart, because the side state that slows a rise can speed the fall (GEN2_X1's
 G1 arc). Any other state that is more than 1 % slower than the chosen one at a
-screened point is gridded too, and each entry takes the slower of the two. The
+screened point is gridded too, and each entry takes the slower of the two. A
+transition entry is that of the state with the slower delay, so another side
+state can give a slower output edge. The
 screening runs step at 10 ps at most. Each grid run steps at a quarter of
 the output slew that the screen gives at its point, from 2 to 10 ps,
 because BUF_X2's output rises in under 20 ps at the fastest ramp and
@@ -284,8 +374,11 @@ lightest load, where a 10 ps step made its slew 2.6 ps too slow in
 merta_12t. Leakage is given per input state, and
 internal power as the energy from VPWR and VPB less the static power of the
 state after the edge and less C·V² where the output charges the load. Between
-grid points the tables are less exact at slow ramps than at the points
-themselves (``release:case:liberty_between_points``).
+grid points the tables are less exact than at the points themselves. INV_X1's
+A to Y rise delay at tt misses ngspice by more than 5 % between the slews of
+0.1 and 0.3 ns and the loads of 6 and 12.5 fF, where the table is the faster,
+and MAJ3_X1's A to X rise delay misses it by 6.5 % at a ramp of 1.16 ns and
+28 fF (``release:case:liberty_between_points``).
 
 Verilog
 -------
