@@ -133,30 +133,12 @@ Sign-off
 ``signoff run signoff/merta_12t.toml`` judges the library with the same checks
 and benches as merta_hd, and with the retarget bench, which prints
 CELL_dv_change_pct, the change of a ratio cell's least ΔV from its extracted
-merta_hd netlist to its extracted merta_12t netlist at the same corner. In the
-run on the tree of commit 5534449, drc, lvs, pex, lef, abutment and original
-pass for INV_X1, MAJ3_X1, GEN2_X1, TAP and FILL (original has no item for TAP
-and FILL), and logic, liberty and arcs pass for the three logic cells at tt
-and ss.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (extracted netlists, libs.tech/combined)
-     - tt
-     - ss
-   * - MAJ3_X1 least ΔV, merta_12t (mV)
-     - 247.8
-     - 264.3
-   * - GEN2_X1 least ΔV, merta_12t (mV)
-     - 532.2
-     - 422.3
-   * - MAJ3_X1_dv_change, GEN2_X1_dv_change (%)
-     - 0
-     - 0
-   * - INV_X1, MAJ3_X1, GEN2_X1 imbalance (%)
-     - 2.5, 0.9, 7.5
-     -
+merta_hd netlist to its extracted merta_12t netlist at the same corner. Its
+rows hold that change within 10 % for every ratio cell at tt and ss, and the
+runs that ``bash .ci/run`` makes find 0 % for each, so the least ΔV of a
+merta_12t cell is that of its merta_hd cell in reports/cells.md, which names
+the sign-off run that made it. Delays and imbalance differ slightly with the
+wiring, and each library's rows judge them on its own extracted netlists.
 
 The least ΔV does not move because the extracted devices of the two
 libraries are equal in W, L and diffusion, and a DC level does not depend on
