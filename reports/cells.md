@@ -6,21 +6,21 @@ Each drawn logic cell of merta_hd stands beside its equivalent in sky130_fd_sc_h
 
 GEN3_X1 has no single equivalent in the kit and stands alone. Its kit equivalent is two a21o_1 in series, which reports/sizing.md times beside it in one bench.
 
-The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict PASS) on commit c31e65d. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
+The figures were made by `signoff run signoff/merta_hd.toml` (signoff 1.6c, verdict OPEN) on commit 3807298. The areas of merta_hd come from its lvs check, and those of the kit from the SIZE of its LEF.
 
 | figure | INV_X1 | inv_1 | BUF_X2 | buf_2 | MAJ3_X1 | maj3_1 | GEN2_X1 | a21o_1 | GEN3_X1 | AND4_X1 | and4_1 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) | 3.75 | 3.75 | 10.01 | 5.00 | 13.76 | 10.01 | 18.77 | 7.51 | 23.77 | 12.51 | 8.76 |
-| width (sites) | 3 | 3 | 8 | 4 | 11 | 8 | 15 | 6 | 19 | 10 | 7 |
-| tpLH, tt (ps) | 89 | 130 | 127 | 136 | 338 | 220 | 446 | 181 | 515 | 225 | 270 |
-| tpHL, tt (ps) | 91 | 70 | 124 | 167 | 386 | 428 | 487 | 230 | 467 | 226 | 253 |
-| cell imbalance, tt (%) | 2.2 | 60.0 | 2.8 | 20.8 | 13.1 | 64.1 | 8.7 | 23.9 | 9.9 | 0.5 | 6.7 |
-| worst-arc imbalance, tt (%) | 2.2 | 60.0 | 2.8 | 20.8 | 47.2 | 65.3 | 79.4 | 30.6 | 168.9 | 1.2 | 19.0 |
-| least Delta V, tt (mV) | none | none | none | none | 356 | none | 451 | none | 162 | 682 | none |
-| least Delta V, ss (mV) | none | none | none | none | 118 | none | 233 | none | 176 | 693 | none |
-| largest static current, tt (uA) | 0.000382 | 1.91e-06 | 0.000765 | 3.83e-06 | 82.3 | 1.09e-05 | 71 | 6.62e-06 | 747 | 37.5 | 9.71e-06 |
-| largest static current, ss (uA) | 0.00338 | 6.45e-06 | 0.00676 | 1.17e-05 | 55 | 1.44e-05 | 66.5 | 1.46e-05 | 668 | 24.1 | 1.38e-05 |
-| energy per transition, tt (fJ) | 23.6 | 18.7 | 39.2 | 30.1 | 25.0 | 29.3 | 28.0 | 28.2 | 19.4 | 28.7 | 27.7 |
+| area (um2) | 3.75 | 3.75 | 10.01 | 5.00 | 33.78 | 10.01 | 18.77 | 7.51 | 23.77 | 12.51 | 8.76 |
+| width (sites) | 3 | 3 | 8 | 4 | 27 | 8 | 15 | 6 | 19 | 10 | 7 |
+| tpLH, tt (ps) | 89 | 130 | 127 | 136 | 305 | 220 | 446 | 181 | 515 | 225 | 270 |
+| tpHL, tt (ps) | 91 | 70 | 124 | 167 | 326 | 428 | 487 | 230 | 467 | 226 | 253 |
+| cell imbalance, tt (%) | 2.2 | 60.0 | 2.8 | 20.8 | 6.7 | 64.1 | 8.7 | 23.9 | 9.9 | 0.5 | 6.7 |
+| worst-arc imbalance, tt (%) | 2.2 | 60.0 | 2.8 | 20.8 | 57.0 | 65.3 | 79.4 | 30.6 | 168.9 | 1.2 | 19.0 |
+| least Delta V, tt (mV) | none | none | none | none | 390 | none | 451 | none | 162 | 682 | none |
+| least Delta V, ss (mV) | none | none | none | none | 198 | none | 233 | none | 176 | 693 | none |
+| largest static current, tt (uA) | 0.000382 | 1.91e-06 | 0.000765 | 3.83e-06 | 236 | 1.09e-05 | 71 | 6.62e-06 | 747 | 37.5 | 9.71e-06 |
+| largest static current, ss (uA) | 0.00338 | 6.45e-06 | 0.00676 | 1.17e-05 | 170 | 1.44e-05 | 66.5 | 1.46e-05 | 668 | 24.1 | 1.38e-05 |
+| energy per transition, tt (fJ) | 23.6 | 18.7 | 39.2 | 30.1 | 25.5 | 29.3 | 28.0 | 28.2 | 19.4 | 28.7 | 27.7 |
 
 ## Definitions
 
